@@ -21,6 +21,23 @@ def _is_number(text):
     return True
 
 
+def _parse_slowly(path, names, lines):
+    # line by line, only to name the first bad line
+    for line_number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            raise ValueError(
+                f"{path}:{line_number}: blank line inside the data "
+                "(more than one sweep or plot in one file)"
+            )
+        if len(fields) != len(names):
+            raise ValueError(
+                f"{path}:{line_number}: {len(fields)} fields, header has {len(names)}"
+            )
+        for field in fields:
+            _number(field, path, line_number)
+
+
 def read_wrdata(path):
     path = Path(path)
     if not path.is_file():
@@ -36,23 +53,21 @@ def read_wrdata(path):
         raise ValueError(
             f"{path}:1: no column names (write the file with 'set wr_vecnames')"
         )
-
-    rows = []
-    for line_number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            raise ValueError(
-                f"{path}:{line_number}: blank line inside the data "
-                "(more than one sweep or plot in one file)"
-            )
-        if len(fields) != len(names):
-            raise ValueError(
-                f"{path}:{line_number}: {len(fields)} fields, header has {len(names)}"
-            )
-        rows.append([_number(field, path, line_number) for field in fields])
-    if not rows:
+    if len(lines) < 2:
         raise ValueError(f"{path}: header but no data rows")
-    table = np.array(rows)
+
+    try:
+        fields = np.array(" ".join(lines[1:]).split(), dtype=float)
+    except ValueError:
+        fields = None
+    rows = len(lines) - 1
+    counts_match = fields is not None and fields.size == rows * len(names)
+    if counts_match:
+        counts_match = all(len(line.split()) == len(names) for line in lines[1:])
+    if not counts_match or not np.all(np.isfinite(fields)):
+        _parse_slowly(path, names, lines)
+        raise ValueError(f"{path}: cannot parse the data")
+    table = fields.reshape(rows, len(names))
 
     scale = names[0]
     if len(names) > 2 and len(names) % 2 == 0 and names[2] == scale:

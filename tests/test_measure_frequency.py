@@ -49,6 +49,8 @@ def test_count_periods_on_an_edge():
     clock = np.arange(10.0)
     divided = np.array([1.0, 4.0, 9.0])
     np.testing.assert_array_equal(count_periods(clock, divided), [3, 5])
+    divided = np.array([1.0, 4.5, 9.0])
+    np.testing.assert_array_equal(count_periods(clock, divided), [4, 4])
 
 
 def test_count_periods_rejects_swapped_arguments():

@@ -183,6 +183,19 @@ def test_phase_that_wraps_is_a_slip():
     assert not result.locked
 
 
+@pytest.mark.parametrize(
+    "start, step, slips",
+    [(OFFSET, -3.8e-9, 1), (OFFSET, -3.0e-9, 0), (-OFFSET, 3.8e-9, 1), (-OFFSET, 3.0e-9, 0)],
+)
+def test_step_of_over_half_a_period_is_a_slip(start, step, slips):
+    ref = reference(300)
+    error = np.full(300, start)
+    error[150:] += step
+    result = judge_lock(ref, ref + error, PERIOD)
+    assert result.slips == slips
+    assert result.slipped[150] == bool(slips)
+
+
 def test_short_hold_is_not_lock():
     ref = reference(100)
     error = np.full(100, OFFSET)

@@ -1,13 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test signoff check clean
 
 all: netlists
+
+-include mk/*.mk
 
 netlists: $(NETLISTS)
 
@@ -20,8 +22,13 @@ build/netlist/%.spice: cells/%.sch
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the included limits files aside
 signoff: all
-	signoff run signoff/achillea.toml
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config; \
+	done
+
+check: test signoff
 
 clean:
 	rm -rf build

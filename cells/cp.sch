@@ -20,7 +20,7 @@ C {lab_pin.sym} -360 -300 0 1 {name=l2 lab=enb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 -200 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -440 -200 0 0 {name=l3 lab=bleed_en}
 C {lab_pin.sym} -360 -200 0 1 {name=l4 lab=bleed_enb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l7 lab=ib}
@@ -41,7 +41,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spi
 C {lab_pin.sym} 600 -30 0 1 {name=l17 lab=vbn}
 C {lab_pin.sym} 600 30 0 1 {name=l18 lab=vss}
 T {vbn filter} 630 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l19 lab=vbp0}
 C {lab_pin.sym} 20 230 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l21 lab=vbn}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 620 230 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l33 lab=vcn}
 C {lab_pin.sym} 620 200 0 1 {name=l34 lab=vss}
 T {weak diode puts vcn about 0.3 V above the source gate} 660 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M8 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l35 lab=vcp}
 C {lab_pin.sym} 20 430 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l37 lab=vbn}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 400 430 0 1 {name=l44 lab=vcp}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=l45 lab=vcn}
 C {lab_pin.sym} 600 430 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M10 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M10 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l47 lab=ap}
 C {lab_pin.sym} 20 670 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} -20 700 0 0 {name=l49 lab=vbp}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 420 930 0 1 {name=l72 lab=an}
 C {lab_pin.sym} 380 900 0 0 {name=l73 lab=dn}
 C {lab_pin.sym} 420 900 0 1 {name=l74 lab=vss}
 T {switch: about 10 mV at 100 uA} 460 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M17 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M17 l=2u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 1 {name=l75 lab=an}
 C {lab_pin.sym} 620 930 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 580 900 0 0 {name=l77 lab=vbn}
@@ -132,7 +132,7 @@ C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C4 model=cap_cmim w=4u l=4u m=1 spi
 C {lab_pin.sym} 800 770 0 1 {name=l79 lab=out}
 C {lab_pin.sym} 800 830 0 1 {name=l80 lab=vss}
 T {wire load} 830 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M18 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M18 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l81 lab=apr}
 C {lab_pin.sym} 20 1170 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l83 lab=vbp}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 220 1370 0 1 {name=l97 lab=bnr}
 C {lab_pin.sym} 220 1430 0 1 {name=l98 lab=anr}
 C {lab_pin.sym} 180 1400 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 220 1400 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M23 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M23 l=2u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l101 lab=anr}
 C {lab_pin.sym} 420 1430 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 380 1400 0 0 {name=l103 lab=vbn}
@@ -167,7 +167,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 1300 0 0 {name=C5 model=cap_cmim w=18u l=18u m=1 
 C {lab_pin.sym} 600 1270 0 1 {name=l105 lab=vbp}
 C {lab_pin.sym} 600 1330 0 1 {name=l106 lab=rep}
 T {miller compensation} 630 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M24 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M24 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=l107 lab=tn}
 C {lab_pin.sym} 20 1730 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} -20 1700 0 0 {name=l109 lab=vbn}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 220 2070 0 1 {name=l155 lab=vbl}
 C {lab_pin.sym} 220 2130 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 180 2100 0 0 {name=l157 lab=bleed_enb}
 C {lab_pin.sym} 220 2100 0 1 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=M37 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=M37 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 1 {name=l159 lab=abl}
 C {lab_pin.sym} 420 2130 0 1 {name=l160 lab=vss}
 C {lab_pin.sym} 380 2100 0 0 {name=l161 lab=vbl}

@@ -183,20 +183,20 @@ C {lab_pin.sym} 1060 1070 0 1 {name=l115 lab=mid0}
 C {lab_pin.sym} 1020 1100 0 0 {name=l116 lab=pdb}
 C {lab_pin.sym} 1060 1130 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 1060 1100 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/rppd.sym} 1300 1100 0 0 {name=R9 w=0.5u l=36.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 1100 0 0 {name=R9 w=0.5u l=14.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1070 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 1300 1130 0 1 {name=l120 lab=vhi}
-T {16 uA ladder} 1240 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=R10 w=0.5u l=36.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {40 uA ladder for preset settling} 1240 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=R10 w=0.5u l=14.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1290 0 1 {name=l121 lab=vhi}
 C {lab_pin.sym} 0 1350 0 1 {name=l122 lab=cal_mid}
-C {sg13g2_pr/rppd.sym} 260 1320 0 0 {name=R11 w=0.5u l=36.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 1320 0 0 {name=R11 w=0.5u l=14.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1290 0 1 {name=l123 lab=cal_mid}
 C {lab_pin.sym} 260 1350 0 1 {name=l124 lab=vlo}
-C {sg13g2_pr/rppd.sym} 520 1320 0 0 {name=R12 w=0.5u l=36.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1320 0 0 {name=R12 w=0.5u l=14.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1290 0 1 {name=l125 lab=vlo}
 C {lab_pin.sym} 520 1350 0 1 {name=l126 lab=cal0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1320 0 0 {name=M25 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1320 0 0 {name=M25 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1290 0 1 {name=l127 lab=cal0}
 C {lab_pin.sym} 760 1320 0 0 {name=l128 lab=pdb}
 C {lab_pin.sym} 800 1350 0 1 {name=l129 lab=vss}

@@ -33,9 +33,10 @@ module mash (
             dither_state <= {dither_state[13:0], dither_bit};
 
     // The dither is (1 - z^-1)(1 - z^-14) applied to the bit sequence. Its
-    // first and second running sums return to zero after every 2^15 cycles,
-    // which keeps the mean exactly at fraction / 2^15. The values span -2..+2,
-    // so the dither is held off within two codes of either end of the range.
+    // running sums come back to their start every 2^15 cycles (the third one
+    // modulo 2^15), so with an even fraction the whole modulator repeats every
+    // 2^15 cycles and any 2^15 words sum to exactly the fraction. The dither
+    // spans -2..+2 and is held off within two codes of either end.
     logic       dither_on;
     logic [2:0] dither_plus_two;
 
@@ -45,8 +46,6 @@ module mash (
         : 3'd2;
 
     // accumulators
-    // Every stage adds the previous stage's registered sum, so the carries
-    // are realigned below by delaying the first two.
     logic [14:0] sum1, sum2, sum3;
     logic        carry1, carry2, carry3;
     logic [15:0] next1, next2, next3;
@@ -83,9 +82,9 @@ module mash (
             carry3_delay <= {carry3_delay[0], carry3};
         end
 
-    // The modulator output y = c1[n-2] + c2[n-1] - c2[n-2] + c3[n] - 2 c3[n-1] + c3[n-2]
-    // lies in -3..+4. It is formed as y + 3 from inverted carries so that no
-    // term is negative.
+    // Each stage adds the registered sum of the one before, so the output is
+    // y = c1[n-2] + c2[n-1] - c2[n-2] + c3[n] - 2 c3[n-1] + c3[n-2], in -3..+4.
+    // It is formed as y + 3 from inverted carries to keep every term positive.
     assign shaped_plus_three = 3'(carry1_delay[1])
                              + 3'(carry2_delay[0]) + 3'(!carry2_delay[1])
                              + 3'(carry3) + {1'b0, !carry3_delay[0], 1'b0} + 3'(carry3_delay[1]);

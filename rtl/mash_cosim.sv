@@ -1,8 +1,7 @@
 `timescale 1ps/1ps
 
-// The model carries no delay of its own. Delays inside the Verilog stall the
-// analog time step under d_cosim, so the clock-to-output delay is set on the
-// d_cosim instance instead.
+// A delay inside the Verilog stopped the transient under d_cosim (time step
+// too small), so the clock-to-output delay is set on the d_cosim instance.
 module mash_cosim #(
     parameter int INTEGER_PART = 27,
     parameter int FRACTION = 700

@@ -5,6 +5,8 @@ module mash_tb;
     localparam int MODULUS = 1 << 15;
     localparam int HALF_PERIOD = 3333;
     localparam int INTEGER_PART = 27;
+    // The first exact window starts after two edges of reset release, three
+    // of carry pipeline fill and the output register.
     localparam int FIRST_EXACT = 6;
     localparam int WORDS = FIRST_EXACT + 4 * MODULUS;
     localparam int DUMP_WORDS = 256;

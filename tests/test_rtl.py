@@ -1,0 +1,150 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.edges import crossings
+from measure.wrdata import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+VDD = 1.2
+CYCLES = 100
+
+# model delay plus half the bridge ramp plus one sg13g2_buf_1 at tt
+DELAY_LOW = 0.40e-9
+DELAY_HIGH = 0.55e-9
+
+CLOSING = re.compile(r"^mash: (\d+) passed, (\d+) failed$", re.M)
+
+
+def make(*targets):
+    result = subprocess.run(
+        ["make", "--no-print-directory", "-C", str(ROOT), *targets],
+        capture_output=True, text=True, timeout=600,
+    )
+    return result
+
+
+def closing_counts(text):
+    found = CLOSING.findall(text)
+    assert found, "the bench printed no closing line"
+    return [int(number) for number in found[-1]]
+
+
+def test_bench_passes():
+    result = make("mash-test")
+    assert result.returncode == 0, result.stdout + result.stderr
+    passed, failed = closing_counts(result.stdout)
+    assert failed == 0 and passed >= 6
+
+
+def test_synthesis():
+    result = make("mash-synth")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_bench_catches_plain_dither(tmp_path):
+    patch = ROOT / "tests/faults/mash_plain_dither.patch"
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl/mash.sv", tmp_path / "rtl/mash.sv")
+    applied = subprocess.run(
+        ["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
+        capture_output=True, text=True,
+    )
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-Wno-timescale", "-s", "mash_tb", "-o", str(tmp_path / "tb.vvp"),
+         str(tmp_path / "rtl/mash.sv"), str(ROOT / "tests/rtl/mash_tb.sv")],
+        capture_output=True, text=True,
+    )
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, timeout=600)
+    assert run.returncode != 0
+    passed, failed = closing_counts(run.stdout)
+    assert failed >= 2
+    assert "FAIL  X = 700 sums to 700 over every 2^15 window" in run.stdout
+
+
+def inline_includes(text):
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\.include\s+(spice/\S+)", line, re.I)
+        lines.append(inline_includes((ROOT / match[1]).read_text()) if match else line)
+    return "\n".join(lines)
+
+
+def prepare_deck(folder, subcircuit, word):
+    # ngspice lowers the case of sim_args, so the model is linked in beside the deck
+    link = folder / f"mash_{word}.vvp"
+    link.symlink_to(ROOT / f"build/cosim/mash_{word}.vvp")
+    text = inline_includes((ROOT / "benches/mash_cosim.sp").read_text())
+    text = text.replace(f"$ROOT/build/cosim/mash_{word}.vvp", f"./{link.name}")
+    text, count = re.subn(r"(?m)^(xmash .*) mash$", rf"\1 {subcircuit}", text)
+    assert count == 1, "the bench has no xmash instance of mash"
+
+    title, rest = text.split("\n", 1)
+    models = [
+        f".lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    ]
+    (folder / "mash_cosim.sp").write_text("\n".join([title, *models, rest]) + "\n")
+    spiceinit = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+
+
+def words_from_bench(word):
+    rows = (ROOT / f"build/rtl/mash_{word}.txt").read_text().split("\n")
+    return [int(row.split()[1]) for row in rows if row.strip()]
+
+
+@pytest.mark.parametrize("subcircuit, word", [("mash", 700), ("mash_150", 150)])
+def test_cosim_matches_bench(tmp_path, subcircuit, word):
+    built = make("rtl", "mash-test")
+    assert built.returncode == 0, built.stdout + built.stderr
+    prepare_deck(tmp_path, subcircuit, word)
+
+    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    with open(tmp_path / "run.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", "mash_cosim.sp"], cwd=tmp_path, env=environment,
+                             stdout=log, stderr=subprocess.STDOUT, timeout=900)
+    log_text = (tmp_path / "run.log").read_text(errors="replace")
+    assert run.returncode == 0, log_text[-3000:]
+    assert not re.search(r"(?i)timestep too small|simulation\(s\) aborted|error", log_text), log_text[-3000:]
+
+    data = read_wrdata(tmp_path / "mash_cosim.txt")
+    time = data["time"]
+    bits = [data[f"v(p{index})"] for index in range(4)]
+    ref_falls = crossings(time, data["v(ref)"], VDD / 2, "fall")
+    release = crossings(time, data["v(rst_n)"], VDD / 2, "rise")
+    assert release.size == 1
+    period = np.median(np.diff(ref_falls))
+    assert abs(period - 1 / 150e6) < 1e-12
+
+    # each word is read half a period after its falling edge, as in the bench
+    edges = ref_falls[(ref_falls > release[0]) & (ref_falls + period / 2 < time[-1])]
+    assert edges.size >= CYCLES
+    sampled = []
+    for edge in edges[:CYCLES]:
+        levels = [np.interp(edge + period / 2, time, bit) for bit in bits]
+        assert all(level < 0.1 * VDD or level > 0.9 * VDD for level in levels)
+        sampled.append(sum(int(level > VDD / 2) << index for index, level in enumerate(levels)))
+    expected = words_from_bench(word)[:CYCLES]
+    assert len(set(expected)) > 3, "the bench sequence does not move"
+    assert sampled == expected
+
+    delays = []
+    for bit in bits:
+        for edge in crossings(time, bit, VDD / 2, "both"):
+            before = ref_falls[ref_falls < edge]
+            if before.size and edge > release[0]:
+                delays.append(edge - before[-1])
+    delays = np.array(delays)
+    assert delays.size > CYCLES
+    assert DELAY_LOW < delays.min() and delays.max() < DELAY_HIGH, (delays.min(), delays.max())

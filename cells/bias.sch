@@ -19,22 +19,22 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg1
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=pd}
 C {lab_pin.sym} 40 0 0 1 {name=l2 lab=pdb}
 T {power-down inverter} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=R1 w=0.5u l=194u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=R1 w=1u l=153.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 260 30 0 1 {name=l4 lab=ladder1}
-T {vref = vdd/3, 4 uA} 200 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R2 w=0.5u l=194u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vref = vdd/3, 10 uA, 1 um wide for matching} 200 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R2 w=1u l=153.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=ladder1}
 C {lab_pin.sym} 520 30 0 1 {name=l6 lab=vref}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R3 w=0.5u l=194u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R3 w=1u l=153.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 1 {name=l7 lab=vref}
 C {lab_pin.sym} 780 30 0 1 {name=l8 lab=ladder0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 lab=ladder0}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=pdb}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vss}
-T {0.3 kohm, 0.2% of vref} 980 50 0 0 0.2 0.2 {}
+T {80 ohm, 0.1% of vref} 980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l14 lab=tail_bias}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 190 0 1 {name=l17 lab=tail_bias}
 C {lab_pin.sym} -20 220 0 0 {name=l18 lab=pdb}
 C {lab_pin.sym} 20 250 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l20 lab=vss}
-T {long channel as load, about 2 uA} -60 270 0 0 0.2 0.2 {}
+T {long channel as load, about 4 uA} -60 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 240 220 0 0 {name=l22 lab=pdb}
@@ -56,23 +56,23 @@ C {lab_pin.sym} 540 190 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 500 220 0 0 {name=l26 lab=tail_bias}
 C {lab_pin.sym} 540 250 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 540 220 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=M6 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=M6 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 760 220 0 0 {name=l30 lab=vr}
 C {lab_pin.sym} 800 250 0 1 {name=l31 lab=amp}
 C {lab_pin.sym} 800 220 0 1 {name=l32 lab=vdd}
 T {n-well at vdd to block a drain diode path in power-down} 720 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=M7 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=M7 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 1020 220 0 0 {name=l34 lab=vref}
 C {lab_pin.sym} 1060 250 0 1 {name=l35 lab=pg}
 C {lab_pin.sym} 1060 220 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M8 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 1 {name=l37 lab=amp}
 C {lab_pin.sym} 1280 220 0 0 {name=l38 lab=amp}
 C {lab_pin.sym} 1320 250 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1320 220 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l41 lab=pg}
 C {lab_pin.sym} -20 440 0 0 {name=l42 lab=amp}
 C {lab_pin.sym} 20 470 0 1 {name=l43 lab=vss}
@@ -86,7 +86,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 440 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 s
 C {lab_pin.sym} 520 410 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 520 470 0 1 {name=l50 lab=pg}
 T {dominant pole, 0.6 pF} 460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=M11 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=M11 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 760 440 0 0 {name=l52 lab=pg}
 C {lab_pin.sym} 800 470 0 1 {name=l53 lab=source0}
@@ -114,7 +114,7 @@ T {cascode gate filter} 460 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 630 0 1 {name=l67 lab=pc}
 C {lab_pin.sym} 780 690 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=M13 l=2u w=8u ng=2 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=M13 l=4u w=16u ng=4 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1020 660 0 0 {name=l70 lab=pg}
 C {lab_pin.sym} 1060 690 0 1 {name=l71 lab=source_vco}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1320 630 0 1 {name=l73 lab=source_vco}
 C {lab_pin.sym} 1280 660 0 0 {name=l74 lab=pc}
 C {lab_pin.sym} 1320 690 0 1 {name=l75 lab=ib_vco}
 C {lab_pin.sym} 1320 660 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=M15 l=2u w=8u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=M15 l=4u w=16u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} -20 880 0 0 {name=l78 lab=pg}
 C {lab_pin.sym} 20 910 0 1 {name=l79 lab=source_cp}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 280 850 0 1 {name=l81 lab=source_cp}
 C {lab_pin.sym} 240 880 0 0 {name=l82 lab=pc}
 C {lab_pin.sym} 280 910 0 1 {name=l83 lab=ib_cp}
 C {lab_pin.sym} 280 880 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=M17 l=2u w=8u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=M17 l=4u w=16u ng=4 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 850 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 500 880 0 0 {name=l86 lab=pg}
 C {lab_pin.sym} 540 910 0 1 {name=l87 lab=source_cml1}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 800 850 0 1 {name=l89 lab=source_cml1}
 C {lab_pin.sym} 760 880 0 0 {name=l90 lab=pc}
 C {lab_pin.sym} 800 910 0 1 {name=l91 lab=ib_cml1}
 C {lab_pin.sym} 800 880 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=M19 l=2u w=8u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=M19 l=4u w=16u ng=4 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 850 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1020 880 0 0 {name=l94 lab=pg}
 C {lab_pin.sym} 1060 910 0 1 {name=l95 lab=source_cml2}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1320 850 0 1 {name=l97 lab=source_cml2}
 C {lab_pin.sym} 1280 880 0 0 {name=l98 lab=pc}
 C {lab_pin.sym} 1320 910 0 1 {name=l99 lab=ib_cml2}
 C {lab_pin.sym} 1320 880 0 1 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M21 l=2u w=8u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M21 l=4u w=16u ng=4 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l102 lab=pg}
 C {lab_pin.sym} 20 1130 0 1 {name=l103 lab=source_cml3}

@@ -17,7 +17,7 @@ C {ipin.sym} -200 360 0 0 {name=p10 lab=vhi}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=52.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=zero}
-T {R1 13.6 kohm, bias resistor geometry} -60 50 0 0 0.2 0.2 {}
+T {R1 13.6 kohm, bias resistor width} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C1 model=cap_cmim w=24.95u l=24.95u m=40 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=zero}
 C {lab_pin.sym} 260 30 0 1 {name=l4 lab=vss}

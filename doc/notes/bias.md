@@ -2,9 +2,9 @@
 
 ## Design
 
-The bias cell forces a fraction of the supply across an rppd resistor and mirrors the resulting current to every consumer. A ladder of three equal rppd segments sets vref = vdd/3. A PMOS-input error amplifier drives the gate line `pg` of a 10 µA reference PMOS, whose current flows through a diode-connected cascode into the reference resistor (three 13.3 kΩ segments of the loop filter's R1 geometry, w = 1 µm). The amplifier holds the top of that resistor (`vr`) at vref, so every unit current is vdd/(3 R). Because R1 is the same material and width, the product of pump current and R1 depends on the supply and the mirror ratios only.
+The bias cell forces a fraction of the supply across an rppd resistor and mirrors the resulting current to every consumer. A ladder of three equal rppd segments (w = 1 µm, 10 µA) sets vref = vdd/3. A PMOS-input error amplifier drives the gate line `pg` of a 10 µA reference PMOS, whose current flows through a diode-connected cascode into the reference resistor (three 13.3 kΩ segments of the loop filter's R1 width, w = 1 µm). The amplifier holds the top of that resistor (`vr`) at vref, so every unit current is vdd/(3 R). Because R1 is the same material and width, the product of pump current and R1 depends only on the supply, the amplifier offset and the mirror ratios.
 
-Each output is a unit PMOS (w = 8 µm, l = 2 µm) in multiples with a cascode (l = 0.5 µm). The cascode gates take `vr` through an RC filter, which puts the mirror devices at the same drain voltage as the reference device, so the ratios hold to 0.25% over a 0.4 to 0.7 V output. The amplifier tail is biased from a long-channel NMOS driven by the inverted `pd`, independently of `pg`, so the core has no zero-current state and needs no start-up circuit.
+Each output is a unit PMOS (w = 16 µm, l = 4 µm) in multiples with a cascode (w = 8 µm, l = 0.5 µm). The cascode gates take `vr` through an RC filter, which puts the mirror devices at the same drain voltage as the reference device, so the ratios hold to 0.25% over a 0.4 to 0.7 V output. The amplifier tail is biased from a long-channel NMOS driven by the inverted `pd`, independently of `pg`, so the core has no zero-current state and needs no start-up circuit.
 
 `vmid` is the source of an NMOS diode (w = 2 µm, l = 2 µm, bulk at vss) hanging from vdd with about 15 µA to vss. It follows vdd minus the threshold with the same body bias as the varactors. `vlo` and `vhi` are taps of a four-segment ladder (40 µA), so they scale with vdd. The ladder current is set by the filter's preset time, not by accuracy.
 
@@ -23,34 +23,40 @@ Every current output sources into the consumer's own diode-connected NMOS. The t
 
 ## Results
 
-From `signoff sim signoff/achillea.toml bias --corner tt,slow,fast` on the schematic (benches/bias.sp). Outputs are held at 0.5 V. The product of the pump current (5 × ib_cp) and a bench copy of R1 (w = 1 µm, l = 52.35 µm) is 1360 mV when both are nominal.
+From `signoff sim -j 1 signoff/achillea.toml bias --corner tt,slow,fast` on the schematic (benches/bias.sp). Outputs are held at 0.5 V. The product of the pump current (5 × ib_cp) and a bench copy of R1 (w = 1 µm, l = 52.35 µm) is 1360 mV when both are nominal.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| ib_vco (µA) | 101.2 | 85.6 | 119.6 |
-| ib_cp (µA) | 20.24 | 17.13 | 23.92 |
-| ib_cml1..3 (µA) | 50.6 | 42.8 | 59.8 |
-| V across R (V) | 0.402 | 0.382 | 0.424 |
-| I_cp R1 (mV) | 1368 | 1299 | 1443 |
+| ib_vco (µA) | 101.1 | 85.6 | 119.3 |
+| ib_cp (µA) | 20.22 | 17.11 | 23.87 |
+| ib_cml1..3 (µA) | 50.5 | 42.8 | 59.7 |
+| V across R (V) | 0.402 | 0.382 | 0.423 |
+| I_cp R1 (mV) | 1367 | 1297 | 1440 |
 | vlo, vmid, vhi (V) | 0.302, 0.604, 0.901 | 0.287, 0.529, 0.856 | 0.317, 0.684, 0.946 |
-| output change 0.4 to 0.7 V (%) | 0.08 | 0.23 | 0.05 |
-| power with outputs (mW) | 0.427 | 0.338 | 0.538 |
-| own supply current (µA) | 82 | 65 | 104 |
-| supply current, pd high (µA) | 0.001 | 0.020 | 0.001 |
-| start-up from a 1 µs supply ramp (µs) | 0.91 | 1.01 | 0.97 |
-| wake-up from pd (µs) | 0.15 | 0.28 | 0.08 |
+| output change 0.4 to 0.7 V (%) | 0.06 | 0.21 | 0.03 |
+| power with outputs (mW) | 0.434 | 0.344 | 0.546 |
+| own supply current (µA) | 88 | 70 | 111 |
+| supply current, pd high (µA) | 0.002 | 0.032 | 0.001 |
+| start-up from a 1 µs supply ramp (µs) | 1.26 | 1.53 | 1.05 |
+| wake-up from pd (µs) | 0.45 | 0.88 | 0.24 |
 
-The absolute currents move with the rppd sheet resistance (±10%) and the supply (±5%). I_cp R1 stays within -4.5% and +6.1% of nominal, which leaves about 2% for the pump's own mirror within the ±8% that the loop budget allows. The delivered currents alone take 0.33 mW at tt, so the cell is above the 0.3 mW estimate. Of its own 82 µA, the calibration ladder takes 40 µA and the replica 15 µA.
+The absolute currents move with the rppd sheet resistance (±10%) and the supply (±5%). I_cp R1 stays within -4.6% and +5.8% of nominal. The same deck run stand-alone at the crossings gives 1292 mV at ss, 1.14 V, -40 °C and 1310 mV at ff, 1.14 V, 125 °C.
+
+A mismatch run of 12 samples at tt (`--samples 12`) gives a sigma of 0.43% on ib_cp, 0.38% on ib_vco, 1.1 mV on `vr` and 0.43% on I_cp R1, the last including the mismatch of the bench's R1. This leaves about 1% of the ±8% loop budget for the pump's own mirror at three sigma on the fast corner.
+
+A 30 mV supply step at tt moves ib_cp by 2.5%, as intended for a current proportional to vdd, and is within 10 nA of its final value 0.2 µs after the step, with no ringing (stand-alone transient, not part of the bench).
+
+The delivered currents alone take 0.33 mW at tt, so the cell is above the 0.3 mW estimate. Of its own 88 µA, the calibration ladder takes 40 µA, the replica 15 µA and the reference ladder 10 µA.
 
 ## Failures met
 
-- vlo read 0.305 V at tt once the ladder carried 40 µA. Cause: the 4 µm power-down switch at the foot of the ladder. Fix: 10 µm switch, vlo 0.302 V.
-
 - Supply current of 10 µA with pd high at the slow corner. Cause: the pair's n-well sat at the tail node, and pulling `pg` to vdd forward-biased the drain junction of the pair into the mirror load. Fix: n-well of the pair tied to vdd.
-- Error-amplifier offset of 6 to 13 mV (up to 3% of V). Cause: the load's diode side sat at 0.38 V against 0.6 V on `pg`. Fix: load l = 4 µm and w = 1 µm lifts the diode side to about 0.5 V, pair l = 2 µm. The offset is now -0.9 to +5 mV over the corners and the crossings.
+- Error-amplifier offset of 6 to 13 mV (up to 3% of V). Cause: the load's diode side sat at 0.38 V against 0.6 V on `pg`. Fix: long, narrow load devices lift the diode side to about 0.5 V. The offset is now -0.3 to +4.5 mV over the corners and the crossings.
+- Mismatch sigma of 0.84% on ib_cp and 2.3 mV on `vr` with a 0.5 µm wide reference ladder, a 10/2 µm pair, a 1/4 µm load and 8/2 µm mirror units. Fix: ladder 1 µm wide, pair 20/2 µm, load 2/8 µm, units 16/4 µm. Sigma is now 0.43% and 1.1 mV.
+- vref 2 mV high after the ladder was widened. Cause: the 2 µm power-down switch at the ladder foot against 40 kΩ segments. Fix: 8 µm switch. The same fault on the 40 µA calibration ladder (vlo 0.305 V) was fixed with a 10 µm switch.
 - vmid at 0.545 V at tt with a replica of w = 1 µm, l = 1.5 µm. Fix: w = 2 µm, l = 2 µm gives 0.604 V.
 - Figures printed as `bias.NAME = value` were not read by signoff, whose value pattern takes a bare name and prefixes the bench's. Fix: the deck prints bare names.
 
 ## Not run
 
-No mismatch run, no noise analysis of the output currents, and no loop-stability (AC) analysis of the error amplifier beyond the start-up and wake-up transients. The crossings (slow and cold, fast and hot at low supply) were run only as operating points while sizing the amplifier.
+No noise analysis of the output currents, no AC loop-gain analysis of the error amplifier (only the supply-step, start-up and wake-up transients), and no mismatch run at the slow or fast corner.

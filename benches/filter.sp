@@ -18,19 +18,24 @@ xcal cal low vdd 0 sg13g2_inv_1
 xcal_n cal_n vdd vdd 0 sg13g2_inv_1
 xsel_n sel_n low vdd 0 sg13g2_inv_1
 
-* preset from vlo to vhi, the oscillator's control input estimated at 0.3 pF
+* preset from vlo to vhi
+* each filter drives an oscillator core whose tank nodes are held at vdd
 xpreset vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
-cvco vctrl 0 0.3p
+xvco vdd 0 vdd vdd vctrl vco_bias vco_core
+ivco vdd vco_bias 100u
 
 * preset from vhi down to vmid
 xdown vdd 0 down_in down_vctrl cal low sel0 vlo vmid vhi lpf
-cvco_down down_vctrl 0 0.3p
+xvco_down vdd 0 vdd vdd down_vctrl vco_bias_down vco_core
+ivco_down vdd vco_bias_down 100u
 
 * impedance, switch off
 xac vdd 0 ac_in ac_vctrl cal_n sel_n sel_n vlo vmid vhi lpf
-cvco_ac ac_vctrl 0 0.3p
+xvco_ac vdd 0 vdd vdd ac_vctrl vco_bias_ac vco_core
+ivco_ac vdd vco_bias_ac 100u
 iac 0 ac_in dc 0 ac 1
-lhold ac_in vmid 1e6
+* the hold conductance is taken out of the measured admittance below
+rhold ac_in vmid 10meg
 
 * leakage with the switch off, at both ends of the control range
 xleak_lo vdd 0 leak_lo leak_lo_vctrl cal_n sel_n sel_n vlo vmid vhi lpf
@@ -69,15 +74,15 @@ echo "z_1mhz_kohm = $&z_1mhz"
 echo "phase_1mhz_deg = $&phase_1mhz"
 
 * poles of vctrl over the input current: roots of a0 + a1 s + a2 s^2
-ac lin 1 1k 1k
+ac lin 1 10k 10k
 let s = 2 * pi * frequency * j(1)
-let reduced = (1 + s * $tau_zero) * (1 + s * $tau_third) / (s * v(ac_in))
+let reduced = (1 + s * $tau_zero) * (1 + s * $tau_third) * (1 / v(ac_in) - 1e-7) / s
 let a0 = real(reduced)
 set a0 = $&a0
 ac lin 1 3meg 3meg
 let omega = 2 * pi * real(frequency)
 let s = omega * j(1)
-let reduced = (1 + s * $tau_zero) * (1 + s * $tau_third) / (s * v(ac_in))
+let reduced = (1 + s * $tau_zero) * (1 + s * $tau_third) * (1 / v(ac_in) - 1e-7) / s
 let a1 = imag(reduced) / omega
 let a2 = ($a0 - real(reduced)) / omega^2
 let root = sqrt(a1^2 - 4 * $a0 * a2)

@@ -26,10 +26,10 @@ C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C2 model=cap_cmim w=31.57u l=31.57u m
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=in}
 C {lab_pin.sym} 520 30 0 1 {name=l6 lab=vss}
 T {C2 1.5 pF} 460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R3 w=1u l=21.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R3 w=1u l=17.98u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 1 {name=l7 lab=in}
 C {lab_pin.sym} 780 30 0 1 {name=l8 lab=vctrl}
-T {R3 5.74 kohm with 0.3 pF of oscillator load} 720 50 0 0 0.2 0.2 {}
+T {R3 4.72 kohm, 0.7 pF of varactors on vctrl} 720 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C3 model=cap_cmim w=31.57u l=31.57u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l9 lab=vctrl}
 C {lab_pin.sym} 1040 30 0 1 {name=l10 lab=vss}

@@ -40,7 +40,7 @@ The preset settles with a time constant of about 0.3 µs, set mostly by the 5.6 
 
 ## Results
 
-From `signoff sim signoff/achillea.toml filter --corner tt,slow,fast` on the schematics of lpf and bias (benches/filter.sp). Each filter in the deck drives a vco_core whose tank nodes are tied to vdd and whose tail is off, so `vctrl` sees the varactors at their DC bias. The AC figures use a current into `in` with the switch off and `in` held at vmid through 10 MΩ, whose conductance is subtracted from the measured admittance. The zero and the R3 C3 corner are the -45° points of `zero`/`in` and `vctrl`/`in`. The two poles of the transimpedance from `in` current to `vctrl` are the roots of a0 + a1 s + a2 s², whose coefficients come from the AC response at 1 kHz and 3 MHz once both branch time constants are divided out. Settling is the time from the select edge (`cal` high) until both `zero` and `vctrl` are within 6 mV of the final level (vlo to vhi), or `zero` is within 6 mV of vmid (vhi to vmid).
+From `signoff sim signoff/achillea.toml filter --corner tt,slow,fast` on the schematics of lpf and bias (benches/filter.sp). Each filter in the deck drives a vco_core whose tank nodes are tied to vdd and whose bias input takes 100 µA from a bench source, so `vctrl` sees the varactors at their DC bias. The AC figures use a current into `in` with the switch off and `in` held at vmid through 10 MΩ, whose conductance is subtracted from the measured admittance. The zero and the R3 C3 corner are the -45° points of `zero`/`in` and `vctrl`/`in`. The two poles of the transimpedance from `in` current to `vctrl` are the roots of a0 + a1 s + a2 s², whose coefficients come from the AC response at 10 kHz and 3 MHz once both branch time constants are divided out. Settling is the time from the select edge (`cal` high) until both `zero` and `vctrl` are within 6 mV of the final level (vlo to vhi), or `zero` is within 6 mV of vmid (vhi to vmid).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -63,10 +63,10 @@ The corners move R and C together (rppd 234 to 286 Ω/sq, cap_cmim ±10%), so th
 
 - The op-point leakage read 127 to 400 nA, and changed with unrelated instances. Cause: the AC instance in the same deck held its input with a 1 TΩ resistor, which left an ill-conditioned operating point. Fix: a 10 MΩ hold, taken out of the admittance in the pole computation. The leakage now reads 8 pA at tt.
 - The transient stopped at 50 ps with a time step too small on `vmid` at ff, 1.14 V, 125 °C, while the AC input was held by a 1 MH inductor. Removing any one instance made it pass, so the inductor was replaced by the resistor above. A 1 GΩ hold was also tried and moved the AC bias point by 52 mV, because the varactors leak about 50 pA into `vctrl`.
-- Preset settling was 3.05 µs at tt with a 16 µA ladder and gates of 2/4 µm. Fix: ladder current raised to 40 µA (5.6 kΩ at the taps) and the gates doubled. Settling is 1.26 µs at tt and 1.61 µs at the slow corner.
+- Preset settling was 3.05 µs at tt with a 16 µA ladder and gates of 2/4 µm. Fix: ladder current raised to 40 µA (5.6 kΩ at the taps) and the gates doubled. Settling is 1.27 µs at tt and 1.62 µs at the slow corner.
 - The R3 C3 corner was 12.2 MHz with R3 = 7.07 kΩ once an estimated 0.3 pF oscillator load and the wire load were added, and the estimate proved low once vco_core existed (0.71 pF at 0.6 V). Fix: the bench loads `vctrl` with vco_core itself and R3 = 4.72 kΩ.
 - ngspice's pole-zero analysis gave the zero but stopped at its iteration limit on the poles. The bench computes the poles from the AC response instead.
 
 ## Not run
 
-No .noise of R1 and R3, no mismatch run, no transient with the pump attached or with `cal` opening during operation (the channel charge of one gate is about 3 fC, 0.1 mV on C1), and no run with the oscillator running, whose large swing changes the varactors' average capacitance on `vctrl`.
+No .noise of R1 and R3, no mismatch run, no transient with the pump attached or with `cal` opening during operation (the channel charge of one gate is a few fC, below 0.2 mV on C1), and no run with the oscillator running, whose large swing changes the varactors' average capacitance on `vctrl`.

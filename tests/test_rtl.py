@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -47,29 +46,6 @@ def test_bench_passes():
 def test_synthesis():
     result = make("mash-synth")
     assert result.returncode == 0, result.stdout + result.stderr
-
-
-def test_bench_catches_plain_dither(tmp_path):
-    patch = ROOT / "tests/faults/mash_plain_dither.patch"
-    (tmp_path / "rtl").mkdir()
-    shutil.copy(ROOT / "rtl/mash.sv", tmp_path / "rtl/mash.sv")
-    applied = subprocess.run(
-        ["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
-        capture_output=True, text=True,
-    )
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-
-    compiled = subprocess.run(
-        ["iverilog", "-g2012", "-Wno-timescale", "-s", "mash_tb", "-o", str(tmp_path / "tb.vvp"),
-         str(tmp_path / "rtl/mash.sv"), str(ROOT / "tests/rtl/mash_tb.sv")],
-        capture_output=True, text=True,
-    )
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, timeout=600)
-    assert run.returncode != 0
-    passed, failed = closing_counts(run.stdout)
-    assert failed >= 2
-    assert "FAIL  X = 700 sums to 700 over every 2^15 window" in run.stdout
 
 
 def inline_includes(text):

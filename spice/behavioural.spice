@@ -22,7 +22,11 @@ bdist dist vss v = (({fc}*(time-{delay}) + v(phi,vss) + {phi0} - nint(v(next,vss
 * edge and output
 bedge edge vss v = 0.5*(1 + tanh(v(dist,vss)/{width}))
 bout raw vss v = v(vdd,vss)*v(edge,vss)
-xbuf fdiv raw vdd vss sg13g2_buf_2
+* The edge is passed through a 10 ps RC with a large capacitor, because its
+* charge is what holds the time step small enough to place the edge within 0.1 ps.
+rrender raw rendered 1
+crender rendered vss 10p
+xbuf fdiv rendered vdd vss sg13g2_buf_2
 
 * update windows timed from the edge
 aedge [edge] [fired] div_adc
@@ -54,4 +58,19 @@ rnext next vss 1e15
 .model div_dly200 d_buffer(rise_delay=200p fall_delay=200p)
 .model div_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model div_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p)
+.ends
+
+* retiming flops of the divider word, clocked by fdiv
+* They start at 11 (a division by 27), the word that the modulator holds in reset.
+.subckt phase_retime vdd vss clk d0 d1 d2 d3 q0 q1 q2 q3
+ain [clk d0 d1 d2 d3] [clk_d d0_d d1_d d2_d d3_d] retime_adc
+aq0 d0_d clk_d null null q0_d q0_n retime_one
+aq1 d1_d clk_d null null q1_d q1_n retime_one
+aq2 d2_d clk_d null null q2_d q2_n retime_zero
+aq3 d3_d clk_d null null q3_d q3_n retime_one
+aout [q0_d q1_d q2_d q3_d] [q0 q1 q2 q3] retime_dac
+.model retime_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model retime_one d_dff(clk_delay=150p set_delay=150p reset_delay=150p rise_delay=1p fall_delay=1p ic=1)
+.model retime_zero d_dff(clk_delay=150p set_delay=150p reset_delay=150p rise_delay=1p fall_delay=1p ic=0)
+.model retime_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p)
 .ends

@@ -1,0 +1,381 @@
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from measure.edges import crossings, edge_times  # noqa: E402
+from measure.lock import judge_lock  # noqa: E402
+from measure.phase import edges_inside, pair_edges  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+
+F_REF = 150e6
+T_REF = 1 / F_REF
+N_FRAC = 27 + 700 / 2**15
+F_VCO = N_FRAC * F_REF
+T_OFF = 0.2 * T_REF
+SETTLE_LAG = T_OFF + 0.5e-9
+CHECK_LAG = 0.5e-9
+SETTLE_STOP = 2.7e-6
+CHECK_CYCLES = 10
+REF_START = 1e-9
+# the reference's two kit inverters, 50% to 50%
+REF_CHAIN = 0.05e-9
+WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
+BANDS = 16
+
+SPICE_FILES = ["spice/behavioural.spice", "spice/mash.spice", "spice/coil.spice",
+               "spice/vco.spice", "spice/mmd.spice"]
+COSIM_MODELS = ["build/cosim/mash_700.vvp"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def environment():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run through signoff sim or make loop")
+    settings = {name: os.environ[name] for name in needed}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(settings[name]).is_file():
+            raise BenchError(f"{name} names {settings[name]}, which does not exist")
+    settings["mode"] = os.environ.get("LOOP_RUN", "ci")
+    if settings["mode"] not in ("ci", "full"):
+        raise BenchError(f"LOOP_RUN must be ci or full, not {settings['mode']}")
+    return settings
+
+
+def spiceinit():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    lines = []
+    for line in (kit / "libs.tech/ngspice/.spiceinit").read_text().splitlines():
+        if line.strip().startswith("osdi"):
+            lines.append(line.replace("$PDK_ROOT/$PDK", str(kit)))
+    if len(lines) < 4:
+        raise BenchError("the kit's .spiceinit has fewer osdi lines than expected")
+    lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
+    lines.append("set num_threads=1")
+    return "\n".join(lines) + "\n"
+
+
+def spice_text(path):
+    text = (ROOT / path).read_text()
+    # the co-simulation models are linked into each run folder
+    return text.replace("$ROOT/build/cosim/", "")
+
+
+class Runner:
+    def __init__(self, settings):
+        self.settings = settings
+        self.folder = Path(settings["SIGNOFF_DIR"])
+        self.init = spiceinit()
+        self.header = Path(settings["SIGNOFF_HEADER"]).read_text()
+        self.cells = Path(settings["SIGNOFF_NETLIST"]).read_text()
+        self.spice = "\n".join(spice_text(path) for path in SPICE_FILES)
+
+    def deck(self, template, values):
+        text = (ROOT / "benches" / template).read_text()
+        for key, value in values.items():
+            text = text.replace(f"@{key}@", str(value))
+        left = re.findall(r"@\w+@", text)
+        if left:
+            raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+        title, body = text.split("\n", 1)
+        return "\n".join([title, self.header, self.cells, self.spice, body])
+
+    def run(self, name, template, values, timeout=3600):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(self.init)
+        for model in COSIM_MODELS:
+            source = ROOT / model
+            if not source.is_file():
+                raise BenchError(f"{model} is missing: run make rtl")
+            link = folder / source.name
+            if link.is_symlink() or link.exists():
+                link.unlink()
+            link.symlink_to(source)
+        (folder / "deck.sp").write_text(self.deck(template, values))
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                  text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
+        log = done.stdout + done.stderr
+        (folder / "run.log").write_text(log)
+        errors = [line for line in log.splitlines()
+                  if line.lower().startswith("error") or "simulation(s) aborted" in line]
+        if done.returncode != 0 or errors:
+            detail = errors[0] if errors else f"exit status {done.returncode}"
+            raise BenchError(f"{name}: ngspice failed ({detail}); see {folder / 'run.log'}")
+        return folder, log
+
+
+def parallel(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def band_nodes(band):
+    # a bit is set by an inverter fed from the inverted supply
+    return {f"b{bit}": "bandn" if (band >> bit) & 1 else "bandsrc" for bit in range(4)}
+
+
+def oscillator(runner, band, control):
+    values = {"vc": control, **band_nodes(band)}
+    name = f"vco_b{band}_{control:.2f}".replace(".", "p")
+    _, log = runner.run(name, "loop_vco.sp", values, timeout=900)
+    found = re.findall(r"^oscillator_hz\s+(\S+)", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{name}: no frequency printed")
+    frequency = float(found[0])
+    if not 3e9 < frequency < 5.5e9:
+        raise BenchError(f"{name}: {frequency:.4g} Hz is outside any band")
+    return frequency
+
+
+def fit_oscillator(runner):
+    # 1/f^2 is close to linear in the band code, so two bands point at the one to fit
+    low, high = parallel([lambda: oscillator(runner, 0, 0.6), lambda: oscillator(runner, BANDS - 1, 0.6)])
+    if not low < F_VCO < high:
+        raise BenchError(f"target {F_VCO / 1e9:.4f} GHz outside bands 0 to 15 at 0.6 V "
+                         f"({low / 1e9:.4f} to {high / 1e9:.4f} GHz)")
+    position = (low**-2 - F_VCO**-2) / (low**-2 - high**-2) * (BANDS - 1)
+    band = int(np.clip(np.round(position), 0, BANDS - 1))
+    controls = np.array([0.45, 0.6, 0.75])
+    for _ in range(3):
+        points = np.array(parallel([lambda v=v: oscillator(runner, band, v) for v in controls]))
+        k2, k1, f0 = np.polyfit(controls - 0.6, points, 2)
+        if k1 <= 0:
+            raise BenchError(f"band {band}: frequency falls with control voltage")
+        roots = np.roots([k2, k1, f0 - F_VCO]) if k2 else np.array([-(f0 - F_VCO) / k1])
+        roots = roots[np.isreal(roots)].real + 0.6
+        if roots.size == 0:
+            raise BenchError(f"band {band}: no control voltage gives the target")
+        lock = roots[np.argmin(np.abs(roots - 0.6))]
+        if 0.45 <= lock <= 0.75:
+            return {"band": band, "f0": f0, "k1": k1, "k2": k2, "v0": 0.6, "vlock": lock,
+                    "kvco": k1 + 2 * k2 * (lock - 0.6), "points": points}
+        band += 1 if lock > 0.75 else -1
+        if not 0 <= band < BANDS:
+            break
+    raise BenchError(f"no band locks within 0.45 to 0.75 V (last try {lock:.3f} V)")
+
+
+def edges(data, name, vdd):
+    if name not in data:
+        raise BenchError(f"no column {name} in the run's record")
+    return edge_times(data["time"], data[name], vdd)
+
+
+def modulator_error(fdiv, count):
+    # division counts from the divider periods, accumulated against the mean
+    periods = np.diff(fdiv) * F_VCO
+    counts = np.round(periods)
+    if np.any(np.abs(periods - counts) > 0.25) or np.any((counts < 23) | (counts > 31)):
+        raise BenchError("a divider period is not a whole count of 23 to 31 oscillator periods")
+    error = np.concatenate(([0.0], np.cumsum(counts - N_FRAC) / F_VCO))
+    if error.size < count:
+        raise BenchError(f"{error.size} divider edges for {count} reference edges")
+    return error[:count]
+
+
+def judge(record, vdd, run):
+    data = read_wrdata(record)
+    stop = data["time"][-1]
+    ref = edges_inside(edges(data, "v(ref)", vdd), T_REF, stop)
+    fdiv = edges(data, "v(fdiv)", vdd)
+    pairs = pair_edges(ref, fdiv, T_REF)
+    if pairs.unpaired.size:
+        first = pairs.unpaired[0]
+        raise BenchError(f"{run}: reference edge {first} has no single divider edge")
+    if pairs.fdiv_index[0] != 0 or np.any(np.diff(pairs.fdiv_index) != 1):
+        raise BenchError(f"{run}: divider edges do not follow the reference one for one")
+    error = modulator_error(fdiv, ref.size)
+    return judge_lock(ref, fdiv, T_REF, modulator_error=error)
+
+
+def transistor_values(fit, start, stop, save, output, tmax="5p"):
+    values = {"tref0": f"{start:.6g}", "vlock": f"{fit['vlock']:.5f}", "tstop": f"{stop:.6g}",
+              "tmax": tmax, "save": save, "output": output}
+    values.update(band_nodes(fit["band"]))
+    return values
+
+
+def probe(runner, fit):
+    # first divider edge from the preset state, with the reference held back
+    save = "v(fdiv) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) v(xmmd.c3) v(xmmd.f0p) v(xmmd.f0n)"
+    values = transistor_values(fit, 1e-6, 14e-9, save, "probe.txt")
+    folder, _ = runner.run("probe", "loop_lock.sp", values, timeout=1800)
+    data = read_wrdata(folder / "probe.txt")
+    vdd = float(runner.settings["SIGNOFF_VDD"])
+    fdiv = edges(data, "v(fdiv)", vdd)
+    if fdiv.size < 2:
+        raise BenchError("probe: fewer than two divider edges in 14 ns")
+    return fdiv[0], divider_delay(data, fdiv[1:], vdd)
+
+
+def last_before(times, limit, span):
+    chosen = times[(times <= limit) & (times > limit - span)]
+    if chosen.size == 0:
+        raise BenchError(f"no edge within {span * 1e12:.0f} ps before {limit * 1e9:.3f} ns")
+    return chosen[-1]
+
+
+def divider_delay(data, fdiv, vdd):
+    # back through the ripple chain to the input edge that set each output edge
+    time = data["time"]
+    clock = data["v(clkp)"] - data["v(clkn)"]
+    first = data["v(xmmd.f0p)"] - data["v(xmmd.f0n)"]
+    rising = {name: edge_times(time, data[f"v(xmmd.{name})"], vdd) for name in ("c1", "c2", "c3")}
+    clock_edges = crossings(time, clock, 0.0)
+    first_edges = crossings(time, first, 0.0)
+    delays = []
+    for edge in fdiv:
+        c3 = last_before(rising["c3"], edge, 800e-12)
+        c2 = last_before(rising["c2"], c3, 600e-12)
+        c1 = last_before(rising["c1"], c2, 350e-12)
+        f0 = last_before(first_edges, c1, 250e-12)
+        start = last_before(clock_edges, f0, 0.7 / F_VCO)
+        delays.append(edge - start)
+    return float(np.mean(delays))
+
+
+def settle(runner, fit, delay):
+    values = {key: f"{fit[key]:.9g}" for key in ("f0", "k1", "k2", "v0", "vlock")}
+    first = REF_START + REF_CHAIN + SETTLE_LAG
+    values.update(divdelay=f"{delay:.4g}", tfirst=f"{first:.6g}", tstop=f"{SETTLE_STOP:.4g}")
+    folder, log = runner.run("settle", "loop_settle.sp", values, timeout=3 * 3600)
+    return folder / "settle.txt"
+
+
+def whole(runner, fit, first):
+    save = "v(ref) v(fdiv) v(vctrl)"
+    start = first - SETTLE_LAG - REF_CHAIN
+    values = transistor_values(fit, start, SETTLE_STOP, save, "whole.txt", tmax="20p")
+    folder, _ = runner.run("whole", "loop_lock.sp", values, timeout=48 * 3600)
+    return folder / "whole.txt"
+
+
+def check(runner, fit, first, sign):
+    # ten cycles on transistors from lock, the first divider edge moved by sign * CHECK_LAG
+    save = "v(ref) v(fdiv) v(clkp) v(clkn) v(p0) v(p1) v(p2) v(p3) v(vctrl) i(vpump)"
+    name = "check_lag" if sign > 0 else "check_lead"
+    start = first - T_OFF - sign * CHECK_LAG - REF_CHAIN
+    stop = start + (CHECK_CYCLES + 0.5) * T_REF
+    values = transistor_values(fit, start, stop, save, f"{name}.txt")
+    folder, _ = runner.run(name, "loop_lock.sp", values, timeout=3 * 3600)
+    data = read_wrdata(folder / f"{name}.txt")
+    vdd = float(runner.settings["SIGNOFF_VDD"])
+    ref = edges(data, "v(ref)", vdd)
+    fdiv = edges(data, "v(fdiv)", vdd)
+    if ref.size < CHECK_CYCLES or fdiv.size < CHECK_CYCLES:
+        raise BenchError(f"{name}: {ref.size} reference and {fdiv.size} divider edges")
+    lag = fdiv[0] - ref[0]
+    charge = cycle_charge(data, ref[0])
+    miscounts = count_errors(data, fdiv, vdd)
+    return {"lag": lag, "charge": charge, "miscounts": miscounts, "cycles": fdiv.size - 1}
+
+
+def cycle_charge(data, ref_edge):
+    time = data["time"]
+    current = data["i(vpump)"]
+    inside = (time >= ref_edge - 0.5e-9) & (time <= ref_edge + T_REF - 0.5e-9)
+    if np.count_nonzero(inside) < 100:
+        raise BenchError("too few points in the first reference cycle")
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def count_errors(data, fdiv, vdd):
+    # oscillator periods in each division cycle against 16 + the word loaded at its start
+    time = data["time"]
+    clock = crossings(time, data["v(clkp)"] - data["v(clkn)"], 0.0)
+    if clock.size < 100:
+        raise BenchError("no divider input clock in the record")
+    period = np.median(np.diff(clock))
+    errors = 0
+    for start, stop in zip(fdiv[:-1], fdiv[1:]):
+        sample = start + 1e-9
+        word = sum(int(np.interp(sample, time, data[f"v(p{bit})"]) > vdd / 2) << bit for bit in range(4))
+        # boundaries half an input period away from any input edge
+        offset = clock[np.searchsorted(clock, start)] - start - 0.5 * period
+        count = np.count_nonzero((clock > start + offset) & (clock <= stop + offset))
+        if count != 16 + word:
+            errors += 1
+            say(f"count: cycle at {start * 1e9:.3f} ns has {count} input periods, word {word}")
+    return errors
+
+
+def report(result, run):
+    if result.initial_error is None:
+        raise BenchError(f"{run}: the first reference cycle has no divider edge")
+    say(f"loop.locked = {int(result.locked)}")
+    say(f"loop.slips = {result.slips}")
+    say(f"loop.initial_error_ns = {result.initial_error * 1e9:.4f}")
+    if not result.settled:
+        say(f"{run}: the phase error did not settle to 1 ps")
+        return
+    say(f"loop.crossings = {result.crossings}")
+    say(f"loop.offset_ns = {result.offset * 1e9:.4f}")
+    say(f"loop.settled_ns = {result.settled_at * 1e9:.1f}")
+
+
+def main():
+    settings = environment()
+    vdd = float(settings["SIGNOFF_VDD"])
+    runner = Runner(settings)
+    fit = fit_oscillator(runner)
+    say(f"loop.fit_band = {fit['band']}")
+    say(f"loop.fit_vlock_v = {fit['vlock']:.4f}")
+    say(f"loop.fit_kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
+    first, delay = probe(runner, fit)
+    say(f"loop.fit_divider_delay_ps = {delay * 1e12:.1f}")
+
+    if settings["mode"] == "full":
+        run = "whole transistor run"
+        result = judge(whole(runner, fit, first), vdd, run)
+        say(f"run: {run} (every block on transistors, modulator in co-simulation)")
+        report(result, run)
+        return
+
+    jobs = [lambda: settle(runner, fit, delay),
+            lambda: check(runner, fit, first, +1),
+            lambda: check(runner, fit, first, -1)]
+    record, lagging, leading = parallel(jobs)
+    run = "settling run"
+    result = judge(record, vdd, run)
+    say(f"run: {run} (phase-domain oscillator and divider fitted at this corner, "
+        "transistor pfd, pump, filter and bias, modulator in co-simulation)")
+    report(result, run)
+
+    say("run: transistor check (every block on transistors, ten reference cycles from lock, "
+        "first divider edge preset late and early)")
+    for label, check_run in (("late", lagging), ("early", leading)):
+        say(f"loop.check_{label}_lag_ns = {check_run['lag'] * 1e9:.4f}")
+        say(f"loop.check_{label}_charge_fc = {check_run['charge'] * 1e15:.2f}")
+    miscounts = lagging["miscounts"] + leading["miscounts"]
+    say(f"loop.transistor_count_ok = {int(miscounts == 0)}")
+    right_sign = lagging["charge"] > 0 > leading["charge"]
+    say(f"loop.transistor_correction_ok = {int(right_sign)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

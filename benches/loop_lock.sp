@@ -1,0 +1,64 @@
+closed loop on transistors
+
+.param tref={1/150e6} tref0=@tref0@ vlock=@vlock@
+
+* supply and bias
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd ib_vco ib_cp ib_cml1 ib_cml2 ib_cml3 vlo vmid vhi bias
+
+* reference through kit inverters
+vref refsrc 0 pulse(0 {vdd} {tref0} 40p 40p {tref/2-40p} {tref})
+xref1 refb refsrc vdd 0 sg13g2_inv_2
+xref2 ref refb vdd 0 sg13g2_inv_2
+
+* modulator and retiming
+vrst rstsrc 0 pwl(0 0 0.5n 0 0.54n {vdd})
+xrst rst_n rstsrc vdd 0 sg13g2_buf_1
+xmash vdd 0 ref rst_n m0 m1 m2 m3 mash
+xr0 vdd 0 m0 fdiv p0 retime_dff
+xr1 vdd 0 m1 fdiv p1 retime_dff
+xr2 vdd 0 m2 fdiv p2 retime_dff
+xr3 vdd 0 m3 fdiv p3 retime_dff
+
+* band bits through kit inverters
+vband bandsrc 0 {vdd}
+xbandn bandn bandsrc vdd 0 sg13g2_inv_1
+xb0 band0 @b0@ vdd 0 sg13g2_inv_1
+xb1 band1 @b1@ vdd 0 sg13g2_inv_1
+xb2 band2 @b2@ vdd 0 sg13g2_inv_1
+xb3 band3 @b3@ vdd 0 sg13g2_inv_1
+
+* oscillator, buffers and divider
+xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 vco
+xbufdiv vdd 0 outp outn clkp clkn ib_cml1 cml_buf
+xbufout vdd 0 outp outn outbp outbn ib_cml3 cml_buf
+coutp outbp 0 15f
+coutn outbn 0 15f
+xmmd vdd 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 mmd
+ikick outp outn pulse(0 5m 0 20p 20p 100p 1)
+
+* pfd, pump and filter
+xpfd vdd 0 ref fdiv up upb dn dnb lead pfd
+xlead leadb lead vdd 0 sg13g2_inv_1
+ven en 0 {vdd}
+vbleed bleed_en 0 {vdd}
+xcp vdd 0 up upb dn dnb pump ib_cp en bleed_en cp
+vpump pump in 0
+vcal cal 0 0
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
+
+.ic v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock} v(up)=0 v(dn)=0
++ v(p0)={vdd} v(p1)={vdd} v(p2)=0 v(p3)={vdd}
+
+.control
+save @save@
+tran 5p @tstop@ 0 @tmax@
+rusage totiter traniter tranpoints
+set wr_singlescale
+set wr_vecnames
+wrdata @output@ @save@
+.endc
+.end

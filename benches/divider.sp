@@ -2,23 +2,37 @@ divider moduli and delay
 
 .include spice/mmd.spice
 
-.param fin=3.6g
-.param swing=0.35 edge=30p
+.include spice/coil.spice
+.include spice/vco.spice
+
+.param vc=0.3 code=0
+
+* a dc path at every node, without which the operating point of the dynamic flops does not converge
+.option rshunt=1e9
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vpd pd 0 0
 xbias vdd 0 pd ib_vco ib_cp ib_cml1 ib_cml2 ib_cml3 vlo vmid vhi bias
-vvco ib_vco 0 0.5
-vcp ib_cp 0 0.5
-vcml1 ib_cml1 0 0.5
-vcml3 ib_cml3 0 0.5
+rspare_cp ib_cp 0 6k
 
-* differential clock at cml levels through the buffer's load resistance
-vckp ckp 0 pulse({vdd-swing} {vdd} 0 {edge} {edge} {0.5/fin-edge} {1/fin})
-vckn ckn 0 pulse({vdd} {vdd-swing} 0 {edge} {edge} {0.5/fin-edge} {1/fin})
-rckp ckp clkp 300
-rckn ckn clkn 300
+* oscillator at its lowest or highest setting, filter output resistance on the control
+vcontrol control 0 {vc}
+rcontrol control vctrl 500
+ccontrol vctrl 0 2p
+vband0 band0 0 {code*vdd}
+vband1 band1 0 {code*vdd}
+vband2 band2 0 {code*vdd}
+vband3 band3 0 {code*vdd}
+xvco vdd 0 tankp tankn vctrl ib_vco band0 band1 band2 band3 vco
+ikick tankp tankn pulse(0 5m 0 20p 20p 100p 1)
+
+* divider buffer and the output buffer as the second tank load
+xbuf vdd 0 tankp tankn clkp clkn ib_cml1 cml_buf
+xbufo vdd 0 tankp tankn outp outn ib_cml3 cml_buf
+xout vdd 0 outp outn clk_out clk_outb cml2cmos
+cout clk_out 0 10f
+coutb clk_outb 0 10f
 
 * divider with its retiming flops
 xmmd vdd 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 mmd
@@ -29,7 +43,7 @@ xr3 vdd 0 d3 fdiv p3 retime_dff
 
 * word source: ripple counter on fdiv through kit buffers
 * the counter is held in reset at the operating point, which does not converge with the loop closed
-vrst rstb 0 pwl(0 0 1n 0 1.05n {vdd})
+vrst rstb 0 pwl(0 0 3n 0 3.05n {vdd})
 xc0 q0 qb0 fdiv qb0 rstb vdd 0 sg13g2_dfrbp_1
 xc1 q1 qb1 qb0 qb1 rstb vdd 0 sg13g2_dfrbp_1
 xc2 q2 qb2 qb1 qb2 rstb vdd 0 sg13g2_dfrbp_1
@@ -41,44 +55,45 @@ xd3 d3 q3 vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-let skip = 2
+let skip = 3
 let periods = 16
 let miscounts = 0
 let delays = vector(2)
 let freqs = vector(2)
-let drives = vector(2)
-let drives[0] = 3.6e9
-let drives[1] = 4.6e9
 let runs = 0
 while runs < 2
-  let drive = drives[runs]
-  alterparam fin = $&drive
+  if runs = 0
+    alterparam vc = 0.3
+    alterparam code = 0
+  else
+    alterparam vc = 0.9
+    alterparam code = 1
+  end
   reset
-  let tstop = 470 / drive
-  tran 5p $&tstop 0 5p
+  tran 5p 150n 0 5p
 
   let half = 0.5 * mean(v(vdd))
   let vin = v(clkp) - v(clkn)
   let vf0 = v(xmmd.f0p) - v(xmmd.f0n)
 
-  * input period from 64 rising edges
+  * drive period over 256 cycles in the counted span
   let ta = -1
   let tb = -1
-  meas tran ta when vin=0 rise=20
-  meas tran tb when vin=0 rise=84
-  if ta < 0 or tb < 0
-    echo "input clock edges missing"
+  meas tran ta when vin=0 rise=1 from=20n
+  meas tran tb when vin=0 rise=257 from=20n
+  if ta lt 0 or tb lt 0
+    echo "oscillator edges missing"
     quit 1
   end
-  let period = (tb - ta) / 64
+  let period = (tb - ta) / 256
   let freqs[runs] = 1 / period
 
-  * boundaries placed half an input period away from the input edges
+  * boundaries placed half a drive period away from the drive edges
   let t1 = -1
   let tnext = -1
   meas tran t1 when v(fdiv)=$&half rise=$&skip
   meas tran tnext when vin=0 rise=1 from=$&t1
-  if t1 < 0 or tnext < 0
+  if t1 lt 0 or tnext lt 0
     echo "no divider output"
     quit 1
   end
@@ -86,13 +101,13 @@ while runs < 2
 
   let k = skip
   let dsum = 0
-  while k < skip + periods
+  while k lt skip + periods
     let kn = k + 1
     let tk = -1
     let tkn = -1
     meas tran tk when v(fdiv)=$&half rise=$&k
     meas tran tkn when v(fdiv)=$&half rise=$&kn
-    if tk < 0 or tkn < 0
+    if tk lt 0 or tkn lt 0
       echo "divider edge $&kn missing"
       quit 1
     end
@@ -114,17 +129,17 @@ while runs < 2
     let n1 = expected + 1
     meas tran tlast when vin=0 rise=$&expected from=$&ta
     meas tran tover when vin=0 rise=$&n1 from=$&ta
-    if tlast < 0 or tover < 0
-      echo "input edges missing after $&ta"
+    if tlast lt 0 or tover lt 0
+      echo "drive edges missing after $&ta"
       quit 1
     end
-    if tlast > tz or tover <= tz
+    if tlast gt tz or tover le tz
       let miscounts = miscounts + 1
       let got = floor((tz - ta) / period + 0.5)
-      echo "miscount at $&tk: word $&word, $&got input periods"
+      echo "miscount at $&tk: word $&word, $&got drive periods"
     end
 
-    * delay back through the ripple chain
+    * delay back through the ripple chain to the drive edge
     let tc3 = -1
     let tc2 = -1
     let tc1 = -1
@@ -136,11 +151,11 @@ while runs < 2
     meas tran tc2 when v(xmmd.c2)=$&half rise=last from=$&w to=$&tc3
     let w = tc2 - 350p
     meas tran tc1 when v(xmmd.c1)=$&half rise=last from=$&w to=$&tc2
-    let w = tc1 - 250p
+    let w = tc1 - 300p
     meas tran tf0 when vf0=0 rise=last from=$&w to=$&tc1
-    let w = tf0 - 0.7 * period
-    meas tran tin when vin=0 rise=last from=$&w to=$&tf0
-    if tc3 < 0 or tc2 < 0 or tc1 < 0 or tf0 < 0 or tin < 0
+    let w = tf0 - period
+    meas tran tin when vin=0 fall=last from=$&w to=$&tf0
+    if tc3 lt 0 or tc2 lt 0 or tc1 lt 0 or tf0 lt 0 or tin lt 0
       echo "ripple edge missing before $&tk"
       quit 1
     end

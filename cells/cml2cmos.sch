@@ -30,16 +30,16 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=dp}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=ep}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RTp w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RTp w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=tp}
 C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
 T {tail about 300 uA} 1000 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MApp l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MApp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l20 lab=ep}
 C {lab_pin.sym} 1320 30 0 1 {name=l21 lab=fp}
 C {lab_pin.sym} 1320 0 0 1 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MApn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MApn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l23 lab=fp}
 C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=ep}
 C {lab_pin.sym} 1580 30 0 1 {name=l25 lab=vss}
@@ -64,16 +64,16 @@ C {lab_pin.sym} 800 190 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 760 220 0 0 {name=l40 lab=dn}
 C {lab_pin.sym} 800 250 0 1 {name=l41 lab=en}
 C {lab_pin.sym} 800 220 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RTn w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RTn w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 190 0 1 {name=l43 lab=tn}
 C {lab_pin.sym} 1040 250 0 1 {name=l44 lab=vss}
 T {tail about 300 uA} 1000 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=MAnp l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=MAnp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1280 220 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 1320 250 0 1 {name=l47 lab=fn}
 C {lab_pin.sym} 1320 220 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MAnn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MAnn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 190 0 1 {name=l49 lab=fn}
 C {lab_pin.sym} 1540 220 0 0 {name=l50 lab=en}
 C {lab_pin.sym} 1580 250 0 1 {name=l51 lab=vss}

@@ -141,7 +141,7 @@ C {lab_pin.sym} 1840 630 0 1 {name=l97 lab=m3}
 C {lab_pin.sym} 1800 660 0 0 {name=l98 lab=clkb}
 C {lab_pin.sym} 1840 690 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1840 660 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MM9 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MM9 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} -20 880 0 0 {name=l102 lab=ym}
 C {lab_pin.sym} 20 910 0 1 {name=l103 lab=mob}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 760 880 0 0 {name=l114 lab=mob}
 C {lab_pin.sym} 800 910 0 1 {name=l115 lab=modout}
 C {lab_pin.sym} 800 880 0 1 {name=l116 lab=vdd}
 T {drives the cml gate switch} 740 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=MM12n l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=MM12n l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 850 0 1 {name=l117 lab=modout}
 C {lab_pin.sym} 1020 880 0 0 {name=l118 lab=mob}
 C {lab_pin.sym} 1060 910 0 1 {name=l119 lab=vss}

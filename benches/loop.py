@@ -250,7 +250,7 @@ def divider_delay(data, fdiv, vdd):
         c2 = last_before(rising["c2"], c3, 600e-12)
         c1 = last_before(rising["c1"], c2, 350e-12)
         f0 = last_before(first_edges, c1, 250e-12)
-        start = last_before(clock_edges, f0, 0.7 / F_VCO)
+        start = last_before(clock_edges, f0, 1.0 / F_VCO)
         delays.append(edge - start)
     return float(np.mean(delays))
 

@@ -50,8 +50,11 @@ vsel0 sel0 0 0
 vsel1 sel1 0 0
 xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 
+* The operating point of oscillator and divider together fails without a
+* shunt on every node. 1 Tohm leaks at most 1.3 pA.
+.options rshunt=1e12
+
 .ic v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock} v(up)=0 v(dn)=0
-+ v(p0)={vdd} v(p1)={vdd} v(p2)=0 v(p3)={vdd}
 
 .control
 save @save@

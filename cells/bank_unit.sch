@@ -8,11 +8,11 @@ C {iopin.sym} -200 -400 0 0 {name=p1 lab=outp}
 C {iopin.sym} -200 -380 0 0 {name=p2 lab=outn}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=en}
 C {iopin.sym} -200 -340 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 w=6.45u l=6.45u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 w=6.75u l=6.75u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=bottom_p}
 T {one LSB, about 30 MHz} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 w=6.45u l=6.45u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 w=6.75u l=6.75u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=bottom_n}
 T {matches C1} 230 40 0 0 0.2 0.2 {}

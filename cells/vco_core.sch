@@ -54,7 +54,7 @@ C {lab_pin.sym} 380 200 0 1 {name=l26 lab=outn}
 C {lab_pin.sym} 420 230 0 0 {name=l27 lab=vctrl}
 C {lab_pin.sym} 420 200 0 0 {name=l28 lab=vss}
 T {matches M5} 430 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C2 w=24.8u l=24.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C2 w=24.45u l=24.45u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 600 230 0 0 {name=l30 lab=outn}
 T {fixed tank cap, centres the bands} 630 240 0 0 0.2 0.2 {}

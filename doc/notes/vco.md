@@ -2,17 +2,19 @@
 
 ## Design
 
-The tank is the coil model in `spice/coil.spice` (1.01 nH differential and Q = 10 at 4 GHz, read from an AC run of the model alone) with the centre tap on vdd. `vco_core` holds the NMOS cross-coupled pair (80 µm, 0.13 µm), a 400 µm by 0.5 µm tail mirrored 1:50 from ib_vco, two MOS varactors (sg13_lv_nmos, rfmode=1, 116 µm each, gate on the tank, source and drain on vctrl) and a 0.92 pF fixed capacitor across the tank that centres the bands. `spice/vco.spice` adds 15 `bank_unit` cells in binary groups of 1, 2, 4 and 8 behind sg13g2_inv_1 inverters, so band 0 has every capacitor in and is the lowest frequency.
+The tank is the coil model in `spice/coil.spice` (1.01 nH differential and Q = 10 at 4 GHz, read from an AC run of the model alone) with the centre tap on vdd. `vco_core` holds the NMOS cross-coupled pair (80 µm, 0.13 µm), a 400 µm by 0.5 µm tail mirrored 1:50 from ib_vco through a 21 kΩ, 0.6 pF gate filter, two MOS varactors (sg13_lv_nmos, rfmode=1, 116 µm each, gate on the tank, source and drain on vctrl) and a 0.90 pF fixed capacitor across the tank that centres the bands. `spice/vco.spice` adds 15 `bank_unit` cells in binary groups of 1, 2, 4 and 8 behind sg13g2_inv_1 inverters, so band 0 has every capacitor in and is the lowest frequency. A deck that uses `spice/vco.spice` must also include `spice/coil.spice`.
 
-A bank unit is a 62 fF cap_cmim on each side with a 20 µm switch between the bottom plates and two small pull-downs, all gated by en. Two 52 kΩ rppd resistors tie the bottom plates to the tank nodes. While en is low they hold the plates at vdd, so the tank swing cannot forward-bias the switch junctions. The unit has no vdd pin, which is why the tank nodes supply that bias.
+A bank unit is a 68 fF cap_cmim on each side with a 20 µm switch between the bottom plates and two small pull-downs, all gated by en. Two 52 kΩ rppd resistors tie the bottom plates to the tank nodes. While en is low they hold the plates at vdd, so the tank swing cannot forward-bias the switch junctions. The unit has no vdd pin, which is why the tank nodes supply that bias.
 
 `cml_buf` is an NMOS pair (8 µm) with 400 Ω rppd loads and a 1.5 mA tail mirrored 1:30 from its ib. Its inputs sit at the tank's DC level of vdd.
 
 Junction areas are left at 0 in every schematic, so the kit models compute them from w and ng. Estimated wire loads are small cap_cmim devices labelled as such (40 fF on each tank node, 5 fF on each buffer output, 2 fF on each bank bottom plate).
 
+The varactors load vctrl as before the last resizing (m = 58), so the filter's allowance for the oscillator input still holds. The coil's substrate network returns to node 0, because its port list has no vss.
+
 ## Bench
 
-`benches/vco.sp` feeds the oscillator from the bias cell, drives vctrl through 500 Ω with 2 pF to ground, and loads each of two buffers with 15 fF per side. A 5 mA, 100 ps current kick across the tank starts it. Each run lasts 5 ns at a 5 ps step, and the frequency is taken over 8 periods after 2 ns. A run in which the tank amplitude falls between 2 to 3 ns and 4 to 5 ns, or any measure fails, stops the deck with an error. The bench sweeps 16 bands at 0.3, 0.6 and 0.9 V and band 8 at 0.55 and 0.65 V, and writes `vco_tuning.txt` in its run folder. `scripts/plot_tuning.py` turns that table into `doc/plots/tuning_tt.png`.
+`benches/vco.sp` feeds the oscillator from the bias cell, drives vctrl through 500 Ω with 2 pF to ground, and loads each of two buffers with 15 fF per side. A 5 mA, 100 ps current kick across the tank starts it. Each run lasts 5 ns at a 5 ps step, and the frequency is taken over 8 periods after 2 ns. A run in which the tank amplitude falls between 2 to 3 ns and 4 to 5 ns, or any measure fails, stops the deck with an error. The bench sweeps 16 bands at 0.3, 0.6 and 0.9 V and band 8 at 0.55 and 0.65 V, and writes `vco_tuning.txt` in its run folder. `scripts/plot_tuning.py` turns that table into `doc/plots/tuning_tt.png`. One corner takes about 2.5 minutes.
 
 | figure | meaning |
 |---|---|
@@ -26,17 +28,40 @@ Junction areas are left at 0 in every schematic, so the kit models compute them 
 
 ## Results
 
-Schematic, `signoff sim signoff/achillea.toml vco --corner tt`:
+Schematic, `signoff sim signoff/achillea.toml vco --corner CORNER`:
 
-| figure | tt |
-|---|---|
-| fmin_ghz | 3.771 |
-| fmax_ghz | 4.306 |
-| overlap_mhz | 35.8 |
-| kvco_mhz_v | 123 |
-| tail_ma | 5.76 |
-| swing_v | 0.79 |
-| buffer_swing_v | 0.59 |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fmin_ghz (row: at most 3.95) | 3.751 | 3.609 | 3.880 |
+| fmax_ghz (row: at least 4.15) | 4.343 | 4.231 | 4.450 |
+| overlap_mhz (row: at least 20) | 32.3 | 26.6 | 32.7 |
+| kvco_mhz_v | 124.1 | 142.7 | 115.6 |
+| tail_ma | 5.74 | 4.66 | 6.83 |
+| swing_v | 0.77 | 0.50 | 1.01 |
+| buffer_swing_v | 0.59 | 0.46 | 0.66 |
+
+The crossings were run once outside signoff with the same deck and cells (a copy of the signoff deck with the corner libraries swapped, band 0, 1, 8, 14 and 15 only):
+
+| crossing | fmin (GHz) | fmax (GHz) | least overlap of bands 0, 1 and 14, 15 (MHz) | k_vco band 8 (MHz/V) |
+|---|---|---|---|---|
+| ss, 1.14 V, -40 °C, wcs passives | 3.615 | 4.237 | 27.5 | 135 |
+| ff, 1.14 V, 125 °C, bcs passives | 3.892 | 4.470 | 37.7 | 138 |
+| ss, 1.14 V, 125 °C, bcs passives | 3.926 | 4.520 | 34.7 | 129 |
+| ff, 1.26 V, -40 °C, wcs passives | 3.593 | 4.177 | 26.7 | 121 |
+
+## Gain at the lock point
+
+K_vco depends on the tank amplitude, because the varactor's C-V step is about as wide as the swing. The bias cell makes ib_vco proportional to vdd/R (85.6, 101 and 119 µA at slow, tt and fast), so the tail current and the amplitude follow it. Band 8, local gain scaled by (4.053 GHz / f)^3 to the frequency of the loop rows, from bench runs before the last bank resizing (62 fF units), which did not touch the varactors:
+
+| corner | amplitude (V) | 0.45 to 0.6 V | 0.6 to 0.75 V |
+|---|---|---|---|
+| tt | 0.94 | 124 | 124 |
+| slow | 0.69 | 157 | 141 |
+| fast | 1.15 | 107 | 108 |
+
+At slow the gain exceeds the 140 MHz/V budget, and at fast it sits near the 110 MHz/V floor. The pump current times R1 moves the other way by -5% and +5%, which narrows the spread of the loop gain only a little.
+
+An amplitude loop was tried in place of the fixed mirror. Two source followers on the tank charge a hold capacitor, a divider of that level is compared with a follower replica biased at vdd, and an NMOS pair steers part of ib_vco away from the tail diode. With a 1:85 tail, the amplitude settled at 0.9 to 1.13 V over the three corners, and the scaled gain at band 8 came within ±6% of its mean. It was not kept, for three reasons. The loop needs about 6 ns to settle, which doubles the bench time. Its start-up overshoot (1.5 V at fast) stalls ngspice's step control on the rfmode=1 varactors unless xmu is lowered to 0.49. At fast, band 8 at 0.45 V also settled into a second state at 3.87 GHz with 0.94 V and the tail at its limit, and the cause was not found.
 
 ## Failures met
 
@@ -46,3 +71,11 @@ Schematic, `signoff sim signoff/achillea.toml vco --corner tt`:
 - Cause: the first sizing tuned 3.92 to 4.80 GHz with 215 MHz/V. Fix: smaller bank units, fewer varactor fingers and a larger fixed capacitor.
 - Cause: `wrdata` with `wr_singlescale` refused vectors that had no common scale. Fix: the table is copied into a new plot whose scale is the run index.
 - Cause: the rfmode=1 varactors pump the vctrl node by up to 0.1 V while the amplitude settles, which a 5 kΩ feed cannot restore within the 5 ns run. Fix: the bench feed is 500 Ω, so the node settles in about 1 ns.
+- Cause: with 62 fF bank units, ff at 1.26 V and -40 °C with wcs passives reached only 4.140 GHz in band 15 at 0.9 V. Fix: 68 fF units and a slightly smaller fixed capacitor, which give 4.177 GHz there and 3.926 GHz for band 0 at ss with bcs passives.
+
+## Not run
+
+- The divider's CML 2/3 cell and the output CML-to-CMOS stage as buffer loads. The bench uses 15 fF per side.
+- The buffer at 4.6 GHz. The oscillator reaches 4.45 GHz at fast, and the buffer swing at slow is 0.46 V differential peak at up to 4.23 GHz.
+- Mismatch, phase noise and the impulse sensitivity.
+- The band search landing. The bank step is 30 MHz at the bottom of the range and about 40 MHz at the top at tt, so half a step plus the 4 MHz count resolution is about 0.16 V of control at the local gain.

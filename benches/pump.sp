@@ -1,0 +1,197 @@
+pfd, pump and filter in lock, with the oscillator gain for the reference spur
+
+.include spice/coil.spice
+.include spice/vco.spice
+
+.param period={1/150e6} lag=1.33n vstart=0.6 vcooff=1 vtune=0.6
+
+* supply and bias, one bias cell for the pump and one for the oscillator
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd ib_vco_unused ib_cp ib_cml1 ib_cml2 ib_cml3 vlo vmid vhi bias
+vvco_unused ib_vco_unused 0 0.5
+vcml1 ib_cml1 0 0.5
+vcml2 ib_cml2 0 0.5
+vcml3 ib_cml3 0 0.5
+vpdvco pdvco 0 {vcooff*vdd}
+xbiasvco vdd 0 pdvco ib_vco vco_cp vco_cml1 vco_cml2 vco_cml3 vco_lo vco_mid vco_hi bias
+vvco_cp vco_cp 0 0.5
+vvco_cml2 vco_cml2 0 0.5
+
+* reference and divider edges through kit inverters
+vref refs 0 pulse(0 {vdd} 1n 40p 40p {period/2-40p} {period})
+vdiv divs 0 pulse(0 {vdd} {1n+lag} 40p 40p {period/2-40p} {period})
+xref1 refb refs vdd 0 sg13g2_inv_2
+xref2 ref refb vdd 0 sg13g2_inv_2
+xdiv1 fdivb divs vdd 0 sg13g2_inv_2
+xdiv2 fdiv fdivb vdd 0 sg13g2_inv_2
+
+* pfd, pump and filter
+xpfd vdd 0 ref fdiv up upb dn dnb lead pfd
+xlead leadb lead vdd 0 sg13g2_inv_1
+ven en 0 {vdd}
+vbleed bleed_en 0 {vdd}
+xcp vdd 0 up upb dn dnb pump ib_cp en bleed_en cp
+vsense pump in 0
+vcal cal 0 0
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
+
+* filter output loaded by an idle oscillator core
+xload vdd 0 vdd vdd vctrl 0 vco_core
+
+* oscillator at band 8 for its gain, off while the pump runs
+vband3 band3 0 {vdd}
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vtune tune_source 0 {vtune}
+rtune tune_source tune 500
+ctune tune 0 2p
+xvco vdd 0 outp outn tune ib_vco band0 band1 band2 band3 vco
+xbuf_div vdd 0 outp outn div_p div_n vco_cml1 cml_buf
+xbuf_out vdd 0 outp outn out_p out_n vco_cml3 cml_buf
+cdiv_p div_p 0 15f
+cdiv_n div_n 0 15f
+cout_p out_p 0 15f
+cout_n out_n 0 15f
+ikick outp outn pulse(0 5m 0 20p 20p 100p 1)
+
+.ic v(in)={vstart} v(vctrl)={vstart}
+.options method=trap reltol=1e-4
+
+.control
+* values that outlive each analysis are kept in vectors made here
+let period = 1/150e6
+let first = 1e-9
+let qstart = first + period - 1e-9
+let qstop = first + 2 * period - 1e-9
+let tsearch = qstop + 0.1e-9
+let tstop = first + 12 * period
+let wstart = first + 8 * period - 1e-9
+let wstop = first + 12 * period - 1e-9
+let lags = vector(5)
+let lags[0] = 0.3e-9
+let lags[1] = 0.8e-9
+let lags[2] = 1.3e-9
+let lags[3] = 1.8e-9
+let lags[4] = 2.5e-9
+let charges = vector(5)
+let bracket = vector(4)
+let lagzero = vector(2)
+let locked = vector(5)
+let tunes = vector(2)
+let freqs = vector(2)
+
+* net charge of the second cycle against the ref to fdiv lag, oscillator off
+echo "lag_ns charge_fc" > charge.txt
+let k = 0
+while k < 5
+  let lagk = lags[k]
+  alterparam lag = $&lagk
+  reset
+  tran 2p $&tsearch 0 20p
+  meas tran qnet integ i(vsense) from=$&qstart to=$&qstop
+  let charges[k] = qnet
+  let lag_ns = lagk * 1e9
+  let charge_fc = qnet * 1e15
+  echo "$&lag_ns $&charge_fc" >> charge.txt
+  let k = k + 1
+end
+
+* zero of the charge between the bracketing points, then once more from the nearer one
+let bracket[0] = 0
+let k = 0
+while k < 4
+  if bracket[0] = 0 and charges[k] <= 0 and charges[k + 1] > 0
+    let bracket[0] = lags[k]
+    let bracket[1] = lags[k + 1]
+    let bracket[2] = charges[k]
+    let bracket[3] = charges[k + 1]
+  end
+  let k = k + 1
+end
+if bracket[0] = 0
+  echo "no zero of the pump charge between 0.3 and 2.5 ns"
+  quit 1
+end
+let lagzero[0] = bracket[0] - bracket[2] * (bracket[1] - bracket[0]) / (bracket[3] - bracket[2])
+let lagk = lagzero[0]
+alterparam lag = $&lagk
+reset
+tran 2p $&tsearch 0 20p
+meas tran qnet integ i(vsense) from=$&qstart to=$&qstop
+if qnet > 0
+  let lagzero[0] = bracket[0] - bracket[2] * (lagk - bracket[0]) / (qnet - bracket[2])
+else
+  let lagzero[0] = lagk - qnet * (bracket[1] - lagk) / (bracket[3] - qnet)
+end
+
+* locked run, ripple over the last four cycles with the drift taken out
+let lagk = lagzero[0]
+alterparam lag = $&lagk
+reset
+tran 2p $&tstop 0 20p
+let half = 0.5 * mean(v(vdd))
+meas tran tref when v(ref)=$&half rise=1 from=$&wstart
+meas tran tdiv when v(fdiv)=$&half rise=1 from=$&tref
+meas tran vbegin find v(vctrl) at=$&wstart
+meas tran vend find v(vctrl) at=$&wstop
+meas tran vlock avg v(vctrl) from=$&wstart to=$&wstop
+let locked[0] = tdiv - tref
+let locked[1] = vlock
+let locked[4] = (vend - vbegin) / (wstop - wstart)
+linearize v(vctrl)
+let flat = v(vctrl) - locked[4] * (time - wstart)
+let cosine = flat * cos(2 * pi * (time - wstart) / period)
+let sine = flat * sin(2 * pi * (time - wstart) / period)
+meas tran ca integ cosine from=$&wstart to=$&wstop
+meas tran sa integ sine from=$&wstart to=$&wstop
+meas tran fmax max flat from=$&wstart to=$&wstop
+meas tran fmin min flat from=$&wstart to=$&wstop
+let locked[2] = 2 * sqrt(ca^2 + sa^2) / (wstop - wstart)
+let locked[3] = fmax - fmin
+
+* oscillator gain 0.1 V either side of the lock level, sixteen periods after start-up
+let tunes[0] = locked[1] - 0.1
+let tunes[1] = locked[1] + 0.1
+alterparam vcooff = 0
+let k = 0
+while k < 2
+  let vk = tunes[k]
+  alterparam vtune = $&vk
+  reset
+  tran 2p 6.5n 0 5p
+  let swing = v(outp) - v(outn)
+  meas tran peak max swing from=4n to=6.5n
+  meas tran ta when swing=0 rise=1 td=2n
+  meas tran tb when swing=0 rise=17 td=2n
+  if peak < 0.1 or tb <= ta
+    echo "oscillator not running at $&vk V"
+    quit 1
+  end
+  let freqs[k] = 16 / (tb - ta)
+  let k = k + 1
+end
+
+let kvco = (freqs[1] - freqs[0]) / (tunes[1] - tunes[0])
+if kvco <= 0
+  echo "oscillator gain not positive"
+  quit 1
+end
+let spur = 20 * log10(kvco * locked[2] * period / 2)
+let kvco_mhz = kvco / 1e6
+let ripple_mv = locked[3] * 1e3
+let tone_mv = locked[2] * 1e3
+let offset_ns = locked[0] * 1e9
+let vctrl_v = locked[1]
+echo "ref_spur_dbc = $&spur"
+echo "kvco_mhz_v = $&kvco_mhz"
+echo "ripple_mv = $&ripple_mv"
+echo "tone_mv = $&tone_mv"
+echo "offset_ns = $&offset_ns"
+echo "vctrl_v = $&vctrl_v"
+.endc
+
+.end

@@ -1,0 +1,54 @@
+# Band hold
+
+## Design
+
+The varactors have their gates on the tank, which sits at vdd through the coil centre tap, and their source and drain on vctrl. A band chosen at one supply and temperature therefore needs a different control voltage at another, and the band is never changed while the loop is locked. The filter is preset to `vmid` during the band search, and `vmid` is meant to follow vdd minus an NMOS threshold so that the band chosen at any condition still locks inside the pump's 0.3 to 0.9 V range after the supply and temperature move.
+
+The band-hold bench checks this at the corner's process for the two crossings of the supply and temperature extremes.
+
+| condition | supply (V) | temperature (°C) |
+|---|---|---|
+| hot_high | 1.26 | 125 |
+| cold_low | 1.14 | -40 |
+
+For each target (3.95, 4.05 and 4.15 GHz) and each order (calibrate at hot_high and hold at cold_low, then the reverse), the bench:
+
+1. reads `vmid` of the bias cell from an operating point at the calibration condition,
+2. runs the 4-bit binary search of the sequencer at vctrl = vmid, counts the neighbour of its result, and keeps the band nearer the target,
+3. finds the control voltage at which that band gives the target at the other condition, from three runs (a first guess, one step at 120 MHz/V and a secant step) and a linear interpolation between the two points nearest the target.
+
+The figures are the least and greatest of the six control voltages from step 3.
+
+| figure | row | limit |
+|---|---|---|
+| band_hold.vctrl_min_v | band_hold_low | at least 0.3 V |
+| band_hold.vctrl_max_v | band_hold_high | at most 0.9 V |
+
+## Bench
+
+`benches/band_hold.py` is a command bench. It writes one deck a run from the template `benches/band_hold.sp`, with the header and cells from signoff and the supply, temperature, band and control voltage filled in. The circuit is the one of the oscillator tuning bench: bias cell, `spice/vco.spice`, vctrl driven through 500 Ω with 2 pF, two `cml_buf` loads of 15 fF a side and a 5 mA, 100 ps start-up kick. The supply source uses its own parameter, and the temperature is set with `option temp` in the control block, so the corner's header only supplies the process. Each run lasts 10 ns at a 5 ps step, and eight periods after 7 ns are timed. A run whose zero crossings are missing after one retry at reltol = 1e-4, or whose amplitude between 9 and 10 ns is below 0.8 of that between 6 and 7 ns, stops the bench with a non-zero exit. So does a required control voltage outside 0.05 to 1.15 V, which the bench does not extrapolate to. Results are cached by condition, band and control voltage, which gives 34 to 37 runs and about 5.5 minutes a corner on one thread. The run folder holds `band_hold.txt` with the band, the frequency error at vmid and the held control voltage of every case.
+
+The band search uses exact frequencies. The sequencer's 1024-cycle count quantises them to about 4 MHz, which can move the chosen band where two bands are nearly equally far from the target.
+
+## Results
+
+From `signoff sim signoff/achillea.toml band_hold --corner tt` and `signoff sim -j 1 signoff/achillea.toml band_hold --corner slow,fast`, on the schematic. The oscillator netlist was the one with 58 varactor fingers a side and the resistor-fed tail gate.
+
+| corner | vmid hot_high (V) | vmid cold_low (V) | vctrl_min_v (V) | vctrl_max_v (V) | status |
+|---|---|---|---|---|---|
+| tt | 0.632 | 0.567 | 0.336 | 0.893 | met |
+| slow (ss) | 0.612 | 0.541 | 0.375 | 0.910 | band_hold_high missed |
+| fast (ff) | 0.650 | 0.591 | 0.372 | 0.877 | met |
+
+At every corner the oscillator needs 0.19 to 0.22 V more control at hot_high than at cold_low for the same band and frequency (from the lock point estimated with the measured gain of 113 to 129 MHz/V). `vmid` moves by only 0.059 to 0.071 V between the two conditions, so about 0.14 V of the shift is left to the held control voltage. The search also leaves the chosen band up to 18 MHz from the target at slow (about 0.15 V), and the worst case adds both. The failing case at slow is calibration at cold_low for 4.05 GHz: band 11 is 18.3 MHz below the target at vmid, and the band then needs 0.910 V at hot_high.
+
+An earlier tt run on the previous oscillator netlist (73 varactor fingers a side and an amplitude loop) gave 0.319 and 0.976 V, so these figures must be rerun whenever the oscillator changes.
+
+## Failures met
+
+- band_hold_high missed at slow (0.910 V). Cause: the `vmid` replica in the bias cell (w = 2 µm, l = 2 µm, about 15 µA) runs in strong inversion near its zero-temperature-coefficient point, so its gate-source voltage rises by 0.055 V from -40 to 125 °C instead of falling. `vmid` then tracks the supply but hardly the threshold. Proposed fix in the bias cell: a replica at the varactor's own length (w = 2 µm, l = 0.13 µm) with the vmid resistor shortened from 78 µm to 45 µm. A DC run of the replica alone (tt, typical resistors) gives 0.680 V at hot_high, 0.509 V at cold_low and 0.587 V at 1.2 V and 27 °C, a 0.171 V shift against 0.065 V. The bench run once at slow on a scratch copy of the bias netlist with that change gave vmid 0.643 and 0.475 V, vctrl_min_v = 0.375 V and vctrl_max_v = 0.712 V. This is a proposal only, because the bias cell belongs to its own block.
+- The temperature set by `option temp` was lost after `reset` in the control block, which restores the header's `.temp`. Fix: every run is a fresh deck that sets `option temp` once before its operating point and transient.
+
+## Not run
+
+No mismatch samples, no quantisation of the band search counts, and no filter or cal switch between `vmid` and vctrl (the bench forces vctrl from a source). Only the two crossings of the extremes are run, not the corners' own supply and temperature. The lock point at the calibration condition is estimated from the frequency error at vmid and not simulated.

@@ -42,12 +42,12 @@ C {lab_pin.sym} 590 0 0 1 {name=l19 lab=up}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 400 120 0 0 {name=xu3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 360 120 0 0 {name=l20 lab=qupb}
 C {lab_pin.sym} 440 120 0 1 {name=l21 lab=upt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=Mu1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=Mu1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 170 0 1 {name=l22 lab=upt}
 C {lab_pin.sym} 570 230 0 1 {name=l23 lab=upc}
 C {lab_pin.sym} 530 200 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 570 200 0 1 {name=l25 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=Mu2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=Mu2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l26 lab=upc}
 C {lab_pin.sym} 720 170 0 1 {name=l27 lab=upt}
 C {lab_pin.sym} 680 200 0 0 {name=l28 lab=vss}
@@ -73,12 +73,12 @@ C {lab_pin.sym} 590 300 0 1 {name=l39 lab=dn}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 400 420 0 0 {name=xd3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 360 420 0 0 {name=l40 lab=qdnb}
 C {lab_pin.sym} 440 420 0 1 {name=l41 lab=dnt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 500 0 0 {name=Md1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 500 0 0 {name=Md1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 470 0 1 {name=l42 lab=dnt}
 C {lab_pin.sym} 570 530 0 1 {name=l43 lab=dnc}
 C {lab_pin.sym} 530 500 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 570 500 0 1 {name=l45 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 500 0 0 {name=Md2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 500 0 0 {name=Md2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 530 0 1 {name=l46 lab=dnc}
 C {lab_pin.sym} 720 470 0 1 {name=l47 lab=dnt}
 C {lab_pin.sym} 680 500 0 0 {name=l48 lab=vss}

@@ -62,7 +62,7 @@ C {lab_pin.sym} 620 170 0 1 {name=l31 lab=vcn}
 C {lab_pin.sym} 620 230 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l33 lab=vcn}
 C {lab_pin.sym} 620 200 0 1 {name=l34 lab=vss}
-T {weak diode puts vcn about 0.3 V above the source gate} 660 190 0 0 0.2 0.2 {}
+T {weak diode puts vcn about 0.35 V above vbn} 660 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M8 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l35 lab=vcp}
 C {lab_pin.sym} 20 430 0 1 {name=l36 lab=vss}

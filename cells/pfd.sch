@@ -32,7 +32,7 @@ C {lab_pin.sym} -60 620 0 0 {name=l13 lab=qdn}
 C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 250 600 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 210 600 0 0 {name=l14 lab=rst0}
 C {lab_pin.sym} 290 600 0 1 {name=l15 lab=rstb}
-T {reset delay: 150 to 250 ps added, against the dead zone} 210 640 0 0 0.2 0.2 {}
+T {reset delay: about 210 ps added at tt, against the dead zone} 210 640 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 400 0 0 0 {name=xu1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 360 0 0 0 {name=l16 lab=qup}
 C {lab_pin.sym} 440 0 0 1 {name=l17 lab=upa}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 720 230 0 1 {name=l26 lab=upc}
 C {lab_pin.sym} 720 170 0 1 {name=l27 lab=upt}
 C {lab_pin.sym} 680 200 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 720 200 0 1 {name=l29 lab=vdd}
-T {pass gate matches the extra inverter of the true path} 760 190 0 0 0.2 0.2 {}
+T {pass gate stands in for the inverter that Q has after Q_N} 760 190 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 850 120 0 0 {name=xu4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 810 120 0 0 {name=l30 lab=upc}
 C {lab_pin.sym} 890 120 0 1 {name=l31 lab=upb}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 720 530 0 1 {name=l46 lab=dnc}
 C {lab_pin.sym} 720 470 0 1 {name=l47 lab=dnt}
 C {lab_pin.sym} 680 500 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 720 500 0 1 {name=l49 lab=vdd}
-T {pass gate matches the extra inverter of the true path} 760 490 0 0 0.2 0.2 {}
+T {pass gate stands in for the inverter that Q has after Q_N} 760 490 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 850 420 0 0 {name=xd4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 810 420 0 0 {name=l50 lab=dnc}
 C {lab_pin.sym} 890 420 0 1 {name=l51 lab=dnb}

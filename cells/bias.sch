@@ -169,13 +169,13 @@ C {lab_pin.sym} 280 1070 0 1 {name=l105 lab=source_cml3}
 C {lab_pin.sym} 240 1100 0 0 {name=l106 lab=pc}
 C {lab_pin.sym} 280 1130 0 1 {name=l107 lab=ib_cml3}
 C {lab_pin.sym} 280 1100 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=M23 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1070 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 500 1100 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 540 1130 0 1 {name=l111 lab=vmid}
 C {lab_pin.sym} 540 1100 0 1 {name=l112 lab=vss}
-T {varactor replica, vgs 0.6 V at 15 uA} 460 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 1100 0 0 {name=R8 w=0.5u l=78u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {varactor replica at the varactor length, 25 uA} 460 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1100 0 0 {name=R8 w=0.5u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 1070 0 1 {name=l113 lab=vmid}
 C {lab_pin.sym} 780 1130 0 1 {name=l114 lab=mid0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1100 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -46,7 +46,7 @@ An earlier tt run on the previous oscillator netlist (73 varactor fingers a side
 
 ## Failures met
 
-- band_hold_high missed at slow (0.910 V). Cause: the `vmid` replica in the bias cell (w = 2 µm, l = 2 µm, about 15 µA) runs in strong inversion near its zero-temperature-coefficient point, so its gate-source voltage rises by 0.055 V from -40 to 125 °C instead of falling. `vmid` then tracks the supply but hardly the threshold. Proposed fix in the bias cell: a replica at the varactor's own length (w = 2 µm, l = 0.13 µm) with the vmid resistor shortened from 78 µm to 45 µm. A DC run of the replica alone (tt, typical resistors) gives 0.680 V at hot_high, 0.509 V at cold_low and 0.587 V at 1.2 V and 27 °C, a 0.171 V shift against 0.065 V. The bench run once at slow on a scratch copy of the bias netlist with that change gave vmid 0.643 and 0.475 V, vctrl_min_v = 0.375 V and vctrl_max_v = 0.712 V. This is a proposal only, because the bias cell belongs to its own block.
+- band_hold_high missed at slow (0.910 V). Cause: the `vmid` replica in the bias cell (w = 2 µm, l = 2 µm, about 15 µA) runs in strong inversion near its zero-temperature-coefficient point, so its gate-source voltage rises by 0.055 V from -40 to 125 °C instead of falling. `vmid` then tracks the supply but hardly the threshold. Fix in the bias cell: a replica at the varactor's own length (w = 2 µm, l = 0.13 µm) with the vmid resistor shortened from 78 µm to 45 µm. A DC run of the replica alone (tt, typical resistors) gives 0.680 V at hot_high, 0.509 V at cold_low and 0.587 V at 1.2 V and 27 °C, a 0.171 V shift against 0.065 V. The bench run once at slow on a scratch copy of the bias netlist with that change gave vmid 0.643 and 0.475 V, vctrl_min_v = 0.375 V and vctrl_max_v = 0.712 V. With the fix in the bias cell, `signoff sim -j 1 signoff/achillea.toml band_hold --corner slow` gives vctrl_min_v = 0.375 V and vctrl_max_v = 0.712 V, so both rows are met at slow. The tt and fast figures in the table above predate the fix and are rerun by CI.
 - The temperature set by `option temp` was lost after `reset` in the control block, which restores the header's `.temp`. Fix: every run is a fresh deck that sets `option temp` once before its operating point and transient.
 
 ## Not run

@@ -57,6 +57,8 @@ The delivered currents alone take 0.33 mW at tt, so the cell is above the 0.3 mW
 - vmid at 0.545 V at tt with a replica of w = 1 µm, l = 1.5 µm. Fix: w = 2 µm, l = 2 µm gives 0.604 V.
 - Figures printed as `bias.NAME = value` were not read by signoff, whose value pattern takes a bare name and prefixes the bench's. Fix: the deck prints bare names.
 
+- vmid tracked the supply but hardly the varactor threshold (0.065 V between 1.26 V, 125 °C and 1.14 V, -40 °C), so a band chosen at one extreme needed 0.910 V at the other on the slow corner (band-hold bench). Cause: the 2/2 µm replica ran near its zero-temperature-coefficient point. Fix: the replica at the varactor's length (2/0.13 µm) and its resistor cut from 78 to 45 µm (about 25 µA). `signoff sim -j 1 signoff/achillea.toml bias --corner tt,slow,fast` then gives vmid 0.588, 0.545 and 0.645 V, and the other outputs are unchanged.
+
 ## Not run
 
 No noise analysis of the output currents, no AC loop-gain analysis of the error amplifier (only the supply-step, start-up and wake-up transients), and no mismatch run at the slow or fast corner.

@@ -1,0 +1,97 @@
+# Phase detector and charge pump
+
+## PFD
+
+`pfd` is a tristate detector of two kit flip-flops (sg13g2_dfrbp_1) with D tied high. ref sets the up flop and fdiv the down flop. A sg13g2_nand2_1 of both outputs clears them through one sg13g2_dlygate4sd2_1, which adds the reset delay that keeps the detector out of its dead zone. The delay cell alone adds 209 ps at tt, 279 ps at the slow corner and 161 ps at the fast corner, and the resulting down pulse (the reset pulse seen by the pump) is 0.52, 0.71 and 0.39 ns wide.
+
+Each output pair is buffered to the pump. The true output comes from Q through sg13g2_inv_2 and sg13g2_inv_4, and the complement from Q_N through sg13g2_inv_2, a pass gate (NMOS 1/0.13 µm, PMOS 2/0.13 µm, always on) and sg13g2_inv_4. Q_N leads Q by one inverter inside the flop, and the pass gate makes up that stage, so up and upb (and dn and dnb) cross within 9 ps at every corner with the pump as the load. The outputs carry 4 fF wire loads. The delay, pulse and skew figures in this section come from a stand-alone deck outside the project (schematics of pfd and cp, the kit's corner libraries, an ideal 20 µA into ib and the pump output held at 0.6 V).
+
+A third flop samples dn on the rising edge of ref and drives `lead`. lead is high when the divider edge arrived before the reference edge, which in lock only happens when the loop has lost its offset.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | |
+| ref | in | reference, rising edge active |
+| fdiv | in | divider output, rising edge active |
+| up, upb | out | up request and its complement |
+| dn, dnb | out | down request and its complement |
+| lead | out | dn sampled at the ref edge |
+
+## Charge pump
+
+`cp` sources and sinks I_cp = 5 × ib (100 µA for ib = 20 µA) and sinks a constant bleed of I_off = ib (20 µA). The 20 µA from the bias cell enters a diode (8/2 µm), and every NMOS mirror on its gate (vbn) uses the same 8 µm finger and 2 µm length.
+
+Each direction is a source, a pair of steering switches and a cascode. The down source (40/2 µm, five fingers) feeds either the output cascode through the switch driven by dn or a dump cascode through the switch driven by dnb. The up side is the same with a 160/2 µm PMOS source and switches driven by upb and up. The dump cascodes have the gate bias and size of the output cascodes, so the source drain stays where it was when the current is steered away. Both sources therefore conduct all the time, and no node swings when a pulse starts.
+
+Replica feedback sets the up current. A replica branch of full-size devices, with its switches held on, meets at node `rep`. An amplifier compares `rep` with `out` and drives the gate of both PMOS sources (vbp) until the replica's up and down currents are equal at the output voltage. The main branches see the same gate and drain voltages as the replica, so I_up = I_dn even where the sources and cascodes leave saturation. The amplifier has an NMOS and a PMOS input pair (8/1 µm and 16/1 µm, 10 µA tails) whose outputs are summed at vbp, so it works from 0.3 to 0.9 V of output. A 0.49 pF capacitor from vbp to rep splits the poles of the replica loop.
+
+The cascode gates come from weak diodes fed with 20 µA: vcn is 0.74 V and vcp 0.18 V at tt (0.86 and 0.12 V at the slow corner, 0.66 and 0.32 V at the fast corner). The low vcp leaves the up cascode in triode near 0.9 V, which is where the slow corner has only about 0.24 V for source, switch and cascode. The replica loop absorbs that.
+
+The bleed is an 8/2 µm mirror of the diode under a 4/0.3 µm cascode on vcn. It stays in saturation down to 0.3 V at every corner (the current at 0.3 V is within 3.7% of that at 0.6 V).
+
+en low opens the gate line of vbn, pulls it to vss and pulls vbp to vdd, so neither source nor the bleed conducts (below 20 nA at tt). bleed_en low does the same to the bleed gate alone. The bleed needs en high as well.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | |
+| up, upb | in | up request and complement from the PFD |
+| dn, dnb | in | down request and complement from the PFD |
+| out | inout | to the loop filter |
+| ib | in | 20 µA from the bias cell into the pump's diode |
+| en | in | high enables the pump and the bleed |
+| bleed_en | in | high enables the bleed |
+
+Junction areas are left at 0 in both schematics, so the kit models compute them from w and ng. The output carries a 24 fF wire load.
+
+## Benches
+
+`benches/mismatch.sp` holds up or dn on with static levels through kit inverters like the PFD's output stage, feeds ib from the bias cell and sweeps a source on `out` from 0.3 to 0.9 V in 50 mV steps. updn_pct is the worst |I_up - I_dn| over the mean of the two at the same voltage. The deck stops with an error when up and down currents sum to less than 40 µA anywhere, because such a pump has no mismatch to measure. ioff_ua is the bleed at 0.6 V and ioff_drop_pct its loss at 0.3 V.
+
+`benches/pump.sp` drives ref and fdiv at 150 MHz through kit inverters from 40 ps edges into the PFD, the pump, the bias cell and `lpf`, whose output is loaded by an idle `vco_core`. Five short runs (two reference cycles each) give the net pump charge in the second cycle at lags of 0.3, 0.8, 1.3, 1.8 and 2.5 ns. The zero of that charge is found between the bracketing points and refined by one more run. The locked run starts the filter at 0.6 V and lasts 12 cycles, and the last four give the ripple. The linear drift of vctrl over those cycles is removed before the 150 MHz component (tone_mv) and the peak-to-peak ripple are taken. A separate oscillator at band 8, fed from its own bias cell, runs at the lock level ±0.1 V behind 500 Ω and 2 pF, and K_vco comes from the two frequencies (16 periods after 2 ns). The spur is 20 log10(K_vco V1 / (2 f_ref)). offset_ns is the lag between the ref and fdiv edges at the PFD inputs in the locked run. The charge against lag is written to `charge.txt` in the run folder for the model.
+
+## Results
+
+Schematics of pfd, cp, bias, lpf and the oscillator, from `signoff sim signoff/achillea.toml mismatch` and `signoff sim signoff/achillea.toml pump --corner C` for each corner.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| mismatch.updn_pct (%) | 0.23 | 0.35 | 0.50 |
+| mismatch.iup_ua | 99.0 | 85.7 | 115.4 |
+| mismatch.idn_ua | 99.0 | 85.8 | 115.4 |
+| mismatch.ioff_ua | 19.8 | 17.1 | 23.0 |
+| mismatch.ioff_drop_pct | 2.0 | 3.7 | 1.3 |
+| pump.ref_spur_dbc | -61.1 | -63.3 | -58.1 |
+| pump.kvco_mhz_v | 123.3 | 141.1 | 117.9 |
+| pump.ripple_mv (peak to peak) | 4.8 | 3.1 | 7.6 |
+| pump.tone_mv | 2.15 | 1.46 | 3.18 |
+| pump.offset_ns | 1.319 | 1.343 | 1.320 |
+
+The 20 mismatch samples at tt give updn_pct from 0.09 to 1.73%.
+
+Net pump charge in the second cycle against the source lag (fC), from the same pump runs:
+
+| lag (ns) | tt | slow | fast |
+|---|---|---|---|
+| 0.3 | -101.5 | -85.7 | -121.3 |
+| 0.8 | -52.6 | -45.0 | -63.4 |
+| 1.3 | -2.3 | -4.0 | -2.8 |
+| 1.8 | 49.0 | 37.5 | 60.3 |
+| 2.5 | 122.0 | 97.3 | 151.8 |
+
+At the crossings, `signoff sim` with `--at` gives updn_pct = 0.03% at ss, 1.14 V, -40 °C and 1.26% at ff, 1.14 V, 125 °C. The pump bench at ff, 1.14 V, 125 °C (run before the PFD pass gates were widened) gives -57.6 dBc with K_vco = 138.5 MHz/V and 1.363 ns of offset.
+
+Not run: the pump bench with mismatch samples, the crossing of passives against transistors (signoff's `--at` does not set the resistor and capacitor corners), the slow-cold crossing of the pump bench, and any extracted layout (neither cell is drawn yet).
+
+## Failures met
+
+- Cause: the first pump switched each source on its own drain. While off, the drain of the PMOS source rose to vdd, and on every up pulse its charge went to the output, about 100 fC a cycle. The zero of the net charge fell to a lag of 0.38 ns instead of 1.33 ns, which would have removed the offset. Fix: each source is steered between the output cascode and a dump cascode of the same bias, so the source drains stay put.
+- Cause: the pump diode was one 8 µm finger and the down source 40 µm in eight 5 µm fingers, so the narrow-width effect gave 88 µA instead of 100 µA. Fix: every mirror on vbn uses 8 µm fingers and the same 2 µm length.
+- Cause: with 20/1 µm and 80/1 µm sources, the worst of 20 mismatch samples was 3.3%. Fix: 40/2 µm and 160/2 µm sources, which bring it to 1.7%.
+- Cause: the oscillator in the pump bench stopped with "timestep too small" on its control node at the fast corner, and the default tolerance also moved the charge figures by several fC. Fix: the pump deck runs with reltol = 1e-4.
+- Cause: vectors that the deck made with `let` during one analysis were gone once the next analysis started. Fix: every value that outlives an analysis is kept in a vector made before the first one.
+- Cause: the mismatch deck first stopped whenever either current fell below 50 µA, so a pump with a broken replica loop gave no figure instead of a failing one. Fix: it stops only when up and down together carry less than 40 µA.
+- Cause: Q_N leads Q by one inverter inside the kit flop, and with a 0.5/1 µm pass gate the complement outputs lagged by 20 ps at tt and 32 ps at the slow corner. Fix: a 1/2 µm pass gate, which leaves at most 9 ps.
+
+## Fault
+
+`tests/faults/cp_replica_pair_swapped.patch` swaps the gates of the amplifier's PMOS input pair, so that half of the amplifier feeds back with the wrong sign. Applied to a copy of the project, the mismatch bench gives updn_pct = 200% at tt, 137% at the slow corner and 200% at the fast corner, against 0.23 to 0.50% without it.

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,6 +28,8 @@ CHECK_CYCLES = 10
 REF_START = 1e-9
 # the reference's two kit inverters, 50% to 50%
 REF_CHAIN = 0.05e-9
+CLEAR_END = 1e-9
+FULL_FOLDER = "build/loop_full"
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 BANDS = 16
 
@@ -53,8 +56,8 @@ def environment():
         if not Path(settings[name]).is_file():
             raise BenchError(f"{name} names {settings[name]}, which does not exist")
     settings["mode"] = os.environ.get("LOOP_RUN", "ci")
-    if settings["mode"] not in ("ci", "full"):
-        raise BenchError(f"LOOP_RUN must be ci or full, not {settings['mode']}")
+    if settings["mode"] not in ("ci", "prepare", "full"):
+        raise BenchError(f"LOOP_RUN must be ci, prepare or full, not {settings['mode']}")
     return settings
 
 
@@ -81,6 +84,9 @@ class Runner:
     def __init__(self, settings):
         self.settings = settings
         self.folder = Path(settings["SIGNOFF_DIR"])
+        if settings["mode"] == "full":
+            # kept apart, because every signoff sim of this bench empties its folder
+            self.folder = ROOT / FULL_FOLDER
         self.init = spiceinit()
         self.header = Path(settings["SIGNOFF_HEADER"]).read_text()
         self.cells = Path(settings["SIGNOFF_NETLIST"]).read_text()
@@ -109,13 +115,14 @@ class Runner:
                 link.unlink()
             link.symlink_to(source)
         (folder / "deck.sp").write_text(self.deck(template, values))
-        try:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                  text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
+        # the log is written as the run goes, so a long run shows how far it got
+        with open(folder / "run.log", "w") as log_file:
+            try:
+                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file,
+                                      stderr=subprocess.STDOUT, timeout=timeout)
+            except subprocess.TimeoutExpired:
+                raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
+        log = (folder / "run.log").read_text(errors="replace")
         errors = [line for line in log.splitlines()
                   if line.lower().startswith("error") or "simulation(s) aborted" in line]
         if done.returncode != 0 or errors:
@@ -182,6 +189,11 @@ def edges(data, name, vdd):
     return edge_times(data["time"], data[name], vdd)
 
 
+def regular(ref):
+    # leaves out the pulse that clears the pfd at the start
+    return ref[ref > CLEAR_END]
+
+
 def modulator_error(fdiv, count):
     # division counts from the divider periods, accumulated against the mean
     periods = np.diff(fdiv) * F_VCO
@@ -197,7 +209,7 @@ def modulator_error(fdiv, count):
 def judge(record, vdd, run):
     data = read_wrdata(record)
     stop = data["time"][-1]
-    ref = edges_inside(edges(data, "v(ref)", vdd), T_REF, stop)
+    ref = edges_inside(regular(edges(data, "v(ref)", vdd)), T_REF, stop)
     fdiv = edges(data, "v(fdiv)", vdd)
     pairs = pair_edges(ref, fdiv, T_REF)
     if pairs.unpaired.size:
@@ -209,16 +221,17 @@ def judge(record, vdd, run):
     return judge_lock(ref, fdiv, T_REF, modulator_error=error)
 
 
-def transistor_values(fit, start, stop, save, output, tmax="5p"):
+def transistor_values(fit, start, stop, save, output, clear=0, tmax="5p"):
     values = {"tref0": f"{start:.6g}", "vlock": f"{fit['vlock']:.5f}", "tstop": f"{stop:.6g}",
-              "tmax": tmax, "save": save, "output": output}
+              "tmax": tmax, "save": save, "output": output, "clear": clear}
     values.update(band_nodes(fit["band"]))
     return values
 
 
 def probe(runner, fit):
     # first divider edge from the preset state, with the reference held back
-    save = "v(fdiv) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) v(xmmd.c3) v(xmmd.f0p) v(xmmd.f0n)"
+    save = ("v(fdiv) v(up) v(dn) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) v(xmmd.c3) "
+            "v(xmmd.f0p) v(xmmd.f0n)")
     values = transistor_values(fit, 1e-6, 14e-9, save, "probe.txt")
     folder, _ = runner.run("probe", "loop_lock.sp", values, timeout=1800)
     data = read_wrdata(folder / "probe.txt")
@@ -226,7 +239,14 @@ def probe(runner, fit):
     fdiv = edges(data, "v(fdiv)", vdd)
     if fdiv.size < 2:
         raise BenchError("probe: fewer than two divider edges in 14 ns")
-    return fdiv[0], divider_delay(data, fdiv[1:], vdd)
+
+    # pfd state left by the operating point, before any edge
+    state = {name: np.interp(0.3e-9, data["time"], data[f"v({name})"]) > vdd / 2 for name in ("up", "dn")}
+    if state["up"]:
+        raise BenchError("probe: the operating point leaves the pfd's up flop set")
+    if fdiv[0] < 0.5e-9:
+        raise BenchError("probe: a divider edge before the pfd state can be read")
+    return {"first": fdiv[0], "delay": divider_delay(data, fdiv[1:], vdd), "clear": int(state["dn"])}
 
 
 def last_before(times, limit, span):
@@ -263,32 +283,36 @@ def settle(runner, fit, delay):
     return folder / "settle.txt"
 
 
-def whole(runner, fit, first):
+def whole(runner, fit, start_state):
     save = "v(ref) v(fdiv) v(vctrl)"
-    start = first - SETTLE_LAG - REF_CHAIN
-    values = transistor_values(fit, start, SETTLE_STOP, save, "whole.txt", tmax="20p")
+    start = start_state["first"] - SETTLE_LAG - REF_CHAIN
+    values = transistor_values(fit, start, SETTLE_STOP, save, "whole.txt", clear=start_state["clear"])
     folder, _ = runner.run("whole", "loop_lock.sp", values, timeout=48 * 3600)
     return folder / "whole.txt"
 
 
-def check(runner, fit, first, sign):
+def check(runner, fit, start_state, sign):
     # ten cycles on transistors from lock, the first divider edge moved by sign * CHECK_LAG
     save = "v(ref) v(fdiv) v(clkp) v(clkn) v(p0) v(p1) v(p2) v(p3) v(vctrl) i(vpump)"
     name = "check_lag" if sign > 0 else "check_lead"
-    start = first - T_OFF - sign * CHECK_LAG - REF_CHAIN
+    start = start_state["first"] - T_OFF - sign * CHECK_LAG - REF_CHAIN
     stop = start + (CHECK_CYCLES + 0.5) * T_REF
-    values = transistor_values(fit, start, stop, save, f"{name}.txt")
+    values = transistor_values(fit, start, stop, save, f"{name}.txt", clear=start_state["clear"])
     folder, _ = runner.run(name, "loop_lock.sp", values, timeout=3 * 3600)
     data = read_wrdata(folder / f"{name}.txt")
     vdd = float(runner.settings["SIGNOFF_VDD"])
-    ref = edges(data, "v(ref)", vdd)
+    ref = regular(edges(data, "v(ref)", vdd))
     fdiv = edges(data, "v(fdiv)", vdd)
     if ref.size < CHECK_CYCLES or fdiv.size < CHECK_CYCLES:
         raise BenchError(f"{name}: {ref.size} reference and {fdiv.size} divider edges")
     lag = fdiv[0] - ref[0]
-    charge = cycle_charge(data, ref[0])
+    # the pump's replica loop is still settling from the operating point in the first cycle
+    charges = [cycle_charge(data, edge) for edge in ref[1:] if edge + T_REF < data["time"][-1]]
+    if len(charges) < CHECK_CYCLES - 2:
+        raise BenchError(f"{name}: {len(charges)} whole reference cycles after the first")
     miscounts = count_errors(data, fdiv, vdd)
-    return {"lag": lag, "charge": charge, "miscounts": miscounts, "cycles": fdiv.size - 1}
+    return {"lag": lag, "charge": float(np.mean(charges)), "miscounts": miscounts,
+            "cycles": fdiv.size - 1}
 
 
 def cycle_charge(data, ref_edge):
@@ -334,27 +358,39 @@ def report(result, run):
     say(f"loop.settled_ns = {result.settled_at * 1e9:.1f}")
 
 
+def prepare(settings):
+    # the whole run outlasts signoff's time limit, so it runs on copies of the header and cells
+    folder = ROOT / FULL_FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(settings["SIGNOFF_HEADER"], folder / "header.spice")
+    shutil.copy(settings["SIGNOFF_NETLIST"], folder / "cells.spice")
+    raise BenchError(f"header and cells copied to {FULL_FOLDER} for the whole run; no figures")
+
+
 def main():
     settings = environment()
+    if settings["mode"] == "prepare":
+        prepare(settings)
     vdd = float(settings["SIGNOFF_VDD"])
     runner = Runner(settings)
     fit = fit_oscillator(runner)
     say(f"loop.fit_band = {fit['band']}")
     say(f"loop.fit_vlock_v = {fit['vlock']:.4f}")
     say(f"loop.fit_kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
-    first, delay = probe(runner, fit)
+    start_state = probe(runner, fit)
+    delay = start_state["delay"]
     say(f"loop.fit_divider_delay_ps = {delay * 1e12:.1f}")
 
     if settings["mode"] == "full":
         run = "whole transistor run"
-        result = judge(whole(runner, fit, first), vdd, run)
+        result = judge(whole(runner, fit, start_state), vdd, run)
         say(f"run: {run} (every block on transistors, modulator in co-simulation)")
         report(result, run)
         return
 
     jobs = [lambda: settle(runner, fit, delay),
-            lambda: check(runner, fit, first, +1),
-            lambda: check(runner, fit, first, -1)]
+            lambda: check(runner, fit, start_state, +1),
+            lambda: check(runner, fit, start_state, -1)]
     record, lagging, leading = parallel(jobs)
     run = "settling run"
     result = judge(record, vdd, run)
@@ -367,6 +403,7 @@ def main():
     for label, check_run in (("late", lagging), ("early", leading)):
         say(f"loop.check_{label}_lag_ns = {check_run['lag'] * 1e9:.4f}")
         say(f"loop.check_{label}_charge_fc = {check_run['charge'] * 1e15:.2f}")
+        say(f"loop.check_{label}_cycles = {check_run['cycles']}")
     miscounts = lagging["miscounts"] + leading["miscounts"]
     say(f"loop.transistor_count_ok = {int(miscounts == 0)}")
     right_sign = lagging["charge"] > 0 > leading["charge"]

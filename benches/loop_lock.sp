@@ -1,6 +1,6 @@
 closed loop on transistors
 
-.param tref={1/150e6} tref0=@tref0@ vlock=@vlock@
+.param tref={1/150e6} tref0=@tref0@ vlock=@vlock@ clear=@clear@
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -8,7 +8,10 @@ vpd pd 0 0
 xbias vdd 0 pd ib_vco ib_cp ib_cml1 ib_cml2 ib_cml3 vlo vmid vhi bias
 
 * reference through kit inverters
-vref refsrc 0 pulse(0 {vdd} {tref0} 40p 40p {tref/2-40p} {tref})
+* The operating point can leave the down flop of the pfd set while fdiv is
+* high. A single reference pulse inside the modulator's reset then clears it.
+vclear refsrc refpulse pulse(0 {clear*vdd} 0.1n 40p 40p 150p 1)
+vref refpulse 0 pulse(0 {vdd} {tref0} 40p 40p {tref/2-40p} {tref})
 xref1 refb refsrc vdd 0 sg13g2_inv_2
 xref2 ref refb vdd 0 sg13g2_inv_2
 
@@ -51,8 +54,9 @@ vsel1 sel1 0 0
 xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 
 * The operating point of oscillator and divider together fails without a
-* shunt on every node. 1 Tohm leaks at most 1.3 pA.
-.options rshunt=1e12
+* shunt on every node, and 1 Tohm was not always enough. 1 Gohm leaks at most
+* 1.3 nA, about 1e-5 of the pump current.
+.options rshunt=1e9
 
 .ic v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock} v(up)=0 v(dn)=0
 

@@ -1,0 +1,55 @@
+# Closed loop
+
+## Runs
+
+The whole loop on transistors takes far longer than a corner may take in CI (see CPU time below), so the loop bench runs the two-run scheme at each corner, and the whole transistor run at tt is kept as `make loop-full`.
+
+| run | oscillator and divider | other blocks | length | judged on |
+|---|---|---|---|---|
+| settling run | phase-domain models fitted at the corner (`spice/behavioural.spice`) | transistor pfd, cp, lpf, bias; modulator in co-simulation | 2.7 µs | lock from the phase record |
+| transistor check | transistors (`spice/vco.spice`, `cml_buf`, `spice/mmd.spice`, `retime_dff`) | transistors; modulator in co-simulation | 10 reference cycles from lock, twice | count and sign of the correction |
+| whole transistor run (`make loop-full`) | transistors | transistors | 2.7 µs | lock from the phase record |
+
+Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) are preset to the lock voltage of the fitted oscillator, both PFD flops are cleared by `.ic` on their internal slave nodes, and the modulator is held in reset for the first 0.5 ns, during which it puts out 11 (a division by 27). The first divider edge is placed t_off + 0.5 ns = 1.83 ns after the first reference edge in the settling run and in the whole run, and t_off ± 0.5 ns in the two check runs. The initial error that a run shows is measured from its waveforms and printed.
+
+## Bench
+
+`benches/loop.py` is the command bench `loop`. It reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels, links the modulator's compiled model into each run folder, and writes its own `.spiceinit`. The steps at a corner are:
+
+1. Oscillator fit. Bands 0 and 15 are run at 0.6 V, and the band nearest the target (N f_ref = 4.0532 GHz) is chosen from 1/f², which is close to linear in the band code. That band is run at 0.45, 0.6 and 0.75 V, and a quadratic through the three frequencies gives the model's tuning curve and the lock voltage. A lock voltage outside 0.45 to 0.75 V moves to the next band.
+2. Probe. The transistor deck runs for 14 ns with the reference held back. It gives the time of the first divider edge from the preset state and the divider delay (input clock edge to fdiv, traced back through c3, c2, c1 and the CML cell output).
+3. In parallel (at most three ngspice processes): the settling run and the two check runs.
+
+The settling run is judged by `measure.lock.judge_lock` with a 16-cycle window and a 1 ps band, after the modulator's accumulated quantisation error is removed. The division counts for that correction are read from the divider periods (each period rounded to whole oscillator periods at N f_ref). A check run passes its count when every division cycle holds 16 + p input periods, with p read from the retiming flops 1 ns after the edge that starts the cycle. Its correction has the right sign when the net pump charge over the first reference cycle is positive with the divider edge late and negative with it early.
+
+| figure | run | meaning |
+|---|---|---|
+| loop.locked | settling run | 1 when settled to 1 ps, held 0.5 µs, no slip |
+| loop.crossings | settling run | held cycles with the divider edge before the reference edge |
+| loop.offset_ns | settling run | mean lag of fdiv over the held window |
+| loop.initial_error_ns | settling run | lag of the first cycle |
+| loop.settled_ns | settling run | start of the held window |
+| loop.slips | settling run | cycles with no or two divider edges, or a jump over half a period |
+| loop.transistor_count_ok | check runs | 1 when every division cycle counted right |
+| loop.transistor_correction_ok | check runs | 1 when the first-cycle charge corrects the preset error |
+| loop.fit_* | fit and probe | band, lock voltage, K_vco and divider delay used by the models |
+
+## Phase-domain models
+
+`phase_vco` integrates the frequency deviation from a fixed fc into a 1 nF capacitor, so its node holds the oscillator phase in cycles relative to fc·t. The deviation stays within a few cycles over a run, which keeps the integration and Newton tolerances far below 1 ps.
+
+`phase_mmd` holds the threshold of the next edge modulo 64 cycles. The edge is a tanh of the phase past that threshold. About 1 ns after each edge a windowed track-and-hold adds 16 + p to the rounded threshold, and about 1.5 ns after the edge a second one copies the sum back. Both round their input, so the small analog error of a held value never reaches the edge time. The retiming flops are XSPICE flip-flops (`phase_retime`).
+
+In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every division count was exact and the edges stayed within 0.03 ps rms of the ideal times. With a 20 ps step limit the error at the output of the kit buffer was 0.33 ps rms, and a 10 ps RC on a 10 pF capacitor ahead of the buffer holds the rendered edge within 0.06 ps rms even with a 100 ps limit.
+
+## Failures met
+
+- Cause: the XSPICE flip-flops of `phase_retime` added their default 1 ns rise and fall delays to the 150 ps clock delay, so the word changed in the middle of the window that adds it to the threshold. Division counts of 34 and 16 followed, and the loop slipped. Fix: rise and fall delays of 1 ps.
+- Cause: a 100 ps step limit placed the divider edge up to 5 ps off, because the transistor buffer's charges are below the kit's charge tolerance and never hold the step. Fix: the edge drives a 10 pF capacitor through 1 Ω before the buffer, and the settling run keeps a 20 ps limit.
+- Cause: the operating point of the oscillator together with the divider failed (NaN on the CML cell nodes). Fix: `.options rshunt=1e12` in the transistor deck.
+- Cause: `.ic` on the outputs of the retiming flops made the operating point fail again. Fix: the retiming flops take the state of the operating point, and the modulator's reset word sets the first word they load.
+- Cause: `.ic` on the PFD outputs only forced the buffered nodes. The down flop kept a set state inside, so the first reference edge was paired with a divider edge one cycle early, the pump sank 128 µA most of each cycle, and vctrl fell from 0.71 to 0.10 V within ten cycles. Fix: `.ic` on the slave nodes of both flops and on the master of the down flop, which holds while fdiv is high at the start.
+
+## Not run
+
+The slow and fast corners of the loop bench have not been run yet. The settling run at tt and the whole transistor run are recorded below once they finish.

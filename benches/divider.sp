@@ -8,7 +8,7 @@ divider moduli and delay
 .param vc=0.3 code=0
 
 * a dc path at every node, without which the operating point of the dynamic flops does not converge
-.option rshunt=1e9
+.option rshunt=1e8 klu
 
 * supplies and bias
 vdd vdd 0 {vdd}

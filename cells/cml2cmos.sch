@@ -15,6 +15,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=dp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {pair} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=ep}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inn}
@@ -25,6 +26,7 @@ C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=dp}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=dp}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
+T {wide, mirror level near the inverter trip} 480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M4p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=dp}
@@ -33,12 +35,13 @@ C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RTp w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=tp}
 C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
-T {tail about 300 uA} 1000 50 0 0 0.2 0.2 {}
+T {590 ohm tail, no bias input needed} 1000 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MApp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l20 lab=ep}
 C {lab_pin.sym} 1320 30 0 1 {name=l21 lab=fp}
 C {lab_pin.sym} 1320 0 0 1 {name=l22 lab=vdd}
+T {2:1, trip near 0.6 V} 1260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MApn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l23 lab=fp}
 C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=ep}
@@ -49,6 +52,7 @@ C {lab_pin.sym} 20 190 0 1 {name=l27 lab=dn}
 C {lab_pin.sym} -20 220 0 0 {name=l28 lab=inn}
 C {lab_pin.sym} 20 250 0 1 {name=l29 lab=tn}
 C {lab_pin.sym} 20 220 0 1 {name=l30 lab=vss}
+T {pair} -40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=M2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=l31 lab=en}
 C {lab_pin.sym} 240 220 0 0 {name=l32 lab=inp}
@@ -59,6 +63,7 @@ C {lab_pin.sym} 540 190 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 500 220 0 0 {name=l36 lab=dn}
 C {lab_pin.sym} 540 250 0 1 {name=l37 lab=dn}
 C {lab_pin.sym} 540 220 0 1 {name=l38 lab=vdd}
+T {wide, mirror level near the inverter trip} 480 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=M4n l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 760 220 0 0 {name=l40 lab=dn}
@@ -67,12 +72,13 @@ C {lab_pin.sym} 800 220 0 1 {name=l42 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RTn w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 190 0 1 {name=l43 lab=tn}
 C {lab_pin.sym} 1040 250 0 1 {name=l44 lab=vss}
-T {tail about 300 uA} 1000 270 0 0 0.2 0.2 {}
+T {590 ohm tail, no bias input needed} 1000 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=MAnp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1280 220 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 1320 250 0 1 {name=l47 lab=fn}
 C {lab_pin.sym} 1320 220 0 1 {name=l48 lab=vdd}
+T {2:1, trip near 0.6 V} 1260 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MAnn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 190 0 1 {name=l49 lab=fn}
 C {lab_pin.sym} 1540 220 0 0 {name=l50 lab=en}
@@ -83,6 +89,7 @@ C {lab_pin.sym} 20 410 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} -20 440 0 0 {name=l54 lab=fp}
 C {lab_pin.sym} 20 470 0 1 {name=l55 lab=outp}
 C {lab_pin.sym} 20 440 0 1 {name=l56 lab=vdd}
+T {drives a tspc clock, 20 fF} -40 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=MOpn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 1 {name=l57 lab=outp}
 C {lab_pin.sym} 240 440 0 0 {name=l58 lab=fp}

@@ -22,6 +22,7 @@ T {50 uA unit} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=RB1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=ib}
 C {lab_pin.sym} 260 30 0 1 {name=l6 lab=vbn}
+T {10k gate filter} 220 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CB1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l7 lab=vbn}
 C {lab_pin.sym} 520 30 0 1 {name=l8 lab=vss}
@@ -55,11 +56,13 @@ C {lab_pin.sym} 20 410 0 1 {name=l23 lab=t1}
 C {lab_pin.sym} -20 440 0 0 {name=l24 lab=vbn}
 C {lab_pin.sym} 20 470 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l26 lab=vss}
+T {tail 500 uA} -40 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=MC1a l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 1 {name=l27 lab=s1}
 C {lab_pin.sym} 240 440 0 0 {name=l28 lab=ckn}
 C {lab_pin.sym} 280 470 0 1 {name=l29 lab=t1}
 C {lab_pin.sym} 280 440 0 1 {name=l30 lab=vss}
+T {clock pair} 220 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=MC1b l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 410 0 1 {name=l31 lab=h1}
 C {lab_pin.sym} 500 440 0 0 {name=l32 lab=ckp}
@@ -70,6 +73,7 @@ C {lab_pin.sym} 800 410 0 1 {name=l35 lab=outn}
 C {lab_pin.sym} 760 440 0 0 {name=l36 lab=fon}
 C {lab_pin.sym} 800 470 0 1 {name=l37 lab=s1}
 C {lab_pin.sym} 800 440 0 1 {name=l38 lab=vss}
+T {steers the whole tail} 740 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MD1b l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 410 0 1 {name=l39 lab=outp}
 C {lab_pin.sym} 1020 440 0 0 {name=l40 lab=fop}
@@ -88,6 +92,7 @@ C {lab_pin.sym} 1580 440 0 1 {name=l50 lab=vss}
 C {sg13g2_pr/rppd.sym} 1820 440 0 0 {name=RL1a w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 410 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1820 470 0 1 {name=l52 lab=outp}
+T {1.85k, 0.4 V swing at slow} 1780 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=RL1b w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 630 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 0 690 0 1 {name=l54 lab=outn}
@@ -120,11 +125,13 @@ C {lab_pin.sym} 20 1070 0 1 {name=l71 lab=t2}
 C {lab_pin.sym} -20 1100 0 0 {name=l72 lab=vbn}
 C {lab_pin.sym} 20 1130 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 20 1100 0 1 {name=l74 lab=vss}
+T {tail 500 uA} -40 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=MC2a l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1070 0 1 {name=l75 lab=s2}
 C {lab_pin.sym} 240 1100 0 0 {name=l76 lab=ckp}
 C {lab_pin.sym} 280 1130 0 1 {name=l77 lab=t2}
 C {lab_pin.sym} 280 1100 0 1 {name=l78 lab=vss}
+T {clock pair} 220 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MC2b l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1070 0 1 {name=l79 lab=h2}
 C {lab_pin.sym} 500 1100 0 0 {name=l80 lab=ckn}
@@ -135,6 +142,7 @@ C {lab_pin.sym} 800 1070 0 1 {name=l83 lab=fon}
 C {lab_pin.sym} 760 1100 0 0 {name=l84 lab=outp}
 C {lab_pin.sym} 800 1130 0 1 {name=l85 lab=s2}
 C {lab_pin.sym} 800 1100 0 1 {name=l86 lab=vss}
+T {steers the whole tail} 740 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1100 0 0 {name=MD2b l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1070 0 1 {name=l87 lab=fop}
 C {lab_pin.sym} 1020 1100 0 0 {name=l88 lab=outn}
@@ -153,6 +161,7 @@ C {lab_pin.sym} 1580 1100 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/rppd.sym} 1820 1100 0 0 {name=RL2a w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 1070 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 1820 1130 0 1 {name=l100 lab=fop}
+T {1.85k, 0.4 V swing at slow} 1780 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1320 0 0 {name=RL2b w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1290 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 0 1350 0 1 {name=l102 lab=fon}
@@ -169,11 +178,13 @@ C {lab_pin.sym} 20 1510 0 1 {name=l107 lab=t3}
 C {lab_pin.sym} -20 1540 0 0 {name=l108 lab=vbn}
 C {lab_pin.sym} 20 1570 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 20 1540 0 1 {name=l110 lab=vss}
+T {tail 500 uA} -40 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=MC3a l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1510 0 1 {name=l111 lab=s3}
 C {lab_pin.sym} 240 1540 0 0 {name=l112 lab=ckn}
 C {lab_pin.sym} 280 1570 0 1 {name=l113 lab=t3}
 C {lab_pin.sym} 280 1540 0 1 {name=l114 lab=vss}
+T {clock pair} 220 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=MC3b l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1510 0 1 {name=l115 lab=h3}
 C {lab_pin.sym} 500 1540 0 0 {name=l116 lab=ckp}
@@ -202,6 +213,7 @@ C {lab_pin.sym} 1580 1540 0 1 {name=l134 lab=vss}
 C {sg13g2_pr/rppd.sym} 1820 1540 0 0 {name=RL3a w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 1510 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 1820 1570 0 1 {name=l136 lab=m3p}
+T {1.85k, 0.4 V swing at slow} 1780 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1760 0 0 {name=RL3b w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1730 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 0 1790 0 1 {name=l138 lab=m3n}
@@ -229,11 +241,13 @@ C {lab_pin.sym} 20 2170 0 1 {name=l151 lab=t4}
 C {lab_pin.sym} -20 2200 0 0 {name=l152 lab=vbn}
 C {lab_pin.sym} 20 2230 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 20 2200 0 1 {name=l154 lab=vss}
+T {tail 500 uA} -40 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 2200 0 0 {name=MC4a l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2170 0 1 {name=l155 lab=s4}
 C {lab_pin.sym} 240 2200 0 0 {name=l156 lab=ckp}
 C {lab_pin.sym} 280 2230 0 1 {name=l157 lab=t4}
 C {lab_pin.sym} 280 2200 0 1 {name=l158 lab=vss}
+T {clock pair} 220 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MC4b l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2170 0 1 {name=l159 lab=h4}
 C {lab_pin.sym} 500 2200 0 0 {name=l160 lab=ckn}
@@ -244,6 +258,7 @@ C {lab_pin.sym} 800 2170 0 1 {name=l163 lab=sn}
 C {lab_pin.sym} 760 2200 0 0 {name=l164 lab=m3p}
 C {lab_pin.sym} 800 2230 0 1 {name=l165 lab=s4}
 C {lab_pin.sym} 800 2200 0 1 {name=l166 lab=vss}
+T {steers the whole tail} 740 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MD4b l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2170 0 1 {name=l167 lab=sp}
 C {lab_pin.sym} 1020 2200 0 0 {name=l168 lab=m3n}
@@ -262,6 +277,7 @@ C {lab_pin.sym} 1580 2200 0 1 {name=l178 lab=vss}
 C {sg13g2_pr/rppd.sym} 1820 2200 0 0 {name=RL4a w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 2170 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1820 2230 0 1 {name=l180 lab=sp}
+T {1.85k, 0.4 V swing at slow} 1780 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2420 0 0 {name=RL4b w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2390 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 0 2450 0 1 {name=l182 lab=sn}

@@ -54,11 +54,13 @@ C {lab_pin.sym} 20 190 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} -20 220 0 0 {name=l30 lab=clk}
 C {lab_pin.sym} 20 250 0 1 {name=l31 lab=yf}
 C {lab_pin.sym} 20 220 0 1 {name=l32 lab=vdd}
+T {precharge, unit} -40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MF9 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=l33 lab=yf}
 C {lab_pin.sym} 240 220 0 0 {name=l34 lab=xf}
 C {lab_pin.sym} 280 250 0 1 {name=l35 lab=f4}
 C {lab_pin.sym} 280 220 0 1 {name=l36 lab=vss}
+T {1.5x, fast evaluate} 220 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=MF10 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 1 {name=l37 lab=f4}
 C {lab_pin.sym} 500 220 0 0 {name=l38 lab=clk}
@@ -69,6 +71,7 @@ C {lab_pin.sym} 800 190 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 760 220 0 0 {name=l42 lab=yf}
 C {lab_pin.sym} 800 250 0 1 {name=l43 lab=fo}
 C {lab_pin.sym} 800 220 0 1 {name=l44 lab=vdd}
+T {1.5x, drives outb and the mod nand} 740 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 220 0 0 {name=MF12 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 1 {name=l45 lab=fo}
 C {lab_pin.sym} 1020 220 0 0 {name=l46 lab=clk}
@@ -106,6 +109,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l70 lab=modin}
 C {lab_pin.sym} 20 690 0 1 {name=l71 lab=m1}
 C {lab_pin.sym} 20 660 0 1 {name=l72 lab=vdd}
+T {unit 2 / 1.5 um} -40 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MM2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 630 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 240 660 0 0 {name=l74 lab=fo}
@@ -146,6 +150,7 @@ C {lab_pin.sym} 20 850 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} -20 880 0 0 {name=l102 lab=ym}
 C {lab_pin.sym} 20 910 0 1 {name=l103 lab=mob}
 C {lab_pin.sym} 20 880 0 1 {name=l104 lab=vdd}
+T {2x, mo1 fall into the cml switch} -40 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=MM10 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 850 0 1 {name=l105 lab=mob}
 C {lab_pin.sym} 240 880 0 0 {name=l106 lab=clkb}
@@ -172,6 +177,7 @@ C {lab_pin.sym} 20 1070 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l122 lab=mob}
 C {lab_pin.sym} 20 1130 0 1 {name=l123 lab=q1}
 C {lab_pin.sym} 20 1100 0 1 {name=l124 lab=vdd}
+T {unit, half-period path} -40 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1100 0 0 {name=MQ2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1070 0 1 {name=l125 lab=q1}
 C {lab_pin.sym} 240 1100 0 0 {name=l126 lab=clk}

@@ -14,6 +14,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ckb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {local clocks} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MK1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=ckb}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=clk}
@@ -34,6 +35,7 @@ C {lab_pin.sym} 20 190 0 1 {name=l17 lab=d}
 C {lab_pin.sym} -20 220 0 0 {name=l18 lab=ckb}
 C {lab_pin.sym} 20 250 0 1 {name=l19 lab=n1}
 C {lab_pin.sym} 20 220 0 1 {name=l20 lab=vss}
+T {input gate, unit} -40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MM1p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=l21 lab=n1}
 C {lab_pin.sym} 240 220 0 0 {name=l22 lab=ck}
@@ -54,6 +56,7 @@ C {lab_pin.sym} 1060 190 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1020 220 0 0 {name=l34 lab=n2}
 C {lab_pin.sym} 1060 250 0 1 {name=l35 lab=n3}
 C {lab_pin.sym} 1060 220 0 1 {name=l36 lab=vdd}
+T {weak keeper} 1000 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=MM3n l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 1 {name=l37 lab=n3}
 C {lab_pin.sym} 1280 220 0 0 {name=l38 lab=n2}
@@ -84,6 +87,7 @@ C {lab_pin.sym} 540 410 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 500 440 0 0 {name=l58 lab=n4}
 C {lab_pin.sym} 540 470 0 1 {name=l59 lab=q}
 C {lab_pin.sym} 540 440 0 1 {name=l60 lab=vdd}
+T {drives a p input} 480 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MS2n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 410 0 1 {name=l61 lab=q}
 C {lab_pin.sym} 760 440 0 0 {name=l62 lab=n4}
@@ -94,6 +98,7 @@ C {lab_pin.sym} 1060 410 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1020 440 0 0 {name=l66 lab=q}
 C {lab_pin.sym} 1060 470 0 1 {name=l67 lab=n5}
 C {lab_pin.sym} 1060 440 0 1 {name=l68 lab=vdd}
+T {weak keeper} 1000 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=MS3n l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 410 0 1 {name=l69 lab=n5}
 C {lab_pin.sym} 1280 440 0 0 {name=l70 lab=q}

@@ -57,7 +57,7 @@ Delays measured in a stand-alone run of the divider from a pulse source (scratch
 | master falling to mo1 rising | 219 | 305 |
 | master falling to mo1 falling | 276 | 351 |
 
-The same run counts right at 4.6 GHz at tt and at 4.3 GHz at the slow corner, and counts 20 instead of 21 at 4.6 GHz at the slow corner. The oscillator reaches 4.23 GHz at the slow corner, so the margin there is at least 70 MHz.
+The same stand-alone run counts right at 4.6 GHz at tt and at the fast corner, and at 4.45 GHz at the slow corner. At 4.6 GHz at the slow corner it counts 20 instead of 21. The oscillator reaches 4.23 GHz at the slow corner, so the margin there is at least 220 MHz.
 
 ## Bench
 
@@ -79,19 +79,19 @@ The deck sets `rshunt` (100 MΩ at every node), because the operating point of t
 
 ## Results
 
-From `signoff sim signoff/achillea.toml divider --corner CORNER` on the schematic (benches/divider.sp with the oscillator, its buffers and the bias cell). The fast run used the deck as committed. The tt and slow runs used the same deck with rshunt at 1 GΩ, which converged there and not at the fast corner.
+From `signoff sim signoff/achillea.toml divider --corner CORNER` on the schematic (benches/divider.sp as committed, with the oscillator, its buffers and the bias cell).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | miscounts | 0 | 0 | 0 |
-| delay_ps | 863 | 1170 | 652 |
-| fmin_ghz (band 0, 0.3 V) | 3.719 | 3.613 | 3.883 |
-| fmax_ghz (band 15, 0.9 V) | 4.261 | 4.232 | 4.454 |
-| run time (min, one thread, shared machine) | 21.7 | 16.7 | 17.5 |
+| delay_ps | 862 | 1170 | 652 |
+| fmin_ghz (band 0, 0.3 V) | 3.752 | 3.613 | 3.883 |
+| fmax_ghz (band 15, 0.9 V) | 4.347 | 4.232 | 4.454 |
+| run time (min, one thread, shared machine) | 19.0 | 17.2 | 17.5 |
 
 The run takes 15 to 20 minutes a corner, not the 5 that were aimed at. Each setting needs about 430 drive periods to show every modulus once, and the deck carries about 400 PSP devices.
 
-Not run: the crossings of the ranges (slow and cold, fast and hot at 1.14 V), a mismatch run, and the divider as a drawn block. The stand-alone run at 4.6 GHz at the slow corner miscounts, as the timing table shows; the oscillator does not reach that frequency there.
+Not run: a mismatch run and the divider as a drawn block.
 
 ## Failures
 

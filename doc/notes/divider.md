@@ -91,7 +91,7 @@ From `signoff sim signoff/achillea.toml divider --corner CORNER` on the schemati
 
 The run takes 15 to 20 minutes a corner, not the 5 that were aimed at. Each setting needs about 430 drive periods to show every modulus once, and the deck carries about 400 PSP devices.
 
-Not run: a mismatch run and the divider as a drawn block.
+Not run: the crossings of the ranges (slow and cold, fast and hot at 1.14 V), a mismatch run, and the divider as a drawn block.
 
 ## Failures
 

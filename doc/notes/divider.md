@@ -18,13 +18,13 @@ fdiv rises after every swallow decision of the cycle. The p inputs are used only
 
 | cell | ports, in order | notes |
 |---|---|---|
-| div23_cml | vdd vss clkp clkn mo p ib outp outn | ib 50 µA into the cell's own diode; mo and p at CMOS levels; outp is the output flop's master, half a period ahead of fo |
-| cml2cmos | vdd vss inp inn outp outn | CML in, rail-to-rail out; outp follows inp |
+| div23_cml | vdd vss clkp clkn mo p ib outp outn | ib 50 µA into the cell's own diode, mo and p at CMOS levels, outp is the output flop's master (half a period ahead of fo) |
+| cml2cmos | vdd vss inp inn outp outn | CML in, rail-to-rail out, outp follows inp |
 | div23_tspc | vdd vss clk clkb p modin out outb modout | clkb and outb are the complements of clk and out |
-| retime_dff | vdd vss d clk q | static master-slave flop; q changes on the rising clk edge |
+| retime_dff | vdd vss d clk q | static master-slave flop, q changes on the rising clk edge |
 | mmd | vdd vss clkp clkn p0 p1 p2 p3 fdiv ib | N = 16 + p |
 
-cml2cmos also serves as the output buffer from the output CML buffer to the duty-cycle corrector. Each output has its own NMOS pair with a PMOS mirror load and two inverters, so outp and outn have the same delay. The pairs take a CML common mode of 0.8 to 1.1 V directly and need no bias input, because their tails are rppd resistors.
+cml2cmos also serves as the output buffer from the output CML buffer to the duty-cycle corrector. Each output has its own NMOS pair with a PMOS mirror load and two inverters, so outp and outn have the same delay. The pairs take CML levels directly and need no bias input, because their tails are rppd resistors. It was run with inputs at a common mode of 0.85 to 1.0 V. Its duty cycle and swing as the output buffer at 4 GHz were not measured. In the divider bench it only loads the output CML buffer.
 
 ### CML cell
 
@@ -32,11 +32,11 @@ cml2cmos also serves as the output buffer from the output CML buffer to the duty
 |---|---|---|
 | latch tails | 10 units of 50 µA mirrored from ib, l = 0.26 µm | 500 µA at tt, enough gain for the toggle loop at the slow corner |
 | loads | rppd 2 × 14 µm, 1.85 kΩ | single-ended swing of about 0.4 V at 4.3 GHz, slow corner |
-| data and hold pairs | 6 µm | steer the whole tail at the swing above; 8 µm no longer toggles at 4.6 GHz, slow |
+| data and hold pairs | 6 µm | steer the whole tail at the swing above (8 µm no longer toggles at 4.6 GHz, slow) |
 | clock pairs | 10 µm | |
 | force pair | 24 µm, 20 units | twice the latch current, so the forced master reads 0 by a full swing |
 | AND switches | 8 µm, in series under the fo side of the swallow master | with mo or p low only the fon side conducts and the master samples 0 |
-| clock coupling | 150 fF, 5 kΩ to 2/3 vdd | the buffer's common mode near 1 V leaves the clock pair in triode; 0.75 ns settling |
+| clock coupling | 150 fF, 5 kΩ to 2/3 vdd | the buffer's common mode near 1 V leaves the clock pair in triode (0.75 ns settling) |
 
 Junction areas are left to the kit models (as and ad at 0). Wire loads are cap_cmim of 1 to 3 fF on the output and clock nets of every cell.
 

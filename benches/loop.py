@@ -28,7 +28,7 @@ CHECK_CYCLES = 10
 REF_START = 1e-9
 # the reference's two kit inverters, 50% to 50%
 REF_CHAIN = 0.05e-9
-CLEAR_END = 1e-9
+EARLIEST_REF = 1.2e-9
 FULL_FOLDER = "build/loop_full"
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 BANDS = 16
@@ -189,9 +189,9 @@ def edges(data, name, vdd):
     return edge_times(data["time"], data[name], vdd)
 
 
-def regular(ref):
-    # leaves out the pulse that clears the pfd at the start
-    return ref[ref > CLEAR_END]
+def regular(ref, start):
+    # leaves out the pulse that clears the pfd before the reference train starts
+    return ref[ref > start]
 
 
 def modulator_error(fdiv, count):
@@ -206,11 +206,12 @@ def modulator_error(fdiv, count):
     return error[:count]
 
 
-def judge(record, vdd, run):
+def judge(record, vdd, run, start):
     data = read_wrdata(record)
     stop = data["time"][-1]
-    ref = edges_inside(regular(edges(data, "v(ref)", vdd)), T_REF, stop)
+    ref = edges_inside(regular(edges(data, "v(ref)", vdd), start), T_REF, stop)
     fdiv = edges(data, "v(fdiv)", vdd)
+    fdiv = fdiv[fdiv > start]
     pairs = pair_edges(ref, fdiv, T_REF)
     if pairs.unpaired.size:
         first = pairs.unpaired[0]
@@ -221,9 +222,12 @@ def judge(record, vdd, run):
     return judge_lock(ref, fdiv, T_REF, modulator_error=error)
 
 
-def transistor_values(fit, start, stop, save, output, clear=0, tmax="5p"):
+def transistor_values(fit, start, stop, save, output, start_state=None, tmax="5p"):
+    clear = start_state["clear"] if start_state else 0
+    clear_at = start_state["clear_at"] if start_state else 0.1e-9
     values = {"tref0": f"{start:.6g}", "vlock": f"{fit['vlock']:.5f}", "tstop": f"{stop:.6g}",
-              "tmax": tmax, "save": save, "output": output, "clear": clear}
+              "tmax": tmax, "save": save, "output": output, "clear": clear,
+              "tclear": f"{clear_at:.6g}"}
     values.update(band_nodes(fit["band"]))
     return values
 
@@ -246,7 +250,16 @@ def probe(runner, fit):
         raise BenchError("probe: the operating point leaves the pfd's up flop set")
     if fdiv[0] < 0.5e-9:
         raise BenchError("probe: a divider edge before the pfd state can be read")
-    return {"first": fdiv[0], "delay": divider_delay(data, fdiv[1:], vdd), "clear": int(state["dn"])}
+
+    # The first edge is taken that leaves room for the earliest reference edge. Earlier
+    # divider edges set the down flop, and a reference pulse after the last of them clears it.
+    target = np.flatnonzero(fdiv >= EARLIEST_REF + REF_CHAIN + SETTLE_LAG)
+    if target.size == 0:
+        raise BenchError("probe: no divider edge late enough to place the reference before it")
+    index = target[0]
+    clear_at = fdiv[index - 1] + 0.3e-9 if index else 0.1e-9
+    return {"first": fdiv[index], "delay": divider_delay(data, fdiv[1:], vdd),
+            "clear": int(state["dn"] or index > 0), "clear_at": clear_at}
 
 
 def last_before(times, limit, span):
@@ -280,15 +293,15 @@ def settle(runner, fit, delay):
     first = REF_START + REF_CHAIN + SETTLE_LAG
     values.update(divdelay=f"{delay:.4g}", tfirst=f"{first:.6g}", tstop=f"{SETTLE_STOP:.4g}")
     folder, log = runner.run("settle", "loop_settle.sp", values, timeout=3 * 3600)
-    return folder / "settle.txt"
+    return folder / "settle.txt", REF_START
 
 
 def whole(runner, fit, start_state):
     save = "v(ref) v(fdiv) v(vctrl)"
     start = start_state["first"] - SETTLE_LAG - REF_CHAIN
-    values = transistor_values(fit, start, SETTLE_STOP, save, "whole.txt", clear=start_state["clear"])
+    values = transistor_values(fit, start, SETTLE_STOP, save, "whole.txt", start_state)
     folder, _ = runner.run("whole", "loop_lock.sp", values, timeout=48 * 3600)
-    return folder / "whole.txt"
+    return folder / "whole.txt", start
 
 
 def check(runner, fit, start_state, sign):
@@ -297,12 +310,13 @@ def check(runner, fit, start_state, sign):
     name = "check_lag" if sign > 0 else "check_lead"
     start = start_state["first"] - T_OFF - sign * CHECK_LAG - REF_CHAIN
     stop = start + (CHECK_CYCLES + 0.5) * T_REF
-    values = transistor_values(fit, start, stop, save, f"{name}.txt", clear=start_state["clear"])
+    values = transistor_values(fit, start, stop, save, f"{name}.txt", start_state)
     folder, _ = runner.run(name, "loop_lock.sp", values, timeout=3 * 3600)
     data = read_wrdata(folder / f"{name}.txt")
     vdd = float(runner.settings["SIGNOFF_VDD"])
-    ref = regular(edges(data, "v(ref)", vdd))
+    ref = regular(edges(data, "v(ref)", vdd), start)
     fdiv = edges(data, "v(fdiv)", vdd)
+    fdiv = fdiv[fdiv > start]
     if ref.size < CHECK_CYCLES or fdiv.size < CHECK_CYCLES:
         raise BenchError(f"{name}: {ref.size} reference and {fdiv.size} divider edges")
     lag = fdiv[0] - ref[0]
@@ -383,7 +397,8 @@ def main():
 
     if settings["mode"] == "full":
         run = "whole transistor run"
-        result = judge(whole(runner, fit, start_state), vdd, run)
+        record, start = whole(runner, fit, start_state)
+        result = judge(record, vdd, run, start)
         say(f"run: {run} (every block on transistors, modulator in co-simulation)")
         report(result, run)
         return
@@ -391,9 +406,9 @@ def main():
     jobs = [lambda: settle(runner, fit, delay),
             lambda: check(runner, fit, start_state, +1),
             lambda: check(runner, fit, start_state, -1)]
-    record, lagging, leading = parallel(jobs)
+    (record, start), lagging, leading = parallel(jobs)
     run = "settling run"
-    result = judge(record, vdd, run)
+    result = judge(record, vdd, run, start)
     say(f"run: {run} (phase-domain oscillator and divider fitted at this corner, "
         "transistor pfd, pump, filter and bias, modulator in co-simulation)")
     report(result, run)

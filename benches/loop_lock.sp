@@ -1,6 +1,6 @@
 closed loop on transistors
 
-.param tref={1/150e6} tref0=@tref0@ vlock=@vlock@ clear=@clear@
+.param tref={1/150e6} tref0=@tref0@ vlock=@vlock@ clear=@clear@ tclear=@tclear@
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -8,9 +8,9 @@ vpd pd 0 0
 xbias vdd 0 pd ib_vco ib_cp ib_cml1 ib_cml2 ib_cml3 vlo vmid vhi bias
 
 * reference through kit inverters
-* The operating point can leave the down flop of the pfd set while fdiv is
-* high. A single reference pulse inside the modulator's reset then clears it.
-vclear refsrc refpulse pulse(0 {clear*vdd} 0.1n 40p 40p 150p 1)
+* The operating point, or a divider edge before the first reference edge, can
+* leave the down flop of the pfd set. A single reference pulse then clears it.
+vclear refsrc refpulse pulse(0 {clear*vdd} {tclear} 40p 40p 150p 1)
 vref refpulse 0 pulse(0 {vdd} {tref0} 40p 40p {tref/2-40p} {tref})
 xref1 refb refsrc vdd 0 sg13g2_inv_2
 xref2 ref refb vdd 0 sg13g2_inv_2
@@ -66,6 +66,7 @@ tran 5p @tstop@ 0 @tmax@
 rusage totiter traniter tranpoints
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata @output@ @save@
 .endc
 .end

@@ -23,7 +23,7 @@ xretime vdd 0 fdiv m0 m1 m2 m3 p0 p1 p2 p3 phase_retime
 
 * oscillator and divider
 xosc 0 vctrl phi phase_vco fc={fvco} f0={f0} k1={k1} k2={k2} v0={v0}
-xdiv vdd 0 phi p0 p1 p2 p3 fdiv phase_mmd fc={fvco} phi0={-fvco*tfirst} delay={divdelay}
+xdiv vdd 0 phi p0 p1 p2 p3 fdiv phase_mmd fc={fvco} phi0={-fvco*(tfirst-divdelay)} delay={divdelay}
 xvaractor vdd 0 vdd vdd vctrl ib_vco vco_core
 
 * pfd, pump and filter
@@ -46,6 +46,7 @@ tran 5p @tstop@ 0 20p
 rusage totiter traniter tranpoints
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata settle.txt v(ref) v(fdiv) v(vctrl)
 .endc
 .end

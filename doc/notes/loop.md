@@ -10,7 +10,7 @@ The whole loop on transistors takes far longer than a corner may take in CI (see
 | transistor check | transistors (`spice/vco.spice`, `cml_buf`, `spice/mmd.spice`, `retime_dff`) | transistors; modulator in co-simulation | 10 reference cycles from lock, twice | count and sign of the correction |
 | whole transistor run (`make loop-full`) | transistors | transistors | 2.7 µs | lock from the phase record |
 
-Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) are preset to the lock voltage of the fitted oscillator, both PFD flops are cleared by `.ic` on their internal slave nodes, and the modulator is held in reset for the first 0.5 ns, during which it puts out 11 (a division by 27). The first divider edge is placed t_off + 0.5 ns = 1.83 ns after the first reference edge in the settling run and in the whole run, and t_off ± 0.5 ns in the two check runs. The initial error that a run shows is measured from its waveforms and printed.
+Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) are preset to the lock voltage of the fitted oscillator, the PFD starts with both flops clear, and the modulator is held in reset for the first 0.5 ns, during which it puts out 11 (a division by 27). The first divider edge is placed t_off + 0.5 ns = 1.83 ns after the first reference edge in the settling run and in the whole run, and t_off ± 0.5 ns in the two check runs. The initial error that a run shows is measured from its waveforms and printed.
 
 ## Bench
 
@@ -20,7 +20,7 @@ Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) 
 2. Probe. The transistor deck runs for 14 ns with the reference held back. It gives the time of the first divider edge from the preset state and the divider delay (input clock edge to fdiv, traced back through c3, c2, c1 and the CML cell output).
 3. In parallel (at most three ngspice processes): the settling run and the two check runs.
 
-The settling run is judged by `measure.lock.judge_lock` with a 16-cycle window and a 1 ps band, after the modulator's accumulated quantisation error is removed. The division counts for that correction are read from the divider periods (each period rounded to whole oscillator periods at N f_ref). A check run passes its count when every division cycle holds 16 + p input periods, with p read from the retiming flops 1 ns after the edge that starts the cycle. Its correction has the right sign when the net pump charge over the first reference cycle is positive with the divider edge late and negative with it early.
+The settling run is judged by `measure.lock.judge_lock` with a 16-cycle window and a 1 ps band, after the modulator's accumulated quantisation error is removed. The division counts for that correction are read from the divider periods (each period rounded to whole oscillator periods at N f_ref). A check run passes its count when every division cycle holds 16 + p input periods, with p read from the retiming flops 1 ns after the edge that starts the cycle. Its correction has the right sign when the mean net pump charge per reference cycle is positive with the divider edge preset late and negative with it preset early. The first cycle is left out of that mean, because the pump's replica loop is still settling from the operating point (8 fC in the first cycle against 71 fC in the second with the edge 1.81 ns late).
 
 | figure | run | meaning |
 |---|---|---|
@@ -31,7 +31,7 @@ The settling run is judged by `measure.lock.judge_lock` with a 16-cycle window a
 | loop.settled_ns | settling run | start of the held window |
 | loop.slips | settling run | cycles with no or two divider edges, or a jump over half a period |
 | loop.transistor_count_ok | check runs | 1 when every division cycle counted right |
-| loop.transistor_correction_ok | check runs | 1 when the first-cycle charge corrects the preset error |
+| loop.transistor_correction_ok | check runs | 1 when the mean charge per cycle corrects the preset error |
 | loop.fit_* | fit and probe | band, lock voltage, K_vco and divider delay used by the models |
 
 ## Phase-domain models
@@ -48,7 +48,10 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: a 100 ps step limit placed the divider edge up to 5 ps off, because the transistor buffer's charges are below the kit's charge tolerance and never hold the step. Fix: the edge drives a 10 pF capacitor through 1 Ω before the buffer, and the settling run keeps a 20 ps limit.
 - Cause: the operating point of the oscillator together with the divider failed (NaN on the CML cell nodes). Fix: `.options rshunt=1e12` in the transistor deck.
 - Cause: `.ic` on the outputs of the retiming flops made the operating point fail again. Fix: the retiming flops take the state of the operating point, and the modulator's reset word sets the first word they load.
-- Cause: `.ic` on the PFD outputs only forced the buffered nodes. The down flop kept a set state inside, so the first reference edge was paired with a divider edge one cycle early, the pump sank 128 µA most of each cycle, and vctrl fell from 0.71 to 0.10 V within ten cycles. Fix: `.ic` on the slave nodes of both flops and on the master of the down flop, which holds while fdiv is high at the start.
+- Cause: in the transistor deck the divider output is high at the operating point, and `.ic` on the PFD outputs only forced the buffered nodes. The down flop kept a set state inside, so the first reference edge was paired with a divider edge one cycle early, the pump sank 128 µA most of each cycle, and vctrl fell from 0.71 to 0.10 V within ten cycles. `.ic` or `.nodeset` on the flops' internal nodes made the operating point fail. Fix: the probe reads the PFD state left by the operating point, and when the down flop is set a single reference pulse at 0.1 ns (inside the modulator's reset) clears it. An up flop left set stops the bench with an error. In the settling run fdiv is low at the operating point and both flops come out clear.
+- Cause: the shunt of 1 Tohm stopped being enough after small changes to the bias and PFD cells, and the operating point failed again. Fix: 1 Gohm.
+- Cause: `wrdata` with its default precision wrote two time points 10 fs apart as equal times, which the edge finder refuses. Fix: `set numdgt=15` before `wrdata`.
+- Cause: the divider delay of the fitted model moved the first settling-run edge 0.98 ns later than intended, and the run started with a 2.87 ns lag. Fix: the preset phase adds the divider delay back.
 
 ## Not run
 

@@ -91,7 +91,9 @@ From `signoff sim signoff/achillea.toml divider --corner CORNER` on the schemati
 
 The run takes 15 to 20 minutes a corner, not the 5 that were aimed at. Each setting needs about 430 drive periods to show every modulus once, and the deck carries about 400 PSP devices.
 
-Not run: the crossings of the ranges (slow and cold, fast and hot at 1.14 V), a mismatch run, and the divider as a drawn block.
+The slow and cold crossing (`--corner slow --at temp=-40`, ss, 1.14 V, -40 °C) drives 3.617 to 4.240 GHz and gives 2 miscounts, delay_ps 1141. Both are in the first two counted cycles of the band 15 run (word 1 counted 18, word 2 counted 17), and the other 30 cycles count right. The cause is not found yet. The same pattern appeared at tt with a pulse drive before the mod return was shortened, so a return path that is marginal while the oscillator amplitude is still growing is the first suspect. This case is open.
+
+Not run: the fast and hot crossing at 1.14 V, a mismatch run, and the divider as a drawn block.
 
 ## Failures
 

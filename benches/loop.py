@@ -358,10 +358,10 @@ def count_errors(data, fdiv, vdd):
     return errors
 
 
-def report(result, run):
+def report(result, run, locked="loop.locked"):
     if result.initial_error is None:
         raise BenchError(f"{run}: the first reference cycle has no divider edge")
-    say(f"loop.locked = {int(result.locked)}")
+    say(f"{locked} = {int(result.locked)}")
     say(f"loop.slips = {result.slips}")
     say(f"loop.initial_error_ns = {result.initial_error * 1e9:.4f}")
     if not result.settled:
@@ -411,7 +411,7 @@ def main():
     result = judge(record, vdd, run, start)
     say(f"run: {run} (phase-domain oscillator and divider fitted at this corner, "
         "transistor pfd, pump, filter and bias, modulator in co-simulation)")
-    report(result, run)
+    report(result, run, "loop.settle_locked")
 
     say("run: transistor check (every block on transistors, ten reference cycles from lock, "
         "first divider edge preset late and early)")
@@ -423,6 +423,10 @@ def main():
     say(f"loop.transistor_count_ok = {int(miscounts == 0)}")
     right_sign = lagging["charge"] > 0 > leading["charge"]
     say(f"loop.transistor_correction_ok = {int(right_sign)}")
+
+    # the two runs stand in for one only when both show lock
+    say("run: loop.locked is the settling run's lock and both transistor checks")
+    say(f"loop.locked = {int(result.locked and miscounts == 0 and right_sign)}")
 
 
 if __name__ == "__main__":

@@ -53,6 +53,19 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: `wrdata` with its default precision wrote two time points 10 fs apart as equal times, which the edge finder refuses. Fix: `set numdgt=15` before `wrdata`.
 - Cause: the divider delay of the fitted model moved the first settling-run edge 0.98 ns later than intended, and the run started with a 2.87 ns lag. Fix: the preset phase adds the divider delay back.
 
+## CPU time
+
+All runs below use one ngspice thread on the schematics at tt. The machine was shared, so the wall and CPU times depend on its load (load average 5 for the first row, 17 for the second).
+
+| run | simulated | time | per 100 ns |
+|---|---|---|---|
+| whole transistor deck, first part of a run | 416 ns | 25 min wall | 6.0 min |
+| whole transistor deck, `make loop-full` | 127 ns | 22.8 min CPU | 17.9 min |
+| settling run | 2.7 µs | 8 min wall, 203,282 time points | 0.3 min |
+| transistor check run | 70 ns | 7 to 13 min wall | 10 to 19 min |
+
+Scaled to the 2.7 µs that settling to 1 ps and a 0.5 µs hold need, the whole transistor deck takes 2.7 h at the lower rate and 8 h at the higher one, far above 25 minutes a corner. The loop bench therefore uses the two-run scheme, and the whole run is left to `make loop-full`.
+
 ## Not run
 
-The slow and fast corners of the loop bench have not been run yet. The settling run at tt and the whole transistor run are recorded below once they finish.
+The slow and fast corners of the present loop bench have not been run to a result. An earlier version of the bench ran at all three corners and stopped at the `wrdata` precision fault above.

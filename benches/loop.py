@@ -358,18 +358,18 @@ def count_errors(data, fdiv, vdd):
     return errors
 
 
-def report(result, run, locked="loop.locked"):
+def report(result, run, locked="locked"):
     if result.initial_error is None:
         raise BenchError(f"{run}: the first reference cycle has no divider edge")
     say(f"{locked} = {int(result.locked)}")
-    say(f"loop.slips = {result.slips}")
-    say(f"loop.initial_error_ns = {result.initial_error * 1e9:.4f}")
+    say(f"slips = {result.slips}")
+    say(f"initial_error_ns = {result.initial_error * 1e9:.4f}")
     if not result.settled:
         say(f"{run}: the phase error did not settle to 1 ps")
         return
-    say(f"loop.crossings = {result.crossings}")
-    say(f"loop.offset_ns = {result.offset * 1e9:.4f}")
-    say(f"loop.settled_ns = {result.settled_at * 1e9:.1f}")
+    say(f"crossings = {result.crossings}")
+    say(f"offset_ns = {result.offset * 1e9:.4f}")
+    say(f"settled_ns = {result.settled_at * 1e9:.1f}")
 
 
 def prepare(settings):
@@ -388,12 +388,12 @@ def main():
     vdd = float(settings["SIGNOFF_VDD"])
     runner = Runner(settings)
     fit = fit_oscillator(runner)
-    say(f"loop.fit_band = {fit['band']}")
-    say(f"loop.fit_vlock_v = {fit['vlock']:.4f}")
-    say(f"loop.fit_kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
+    say(f"fit_band = {fit['band']}")
+    say(f"fit_vlock_v = {fit['vlock']:.4f}")
+    say(f"fit_kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
     start_state = probe(runner, fit)
     delay = start_state["delay"]
-    say(f"loop.fit_divider_delay_ps = {delay * 1e12:.1f}")
+    say(f"fit_divider_delay_ps = {delay * 1e12:.1f}")
 
     if settings["mode"] == "full":
         run = "whole transistor run"
@@ -411,22 +411,22 @@ def main():
     result = judge(record, vdd, run, start)
     say(f"run: {run} (phase-domain oscillator and divider fitted at this corner, "
         "transistor pfd, pump, filter and bias, modulator in co-simulation)")
-    report(result, run, "loop.settle_locked")
+    report(result, run, "settle_locked")
 
     say("run: transistor check (every block on transistors, ten reference cycles from lock, "
         "first divider edge preset late and early)")
     for label, check_run in (("late", lagging), ("early", leading)):
-        say(f"loop.check_{label}_lag_ns = {check_run['lag'] * 1e9:.4f}")
-        say(f"loop.check_{label}_charge_fc = {check_run['charge'] * 1e15:.2f}")
-        say(f"loop.check_{label}_cycles = {check_run['cycles']}")
+        say(f"check_{label}_lag_ns = {check_run['lag'] * 1e9:.4f}")
+        say(f"check_{label}_charge_fc = {check_run['charge'] * 1e15:.2f}")
+        say(f"check_{label}_cycles = {check_run['cycles']}")
     miscounts = lagging["miscounts"] + leading["miscounts"]
-    say(f"loop.transistor_count_ok = {int(miscounts == 0)}")
+    say(f"transistor_count_ok = {int(miscounts == 0)}")
     right_sign = lagging["charge"] > 0 > leading["charge"]
-    say(f"loop.transistor_correction_ok = {int(right_sign)}")
+    say(f"transistor_correction_ok = {int(right_sign)}")
 
     # the two runs stand in for one only when both show lock
-    say("run: loop.locked is the settling run's lock and both transistor checks")
-    say(f"loop.locked = {int(result.locked and miscounts == 0 and right_sign)}")
+    say("run: locked is the settling run's lock and both transistor checks")
+    say(f"locked = {int(result.locked and miscounts == 0 and right_sign)}")
 
 
 if __name__ == "__main__":

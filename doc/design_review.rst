@@ -96,8 +96,8 @@ Second review
    * - S2
      - The locked control voltage follows vdd minus the varactor threshold. A band chosen at 1.26 V and 125 °C with lock at 0.45 V needs about 0.22 V at 1.14 V and -40 °C, below the pump's range, while every bench picks its band afresh.
      - serious
-     - vmid follows vdd minus a varactor-like threshold, centred on 0.6 V; a bench keeps the band chosen at each supply and temperature extreme and checks the control voltage at the other.
-     - vmid tracking is in the bias cell; the cross-corner band bench is not yet built
+     - vmid follows vdd minus the threshold of a replica at the varactor length, centred on 0.6 V. A bench keeps the band chosen at each supply and temperature extreme and checks the control voltage at the other.
+     - band_hold_low and band_hold_high rows (band-hold bench), met at tt, slow and fast after the vmid replica was moved to the varactor length
    * - S3
      - Lock rose before the duty-cycle trim, so a user would send data during up to 1.3 µs of trimming, and again after every relock.
      - serious

@@ -24,7 +24,43 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 | modulator | rtl/mash.sv | MASH 1-1-1, 15-bit accumulators, shaped LSB dither, ref falling edge, registered output |
 | measurement | measure/ | edges, frequency, phase pairing, lock judgement, tones |
 
-RESULTS
+## Results
+
+Every figure below is from the schematic netlists (no block is drawn yet). Rows are the specification's (two are the project's own), from `signoff run signoff/achillea.toml` in `make check` on a fresh clone, and the run column names the bench. Two exceptions are marked: the divider figures come from `signoff sim` runs of the divider bench, because that bench ran past its time limit at tt in the fresh-clone runs under a loaded machine (its limit is now 60 minutes), and the loop figures were read from the loop bench's own log of the fresh-clone run, because that run printed them under prefixed names that signoff does not read (fixed since). Figures of the model are not yet built and stand in `signoff/pending`.
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| tuning_low (band 0 at 0.3 V) | ≤ 3.95 GHz | 3.751 | 3.609 | 3.880 | vco bench |
+| tuning_high (band 15 at 0.9 V) | ≥ 4.15 GHz | 4.343 | 4.231 | 4.450 | vco bench |
+| band_overlap | ≥ 20 MHz | 32.3 | 26.6 | 32.7 | vco bench |
+| divider_moduli (miscounts, 16 to 31 at both ends of the range) | 0 | 0 | 0 | 0 | divider bench (`signoff sim`) |
+| ref_spur | ≤ -42 dBc | -61.1 | -63.3 | -58.1 | pump bench, K_vco measured in the same bench |
+| pump_mismatch (20 samples at tt, worst) | ≤ 5% | 1.73 | | | mismatch bench |
+| pump_mismatch_corners | ≤ 5% | 0.23 | 0.35 | 0.50 | mismatch bench |
+| lock_tt, lock (settling run and both transistor checks) | 1 | 1 | 1 | 0 (pending) | loop bench log, two-run scheme |
+| no_crossing (held window) | 0 | 0 | 0 | 0 | loop bench log, settling run |
+| band_hold_low (project row) | ≥ 0.3 V | 0.353 | 0.375 | 0.390 | band-hold bench |
+| band_hold_high (project row) | ≤ 0.9 V | 0.834 | 0.712 | 0.877 | band-hold bench |
+
+Reported figures, which gate nothing:
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| K_vco at band 8, 0.55 to 0.65 V (MHz/V) | 124 | 143 | 116 | vco bench (`signoff sim`, doc/notes/vco.md) |
+| oscillator tail current (mA) | 5.74 | 4.66 | 6.83 | vco bench (`signoff sim`) |
+| divider delay, drive edge to fdiv (ps) | 862 | 1170 | 652 | divider bench (`signoff sim`, doc/notes/divider.md) |
+| static offset of the pump in lock (ns) | 1.319 | 1.343 | 1.320 | pump bench (`signoff sim`, doc/notes/pump.md) |
+| vmid (V) | 0.588 | 0.545 | 0.645 | bias bench (`signoff sim`, doc/notes/bias.md) |
+| loop static offset, held window (ns) | 1.390 | 1.333 | 1.338 | loop bench, settling run |
+| loop settled to 1 ps at (µs) | 1.93 | 2.19 | 2.51 | loop bench, settling run |
+| loop initial error, first cycle (ns) | 1.887 | 1.890 | 1.885 | loop bench, settling run |
+| transistor check charge, fdiv 1.81 ns late / 0.81 ns late (fC a cycle) | +34.5 / -53.5 | | | loop bench, transistor check at tt |
+
+The loop bench runs two runs at each corner, because the whole transistor loop needs 2.7 to 8 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation. The transistor check runs every block on transistors for ten reference cycles from lock, with the first divider edge preset late and early, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. At the fast corner the settling run reaches 1 ps only at 2.51 µs and holds for 0.19 µs of the 0.5 µs, so that corner stands in `signoff/pending`. The whole transistor run at tt (`make loop-full`) has not yet run to its end.
+
+![tuning curves at tt](doc/plots/tuning_tt.png)
+
+![settling run at tt](doc/plots/lock_tt.png)
 
 ## Commands
 

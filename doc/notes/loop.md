@@ -24,7 +24,8 @@ The settling run is judged by `measure.lock.judge_lock` with a 16-cycle window a
 
 | figure | run | meaning |
 |---|---|---|
-| loop.locked | settling run | 1 when settled to 1 ps, held 0.5 µs, no slip |
+| loop.locked | both runs | 1 when loop.settle_locked, loop.transistor_count_ok and loop.transistor_correction_ok are all 1 |
+| loop.settle_locked | settling run | 1 when settled to 1 ps, held 0.5 µs, no slip |
 | loop.crossings | settling run | held cycles with the divider edge before the reference edge |
 | loop.offset_ns | settling run | mean lag of fdiv over the held window |
 | loop.initial_error_ns | settling run | lag of the first cycle |
@@ -65,6 +66,25 @@ All runs below use one ngspice thread on the schematics at tt. The machine was s
 | transistor check run | 70 ns | 7 to 13 min wall | 10 to 19 min |
 
 Scaled to the 2.7 µs that settling to 1 ps and a 0.5 µs hold need, the whole transistor deck takes 2.7 h at the lower rate and 8 h at the higher one, far above 25 minutes a corner. The loop bench therefore uses the two-run scheme, and the whole run is left to `make loop-full`.
+
+## Whole transistor run
+
+`make loop-full` was started twice at tt on the schematics. The first run reached 0.675 µs of the 2.7 µs in about 50 minutes before it was stopped for a bench change. The second reached 0.199 µs in 39 minutes on a machine at load 17, and was stopped to give the cores to a fresh-clone CI run. Neither reached lock, so the whole run is still open and listed in `signoff/pending`.
+
+## Fresh-clone run
+
+A fresh-clone run of `.ci/run` gave, from the loop bench's log (schematics):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| settling run locked | 1 | 1 | 0 |
+| settled to 1 ps at (ns) | 1934 | 2194 | 2514 |
+| crossings, slips | 0, 0 | 0, 0 | 0, 0 |
+| offset (ns) | 1.390 | 1.333 | 1.338 |
+| initial error (ns) | 1.887 | 1.890 | 1.885 |
+| transistor count, correction sign | right, right | right, right | right, right |
+
+The fast corner settles to 1 ps only 0.19 µs before the end of the 2.7 µs run, so it misses the 0.5 µs hold. In that run the bench printed its figures as `loop.NAME`, which signoff does not read (it adds the bench's name itself), and loop.locked was the settling run's alone. Fix: bare names, and loop.locked is now 1 only when the settling run and both transistor checks show lock.
 
 ## Not run
 

@@ -6,7 +6,7 @@ The whole loop on transistors takes far longer than a corner may take in CI (see
 
 | run | oscillator and divider | other blocks | length | judged on |
 |---|---|---|---|---|
-| settling run | phase-domain models fitted at the corner (`spice/behavioural.spice`) | transistor pfd, cp, lpf, bias; modulator in co-simulation | 2.7 µs | lock from the phase record |
+| settling run | phase-domain models fitted at the corner (`spice/behavioural.spice`) | transistor pfd, cp, lpf, bias; modulator in co-simulation | 3.3 µs | lock from the phase record |
 | transistor check | transistors (`spice/vco.spice`, `cml_buf`, `spice/mmd.spice`, `retime_dff`) | transistors; modulator in co-simulation | 10 reference cycles from lock, twice | count and sign of the correction |
 | whole transistor run (`make loop-full`) | transistors | transistors | 2.7 µs | lock from the phase record |
 
@@ -86,6 +86,31 @@ A fresh-clone run of `.ci/run` gave, from the loop bench's log (schematics):
 
 The fast corner settles to 1 ps only 0.19 µs before the end of the 2.7 µs run, so it misses the 0.5 µs hold. In that run the bench printed its figures as `loop.NAME`, which signoff does not read (it adds the bench's name itself), and loop.locked was the settling run's alone. Fix: bare names, and loop.locked is now 1 only when the settling run and both transistor checks show lock.
 
-## Not run
+## Results
 
-The slow and fast corners of the present loop bench have not been run to a result. An earlier version of the bench ran at all three corners and stopped at the `wrdata` precision fault above.
+Schematics, loop bench with a 2.7 µs settling run (`signoff run` of a fresh clone, read from the bench's own log).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fit_band | 8 | 12 | 5 |
+| fit_vlock_v | 0.7132 | 0.4701 | 0.5571 |
+| fit_kvco_mhz_v | 117.96 | 146.03 | 113.90 |
+| fit_divider_delay_ps | 979.8 | 1287.6 | 771.8 |
+| settle_locked | 1 | 1 | 0 |
+| slips | 0 | 0 | 0 |
+| initial_error_ns | 1.8867 | 1.8898 | 1.8847 |
+| crossings | 0 | 0 | 0 |
+| offset_ns | 1.3899 | 1.3330 | 1.3384 |
+| settled_ns | 1934.4 | 2194.4 | 2514.4 |
+| check_late_lag_ns, charge (fC a cycle) | 1.8092, +34.45 | 1.7935, +36.04 | 1.8193, +48.77 |
+| check_early_lag_ns, charge (fC a cycle) | 0.8092, -53.47 | 0.7934, -43.35 | 0.8194, -58.17 |
+| transistor_count_ok | 1 | 1 | 1 |
+| transistor_correction_ok | 1 | 1 | 1 |
+
+At the fast corner the windowed mean still moved by 3.7 ps between 2.0 and 2.3 µs and by 1.1 ps between 2.5 and 2.7 µs, as the slow tail of the filter zero (314 kHz at tt, 391 kHz at fast) died away, so only 0.19 µs were held. The settling run now lasts 3.3 µs, which leaves 0.5 µs of hold after a 2.8 µs settling time. The 3.3 µs run has not yet been repeated at the three corners.
+
+The lock plot (`doc/plots/lock_tt.png`) is from the settling run at tt above.
+
+## Whole transistor run
+
+`make loop-full` was started three times at tt. Each time the ngspice process was ended by a SIGTERM from outside the run, at 200 ns (after 41 min), at 68 ns (after 13 min) and at the point given in the report of the run still going. None reached lock, so the whole run has no lock figure.

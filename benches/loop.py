@@ -23,7 +23,7 @@ F_VCO = N_FRAC * F_REF
 T_OFF = 0.2 * T_REF
 SETTLE_LAG = T_OFF + 0.5e-9
 CHECK_LAG = 0.5e-9
-SETTLE_STOP = 3.3e-6
+SETTLE_STOP = 2.7e-6
 CHECK_CYCLES = 10
 REF_START = 1e-9
 # the reference's two kit inverters, 50% to 50%

@@ -6,7 +6,7 @@ The whole loop on transistors takes far longer than a corner may take in CI (see
 
 | run | oscillator and divider | other blocks | length | judged on |
 |---|---|---|---|---|
-| settling run | phase-domain models fitted at the corner (`spice/behavioural.spice`) | transistor pfd, cp, lpf, bias; modulator in co-simulation | 3.3 µs | lock from the phase record |
+| settling run | phase-domain models fitted at the corner (`spice/behavioural.spice`) | transistor pfd, cp, lpf, bias; modulator in co-simulation | 2.7 µs | lock from the phase record |
 | transistor check | transistors (`spice/vco.spice`, `cml_buf`, `spice/mmd.spice`, `retime_dff`) | transistors; modulator in co-simulation | 10 reference cycles from lock, twice | count and sign of the correction |
 | whole transistor run (`make loop-full`) | transistors | transistors | 2.7 µs | lock from the phase record |
 
@@ -67,10 +67,6 @@ All runs below use one ngspice thread on the schematics at tt. The machine was s
 
 Scaled to the 2.7 µs that settling to 1 ps and a 0.5 µs hold need, the whole transistor deck takes 2.7 h at the lower rate and 8 h at the higher one, far above 25 minutes a corner. The loop bench therefore uses the two-run scheme, and the whole run is left to `make loop-full`.
 
-## Whole transistor run
-
-`make loop-full` was started twice at tt on the schematics. The first run reached 0.675 µs of the 2.7 µs in about 50 minutes before it was stopped for a bench change. The second reached 0.199 µs in 39 minutes on a machine at load 17, and was stopped to give the cores to a fresh-clone CI run. Neither reached lock, so the whole run is still open and listed in `signoff/pending`.
-
 ## Fresh-clone run
 
 A fresh-clone run of `.ci/run` gave, from the loop bench's log (schematics):
@@ -107,10 +103,10 @@ Schematics, loop bench with a 2.7 µs settling run (`signoff run` of a fresh clo
 | transistor_count_ok | 1 | 1 | 1 |
 | transistor_correction_ok | 1 | 1 | 1 |
 
-At the fast corner the windowed mean still moved by 3.7 ps between 2.0 and 2.3 µs and by 1.1 ps between 2.5 and 2.7 µs, as the slow tail of the filter zero (314 kHz at tt, 391 kHz at fast) died away, so only 0.19 µs were held. The settling run now lasts 3.3 µs, which leaves 0.5 µs of hold after a 2.8 µs settling time. The 3.3 µs run has not yet been repeated at the three corners.
+At the fast corner the windowed mean still moved by 3.7 ps between 2.0 and 2.3 µs and by 1.1 ps between 2.5 and 2.7 µs, as the slow tail of the filter zero (314 kHz at tt, 391 kHz at fast) died away, so only 0.19 µs were held. A 3.3 µs settling run would leave 0.5 µs of hold after a 2.8 µs settling time. It has not been run at the three corners, so the bench keeps 2.7 µs and the fast corner stays in `signoff/pending`.
 
 The lock plot (`doc/plots/lock_tt.png`) is from the settling run at tt above.
 
 ## Whole transistor run
 
-`make loop-full` was started three times at tt. Each time the ngspice process was ended by a SIGTERM from outside the run, at 200 ns (after 41 min), at 68 ns (after 13 min) and at the point given in the report of the run still going. None reached lock, so the whole run has no lock figure.
+`make loop-full` was started several times at tt on the schematics. The longest run reached 0.675 µs of the 2.7 µs in about 50 minutes. The runs were stopped from outside (for a bench change, and to give the cores to fresh-clone CI runs), none reached lock, and the whole run has no lock figure yet. It is listed as open in `signoff/pending`.

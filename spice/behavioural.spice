@@ -1,10 +1,9 @@
-* phase-domain oscillator and multi-modulus divider for the settling run
-
 * oscillator phase as the deviation from fc*time, in cycles (1 V a cycle)
 .subckt phase_vco vss vctrl phi
 + fc=4.0532e9 f0=4.0532e9 k1=125e6 k2=0 v0=0.6
 bint vss phi i = 1e-9*({f0} + {k1}*(v(vctrl,vss)-{v0}) + {k2}*(v(vctrl,vss)-{v0})**2 - {fc})
 cint phi vss 1n
+* dc path for the operating point only
 rint phi vss 1e15
 .ends
 

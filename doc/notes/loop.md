@@ -52,6 +52,7 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: in the transistor deck the divider output is high at the operating point, and `.ic` on the PFD outputs only forced the buffered nodes. The down flop kept a set state inside, so the first reference edge was paired with a divider edge one cycle early, the pump sank 128 µA most of each cycle, and vctrl fell from 0.71 to 0.10 V within ten cycles. `.ic` or `.nodeset` on the flops' internal nodes made the operating point fail. Fix: the probe reads the PFD state left by the operating point, and when the down flop is set a single reference pulse at 0.1 ns (inside the modulator's reset) clears it. An up flop left set stops the bench with an error. In the settling run fdiv is low at the operating point and both flops come out clear.
 - Cause: the shunt of 1 Tohm stopped being enough after small changes to the bias and PFD cells, and the operating point failed again. Fix: 1 Gohm.
 - Cause: `wrdata` with its default precision wrote two time points 10 fs apart as equal times, which the edge finder refuses. Fix: `set numdgt=15` before `wrdata`.
+- Cause: the bench printed its figures as `loop.NAME`, which signoff does not read (it adds the bench's name itself), and loop.locked was the settling run's alone. Fix: bare names, and loop.locked is 1 only when the settling run and both transistor checks show lock.
 - Cause: the divider delay of the fitted model moved the first settling-run edge 0.98 ns later than intended, and the run started with a 2.87 ns lag. Fix: the preset phase adds the divider delay back.
 
 ## CPU time
@@ -66,21 +67,6 @@ All runs below use one ngspice thread on the schematics at tt. The machine was s
 | transistor check run | 70 ns | 7 to 13 min wall | 10 to 19 min |
 
 Scaled to the 2.7 µs that settling to 1 ps and a 0.5 µs hold need, the whole transistor deck takes 2.7 h at the lower rate and 8 h at the higher one, far above 25 minutes a corner. The loop bench therefore uses the two-run scheme, and the whole run is left to `make loop-full`.
-
-## Fresh-clone run
-
-A fresh-clone run of `.ci/run` gave, from the loop bench's log (schematics):
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| settling run locked | 1 | 1 | 0 |
-| settled to 1 ps at (ns) | 1934 | 2194 | 2514 |
-| crossings, slips | 0, 0 | 0, 0 | 0, 0 |
-| offset (ns) | 1.390 | 1.333 | 1.338 |
-| initial error (ns) | 1.887 | 1.890 | 1.885 |
-| transistor count, correction sign | right, right | right, right | right, right |
-
-The fast corner settles to 1 ps only 0.19 µs before the end of the 2.7 µs run, so it misses the 0.5 µs hold. In that run the bench printed its figures as `loop.NAME`, which signoff does not read (it adds the bench's name itself), and loop.locked was the settling run's alone. Fix: bare names, and loop.locked is now 1 only when the settling run and both transistor checks show lock.
 
 ## Results
 
@@ -103,10 +89,10 @@ Schematics, loop bench with a 2.7 µs settling run (`signoff run` of a fresh clo
 | transistor_count_ok | 1 | 1 | 1 |
 | transistor_correction_ok | 1 | 1 | 1 |
 
-At the fast corner the windowed mean still moved by 3.7 ps between 2.0 and 2.3 µs and by 1.1 ps between 2.5 and 2.7 µs, as the slow tail of the filter zero (314 kHz at tt, 391 kHz at fast) died away, so only 0.19 µs were held. A 3.3 µs settling run would leave 0.5 µs of hold after a 2.8 µs settling time. It has not been run at the three corners, so the bench keeps 2.7 µs and the fast corner stays in `signoff/pending`.
+At the fast corner the windowed mean still moved by 3.7 ps between 2.0 and 2.3 µs and by 1.1 ps between 2.5 and 2.7 µs, as the slow tail of the filter zero (314 kHz at tt, 391 kHz at fast) died away, so only 0.19 µs were held. The settling run alone was repeated at fast with a 3.3 µs stop (`signoff sim` of the loop bench, schematics, 264,520 time points). It settled at 2527.7 ns and held 0.767 µs with no slip and no crossing, for an offset of 1.3474 ns and an initial error of 1.8847 ns. The windowed mean then stayed within 0.5 ps of its final value from 2.7 to 3.3 µs. The first 2.7 µs of a run do not depend on its stop, so tt and slow, which settled at 1.93 and 2.19 µs, would only hold longer. The bench still stops at 2.7 µs, and the fast corner stays in `signoff/pending` until a 3.3 µs run has passed at all three corners in CI.
 
-The lock plot (`doc/plots/lock_tt.png`) is from the settling run at tt above.
+The lock plot (`doc/plots/lock_tt.png`) is from a `signoff sim` run of the same bench at tt, whose settling run gave the same figures as the tt column.
 
 ## Whole transistor run
 
-`make loop-full` was started several times at tt on the schematics. The longest run reached 0.675 µs of the 2.7 µs in about 50 minutes. The runs were stopped from outside (for a bench change, and to give the cores to fresh-clone CI runs), none reached lock, and the whole run has no lock figure yet. It is listed as open in `signoff/pending`.
+`make loop-full` was started several times at tt on the schematics. The longest run reached 0.675 µs of the 2.7 µs in about 50 minutes, and the last reached 88 ns in 17 minutes at a load average near 16. The runs were stopped from outside (for a bench change, and to give the cores to fresh-clone CI runs), none reached lock, and the whole run has no lock figure yet. It is listed as open in `signoff/pending`.

@@ -7,8 +7,8 @@ divider moduli and delay
 
 .param vc=0.3 code=0
 
-* a dc path at every node, without which the operating point of the dynamic flops does not converge
-.option rshunt=1e8 klu
+* a dc path at every node, without which the operating point of the dynamic flops does not converge (100 MEG fails at fast in band 15)
+.option rshunt=1e7 klu
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -55,22 +55,31 @@ xd3 d3 q3 vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-let skip = 3
+save clkp clkn fdiv p0 p1 p2 p3 vdd xmmd.f0p xmmd.f0n xmmd.c1 xmmd.c2 xmmd.c3
+let skip = 2
 let periods = 16
 let miscounts = 0
 let delays = vector(2)
 let freqs = vector(2)
+let seen = vector(16)
+let dmin = 1
+let dmax = 0
+let spread = 0
+let tstop = 0
 let runs = 0
 while runs < 2
+  * each run stops a few periods after the last counted edge at the lowest frequency that band could have
   if runs = 0
     alterparam vc = 0.3
     alterparam code = 0
+    let tstop = 2n + 412 / 3.45e9
   else
     alterparam vc = 0.9
     alterparam code = 1
+    let tstop = 2n + 412 / 4.0e9
   end
   reset
-  tran 5p 150n 0 5p
+  tran 5p $&tstop 0 5p
 
   let half = 0.5 * mean(v(vdd))
   let vin = v(clkp) - v(clkn)
@@ -120,6 +129,7 @@ while runs < 2
     meas tran w3 find v(p3) at=$&tw
     let word = (w0 gt half) + 2 * (w1 gt half) + 4 * (w2 gt half) + 8 * (w3 gt half)
     let expected = 16 + word
+    let seen[word] = seen[word] + 1
 
     * the expected count must end the period and one more must not
     let ta = tk + offset
@@ -160,17 +170,37 @@ while runs < 2
       quit 1
     end
     let dsum = dsum + tk - tin
+    let dnow = tk - tin
+    if dnow lt dmin
+      let dmin = dnow
+    end
+    if dnow gt dmax
+      let dmax = dnow
+    end
     let k = k + 1
   end
   let delays[runs] = dsum / periods
+  if dmax - dmin gt spread
+    let spread = dmax - dmin
+  end
+  let dmin = 1
+  let dmax = 0
   let runs = runs + 1
+end
+
+* every modulus at both settings
+if vecmin(seen) lt 2
+  echo "a word from 0 to 15 was not counted at both settings"
+  quit 1
 end
 
 let fmin_ghz = vecmin(freqs) / 1e9
 let fmax_ghz = vecmax(freqs) / 1e9
 let delay_ps = mean(delays) * 1e12
 echo "miscounts = $&miscounts"
+let spread_ps = spread * 1e12
 echo "delay_ps = $&delay_ps"
+echo "delay_spread_ps = $&spread_ps"
 echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 .endc

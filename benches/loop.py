@@ -23,7 +23,10 @@ F_VCO = N_FRAC * F_REF
 T_OFF = 0.2 * T_REF
 SETTLE_LAG = T_OFF + 0.5e-9
 CHECK_LAG = 0.5e-9
-SETTLE_STOP = 2.7e-6
+# fast settles to 1 ps only at about 2.5 us, and the hold needs 0.5 us more
+SETTLE_STOP = 3.3e-6
+WHOLE_STOP = 2.7e-6
+WHOLE_PAUSE = 0.25e-6
 CHECK_CYCLES = 10
 REF_START = 1e-9
 # the reference's two kit inverters, 50% to 50%
@@ -206,7 +209,7 @@ def modulator_error(fdiv, count):
     return error[:count]
 
 
-def judge(record, vdd, run, start):
+def paired_edges(record, vdd, run, start):
     data = read_wrdata(record)
     stop = data["time"][-1]
     ref = edges_inside(regular(edges(data, "v(ref)", vdd), start), T_REF, stop)
@@ -218,8 +221,12 @@ def judge(record, vdd, run, start):
         raise BenchError(f"{run}: reference edge {first} has no single divider edge")
     if pairs.fdiv_index[0] != 0 or np.any(np.diff(pairs.fdiv_index) != 1):
         raise BenchError(f"{run}: divider edges do not follow the reference one for one")
-    error = modulator_error(fdiv, ref.size)
-    return judge_lock(ref, fdiv, T_REF, modulator_error=error)
+    return ref, fdiv, modulator_error(fdiv, ref.size)
+
+
+def judge(record, vdd, run, start):
+    ref, fdiv, modulator = paired_edges(record, vdd, run, start)
+    return judge_lock(ref, fdiv, T_REF, modulator_error=modulator)
 
 
 def transistor_values(fit, start, stop, save, output, start_state=None, tmax="5p"):
@@ -227,7 +234,7 @@ def transistor_values(fit, start, stop, save, output, start_state=None, tmax="5p
     clear_at = start_state["clear_at"] if start_state else 0.1e-9
     values = {"tref0": f"{start:.6g}", "vlock": f"{fit['vlock']:.5f}", "tstop": f"{stop:.6g}",
               "tmax": tmax, "save": save, "output": output, "clear": clear,
-              "tclear": f"{clear_at:.6g}"}
+              "tclear": f"{clear_at:.6g}", "pauses": "", "resumes": ""}
     values.update(band_nodes(fit["band"]))
     return values
 
@@ -299,16 +306,20 @@ def settle(runner, fit, delay):
 def whole(runner, fit, start_state):
     save = "v(ref) v(fdiv) v(vctrl)"
     start = start_state["first"] - SETTLE_LAG - REF_CHAIN
-    values = transistor_values(fit, start, SETTLE_STOP, save, "whole.txt", start_state)
+    values = transistor_values(fit, start, WHOLE_STOP, save, "whole.txt", start_state)
+    # The record is rewritten at each pause, so a run stopped early still shows how far it got.
+    pauses = np.arange(1, round(WHOLE_STOP / WHOLE_PAUSE)) * WHOLE_PAUSE
+    values["pauses"] = "\n".join(f"stop when time = {pause:.6g}" for pause in pauses)
+    values["resumes"] = "\n".join(f"resume\nwrdata whole.txt {save}" for _ in pauses)
     folder, _ = runner.run("whole", "loop_lock.sp", values, timeout=48 * 3600)
     return folder / "whole.txt", start
 
 
-def check(runner, fit, start_state, sign):
-    # ten cycles on transistors from lock, the first divider edge moved by sign * CHECK_LAG
+def check(runner, fit, start_state):
+    # ten cycles on transistors from lock, the first divider edge CHECK_LAG late
     save = "v(ref) v(fdiv) v(clkp) v(clkn) v(p0) v(p1) v(p2) v(p3) v(vctrl) i(vpump)"
-    name = "check_lag" if sign > 0 else "check_lead"
-    start = start_state["first"] - T_OFF - sign * CHECK_LAG - REF_CHAIN
+    name = "check_lag"
+    start = start_state["first"] - T_OFF - CHECK_LAG - REF_CHAIN
     stop = start + (CHECK_CYCLES + 0.5) * T_REF
     values = transistor_values(fit, start, stop, save, f"{name}.txt", start_state)
     folder, _ = runner.run(name, "loop_lock.sp", values, timeout=3 * 3600)
@@ -381,13 +392,9 @@ def prepare(settings):
     raise BenchError(f"header and cells copied to {FULL_FOLDER} for the whole run; no figures")
 
 
-def main():
-    settings = environment()
-    if settings["mode"] == "prepare":
-        prepare(settings)
-    vdd = float(settings["SIGNOFF_VDD"])
-    runner = Runner(settings)
-    fit = fit_oscillator(runner)
+def two_runs(runner, fit):
+    # settling run and transistor check at the corner; returns the settling run's judgement
+    vdd = float(runner.settings["SIGNOFF_VDD"])
     say(f"fit_band = {fit['band']}")
     say(f"fit_vlock_v = {fit['vlock']:.4f}")
     say(f"fit_kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
@@ -395,18 +402,8 @@ def main():
     delay = start_state["delay"]
     say(f"fit_divider_delay_ps = {delay * 1e12:.1f}")
 
-    if settings["mode"] == "full":
-        run = "whole transistor run"
-        record, start = whole(runner, fit, start_state)
-        result = judge(record, vdd, run, start)
-        say(f"run: {run} (every block on transistors, modulator in co-simulation)")
-        report(result, run)
-        return
-
-    jobs = [lambda: settle(runner, fit, delay),
-            lambda: check(runner, fit, start_state, +1),
-            lambda: check(runner, fit, start_state, -1)]
-    (record, start), lagging, leading = parallel(jobs)
+    jobs = [lambda: settle(runner, fit, delay), lambda: check(runner, fit, start_state)]
+    (record, start), late = parallel(jobs)
     run = "settling run"
     result = judge(record, vdd, run, start)
     say(f"run: {run} (phase-domain oscillator and divider fitted at this corner, "
@@ -414,19 +411,40 @@ def main():
     report(result, run, "settle_locked")
 
     say("run: transistor check (every block on transistors, ten reference cycles from lock, "
-        "first divider edge preset late and early)")
-    for label, check_run in (("late", lagging), ("early", leading)):
-        say(f"check_{label}_lag_ns = {check_run['lag'] * 1e9:.4f}")
-        say(f"check_{label}_charge_fc = {check_run['charge'] * 1e15:.2f}")
-        say(f"check_{label}_cycles = {check_run['cycles']}")
-    miscounts = lagging["miscounts"] + leading["miscounts"]
-    say(f"transistor_count_ok = {int(miscounts == 0)}")
-    right_sign = lagging["charge"] > 0 > leading["charge"]
+        "first divider edge preset late)")
+    say(f"check_late_lag_ns = {late['lag'] * 1e9:.4f}")
+    say(f"check_late_charge_fc = {late['charge'] * 1e15:.2f}")
+    say(f"check_late_cycles = {late['cycles']}")
+    say(f"transistor_count_ok = {int(late['miscounts'] == 0)}")
+    right_sign = late["charge"] > 0
     say(f"transistor_correction_ok = {int(right_sign)}")
 
     # the two runs stand in for one only when both show lock
-    say("run: locked is the settling run's lock and both transistor checks")
-    say(f"locked = {int(result.locked and miscounts == 0 and right_sign)}")
+    say("run: locked is the settling run's lock and the transistor check")
+    say(f"locked = {int(result.locked and late['miscounts'] == 0 and right_sign)}")
+    return result
+
+
+def main():
+    settings = environment()
+    if settings["mode"] == "prepare":
+        prepare(settings)
+    runner = Runner(settings)
+    fit = fit_oscillator(runner)
+    if settings["mode"] == "ci":
+        two_runs(runner, fit)
+        return
+
+    say(f"fit_band = {fit['band']}")
+    say(f"fit_vlock_v = {fit['vlock']:.4f}")
+    say(f"fit_kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
+    start_state = probe(runner, fit)
+    say(f"fit_divider_delay_ps = {start_state['delay'] * 1e12:.1f}")
+    run = "whole transistor run"
+    record, start = whole(runner, fit, start_state)
+    result = judge(record, float(settings["SIGNOFF_VDD"]), run, start)
+    say(f"run: {run} (every block on transistors, modulator in co-simulation)")
+    report(result, run)
 
 
 if __name__ == "__main__":

@@ -54,19 +54,25 @@ vsel1 sel1 0 0
 xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 
 * The operating point of oscillator and divider together fails without a
-* shunt on every node, and 1 Tohm was not always enough. 1 Gohm leaks at most
-* 1.3 nA, about 1e-5 of the pump current.
-.options rshunt=1e9
+* shunt on every node, and 1 Tohm and then 1 Gohm stopped being enough as the
+* cells changed. 100 Mohm, as in the divider bench, leaks at most 12 nA, about
+* 1e-4 of the pump current.
+.options rshunt=1e8 klu
 
 .ic v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock} v(up)=0 v(dn)=0
 
 .control
-save @save@
-tran 5p @tstop@ 0 @tmax@
-rusage totiter traniter tranpoints
+* ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device (here the
+* modulator), which halves every transistor time step. 7 is its default.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+save @save@
+@pauses@
+tran 5p @tstop@ 0 @tmax@
 wrdata @output@ @save@
+@resumes@
+rusage totiter traniter tranpoints time
 .endc
 .end

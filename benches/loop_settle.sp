@@ -43,7 +43,7 @@ xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 .control
 save v(ref) v(fdiv) v(vctrl) v(up) v(dn)
 tran 5p @tstop@ 0 20p
-rusage totiter traniter tranpoints
+rusage totiter traniter tranpoints time
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

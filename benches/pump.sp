@@ -3,7 +3,7 @@ pfd, pump and filter in lock, with the oscillator gain for the reference spur
 .include spice/coil.spice
 .include spice/vco.spice
 
-.param period={1/150e6} lag=1.33n vstart=0.6 vcooff=1 vtune=0.6
+.param period={1/150e6} lag=1.33n vstart=0.6 vcooff=1 vtune=0.6 b0=0 b1=0 b2=0 b3=0
 
 * supply and bias, one bias cell for the pump and one for the oscillator
 vdd vdd 0 {vdd}
@@ -41,11 +41,11 @@ xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 * filter output loaded by an idle oscillator core
 xload vdd 0 vdd vdd vctrl 0 vco_core
 
-* oscillator at band 8 for its gain, off while the pump runs
-vband3 band3 0 {vdd}
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
+* oscillator in the band that holds the target, off while the pump runs
+vband0 band0 0 {b0*vdd}
+vband1 band1 0 {b1*vdd}
+vband2 band2 0 {b2*vdd}
+vband3 band3 0 {b3*vdd}
 vtune tune_source 0 {vtune}
 rtune tune_source tune 500
 ctune tune 0 2p
@@ -83,6 +83,19 @@ let lagzero = vector(2)
 let locked = vector(5)
 let tunes = vector(2)
 let freqs = vector(2)
+let target = 27.0213623 * 150e6
+let found = vector(6)
+let stage = 0
+let tries = 0
+let code = 0
+let vk = 0.6
+let band = 0
+let vtarget = 0.6
+let position = 0
+let cycles = 8
+let tend = 0
+let tpeak = 0
+let last = 0
 
 * net charge of the second cycle against the ref to fdiv lag, oscillator off
 echo "lag_ns charge_fc" > charge.txt
@@ -153,27 +166,76 @@ meas tran fmin min flat from=$&wstart to=$&wstop
 let locked[2] = 2 * sqrt(ca^2 + sa^2) / (wstop - wstart)
 let locked[3] = fmax - fmin
 
-* oscillator gain 0.1 V either side of the lock level, sixteen periods after start-up
-let tunes[0] = locked[1] - 0.1
-let tunes[1] = locked[1] + 0.1
+* the band that holds N f_ref: bands 0 and 15 at 0.6 V point at it, since 1/f^2 is close to linear in the code
+* a band whose target lies outside 0.45 to 0.75 V gives way to its neighbour, as in the loop bench
 alterparam vcooff = 0
-let k = 0
-while k < 2
-  let vk = tunes[k]
+while stage lt 6
+  if stage = 1
+    let code = 15
+  end
+  if stage = 2 or stage = 3
+    let code = band
+    let vk = 0.1 + 0.2 * stage
+  end
+  if stage = 4 or stage = 5
+    let vk = vtarget - 0.1 + 0.2 * (stage - 4)
+  end
+  let bit0 = code % 2
+  let bit1 = floor(code / 2) % 2
+  let bit2 = floor(code / 4) % 2
+  let bit3 = floor(code / 8) % 2
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
   alterparam vtune = $&vk
   reset
-  tran 2p 6.5n 0 5p
+
+  * eight periods are enough to pick the band, the gain takes sixteen
+  let cycles = 8 + 8 * (stage ge 4)
+  let tend = 2.5n + cycles * 0.28n
+  let tpeak = tend - 2.5n
+  let last = cycles + 1
+  tran 2p $&tend 0 5p
   let swing = v(outp) - v(outn)
-  meas tran peak max swing from=4n to=6.5n
+  let peak = -1
+  let ta = -1
+  let tb = -1
+  meas tran peak max swing from=$&tpeak to=$&tend
   meas tran ta when swing=0 rise=1 td=2n
-  meas tran tb when swing=0 rise=17 td=2n
-  if peak < 0.1 or tb <= ta
-    echo "oscillator not running at $&vk V"
+  meas tran tb when swing=0 rise=$&last td=2n
+  if peak lt 0.1 or ta lt 0 or tb le ta
+    echo "oscillator not running in band $&code at $&vk V"
     quit 1
   end
-  let freqs[k] = 16 / (tb - ta)
-  let k = k + 1
+  let found[stage] = cycles / (tb - ta)
+
+  if stage = 1
+    let position = 15 * (found[0]^-2 - target^-2) / (found[0]^-2 - found[1]^-2)
+    if position lt 0 or position gt 15
+      echo "target outside bands 0 to 15 at 0.6 V"
+      quit 1
+    end
+    let band = floor(position + 0.5)
+  end
+  if stage = 3
+    let vtarget = 0.5 + 0.2 * (target - found[2]) / (found[3] - found[2])
+    if vtarget lt 0.45 or vtarget gt 0.75
+      let tries = tries + 1
+      let band = band + (vtarget gt 0.75) - (vtarget lt 0.45)
+      if tries = 3 or band lt 0 or band gt 15
+        echo "no band holds the target within 0.45 to 0.75 V"
+        quit 1
+      end
+      let stage = 1
+    end
+  end
+  let stage = stage + 1
 end
+let freqs[0] = found[4]
+let freqs[1] = found[5]
+let tunes[0] = vtarget - 0.1
+let tunes[1] = vtarget + 0.1
 
 let kvco = (freqs[1] - freqs[0]) / (tunes[1] - tunes[0])
 if kvco <= 0
@@ -186,12 +248,16 @@ let ripple_mv = locked[3] * 1e3
 let tone_mv = locked[2] * 1e3
 let offset_ns = locked[0] * 1e9
 let vctrl_v = locked[1]
+let band_code = band
+let vtarget_v = vtarget
 echo "ref_spur_dbc = $&spur"
 echo "kvco_mhz_v = $&kvco_mhz"
 echo "ripple_mv = $&ripple_mv"
 echo "tone_mv = $&tone_mv"
 echo "offset_ns = $&offset_ns"
 echo "vctrl_v = $&vctrl_v"
+echo "band = $&band_code"
+echo "vtarget_v = $&vtarget_v"
 .endc
 
 .end

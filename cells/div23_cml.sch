@@ -104,12 +104,12 @@ C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=CW1b model=cap_cmim w=1.41u l=1.41u
 C {lab_pin.sym} 520 630 0 1 {name=l57 lab=outn}
 C {lab_pin.sym} 520 690 0 1 {name=l58 lab=vss}
 T {wire load 3f} 480 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MT5 l=0.26u w=8u ng=4 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MT5 l=0.26u w=8u ng=4 m=13 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l59 lab=t5}
 C {lab_pin.sym} -20 880 0 0 {name=l60 lab=vbn}
 C {lab_pin.sym} 20 910 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l62 lab=vss}
-T {force current 2x latch} -40 930 0 0 0.2 0.2 {}
+T {1.3x latch, a 2x force drops the common mode and starves cml2cmos} -40 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=MF5a l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 850 0 1 {name=l63 lab=outp}
 C {lab_pin.sym} 240 880 0 0 {name=l64 lab=sp}

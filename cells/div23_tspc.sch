@@ -55,23 +55,23 @@ C {lab_pin.sym} -20 220 0 0 {name=l30 lab=clk}
 C {lab_pin.sym} 20 250 0 1 {name=l31 lab=yf}
 C {lab_pin.sym} 20 220 0 1 {name=l32 lab=vdd}
 T {precharge, unit} -40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MF9 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MF9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 1 {name=l33 lab=yf}
 C {lab_pin.sym} 240 220 0 0 {name=l34 lab=xf}
 C {lab_pin.sym} 280 250 0 1 {name=l35 lab=f4}
 C {lab_pin.sym} 280 220 0 1 {name=l36 lab=vss}
-T {1.5x, fast evaluate} 220 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=MF10 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.7x with MF10, evaluates in the short clock pulse after a swallow} 220 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=MF10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 1 {name=l37 lab=f4}
 C {lab_pin.sym} 500 220 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 540 250 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 540 220 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=MF11 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=MF11 l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 760 220 0 0 {name=l42 lab=yf}
 C {lab_pin.sym} 800 250 0 1 {name=l43 lab=fo}
 C {lab_pin.sym} 800 220 0 1 {name=l44 lab=vdd}
-T {1.5x, drives outb and the mod nand} 740 270 0 0 0.2 0.2 {}
+T {2.5x, drives outb and the mod nand inside that pulse} 740 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 220 0 0 {name=MF12 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 1 {name=l45 lab=fo}
 C {lab_pin.sym} 1020 220 0 0 {name=l46 lab=clk}

@@ -30,3 +30,54 @@ mash-test: build/rtl/mash_tb.vvp
 mash-synth: $(MASH_SOURCES)
 	@mkdir -p build/rtl
 	$(YOSYS) -q -l build/rtl/mash_synth.log -p "read_slang $(MASH_SOURCES); synth -top mash; check -assert"
+
+LOGIC_SOURCES := rtl/reset_sync.sv rtl/sync_bits.sv rtl/gray_counter.sv rtl/ref_watchdog.sv \
+	rtl/fdiv_meter.sv rtl/lock_detect.sv rtl/trim_counter.sv rtl/registers.sv rtl/sequencer.sv \
+	rtl/mash.sv rtl/achillea_logic.sv
+LOGIC_BENCH := tests/rtl/loop_model.sv tests/rtl/duty_model.sv tests/rtl/logic_tb.sv
+LOGIC_CASES := cold_slow_low cold_slow_high cold_fast_low cold_fast_high word_change relock \
+	missing_ref cal_fail_high cal_fail_low railed override trim_low_end trim_high_end registers
+
+.PHONY: logic-synth logic-bench
+
+all: logic-synth
+
+logic-synth: build/rtl/logic_synth.log
+
+build/rtl/logic_synth.log: $(LOGIC_SOURCES)
+	@mkdir -p build/rtl
+	$(YOSYS) -q -l $@.part -p "read_slang $(LOGIC_SOURCES); synth -top achillea_logic; check -assert; stat"
+	@mv $@.part $@
+
+# The benches are compiled on every run, so a patched copy is never judged on
+# an old build. The bench files come first, so the logic takes their
+# timescale. Every case must end with its closing line, so a run that stops,
+# or a missing tool, fails here and never prints a figure.
+logic-bench: $(LOGIC_BENCH) tests/rtl/logic_reset_tb.sv tests/rtl/vco_curves.svh $(LOGIC_SOURCES)
+	@mkdir -p build/rtl
+	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -s logic_tb -o build/rtl/logic_tb.vvp $(LOGIC_BENCH) $(LOGIC_SOURCES)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o build/rtl/logic_reset_tb.vvp tests/rtl/logic_reset_tb.sv $(LOGIC_SOURCES)
+	@$(PYTHON) scripts/vco_curves.py --check
+	@failures=0; \
+	for name in $(LOGIC_CASES); do \
+	  log=build/rtl/logic_$$name.log; \
+	  $(VVP) -n build/rtl/logic_tb.vvp +case=$$name > $$log 2>&1; status=$$?; \
+	  closing=$$(grep -E '^logic: [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
+	  if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
+	    echo "case $$name did not finish (exit $$status), see $$log"; exit 1; \
+	  fi; \
+	  grep '^FAIL' $$log | sed "s/^/$$name: /"; \
+	  echo "case $$name: $${closing#logic: }"; \
+	  failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/'))); \
+	done; \
+	log=build/rtl/logic_reset.log; \
+	$(VVP) -n build/rtl/logic_reset_tb.vvp > $$log 2>&1; status=$$?; \
+	closing=$$(grep -E '^reset: [0-9]+ unknown outputs, [0-9]+ reset value errors$$' $$log | tail -n 1); \
+	if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
+	  echo "reset test did not finish (exit $$status), see $$log"; exit 1; \
+	fi; \
+	grep '^FAIL' $$log; \
+	unknown=$$(echo "$$closing" | sed -E 's/^reset: ([0-9]+) unknown.*/\1/'); \
+	errors=$$(echo "$$closing" | sed -E 's/.*, ([0-9]+) reset value errors/\1/'); \
+	echo "failures = $$((failures + errors))"; \
+	echo "unknown_outputs = $$unknown"

@@ -1,0 +1,436 @@
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+BENCHES = Path(__file__).resolve().parent
+# this script shares its name with the model package, so its own folder leaves the path
+sys.path = [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
+sys.path.insert(0, str(ROOT))
+
+
+def load_loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", BENCHES / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop_bench = load_loop_bench()
+from measure.edges import crossings, edge_times  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+from model import figures as model_figures  # noqa: E402
+from model.parameters import check_parameters, save as save_parameters  # noqa: E402
+from model.step import step_response as model_step_response  # noqa: E402
+
+F_REF = 150e6
+T_REF = 1 / F_REF
+F_VCO = (27 + 700 / 2**15) * F_REF
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+SPICE_FILES = ["spice/coil.spice", "spice/vco.spice", "spice/mmd.spice"]
+
+# charge sweeps: lags in ns, each held for one reference cycle
+BLEED_LAGS = np.round(np.arange(-0.6, 2.401, 0.15), 3)
+NO_BLEED_LAGS = np.round(np.arange(-0.6, 0.901, 0.15), 3)
+WARM_CYCLES = 3
+# Each cycle's charge is taken from 2 ns before its reference edge to 2 ns before
+# the next one. With fdiv high for 1.5 ns, no edge of ref, fdiv or the pump pulse
+# falls within 0.7 ns of that boundary at any lag of the sweep.
+WINDOW_LEAD = 2e-9
+DIVIDER_HIGH = 1.5e-9
+REF_FIRST = 1e-9
+
+# oscillator kicks
+KICKS = 20
+KICK_SPACING = 5
+KICK_CHARGE = 30e-15
+KICK_WIDTH = 20e-12
+KICK_START = 3.5e-9
+TANK_POINTS = 8
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def environment():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run through signoff sim")
+    settings = {name: os.environ[name] for name in needed}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(settings[name]).is_file():
+            raise BenchError(f"{name} names {settings[name]}, which does not exist")
+    return settings
+
+
+class Runner:
+    def __init__(self, settings):
+        self.settings = settings
+        self.folder = Path(settings["SIGNOFF_DIR"])
+        self.vdd = float(settings["SIGNOFF_VDD"])
+        self.init = loop_bench.spiceinit()
+        self.header = Path(settings["SIGNOFF_HEADER"]).read_text()
+        self.cells = Path(settings["SIGNOFF_NETLIST"]).read_text()
+        self.spice = "\n".join((ROOT / path).read_text() for path in SPICE_FILES)
+
+    def deck(self, template, values):
+        text = (ROOT / "benches" / template).read_text()
+        for key, value in values.items():
+            text = text.replace(f"@{key}@", str(value))
+        left = re.findall(r"@\w+@", text)
+        if left:
+            raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+        title, body = text.split("\n", 1)
+        body = re.sub(r"^\.include\s+spice/\S+\s*$", "", body, flags=re.M | re.I)
+        return "\n".join([title, self.header, self.cells, self.spice, body])
+
+    def run(self, name, template, values, timeout=1200):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(self.init)
+        (folder / "deck.sp").write_text(self.deck(template, values))
+        with open(folder / "run.log", "w") as log_file:
+            try:
+                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file,
+                                      stderr=subprocess.STDOUT, timeout=timeout)
+            except subprocess.TimeoutExpired:
+                raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
+        log = (folder / "run.log").read_text(errors="replace")
+        errors = [line for line in log.splitlines()
+                  if line.lower().startswith("error") or "simulation(s) aborted" in line]
+        if done.returncode != 0 or errors:
+            detail = errors[0] if errors else f"exit status {done.returncode}"
+            raise BenchError(f"{name}: ngspice failed ({detail}); see {folder / 'run.log'}")
+        return folder, log
+
+
+def parallel(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def column(data, name, run):
+    if name not in data:
+        raise BenchError(f"{run}: no column {name} in the record")
+    return data[name]
+
+
+def read_table(path, run, columns):
+    if not path.is_file():
+        raise BenchError(f"{run}: {path.name} was not written")
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[1] != columns or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{run}: {path.name} holds {table.shape} values, not {columns} finite columns")
+    return table
+
+
+# pump charge against lag
+
+def divider_pwl(lags, vdd):
+    # a 40 ps rising edge at each reference edge plus its lag, low again DIVIDER_HIGH later
+    points = [(0.0, 0.0)]
+    for cycle, lag in enumerate(lags):
+        edge = REF_FIRST + cycle * T_REF + lag * 1e-9
+        for time, level in ((edge, 0), (edge + 40e-12, vdd), (edge + DIVIDER_HIGH - 40e-12, vdd),
+                            (edge + DIVIDER_HIGH, 0)):
+            points.append((time, level))
+    return " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
+
+
+def charge_curve(runner, vlock, bleed):
+    lags = BLEED_LAGS if bleed else NO_BLEED_LAGS
+    # the first cycles let the replica loop settle and are not measured
+    schedule = np.concatenate((np.full(WARM_CYCLES, lags[0]), lags))
+    stop = REF_FIRST + (schedule.size + 0.6) * T_REF
+    name = "charge_bleed" if bleed else "charge_no_bleed"
+    values = {"vlock": f"{vlock:.5f}", "bleedon": int(bleed), "tfirst": f"{REF_FIRST:.6g}",
+              "divpwl": divider_pwl(schedule, runner.vdd), "tstop": f"{stop:.6g}"}
+    folder, _ = runner.run(name, "model_charge.sp", values)
+    data = read_wrdata(folder / "charge.txt")
+    time = column(data, "time", name)
+    current = column(data, "i(vsense)", name)
+    ref = edge_times(time, column(data, "v(ref)", name), runner.vdd)
+    fdiv = edge_times(time, column(data, "v(fdiv)", name), runner.vdd)
+    if ref.size < schedule.size:
+        raise BenchError(f"{name}: {ref.size} reference edges for {schedule.size} cycles")
+
+    charges, measured, resets = [], [], []
+    up_edges = edge_times(time, column(data, "v(up)", name), runner.vdd)
+    dn_rise = edge_times(time, column(data, "v(dn)", name), runner.vdd)
+    dn_fall = edge_times(time, column(data, "v(dn)", name), runner.vdd, direction="fall")
+    for cycle in range(WARM_CYCLES, schedule.size):
+        middle = ref[cycle]
+        inside = (time >= middle - WINDOW_LEAD) & (time <= middle + T_REF - WINDOW_LEAD)
+        if np.count_nonzero(inside) < 200:
+            raise BenchError(f"{name}: too few points in cycle {cycle}")
+        charges.append(float(np.trapezoid(current[inside], time[inside])))
+        near = fdiv[np.abs(fdiv - middle) < T_REF / 2]
+        if near.size != 1:
+            raise BenchError(f"{name}: cycle {cycle} has {near.size} divider edges")
+        measured.append(near[0] - middle)
+        rise = dn_rise[(dn_rise > middle - T_REF / 2) & (dn_rise < middle + T_REF / 2)]
+        fall = dn_fall[(dn_fall > middle - T_REF / 2) & (dn_fall < middle + T_REF / 2)]
+        # where fdiv lags, the down pulse is the reset pulse alone
+        if bleed and measured[-1] > 0.3e-9 and rise.size == 1 and fall.size == 1 and fall[0] > rise[0]:
+            resets.append(fall[0] - rise[0])
+    if up_edges.size == 0:
+        raise BenchError(f"{name}: the pfd never raised up")
+    order = np.argsort(measured)
+    result = {"lag_s": list(np.array(measured)[order]), "charge_c": list(np.array(charges)[order])}
+    if bleed:
+        if not resets:
+            raise BenchError(f"{name}: no reset pulse on dn")
+        result["reset_pulse_s"] = float(np.median(resets))
+    return result
+
+
+# filter impedance and noise
+
+def filter_blocks(runner, vlock):
+    folder, _ = runner.run("filter", "model_filter.sp", {"vlock": f"{vlock:.5f}"})
+    table = read_table(folder / "impedance.txt", "filter", 5)
+    frequency = table[:, 0]
+    z_in = table[:, 1] + 1j * table[:, 2]
+    z_out = table[:, 3] + 1j * table[:, 4]
+    # the hold inductor's admittance is taken out
+    admittance = 1 / z_in - 1 / (2j * np.pi * frequency * 1e6)
+    z_filter = z_out / z_in / admittance
+    noise = read_table(folder / "filter_noise.txt", "filter", 2)
+    return {"frequency_hz": list(frequency), "z_real": list(z_filter.real), "z_imag": list(z_filter.imag),
+            "noise_frequency_hz": list(noise[:, 0]), "noise_v2_hz": list(noise[:, 1] ** 2)}
+
+
+# pump, buffer and driver noise
+
+def device_noise(runner, vlock):
+    folder, log = runner.run("noise", "model_noise.sp", {"vlock": f"{vlock:.5f}"})
+    result = {}
+    for state in ("bleed", "up", "both", "off"):
+        table = read_table(folder / f"pump_{state}.txt", "noise", 2)
+        result["frequency_hz"] = list(table[:, 0])
+        result[f"pump_{state}_a2_hz"] = list(table[:, 1] ** 2)
+    buffer = read_table(folder / "buffer.txt", "noise", 2)
+    result["buffer_v2_hz"] = float(np.mean(buffer[:, 1] ** 2))
+    driver = read_table(folder / "driver.txt", "noise", 2)
+    level = re.findall(r"^driver_output_v\s+(\S+)", log, re.M)
+    if len(level) != 1 or abs(float(level[0]) - runner.vdd / 2) > 0.1 * runner.vdd:
+        raise BenchError("noise: the divider driver is not at its switching point")
+    result["driver_v2"] = float(np.trapezoid(driver[:, 1] ** 2, driver[:, 0]))
+    return result
+
+
+# divider delay and edge rate
+
+def divider_blocks(runner, fit):
+    values = {"vc": f"{fit['vlock']:.5f}", **loop_bench.band_nodes(fit["band"])}
+    folder, _ = runner.run("divider", "model_divider.sp", values)
+    data = read_wrdata(folder / "divider.txt")
+    fdiv = edge_times(data["time"], column(data, "v(fdiv)", "divider"), runner.vdd)
+    # the first edge comes from the operating point, so the last whole cycle is counted
+    if fdiv.size < 3:
+        raise BenchError(f"divider: {fdiv.size} divider edges in 17 ns")
+    clock = crossings(data["time"], data["v(clkp)"] - data["v(clkn)"], 0.0)
+    count = np.count_nonzero((clock > fdiv[-2]) & (clock <= fdiv[-1]))
+    if count != 27:
+        raise BenchError(f"divider: the last cycle counts {count} input periods, not 27")
+    delay = loop_bench.divider_delay(data, fdiv[1:], runner.vdd)
+    # slope at half supply of the last rising edge
+    time = data["time"]
+    level = data["v(fdiv)"]
+    near = (time > fdiv[-1] - 20e-12) & (time < fdiv[-1] + 20e-12)
+    slope = np.polyfit(time[near], level[near], 1)[0]
+    if not 0 < delay < 3e-9 or slope <= 0:
+        raise BenchError(f"divider: delay {delay * 1e12:.0f} ps or slope {slope:.3g} V/s out of range")
+    return {"delay_s": float(delay), "edge_slope_v_s": float(slope)}
+
+
+# oscillator sensitivity and noise
+
+def kick_times(period):
+    # each kick one spacing later and 1/KICKS of a period further along the cycle
+    return [KICK_START + k * KICK_SPACING * period + (k + 0.5) * period / KICKS for k in range(KICKS)]
+
+
+def kick_pwl(times):
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time - KICK_WIDTH / 2, 0.0), (time, peak), (time + KICK_WIDTH / 2, 0.0)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+
+def sensitivity(runner, fit):
+    period = 1 / F_VCO
+    times = kick_times(period)
+    stop = times[-1] + KICK_SPACING * period
+    values = {"vc": f"{fit['vlock']:.5f}", "kicks": kick_pwl(times), "tstop": f"{stop:.6g}",
+              **loop_bench.band_nodes(fit["band"])}
+    folder, _ = runner.run("isf", "model_isf.sp", values)
+    return kick_response(read_wrdata(folder / "isf.txt"), times, stop, period)
+
+
+def kick_response(data, times, stop, period):
+    time = data["time"]
+    swing = column(data, "v(outp)", "isf") - column(data, "v(outn)", "isf")
+    rising = crossings(time, swing, 0.0)
+    if rising.size < KICKS * KICK_SPACING:
+        raise BenchError(f"isf: {rising.size} oscillator periods for {KICKS} kicks")
+
+    # phase jump at each kick, from lines through the crossings either side
+    index = np.arange(rising.size)
+    phases, shifts = [], []
+    bounds = [KICK_START - 6 * period] + list(times) + [stop]
+    for number, kick in enumerate(times):
+        before = (rising > bounds[number] + 2 * period) & (rising < kick)
+        after = (rising > kick + 2 * period) & (rising < bounds[number + 2])
+        if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+            raise BenchError(f"isf: too few settled periods around kick {number}")
+        line_before = np.polyfit(index[before], rising[before], 1)
+        line_after = np.polyfit(index[after], rising[after], 1)
+        last = np.flatnonzero(rising < kick)[-1]
+        local = rising[last + 1] - rising[last]
+        position = last + (kick - rising[last]) / local
+        jump = np.polyval(line_after, position) - np.polyval(line_before, position)
+        phases.append(2 * np.pi * (kick - rising[last]) / local)
+        shifts.append(-2 * np.pi * jump / local / KICK_CHARGE)
+    window = (time > times[-1] + 3 * period)
+    amplitude = 0.5 * (np.max(swing[window]) - np.min(swing[window]))
+    out_swing = data["v(outbp)"] - data["v(outbn)"]
+    out_amplitude = 0.5 * (np.max(out_swing[window]) - np.min(out_swing[window]))
+    frequency = 1 / np.median(np.diff(rising[rising > KICK_START]))
+    order = np.argsort(phases)
+    return {"phase_rad": list(np.array(phases)[order]), "rad_per_c": list(np.array(shifts)[order]),
+            "amplitude_v": float(amplitude), "buffer_amplitude_v": float(out_amplitude),
+            "frequency_hz": float(frequency)}
+
+
+def tank_noise(runner, fit, amplitude, frequency):
+    angles = np.arange(TANK_POINTS) * np.pi / TANK_POINTS
+    lines = []
+    for index, angle in enumerate(angles):
+        lines += [f"alterparam swing={amplitude * np.sin(angle):.5f}", "reset",
+                  "noise v(diff_current) vreference dec 5 10k 100meg", "setplot previous",
+                  f"wrdata tank_low_{index}.txt onoise_spectrum",
+                  f"noise v(diff_current) vreference lin 2 {frequency:.6g} {frequency * 1.001:.6g}",
+                  "setplot previous", f"wrdata tank_high_{index}.txt onoise_spectrum", ""]
+    values = {"vc": f"{fit['vlock']:.5f}", "points": "\n".join(lines), **loop_bench.band_nodes(fit["band"])}
+    folder, _ = runner.run("tank", "model_tank.sp", values)
+    low, high = [], []
+    for index in range(TANK_POINTS):
+        table = read_table(folder / f"tank_low_{index}.txt", "tank", 2)
+        low.append(list(table[:, 1] ** 2))
+        high.append(float(np.mean(read_table(folder / f"tank_high_{index}.txt", "tank", 2)[:, 1] ** 2)))
+    return {"angle_rad": list(angles), "low_frequency_hz": list(table[:, 0]),
+            "low_a2_hz": low, "high_a2_hz": high}
+
+
+def measure_blocks(runner, fit=None):
+    loop_bench.WORKERS = WORKERS
+    if fit is None:
+        fit = loop_bench.fit_oscillator(runner)
+        say(f"fit_band = {fit['band']}")
+        say(f"fit_vlock_v = {fit['vlock']:.4f}")
+    vlock = fit["vlock"]
+    jobs = [lambda: charge_curve(runner, vlock, True),
+            lambda: charge_curve(runner, vlock, False),
+            lambda: filter_blocks(runner, vlock),
+            lambda: device_noise(runner, vlock),
+            lambda: divider_blocks(runner, fit),
+            lambda: sensitivity(runner, fit)]
+    bleed, no_bleed, filter_data, noise, divider, oscillator = parallel(jobs)
+    oscillator["noise"] = tank_noise(runner, fit, oscillator["amplitude_v"], oscillator["frequency_hz"])
+    parameters = {
+        "corner": runner.settings["SIGNOFF_CORNER"],
+        "vdd_v": runner.vdd,
+        "band": int(fit["band"]),
+        "vlock_v": float(vlock),
+        "kvco_hz_v": float(fit["kvco"]),
+        "charge_bleed": {"lag_s": bleed["lag_s"], "charge_c": bleed["charge_c"]},
+        "charge_no_bleed": no_bleed,
+        "reset_pulse_s": bleed["reset_pulse_s"],
+        "filter": filter_data,
+        "divider": divider,
+        "noise": noise,
+        "oscillator": oscillator,
+    }
+    return check_parameters(parameters)
+
+
+def figures(parameters):
+    return model_figures(parameters)
+
+
+def step_response(parameters, initial_error, reference_times):
+    return model_step_response(parameters, initial_error, reference_times)
+
+
+def step_error(parameters, result):
+    # rms difference over the settling, against the run's own initial error
+    if not result.settled:
+        raise BenchError("the settling run did not settle, so it has no step response to compare")
+    last = int(np.flatnonzero(result.ref_edges >= result.settled_at)[0])
+    run = result.corrected[: last + 1] - result.offset
+    if last < 2 or np.any(np.isnan(run)):
+        raise BenchError("the settling run's phase record has slipped or too few cycles")
+    model = step_response(parameters, run[0], result.ref_edges[: last + 1])
+    return 100 * float(np.sqrt(np.mean((run - model) ** 2))) / abs(float(run[0]))
+
+
+def loop_main():
+    # The loop bench measures the blocks and runs the model as the model bench does,
+    # then runs the loop at the corner and compares the two on the settling run.
+    settings = loop_bench.environment()
+    if settings["mode"] != "ci":
+        raise BenchError("the loop bench's whole run is started by benches/loop.py (make loop-full)")
+    loop_runner = loop_bench.Runner(settings)
+    fit = loop_bench.fit_oscillator(loop_runner)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(measure_blocks, Runner(settings), fit)
+        result = loop_bench.two_runs(loop_runner, fit)
+        parameters = blocks.result()
+    say("run: step_error_pct is the model's phase-step response against the settling run, "
+        "rms over the settling in % of the initial error (model fitted to schematic block runs)")
+    say(f"step_error_pct = {step_error(parameters, result):.2f}")
+
+
+def main():
+    if sys.argv[1:] == ["loop"]:
+        loop_main()
+        return
+    if sys.argv[1:] not in ([], ["model"]):
+        raise BenchError(f"usage: benches/model.py [model | loop], not {' '.join(sys.argv[1:])}")
+    settings = environment()
+    runner = Runner(settings)
+    parameters = measure_blocks(runner)
+    path = runner.folder / "parameters.json"
+    corner = settings["SIGNOFF_CORNER"]
+    save_parameters(parameters, path, note=(
+        f"generated by benches/model.py (signoff sim signoff/achillea.toml model --corner {corner}) "
+        "from schematic block runs; do not edit"))
+    say(f"parameters: {path}")
+    say("run: model fitted to schematic block runs at this corner (noise is an estimate "
+        "from .noise and simulated sensitivities)")
+    for name, value in figures(parameters).items():
+        say(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, loop_bench.BenchError, ValueError, OSError) as error:
+        bench = "loop" if sys.argv[1:] == ["loop"] else "model"
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,3 @@
+from .report import figures
+
+__all__ = ["figures"]

@@ -1,0 +1,50 @@
+import argparse
+import sys
+
+from .mash import MODULUS
+from .parameters import load
+from .report import SOURCES, summary
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m model",
+        description="Bandwidth, phase margin, jitter and the largest fractional spurs of the loop "
+                    "at one divider word, from one corner's block parameters.")
+    parser.add_argument("--fref", type=float, default=150e6, help="reference frequency (Hz)")
+    parser.add_argument("--integer", type=int, required=True, help="integer part of the division")
+    parser.add_argument("--fraction", type=int, required=True, help="fractional word X")
+    parser.add_argument("--modulus", type=int, default=MODULUS, help="modulator modulus (2^15)")
+    parser.add_argument("--parameters", required=True, help="a corner's parameter file")
+    parser.add_argument("--spurs", type=int, default=5, help="spurs to list")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
+    if options.modulus != MODULUS:
+        raise ValueError(f"the modulator's modulus is fixed at {MODULUS}")
+    if options.fref <= 0:
+        raise ValueError("the reference frequency must be positive")
+    parameters = load(options.parameters)
+    result = summary(parameters, options.fref, options.integer, options.fraction, options.spurs)
+    ratio = options.integer + options.fraction / MODULUS
+    print(f"corner {parameters['corner']}, N = {options.integer} + {options.fraction}/{MODULUS} "
+          f"= {ratio:.6f}, output {ratio * options.fref / 1e9:.5f} GHz")
+    print(f"bandwidth_mhz = {result['bandwidth_hz'] / 1e6:.3f}")
+    print(f"phase_margin_deg = {result['margin_deg']:.1f}")
+    print(f"jitter_ps = {result['jitter_s'] * 1e12:.3f} (estimate from .noise and simulated sensitivities)")
+    for name in SOURCES:
+        print(f"  {name}_pct = {100 * result['shares'][name]:.1f}")
+    print(f"offset_margin_ps = {result['margin_s'] * 1e12:.0f}")
+    for label, found in (("spur", result["spurs"]), ("spur_without_offset", result["spurs_without_offset"])):
+        for frequency, level in found:
+            print(f"{label} {frequency / 1e6:.4f} MHz {level:.1f} dBc")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

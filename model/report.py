@@ -1,0 +1,92 @@
+import numpy as np
+
+from .loop import Loop
+from .mash import MODULUS, phase_error
+from .noise import jitter
+from .parameters import check_parameters
+from .pump import ChargeCurve
+from .spur import PERIODS, expected_location, folded_spur, spurs
+
+F_REF = 150e6
+MEASURED_REF = 150e6
+INTEGER = 27
+WORDS = (150, 700)
+JITTER_WORD = 700
+SOURCES = ("bleed", "pump_up", "pump_reset", "pump_idle", "filter", "modulator", "oscillator",
+           "divider", "buffers")
+
+
+def charge_curves(parameters, f_ref):
+    """Charge curves with and without the bleed, the bleed's charge scaled to the reference period.
+
+    The pump runs measure both curves at 150 MHz. The bleed takes I_off T_ref from
+    each cycle, so at another reference the curve moves by I_off (T_ref - 1/150 MHz).
+    """
+    with_bleed = parameters["charge_bleed"]
+    without = ChargeCurve(**parameters["charge_no_bleed"])
+    lag = np.asarray(with_bleed["lag_s"], dtype=float)
+    charge = np.asarray(with_bleed["charge_c"], dtype=float)
+    shared = (lag >= without.lag[0]) & (lag <= without.lag[-1])
+    if np.count_nonzero(shared) < 3:
+        raise ValueError("the two charge curves share fewer than three lags")
+    bleed = np.mean(without(lag[shared]) - charge[shared]) * MEASURED_REF
+    if bleed <= 0:
+        raise ValueError("the curve with the bleed does not lie below the one without")
+    moved = charge - bleed * (1 / f_ref - 1 / MEASURED_REF)
+    return ChargeCurve(lag, moved), without, bleed
+
+
+def offset_margin(curve, integer, fraction, f_ref):
+    """Lag at lock less the modulator's full phase-error span (s)."""
+    error = phase_error(integer, fraction, PERIODS, f_ref)
+    return curve.lock(error) - (np.max(error) - np.min(error))
+
+
+def summary(parameters, f_ref, integer, fraction, count=5):
+    """Loop, noise and spur figures of one word at one reference."""
+    parameters = check_parameters(parameters)
+    if not 0 <= fraction < MODULUS:
+        raise ValueError(f"fraction {fraction} is outside 0 to {MODULUS - 1}")
+    bleed, without, bleed_current = charge_curves(parameters, f_ref)
+    loop = Loop(parameters, f_ref, integer + fraction / MODULUS, curve=bleed)
+    found, path = spurs(loop, bleed, integer, fraction, f_ref, count=count)
+    seconds, shares, duty = jitter(parameters, loop, integer, fraction, effective=path)
+    plain, plain_path = spurs(loop, without, integer, fraction, f_ref, count=count)
+    return {"folded_without_offset": folded_spur(loop, plain_path, f_ref), "loop": loop, "bandwidth_hz": loop.bandwidth(), "margin_deg": loop.phase_margin(),
+            "crossover_hz": loop.crossover(), "jitter_s": seconds, "shares": shares, "duty": duty,
+            "spurs": found, "spurs_without_offset": plain, "bleed_a": bleed_current,
+            "lock_lag_s": path.lag, "margin_s": offset_margin(bleed, integer, fraction, f_ref)}
+
+
+def figures(parameters, f_ref=F_REF, integer=INTEGER):
+    result = {}
+    words = {word: summary(parameters, f_ref, integer, word) for word in WORDS}
+    main = words[JITTER_WORD]
+    result["bw_mhz"] = main["bandwidth_hz"] / 1e6
+    result["pm_deg"] = main["margin_deg"]
+    result["crossover_mhz"] = main["crossover_hz"] / 1e6
+    result["icp_ua"] = main["loop"].current * 1e6
+    result["ioff_ua"] = main["bleed_a"] * 1e6
+    result["jitter_ps"] = main["jitter_s"] * 1e12
+    for name in SOURCES:
+        result[f"jitter_share_{name}_pct"] = 100 * main["shares"][name]
+    result["up_duty_pct"] = 100 * main["duty"]["up"]
+    result["reset_duty_pct"] = 100 * main["duty"]["reset"]
+
+    errors = []
+    for word, found in words.items():
+        result[f"frac_spur_{word}_dbc"] = found["spurs"][0][1]
+        result[f"frac_spur_{word}_mhz"] = found["spurs"][0][0] / 1e6
+        if word == 150:
+            result["frac_spur_150_nooffset_dbc"] = found["spurs_without_offset"][0][1]
+        result[f"spur_{word}_nooffset_mhz"] = found["spurs_without_offset"][0][0] / 1e6
+        location = found["folded_without_offset"][0]
+        result[f"folded_spur_{word}_nooffset_mhz"] = location / 1e6
+        expected = expected_location(word, f_ref)
+        errors.append(100 * abs(location - expected) / expected)
+    result["spur_location_error_pct"] = max(errors)
+    result["lock_lag_ns"] = main["lock_lag_s"] * 1e9
+    result["charge_fit_rms_fc"] = main["loop"].curve.residual_rms * 1e15
+    result["charge_fit_nooffset_rms_fc"] = charge_curves(parameters, f_ref)[1].residual_rms * 1e15
+    result["offset_margin_ps"] = min(found["margin_s"] for found in words.values()) * 1e12
+    return result

@@ -1,0 +1,184 @@
+module achillea_logic (
+    input  logic        ref_in,
+    input  logic        rst_n,
+    input  logic        fdiv,
+    input  logic        lead,
+    input  logic        cmp,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    output logic        lock,
+    output logic        cal_fail,
+    output logic [3:0]  band,
+    output logic [3:0]  p,
+    output logic        pump_en,
+    output logic        bleed_en,
+    output logic        cal,
+    output logic [1:0]  sel,
+    output logic [5:0]  trim
+);
+
+    // resets
+    logic ref_rst_n;
+    logic fdiv_rst_n;
+
+    reset_sync ref_reset (.clk(ref_in), .rst_n, .sync_rst_n(ref_rst_n));
+    reset_sync fdiv_reset (.clk(fdiv), .rst_n, .sync_rst_n(fdiv_rst_n));
+
+    // fdiv domain
+    logic [11:0] gray;
+    logic        ref_toggle;
+    logic        lost_ack;
+    logic        ref_lost;
+
+    gray_counter counter (.fdiv, .rst_n(fdiv_rst_n), .gray);
+
+    ref_watchdog watchdog (
+        .fdiv,
+        .rst_n(fdiv_rst_n),
+        .ref_toggle,
+        .ack(lost_ack),
+        .ref_lost
+    );
+
+    // crossings into the ref domain
+    logic [11:0] gray_sync;
+    logic        lost_sync;
+    logic        duty_high;
+
+    sync_bits #(.WIDTH(12)) gray_crossing (.clk(ref_in), .rst_n(ref_rst_n), .d(gray), .q(gray_sync));
+    sync_bits #(.WIDTH(1)) lost_crossing (.clk(ref_in), .rst_n(ref_rst_n), .d(ref_lost), .q(lost_sync));
+    sync_bits #(.WIDTH(1)) cmp_crossing (.clk(ref_in), .rst_n(ref_rst_n), .d(cmp), .q(duty_high));
+
+    // ref toggle for the watchdog, lost handshake and the lead flop's output
+    logic lead_q;
+
+    always_ff @(posedge ref_in or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            ref_toggle <= 1'b0;
+            lost_ack <= 1'b0;
+            lead_q <= 1'b0;
+        end else begin
+            ref_toggle <= !ref_toggle;
+            lost_ack <= lost_sync;
+            lead_q <= lead;
+        end
+
+    // registers
+    logic [4:0]  integer_part;
+    logic [14:0] fraction;
+    logic        override_on;
+    logic [3:0]  override_band;
+    logic        pump_allowed;
+    logic        bleed_allowed;
+    logic        write_restart;
+    logic [15:0] status;
+    logic [11:0] meter_count;
+
+    registers register_block (
+        .ref_clk(ref_in),
+        .rst_n(ref_rst_n),
+        .reg_addr,
+        .reg_wdata,
+        .reg_we,
+        .reg_rdata,
+        .status,
+        .trim,
+        .last_count(meter_count),
+        .integer_part,
+        .fraction,
+        .override_on,
+        .override_band,
+        .pump_allowed,
+        .bleed_allowed,
+        .restart(write_restart)
+    );
+
+    // frequency meter and lock detector
+    logic meter_restart;
+    logic long_window;
+    logic meter_done;
+    logic loop_on;
+    logic lock_found;
+    logic lock_lost;
+
+    fdiv_meter meter (
+        .ref_clk(ref_in),
+        .rst_n(ref_rst_n),
+        .gray(gray_sync),
+        .restart(meter_restart),
+        .long_window,
+        .done(meter_done),
+        .count(meter_count)
+    );
+
+    lock_detect lock_detector (
+        .ref_clk(ref_in),
+        .rst_n(ref_rst_n),
+        .enable(loop_on),
+        .lead(lead_q),
+        .window_done(meter_done),
+        .window_count(meter_count),
+        .lock_found,
+        .lock_lost
+    );
+
+    // sequencer
+    logic       lock_decided;
+    logic       locked;
+    logic       trim_done;
+    logic [3:0] state_code;
+
+    sequencer control (
+        .ref_clk(ref_in),
+        .rst_n(ref_rst_n),
+        .restart(write_restart || lost_sync),
+        .word({integer_part, fraction}),
+        .override_on,
+        .override_band,
+        .meter_done,
+        .meter_count,
+        .lock_found,
+        .lock_lost,
+        .trim_done,
+        .meter_restart,
+        .long_window,
+        .loop_on,
+        .lock_decided,
+        .locked,
+        .cal_fail,
+        .cal,
+        .sel,
+        .band,
+        .state_code
+    );
+
+    // duty-cycle trim, started by the lock decision
+    trim_counter trimmer (
+        .ref_clk(ref_in),
+        .rst_n(ref_rst_n),
+        .run(lock_decided),
+        .duty_high,
+        .trim,
+        .done(trim_done)
+    );
+
+    // modulator, held in reset outside step 4
+    mash modulator (
+        .ref_clk(ref_in),
+        .rst_n(loop_on),
+        .integer_part,
+        .fraction,
+        .p
+    );
+
+    // The watchdog acts on the outputs directly, because the ref domain is
+    // frozen while the reference is missing.
+    assign pump_en = loop_on && pump_allowed && !ref_lost;
+    assign bleed_en = loop_on && bleed_allowed && !ref_lost;
+    assign lock = locked && !ref_lost;
+
+    assign status = {4'd0, band, state_code, trim_done, lock_decided, cal_fail, lock};
+
+endmodule

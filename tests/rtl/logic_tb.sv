@@ -1,0 +1,489 @@
+`timescale 1ns/1fs
+
+module logic_tb;
+
+    localparam real REF_HZ = 150e6;
+    localparam real REF_PERIOD_NS = 1.0e3 / 150.0;
+    localparam real COUNT_HZ = 27.0 * REF_HZ / 1024.0;
+    localparam real LOCK_TIMEOUT_NS = 150e3;
+    localparam real HOLD_NS = 30e3;
+
+    // lock must fall within a window and a few cycles of a cycle slip
+    localparam int SLIP_GRACE = 72;
+
+    // trim: six search steps and at least one track step of 32 cycles
+    localparam int TRIM_LEAST_CYCLES = 7 * 32;
+
+    logic        rst_n = 1'b0;
+    logic [3:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        lock, cal_fail, pump_en, bleed_en, cal;
+    logic [3:0]  band, p;
+    logic [1:0]  sel;
+    logic [5:0]  trim;
+    logic        ref_clk, fdiv, lead, cmp;
+
+    loop_model loop (.band, .p, .pump_en, .bleed_en, .cal, .sel, .ref_clk, .fdiv, .lead);
+
+    duty_model duty (.ref_clk, .trim, .cmp);
+
+    achillea_logic dut (
+        .ref_in(ref_clk), .rst_n, .fdiv, .lead, .cmp,
+        .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+        .lock, .cal_fail, .band, .p, .pump_en, .bleed_en, .cal, .sel, .trim
+    );
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+            $display("pass  %s", what);
+        end else begin
+            failed++;
+            $display("FAIL  %s", what);
+        end
+    endtask
+
+    // monitors over the whole run
+    int  fdiv_in_period = 0;
+    int  slip_age = -1;
+    bit  slip_in_lock = 1'b0;
+    bit  trim_moved_in_lock = 1'b0;
+    bit  lock_before_trim = 1'b0;
+    bit  pump_in_cal = 1'b0;
+    bit  unknown_output = 1'b0;
+    int  lock_rises = 0;
+    int  lock_falls = 0;
+    real lock_rise_ns = 0.0;
+    real lock_fall_ns = 0.0;
+    real decision_ns = 0.0;
+
+    // a reference period with no divider edge or with two is a slip
+    always @(posedge fdiv)
+        fdiv_in_period++;
+
+    always @(posedge ref_clk) begin
+        if (!lock)
+            slip_age = -1;
+        else if (slip_age >= 0)
+            slip_age++;
+        else if (fdiv_in_period != 1)
+            slip_age = 0;
+        if (slip_age == SLIP_GRACE && !slip_in_lock) begin
+            slip_in_lock = 1'b1;
+            $display("      lock still high %0d cycles after a slip at %.0f ns", SLIP_GRACE, $realtime);
+        end
+        fdiv_in_period = 0;
+    end
+
+    always @(trim)
+        if (lock)
+            trim_moved_in_lock = 1'b1;
+
+    always @(posedge dut.lock_decided)
+        decision_ns = $realtime;
+
+    always @(posedge lock) begin
+        lock_rises++;
+        lock_rise_ns = $realtime;
+        if (!dut.trim_done || $realtime - decision_ns < TRIM_LEAST_CYCLES * REF_PERIOD_NS)
+            lock_before_trim = 1'b1;
+    end
+
+    always @(negedge lock) begin
+        lock_falls++;
+        lock_fall_ns = $realtime;
+    end
+
+    // sampled mid-cycle, away from the edges where both change
+    always @(negedge ref_clk)
+        if (rst_n && cal && (pump_en || bleed_en))
+            pump_in_cal = 1'b1;
+
+    always @(posedge ref_clk)
+        // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction is used
+        if (rst_n && (^{reg_rdata, lock, cal_fail, band, p, pump_en, bleed_en, cal, sel, trim}) === 1'bx) begin
+            if (!unknown_output)
+                $display("      unknown output at %.1f ns: %h %b %b %h %h %b %b %b %b %h", $realtime,
+                         reg_rdata, lock, cal_fail, band, p, pump_en, bleed_en, cal, sel, trim);
+            unknown_output = 1'b1;
+        end
+
+    // corner of the oscillator curves and the bias levels (bias bench, schematic)
+    task automatic set_corner(input bit fast);
+        loop.fast = fast;
+        if (fast) begin
+            loop.vlo = 0.317;
+            loop.vmid = 0.645;
+            loop.vhi = 0.946;
+            loop.preset_tau = 0.26e-6;
+        end else begin
+            loop.vlo = 0.287;
+            loop.vmid = 0.545;
+            loop.vhi = 0.856;
+            loop.preset_tau = 0.66e-6;
+        end
+    endtask
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        #1 data = reg_rdata;
+    endtask
+
+    task automatic write_word(input real ratio);
+        int units;
+        units = int'(ratio * 32768.0 + 0.5);
+        write_register(4'h0, 16'(units >> 15));
+        write_register(4'h1, 16'(units & 32767));
+    endtask
+
+    function automatic real word_ratio();
+        return real'(dut.integer_part) + real'(dut.fraction) / 32768.0;
+    endfunction
+
+    task automatic power_up(input bit fast, input real duty_offset);
+        set_corner(fast);
+        duty.offset_pct = duty_offset;
+        rst_n = 1'b0;
+        #50;
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        repeat (4) @(posedge ref_clk);
+    endtask
+
+    task automatic wait_lock(input real timeout_ns, output bit locked);
+        real deadline;
+        deadline = $realtime + timeout_ns;
+        while (!lock && $realtime < deadline)
+            #10;
+        locked = lock;
+    endtask
+
+    task automatic wait_ns(input real span_ns);
+        #(span_ns);
+    endtask
+
+    function automatic int nearest_band(input real target_hz);
+        int best;
+        real distance, best_distance;
+        best = 0;
+        best_distance = 1e30;
+        for (int code = 0; code < 16; code++) begin
+            distance = loop.curve_hz(4'(code), loop.vmid) - target_hz;
+            if (distance < 0.0)
+                distance = -distance;
+            if (distance < best_distance) begin
+                best = code;
+                best_distance = distance;
+            end
+        end
+        return best;
+    endfunction
+
+    function automatic real distance_hz(input int code, input real target_hz);
+        real distance;
+        distance = loop.curve_hz(4'(code), loop.vmid) - target_hz;
+        return distance < 0.0 ? -distance : distance;
+    endfunction
+
+    // The search resolves one count, so a band within two counts of the best
+    // at vmid is as good.
+    task automatic check_band(input real target_hz, input string label);
+        int best;
+        best = nearest_band(target_hz);
+        $display("      %s: band %0d chosen, nearest at vmid %0d (%.1f and %.1f MHz off)", label,
+                 band, best, distance_hz(band, target_hz) / 1e6, distance_hz(best, target_hz) / 1e6);
+        check(distance_hz(band, target_hz) <= distance_hz(best, target_hz) + 2.0 * COUNT_HZ,
+              {label, ": band search keeps the band nearest the target at vmid"});
+    endtask
+
+    // After lock the VCO must average N f_ref and lock must hold.
+    task automatic check_locked_run(input string label);
+        real target_hz, cycles_start, start_ns, mean_hz;
+        int  falls_before;
+        target_hz = word_ratio() * REF_HZ;
+        falls_before = lock_falls;
+        $display("      %s: decision at %.2f us, lock at %.2f us, control %.3f V, band %0d, trim %0d, duty %.2f%%",
+                 label, decision_ns / 1e3, lock_rise_ns / 1e3, loop.vc1, band, trim, duty.duty_pct());
+        check(loop.vc1 >= 0.3 && loop.vc1 <= 0.9, {label, ": control voltage at lock within 0.3 to 0.9 V"});
+        check(duty.duty_pct() >= 49.0 && duty.duty_pct() <= 51.0, {label, ": duty after trim within 50 +- 1%"});
+        @(posedge ref_clk);
+        cycles_start = loop.vco_cycles;
+        start_ns = $realtime;
+        repeat (4096) @(posedge ref_clk);
+        mean_hz = (loop.vco_cycles - cycles_start) / (($realtime - start_ns) * 1e-9);
+        $display("      %s: mean VCO %.4f GHz, %.1f kHz from N f_ref", label, mean_hz / 1e9, (mean_hz - target_hz) / 1e3);
+        check(mean_hz > target_hz - 0.5e6 && mean_hz < target_hz + 0.5e6,
+              {label, ": VCO mean over 4096 cycles within 0.5 MHz of N f_ref"});
+        wait_ns(HOLD_NS - 4096 * REF_PERIOD_NS);
+        check(lock && lock_falls == falls_before, {label, ": lock holds 30 us with the modulator running"});
+    endtask
+
+    task automatic cold_start(input bit fast, input real ratio, input real duty_offset, input string label);
+        bit locked;
+        power_up(fast, duty_offset);
+        write_word(ratio);
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, {label, ": lock rises from a cold start"});
+        check(!cal_fail, {label, ": cal_fail stays low"});
+        if (locked) begin
+            check_band(ratio * REF_HZ, label);
+            check(loop.vc1 >= 0.45 && loop.vc1 <= 0.75, {label, ": control voltage at lock within 0.6 +- 0.15 V"});
+            check_locked_run(label);
+        end
+    endtask
+
+    // the end of every case
+    task automatic check_monitors();
+        check(!slip_in_lock, "lock falls within a window of a cycle slip");
+        check(!lock_before_trim, "lock rises only after the trim holds or saturates");
+        check(!trim_moved_in_lock, "trim code fixed while lock is high");
+        check(!pump_in_cal, "pump and bleed off while the filter is preset");
+        check(!unknown_output, "no unknown output after reset");
+    endtask
+
+    task automatic case_word_change();
+        bit locked;
+        int old_band;
+        cold_start(1'b1, 26.33, 2.2, "word change, first word");
+        old_band = band;
+        write_word(27.67);
+        repeat (3) @(posedge ref_clk);
+        check(!lock && cal, "word change: lock low and calibration restarted within 3 cycles of the write");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "word change: lock rises again at the new word");
+        if (locked) begin
+            check(band != old_band, "word change: a new band is chosen");
+            check_band(27.67 * REF_HZ, "word change");
+            check_locked_run("word change");
+        end
+    endtask
+
+    task automatic case_relock();
+        bit locked;
+        cold_start(1'b0, 27.0 + 700.0 / 32768.0, -3.3, "relock, first lock");
+
+        // divider edge moved 2.5 ns early: a lead event
+        loop.jump_ns = 2.5;
+        repeat (6) @(posedge ref_clk);
+        check(!lock, "relock: a lead event clears lock within 6 cycles");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "relock: lock rises again after the lead event");
+        if (locked)
+            check_locked_run("relock after lead");
+
+        // one divider edge swallowed: a window of 63
+        loop.swallow = 1'b1;
+        repeat (140) @(posedge ref_clk);
+        check(!lock, "relock: a swallowed edge clears lock within two windows");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "relock: lock rises again after the swallowed edge");
+        if (locked)
+            check_locked_run("relock after swallow");
+    endtask
+
+    task automatic case_missing_ref();
+        bit locked, cal_seen;
+        real stop_ns;
+        cold_start(1'b1, 27.0 + 700.0 / 32768.0, 6.0, "missing reference, first lock");
+        stop_ns = $realtime + 1.0;
+        loop.stop_from_ns = stop_ns;
+        loop.stop_to_ns = stop_ns + 500.0;
+        #101;
+        $display("      missing reference: lock fell %.1f ns after the last edge", lock_fall_ns - loop.last_ref_rise);
+        check(!lock, "missing reference: lock low within 100 ns");
+        check(!pump_en && !bleed_en, "missing reference: pump and bleed off within 100 ns");
+        #390;
+        check(!lock && !pump_en && !bleed_en, "missing reference: lock, pump and bleed stay off while it is missing");
+        cal_seen = 1'b0;
+        repeat (20) begin
+            @(posedge ref_clk);
+            cal_seen |= cal;
+        end
+        check(cal_seen, "missing reference: calibration restarts when it returns");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "missing reference: lock rises again");
+        if (locked)
+            check_locked_run("missing reference, relock");
+    endtask
+
+    task automatic case_cal_fail(input bit fast, input real ratio, input string label);
+        bit locked;
+        bit pump_seen;
+        real deadline;
+        power_up(fast, 0.0);
+        write_word(ratio);
+        pump_seen = 1'b0;
+        deadline = $realtime + LOCK_TIMEOUT_NS;
+        while (!cal_fail && $realtime < deadline) begin
+            #10;
+            pump_seen |= pump_en || bleed_en;
+        end
+        check(cal_fail, {label, ": cal_fail rises"});
+        deadline = $realtime + 50e3;
+        while ($realtime < deadline) begin
+            #10;
+            pump_seen |= pump_en || bleed_en;
+        end
+        check(cal_fail, {label, ": cal_fail holds"});
+        check(lock_rises == 0, {label, ": lock never rises"});
+        check(!pump_seen, {label, ": pump and bleed stay off"});
+
+        // a reachable word leaves the hold
+        write_word(27.0 + 700.0 / 32768.0);
+        repeat (3) @(posedge ref_clk);
+        check(!cal_fail, {label, ": a word write clears cal_fail"});
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, {label, ": lock rises at a reachable word"});
+    endtask
+
+    // The oscillator drifts down over 20 us, as with temperature, until its
+    // band at the pump's rail falls 20 MHz short of the target. The drift is
+    // slow enough for the loop to track it until the rail.
+    task automatic case_railed();
+        bit locked;
+        int old_band;
+        real target_hz, final_shift;
+        cold_start(1'b0, 26.33, 1.5, "railed loop, first lock");
+        old_band = band;
+        target_hz = word_ratio() * REF_HZ;
+        final_shift = target_hz - 20e6 - loop.curve_hz(band, loop.RAIL_HIGH);
+        $display("      railed loop: oscillator drifts by %.1f MHz", final_shift / 1e6);
+        for (int step = 1; step <= 200; step++) begin
+            loop.shift_hz = final_shift * step / 200.0;
+            #100;
+        end
+        wait_ns(10e3);
+        $display("      railed loop: lock fell at %.2f us, control %.3f V", lock_fall_ns / 1e3, loop.vc1);
+        check(!lock && lock_falls > 0 && lock_rises == 1,
+              "railed loop: lock falls once the band is railed short of the target");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked && band > old_band, "railed loop: lock rises again in a higher band");
+        if (locked)
+            check_locked_run("railed loop, relock");
+    endtask
+
+    // band from the register, as in bring-up and the transistor loop bench
+    task automatic case_override();
+        bit locked;
+        int best;
+        real ratio, start_ns;
+        ratio = 27.0 + 700.0 / 32768.0;
+        power_up(1'b0, -2.0);
+        best = nearest_band(ratio * REF_HZ);
+        start_ns = $realtime;
+        write_register(4'h2, 16'h10 | 16'(best));
+        wait_lock(40e3, locked);
+        check(locked, "band override: lock within 40 us, with no search");
+        check(band == best, "band override: the register band is kept");
+        if (locked)
+            check_locked_run("band override");
+
+        // three bands low the loop rails and lock must not rise
+        write_register(4'h2, 16'h10 | 16'(best - 3));
+        repeat (3) @(posedge ref_clk);
+        wait_lock(60e3, locked);
+        check(!locked && pump_en, "band override: a band that cannot reach leaves the loop running and lock low");
+        check(loop.vc1 >= loop.RAIL_HIGH - 0.01, "band override: the control voltage is at the rail");
+
+        write_register(4'h2, 16'h0);
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "band override: lock rises after the override is cleared");
+    endtask
+
+    task automatic case_trim_saturates(input bit fast, input real duty_offset, input int end_code,
+                                       input string label);
+        bit locked;
+        int best;
+        power_up(fast, duty_offset);
+        best = nearest_band(word_ratio() * REF_HZ);
+        write_register(4'h2, 16'h10 | 16'(best));
+        wait_lock(40e3, locked);
+        check(locked, {label, ": lock rises"});
+        check(trim == end_code, {label, ": trim saturates at its end code"});
+        $display("      %s: trim %0d, duty %.2f%%", label, trim, duty.duty_pct());
+    endtask
+
+    task automatic case_registers();
+        logic [15:0] data;
+        power_up(1'b0, 0.0);
+        read_register(4'h0, data);
+        check(data == 16'd27, "registers: integer part resets to 27");
+        read_register(4'h1, data);
+        check(data == 16'd700, "registers: fraction resets to 700");
+        read_register(4'h3, data);
+        check(data == 16'h3, "registers: pump and bleed allowed after reset");
+        write_register(4'h3, 16'h0);
+        read_register(4'h3, data);
+        check(data == 16'h0, "registers: control reads back");
+        write_register(4'h1, 16'h7fff);
+        read_register(4'h1, data);
+        check(data == 16'h7fff, "registers: fraction reads back");
+        read_register(4'h4, data);
+        check(data[0] == lock && data[1] == cal_fail && data[11:8] == band, "registers: status follows the outputs");
+        read_register(4'h5, data);
+        check(data == 16'(trim), "registers: trim code reads back");
+        read_register(4'h9, data);
+        check(data == 16'h0, "registers: an unused address reads 0");
+    endtask
+
+    string case_name;
+
+    initial begin
+        if (!$value$plusargs("case=%s", case_name)) begin
+            $display("no +case= given");
+            $fatal(1);
+        end
+        $display("case %s", case_name);
+        if (case_name == "cold_slow_low")
+            cold_start(1'b0, 26.33, 4.7, "slow 26.33");
+        else if (case_name == "cold_slow_high")
+            cold_start(1'b0, 27.67, -6.3, "slow 27.67");
+        else if (case_name == "cold_fast_low")
+            cold_start(1'b1, 26.33, 9.1, "fast 26.33");
+        else if (case_name == "cold_fast_high")
+            cold_start(1'b1, 27.67, -10.9, "fast 27.67");
+        else if (case_name == "word_change")
+            case_word_change();
+        else if (case_name == "relock")
+            case_relock();
+        else if (case_name == "missing_ref")
+            case_missing_ref();
+        else if (case_name == "cal_fail_high")
+            case_cal_fail(1'b0, 30.5, "target above every band");
+        else if (case_name == "cal_fail_low")
+            case_cal_fail(1'b1, 23.5, "target below every band");
+        else if (case_name == "railed")
+            case_railed();
+        else if (case_name == "override")
+            case_override();
+        else if (case_name == "trim_low_end")
+            case_trim_saturates(1'b0, 14.5, 0, "trim saturates low");
+        else if (case_name == "trim_high_end")
+            case_trim_saturates(1'b1, -14.5, 63, "trim saturates high");
+        else if (case_name == "registers")
+            case_registers();
+        else begin
+            $display("unknown case %s", case_name);
+            $fatal(1);
+        end
+        check_monitors();
+        $display("logic: %0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

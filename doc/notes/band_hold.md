@@ -44,6 +44,17 @@ At every corner the oscillator needs 0.19 to 0.22 V more control at hot_high tha
 
 An earlier tt run on the previous oscillator netlist (73 varactor fingers a side and an amplitude loop) gave 0.319 and 0.976 V, so these figures must be rerun whenever the oscillator changes.
 
+### Crossings
+
+The bench sets its own supply and temperature and takes only the process and the passive corners from the run's corner. The supply and temperature crossings of the other blocks (ss at 1.14 V and -40 °C, ff at 1.14 V and 125 °C) therefore give the results of the slow and fast corner runs, and were not run again. The passive crossings come from a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss devices with bcs passives) and ff_wcs (ff devices with wcs passives), run once each with `signoff sim -j 1 CONFIG band_hold --corner ss_bcs` and `--corner ff_wcs` (`--out build/work/corners/band_hold_CROSSING`).
+
+| corner | vmid hot_high (V) | vmid cold_low (V) | vctrl_min_v (V) | vctrl_max_v (V) | status | CPU time (min) |
+|---|---|---|---|---|---|---|
+| ss_bcs | 0.628 | 0.464 | 0.438 | 0.755 | met | 6.9 |
+| ff_wcs | 0.732 | 0.559 | 0.400 | 0.929 | band_hold_high missed | 5.9 |
+
+The miss at ff_wcs is the same case as the earlier miss at slow: calibration at cold_low for 4.05 GHz picks band 12, which is 18.3 MHz below the target at vmid (0.559 V), and the band then needs 0.929 V at hot_high. As there, the band's error at vmid adds to the shift of the control voltage between the two conditions. It is not mended. The other five cases at ff_wcs need 0.400 to 0.755 V.
+
 ## Failures met
 
 - band_hold_high missed at slow (0.910 V). Cause: the `vmid` replica in the bias cell (w = 2 µm, l = 2 µm, about 15 µA) runs in strong inversion near its zero-temperature-coefficient point, so its gate-source voltage rises by 0.055 V from -40 to 125 °C instead of falling. `vmid` then tracks the supply but hardly the threshold. Fix in the bias cell: a replica at the varactor's own length (w = 2 µm, l = 0.13 µm) with the vmid resistor shortened from 78 µm to 45 µm. A DC run of the replica alone (tt, typical resistors) gives 0.680 V at hot_high, 0.509 V at cold_low and 0.587 V at 1.2 V and 27 °C, a 0.171 V shift against 0.065 V. The bench run once at slow on a scratch copy of the bias netlist with that change gave vmid 0.643 and 0.475 V, vctrl_min_v = 0.375 V and vctrl_max_v = 0.712 V. With the fix in the bias cell, `signoff sim -j 1 signoff/achillea.toml band_hold --corner slow` gives vctrl_min_v = 0.375 V and vctrl_max_v = 0.712 V, so both rows are met at slow. The tt and fast figures in the table above predate the fix and are rerun by CI.

@@ -23,7 +23,7 @@ Every current output sources into the consumer's own diode-connected NMOS. The t
 
 ## Results
 
-From `signoff sim -j 1 signoff/achillea.toml bias --corner tt,slow,fast` on the schematic (benches/bias.sp). Outputs are held at 0.5 V. The product of the pump current (5 × ib_cp) and a bench copy of R1 (w = 1 µm, l = 52.35 µm) is 1360 mV when both are nominal.
+From `signoff sim -j 1 signoff/achillea.toml bias --corner C --out build/work/corners/bias_C` for each corner, on the schematic (benches/bias.sp). Outputs are held at 0.5 V. The product of the pump current (5 × ib_cp) and a bench copy of R1 (w = 1 µm, l = 52.35 µm) is 1360 mV when both are nominal.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -32,21 +32,38 @@ From `signoff sim -j 1 signoff/achillea.toml bias --corner tt,slow,fast` on the 
 | ib_cml1..3 (µA) | 50.5 | 42.8 | 59.7 |
 | V across R (V) | 0.402 | 0.382 | 0.423 |
 | I_cp R1 (mV) | 1367 | 1297 | 1440 |
-| vlo, vmid, vhi (V) | 0.302, 0.604, 0.901 | 0.287, 0.529, 0.856 | 0.317, 0.684, 0.946 |
+| vlo, vmid, vhi (V) | 0.302, 0.588, 0.901 | 0.287, 0.545, 0.856 | 0.317, 0.645, 0.946 |
 | output change 0.4 to 0.7 V (%) | 0.06 | 0.21 | 0.03 |
-| power with outputs (mW) | 0.434 | 0.344 | 0.546 |
-| own supply current (µA) | 88 | 70 | 111 |
+| power with outputs (mW) | 0.446 | 0.354 | 0.561 |
+| own supply current (µA) | 99 | 79 | 123 |
 | supply current, pd high (µA) | 0.002 | 0.032 | 0.001 |
 | start-up from a 1 µs supply ramp (µs) | 1.26 | 1.53 | 1.05 |
 | wake-up from pd (µs) | 0.45 | 0.88 | 0.24 |
+| CPU time (s) | 9 | 10 | 8 |
 
-The absolute currents move with the rppd sheet resistance (±10%) and the supply (±5%). I_cp R1 stays within -4.6% and +5.8% of nominal. The same deck run stand-alone at the crossings gives 1292 mV at ss, 1.14 V, -40 °C and 1310 mV at ff, 1.14 V, 125 °C.
+The absolute currents move with the rppd sheet resistance (±10%) and the supply (±5%). I_cp R1 stays within -4.6% and +5.8% of nominal. At the crossings, each run once with the whole deck. The supply and temperature crossings come from `signoff sim signoff/achillea.toml bias --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`. `--at` does not set the passive corners, so ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives) come from a configuration outside the tree that includes `signoff/achillea.toml` and adds those two corners. Runs in build/work/corners/bias_CROSSING.
+
+| figure | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| ib_vco (µA) | 87.7 | 105.5 | 104.3 | 97.8 |
+| ib_cp (µA) | 17.55 | 21.11 | 20.86 | 19.57 |
+| ib_cml1..3 (µA) | 43.9 | 52.8 | 52.2 | 48.9 |
+| V across R (V) | 0.380 | 0.385 | 0.381 | 0.424 |
+| I_cp R1 (mV) | 1292 | 1310 | 1295 | 1441 |
+| vlo, vmid, vhi (V) | 0.287, 0.475, 0.856 | 0.287, 0.619, 0.856 | 0.288, 0.532, 0.856 | 0.316, 0.658, 0.945 |
+| output change 0.4 to 0.7 V (%) | 0.16 | 0.20 | 0.39 | 0.03 |
+| power with outputs (mW) | 0.366 | 0.440 | 0.429 | 0.466 |
+| supply current, pd high (µA) | 0.00004 | 0.30 | 0.032 | 0.001 |
+| start-up from a 1 µs supply ramp (µs) | 1.31 | 1.22 | 1.72 | 1.02 |
+| wake-up from pd (µs) | 0.45 | 0.53 | 1.07 | 0.21 |
+
+I_cp R1 stays within -5.0% and +6.0% of the 1360 mV nominal at the crossings, inside the ±8% loop budget. The pd current of 0.30 µA at ff, 1.14 V, 125 °C is leakage of the hot fast devices.
 
 A mismatch run of 12 samples at tt (`--samples 12`) gives a sigma of 0.43% on ib_cp, 0.38% on ib_vco, 1.1 mV on `vr` and 0.43% on I_cp R1, the last including the mismatch of the bench's R1. This leaves about 1% of the ±8% loop budget for the pump's own mirror at three sigma on the fast corner.
 
 A 30 mV supply step at tt moves ib_cp by 2.5%, as intended for a current proportional to vdd, and is within 10 nA of its final value 0.2 µs after the step, with no ringing (stand-alone transient, not part of the bench).
 
-The delivered currents alone take 0.33 mW at tt, so the cell is above the 0.3 mW estimate. Of its own 88 µA, the calibration ladder takes 40 µA, the replica 15 µA and the reference ladder 10 µA.
+The delivered currents alone take 0.33 mW at tt, so the cell is above the 0.3 mW estimate. Of its own 99 µA, the calibration ladder takes 40 µA, the replica about 25 µA and the reference ladder 10 µA.
 
 ## Failures met
 

@@ -10,7 +10,7 @@ Each TSPC cell holds three flops:
 - the mod flop, on the falling clock: mo+ = modin and fo, high for one clock period in each division cycle,
 - the delayed mod flop, on the rising clock: q+ = mo, which requests the swallow at the next rising edge.
 
-The last cell has modin tied high. Each cell passes its inverted output (`outb`) to the next cell as `clkb`, so the falling-edge flop needs no local inverter.
+The last cell has modin tied high. Each cell passes its inverted output (`outb`) to the next cell as `clkb`, so the falling-edge flop needs no local inverter. The evaluate path of the output flop (4 µm NMOS pair under `yf`, 5 µm PMOS on `fo`) is sized to switch inside the 130 ps clock-high pulse that reaches the first TSPC cell after a swallow at ss, 1.14 V, -40 °C.
 
 The CML cell holds the output flop and a swallow flop, both clocked on the rising edge of clkp - clkn. The swallow flop samples fo and (mo1 and p0), where mo1 is the second cell's mod output. A set swallow flop forces the output flop's master low for one period. The mod flop of the second cell is clocked by the falling edge of the first cell's output, which is the same edge at which the first cell samples mo1, so mo1 has two input periods to come back to the CML cell (434 ps at 4.6 GHz) and not one. The level shifter takes the output flop's master latch, not the slave, which gives another half period.
 
@@ -34,7 +34,7 @@ cml2cmos also serves as the output buffer from the output CML buffer to the duty
 | loads | rppd 2 × 14 µm, 1.85 kΩ | single-ended swing of about 0.4 V at 4.3 GHz, slow corner |
 | data and hold pairs | 6 µm | steer the whole tail at the swing above (8 µm no longer toggles at 4.6 GHz, slow) |
 | clock pairs | 10 µm | |
-| force pair | 24 µm, 20 units | twice the latch current, so the forced master reads 0 by a full swing |
+| force pair | 24 µm, 13 units | 1.3 times the latch current, which forces the master to 0 by about 0.3 V and keeps its common mode within reach of the level shifter (see Failures) |
 | AND switches | 8 µm, in series under the fo side of the swallow master | with mo or p low only the fon side conducts and the master samples 0 |
 | clock coupling | 150 fF, 5 kΩ to 2/3 vdd | the buffer's common mode near 1 V leaves the clock pair in triode (0.75 ns settling) |
 
@@ -61,9 +61,9 @@ The same stand-alone run counts right at 4.6 GHz at tt and at the fast corner, a
 
 ## Bench
 
-`benches/divider.sp` (signoff bench `divider`) drives the divider from the oscillator (`spice/vco.spice`) through the divider's CML buffer (`cml_buf`), with a second `cml_buf` and a `cml2cmos` as the output path's load on the tank. The bias cell supplies ib_vco, ib_cml1, ib_cml2 and ib_cml3. The control voltage comes through 500 Ω and 2 pF. The oscillator runs once in band 0 at 0.3 V and once in band 15 at 0.9 V, each for 150 ns.
+`benches/divider.sp` (signoff bench `divider`) drives the divider from the oscillator (`spice/vco.spice`) through the divider's CML buffer (`cml_buf`), with a second `cml_buf` and a `cml2cmos` as the output path's load on the tank. The bias cell supplies ib_vco, ib_cml1, ib_cml2 and ib_cml3. The control voltage comes through 500 Ω and 2 pF. The oscillator runs once in band 0 at 0.3 V and once in band 15 at 0.9 V. Each run stops 2 ns plus 412 drive periods after its start, reckoned at 3.45 GHz in band 0 and 4.0 GHz in band 15 (121 and 105 ns), which leaves about 10 ns past the last counted edge at the lowest frequency either band has reached at any corner or crossing (3.593 and 4.177 GHz, ff devices with wcs passives, oscillator bench). A lower frequency leaves an edge missing, and the run then ends with an error.
 
-The word comes from a 4-bit ripple counter of kit flip-flops clocked by fdiv, through kit buffers into four `retime_dff` flops clocked by fdiv, whose outputs drive p0 to p3. Each modulus from 16 to 31 therefore appears once in 16 consecutive cycles. The counter is held in reset for the first 3 ns. The first three fdiv cycles are skipped, while the oscillator starts.
+The word comes from a 4-bit ripple counter of kit flip-flops clocked by fdiv, through kit buffers into four `retime_dff` flops clocked by fdiv, whose outputs drive p0 to p3. Each modulus from 16 to 31 therefore appears once in 16 consecutive cycles. The counter is held in reset for the first 3 ns, so the first two fdiv edges both load word 0. The first fdiv cycle is skipped. The 16 counted cycles start at the second fdiv edge and carry words 0 to 15, and the run ends with an error unless every word was counted at both settings.
 
 For each of the 16 cycles the word is read from the p nodes 1 ns after the fdiv edge that opens the cycle. The cycle is counted right when the expected number of rising zero crossings of clkp - clkn falls inside the cycle and one more does not. The window edges are the fdiv edges shifted to half a drive period away from the drive edges. A missing fdiv edge, drive edge or ripple edge, or a failed measure, ends the run with an error, so no figure is printed.
 
@@ -71,29 +71,48 @@ For each of the 16 cycles the word is read from the p nodes 1 ns after the fdiv 
 |---|---|
 | miscounts | cycles counted wrong, over the 16 moduli at both drive settings |
 | delay_ps | falling zero crossing of clkp - clkn to the fdiv rising edge, mean of all counted cycles at both settings |
+| delay_spread_ps | greatest minus least of that delay over the 16 cycles of one setting, worse setting |
 | fmin_ghz, fmax_ghz | drive frequency over 256 periods in band 0 at 0.3 V and in band 15 at 0.9 V |
 
 The delay is traced back through the chain (fdiv, third, second and first TSPC clocks, CML master output) to the drive edge that started it. It is referred to the falling drive edge because the master output, which the level shifter takes, changes on that edge. The rising edge that clocks the output flop comes half a drive period later.
 
-The deck sets `rshunt` (100 MΩ at every node), because the operating point of the dynamic TSPC nodes and the closed counter loop does not converge without it, and KLU, which cuts the run time by about 15%.
+The deck sets `rshunt` (10 MΩ at every node), because the operating point of the dynamic TSPC nodes and the closed counter loop does not converge without it, and KLU, which cuts the run time by about 15%. It saves only the nodes that it measures. The 5 ps step limit stays: with 10 ps or 20 ps the transient stops with a time step too small on `vctrl` in the first 3 ns (ss, 1.14 V, -40 °C, scratch run of 16 ns).
+
+A delay that changes by half a drive period from one cycle to the next moves an fdiv edge across a window edge, and the bench then reports two miscounts in a row (one long and one short cycle) even though the divider counted right. That is still a fault of the divider, because the loop sees the same pattern-dependent step in the fdiv phase, and delay_spread_ps shows how close a corner comes to it.
+
+`benches/divider_cold.sp` (signoff bench `divider_cold`, project row `divider_cold`, slow corner only) is the same circuit and count in band 15 at 0.9 V alone. The row sets the temperature (`at = {temp = -40}` with `corners = ["slow"]`), because signoff refuses a deck that sets its own. It prints miscounts, delay_ps, delay_spread_ps and fmax_ghz. It covers the case that once failed, at ss, 1.14 V and -40 °C, in about half the time of the full bench.
 
 ## Results
 
-From `signoff sim signoff/achillea.toml divider --corner CORNER` on the schematic (benches/divider.sp as committed, with the oscillator, its buffers and the bias cell).
+From `signoff sim signoff/achillea.toml divider --corner CORNER --out build/work/corners/divider_CORNER` on the schematic (benches/divider.sp, with the oscillator, its buffers and the bias cell). The tt and slow runs had rshunt at 100 MΩ, the fast run 10 MΩ (see Failures). CPU time is the user time of the whole run, on a machine that carried six to seven other single-thread jobs on eight cores, which stretches it by an unknown factor against an idle machine.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | miscounts | 0 | 0 | 0 |
-| delay_ps | 862 | 1170 | 652 |
-| fmin_ghz (band 0, 0.3 V) | 3.752 | 3.613 | 3.883 |
-| fmax_ghz (band 15, 0.9 V) | 4.347 | 4.232 | 4.454 |
-| run time (min, one thread, shared machine) | 19.0 | 17.2 | 17.5 |
+| delay_ps | 788 | 1066 | 599 |
+| delay_spread_ps | 32 (both settings) | 57 (both settings) | 22 |
+| fmin_ghz (band 0, 0.3 V) | 3.752 | 3.613 | 3.882 |
+| fmax_ghz (band 15, 0.9 V) | 4.347 | 4.232 | 4.452 |
+| CPU time (min) | 20.8 | 13.5 | 23.8 |
 
-The run takes 15 to 20 minutes a corner, not the 5 that were aimed at. Each setting needs about 430 drive periods to show every modulus once, and the deck carries about 400 PSP devices.
+The tt and slow runs took the spread over both settings together, before the bench took it for each setting, so they include the difference in delay between band 0 and band 15. The bench simulates 121 + 105 ns in place of 2 × 150 ns. The time per corner is still 13 to 21 minutes on this machine, because each setting needs about 400 drive periods to show every modulus once and the deck carries about 600 devices, most of them PSP.
 
-The slow and cold crossing (`--corner slow --at temp=-40`, ss, 1.14 V, -40 °C) drives 3.617 to 4.240 GHz and gives 2 miscounts, delay_ps 1141. Both are in the first two counted cycles of the band 15 run (word 1 counted 18, word 2 counted 17), and the other 30 cycles count right. The cause is not found yet. The same pattern appeared at tt with a pulse drive before the mod return was shortened, so a return path that is marginal while the oscillator amplitude is still growing is the first suspect. This case is open.
+The project row `divider_cold` (`signoff sim signoff/achillea.toml divider_cold --corner slow --out build/work/corners/divider_cold_slow`, which runs at ss, 1.14 V, -40 °C) gives miscounts = 0, delay_ps = 1043.7, delay_spread_ps = 66.8 and fmax_ghz = 4.239, in 12.5 CPU minutes. Before the fix of the force current, the full bench at that crossing (`--corner slow --at temp=-40`) gave 2 miscounts. After it, the full bench there gives miscounts = 0, delay_ps = 1045.9, delay_spread_ps = 88.9 over both settings, fmin_ghz = 3.617 and fmax_ghz = 4.240 (build/work/corners/divider_slow_cold, 100 MΩ rshunt, 15.0 CPU minutes).
 
-Not run: the fast and hot crossing at 1.14 V, a mismatch run, and the divider as a drawn block.
+The other crossings were run once with the full bench: `signoff sim signoff/achillea.toml divider --corner fast --at vdd=1.14 --at temp=125`, and, because `--at` does not set the passive corners, `--corner ss_bcs` (ss, 1.14 V, 125 °C, bcs passives) with a configuration outside the tree that includes `signoff/achillea.toml` and adds that corner. Both had rshunt at 10 MΩ.
+
+| figure | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C | ss_bcs |
+|---|---|---|---|
+| miscounts | 0 | 0 | 0 |
+| delay_ps | 1045.9 | 718 | 1035 |
+| delay_spread_ps | 88.9 (both settings) | 19 | 44 |
+| fmin_ghz | 3.617 | 3.891 | 3.927 |
+| fmax_ghz | 4.240 | 4.467 | 4.518 |
+| CPU time (min) | 15.0 | 23.0 | 22.9 |
+
+Every crossing counts right. The spread within one setting stays under 0.3 drive periods, the most being 67 ps in band 15 at ss, 1.14 V, -40 °C (the project row above), where half a period is 118 ps.
+
+Not run: the crossing of ff devices with wcs passives (ff, 1.26 V, -40 °C), a mismatch run and the divider as a drawn block.
 
 ## Failures
 
@@ -102,7 +121,10 @@ Not run: the fast and hot crossing at 1.14 V, a mismatch run, and the divider as
 - Cause: with a 0.24 V swing on the swallow flop, the force pair leaked enough current into the output master to hold it near zero, and the cell stopped toggling. Fix: larger swing and a force pair of twice the width.
 - Cause: a 20 kΩ, 150 fF clock coupling took 3 ns to settle, and the clock pair saw an offset of 0.14 V for the first nanoseconds. Fix: 5 kΩ.
 - Cause: the operating point did not converge with the counter, the retiming flops and the divider closed in a loop. Fix: the counter is held in reset at the operating point, and rshunt gives the dynamic nodes a dc path (1 GΩ was enough at tt and slow, 100 MΩ is needed at fast).
+- Cause: with the wider TSPC evaluate devices, the operating point of the band 15 run at the fast corner failed after gmin and source stepping with 100 MΩ of rshunt (the band 0 run converged only by source stepping). Raising the iteration and step counts (itl1 = 500, 50 gmin and source steps) did not help. Fix: 10 MΩ, which converges in 18 s (op-only scratch run). It leaks 0.1 µA at 1 V, against 50 µA of bias in every CML cell and dynamic nodes that hold for under 1 ns.
+- Cause: the first `divider_cold` deck set -40 °C with `option temp` in its control block, and signoff voided the run because the deck did not run at the corner's temperature. Fix: the row sets the temperature with `at`, and the deck sets none.
 - Cause: `>` inside a `let` line of the control block is an output redirect in ngspice, and the run stopped with "ambiguous output redirect". Fix: `gt`, `lt` and `le`.
 - Cause: at 4.6 GHz and tt, the mod return (level shifter, local clock inverter, mod flop, modout inverter, kit NAND) took 416 ps of the 434 ps window, and the first two cycles after start-up miscounted p0. Fix: the AND moved into the swallow master as series switches, clkb taken from the previous cell, and the mod flop's NAND fed from the dynamic fo node.
 - Cause: at the slow corner the CML cell with 4 µm pairs and 1.2 kΩ loads had too little loop gain and did not toggle at 4.3 GHz. Fix: 6 µm pairs, 500 µA tails and 1.85 kΩ loads. 8 µm pairs toggle at 4.3 GHz but not at 4.6 GHz.
 - Cause: at the slow corner the divider counted 20 instead of 21 at 4.3 GHz, because mo1 fell 475 ps after the CML clock edge, past the 465 ps window. Fix: the level shifter takes the CML output flop's master, which changes half an input period before the slave.
+- Cause: at ss, 1.14 V, -40 °C the bench counted word 1 as 18 and word 2 as 17 at the start of the band 15 run, although the divider counted 17 and 18 drive periods between the drive edges that caused the three fdiv edges. The fdiv edge between them came 125 ps (0.53 drive periods) late. The force pair sank twice the latch current into the master's outp while the latch still pulled outn down, so both master outputs fell (outp to 0.45 V) and the level shifter's resistor-tailed pairs were left with almost no current (tail node at 0.02 V). The level shifter's next rising edge came 50 ps late, the clock-high pulse into the first TSPC cell shrank to 130 ps, and that cell's output flop evaluated only partly and switched 60 ps late. Only a swallow that ends a cycle with no TSPC swallow after it (word 1 first) shows this, because elsewhere the short pulse falls in a TSPC swallow period and is ignored. Fix: the force current cut to 1.3 times the latch current (13 units), which leaves outp at 0.53 V, and the TSPC evaluate path widened (MF9 and MF10 4 µm, MF11 5 µm). In scratch runs of the first 16 ns of band 15 at that crossing, the same fdiv edge came 0.53 drive periods late before the fix, 0.30 with the TSPC change alone, 0.14 with the force change alone and 0.15 with both. A 20 kΩ rppd from each mirror diode of the level shifter to vss was also tried, and its operating point did not converge.

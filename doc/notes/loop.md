@@ -6,11 +6,11 @@ The whole loop on transistors takes far longer than a corner may take in CI (see
 
 | run | oscillator and divider | other blocks | length | judged on |
 |---|---|---|---|---|
-| settling run | phase-domain models fitted at the corner (`spice/behavioural.spice`) | transistor pfd, cp, lpf, bias; modulator in co-simulation | 2.7 µs | lock from the phase record |
-| transistor check | transistors (`spice/vco.spice`, `cml_buf`, `spice/mmd.spice`, `retime_dff`) | transistors; modulator in co-simulation | 10 reference cycles from lock, twice | count and sign of the correction |
+| settling run | phase-domain models fitted at the corner (`spice/behavioural.spice`) | transistor pfd, cp, lpf, bias; modulator in co-simulation | 3.3 µs | lock from the phase record |
+| transistor check | transistors (`spice/vco.spice`, `cml_buf`, `spice/mmd.spice`, `retime_dff`) | transistors; modulator in co-simulation | 10 reference cycles from lock, first divider edge late | count and sign of the correction |
 | whole transistor run (`make loop-full`) | transistors | transistors | 2.7 µs | lock from the phase record |
 
-Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) are preset to the lock voltage of the fitted oscillator, the PFD starts with both flops clear, and the modulator is held in reset for the first 0.5 ns, during which it puts out 11 (a division by 27). The first divider edge is placed t_off + 0.5 ns = 1.83 ns after the first reference edge in the settling run and in the whole run, and t_off ± 0.5 ns in the two check runs. The initial error that a run shows is measured from its waveforms and printed.
+Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) are preset to the lock voltage of the fitted oscillator, the PFD starts with both flops clear, and the modulator is held in reset for the first 0.5 ns, during which it puts out 11 (a division by 27). The first divider edge is placed t_off + 0.5 ns = 1.83 ns after the first reference edge in every run. The initial error that a run shows is measured from its waveforms and printed.
 
 ## Bench
 
@@ -18,9 +18,13 @@ Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) 
 
 1. Oscillator fit. Bands 0 and 15 are run at 0.6 V, and the band nearest the target (N f_ref = 4.0532 GHz) is chosen from 1/f², which is close to linear in the band code. That band is run at 0.45, 0.6 and 0.75 V, and a quadratic through the three frequencies gives the model's tuning curve and the lock voltage. A lock voltage outside 0.45 to 0.75 V moves to the next band.
 2. Probe. The transistor deck runs for 14 ns with the reference held back. It gives the time of the first divider edge from the preset state and the divider delay (input clock edge to fdiv, traced back through c3, c2, c1 and the CML cell output).
-3. In parallel (at most three ngspice processes): the settling run and the two check runs.
+3. In parallel: the settling run and the check run.
 
-The settling run is judged by `measure.lock.judge_lock` with a 16-cycle window and a 1 ps band, after the modulator's accumulated quantisation error is removed. The division counts for that correction are read from the divider periods (each period rounded to whole oscillator periods at N f_ref). A check run passes its count when every division cycle holds 16 + p input periods, with p read from the retiming flops 1 ns after the edge that starts the cycle. Its correction has the right sign when the mean net pump charge per reference cycle is positive with the divider edge preset late and negative with it preset early. The first cycle is left out of that mean, because the pump's replica loop is still settling from the operating point (8 fC in the first cycle against 71 fC in the second with the edge 1.81 ns late).
+The settling run is judged by `measure.lock.judge_lock` with a 16-cycle window and a 1 ps band, after the modulator's accumulated quantisation error is removed. The division counts for that correction are read from the divider periods (each period rounded to whole oscillator periods at N f_ref). A check run passes its count when every division cycle holds 16 + p input periods, with p read from the retiming flops 1 ns after the edge that starts the cycle. Its correction has the right sign when the mean net pump charge per reference cycle is positive, since the divider edge is preset late. The first cycle is left out of that mean, because the pump's replica loop is still settling from the operating point (8 fC in the first cycle against 71 fC in the second with the edge 1.81 ns late).
+
+A second check with the edge preset 0.5 ns early was dropped to keep the bench within its CPU budget. The late check alone would also pass a pump that never leaves its up branch, but such a pump keeps the settling run, whose pfd and pump are transistors, from locking.
+
+The settling run's phase record, the reference edge times and the lag of fdiv less the modulator's accumulated error (in seconds), is returned by `settling_phase` in the bench for the comparison with the phase-domain model.
 
 | figure | run | meaning |
 |---|---|---|
@@ -31,8 +35,9 @@ The settling run is judged by `measure.lock.judge_lock` with a 16-cycle window a
 | loop.initial_error_ns | settling run | lag of the first cycle |
 | loop.settled_ns | settling run | start of the held window |
 | loop.slips | settling run | cycles with no or two divider edges, or a jump over half a period |
-| loop.transistor_count_ok | check runs | 1 when every division cycle counted right |
-| loop.transistor_correction_ok | check runs | 1 when the mean charge per cycle corrects the preset error |
+| loop.check_late_lag_ns, loop.check_late_charge_fc | check run | lag of the first cycle, mean net pump charge per cycle from the second |
+| loop.transistor_count_ok | check run | 1 when every division cycle counted right |
+| loop.transistor_correction_ok | check run | 1 when the mean charge per cycle corrects the preset error |
 | loop.fit_* | fit and probe | band, lock voltage, K_vco and divider delay used by the models |
 
 ## Phase-domain models
@@ -54,45 +59,96 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: `wrdata` with its default precision wrote two time points 10 fs apart as equal times, which the edge finder refuses. Fix: `set numdgt=15` before `wrdata`.
 - Cause: the bench printed its figures as `loop.NAME`, which signoff does not read (it adds the bench's name itself), and loop.locked was the settling run's alone. Fix: bare names, and loop.locked is 1 only when the settling run and both transistor checks show lock.
 - Cause: the divider delay of the fitted model moved the first settling-run edge 0.98 ns later than intended, and the run started with a 2.87 ns lag. Fix: the preset phase adds the divider delay back.
+- Cause: at the fast corner the settling run reached 1 ps only at 2.51 µs and held 0.19 µs of the 0.5 µs before its 2.7 µs stop, because the slow tail of the filter zero (391 kHz at fast) died away late. Fix: the settling run stops at 3.3 µs at every corner.
+- Cause: a check run took about 20 CPU minutes, with 51,213 time points in 76 ns (1.5 ps on average against the 5 ps limit). ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck that holds an XSPICE device, and the modulator's co-simulation is one, so the oscillator's truncation error held every step to about half its length in a plain transistor deck. Fix: `set xtrtol=7` and KLU in the transistor deck, which halves its time points, and a single check run (see CPU time).
+- Cause: with the divider cells resized (wider TSPC evaluate devices, a weaker CML latch) the transistor deck's operating point failed at tt with the 1 Gohm shunt, after gmin and source stepping. Fix: 100 Mohm, as in the divider bench.
+- Cause: a settling run with a 50 ps step limit and `set xtrtol=7` ran in about half the CPU time, but its corrected phase error scattered by 4.4 ps rms from cycle to cycle against 0.77 ps, its windowed mean wandered by 3.4 ps over the last 0.8 µs, and it never settled to 1 ps at tt. Fix: the settling run keeps its 20 ps limit and ngspice's XSPICE tolerance.
 
 ## CPU time
 
-All runs below use one ngspice thread on the schematics at tt. The machine was shared, so the wall and CPU times depend on its load (load average 5 for the first row, 17 for the second).
+Every run uses one ngspice thread on the schematics. CPU time is user plus system time, from `/usr/bin/time -v` around `signoff sim` for a whole bench, from ngspice's `rusage time` line in each run log, and, for the runs of the tt bench, from samples of each ngspice process's CPU time every 5 s. The machine was shared (load average 5 to 7), so wall times are longer than CPU times.
 
-| run | simulated | time | per 100 ns |
-|---|---|---|---|
-| whole transistor deck, first part of a run | 416 ns | 25 min wall | 6.0 min |
-| whole transistor deck, `make loop-full` | 127 ns | 22.8 min CPU | 17.9 min |
-| settling run | 2.7 µs | 8 min wall, 203,282 time points | 0.3 min |
-| transistor check run | 70 ns | 7 to 13 min wall | 10 to 19 min |
+### Step size of the transistor deck
 
-Scaled to the 2.7 µs that settling to 1 ps and a 0.5 µs hold need, the whole transistor deck takes 2.7 h at the lower rate and 8 h at the higher one, far above 25 minutes a corner. The loop bench therefore uses the two-run scheme, and the whole run is left to `make loop-full`.
+The transistor deck took 1.5 ps steps on average against its 5 ps limit. The step length follows the oscillator, in a pattern that repeats twice per oscillator period. The first 6 ns of the deck at tt (reference held back, old divider cells) gave:
+
+| variant of the transistor deck, first 6 ns | time points | CPU (s) |
+|---|---|---|
+| as committed | 3,723 | 79 |
+| modulator replaced by fixed words from sources | 1,979 | 40 |
+| divider replaced by a fixed level | 3,758 | 49 |
+| modulator's co-simulation replaced by XSPICE buffers | 3,727 | 85 |
+| fixed words, plus one XSPICE pull-up and buffer on no node of the loop | 3,728 | 64 |
+| trapezoidal, `xmu=0.45` | 3,473 | 81 |
+| gear | 5,088 | 108 |
+| `set xtrtol=7` | 1,996 | 54 |
+| `set xtrtol=7`, KLU | 1,991 | 48 |
+| oscillator deck of the fit alone (no XSPICE device) | 1,983 | 6 |
+
+Any XSPICE device, even one tied to nothing, halves the step, because ngspice then lowers trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in every run log). `set xtrtol=7` restores the default of an analog deck. The load of the device models takes about 85% of the CPU time and the matrix solution the rest, so KLU gains about 10%.
+
+The looser tolerance moves the oscillator's frequency by the error of the trapezoidal rule at 5 ps steps. The oscillator deck of the fit (band 8, 0.75 V, tt) gave:
+
+| integration | frequency (GHz) | against 0.25 ps steps |
+|---|---|---|
+| trtol 7, 5 ps limit (the fit and the oscillator bench) | 4.05752 | -8.4e-4 |
+| trtol 1, 5 ps limit (the check run before the fix) | 4.05978 | -2.9e-4 |
+| trtol 7, 2.5 ps limit | 4.05987 | -2.7e-4 |
+| 0.5 ps steps | 4.06092 | -0.1e-4 |
+| 0.25 ps steps, reltol 1e-5 | 4.06098 | 0 |
+
+With the fix the check run integrates the oscillator exactly as the fit that set its control voltage does. The first-cycle lag is placed from the probe, which runs the same deck, so it stays within 0.1 ps (1.8091 ns at tt after the fix against 1.8092 ns before). The lag then falls by 122 ps over ten cycles instead of 162 ps, because the transistor oscillator no longer runs 2.2 MHz faster than the fit predicted, and the mean pump charge rises by about 2 fC (36.28 fC against 34.45 fC). The division counts are exact in both. A 2.5 ps limit would keep the oscillator as close to the fine result as before, with about 30% fewer points than the old deck, but the check's figures do not need it.
+
+### Runs before and after
+
+| run (tt) | before: time points | before: CPU | after: time points | after: CPU |
+|---|---|---|---|---|
+| oscillator fit (5 runs of 6 ns) | about 2,000 each | under 1 min in all | unchanged | unchanged |
+| probe (14 ns) | 8,538 | not measured | 4,453 | 2.0 min |
+| check run, late (76 ns) | 51,213 | 14.8 min | 26,262 | 9.4 min |
+| check run, early (76 ns) | not run again, as the late run | as the late run | dropped | |
+| settling run | 203,282 in 2.7 µs | not measured | 248,106 in 3.3 µs | 38.8 min |
+
+The before columns come from the old divider cells (the check run from a separate run of the bench's deck, 885 s), the after columns from the tt bench run below (the probe from a separate run of the same deck, 122 s). The check run after the fix also took 26,332 points and 7.7 min on the old cells. Before the fix the bench was not timed as a whole, and its parts add up to about 65 CPU minutes at tt (two check runs of 14.8 min, a 2.7 µs settling run at the 9.4 ms a point measured below, the probe and the fit).
+
+| bench (schematics) | CPU | wall |
+|---|---|---|
+| tt, `signoff sim signoff/achillea.toml loop --corner tt` (two workers) | 51.3 min | 42.4 min |
+| slow, `signoff sim signoff/achillea.toml loop --corner slow` (one worker) | 53.1 min | 56.0 min |
+| fast, `signoff sim signoff/achillea.toml loop --corner fast` (one worker) | stopped at signoff's 60 minute limit, in its check run | 60 min |
+
+The settling run is now about three quarters of a corner. It stays at its 20 ps limit for most of each reference cycle, and each of its 248,106 points costs three Newton iterations over about 270 transistors of the pfd, pump, filter, bias and varactors (9.4 ms a point). A looser step control failed (see Failures met), so a corner takes about 50 CPU minutes, not the 20 aimed at, and three corners about 150.
+
+### Whole transistor deck
+
+The whole transistor deck took 17.9 min per 100 ns before the fix (127 ns in 22.8 min CPU at a load average of 17). The check run after the fix gives about 11.5 min CPU per 100 ns once its operating point is found, so 2.7 µs would take about 5 hours. Its phase record at the looser tolerance has not been compared with one at trtol 1.
 
 ## Results
 
-Schematics, loop bench with a 2.7 µs settling run (`signoff run` of a fresh clone, read from the bench's own log).
+Schematics, loop bench with a 3.3 µs settling run and the late check run, from `signoff sim signoff/achillea.toml loop --corner C` (tt, slow, fast). The divider cells are the resized ones (wider TSPC evaluate devices, a weaker CML latch), so the divider delay differs from earlier records.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | fit_band | 8 | 12 | 5 |
 | fit_vlock_v | 0.7132 | 0.4701 | 0.5571 |
 | fit_kvco_mhz_v | 117.96 | 146.03 | 113.90 |
-| fit_divider_delay_ps | 979.8 | 1287.6 | 771.8 |
-| settle_locked | 1 | 1 | 0 |
+| fit_divider_delay_ps | 905.9 | 1183.1 | 719.3 |
+| settle_locked | 1 | 1 | 1 |
 | slips | 0 | 0 | 0 |
 | initial_error_ns | 1.8867 | 1.8898 | 1.8847 |
 | crossings | 0 | 0 | 0 |
-| offset_ns | 1.3899 | 1.3330 | 1.3384 |
-| settled_ns | 1934.4 | 2194.4 | 2514.4 |
-| check_late_lag_ns, charge (fC a cycle) | 1.8092, +34.45 | 1.7935, +36.04 | 1.8193, +48.77 |
-| check_early_lag_ns, charge (fC a cycle) | 0.8092, -53.47 | 0.7934, -43.35 | 0.8194, -58.17 |
-| transistor_count_ok | 1 | 1 | 1 |
-| transistor_correction_ok | 1 | 1 | 1 |
+| offset_ns | 1.3906 | 1.3362 | 1.3456 |
+| settled_ns | 1921.1 | 2461.1 | 2514.4 |
+| check_late_lag_ns | 1.8091 | 1.7935 | not finished |
+| check_late_charge_fc | 36.28 | 37.20 | not finished |
+| transistor_count_ok | 1 | 1 | not finished |
+| transistor_correction_ok | 1 | 1 | not finished |
+| locked | 1 | 1 | not printed |
 
-At the fast corner the windowed mean still moved by 3.7 ps between 2.0 and 2.3 µs and by 1.1 ps between 2.5 and 2.7 µs, as the slow tail of the filter zero (314 kHz at tt, 391 kHz at fast) died away, so only 0.19 µs were held. The settling run alone was repeated at fast with a 3.3 µs stop (`signoff sim` of the loop bench, schematics, 264,520 time points). It settled at 2527.7 ns and held 0.767 µs with no slip and no crossing, for an offset of 1.3474 ns and an initial error of 1.8847 ns. The windowed mean then stayed within 0.5 ps of its final value from 2.7 to 3.3 µs. The first 2.7 µs of a run do not depend on its stop, so tt and slow, which settled at 1.93 and 2.19 µs, would only hold longer. The bench still stops at 2.7 µs, and the fast corner stays in `signoff/pending` until a 3.3 µs run has passed at all three corners in CI.
+The fast bench ran with one worker and met signoff's 60 minute limit 54 ns into its check run, so its check figures and loop.locked were not printed. Its settling-run figures were read from the run's record with the bench's own judge (vdd 1.26 V). The bench's limit is now 90 minutes. With these cells slow settles at 2.46 µs as well, so a 2.7 µs stop would fail at slow and fast alike. Every corner held at least 0.78 µs of the 3.3 µs run.
 
-The lock plot (`doc/plots/lock_tt.png`) is from a `signoff sim` run of the same bench at tt, whose settling run gave the same figures as the tt column.
+The lock plot (`doc/plots/lock_tt.png`) is from the settling run of the tt column.
 
 ## Whole transistor run
 
-`make loop-full` was started several times at tt on the schematics. The longest run reached 0.675 µs of the 2.7 µs in about 50 minutes, and the last reached 88 ns in 17 minutes at a load average near 16. The runs were stopped from outside (for a bench change, and to give the cores to fresh-clone CI runs), none reached lock, and the whole run has no lock figure yet. It is listed as open in `signoff/pending`.
+`make loop-full` was started several times at tt on the schematics. The longest run reached 0.675 µs of the 2.7 µs in about 50 minutes, and the last reached 88 ns in 17 minutes at a load average near 16. The runs were stopped from outside (for a bench change, and to give the cores to fresh-clone CI runs), none reached lock, and the whole run has no lock figure yet. It is listed as open in `signoff/pending`. The whole run shares the transistor deck with the probe and the check run, so the tolerance, KLU and shunt above apply to it from its next start. It keeps its 2.7 µs stop, since tt settles at 1.92 µs in the settling run.

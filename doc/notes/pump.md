@@ -47,11 +47,11 @@ Junction areas are left at 0 in both schematics, so the kit models compute them 
 
 `benches/mismatch.sp` holds up or dn on with static levels through kit inverters like the PFD's output stage, feeds ib from the bias cell and sweeps a source on `out` from 0.3 to 0.9 V in 50 mV steps. updn_pct is the worst |I_up - I_dn| over the mean of the two at the same voltage. The deck stops with an error when up and down currents sum to less than 40 µA anywhere, because such a pump has no mismatch to measure. ioff_ua is the bleed at 0.6 V and ioff_drop_pct its loss at 0.3 V.
 
-`benches/pump.sp` drives ref and fdiv at 150 MHz through kit inverters from 40 ps edges into the PFD, the pump, the bias cell and `lpf`, whose output is loaded by an idle `vco_core`. Five short runs (two reference cycles each) give the net pump charge in the second cycle at lags of 0.3, 0.8, 1.3, 1.8 and 2.5 ns. The zero of that charge is found between the bracketing points and refined by one more run. The locked run starts the filter at 0.6 V and lasts 12 cycles, and the last four give the ripple. The linear drift of vctrl over those cycles is removed before the 150 MHz component (tone_mv) and the peak-to-peak ripple are taken. A separate oscillator at band 8, fed from its own bias cell, runs at the lock level ±0.1 V behind 500 Ω and 2 pF, and K_vco comes from the two frequencies (16 periods after 2 ns). The spur is 20 log10(K_vco V1 / (2 f_ref)). offset_ns is the lag between the ref and fdiv edges at the PFD inputs in the locked run. The charge against lag is written to `charge.txt` in the run folder for the model.
+`benches/pump.sp` drives ref and fdiv at 150 MHz through kit inverters from 40 ps edges into the PFD, the pump, the bias cell and `lpf`, whose output is loaded by an idle `vco_core`. Five short runs (two reference cycles each) give the net pump charge in the second cycle at lags of 0.3, 0.8, 1.3, 1.8 and 2.5 ns. The zero of that charge is found between the bracketing points and refined by one more run. The locked run starts the filter at 0.6 V and lasts 12 cycles, and the last four give the ripple. The linear drift of vctrl over those cycles is removed before the 150 MHz component (tone_mv) and the peak-to-peak ripple are taken. A separate oscillator, fed from its own bias cell behind 500 Ω and 2 pF, gives K_vco in the band that holds N f_ref = 27.0214 × 150 MHz = 4.0532 GHz at the corner, which is the band the loop locks in. The bench runs bands 0 and 15 at 0.6 V and picks the band from 1/f², which is close to linear in the band code (eight periods after 2 ns). It then runs that band at 0.5 and 0.7 V and puts the target's control voltage on the secant between them. A target outside 0.45 to 0.75 V moves the search to the neighbouring band, at most three times, as the loop bench's oscillator fit does. K_vco comes from two runs at the target's control voltage ±0.1 V (16 periods after 2 ns). The spur is 20 log10(K_vco V1 / (2 f_ref)). The bench prints the band and the target's control voltage (band, vtarget_v). offset_ns is the lag between the ref and fdiv edges at the PFD inputs in the locked run. The charge against lag is written to `charge.txt` in the run folder for the model.
 
 ## Results
 
-Schematics of pfd, cp, bias, lpf and the oscillator, from `signoff sim signoff/achillea.toml mismatch` and `signoff sim signoff/achillea.toml pump --corner C` for each corner.
+Schematics of pfd, cp, bias, lpf and the oscillator, from `signoff sim signoff/achillea.toml mismatch` and `signoff sim signoff/achillea.toml pump --corner C` for each corner. The pump figures come from the bench with the band search (`--out build/work/corners/pump_C`), and its bands agree with those the loop bench locks in at slow and fast. The tt column is from a run whose band search timed 16 periods at every step (the deck now times eight until the band is chosen).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -60,13 +60,16 @@ Schematics of pfd, cp, bias, lpf and the oscillator, from `signoff sim signoff/a
 | mismatch.idn_ua | 99.0 | 85.8 | 115.4 |
 | mismatch.ioff_ua | 19.8 | 17.1 | 23.0 |
 | mismatch.ioff_drop_pct | 2.0 | 3.7 | 1.3 |
-| pump.ref_spur_dbc | -61.1 | -63.3 | -58.1 |
-| pump.kvco_mhz_v | 123.3 | 141.1 | 117.9 |
+| pump.ref_spur_dbc | -61.4 | -63.1 | -58.5 |
+| pump.band (band that holds 4.0532 GHz) | 8 | 12 | 5 |
+| pump.vtarget_v (its control voltage) | 0.697 | 0.465 | 0.539 |
+| pump.kvco_mhz_v (in that band, ±0.1 V) | 119.3 | 143.2 | 112.8 |
 | pump.ripple_mv (peak to peak) | 4.8 | 3.1 | 7.6 |
 | pump.tone_mv | 2.15 | 1.46 | 3.18 |
-| pump.offset_ns | 1.319 | 1.343 | 1.320 |
+| pump.offset_ns | 1.319 | 1.343 | 1.319 |
+| pump bench CPU time (min, one thread, loaded machine) | 8.0 (16-period search) | 7.1 | 10.6 |
 
-The 20 mismatch samples at tt give updn_pct from 0.09 to 1.73%.
+The 20 mismatch samples at tt give updn_pct from 0.09 to 1.73%. Without samples (`signoff sim -j 1 signoff/achillea.toml mismatch --corner C --samples 0 --out build/work/corners/mismatch_C`) the mismatch bench gives 0.23, 0.35 and 0.50% again and takes 4 to 5 s of CPU a corner.
 
 Net pump charge in the second cycle against the source lag (fC), from the same pump runs:
 
@@ -78,9 +81,15 @@ Net pump charge in the second cycle against the source lag (fC), from the same p
 | 1.8 | 49.0 | 37.5 | 60.3 |
 | 2.5 | 122.0 | 97.3 | 151.8 |
 
-At the crossings, `signoff sim` with `--at` gives updn_pct = 0.03% at ss, 1.14 V, -40 °C and 1.26% at ff, 1.14 V, 125 °C. The pump bench at ff, 1.14 V, 125 °C (run before the PFD pass gates were widened) gives -57.6 dBc with K_vco = 138.5 MHz/V and 1.363 ns of offset.
+At the crossings, each run once: `signoff sim signoff/achillea.toml BENCH --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`, and for the passive crossings a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives). Runs in build/work/corners/BENCH_CROSSING. The mismatch bench ran without samples (`--samples 0`) except at ss, 1.14 V, -40 °C, where its 20 samples also ran.
 
-Not run: the pump bench with mismatch samples, the crossing of passives against transistors (signoff's `--at` does not set the resistor and capacitor corners), the slow-cold crossing of the pump bench, and any extracted layout (neither cell is drawn yet).
+| figure | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| mismatch.updn_pct (%) | 0.03 (samples 0.03 to 1.94) | 1.26 | 0.82 | 0.43 |
+
+The earlier pump bench at ff, 1.14 V, 125 °C, with K_vco from band 8 and before the PFD pass gates were widened, gave -57.6 dBc with K_vco = 138.5 MHz/V and 1.363 ns of offset.
+
+Not run: the pump bench with mismatch samples, the pump bench with its band search at the four crossings and any extracted layout (neither cell is drawn yet).
 
 ## Failures met
 

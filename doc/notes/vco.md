@@ -40,14 +40,20 @@ Schematic, `signoff sim signoff/achillea.toml vco --corner CORNER`:
 | swing_v | 0.77 | 0.50 | 1.01 |
 | buffer_swing_v | 0.59 | 0.46 | 0.66 |
 
-The crossings were run once outside signoff with the same deck and cells (a copy of the signoff deck with the corner libraries swapped, band 0, 1, 8, 14 and 15 only):
+The crossings, each run once with the whole deck (`signoff sim signoff/achillea.toml vco --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`). `--at` sets the supply and temperature but not the passive corners, so the two passive crossings use a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives), run with `--corner ss_bcs` and `--corner ff_wcs`. Runs in build/work/corners/vco_CROSSING.
 
-| crossing | fmin (GHz) | fmax (GHz) | least overlap of bands 0, 1 and 14, 15 (MHz) | k_vco band 8 (MHz/V) |
+| figure | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| ss, 1.14 V, -40 °C, wcs passives | 3.615 | 4.237 | 27.5 | 135 |
-| ff, 1.14 V, 125 °C, bcs passives | 3.892 | 4.470 | 37.7 | 138 |
-| ss, 1.14 V, 125 °C, bcs passives | 3.926 | 4.520 | 34.7 | 129 |
-| ff, 1.26 V, -40 °C, wcs passives | 3.593 | 4.177 | 26.7 | 121 |
+| fmin_ghz (row: at most 3.95) | 3.615 | 3.892 | 3.926 | 3.593 |
+| fmax_ghz (row: at least 4.15) | 4.237 | 4.470 | 4.520 | 4.177 |
+| overlap_mhz (row: at least 20) | 27.3 | 37.7 | 34.8 | 26.7 |
+| kvco_mhz_v | 134.9 | 138.3 | 129.1 | 120.4 |
+| tail_ma | 4.99 | 5.78 | 5.54 | 5.90 |
+| swing_v | 0.58 | 0.79 | 0.79 | 0.74 |
+| buffer_swing_v | 0.54 | 0.54 | 0.54 | 0.63 |
+| CPU time (min, loaded machine) | 5.8 | 5.1 | 5.2 | 5.4 |
+
+Every row holds at the four crossings. The narrowest margins are fmin_ghz at ss_bcs (24 MHz under 3.95 GHz) and fmax_ghz at ff_wcs (27 MHz over 4.15 GHz), both set by the passive corner of the bank and fixed capacitors.
 
 ## Gain at the lock point
 

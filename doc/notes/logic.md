@@ -1,0 +1,161 @@
+# Control logic
+
+## Design
+
+The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its top. It calibrates the oscillator band, closes the loop, decides lock, trims the duty-cycle corrector and holds the divide word and the bring-up controls in a small register block. The modulator (`rtl/mash.sv`, see the modulator notes) is instantiated unchanged and is held in reset whenever the loop is open.
+
+| file | block |
+|---|---|
+| achillea_logic.sv | top, crossings, output gating |
+| reset_sync.sv | reset release, one for each clock |
+| sync_bits.sv | two-flop synchroniser |
+| gray_counter.sv | free-running 12-bit Gray counter (fdiv) |
+| ref_watchdog.sv | missing-reference watchdog (fdiv) |
+| fdiv_meter.sv | Gray decode and fdiv counts over 64 or 1024 reference cycles |
+| lock_detect.sv | exact-window lock decision and loss of lock |
+| sequencer.sv | start-up sequence, band search and range check |
+| trim_counter.sv | 6-bit duty trim |
+| registers.sv | register block |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| ref_in | in | 150 MHz reference, rising edge (the modulator uses the falling edge) |
+| rst_n | in | asynchronous reset, released through two flops in each clock domain |
+| fdiv | in | divider output, rising edge |
+| lead | in | the PFD's lead flop (dn sampled at the ref edge), registered once on ref |
+| cmp | in | duty detector comparator, high when the duty is above 50% |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write port, sampled on the ref rising edge |
+| reg_rdata[15:0] | out | register read data, combinational from reg_addr |
+| lock | out | loop locked and duty trimmed |
+| cal_fail | out | the target lies outside the oscillator's reach |
+| band[3:0] | out | oscillator bank code, 0 is the lowest frequency |
+| p[3:0] | out | modulator word to the retiming flops, N = 16 + p |
+| pump_en, bleed_en | out | pump and bleed enables |
+| cal | out | filter calibration switch closed |
+| sel[1:0] | out | filter preset level: 00 vmid, 01 vlo, 10 vhi |
+| trim[5:0] | out | duty corrector code, a higher code gives a higher duty |
+
+Every output except reg_rdata leaves a flop, or a gate of flops that do not change together, so a change of state does not glitch the analog controls or the modulator's asynchronous reset. pump_en, bleed_en and lock are also gated by the watchdog.
+
+## Registers
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | integer part | [4:0] | 27 | read and write, a write restarts calibration |
+| 1 | fraction | [14:0] | 700 | read and write, a write restarts calibration |
+| 2 | band override | [3:0] band, [4] enable | 8, 0 | read and write, a write restarts calibration |
+| 3 | control | [0] pump allowed, [1] bleed allowed | 1, 1 | read and write |
+| 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band | | read only |
+| 5 | trim | [5:0] trim code | 32 | read only |
+| 6 | count | [11:0] fdiv count of the last window | | read only |
+
+Other addresses read 0. The divide ratio is integer part + fraction / 2^15.
+
+## Sequence
+
+| state | code | band | filter | pump, bleed, modulator | leaves when |
+|---|---|---|---|---|---|
+| PRESET | 0 | 8 | vmid | off, held | 1024 cycles have passed |
+| SEARCH | 1 | trial | vmid | off, held | four counts are done |
+| NEIGHBOUR | 2 | neighbour | vmid | off, held | its count is done |
+| RANGE_LOW | 3 | 0 | vlo | off, held | 1024 cycles of settling and a count |
+| RANGE_HIGH | 4 | 15 | vhi | off, held | 1024 cycles of settling and a count |
+| RETURN | 5 | chosen | vmid | off, held | 1024 cycles have passed |
+| ACQUIRE | 6 | chosen | open | on | 16 exact windows in a row |
+| TRIM | 7 | chosen | open | on | the trim holds or saturates |
+| LOCKED | 8 | chosen | open | on | loss of lock or a restart |
+| FAILED | 9 | chosen | vmid | off, held | a restart |
+
+Each count takes 1024 reference cycles with the modulator held at 27. One count is 4 MHz of oscillator frequency, and the measured ratio is compared with the divide word as 864 × count against the word in units of 2^-15. A count follows 16 cycles of settling after a band change and 1024 cycles (6.8 µs) after a change of filter level, because the preset needs up to 3.2 µs to settle at the crossings (filter notes).
+
+The search is binary from band 8 down to bit 0, each trial keeping its bit when the oscillator is below the target. The last trial is an odd band. If it was below the target, the band above it is counted (band 15 counts itself again), otherwise the band below it. The nearer of the two is kept.
+
+The range check counts band 0 at vlo and band 15 at vhi, the two ends of the oscillator's reach. cal_fail rises when band 0 at vlo is above the target or band 15 at vhi is below it. The sequencer then holds with the filter at vmid, pump, bleed and modulator off and lock low, until reset or a write to the word or band registers. The architecture describes this check as band 0 at vhi and band 15 at vlo. That reading fits a bank whose band 0 is the highest frequency. In this oscillator band 0 has every capacitor switched in and is the lowest, so the levels are swapped to keep the check on the reach. The oscillator bench shows what the other reading would cost. Band 15 at 0.3 V gives 4.157 GHz at the slow corner and band 0 at 0.9 V gives 3.941 GHz at the fast corner, both within 7 MHz (under two counts) of the ends of the divide range. At the crossing ss, 1.14 V, 125 °C with bcs passives, band 0 already reaches 3.926 GHz at 0.3 V (oscillator notes), so band 0 at vhi would lie above 3.95 GHz and cal_fail would rise on a target that band 0 can hold.
+
+In ACQUIRE the loop is closed and the meter runs windows of 64 reference cycles back to back. Lock is decided after 16 windows in a row of exactly 64 fdiv counts with no lead event. The decision starts the trim, and the lock port rises only when the trim holds or saturates. From TRIM on, a window of any other count or a single lead event restarts the sequence at PRESET, as do a write to registers 0 to 2 and a missing reference. A bad window during ACQUIRE only clears the run of good windows.
+
+With the band override enabled, PRESET goes straight to ACQUIRE with the register band, with no search and no range check.
+
+## Duty trim
+
+The trim counter starts at code 32 and runs a binary search from bit 5 to bit 0, waiting 32 reference cycles after each step before it reads the synchronised comparator. A high comparator clears the bit under test. It then steps by one code every 32 cycles and holds at the first reversal, without taking the reversed step, or at code 0 or 63 when the comparator asks to go beyond them. The code is held while the loop is unlocked, and a new lock decision runs the whole search again. The shortest trim is seven waits (224 cycles, 1.5 µs).
+
+## Clocks and crossings
+
+The ref domain holds everything except two blocks in the fdiv domain: the Gray counter and the watchdog. Each domain has its own reset synchroniser, asserted asynchronously by rst_n and released by two flops on its own clock.
+
+The Gray counter is clocked by fdiv and leaves a register. The ref domain samples it through two flops and decodes it. fdiv runs at most 1.33 times faster than ref, so two Gray bits at most can change between samples, and only one of them can be near the sampling edge. The sampled value is therefore one of two consecutive counts, and the flow must keep the skew of the 12 bits within one fdiv period (5.0 ns). Both ends of a window see the same synchroniser delay, so counts are exact in lock, where the divider edge lies 1.33 ns from the reference edge.
+
+The watchdog samples a ref-domain toggle flop through two flops on fdiv. ref itself is never sampled, because in lock fdiv would see it at the same phase every cycle. When the toggle has not moved for 8 fdiv cycles, ref_lost rises and removes pump_en, bleed_en and lock at once, since the ref domain is frozen while ref is missing. ref_lost is held until the ref domain answers through a two-flop handshake, so a reference that returns for a single edge still restarts the sequence. The cmp input is synchronised by two flops on ref. lead comes from a flop clocked by ref and is registered once.
+
+## Testbench
+
+`tests/rtl/logic_tb.sv` closes the loops around `achillea_logic` in Icarus with behavioural models:
+
+- `tests/rtl/loop_model.sv` makes the reference and fdiv and models the oscillator, the divider, the tristate PFD with its lead flop, the pump, the bleed and the filter. The oscillator follows the band curves of `tests/rtl/vco_curves.svh`, generated by `scripts/vco_curves.py` from `tests/cases/vco_bands.txt`. That table holds the oscillator bench's points on the schematic at the slow and fast corners (`signoff sim signoff/achillea.toml vco --corner slow` and `--corner fast`, run folders build/work/logic/vco_slow and build/work/logic/vco_fast). Each band is a cubic through its points at 0.3, 0.6 and 0.9 V, whose slope at 0.6 V is the band's mean slope times the ratio that band 8 shows between its gain from 0.55 to 0.65 V and its mean slope. K_vco at 0.6 V in band 8 is then 142.7 MHz/V at slow and 116.3 MHz/V at fast, as the bench measured. Outside 0.3 to 0.9 V the curves continue at their end slopes.
+- The loop is second order: I_cp = 100 µA, I_off = 20 µA, R1 = 13.6 kΩ and C1 = 37.5 pF. The voltage across R1 acts as a phase kick, and C2 and R3 C3 are left out. At N = 27 the -3 dB bandwidth is 1.23 MHz and the damping 0.86 at 116 MHz/V, and 1.45 MHz and 0.96 at 143 MHz/V. The pump's current stops beyond 0.2 and 1.0 V. With cal high the filter settles to the selected level with a time constant of 0.66 µs (slow) or 0.26 µs (fast), from the filter bench's vhi-to-vmid settling times. The levels are the bias bench's (vlo, vmid, vhi of 0.287, 0.545, 0.856 V at slow and 0.317, 0.645, 0.946 V at fast).
+- The divider divides by 16 + p, where p is taken at each fdiv edge and used from the next division cycle, as through the retiming flops.
+- `tests/rtl/duty_model.sv` gives a duty of 50% + offset + 0.41% × (code - 32), averaged with a 25 ns time constant before the comparator.
+
+Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case also checks, over its whole run, that lock falls within 72 reference cycles of a cycle slip (a reference period with no divider edge or with two), that lock rises only after the trim holds, at least 224 cycles after the decision, that the trim code never moves while lock is high, that pump and bleed are off whenever the filter is preset, and that no output is unknown after reset.
+
+| case | corner | what is checked |
+|---|---|---|
+| cold_slow_low, cold_slow_high | slow | cold start at 26.33 and 27.67: lock, no cal_fail, band nearest the target at vmid (within two counts), control at lock within 0.6 ± 0.15 V, duty after trim within 50 ± 1% (offsets +4.7% and -6.3%), mean VCO over 4096 cycles within 0.5 MHz of N f_ref, lock held for 30 µs with the modulator running |
+| cold_fast_low, cold_fast_high | fast | the same, offsets +9.1% and -10.9% |
+| word_change | fast | lock at 26.33, a write of 27.67 clears lock and restarts within 3 cycles, relock in a new band at the new word |
+| relock | slow | at 27 + 700/2^15, a divider edge moved 2.5 ns early (a lead event) clears lock within 6 cycles, a swallowed divider edge (a window of 63) clears it within two windows, and lock returns after each |
+| missing_ref | fast | ref stopped for 500 ns in lock: lock, pump_en and bleed_en low within 100 ns and while ref is missing, calibration restarts when it returns, relock |
+| cal_fail_high | slow | target 30.5 × 150 MHz, above every band: cal_fail rises and holds, lock never rises, pump and bleed stay off, a reachable word clears cal_fail and locks |
+| cal_fail_low | fast | the same at 23.5, below every band |
+| railed | slow | after lock at 26.33 the oscillator drifts down over 20 µs until its band at the rail is 20 MHz short: lock falls, then returns in a higher band |
+| override | slow | band override with the nearest band locks within 40 µs without a search, an override three bands low leaves the loop railed with lock low, clearing the override recalibrates and locks |
+| trim_low_end, trim_high_end | slow, fast | duty offsets of +14.5% and -14.5%: the trim saturates at 0 and 63 and lock rises after it |
+| registers | slow | reset values, read-back, status, trim and an unused address |
+
+`tests/rtl/logic_reset_tb.sv` is the reset test. It powers up with rst_n low and both clocks running, releases reset and samples every output at each ref edge (reg_rdata at all 16 addresses) for 2000 cycles, then asserts rst_n with both clocks stopped. An output that is ever x or z is counted, and the outputs must hold their reset values in both resets.
+
+`make logic-bench` compiles both benches, checks that `tests/rtl/vco_curves.svh` is what its generator gives, runs each case and the reset test, and prints `failures = N` (failed checks of every case plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. The whole bench takes about 2.3 minutes on one core.
+
+## Results
+
+From `signoff sim signoff/achillea.toml logic --out build/work/logic/bench` and `make logic-bench`, on the RTL with the behavioural loop above (model, no transistors):
+
+| figure | result |
+|---|---|
+| failures | 0 (202 checks in 14 cases) |
+| unknown_outputs | 0 |
+
+| case | band chosen (nearest at vmid) | control at lock (V) | lock decided, lock port (µs from reset) | trim code, duty (%) |
+|---|---|---|---|---|
+| slow 26.33 | 9 (9) | 0.586 | 82.61, 84.34 | 21, 50.19 |
+| slow 27.67 | 14 (14) | 0.576 | 83.04, 84.77 | 48, 50.26 |
+| fast 26.33 | 1 (1) | 0.715 | 82.61, 84.34 | 10, 50.08 |
+| fast 27.67 | 8 (8) | 0.558 | 83.04, 84.77 | 59, 50.17 |
+
+A cold start takes 84 µs to the lock port: 75.6 µs of presets and counts, 6.8 µs of the 16 windows and 1.7 µs of trim. The behavioural loop settles within the first window after it closes, so the first 16 windows are all exact. The lock fell 70.8 ns after the last reference edge in the missing-reference case, and the railed loop lost lock by a lead event as it slipped its first cycle, because the modulator's word moves the divider edge across the reference edge while the pump is railed. Every locked run averaged N f_ref to within 2 kHz over 4096 cycles, where the check allows 0.5 MHz.
+
+`make logic-synth` (yosys 0.69, read_slang, generic synth, part of `make`): 289 flip-flops and 1816 generic cells, of which the modulator takes 75 flip-flops; check -assert finds no problem.
+
+## Fault
+
+`tests/faults/logic_lock_window_loose.patch` makes the lock detector take windows of 63 to 65 counts as exact. signoff applies it to a copy and reruns the `logic_bench` row, which fails with 2 failures: the swallowed divider edge in the relock case leaves lock high, and the slip monitor sees lock still high 72 cycles after the slip. Checked with a configuration holding only the logic bench and this fault (`signoff run ... --only faults`): caught by spec:logic_bench, 2 (at most 0).
+
+## Failures met
+
+- The first bench runs counted an unknown output in every case. Cause: Icarus 13 returns 1 for `$isunknown` of a concatenation even when every bit is known. Fix: the bench tests the reduction XOR of the outputs against x, and the reset test calls `$isunknown` on one port at a time.
+- Icarus 13 stopped with "Net arg not a signal" on a `case` statement over a string. Fix: the bench selects its case with an if-else chain.
+- cal and pump_en were decoded from the state register, and the bench saw both high for a delta cycle at every restart. The same decode drove the modulator's asynchronous reset and the lock port, where a glitch in hardware would reset the modulator or flash lock. Fix: loop_on, lock and cal_fail leave flops, one cycle after the state.
+- An abrupt 56 MHz step of the oscillator in the railed case broke lock by a window of 62 before the loop ever reached the rail, so the case did not test a railed loop. Fix: the drift is a ramp over 20 µs, which the loop tracks until the rail.
+- A phase monitor that required every divider edge within 0.2 to 3 ns of its reference edge while lock is high failed on a loop drifting slowly out of lock, because a count detector can only see a whole slipped cycle. Fix: the monitor requires lock to fall within 72 cycles of a cycle slip.
+- The first band curves used the band-8 gain scaled by the cube of the frequency for every band. For band 15 at the slow corner this gave a slope at 0.6 V of 176 MHz/V against a mean of 123 MHz/V, and the cubic fell near 0.9 V. Fix: every band takes band 8's ratio of peak to mean slope, and the generator refuses a curve that does not rise at 0.3 and 0.9 V.
+
+## Not run
+
+- The kit's OpenROAD flow, so there are no timing figures, no clock-to-output delay for p[3:0] and no check of the Gray bus skew.
+- The logic with transistors or in co-simulation in a loop deck. The modulator alone runs there (modulator notes).
+- Oscillator curves at tt and at the crossings. The bench holds the slow and fast curves only.
+- A duty detector with offset or hysteresis, and a comparator that chatters near 50%.
+- A reference that stops for less than 8 fdiv cycles, and fdiv stopping.

@@ -1,0 +1,205 @@
+# Phase-domain model
+
+## Design
+
+`model/` is a Python package (NumPy, SciPy) that describes the loop in the phase domain about its lock point. Its parameters come from short transistor runs of the blocks at one corner, made by the command bench `model` (`benches/model.py`). Every figure it gives is a figure of the model fitted to schematic block runs. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+### Open loop
+
+The open-loop gain at the divider input is
+
+G(s) = K_pd Z(s) (2π K_vco / s) / N · e^(-s t_div) · e^(-s T_ref/2)
+
+| term | meaning | source |
+|---|---|---|
+| K_pd = I_cp / 2π | pump gain (A/rad) | I_cp is the slope at the lock lag of the fit to the pump's net charge per reference cycle against lag (see Spur path) |
+| Z(s) | transimpedance from the pump current into `in` to `vctrl` | .ac of `lpf` with the idle pump on `in` and an oscillator core on `vctrl` at the lock voltage |
+| K_vco | oscillator gain (Hz/V) | slope of the fitted tuning curve at the lock voltage, in the band that holds N f_ref |
+| N | division ratio | 27 + 700/2^15 for the rows |
+| t_div | divider delay, oscillator edge to fdiv | transistor run of the oscillator, buffer and divider |
+| T_ref / 2 | sampling delay of a detector that acts once a reference cycle | the reference |
+
+Within the simulated frequencies (1 kHz to 2 GHz) Z(s) is the simulated impedance, interpolated in log frequency. A network of R1, C1, C2, R3 and C3 is fitted to it from 3 kHz to 30 MHz, and it serves outside those frequencies and in the step response. At tt it fits within 4.5% (the distributed rppd and the varactor load are not in the network).
+
+The closed loop from reference phase to output phase, divided by N, is H(s) = [G(s) / (1 + G(s))] e^(s t_div), because the divider delay is in the feedback path only. The bandwidth is the first frequency at which |H| falls to 1/√2, never the crossover of |G|. The phase margin is 180° + ∠G at the crossover.
+
+### Noise
+
+Each source's output phase noise S_φ (one-sided, rad²/Hz) is its density times the squared magnitude of its transfer to the output:
+
+| source | density | transfer to the output phase |
+|---|---|---|
+| pump and bleed current | A²/Hz from .noise, weighted by duty | Z(s) (2π K_vco / s) / (1 + G) |
+| filter resistors | V²/Hz at `vctrl`, `in` driven by the idle pump | (2π K_vco / s) / (1 + G) |
+| oscillator | S_φ,vco from the impulse sensitivity and the tank's noise current | 1 / (1 + G) |
+| divider | white edge jitter σ_t², 2σ_t²/f_ref s²/Hz | 2π f_vco H(s) |
+| modulator | lines of its accumulated quantisation error through the pump curve | 2π f_vco H(s) |
+| buffers | 2 S_v / A² of the CML buffer at its crossing | H(s) for the divider's buffer, 1 for the clock buffer |
+
+The pump's noise is cyclostationary. The bleed conducts for the whole reference period, so its density carries full weight. The up source alone conducts for the lock lag t_0 (about 1.33 of 6.67 ns), both sources for the reset pulse t_rst, and neither for the rest:
+
+S_i = S_bleed + (t_0 / T_ref) S_up + (t_rst / T_ref) S_both + (1 - (t_0 + t_rst) / T_ref) S_off
+
+S_up, S_both and S_off come from .noise with the bleed off and the pump output held at the lock voltage, S_bleed with the bleed alone.
+
+The oscillator's sensitivity g(θ) = Δφ/Δq (rad/C) comes from 20 charge kicks of 30 fC between the tank nodes in one transient, each at another point of the cycle and five periods after the one before. Its phase jump is the step between straight lines fitted through the zero crossings on either side, and a Fourier series to the third harmonic is fitted to the 20 points. The differential noise current S_i(θ, f) of the core, coil, bank and bias comes from .noise with the tank nodes held at eight points of the half cycle, v_d = A sin θ about the centre tap (the second half has the same noise). Then
+
+S_φ,vco(f) = [⟨g² S_i(θ, f_osc)⟩ + ⟨g √(S_i(θ, f) - S_i(θ, f_osc))⟩²] / (2π f)²
+
+where ⟨⟩ is the mean over the cycle. The second term is the up-converted low-frequency noise. Its weight is the mean of g, which is close to zero for the differential tank, so the tail's flicker noise, which reaches the phase through the common mode, is left out.
+
+The divider's term is the output driver (sg13g2_buf_4) held at its switching threshold: the output noise integrated to 20 GHz over the slope of fdiv in the divider run gives σ_t for each edge. The ripple cells ahead of it are left out. The buffers' term is the CML buffer's output noise at f_osc with its inputs at the tank's common mode, over the swing measured in the kick run.
+
+The reference's own noise is left out: the model takes the reference as ideal, so its phase noise, whatever the source that is used, adds to the jitter given here.
+
+Jitter is σ_t = √(∫ S_φ df) / (2π f_vco) from 10 kHz to 75 MHz at 27 + 700/2^15 (to half the reference where that is lower), and each source's share of σ_t² is printed.
+
+### Spur path
+
+`model.mash` is a bit-exact copy of `rtl/mash.sv` (15-bit accumulators, shaped LSB dither, registered output, reset word 11). With an even fraction its words repeat every 2^15 reference cycles. The accumulated error at the divider output is
+
+e[n] = Σ_{k ≤ n} (N[k] - N_frac) / f_vco
+
+over whole modulator periods, after one period from release. The pump delivers Q(t_0 + e[n]) in cycle n, where Q is the simulated charge-against-lag curve and t_0 is the lag at which the mean of that charge over the sequence is zero. Q is a least-squares fit to the simulated points, a cubic on either side of zero lag with one value at zero (a quadratic on a side with fewer than eight points). Up pulses set the slope at positive lag and down pulses at negative lag, so the fit may bend at zero lag and is smooth elsewhere. The simulated points scatter by about 0.1 fC rms about the fit (about 1 ps of lag). Interpolation through them turned that scatter into fractional spurs of -35 to -66 dBc that changed from run to run, and the fit keeps it out. The residual of the fit is printed (charge_fit_rms_fc, charge_fit_nooffset_rms_fc). Divided by I_cp it is the timing error that the loop sees: e[n] where the curve is straight, and e[n] plus a folded part where it bends. That timing error, over eight modulator periods with a four-term Blackman-Harris window, gives a line every 8 bins. Each line passes through 2π f_vco |H(f)|, and a phase tone of peak φ gives φ/2 in each sideband (dBc).
+
+The curve with the bleed sets the spurs with the offset (frac_spur_150_dbc, frac_spur_700_dbc). The curve with the bleed off runs through zero lag, where the up and down sources take turns and their mismatch folds the error. It sets frac_spur_150_nooffset_dbc.
+
+spur_location_error_pct is the worst, over X = 150 and 700, of |f_d - X f_ref / 2^15| / (X f_ref / 2^15), where f_d is the strongest output line of the folded part alone (the timing error less e[n], through 2π f_vco |H|) without the offset. The folded part holds what the pump curve's bend adds, so its lines are the fractional spurs. The modulator's own shaped error is periodic over 2^15 cycles as well and puts a line in every bin, and at the output those lines are larger than the folded ones in this pump (its up and down currents match within 0.3%), so the strongest output line overall says nothing about the folding. Both are printed: spur_X_nooffset_mhz is the strongest output line overall and folded_spur_X_nooffset_mhz the strongest folded one.
+
+offset_margin_ps is t_0 less the modulator's full phase-error span, max e - min e, the smaller over X = 150 and 700. The span is about 0.96 ns at both words.
+
+### Phase-step response
+
+`step_response(parameters, initial_error, reference_times)` gives the model's phase error after a phase step. The phase error is the lag of the divider edge behind the reference edge less t_0, in seconds, and initial_error is its value at the first reference time. The loop starts at the lock voltage with the oscillator on frequency. In each reference cycle the pump's charge Q(t_0 + e) enters the fitted network halfway through the up pulse, the oscillator integrates K_vco (v_ctrl - v_lock), and the next divider edge moves by the phase gained between two read points, t_div before the divider edges, over f_vco. The states are stepped exactly (matrix exponential). The modulator is left out of the step response.
+
+The loop bench compares this with the settling run. loop.step_error_pct is the rms over the settling run's reference edges (from the first to the one where the run has settled to 1 ps) of the difference between the run's phase error, with the modulator's accumulated error taken out, and the model's, divided by the absolute initial error, in percent.
+
+## Bench
+
+`benches/model.py` is the command bench `model`. It reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels (coil, oscillator, divider), writes its own `.spiceinit` into each run folder and runs ngspice there, in at most `MODEL_WORKERS` processes at once (three unless set). It exits non-zero when a run fails, when a measurement is missing or out of range, or when the model cannot be evaluated. It writes nothing outside its own folder and reads no other bench's results. The measurement and the model are importable: `measure_blocks(runner)` returns the parameters, `figures(parameters)` the printed figures, and `step_response(parameters, initial_error, reference_times)` the phase-step response.
+
+| run | deck | what it gives |
+|---|---|---|
+| oscillator fit | benches/loop_vco.sp (through the loop bench's `fit_oscillator`) | the band that holds 4.0532 GHz, the lock voltage and K_vco |
+| charge_bleed | benches/model_charge.sp | net pump charge per cycle at 21 lags from -0.6 to 2.4 ns, bleed on; the reset pulse |
+| charge_no_bleed | benches/model_charge.sp | the same at 11 lags from -0.6 to 0.9 ns, bleed off |
+| filter | benches/model_filter.sp | Z(f) from 1 kHz to 2 GHz and the filter's noise at `vctrl` |
+| noise | benches/model_noise.sp | .noise of the pump in four states, the CML buffer at its crossing, the divider's output driver at its threshold |
+| divider | benches/model_divider.sp | divider delay and fdiv slope at word 11, driven by the oscillator at the lock point |
+| isf | benches/model_isf.sp | the 20 kicks, the tank and buffer swings |
+| tank | benches/model_tank.sp | the tank's differential noise current at eight points of the cycle |
+
+The charge decks drive the PFD from ref and fdiv through kit inverters with 40 ps edges. fdiv is a piecewise-linear source whose lag changes each reference cycle, one cycle a lag in rising order after three settling cycles, and the charge is integrated from 2 ns before each reference edge to 2 ns before the next. fdiv stays high for 1.5 ns, so no edge of ref, fdiv or the pump pulse falls within 0.7 ns of a window boundary at any lag. The lag is measured at the PFD inputs. The pump output is held at the lock voltage, because with the filter on it each cycle's charge moves C2 by up to 60 mV, which relaxes over 20 ns and moves the next cycle's charge.
+
+The bench's `.spiceinit` takes only the kit's OSDI lines, so every deck runs on ngspice's default sparse solver. KLU would break `.noise`.
+
+## Figures
+
+Every figure below is the model's, fitted to schematic block runs, from `signoff sim signoff/achillea.toml model --corner C --out build/work/filter/model_C` for C = tt, slow and fast, with the filter of C3 = 0.25 pF and R3 = 9.0 kΩ (filter notes, Phase margin) and one worker (`MODEL_WORKERS=1`). The jitter and its shares are estimates.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band holding 4.0532 GHz | 8 | 12 | 5 |
+| lock voltage (V) | 0.713 | 0.470 | 0.557 |
+| K_vco at lock (MHz/V) | 118.0 | 146.0 | 113.9 |
+| I_cp, slope at lock (µA), model.icp_ua | 99.1 | 85.4 | 115.5 |
+| bleed (µA), model.ioff_ua | 19.7 | 17.0 | 22.9 |
+| reset pulse (ns) | 0.521 | 0.732 | 0.379 |
+| divider delay (ps) | 896 | 1170 | 711 |
+| tank swing, differential peak (V) | 0.92 | 0.78 | 1.07 |
+| charge fit residual, with and without bleed (fC rms) | 0.097, 0.046 | 0.121, 0.038 | 0.136, 0.076 |
+| model.lock_lag_ns | 1.355 | 1.321 | 1.327 |
+| model.bw_mhz | 1.451 | 1.742 | 1.489 |
+| crossover (MHz), not the bandwidth | 0.903 | 1.027 | 0.925 |
+| model.pm_deg | 57.17 | 56.27 | 54.38 |
+| model.jitter_ps (estimate) | 1.310 | 1.417 | 1.186 |
+| share: pump up source (%) | 71.5 | 68.7 | 70.1 |
+| share: bleed (%) | 15.5 | 15.4 | 15.6 |
+| share: reset pulse, both sources (%) | 4.5 | 7.2 | 3.3 |
+| share: modulator (%) | 4.8 | 3.1 | 7.5 |
+| share: divider (%) | 2.0 | 3.6 | 1.8 |
+| share: oscillator (%) | 0.74 | 0.36 | 0.93 |
+| share: filter resistors (%) | 0.91 | 1.53 | 0.71 |
+| share: pump idle, buffers (%) | below 0.01 | below 0.01 | below 0.01 |
+| up duty, reset duty (%) | 20.3, 7.8 | 19.8, 11.0 | 19.9, 5.7 |
+| model.frac_spur_150_dbc (at MHz) | -69.9 (8.578) | -70.4 (8.578) | -69.1 (8.578) |
+| model.frac_spur_700_dbc (at MHz) | -68.7 (13.76) | -69.4 (4.994) | -67.8 (13.76) |
+| model.frac_spur_150_nooffset_dbc (at MHz) | -63.7 (0.687) | -59.3 (0.687) | -53.6 (0.687) |
+| strongest output line at X = 700 without the offset (MHz) | 13.76 | 13.76 | 0.050 |
+| strongest folded line without the offset, X = 150 and 700 (MHz) | 0.687, 3.204 | 0.687, 3.204 | 0.687, 0.595 |
+| model.spur_location_error_pct | 0 | 0 | 81.4 (misses 1) |
+| model.offset_margin_ps | 398 | 363 | 370 |
+
+With the spurs taken from the fitted curve, the largest line with the offset is a line of the modulator's own shaped error (8.6 MHz and 13.8 MHz), not a product of the pump curve, at every corner. The folded part alone stays at -89 dBc or below with the offset (-100 dBc at tt for X = 150). Without the offset the folding at the zero-lag bend puts a spur at 687 kHz for X = 150. At the fast corner the folded lines of X = 700 lie within a few dB of each other across the band, and the strongest (595 kHz, -65.9 dBc) beats the fundamental at 3.204 MHz (-66.5 dBc) by 0.6 dB, so spur_location misses there (see Attempts). The sampling delay (T_ref/2) takes about 1.1° of margin and the divider delay about 0.2°.
+
+With the first filter (C3 = 1.5 pF, R3 = 4.72 kΩ, 40 units of C1) the same bench gave a margin of 51.67, 50.16 and 49.95° and a bandwidth of 1.459, 1.680 and 1.491 MHz at tt, slow and fast (`--out build/work/model/C`), and a jitter of 1.316, 1.428 and 1.180 ps. The smaller C3 lets more of the modulator's shaped error through above the bandwidth, so the fractional spurs with the offset, which are lines of that error, rose by 2.7 to 3.4 dB, and the modulator's share of the jitter rose by a factor of 1.7 to 2.1. The five-element network now fits the simulated impedance within 5.2%, 4.1% and 1.5% at tt, slow and fast (4.5% at tt before), and it still serves only the step response and the frequencies outside the simulated ones.
+
+The pump's up source sets most of the jitter. Its .noise density at the lock voltage is 24 pA/√Hz at 1 MHz against 5 pA/√Hz of the bleed, which carries one fifth of its current. Both carry the bias cell's noise, which the model adds as if it were independent.
+
+The bench runs about 4.5 minutes of ngspice at one corner on one worker (slow: 270 s, from the run folders' times on a shared machine), and about 10 s of model.
+
+## Command
+
+`python3 -m model --fref 150e6 --integer 27 --fraction 700 --modulus 32768 --parameters model/corner_tt.json` prints the bandwidth, margin, jitter with its shares, the offset margin and the five largest spurs with and without the offset. It takes any reference, integer part and fraction. The modulus is the modulator's 2^15. The bleed's charge per cycle is moved to the given reference period. K_vco, the noise densities and the charge curves stay those measured at 4.0532 GHz and 150 MHz, so figures far from that point are extrapolations, and a word whose lag runs past the measured lags stops with an error.
+
+`model/corner_tt.json` is generated: `make model-parameters` copies it from the bench's run (`signoff sim signoff/achillea.toml model --corner tt`). `make model-plot` draws doc/plots/noise_tt.png from it with `scripts/plot_noise.py`.
+
+![phase noise by source at tt, model](../plots/noise_tt.png)
+
+## Tests
+
+| test | what it checks |
+|---|---|
+| tests/test_model_mash.py | the Python modulator against rtl/mash.sv in Icarus over 2^15 + 16 words at X = 150 and 700 (fails when iverilog or vvp is missing), period sums and range |
+| tests/test_model_loop.py | a second-order loop against its closed-form bandwidth and margin, the bandwidth is not the crossover, K_pd = I_cp/2π, a tone of known frequency and level in noise, the bleed at full weight and the up source at its duty, the charge fit keeps a 2% bend at zero lag and drops 0.1 fC of scatter, a lag outside the curve fails |
+| tests/test_model_inputs.py | the spur level of a known timing tone (a factor of 2 or 2π would show), the step response settles (a swapped sign would run away), missing and garbled parameters and a wrong modulus fail |
+
+## Fault
+
+`tests/faults/cp_bleed_half_width.patch` draws the bleed mirror of `cp` (M37) at 4 µm instead of 8 µm, a slip that a designer could make. It is applied to a copy of the project, whose netlists are rebuilt (`make netlists`), and the [[fault]] entry `cp_bleed_half_width` expects spec:offset_margin to fail. On a patched copy, `signoff sim signoff/achillea.toml model --corner C` gives:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| bleed (µA) | 8.5 | 7.5 | 9.8 |
+| model.lock_lag_ns | 0.601 | 0.577 | 0.566 |
+| model.offset_margin_ps | -356 | -380 | -391 |
+| model.jitter_ps | 0.90 | 1.00 | 0.81 |
+
+The narrow mirror gives less than half the current (narrow-width effect), and offset_margin falls below zero at every corner. The spur rows still pass with the fault, because the lags stay above zero even at the low end of the span. The jitter falls by a third, because the bleed's noise halves and the up source conducts for half as long: the offset is paid for in jitter. `signoff run --only` was not used for this check, because a whole signoff run empties the shared build/signoff folder that other runs use.
+
+## Failures met
+
+- Cause: the spur path first interpolated through the simulated charge points (monotone cubic). Their scatter of about 0.1 fC, about 1 ps of lag, gave frac_spur_150_dbc = -35.5 dBc at the slow corner and -50.3 dBc at tt, and a window boundary at the falling reference edge had given -37.6 dBc before. Fix: a least-squares fit with a bend allowed only at zero lag (see Spur path), and a charge window that ends 2 ns before the next reference edge, 0.7 ns or more from every edge of the sweep.
+- Cause: the first charge deck interleaved the lags about the middle with the filter on the pump output, so each cycle's charge of up to 90 fC left C2 tens of millivolts away for the next cycle, and the curve came out ragged (two neighbouring lags 0.15 ns apart gave -29.4 and -30.5 fC). Fix: the output is held at the lock voltage and the lags run in order.
+- Cause: the 5-element network fitted the filter's impedance within 3% at vctrl = 0.61 V but only within 4.5% at the tt lock voltage (0.71 V). Fix: the simulated impedance itself is used within its frequencies, and the network only in the step response.
+- Cause: at the slow corner the first divider edge comes from the operating point, so the one whole cycle in 15 ns counted 28 input periods. Fix: 17 ns, and the last whole cycle must count 27.
+- Cause: the noise analyses stopped with "Noise input source has no AC value" when vdd was named as the input. Fix: a separate source with an AC value serves as the input.
+- Cause: at X = 700 the strongest output line without the offset lay at 50 kHz, a line of the modulator's own shaped error, and not a product of the folding. Fix: the spur location is read from the folded part (see Spur path).
+- Open: with the bleed off, the lags of -0.9 and -0.75 ns gave charges 1.2 and 1.7 fC (tt) off a smooth curve through the other points, with three settling cycles ahead of the sweep as with one, and the fit through them showed a 9% mismatch that the mismatch bench does not (0.23%). The cause was not found. The sweep without the bleed now starts at -0.6 ns; without the offset the modulator's lags stay within ±0.5 ns of lock.
+
+## Attempts
+
+### spur_location at the fast corner
+
+The row misses at the fast corner only. Each attempt below evaluates the model's own spur path (`model.spur`, `model.pump`) on the fast corner's parameters from `build/work/filter/model_fast`, with one thing changed in a copy outside the package, at X = 700 without the offset. The figures are the model's.
+
+| attempt | strongest folded line | fundamental (3.204 MHz) | error |
+|---|---|---|---|
+| the model as it stands (eight periods, Blackman-Harris) | 595.1 kHz, -65.9 dBc | -66.5 dBc | 81.4% |
+| four and sixteen modulator periods | 595.1 kHz, -65.9 dBc | -66.5 dBc | 81.4% |
+| rectangular window over whole periods | 595.1 kHz, -65.9 dBc | -66.5 dBc | 81.4% |
+| the point at -0.003 ns counted on the positive side of the bend | 50.4 kHz, -65.9 dBc | -66.4 dBc | 98.4% |
+| monotone cubic through the simulated points instead of the fit | 50.4 kHz, -62.0 dBc | -65.8 dBc | 98.4% |
+| a straight line either side of zero lag (residual 0.195 fC rms against 0.076) | 50.4 kHz, -86.4 dBc | -89.3 dBc | 98.4% |
+| one quadratic through zero lag, no bend | 50.4 kHz, -89.6 dBc | -110.1 dBc | 98.4% |
+| the modulator without its dither (diagnosis, not the RTL) | 686.7 kHz, -63.5 dBc | -68.1 dBc | 78.6% |
+
+The 595 kHz line is line 130 of the 2^15-cycle period (f_ref/2^15 = 4.578 kHz). Every harmonic of the fractional spur, k X mod 2^15, is a multiple of four lines at X = 700, so the line is no alias of a harmonic. The dither and the second and third accumulators make the accumulated error periodic over 2^15 cycles, and what the folding would turn into a noise floor appears as a line every 4.578 kHz. Between 0.3 and 0.9 MHz these lines have a median of -76.7 dBc and a greatest of -65.9 dBc, and the lines at 50.4 kHz, 504 kHz and 1.414 MHz lie within 1.5 dB of it. Before the loop the fundamental is the strongest line of the folded timing error (136 fs peak against 30 fs at 595 kHz). The closed loop lifts 595 kHz by 2.4 dB (|H| = 1.32 near its peak) and takes 11.3 dB off 3.204 MHz, which brings the two level at the output.
+
+The lines come from the bend of the charge curve without the bleed at zero lag. At the fast corner the simulated charge rises by 17.2 to 17.3 fC per 0.15 ns step below zero lag and above 0.3 ns, but by 16.70 and 16.90 fC over the first two steps above zero lag, a step of about 1 fC (9 ps of lag) that the tt curve does not show. The fit follows the points, and a curve through the points themselves gives stronger folded lines. The charge deck's lags rise by one 0.15 ns step a cycle, so each point follows a smaller lag. A copy of the fast corner's deck run outside the bench, with lags from -0.3 to 0.45 ns in 0.05 ns steps and each after a cycle at the lock lag (`build/work/filter/charge_fine_reset`), gives the same charges within 0.05 fC at the lags both runs share, and a slope that falls from about 115 µA below zero lag to 108 to 112 µA between 0 and 0.25 ns. The step therefore belongs to the PFD and pump at that corner, not to the order of the sweep.
+
+The line is therefore a line of the folded error that a loop running the same modulator sequence through this pump curve would show, 4.578 kHz from its neighbours, and no product of the window, the record length, the resolution or the fit. No fault was found in the model, and the definition of the row was left as it is. The row stands in `signoff/pending`.
+
+### jitter_stretch
+
+The stretch row (at most 1 ps) misses at every corner (1.310, 1.417 and 1.186 ps). No attempt was made on it.

@@ -19,7 +19,7 @@ First review
      - The crossover was taken for the bandwidth. With the first filter the -3 dB bandwidth reached 2.41 MHz at 150 MHz/V, above the 2.0 MHz limit.
      - fatal
      - Loop gain cut by 0.8 (R1 = 13.6 kΩ, C1 = 37.5 pF, C2 = 1.5 pF), K_vco at lock held to 110 to 140 MHz/V, I_cp R1 within ±8%.
-     - bandwidth_low, bandwidth_high and phase_margin rows (model bench); the filter's third pole was moved after the varactor load and C3 were found to lower the margin (doc/notes/filter.md)
+     - bandwidth_low, bandwidth_high and phase_margin rows (model bench). The margin misses 50° at fast by 0.05°, because C3 and the varactor load add to C2 at the crossover; a filter with a smaller C3 was tried and taken back (doc/notes/filter.md)
    * - R2
      - Every counter ran on the reference clock, which sees only the beat of fdiv against ref, so band search and lock detection could not work.
      - fatal

@@ -1,8 +1,8 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-# R1, C1, C2, R3, C3 with the varactor load, the start of the fit
-DRAWN = (13.6e3, 38.4e-12, 1.5e-12, 9.0e3, 0.96e-12)
+# R1, C1, C2, R3, C3 as drawn, the start of the fit
+DRAWN = (13.6e3, 37.5e-12, 1.5e-12, 4.72e3, 2.2e-12)
 FIT_BAND = (3e3, 30e6)
 # the network stands in for the measured impedance only in the step response
 FIT_TOLERANCE = 0.1

@@ -2,17 +2,17 @@
 
 ## Design
 
-The filter is a third-order passive network of rppd and cap_cmim between the pump output `in` and the oscillator control `vctrl`. R1 in series with C1 sets the zero, C2 on `in` the second pole, and R3 with C3 the third pole. R1 has the width of the bias cell's reference resistor (1 µm), so the product of pump current and R1 tracks over process and temperature. C1 is an array of 41 unit capacitors.
+The filter is a third-order passive network of rppd and cap_cmim between the pump output `in` and the oscillator control `vctrl`. R1 in series with C1 sets the zero, C2 on `in` the second pole, and R3 with C3 the third pole. R1 has the width of the bias cell's reference resistor (1 µm), so the product of pump current and R1 tracks over process and temperature. C1 is an array of 40 unit capacitors.
 
 | element | value | device |
 |---|---|---|
 | R1 (`in` to `zero`) | 13.6 kΩ | rppd w = 1 µm, l = 52.35 µm |
-| C1 (`zero` to vss) | 38.4 pF | cap_cmim 24.95 × 24.95 µm, m = 41 |
+| C1 (`zero` to vss) | 37.5 pF | cap_cmim 24.95 × 24.95 µm, m = 40 |
 | C2 (`in` to vss) | 1.5 pF | cap_cmim 31.57 × 31.57 µm |
-| R3 (`in` to `vctrl`) | 9.0 kΩ | rppd w = 1 µm, l = 34.54 µm |
-| C3 (`vctrl` to vss) | 0.25 pF | cap_cmim 12.86 × 12.86 µm |
+| R3 (`in` to `vctrl`) | 4.72 kΩ | rppd w = 1 µm, l = 17.98 µm |
+| C3 (`vctrl` to vss) | 1.5 pF | cap_cmim 31.57 × 31.57 µm |
 
-The cap_cmim area is 26,700 µm² (26,900 µm² before the change below). The varactors of vco_core load `vctrl` with 0.84, 0.71 and 0.47 pF at 0.3, 0.6 and 0.9 V (small signal, tank nodes at vdd, tt), more than C3 itself. R3 sets the corner of R3 with C3, its 50 fF wire load and the varactors to 17.5 MHz at 0.6 V, and it moves from about 15.5 to 23 MHz over the control range. A change to the varactors must keep R3 (C3 + C_vco) near 9 ns.
+The cap_cmim area is 26,900 µm². R3 puts the R3 C3 corner at 15 MHz with C3, its 50 fF wire load and the oscillator's control input. The varactors of vco_core load `vctrl` with 0.84, 0.71 and 0.47 pF at 0.3, 0.6 and 0.9 V (small signal, tank nodes at vdd, tt), so the corner moves from about 14 to 17 MHz over the control range. A change to the varactors must keep R3 (C3 + C_vco) near 10.6 ns.
 
 ## Calibration switch
 
@@ -56,7 +56,7 @@ From `signoff sim signoff/achillea.toml filter --corner tt,slow,fast` on the sch
 | leakage with cal low, 0.3 or 0.9 V (nA) | 0.008 | 1.3 | 0.018 |
 | CPU time (s) | 18 | 18 | 19 |
 
-These figures are from runs of the lpf schematic with R3 = 9.0 kΩ, C3 = 0.25 pF and C1 of 41 units (38.4 pF, the element table above), and of the present bias and vco_core schematics (`--out build/work/corners/filter_CORNER`). The earlier table, from the first values (40 units of C1, R3 = 4.72 kΩ, C3 = 1.5 pF), gave a second pole of 3.01, 2.49 and 3.65 MHz, an R3 C3 corner of 15.0, 12.6 and 17.9 MHz, -37° at 1 MHz and a vhi to vmid settling of 1.65, 2.62 and 1.03 µs. vmid also moved after the bias cell's replica fix (bias notes), which shortens the vhi to vmid step.
+These figures are from runs of the lpf schematic with R3 = 9.0 kΩ, C3 = 0.25 pF and C1 of 41 units (38.4 pF), the values that were taken back (see Phase margin), and not of the drawn filter, and of the present bias and vco_core schematics (`--out build/work/corners/filter_CORNER`). The earlier table, from the first values (40 units of C1, R3 = 4.72 kΩ, C3 = 1.5 pF), gave a second pole of 3.01, 2.49 and 3.65 MHz, an R3 C3 corner of 15.0, 12.6 and 17.9 MHz, -37° at 1 MHz and a vhi to vmid settling of 1.65, 2.62 and 1.03 µs. vmid also moved after the bias cell's replica fix (bias notes), which shortens the vhi to vmid step.
 
 At the crossings, each run once with the whole deck: `signoff sim signoff/achillea.toml filter --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`, and for the passive crossings a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives). Runs in build/work/corners/filter_CROSSING.
 
@@ -78,6 +78,8 @@ The passives set the filter's time constants, so the crossings group by passive 
 The corners move R and C together (rppd 234 to 286 Ω/sq, cap_cmim ±10%), so the zero and poles move by about ±25%. The slow-corner leakage is 1.3e-5 of the pump current and adds nothing measurable to the static phase offset.
 
 ## Phase margin
+
+The drawn filter has its first values (element table above). The change below raised the model's margin to 54.4° or more at every corner, but in a fresh-clone signoff run with it the loop bench's settling run at the slow corner lost its preset at the start: `vctrl` fell from 0.47 to 0.08 V within 50 ns, the loop slipped cycles before it relocked, and the bench stopped at reference edge 14 with no single divider edge. With the first values the same corner's settling run rises gently from 0.47 V and locks without a slip. The change was therefore taken back, and phase_margin stays open at the fast corner (49.95°). The cause of the collapse (the small C3 against the varactors' charge at the start of the run is the first suspect) is not found yet.
 
 The loop crosses over near 0.9 MHz, far below the R3 C3 corner, so at the crossover the R3 branch acts as a plain capacitance C3 + C_vco beside C2. The second pole is set by R1 with C1 in series with C2 + C3 + C_vco. With the first values (C2 = C3 = 1.5 pF, R3 = 4.72 kΩ, 40 units of C1) that sum was about 3.7 pF and the second pole sat at 3.0 MHz at tt (see Failures met).
 
@@ -124,7 +126,7 @@ The loop bench at the fast corner (`LOOP_WORKERS=1 signoff sim signoff/achillea.
 - Preset settling was 3.05 µs at tt with a 16 µA ladder and gates of 2/4 µm. Fix: ladder current raised to 40 µA (5.6 kΩ at the taps) and the gates doubled. Settling is 1.27 µs at tt and 1.62 µs at the slow corner.
 - The R3 C3 corner was 12.2 MHz with R3 = 7.07 kΩ once an estimated 0.3 pF oscillator load and the wire load were added, and the estimate proved low once vco_core existed (0.71 pF at 0.6 V). Fix: the bench loads `vctrl` with vco_core itself and R3 = 4.72 kΩ.
 - ngspice's pole-zero analysis gave the zero but stopped at its iteration limit on the poles. The bench computes the poles from the AC response instead.
-- The model gave a phase margin of 51.7, 50.2 and 50.0° at tt, slow and fast against at least 50°, well short of the architecture's 59 to 61°. Cause: C3 (1.5 pF) and the varactor load (0.47 to 0.84 pF) sit behind R3, whose 15 MHz corner is far above the 0.87 MHz crossover, so at the crossover they add to C2 and the second pole sat at 3.0 MHz at tt rather than near 8 MHz. Fix: C3 0.25 pF, R3 9.0 kΩ and a 41st unit of C1, with C2 kept at 1.5 pF for the ripple on `in` (see Phase margin). The model now gives 57.2, 56.3 and 54.4°.
+- The model gave a phase margin of 51.7, 50.2 and 50.0° at tt, slow and fast against at least 50°, well short of the architecture's 59 to 61°. Cause: C3 (1.5 pF) and the varactor load (0.47 to 0.84 pF) sit behind R3, whose 15 MHz corner is far above the 0.87 MHz crossover, so at the crossover they add to C2 and the second pole sat at 3.0 MHz at tt rather than near 8 MHz. Attempted fix: C3 0.25 pF, R3 9.0 kΩ and a 41st unit of C1, with C2 kept at 1.5 pF for the ripple on `in` (see Phase margin). The model gave 57.2, 56.3 and 54.4°, but the slow settling run then slipped cycles at its start, so the change was taken back and the row is open.
 
 ## Not run
 

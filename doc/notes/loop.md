@@ -14,7 +14,7 @@ Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) 
 
 ## Bench
 
-`benches/loop.py` is the command bench `loop`. It reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels, links the modulator's compiled model into each run folder, and writes its own `.spiceinit`. The steps at a corner are:
+The command bench `loop` is `benches/model.py loop`, the same script as the model bench. It fits the oscillator, then measures the model's blocks (see the model notes) while it runs the loop from `benches/loop.py`, and compares the two. The loop part reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels, links the modulator's compiled model into each run folder, and writes its own `.spiceinit`. The steps at a corner are:
 
 1. Oscillator fit. Bands 0 and 15 are run at 0.6 V, and the band nearest the target (N f_ref = 4.0532 GHz) is chosen from 1/f², which is close to linear in the band code. That band is run at 0.45, 0.6 and 0.75 V, and a quadratic through the three frequencies gives the model's tuning curve and the lock voltage. A lock voltage outside 0.45 to 0.75 V moves to the next band.
 2. Probe. The transistor deck runs for 14 ns with the reference held back. It gives the time of the first divider edge from the preset state and the divider delay (input clock edge to fdiv, traced back through c3, c2, c1 and the CML cell output).
@@ -24,7 +24,7 @@ The settling run is judged by `measure.lock.judge_lock` with a 16-cycle window a
 
 A second check with the edge preset 0.5 ns early was dropped to keep the bench within its CPU budget. The late check alone would also pass a pump that never leaves its up branch, but such a pump keeps the settling run, whose pfd and pump are transistors, from locking.
 
-The settling run's phase record, the reference edge times and the lag of fdiv less the modulator's accumulated error (in seconds), is returned by `settling_phase` in the bench for the comparison with the phase-domain model.
+The settling run's phase record, the lag of fdiv at each reference edge less the modulator's accumulated error, less the run's own static offset, is compared with the model's response to the same initial error (loop.step_error_pct, defined in the model notes). `benches/loop.py` alone runs the whole transistor run (`make loop-full`).
 
 | figure | run | meaning |
 |---|---|---|
@@ -39,6 +39,7 @@ The settling run's phase record, the reference edge times and the lag of fdiv le
 | loop.transistor_count_ok | check run | 1 when every division cycle counted right |
 | loop.transistor_correction_ok | check run | 1 when the mean charge per cycle corrects the preset error |
 | loop.fit_* | fit and probe | band, lock voltage, K_vco and divider delay used by the models |
+| loop.step_error_pct | settling run and model | rms difference of the two phase-step responses over the settling, in % of the initial error |
 
 ## Phase-domain models
 
@@ -151,4 +152,18 @@ The lock plot (`doc/plots/lock_tt.png`) is from the settling run of the tt colum
 
 ## Whole transistor run
 
-`make loop-full` was started several times at tt on the schematics. The longest run reached 0.675 µs of the 2.7 µs in about 50 minutes, and the last reached 88 ns in 17 minutes at a load average near 16. The runs were stopped from outside (for a bench change, and to give the cores to fresh-clone CI runs), none reached lock, and the whole run has no lock figure yet. It is listed as open in `signoff/pending`. The whole run shares the transistor deck with the probe and the check run, so the tolerance, KLU and shunt above apply to it from its next start. It keeps its 2.7 µs stop, since tt settles at 1.92 µs in the settling run.
+`make loop-full` runs the transistor deck above (trtol 7, KLU, 100 Mohm shunt) at tt for 2.7 µs and rewrites its record every 0.25 µs (`stop when` and `resume` in the deck's control block), so that a run stopped early can still be judged as far as it got. It was started at 14:56 on one thread, in a folder of its own, on the schematics of commit d70ee99 (the cells before this release's divider and filter changes) with this release's loop deck and bench. The fit gave band 8, 0.7132 V and 117.96 MHz/V, and the probe 980.1 ps of divider delay.
+
+The run reached 1.5 µs of its 2.7 µs after 3 hours 16 minutes of CPU time (3 hours 24 minutes of wall time) on a machine shared with other runs (load average 5 to 12), about 7.5 ns a minute, and was still running when this release was cut. Its 1.5 µs record, judged with the bench's own pairing and modulator correction, against the settling run at tt on the same cells (`signoff sim signoff/achillea.toml loop --corner tt`, the run in the CPU table above):
+
+| time (µs) | whole transistor run, lag (ns) | settling run, lag (ns) |
+|---|---|---|
+| 0 (first cycle) | 1.8092 | 1.8867 |
+| 0.27 | 1.2995 | 1.4883 |
+| 0.53 | 1.1660 | 1.3319 |
+| 0.80 | 1.2504 | 1.3376 |
+| 1.07 | 1.3291 | 1.3744 |
+| 1.33 | 1.3681 | 1.4017 |
+| 1.49 | 1.3792 | 1.3891 |
+
+In the whole run every divider period is a whole count of 23 to 31 oscillator periods, with one divider edge for every reference edge, no slip and no crossing, and its lag stays above 1.16 ns throughout. It has not settled to 1 ps or held, so it gives no lock figure. Its lag falls faster in the first 0.5 µs than the settling run's and undershoots further (1.166 ns against 1.332 ns), and the two records differ by 116 ps rms over the 1.49 µs. Part of that is the smaller initial error of the whole run (the probe places its first edge 77 ps earlier). The rest points to a frequency error of the transistor oscillator at the preset control voltage against the fitted model: about 3 MHz would explain the first 0.3 µs. This is not yet established, and the phase-domain models are not yet shown to match the transistors over a whole settling. The whole run stays open in `signoff/pending`.

@@ -95,7 +95,7 @@ The bench's `.spiceinit` takes only the kit's OSDI lines, so every deck runs on 
 
 ## Figures
 
-Every figure below is the model's, fitted to schematic block runs, from `signoff sim signoff/achillea.toml model --corner C --out build/work/filter/model_C` for C = tt, slow and fast, with the filter of C3 = 0.25 pF and R3 = 9.0 kΩ (filter notes, Phase margin) and one worker (`MODEL_WORKERS=1`). The jitter and its shares are estimates.
+The drawn filter has its first values (C3 = 1.5 pF, R3 = 4.72 kΩ, 40 units of C1), because a filter with a smaller C3 made the slow settling run slip at its start (filter notes, Phase margin). Its model figures are in the paragraph after the table, from `signoff sim signoff/achillea.toml model --corner C --out build/work/model/C`, and in the README's results. The table itself is of the filter that was taken back. Every figure in it is the model's, fitted to schematic block runs, from `signoff sim signoff/achillea.toml model --corner C --out build/work/filter/model_C` for C = tt, slow and fast, with the filter of C3 = 0.25 pF and R3 = 9.0 kΩ and one worker (`MODEL_WORKERS=1`). The jitter and its shares are estimates.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

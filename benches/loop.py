@@ -118,20 +118,24 @@ class Runner:
                 link.unlink()
             link.symlink_to(source)
         (folder / "deck.sp").write_text(self.deck(template, values))
-        # the log is written as the run goes, so a long run shows how far it got
-        with open(folder / "run.log", "w") as log_file:
-            try:
-                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file,
-                                      stderr=subprocess.STDOUT, timeout=timeout)
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
-        log = (folder / "run.log").read_text(errors="replace")
-        errors = [line for line in log.splitlines()
-                  if line.lower().startswith("error") or "simulation(s) aborted" in line]
-        if done.returncode != 0 or errors:
-            detail = errors[0] if errors else f"exit status {done.returncode}"
-            raise BenchError(f"{name}: ngspice failed ({detail}); see {folder / 'run.log'}")
-        return folder, log
+        return folder, simulate(folder, name, timeout)
+
+
+def simulate(folder, name, timeout):
+    # the log is written as the run goes, so a long run shows how far it got
+    with open(folder / "run.log", "w") as log_file:
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file,
+                                  stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
+    log = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "simulation(s) aborted" in line]
+    if done.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {done.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({detail}); see {folder / 'run.log'}")
+    return log
 
 
 def parallel(jobs):
@@ -209,7 +213,7 @@ def modulator_error(fdiv, count):
     return error[:count]
 
 
-def paired_edges(record, vdd, run, start):
+def judge(record, vdd, run, start):
     data = read_wrdata(record)
     stop = data["time"][-1]
     ref = edges_inside(regular(edges(data, "v(ref)", vdd), start), T_REF, stop)
@@ -221,12 +225,8 @@ def paired_edges(record, vdd, run, start):
         raise BenchError(f"{run}: reference edge {first} has no single divider edge")
     if pairs.fdiv_index[0] != 0 or np.any(np.diff(pairs.fdiv_index) != 1):
         raise BenchError(f"{run}: divider edges do not follow the reference one for one")
-    return ref, fdiv, modulator_error(fdiv, ref.size)
-
-
-def judge(record, vdd, run, start):
-    ref, fdiv, modulator = paired_edges(record, vdd, run, start)
-    return judge_lock(ref, fdiv, T_REF, modulator_error=modulator)
+    error = modulator_error(fdiv, ref.size)
+    return judge_lock(ref, fdiv, T_REF, modulator_error=error)
 
 
 def transistor_values(fit, start, stop, save, output, start_state=None, tmax="5p"):
@@ -392,15 +392,20 @@ def prepare(settings):
     raise BenchError(f"header and cells copied to {FULL_FOLDER} for the whole run; no figures")
 
 
-def two_runs(runner, fit):
-    # settling run and transistor check at the corner; returns the settling run's judgement
-    vdd = float(runner.settings["SIGNOFF_VDD"])
+def starting_state(runner, fit):
     say(f"fit_band = {fit['band']}")
     say(f"fit_vlock_v = {fit['vlock']:.4f}")
     say(f"fit_kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
     start_state = probe(runner, fit)
+    say(f"fit_divider_delay_ps = {start_state['delay'] * 1e12:.1f}")
+    return start_state
+
+
+def two_runs(runner, fit):
+    # settling run and transistor check at the corner; returns the settling run's judgement
+    vdd = float(runner.settings["SIGNOFF_VDD"])
+    start_state = starting_state(runner, fit)
     delay = start_state["delay"]
-    say(f"fit_divider_delay_ps = {delay * 1e12:.1f}")
 
     jobs = [lambda: settle(runner, fit, delay), lambda: check(runner, fit, start_state)]
     (record, start), late = parallel(jobs)
@@ -435,11 +440,7 @@ def main():
         two_runs(runner, fit)
         return
 
-    say(f"fit_band = {fit['band']}")
-    say(f"fit_vlock_v = {fit['vlock']:.4f}")
-    say(f"fit_kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
-    start_state = probe(runner, fit)
-    say(f"fit_divider_delay_ps = {start_state['delay'] * 1e12:.1f}")
+    start_state = starting_state(runner, fit)
     run = "whole transistor run"
     record, start = whole(runner, fit, start_state)
     result = judge(record, float(settings["SIGNOFF_VDD"]), run, start)

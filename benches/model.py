@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -63,18 +62,6 @@ def say(text):
     print(text, flush=True)
 
 
-def environment():
-    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set: run through signoff sim")
-    settings = {name: os.environ[name] for name in needed}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(settings[name]).is_file():
-            raise BenchError(f"{name} names {settings[name]}, which does not exist")
-    return settings
-
-
 class Runner:
     def __init__(self, settings):
         self.settings = settings
@@ -101,19 +88,7 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.init)
         (folder / "deck.sp").write_text(self.deck(template, values))
-        with open(folder / "run.log", "w") as log_file:
-            try:
-                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file,
-                                      stderr=subprocess.STDOUT, timeout=timeout)
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
-        log = (folder / "run.log").read_text(errors="replace")
-        errors = [line for line in log.splitlines()
-                  if line.lower().startswith("error") or "simulation(s) aborted" in line]
-        if done.returncode != 0 or errors:
-            detail = errors[0] if errors else f"exit status {done.returncode}"
-            raise BenchError(f"{name}: ngspice failed ({detail}); see {folder / 'run.log'}")
-        return folder, log
+        return folder, loop_bench.simulate(folder, name, timeout)
 
 
 def parallel(jobs):
@@ -412,7 +387,7 @@ def main():
         return
     if sys.argv[1:] not in ([], ["model"]):
         raise BenchError(f"usage: benches/model.py [model | loop], not {' '.join(sys.argv[1:])}")
-    settings = environment()
+    settings = loop_bench.environment()
     runner = Runner(settings)
     parameters = measure_blocks(runner)
     path = runner.folder / "parameters.json"

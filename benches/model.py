@@ -368,6 +368,8 @@ def loop_main():
     # The loop bench measures the blocks and runs the model as the model bench does,
     # then runs the loop at the corner and compares the two on the settling run.
     settings = loop_bench.environment()
+    if settings["mode"] == "prepare":
+        loop_bench.prepare(settings)
     if settings["mode"] != "ci":
         raise BenchError("the loop bench's whole run is started by benches/loop.py (make loop-full)")
     loop_runner = loop_bench.Runner(settings)

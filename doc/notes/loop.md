@@ -63,7 +63,7 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: at the fast corner the settling run reached 1 ps only at 2.51 µs and held 0.19 µs of the 0.5 µs before its 2.7 µs stop, because the slow tail of the filter zero (391 kHz at fast) died away late. Fix: the settling run stops at 3.3 µs at every corner.
 - Cause: a check run took about 20 CPU minutes, with 51,213 time points in 76 ns (1.5 ps on average against the 5 ps limit). ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck that holds an XSPICE device, and the modulator's co-simulation is one, so the oscillator's truncation error held every step to about half its length in a plain transistor deck. Fix: `set xtrtol=7` and KLU in the transistor deck, which halves its time points, and a single check run (see CPU time).
 - Cause: with the divider cells resized (wider TSPC evaluate devices, a weaker CML latch) the transistor deck's operating point failed at tt with the 1 Gohm shunt, after gmin and source stepping. Fix: 100 Mohm, as in the divider bench.
-- Cause: a settling run with a 50 ps step limit and `set xtrtol=7` ran in about half the CPU time, but its corrected phase error scattered by 4.4 ps rms from cycle to cycle against 0.77 ps, its windowed mean wandered by 3.4 ps over the last 0.8 µs, and it never settled to 1 ps at tt. Fix: the settling run keeps its 20 ps limit and ngspice's XSPICE tolerance.
+- Cause: a settling run with a 50 ps step limit and `set xtrtol=7` ran in about half the CPU time, but its corrected phase error scattered by 4.4 ps rms from cycle to cycle against 0.77 ps, its windowed mean wandered by 3.4 ps over the last 0.8 µs, and it never settled to 1 ps at tt. Fix: the settling run keeps its 20 ps limit. At that limit trtol 7 holds the divider edges within 2.4 ps of trtol 1, so the settling run now takes it (see CPU time).
 
 ## CPU time
 
@@ -118,7 +118,22 @@ The before columns come from the old divider cells (the check run from a separat
 | slow, `signoff sim signoff/achillea.toml loop --corner slow` (one worker) | 53.1 min | 56.0 min |
 | fast, `signoff sim signoff/achillea.toml loop --corner fast` (one worker) | stopped at signoff's 60 minute limit, in its check run | 60 min |
 
-The settling run is now about three quarters of a corner. It stays at its 20 ps limit for most of each reference cycle, and each of its 248,106 points costs three Newton iterations over about 270 transistors of the pfd, pump, filter, bias and varactors (9.4 ms a point). A looser step control failed (see Failures met), so a corner takes about 50 CPU minutes, not the 20 aimed at, and three corners about 150.
+The settling run was then about three quarters of a corner. It stays at its 20 ps limit for most of each reference cycle, and each of its 248,106 points costs three Newton iterations over about 270 transistors of the pfd, pump, filter, bias and varactors (9.4 ms a point).
+
+### Step control of the settling run
+
+Most of the settling run's points sit at its 20 ps limit: over 20 reference cycles at tt, 301 of the 385 points of a cycle are 20 ps steps, and the rest cluster around the edges. Each variant below ran the first microsecond of the tt settling deck of commit a971991 on one thread, and its fdiv lag at every reference edge was compared with the deck as it stood (trtol 1, Sparse, 20 ps).
+
+| settling deck, first 1 µs at tt | time points | CPU (s) | lag against trtol 1, rms / max (ps) |
+|---|---|---|---|
+| trtol 1, 20 ps limit (before) | 75,243 | 814 | |
+| `set xtrtol=7`, KLU, 20 ps limit (now) | 58,586 | 598 | 1.0 / 2.4 |
+| `set xtrtol=7`, KLU, 50 ps limit | 31,044 | 379 | 9.5 / 17.9 |
+| `set xtrtol=7`, KLU, 100 ps limit | 23,245 | 319 | 10.9 / 20.0 |
+| `set xtrtol=7`, KLU, chgtol 1e-16, 50 ps limit | 61,474 | 777 | 1.6 / 4.5 |
+| `set xtrtol=7`, KLU, chgtol 1e-16, 100 ps limit | 54,259 | 724 | 14.1 / 24.8 |
+
+A limit above 20 ps moves single divider edges by 10 to 25 ps, in a pattern that follows the modulator's word, and a tighter charge tolerance, which holds the step small through every cell's transition, costs as many points as the larger limit saves. The settling run therefore keeps its 20 ps limit and takes trtol 7 and KLU, for 22% fewer points and about 27% less CPU time.
 
 ### Whole transistor deck
 

@@ -156,7 +156,12 @@ def clamp(control):
 
 
 def interpolate(points, target):
-    points = sorted(points, key=lambda point: abs(point[1] - target))
+    # a run that lands on the target is repeated by the step after it, so each control counts once
+    points = sorted(dict(points).items(), key=lambda point: abs(point[1] - target))
+    if points[0][1] == target:
+        return points[0][0]
+    if len(points) < 2:
+        raise BenchError(f"one control voltage near {target} GHz: {points}")
     (v1, f1), (v2, f2) = points[0], points[1]
     if v1 == v2 or (f2 - f1) / (v2 - v1) <= 0:
         raise BenchError(f"no rising tuning curve near {target} GHz: {points}")

@@ -48,16 +48,16 @@ if @dc_only@ = 1
 end
 destroy $curplot
 
-* the amplitude loop settles in about 6 ns, then eight periods are timed
+* the control node and the amplitude settle in about 5 ns, then eight periods are timed
 save outp outn
 let attempt = 0
 let done = 0
 while done = 0
-  tran 5p 10n
+  tran 5p 8n
   let ta = -1
   let tb = -1
-  meas tran ta when v(outp)=v(outn) rise=1 td=7n
-  meas tran tb when v(outp)=v(outn) rise=9 td=7n
+  meas tran ta when v(outp)=v(outn) rise=1 td=5n
+  meas tran tb when v(outp)=v(outn) rise=9 td=5n
   if ta > 0 and tb > ta
     let done = 1
   else
@@ -77,8 +77,8 @@ end
 let early_peak = -1
 let late_peak = -1
 let tank_diff = v(outp) - v(outn)
-meas tran early_peak max tank_diff from=6n to=7n
-meas tran late_peak max tank_diff from=9n to=10n
+meas tran early_peak max tank_diff from=4n to=5n
+meas tran late_peak max tank_diff from=7n to=8n
 if early_peak <= 0 or late_peak < 0.8*early_peak
   echo "Error: no steady oscillation"
   quit 1

@@ -55,7 +55,7 @@ xd3 d3 q3 vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save clkp clkn fdiv p0 p1 p2 p3 vdd xmmd.f0p xmmd.f0n xmmd.c1 xmmd.c2 xmmd.c3
+save clkp clkn fdiv p0 p1 p2 p3 q0 q1 q2 q3 vdd xmmd.f0p xmmd.f0n xmmd.c1 xmmd.c2 xmmd.c3
 let skip = 2
 let periods = 16
 let miscounts = 0
@@ -68,7 +68,7 @@ let spread = 0
 let tstop = 0
 let runs = 0
 while runs < 2
-  * each run stops a few periods after the last counted edge at the lowest frequency that band could have
+  * longest run, a few periods past the last counted edge at the lowest frequency that band could have
   if runs = 0
     alterparam vc = 0.3
     alterparam code = 0
@@ -79,7 +79,20 @@ while runs < 2
     let tstop = 2n + 412 / 4.0e9
   end
   reset
+
+  * After 40 ns the counter reads 1 only once, after the 18th fdiv edge, which closes the last counted cycle.
+  * The run is paused there and goes on for 1 ns, which covers the drive edge after the last window.
+  delete all
+  stop when time > 40n when v(q0) > 0.8 when v(q1) < 0.4 when v(q2) < 0.4 when v(q3) < 0.4
   tran 5p $&tstop 0 5p
+  let tnow = time[length(time) - 1]
+  if tnow lt tstop - 1n
+    let tend = tnow + 1n
+    delete all
+    stop when time > $&tend
+    resume
+  end
+  delete all
 
   let half = 0.5 * mean(v(vdd))
   let vin = v(clkp) - v(clkn)

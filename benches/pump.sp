@@ -3,20 +3,21 @@ pfd, pump and filter in lock, with the oscillator gain for the reference spur
 .include spice/coil.spice
 .include spice/vco.spice
 
-.param period={1/150e6} lag=1.33n vstart=0.6 vcooff=1 vtune=0.6 b0=0 b1=0 b2=0 b3=0
+.param period={1/150e6} lag=1.33n vstart=0.6 oscillator=0 vtune=0.6 b0=0 b1=0 b2=0 b3=0
 
-* supply and bias, one bias cell for the pump and one for the oscillator
 vdd vdd 0 {vdd}
+
+* The pump runs and the oscillator runs share nothing but vdd, so each run holds only its own
+* half of the deck and evaluates no device of the other.
+.if (oscillator == 0)
+
+* bias for the pump
 vpd pd 0 0
 xbias vdd 0 pd ib_vco_unused ib_cp ib_cml1 ib_cml2 ib_cml3 vlo vmid vhi bias
 vvco_unused ib_vco_unused 0 0.5
 vcml1 ib_cml1 0 0.5
 vcml2 ib_cml2 0 0.5
 vcml3 ib_cml3 0 0.5
-vpdvco pdvco 0 {vcooff*vdd}
-xbiasvco vdd 0 pdvco ib_vco vco_cp vco_cml1 vco_cml2 vco_cml3 vco_lo vco_mid vco_hi bias
-vvco_cp vco_cp 0 0.5
-vvco_cml2 vco_cml2 0 0.5
 
 * reference and divider edges through kit inverters
 vref refs 0 pulse(0 {vdd} 1n 40p 40p {period/2-40p} {period})
@@ -41,7 +42,15 @@ xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 * filter output loaded by an idle oscillator core
 xload vdd 0 vdd vdd vctrl 0 vco_core
 
-* oscillator in the band that holds the target, off while the pump runs
+.ic v(in)={vstart} v(vctrl)={vstart}
+
+.else
+
+* oscillator in the band that holds the target, from its own bias cell
+vpdvco pdvco 0 0
+xbiasvco vdd 0 pdvco ib_vco vco_cp vco_cml1 vco_cml2 vco_cml3 vco_lo vco_mid vco_hi bias
+vvco_cp vco_cp 0 0.5
+vvco_cml2 vco_cml2 0 0.5
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
 vband2 band2 0 {b2*vdd}
@@ -58,8 +67,13 @@ cout_p out_p 0 15f
 cout_n out_n 0 15f
 ikick outp outn pulse(0 5m 0 20p 20p 100p 1)
 
-.ic v(in)={vstart} v(vctrl)={vstart}
+.endif
+
 .options method=trap reltol=1e-4
+
+* Both gmin methods fail on the pump's operating point after about 1600 iterations, and source
+* stepping then finds it, so the operating point goes to source stepping at once.
+.options gminsteps=0
 
 .control
 * values that outlive each analysis are kept in vectors made here
@@ -97,7 +111,7 @@ let tend = 0
 let tpeak = 0
 let last = 0
 
-* net charge of the second cycle against the ref to fdiv lag, oscillator off
+* net charge of the second cycle against the ref to fdiv lag
 echo "lag_ns charge_fc" > charge.txt
 let k = 0
 while k < 5
@@ -168,7 +182,7 @@ let locked[3] = fmax - fmin
 
 * the band that holds N f_ref: bands 0 and 15 at 0.6 V point at it, since 1/f^2 is close to linear in the code
 * a band whose target lies outside 0.45 to 0.75 V gives way to its neighbour, as in the loop bench
-alterparam vcooff = 0
+alterparam oscillator = 1
 while stage lt 6
   if stage = 1
     let code = 15

@@ -61,9 +61,11 @@ The same stand-alone run counts right at 4.6 GHz at tt and at the fast corner, a
 
 ## Bench
 
-`benches/divider.sp` (signoff bench `divider`) drives the divider from the oscillator (`spice/vco.spice`) through the divider's CML buffer (`cml_buf`), with a second `cml_buf` and a `cml2cmos` as the output path's load on the tank. The bias cell supplies ib_vco, ib_cml1, ib_cml2 and ib_cml3. The control voltage comes through 500 Ω and 2 pF. The oscillator runs once in band 0 at 0.3 V and once in band 15 at 0.9 V. Each run stops 2 ns plus 412 drive periods after its start, reckoned at 3.45 GHz in band 0 and 4.0 GHz in band 15 (121 and 105 ns), which leaves about 10 ns past the last counted edge at the lowest frequency either band has reached at any corner or crossing (3.593 and 4.177 GHz, ff devices with wcs passives, oscillator bench). A lower frequency leaves an edge missing, and the run then ends with an error.
+`benches/divider.sp` (signoff bench `divider`) drives the divider from the oscillator (`spice/vco.spice`) through the divider's CML buffer (`cml_buf`), with a second `cml_buf` and a `cml2cmos` as the output path's load on the tank. The bias cell supplies ib_vco, ib_cml1, ib_cml2 and ib_cml3. The control voltage comes through 500 Ω and 2 pF. The oscillator runs once in band 0 at 0.3 V and once in band 15 at 0.9 V.
 
 The word comes from a 4-bit ripple counter of kit flip-flops clocked by fdiv, through kit buffers into four `retime_dff` flops clocked by fdiv, whose outputs drive p0 to p3. Each modulus from 16 to 31 therefore appears once in 16 consecutive cycles. The counter is held in reset for the first 3 ns, so the first two fdiv edges both load word 0. The first fdiv cycle is skipped. The 16 counted cycles start at the second fdiv edge and carry words 0 to 15, and the run ends with an error unless every word was counted at both settings.
+
+After 40 ns the counter reads 1 only once, after the 18th fdiv edge, which closes the last counted cycle. Each run is paused there (`stop when` on q0 to q3) and goes on for 1 ns. The drive edge that must follow the last window comes at most 1.5 drive periods after that fdiv edge, so 1 ns covers it down to 1.5 GHz. The transient's own stop time is only a ceiling: 2 ns plus 412 drive periods, reckoned at 3.45 GHz in band 0 and 4.0 GHz in band 15 (121 and 105 ns), which is about 10 ns past the last counted edge at the lowest frequency either band has reached at any corner or crossing (3.593 and 4.177 GHz, ff devices with wcs passives, oscillator bench). A lower frequency leaves an edge missing, and the run then ends with an error.
 
 For each of the 16 cycles the word is read from the p nodes 1 ns after the fdiv edge that opens the cycle. The cycle is counted right when the expected number of rising zero crossings of clkp - clkn falls inside the cycle and one more does not. The window edges are the fdiv edges shifted to half a drive period away from the drive edges. A missing fdiv edge, drive edge or ripple edge, or a failed measure, ends the run with an error, so no figure is printed.
 
@@ -76,11 +78,44 @@ For each of the 16 cycles the word is read from the p nodes 1 ns after the fdiv 
 
 The delay is traced back through the chain (fdiv, third, second and first TSPC clocks, CML master output) to the drive edge that started it. It is referred to the falling drive edge because the master output, which the level shifter takes, changes on that edge. The rising edge that clocks the output flop comes half a drive period later.
 
-The deck sets `rshunt` (10 MΩ at every node), because the operating point of the dynamic TSPC nodes and the closed counter loop does not converge without it, and KLU, which cuts the run time by about 15%. It saves only the nodes that it measures. The 5 ps step limit stays: with 10 ps or 20 ps the transient stops with a time step too small on `vctrl` in the first 3 ns (ss, 1.14 V, -40 °C, scratch run of 16 ns).
+The deck sets `rshunt` (10 MΩ at every node), because the operating point of the dynamic TSPC nodes and the closed counter loop does not converge without it, and KLU (see Run time). It saves only the nodes that it measures. The 5 ps step limit stays (see Run time). In the first version of the deck, 10 ps or 20 ps stopped the transient with a time step too small on `vctrl` in the first 3 ns (ss, 1.14 V, -40 °C, scratch run of 16 ns).
 
 A delay that changes by half a drive period from one cycle to the next moves an fdiv edge across a window edge, and the bench then reports two miscounts in a row (one long and one short cycle) even though the divider counted right. That is still a fault of the divider, because the loop sees the same pattern-dependent step in the fdiv phase, and delay_spread_ps shows how close a corner comes to it.
 
-`benches/divider_cold.sp` (signoff bench `divider_cold`, project row `divider_cold`, slow corner only) is the same circuit and count in band 15 at 0.9 V alone. The row sets the temperature (`at = {temp = -40}` with `corners = ["slow"]`), because signoff refuses a deck that sets its own. It prints miscounts, delay_ps, delay_spread_ps and fmax_ghz. It covers the case that once failed, at ss, 1.14 V and -40 °C, in about half the time of the full bench.
+`benches/divider_cold.sp` (signoff bench `divider_cold`, project row `divider_cold`, slow corner only) is the same circuit and count in band 15 at 0.9 V alone. The row sets the temperature (`at = {temp = -40}` with `corners = ["slow"]`), because signoff refuses a deck that sets its own. It prints miscounts, delay_ps, delay_spread_ps and fmax_ghz. It covers the case that once failed, at ss, 1.14 V and -40 °C, in about half the time of the full bench. It ends its run on the counter as the full bench does.
+
+### Run time
+
+The cost of every run is device evaluation, at about 7 ms a Newton iteration for the deck's 600 or so devices. Copies of the tt deck with `rusage` (build/work/cpu_divider/exp) give, in band 15 at 0.9 V:
+
+| run | accepted points | time points in all | transient iterations | operating point iterations | CPU (s) |
+|---|---|---|---|---|---|
+| 20 ns, 5 ps limit | 6660 | 8043 | 25545 | 3398 | 215 |
+| 20 ns, 10 ps limit | 8172 | 9873 | 31261 | 3398 | 244 |
+| 12 ns, 5 ps limit | 3963 | 4782 | 15176 | 3398 | 144 |
+| 12 ns, 3 ps limit | 4829 | 5313 | 16590 | 3398 | 143 |
+
+The mean step is 3 ps, and 43% of the steps after the first 4 ns are below 2 ps, on the switching edges. The 5 ps limit does not set the step count: a 10 ps limit gave more points, because more steps are rejected and cut, and a 3 ps limit gave 11% more time points. With the output path's cml2cmos replaced by 15 fF on each buffer output (12 ns, trial only), the time points were the same (4809 against 4782), so no single load sets the step. The operating point fails the direct solution and both kinds of gmin stepping and is found by source stepping, about 25 s of each run, 4% of the bench. The same 12 ns on ngspice's default sparse solver took 130 s against 144 s with KLU. The transient cost the same per iteration, and the operating point converged in 1655 iterations against 3398. The deck keeps KLU, because the sparse solver was not run at the corners.
+
+The part that could go was simulated time. A fixed stop time had to suit the lowest frequency at any corner, so at tt it ran 15 ns past the last counted edge in band 0 and 13 ns in band 15. The pause on the counter ends each run 1 ns after the 18th fdiv edge. Each run below is `signoff sim signoff/achillea.toml divider --corner C` with the deck before the change (fast from build/work/corners/divider_fast, the others in build/work/cpu_divider/base_C), and the same deck with the pause under a configuration outside the tree (build/work/cpu_divider/new_C). CPU is the user time of the whole run on a machine that carried six to nine other single-thread jobs.
+
+| corner | end of band 0 run (ns) | end of band 15 run (ns) | CPU before (min) | CPU after (min) |
+|---|---|---|---|---|
+| tt | 121.4 to 107.0 | 105.0 to 92.7 | 25.6 | 21.3 |
+| slow | 121.4 to 112.0 | 105.0 to 96.0 | 19.9 | 18.8 |
+| fast | 121.4 to 103.0 | 105.0 to 90.3 | 23.8 | 21.4 |
+
+| figure, before and after | tt | slow | fast |
+|---|---|---|---|
+| miscounts | 0, 0 | 0, 0 | 0, 0 |
+| delay_ps | 788.278, 788.273 | 1066.51, 1066.51 | 598.541, 598.539 |
+| delay_spread_ps | 36.28, 36.26 | 37.74, 37.74 | 21.91, 21.94 |
+| fmin_ghz | 3.75186, 3.75186 | 3.61378, 3.61378 | 3.88225, 3.88225 |
+| fmax_ghz | 4.34435, 4.34435 | 4.22922, 4.22921 | 4.45154, 4.45154 |
+
+Every measured edge before 40 ns is equal to its printed digits (10 fs). Later edges moved by up to 0.25 ps, and since the edges of one cycle moved together, the delays moved by 0.03 ps at most and the frequencies by 10 kHz at most. The simulated time fell by 12%, 8% and 15%.
+
+`divider_cold` has the same pause. At its row's crossing (`signoff sim signoff/achillea.toml divider_cold --corner slow --at temp=-40`, before in build/work/corners/divider_cold_slow, after under the outside configuration in build/work/cpu_divider/new_cold) its run ends at 95.3 ns in place of 105.0 ns. It gave miscounts = 0, delay_spread_ps = 66.81 and fmax_ghz = 4.23918 both times, and delay_ps = 1043.74 before and 1043.73 after, in 11.8 CPU minutes against 12.5.
 
 ## Results
 
@@ -123,6 +158,7 @@ Not run: the crossing of ff devices with wcs passives (ff, 1.26 V, -40 °C), a m
 - Cause: the operating point did not converge with the counter, the retiming flops and the divider closed in a loop. Fix: the counter is held in reset at the operating point, and rshunt gives the dynamic nodes a dc path (1 GΩ was enough at tt and slow, 100 MΩ is needed at fast).
 - Cause: with the wider TSPC evaluate devices, the operating point of the band 15 run at the fast corner failed after gmin and source stepping with 100 MΩ of rshunt (the band 0 run converged only by source stepping). Raising the iteration and step counts (itl1 = 500, 50 gmin and source steps) did not help. Fix: 10 MΩ, which converges in 18 s (op-only scratch run). It leaks 0.1 µA at 1 V, against 50 µA of bias in every CML cell and dynamic nodes that hold for under 1 ns.
 - Cause: the first `divider_cold` deck set -40 °C with `option temp` in its control block, and signoff voided the run because the deck did not run at the corner's temperature. Fix: the row sets the temperature with `at`, and the deck sets none.
+- Cause: a `stop when` condition given before `reset` was dropped by the reset, and the run went on to its stop time (scratch deck). Fix: each run sets its pause after `reset`.
 - Cause: `>` inside a `let` line of the control block is an output redirect in ngspice, and the run stopped with "ambiguous output redirect". Fix: `gt`, `lt` and `le`.
 - Cause: at 4.6 GHz and tt, the mod return (level shifter, local clock inverter, mod flop, modout inverter, kit NAND) took 416 ps of the 434 ps window, and the first two cycles after start-up miscounted p0. Fix: the AND moved into the swallow master as series switches, clkb taken from the previous cell, and the mod flop's NAND fed from the dynamic fo node.
 - Cause: at the slow corner the CML cell with 4 µm pairs and 1.2 kΩ loads had too little loop gain and did not toggle at 4.3 GHz. Fix: 6 µm pairs, 500 µA tails and 1.85 kΩ loads. 8 µm pairs toggle at 4.3 GHz but not at 4.6 GHz.

@@ -93,6 +93,26 @@ The charge decks drive the PFD from ref and fdiv through kit inverters with 40 p
 
 The bench's `.spiceinit` takes only the kit's OSDI lines, so every deck runs on ngspice's default sparse solver. KLU would break `.noise`.
 
+### Run time of the charge and sensitivity runs
+
+Copies of the tt decks with `rusage` after the transient (build/work/cpu_pump/model/tt) give the cost of these runs on one thread of a loaded machine:
+
+| run | time points | Newton iterations | CPU (s) |
+|---|---|---|---|
+| charge_bleed | 11 391 | 35 575 | 88.5 |
+| charge_no_bleed | 6 753 | 21 840 | 53.4 |
+| isf | 10 277 | 32 237 | 55.0 |
+
+A charge cycle holds about 410 points. About 100 lie in the quiet part of the cycle at the 20 ps step limit, and the rest follow the ref, fdiv and pump edges at reltol = 1e-4. A 30 ps limit removed 21% of the points, but it moved the lags read from the fdiv edges by up to 0.6 ps, the charges by up to 0.41 fC and the reset pulse by 1 ps, which moved frac_spur_150_nooffset_dbc from -63.1 to -64.1 dBc and offset_margin_ps from 397.8 to 395.9 at tt. The limit was kept. The three settling cycles stay as well. All at -0.6 ns, the second settling cycle's charge differs from the third's by 0.08 to 0.15 fC at the three corners, and the third's from the first measured cycle's by up to 0.11 fC (tt), so one settling cycle fewer would move the first points by about the 0.1 fC of scatter that the charge fit is there to hide.
+
+The operating point of each charge run fails dynamic and true gmin stepping and is found by source stepping, about 1 550 iterations in all. With `.options gminsteps=0` the charge curves were equal to the last digit at tt, slow and fast, but the runs took 87.4 and 55.5 s against 88.5 and 53.4 s, because these iterations are cheap in a deck without the oscillator. The deck was left as it was.
+
+In the isf run half the steps sit at the 4 ps limit and a quarter are below 1.9 ps, set by the tank's own waveform at the default tolerance, uniformly over the 105 periods. The operating point takes 273 iterations. The kick spacing and count set the sensitivity figures, so nothing was cut there.
+
+### Run time of the divider run
+
+A copy of the tt divider deck of a model bench run (build/work/cpu_divider/mdiv) with `rusage` after the transient took 99 s of CPU: 5839 time points and 18751 iterations over its 17 ns, and 523 iterations for the operating point, which converges by dynamic gmin stepping. The run must hold the first fdiv edge, which comes from the operating point (0.70 to 1.62 ns from fast to slow in the model bench runs), and two whole cycles of 27 input periods after it. Its third edge lies at 13.9 to 15.2 ns, so at most 1.8 ns could go, and the length was kept (see Failures met). With KLU the same run took 118 s for 18809 iterations, and its delay moved by 0.02 ps and its edge slope by 1.5%, so the deck stays on the sparse solver. Nothing was changed.
+
 ## Figures
 
 The drawn filter has its first values (C3 = 1.5 pF, R3 = 4.72 kΩ, 40 units of C1), because a filter with a smaller C3 made the slow settling run slip at its start (filter notes, Phase margin). Its model figures are in the paragraph after the table, from `signoff sim signoff/achillea.toml model --corner C --out build/work/model/C`, and in the README's results. The table itself is of the filter that was taken back. Every figure in it is the model's, fitted to schematic block runs, from `signoff sim signoff/achillea.toml model --corner C --out build/work/filter/model_C` for C = tt, slow and fast, with the filter of C3 = 0.25 pF and R3 = 9.0 kΩ and one worker (`MODEL_WORKERS=1`). The jitter and its shares are estimates.

@@ -47,11 +47,11 @@ Junction areas are left at 0 in both schematics, so the kit models compute them 
 
 `benches/mismatch.sp` holds up or dn on with static levels through kit inverters like the PFD's output stage, feeds ib from the bias cell and sweeps a source on `out` from 0.3 to 0.9 V in 50 mV steps. updn_pct is the worst |I_up - I_dn| over the mean of the two at the same voltage. The deck stops with an error when up and down currents sum to less than 40 µA anywhere, because such a pump has no mismatch to measure. ioff_ua is the bleed at 0.6 V and ioff_drop_pct its loss at 0.3 V.
 
-`benches/pump.sp` drives ref and fdiv at 150 MHz through kit inverters from 40 ps edges into the PFD, the pump, the bias cell and `lpf`, whose output is loaded by an idle `vco_core`. Five short runs (two reference cycles each) give the net pump charge in the second cycle at lags of 0.3, 0.8, 1.3, 1.8 and 2.5 ns. The zero of that charge is found between the bracketing points and refined by one more run. The locked run starts the filter at 0.6 V and lasts 12 cycles, and the last four give the ripple. The linear drift of vctrl over those cycles is removed before the 150 MHz component (tone_mv) and the peak-to-peak ripple are taken. A separate oscillator, fed from its own bias cell behind 500 Ω and 2 pF, gives K_vco in the band that holds N f_ref = 27.0214 × 150 MHz = 4.0532 GHz at the corner, which is the band the loop locks in. The bench runs bands 0 and 15 at 0.6 V and picks the band from 1/f², which is close to linear in the band code (eight periods after 2 ns). It then runs that band at 0.5 and 0.7 V and puts the target's control voltage on the secant between them. A target outside 0.45 to 0.75 V moves the search to the neighbouring band, at most three times, as the loop bench's oscillator fit does. K_vco comes from two runs at the target's control voltage ±0.1 V (16 periods after 2 ns). The spur is 20 log10(K_vco V1 / (2 f_ref)). The bench prints the band and the target's control voltage (band, vtarget_v). offset_ns is the lag between the ref and fdiv edges at the PFD inputs in the locked run. The charge against lag is written to `charge.txt` in the run folder for the model.
+`benches/pump.sp` drives ref and fdiv at 150 MHz through kit inverters from 40 ps edges into the PFD, the pump, the bias cell and `lpf`, whose output is loaded by an idle `vco_core`. Five short runs (two reference cycles each) give the net pump charge in the second cycle at lags of 0.3, 0.8, 1.3, 1.8 and 2.5 ns. The zero of that charge is found between the bracketing points and refined by one more run. The locked run starts the filter at 0.6 V and lasts 12 cycles, and the last four give the ripple. The linear drift of vctrl over those cycles is removed before the 150 MHz component (tone_mv) and the peak-to-peak ripple are taken. The pump half and the oscillator half of the deck share only vdd, and each run holds only the half it needs (`.if` on the parameter `oscillator`, which `alterparam` and `reset` evaluate again). The oscillator, fed from its own bias cell behind 500 Ω and 2 pF, gives K_vco in the band that holds N f_ref = 27.0214 × 150 MHz = 4.0532 GHz at the corner, which is the band the loop locks in. The bench runs bands 0 and 15 at 0.6 V and picks the band from 1/f², which is close to linear in the band code (eight periods after 2 ns). It then runs that band at 0.5 and 0.7 V and puts the target's control voltage on the secant between them. A target outside 0.45 to 0.75 V moves the search to the neighbouring band, at most three times, as the loop bench's oscillator fit does. K_vco comes from two runs at the target's control voltage ±0.1 V (16 periods after 2 ns). The spur is 20 log10(K_vco V1 / (2 f_ref)). The bench prints the band and the target's control voltage (band, vtarget_v). offset_ns is the lag between the ref and fdiv edges at the PFD inputs in the locked run. The charge against lag is written to `charge.txt` in the run folder for the model.
 
 ## Results
 
-Schematics of pfd, cp, bias, lpf and the oscillator, from `signoff sim signoff/achillea.toml mismatch` and `signoff sim signoff/achillea.toml pump --corner C` for each corner. The pump figures come from the bench with the band search (`--out build/work/corners/pump_C`), and its bands agree with those the loop bench locks in at slow and fast. The tt column is from a run whose band search timed 16 periods at every step (the deck now times eight until the band is chosen).
+Schematics of pfd, cp, bias, lpf and the oscillator, from `signoff sim signoff/achillea.toml mismatch` and `signoff sim CONFIG pump_new --corner C` for each corner, where CONFIG is a configuration outside the tree that includes `signoff/achillea.toml` and adds the present `benches/pump.sp` as bench pump_new (runs in build/work/cpu_pump/runs/pump_new_C). The bands agree with those the loop bench locks in at slow and fast.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -60,14 +60,14 @@ Schematics of pfd, cp, bias, lpf and the oscillator, from `signoff sim signoff/a
 | mismatch.idn_ua | 99.0 | 85.8 | 115.4 |
 | mismatch.ioff_ua | 19.8 | 17.1 | 23.0 |
 | mismatch.ioff_drop_pct | 2.0 | 3.7 | 1.3 |
-| pump.ref_spur_dbc | -61.4 | -63.1 | -58.5 |
+| pump.ref_spur_dbc | -61.3 | -63.1 | -58.4 |
 | pump.band (band that holds 4.0532 GHz) | 8 | 12 | 5 |
-| pump.vtarget_v (its control voltage) | 0.697 | 0.465 | 0.539 |
-| pump.kvco_mhz_v (in that band, ±0.1 V) | 119.3 | 143.2 | 112.8 |
+| pump.vtarget_v (its control voltage) | 0.692 | 0.465 | 0.539 |
+| pump.kvco_mhz_v (in that band, ±0.1 V) | 119.7 | 143.4 | 113.0 |
 | pump.ripple_mv (peak to peak) | 4.8 | 3.1 | 7.6 |
 | pump.tone_mv | 2.15 | 1.46 | 3.18 |
-| pump.offset_ns | 1.319 | 1.343 | 1.319 |
-| pump bench CPU time (min, one thread, loaded machine) | 8.0 (16-period search) | 7.1 | 10.6 |
+| pump.offset_ns | 1.319 | 1.343 | 1.320 |
+| pump bench CPU time (min, one thread, loaded machine) | 3.5 | 3.3 | 4.1 |
 
 The 20 mismatch samples at tt give updn_pct from 0.09 to 1.73%. Without samples (`signoff sim -j 1 signoff/achillea.toml mismatch --corner C --samples 0 --out build/work/corners/mismatch_C`) the mismatch bench gives 0.23, 0.35 and 0.50% again and takes 4 to 5 s of CPU a corner.
 
@@ -77,9 +77,9 @@ Net pump charge in the second cycle against the source lag (fC), from the same p
 |---|---|---|---|
 | 0.3 | -101.5 | -85.7 | -121.3 |
 | 0.8 | -52.6 | -45.0 | -63.4 |
-| 1.3 | -2.3 | -4.0 | -2.8 |
-| 1.8 | 49.0 | 37.5 | 60.3 |
-| 2.5 | 122.0 | 97.3 | 151.8 |
+| 1.3 | -2.4 | -4.0 | -2.8 |
+| 1.8 | 49.0 | 37.5 | 60.4 |
+| 2.5 | 122.1 | 97.2 | 151.8 |
 
 At the crossings, each run once: `signoff sim signoff/achillea.toml BENCH --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`, and for the passive crossings a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives). Runs in build/work/corners/BENCH_CROSSING. The mismatch bench ran without samples (`--samples 0`) except at ss, 1.14 V, -40 °C, where its 20 samples also ran.
 
@@ -90,6 +90,34 @@ At the crossings, each run once: `signoff sim signoff/achillea.toml BENCH --corn
 The earlier pump bench at ff, 1.14 V, 125 °C, with K_vco from band 8 and before the PFD pass gates were widened, gave -57.6 dBc with K_vco = 138.5 MHz/V and 1.363 ns of offset.
 
 Not run: the pump bench with mismatch samples, the pump bench with its band search at the four crossings and any extracted layout (neither cell is drawn yet).
+
+### Bench run time
+
+Device evaluation sets the bench's CPU time, at 4 to 6 ms a Newton iteration for the whole deck. A copy of the earlier deck with `rusage` after every analysis (build/work/cpu_pump/exp/pump0, tt) took 646 s of CPU in 13 runs:
+
+| runs | Newton iterations | share |
+|---|---|---|
+| five lag runs and the refining run | 33 100, of which 10 700 in operating points | 26% |
+| locked run, 12 cycles | 20 700 | 16% |
+| six oscillator runs | 75 500 | 58% |
+
+Two things set that cost. Every run evaluated both halves of the deck, although the oscillator was off in the pump runs and the pump idled in the oscillator runs. The oscillator runs take steps of 1.3 to 2.3 ps at reltol = 1e-4, so they paid for the PFD, pump, filter and bias at every step. And each operating point of the pump half took about 1 780 iterations, because dynamic and true gmin stepping both failed before source stepping found it. Each run now holds only its own half, and `.options gminsteps=0` sends the operating point to source stepping after the direct attempt (about 190 iterations, and node voltages equal to eight digits in an operating point run of the earlier deck, build/work/cpu_pump/exp/op). The step limits, reltol and every run of the bench are as before.
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| ref_spur_dbc | -61.338 | -61.336 | -63.127 | -63.116 | -58.456 | -58.443 |
+| kvco_mhz_v | 119.70 | 119.72 | 143.17 | 143.37 | 112.84 | 112.96 |
+| ripple_mv | 4.823 | 4.821 | 3.135 | 3.135 | 7.569 | 7.575 |
+| tone_mv | 2.1485 | 2.1487 | 1.4620 | 1.4618 | 3.1760 | 3.1771 |
+| offset_ns | 1.3186 | 1.3188 | 1.3427 | 1.3426 | 1.3191 | 1.3195 |
+| vctrl_v | 0.59854 | 0.59858 | 0.59981 | 0.59979 | 0.59781 | 0.59787 |
+| band | 8 | 8 | 12 | 12 | 5 | 5 |
+| vtarget_v | 0.69167 | 0.69160 | 0.46459 | 0.46471 | 0.53867 | 0.53887 |
+| CPU time (s) | 646 | 212 | 425 | 197 | 637 | 244 |
+
+The runs before are the copy with `rusage` at tt and build/work/corners/pump_C at slow and fast (the same cells and deck). With the gmin option alone (build/work/cpu_pump/runs/pump_gmin_tt) every figure at tt was equal to its last printed digit and the bench took 599 s. Leaving each half out moves the steps that ngspice takes in the other, so K_vco moves by up to 0.14%, the charge points by up to 0.06 fC and the spur by up to 0.013 dB, which is far inside the ref_spur row.
+
+`signoff sim signoff/achillea.toml pump --corner tt --out build/work/cpu_pump/final/pump_tt` gave the same figures as the tt run after, in 234 s of CPU.
 
 ## Failures met
 

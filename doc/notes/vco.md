@@ -16,6 +16,10 @@ The varactors load vctrl as before the last resizing (m = 58), so the filter's a
 
 `benches/vco.sp` feeds the oscillator from the bias cell, drives vctrl through 500 Ω with 2 pF to ground, and loads each of two buffers with 15 fF per side. A 5 mA, 100 ps current kick across the tank starts it. Each run lasts 5 ns at a 5 ps step, and the frequency is taken over 8 periods after 2 ns. A run in which the tank amplitude falls between 2 to 3 ns and 4 to 5 ns, or any measure fails, stops the deck with an error. The bench sweeps 16 bands at 0.3, 0.6 and 0.9 V and band 8 at 0.55 and 0.65 V, and writes `vco_tuning.txt` in its run folder. `scripts/plot_tuning.py` turns that table into `doc/plots/tuning_tt.png`. One corner takes about 2.5 minutes.
 
+The bench's CPU time is set by its 50 runs. In a copy of the tt deck with `rusage` after every run (build/work/cpu_pump/exp/vco0, the first 20 runs), a run took 1 032 to 1 566 time points at 3.2 Newton iterations a point, and its operating point converged directly in about 270 iterations (6% of the run). The 5 ps limit binds over most of each run and is the 50 steps a period that the frequency needs, because a longer trapezoidal step moves the frequency by about (ωh)²/12. Every run is needed by a row or by the tuning plot, and the last nanosecond holds the windows of the swing and supply figures, so the bench was left as it was.
+
+The band-hold bench's earlier deck timed the same oscillator after 7 ns instead of 2 ns. In its runs at tt, with the supply and temperature of its two conditions, the frequency after 2 ns was 0.25 to 1.5 MHz above that after 7 ns at control voltages from 0.51 to 0.83 V, and within 0.05 MHz at 0.35 V (build/work/cpu_pump/runs/bh_old_tt). In one such run (hot_high, band 8 at 0.68 V, build/work/cpu_pump/probe) vctrl stood 3.4 mV above its source just after the kick and settled 0.4 mV below it over about 4 ns, and the amplitude rose by 2% between 2 and 5 ns. The figures of this bench therefore read up to about 1.5 MHz above the later frequency where the control voltage is high, which is small against the margins of its rows.
+
 | figure | meaning |
 |---|---|
 | fmin_ghz | band 0 at 0.3 V |

@@ -37,16 +37,10 @@ vsel0 sel0 0 0
 vsel1 sel1 0 0
 xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 
-* KLU, and the transistor step tolerance back at its default (ngspice cuts it to
-* 1 for a deck with XSPICE devices): fdiv edges within 2.4 ps of trtol=1 over
-* the first microsecond at tt.
-.options klu
-
 .ic v(phi)=0 v(xdiv.next)=0 v(xdiv.sum)=0 v(up)=0 v(dn)=0
 + v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock}
 
 .control
-set xtrtol=7
 save v(ref) v(fdiv) v(vctrl) v(up) v(dn)
 tran 5p @tstop@ 0 20p
 rusage totiter traniter tranpoints time

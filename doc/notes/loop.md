@@ -63,7 +63,8 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: at the fast corner the settling run reached 1 ps only at 2.51 µs and held 0.19 µs of the 0.5 µs before its 2.7 µs stop, because the slow tail of the filter zero (391 kHz at fast) died away late. Fix: the settling run stops at 3.3 µs at every corner.
 - Cause: a check run took about 20 CPU minutes, with 51,213 time points in 76 ns (1.5 ps on average against the 5 ps limit). ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck that holds an XSPICE device, and the modulator's co-simulation is one, so the oscillator's truncation error held every step to about half its length in a plain transistor deck. Fix: `set xtrtol=7` and KLU in the transistor deck, which halves its time points, and a single check run (see CPU time).
 - Cause: with the divider cells resized (wider TSPC evaluate devices, a weaker CML latch) the transistor deck's operating point failed at tt with the 1 Gohm shunt, after gmin and source stepping. Fix: 100 Mohm, as in the divider bench.
-- Cause: a settling run with a 50 ps step limit and `set xtrtol=7` ran in about half the CPU time, but its corrected phase error scattered by 4.4 ps rms from cycle to cycle against 0.77 ps, its windowed mean wandered by 3.4 ps over the last 0.8 µs, and it never settled to 1 ps at tt. Fix: the settling run keeps its 20 ps limit. At that limit trtol 7 holds the divider edges within 2.4 ps of trtol 1, so the settling run now takes it (see CPU time).
+- Cause: a settling run with a 50 ps step limit and `set xtrtol=7` ran in about half the CPU time, but its corrected phase error scattered by 4.4 ps rms from cycle to cycle against 0.77 ps, its windowed mean wandered by 3.4 ps over the last 0.8 µs, and it never settled to 1 ps at tt. Fix: the settling run keeps its 20 ps limit. At that limit trtol 7 holds the divider edges within 2.4 ps of trtol 1 (see CPU time).
+- Cause: with trtol 7 and KLU the tt settling run stopped at 1.7166 µs with "timestep too small" on `b.xdiv.bout`. The divider model's threshold moves through `nint()` while its track-and-hold slews, and the output source can step when the rounded threshold passes the phase. Fix: the settling run is back at trtol 1 and Sparse, with which every corner has run to its end. A divider model whose falling edge is a smooth function of time is still to be made.
 
 ## CPU time
 
@@ -133,7 +134,7 @@ Most of the settling run's points sit at its 20 ps limit: over 20 reference cycl
 | `set xtrtol=7`, KLU, chgtol 1e-16, 50 ps limit | 61,474 | 777 | 1.6 / 4.5 |
 | `set xtrtol=7`, KLU, chgtol 1e-16, 100 ps limit | 54,259 | 724 | 14.1 / 24.8 |
 
-A limit above 20 ps moves single divider edges by 10 to 25 ps, in a pattern that follows the modulator's word, and a tighter charge tolerance, which holds the step small through every cell's transition, costs as many points as the larger limit saves. The settling run therefore keeps its 20 ps limit and takes trtol 7 and KLU, for 22% fewer points and about 27% less CPU time.
+A limit above 20 ps moves single divider edges by 10 to 25 ps, in a pattern that follows the modulator's word, and a tighter charge tolerance, which holds the step small through every cell's transition, costs as many points as the larger limit saves. trtol 7 with KLU at the 20 ps limit gave 22% fewer points and about 27% less CPU time. It locked at fast (`signoff sim`, settled at 2.50 µs against 2.51 µs, offset 1.3479 ns, step_error_pct 6.01), but in the fresh-clone run of commit 52bd3f7 the tt settling run stopped at 1.7166 µs with "timestep too small" on the divider model's output source, so the settling run is back at trtol 1 and Sparse (see Failures met).
 
 ### Whole transistor deck
 

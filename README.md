@@ -28,47 +28,63 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 
 ## Results
 
-Every figure below is from the schematic netlists or from the model fitted to schematic block runs (no block is drawn yet). The committed design has not yet had a whole `signoff run` of its own. A fresh-clone `.ci/run` of commit a971991, which differs from it only in the loop filter (C3 = 0.25 pF, R3 = 9.0 kΩ, 41 units of C1), ran every bench. That filter raised the model's phase margin above 54° at every corner, but the loop bench's settling run at the slow corner slipped cycles at its start, so the filter was taken back (doc/notes/filter.md). The rows that do not depend on the filter are quoted from that run (`fresh clone`). The others come from `signoff sim` runs of single benches with the drawn filter during the same work, named in the run column and recorded in the block's notes. Rows still open stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit a26510f, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). The design is the same in the commit that carries this table. Every figure is from the schematic netlists, or from the model fitted to schematic block runs at the corner (bandwidth, margin, jitter, fractional spurs, spur location, offset margin, model agreement), since no block is drawn yet. Rows still open stand in `signoff/pending` with their reasons.
 
-| row | limit | unit | tt | slow | fast | status | run |
-|---|---|---|---|---|---|---|---|
-| tuning_low (band 0 at 0.3 V) | ≤ 3.95 | GHz | 3.751 | 3.609 | 3.880 | met | fresh clone, vco bench |
-| tuning_high (band 15 at 0.9 V) | ≥ 4.15 | GHz | 4.343 | 4.231 | 4.450 | met | fresh clone, vco bench |
-| band_overlap | ≥ 20 | MHz | 32.3 | 26.6 | 32.7 | met | fresh clone, vco bench |
-| divider_moduli (miscounts) | 0 | | 0 | 0 | 0 | met | fresh clone, divider bench |
-| divider_cold (project row, ss, 1.14 V, -40 °C) | 0 | | | 0 | | met | fresh clone, divider_cold bench |
-| bandwidth_low, bandwidth_high | 1.2 to 2.0 | MHz | 1.459 | 1.680 | 1.491 | met | model bench (`signoff sim`, model) |
-| phase_margin | ≥ 50 | ° | 51.67 | 50.16 | 49.95 | open at fast | model bench (`signoff sim`, model) |
-| jitter (estimate) | ≤ 1.5 | ps rms | 1.316 | 1.428 | 1.180 | met | model bench (`signoff sim`, model) |
-| frac_spur_150 | ≤ -40 | dBc | -73.1 | -73.6 | -71.8 | met | model bench (`signoff sim`, model) |
-| frac_spur_700 | ≤ -40 | dBc | -72.1 | -72.3 | -70.7 | met | model bench (`signoff sim`, model) |
-| spur_location | ≤ 1 | % | 0 | 0 | 81.4 | open at fast | model bench (`signoff sim`, model) |
-| offset_margin | ≥ 0 | ps | 398 | 363 | 370 | met | model bench (`signoff sim`, model) |
-| frac_spur_150_without_offset (reported) | | dBc | -63.1 | -58.7 | -53.1 | reported | model bench (`signoff sim`, model) |
-| ref_spur | ≤ -42 | dBc | -61.4 | -63.1 | -58.5 | met | pump bench (`signoff sim`), K_vco of bands 8, 12 and 5 in the same bench; tt from the bench before its band search was shortened |
-| pump_mismatch (20 samples at tt, worst) | ≤ 5 | % | 1.73 | | | met | fresh clone, mismatch bench |
-| pump_mismatch_corners | ≤ 5 | % | 0.23 | 0.35 | 0.50 | met | fresh clone, mismatch bench |
-| lock_tt, lock | 1 | | 1 | 1 | settling run locked; check +50.5 fC, right counts | met at tt and slow, fast from its two runs | loop bench (`signoff sim`); fast check from the fresh-clone run |
-| no_crossing (held window) | 0 | | 0 | 0 | 0 | met | loop bench (`signoff sim`), settling run |
-| static_offset (reported) | | ns | 1.391 | 1.336 | 1.346 | reported | loop bench (`signoff sim`), settling run |
-| model_agreement | ≤ 20 | % | 8.4 | 5.9 | 6.5 | met | loop bench's step_error applied to the recorded settling runs and model bench parameters above |
-| band_hold_low, band_hold_high (project rows) | ≥ 0.3, ≤ 0.9 | V | 0.353, 0.834 | 0.375, 0.712 | 0.390, 0.877 | met | fresh clone, band-hold bench |
-| logic_bench, logic_reset | 0, 0 | | 0, 0 | | | met | fresh clone, logic bench (Icarus around a behavioural loop) |
+| row | limit | unit | tt | slow | fast | status |
+|---|---|---|---|---|---|---|
+| tuning_low | at most 3.95 | GHz | 3.751 | 3.609 | 3.88 | met on the schematic |
+| tuning_high | at least 4.15 | GHz | 4.343 | 4.231 | 4.45 | met on the schematic |
+| band_overlap | at least 20 | MHz | 32.29 | 26.58 | 32.68 | met on the schematic |
+| divider_moduli | at most 0 |  | 0 | 0 | 0 | met on the schematic |
+| bandwidth_low | at least 1.2 | MHz | 1.459 | 1.68 | 1.491 | met on the schematic |
+| bandwidth_high | at most 2 | MHz | 1.459 | 1.68 | 1.491 | met on the schematic |
+| phase_margin | at least 50 | deg | 51.67 | 50.16 | 49.95 | missed on the schematic |
+| jitter | at most 1.5 | ps rms | 1.316 | 1.428 | 1.18 | met on the schematic |
+| jitter_stretch | at most 1 | ps rms | 1.316 | 1.428 | 1.18 | missed on the schematic (stretch) |
+| frac_spur_150 | at most -40 | dBc | -73.13 | -73.55 | -71.83 | met on the schematic |
+| frac_spur_700 | at most -40 | dBc | -72.14 | -72.29 | -70.67 | met on the schematic |
+| frac_spur_150_stretch | at most -50 | dBc | -73.13 | -73.55 | -71.83 | met on the schematic (stretch) |
+| frac_spur_700_stretch | at most -50 | dBc | -72.14 | -72.29 | -70.67 | met on the schematic (stretch) |
+| spur_location | at most 1 | % | 0 | 0 | 81.43 | missed on the schematic |
+| offset_margin | at least 0 | ps | 397.8 | 363.0 | 369.5 | met on the schematic |
+| frac_spur_150_without_offset | no limit | dBc | -63.12 | -58.73 | -53.10 | measured on the schematic (stretch) |
+| ref_spur | at most -42 | dBc | -61.34 | -63.12 | -58.44 | met on the schematic |
+| pump_mismatch | at most 5 | % | 1.728 (worst of 20) |  |  | met on the schematic |
+| pump_mismatch_corners | at most 5 | % | 0.2281 | 0.3476 | 0.5042 | met on the schematic |
+| duty_low | at least 49 | % |  |  |  | not measured |
+| duty_high | at most 51 | % |  |  |  | not measured |
+| duty_low_corners | at least 49 | % |  |  |  | not measured |
+| duty_high_corners | at most 51 | % |  |  |  | not measured |
+| power | at most 90 | mW |  |  |  | not measured |
+| lock_tt | at least 1 |  | 1 |  |  | met on the schematic |
+| lock | at least 1 |  | 1 | 1 | 1 | met on the schematic |
+| no_crossing | at most 0 |  | 0 | 0 | 0 | met on the schematic |
+| static_offset | no limit | ns | 1.391 | 1.336 | 1.346 | measured on the schematic (stretch) |
+| model_agreement | at most 20 | % | 8.42 | 5.87 | 6.47 | met on the schematic |
+| logic_bench | at most 0 |  | 0 |  |  | met |
+| logic_reset | at most 0 |  | 0 |  |  | met |
+| flow_violations | at most 0 |  |  |  |  | not measured |
+| flow_setup | at least 0 | ns |  |  |  | not measured |
+| flow_hold | at least 0 | ns |  |  |  | not measured |
+| band_hold_low | at least 0.3 | V | 0.3534 | 0.375 | 0.3914 | met on the schematic |
+| band_hold_high | at most 0.9 | V | 0.8347 | 0.7127 | 0.8776 | met on the schematic |
+| divider_cold | at most 0 |  |  | 0 |  | met on the schematic |
 
-The loop bench at fast ran its settling run to lock (settled at 2.51 µs, held 0.79 µs, no slip) but hit its time limit in the transistor check when it ran with one worker. The check at fast was read from the fresh-clone run instead, judged with the bench's own functions from its record (lag 1.818 ns, mean charge +50.5 fC a cycle, every division cycle counted right). That run had the other filter, which a ten-cycle check from lock hardly sees. The duty-cycle corrector, power, flow and layout rows are not yet built and stand in `signoff/pending`.
+The divider_cold row is a project row at ss, 1.14 V and -40 °C. band_hold_low and band_hold_high are project rows for a band chosen at one supply and temperature extreme and held at the other.
 
-Reported figures, which gate nothing:
+Reported figures from the same run, which gate nothing:
 
-| figure | tt | slow | fast | run |
+| figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| K_vco at the band that holds 4.0532 GHz (MHz/V) | 118.0 | 146.0 | 113.9 | model bench |
-| pump current, slope at lock (µA) | 99.1 | 85.4 | 115.5 | model bench |
-| divider delay, drive edge to fdiv (ps) | 788 | 1066 | 599 | divider bench (doc/notes/divider.md) |
-| loop settled to 1 ps at (µs) | 1.92 | 2.46 | 2.51 | loop bench, settling run |
-| transistor check charge, fdiv 1.81 ns late (fC a cycle) | +36.3 | +37.2 | | loop bench, transistor check |
-| jitter shares at tt: pump up source, bleed, reset pulse, modulator, divider (%) | 73.6, 15.9, 4.6, 2.3, 2.1 | | | model bench |
+| K_vco at the band that holds 4.0532 GHz (MHz/V) | 117.96 | 146.03 | 113.90 | loop, oscillator fit |
+| band that holds 4.0532 GHz | 8 | 12 | 5 | loop, oscillator fit |
+| pump current, slope at lock (µA) | 99.1 | 85.4 | 115.5 | model |
+| divider delay, drive edge to fdiv (ps) | 788 | 1067 | 599 | divider |
+| loop settled to 1 ps at (µs) | 1.92 | 2.46 | 2.51 | loop, settling run |
+| transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.809, +36.3 | 1.794, +37.2 | 1.820, +50.8 | loop, transistor check |
+| jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 73.6, 15.9, 4.6, 2.3, 2.1 | 70.2, 15.7, 7.2, 1.6, 3.6 | 72.6, 16.2, 3.4, 4.3, 1.9 | model |
 
-The loop bench runs two runs at each corner, because the whole transistor loop needs about five hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs for 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) reached 1.5 µs of its 2.7 µs without a slip, still settling and 116 ps rms off the settling run (doc/notes/loop.md), and stays open.
+The loop bench runs two runs at each corner, because the whole transistor loop needs 6 to 7.5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs for 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) is longer than a working session, whose end stops it. Two runs were stopped with their sessions after about 1.7 µs of its 2.7 µs, with no slip and still settling (records to 1.5 µs), and it stays open (doc/notes/loop.md).
 
 ![tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -90,7 +106,7 @@ The tests build everything from source (netlists, modulator models), run pytest,
 make check
 ```
 
-`make loop-full` runs the whole loop on transistors at tt for 2.7 µs, about five hours on one thread, and is not part of CI. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs.
+`make loop-full` runs the whole loop on transistors at tt for 2.7 µs, 6 to 7.5 hours on one thread, and is not part of CI. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs.
 
 The model answers for any reference, integer part and fraction from a corner's measured parameters. The committed file holds the tt parameters of a model bench run (`make model-parameters` makes it again):
 

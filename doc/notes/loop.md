@@ -123,12 +123,12 @@ The settling run was then about three quarters of a corner. It stays at its 20 p
 
 ### Step control of the settling run
 
-Most of the settling run's points sit at its 20 ps limit: over 20 reference cycles at tt, 301 of the 385 points of a cycle are 20 ps steps, and the rest cluster around the edges. Each variant below ran the first microsecond of the tt settling deck of commit a971991 on one thread, and its fdiv lag at every reference edge was compared with the deck as it stood (trtol 1, Sparse, 20 ps).
+Most of the settling run's points sit at its 20 ps limit. With trtol 7, over 20 reference cycles at tt, 301 of the 385 points of a cycle are 20 ps steps, and the rest cluster around the edges. Each variant below ran the first microsecond of the tt settling deck of commit a971991 on one thread, and its fdiv lag at every reference edge was compared with the deck as it stood (trtol 1, Sparse, 20 ps).
 
 | settling deck, first 1 µs at tt | time points | CPU (s) | lag against trtol 1, rms / max (ps) |
 |---|---|---|---|
-| trtol 1, 20 ps limit (before) | 75,243 | 814 | |
-| `set xtrtol=7`, KLU, 20 ps limit (now) | 58,586 | 598 | 1.0 / 2.4 |
+| trtol 1, 20 ps limit (as committed) | 75,243 | 814 | |
+| `set xtrtol=7`, KLU, 20 ps limit | 58,586 | 598 | 1.0 / 2.4 |
 | `set xtrtol=7`, KLU, 50 ps limit | 31,044 | 379 | 9.5 / 17.9 |
 | `set xtrtol=7`, KLU, 100 ps limit | 23,245 | 319 | 10.9 / 20.0 |
 | `set xtrtol=7`, KLU, chgtol 1e-16, 50 ps limit | 61,474 | 777 | 1.6 / 4.5 |
@@ -138,7 +138,7 @@ A limit above 20 ps moves single divider edges by 10 to 25 ps, in a pattern that
 
 ### Whole transistor deck
 
-The whole transistor deck took 17.9 min per 100 ns before the fix (127 ns in 22.8 min CPU at a load average of 17). The check run after the fix gives about 11.5 min CPU per 100 ns once its operating point is found, so 2.7 µs would take about 5 hours. Its phase record at the looser tolerance has not been compared with one at trtol 1.
+The whole transistor deck took 17.9 min per 100 ns before the fix (127 ns in 22.8 min CPU at a load average of 17). The check run after the fix gives about 11.5 min CPU per 100 ns once its operating point is found, which would be about 5 hours for 2.7 µs. The two whole runs below advanced 6.1 to 7.5 ns a minute on a shared machine, so 2.7 µs takes 6 to 7.5 hours of wall time. Its phase record at the looser tolerance has not been compared with one at trtol 1.
 
 ## Results
 
@@ -170,7 +170,7 @@ The lock plot (`doc/plots/lock_tt.png`) is from the settling run of the tt colum
 
 `make loop-full` runs the transistor deck above (trtol 7, KLU, 100 Mohm shunt) at tt for 2.7 µs and rewrites its record every 0.25 µs (`stop when` and `resume` in the deck's control block), so that a run stopped early can still be judged as far as it got. It was started at 14:56 on one thread, in a folder of its own, on the schematics of commit d70ee99 (the cells before this release's divider and filter changes) with this release's loop deck and bench. The fit gave band 8, 0.7132 V and 117.96 MHz/V, and the probe 980.1 ps of divider delay.
 
-The run reached 1.5 µs of its 2.7 µs after 3 hours 16 minutes of CPU time (3 hours 24 minutes of wall time) on a machine shared with other runs (load average 5 to 12), about 7.5 ns a minute, and was still running when this release was cut. Its 1.5 µs record, judged with the bench's own pairing and modulator correction, against the settling run at tt on the same cells (`signoff sim signoff/achillea.toml loop --corner tt`, the run in the CPU table above):
+The run reached 1.5 µs of its 2.7 µs after 3 hours 16 minutes of CPU time (3 hours 24 minutes of wall time) on a machine shared with other runs (load average 5 to 12), about 7.5 ns a minute. It went on to 1.74 µs before the work stopped, but its record was last written at 1.5 µs. Its 1.5 µs record, judged with the bench's own pairing and modulator correction, against the settling run at tt on the same cells (`signoff sim signoff/achillea.toml loop --corner tt`, the run in the CPU table above):
 
 | time (µs) | whole transistor run, lag (ns) | settling run, lag (ns) |
 |---|---|---|
@@ -183,3 +183,20 @@ The run reached 1.5 µs of its 2.7 µs after 3 hours 16 minutes of CPU time (3 h
 | 1.49 | 1.3792 | 1.3891 |
 
 In the whole run every divider period is a whole count of 23 to 31 oscillator periods, with one divider edge for every reference edge, no slip and no crossing, and its lag stays above 1.16 ns throughout. It has not settled to 1 ps or held, so it gives no lock figure. Its lag falls faster in the first 0.5 µs than the settling run's and undershoots further (1.166 ns against 1.332 ns), and the two records differ by 116 ps rms over the 1.49 µs. Part of that is the smaller initial error of the whole run (the probe places its first edge 77 ps earlier). The rest points to a frequency error of the transistor oscillator at the preset control voltage against the fitted model: about 3 MHz would explain the first 0.3 µs. This is not yet established, and the phase-domain models are not yet shown to match the transistors over a whole settling. The whole run stays open in `signoff/pending`.
+
+A second run on the committed cells (commit 2a22e59, the same cells and decks as this release) started at 20:30 on one thread and ran beside the rest of the work and a fresh-clone CI run (load average 4 to 9). It advanced 6.1 to 7 ns a minute and was at 1.5 µs at 00:10, with its record written to 1.5 µs. Judged the same way, it has no slip and no crossing, every divider period is a whole count of 23 to 31 oscillator periods, and its lag stays above 1.177 ns. Against the settling run at tt of the fresh-clone run of commit a26510f (same cells):
+
+| time (µs) | whole transistor run, lag (ns) | settling run, lag (ns) |
+|---|---|---|
+| 0 (first cycle) | 1.8091 | 1.8867 |
+| 0.27 | 1.3127 | 1.4883 |
+| 0.53 | 1.1807 | 1.3319 |
+| 0.80 | 1.2616 | 1.3376 |
+| 1.07 | 1.3383 | 1.3744 |
+| 1.33 | 1.3767 | 1.4017 |
+| 1.49 | 1.3879 | 1.4121 |
+
+The two records differ by 106 ps rms over 1.49 µs, as in the first run, and the whole run has not settled.
+
+At that pace the whole run needs 6 to 7.5 hours, and every run stops when a working session ends, after 5 hours at most. ngspice cannot save a transient and resume it in another process, so the whole run cannot reach lock on this machine as the work is organised. It stays open in `signoff/pending`.
+

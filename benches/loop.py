@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,6 +26,11 @@ SETTLE_LAG = T_OFF + 0.5e-9
 CHECK_LAG = 0.5e-9
 # fast settles to 1 ps only at about 2.5 us, and the hold needs 0.5 us more
 SETTLE_STOP = 3.3e-6
+# the settling run is judged from here on, and stops once it holds lock
+SETTLE_FIRST_LOOK = 1.5e-6
+SETTLE_LOOK_EVERY = 0.1e-6
+# edges within 2.3 ps of a 20 ps limit over the first microsecond at tt, with 18% fewer iterations
+SETTLE_TMAX = "100p"
 WHOLE_STOP = 2.7e-6
 WHOLE_PAUSE = 0.25e-6
 CHECK_CYCLES = 10
@@ -106,6 +112,10 @@ class Runner:
         return "\n".join([title, self.header, self.cells, self.spice, body])
 
     def run(self, name, template, values, timeout=3600):
+        folder = self.place(name, template, values)
+        return folder, simulate(folder, name, timeout)
+
+    def place(self, name, template, values):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.init)
@@ -118,7 +128,53 @@ class Runner:
                 link.unlink()
             link.symlink_to(source)
         (folder / "deck.sp").write_text(self.deck(template, values))
-        return folder, simulate(folder, name, timeout)
+        return folder
+
+
+def run_errors(log):
+    return [line for line in log.splitlines()
+            if line.lower().startswith("error") or "simulation(s) aborted" in line
+            or "timestep too small" in line.lower()]
+
+
+def simulate_until(folder, name, looks, stop, tmax, output, columns, done, timeout):
+    # one transient in ngspice's pipe mode, paused at each look to write the record;
+    # done(record) ends it early
+    deadline = time.monotonic() + timeout
+    record = folder / output
+    with open(folder / "run.log", "w") as log_file:
+        session = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                   stdout=log_file, stderr=subprocess.STDOUT, text=True)
+        try:
+            targets = [look for look in looks if look < stop] + [stop]
+            for number, target in enumerate(targets, 1):
+                pause = f"stop when time > {target:.6g}\n" if target < stop else ""
+                start = f"tran 5p {stop:.6g} 0 {tmax}\n" if number == 1 else "resume\n"
+                session.stdin.write(f"delete all\n{pause}{start}wrdata {output} {columns}\n"
+                                    f"echo segment {number} written\n")
+                session.stdin.flush()
+                marker = re.compile(rf"^segment {number} written$", re.M)
+                while not marker.search((folder / "run.log").read_text(errors="replace")):
+                    if session.poll() is not None:
+                        raise BenchError(f"{name}: ngspice stopped before {target * 1e6:.2f} us; "
+                                         f"see {folder / 'run.log'}")
+                    if time.monotonic() > deadline:
+                        raise BenchError(f"{name}: ngspice ran past {timeout} s")
+                    time.sleep(2)
+                errors = run_errors((folder / "run.log").read_text(errors="replace"))
+                if errors:
+                    raise BenchError(f"{name}: ngspice failed ({errors[0]}); see {folder / 'run.log'}")
+                if target < stop and done(record):
+                    break
+            session.stdin.write("rusage totiter traniter tranpoints time\nquit\n")
+            session.stdin.close()
+            if session.wait(timeout=max(60, deadline - time.monotonic())) != 0:
+                raise BenchError(f"{name}: ngspice exit status {session.returncode}; see {folder / 'run.log'}")
+        finally:
+            if session.poll() is None:
+                session.kill()
+                session.wait()
+    return (folder / "run.log").read_text(errors="replace")
 
 
 def simulate(folder, name, timeout):
@@ -130,8 +186,7 @@ def simulate(folder, name, timeout):
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
     log = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in log.splitlines()
-              if line.lower().startswith("error") or "simulation(s) aborted" in line]
+    errors = run_errors(log)
     if done.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {done.returncode}"
         raise BenchError(f"{name}: ngspice failed ({detail}); see {folder / 'run.log'}")
@@ -295,11 +350,24 @@ def divider_delay(data, fdiv, vdd):
     return float(np.mean(delays))
 
 
+def settled_and_held(record, vdd):
+    # a partial record that cannot be judged yet is not locked; the whole one is judged after
+    try:
+        return judge(record, vdd, "settling run", REF_START).locked
+    except (BenchError, ValueError):
+        return False
+
+
 def settle(runner, fit, delay):
     values = {key: f"{fit[key]:.9g}" for key in ("f0", "k1", "k2", "v0", "vlock")}
     first = REF_START + REF_CHAIN + SETTLE_LAG
-    values.update(divdelay=f"{delay:.4g}", tfirst=f"{first:.6g}", tstop=f"{SETTLE_STOP:.4g}")
-    folder, log = runner.run("settle", "loop_settle.sp", values, timeout=3 * 3600)
+    values.update(divdelay=f"{delay:.4g}", tfirst=f"{first:.6g}")
+    folder = runner.place("settle", "loop_settle.sp", values)
+    vdd = float(runner.settings["SIGNOFF_VDD"])
+    looks = np.arange(SETTLE_FIRST_LOOK, SETTLE_STOP, SETTLE_LOOK_EVERY)
+    simulate_until(folder, "settle", looks, SETTLE_STOP, SETTLE_TMAX, "settle.txt", "v(ref) v(fdiv) v(vctrl)",
+                   lambda record: settled_and_held(record, vdd),
+                   timeout=3 * 3600)
     return folder / "settle.txt", REF_START
 
 

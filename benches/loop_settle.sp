@@ -40,13 +40,14 @@ xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 .ic v(phi)=0 v(xdiv.next)=0 v(xdiv.sum)=0 v(up)=0 v(dn)=0
 + v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock}
 
+.options klu
+
+* the transient is started and paused from benches/loop.py through ngspice's pipe mode
 .control
 save v(ref) v(fdiv) v(vctrl) v(up) v(dn)
-tran 5p @tstop@ 0 20p
-rusage totiter traniter tranpoints time
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata settle.txt v(ref) v(fdiv) v(vctrl)
+set noaskquit
 .endc
 .end

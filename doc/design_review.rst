@@ -121,7 +121,7 @@ The first closed loop was reviewed as it stood: its netlists, benches, run recor
    * - L1
      - The settling run stopped at 2.7 µs. At the fast corner the slow tail of the filter zero kept the loop from settling to 1 ps until 2.51 µs, so only 0.19 µs of the 0.5 µs hold fitted and ``lock`` failed there.
      - serious
-     - The settling run stops at 3.3 µs at every corner, so the slowest corner (fast, settled at 2.52 µs) still holds more than 0.5 µs.
+     - The settling run may run to 3.3 µs at every corner, so the slowest corner (fast, settled at 2.52 µs) still holds more than 0.5 µs. It is judged every 0.1 µs from 1.5 µs on and stops as soon as it has held lock 0.5 µs.
      - ``lock`` and ``no_crossing`` at tt, slow and fast (loop bench)
    * - L2
      - At ss, 1.14 V and -40 °C the divider miscounted the first two band-15 cycles (18 and 17 for words 1 and 2).

@@ -14,9 +14,13 @@ rint phi vss 1e15
 .subckt phase_mmd vdd vss phi p0 p1 p2 p3 fdiv
 + fc=4.0532e9 phi0=0 delay=0 width=0.1
 
+* next threshold: rounded, but smooth in its update window, because a rounded step
+* there is a falling edge the solver must find (it once stopped a run, "timestep too small")
+bthreshold threshold vss v = v(win2,vss) > 0.5 ? v(next,vss) : nint(v(next,vss))
+
 * phase past the next threshold, wrapped to -32..32 cycles
-bdist dist vss v = (({fc}*(time-{delay}) + v(phi,vss) + {phi0} - nint(v(next,vss)))
-+ - 64*floor(({fc}*(time-{delay}) + v(phi,vss) + {phi0} - nint(v(next,vss)) + 32)/64))
+bdist dist vss v = (({fc}*(time-{delay}) + v(phi,vss) + {phi0} - v(threshold,vss))
++ - 64*floor(({fc}*(time-{delay}) + v(phi,vss) + {phi0} - v(threshold,vss) + 32)/64))
 
 * edge and output
 bedge edge vss v = 0.5*(1 + tanh(v(dist,vss)/{width}))

@@ -84,7 +84,7 @@ Reported figures from the same run, which gate nothing:
 | transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.809, +36.3 | 1.794, +37.2 | 1.820, +50.8 | loop, transistor check |
 | jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 73.6, 15.9, 4.6, 2.3, 2.1 | 70.2, 15.7, 7.2, 1.6, 3.6 | 72.6, 16.2, 3.4, 4.3, 1.9 | model |
 
-The loop bench runs two runs at each corner, because the whole transistor loop needs 6 to 7.5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs for 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) is longer than a working session, whose end stops it. Two runs were stopped with their sessions after about 1.7 µs of its 2.7 µs, with no slip and still settling (records to 1.5 µs), and it stays open (doc/notes/loop.md).
+The loop bench runs two runs at each corner, because the whole transistor loop needs 6 to 7.5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) is longer than a working session, whose end stops it. Two runs were stopped with their sessions after about 1.7 µs of its 2.7 µs, with no slip and still settling (records to 1.5 µs), and it stays open (doc/notes/loop.md).
 
 ![tuning curves at tt](doc/plots/tuning_tt.png)
 

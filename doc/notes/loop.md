@@ -6,7 +6,7 @@ The whole loop on transistors takes far longer than a corner may take in CI (see
 
 | run | oscillator and divider | other blocks | length | judged on |
 |---|---|---|---|---|
-| settling run | phase-domain models fitted at the corner (`spice/behavioural.spice`) | transistor pfd, cp, lpf, bias; modulator in co-simulation | 3.3 µs | lock from the phase record |
+| settling run | phase-domain models fitted at the corner (`spice/behavioural.spice`) | transistor pfd, cp, lpf, bias; modulator in co-simulation | until it has held lock 0.5 µs, at most 3.3 µs | lock from the phase record |
 | transistor check | transistors (`spice/vco.spice`, `cml_buf`, `spice/mmd.spice`, `retime_dff`) | transistors; modulator in co-simulation | 10 reference cycles from lock, first divider edge late | count and sign of the correction |
 | whole transistor run (`make loop-full`) | transistors | transistors | 2.7 µs | lock from the phase record |
 
@@ -45,7 +45,7 @@ The settling run's phase record, the lag of fdiv at each reference edge less the
 
 `phase_vco` integrates the frequency deviation from a fixed fc into a 1 nF capacitor, so its node holds the oscillator phase in cycles relative to fc·t. The deviation stays within a few cycles over a run, which keeps the integration and Newton tolerances far below 1 ps.
 
-`phase_mmd` holds the threshold of the next edge modulo 64 cycles. The edge is a tanh of the phase past that threshold. About 1 ns after each edge a windowed track-and-hold adds 16 + p to the rounded threshold, and about 1.5 ns after the edge a second one copies the sum back. Both round their input, so the small analog error of a held value never reaches the edge time. The retiming flops are XSPICE flip-flops (`phase_retime`).
+`phase_mmd` holds the threshold of the next edge modulo 64 cycles. The edge is a tanh of the phase past that threshold. About 1 ns after each edge a windowed track-and-hold adds 16 + p to the rounded threshold, and about 1.5 ns after the edge a second one copies the sum back. Both round their input, so the small analog error of a held value never reaches the edge time. Inside the second window the edge reads the moving held value itself, so that the falling edge, which the new threshold makes, is smooth in time; outside it reads the rounded value. The retiming flops are XSPICE flip-flops (`phase_retime`).
 
 In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every division count was exact and the edges stayed within 0.03 ps rms of the ideal times. With a 20 ps step limit the error at the output of the kit buffer was 0.33 ps rms, and a 10 ps RC on a 10 pF capacitor ahead of the buffer holds the rendered edge within 0.06 ps rms even with a 100 ps limit.
 
@@ -60,11 +60,11 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: `wrdata` with its default precision wrote two time points 10 fs apart as equal times, which the edge finder refuses. Fix: `set numdgt=15` before `wrdata`.
 - Cause: the bench printed its figures as `loop.NAME`, which signoff does not read (it adds the bench's name itself), and loop.locked was the settling run's alone. Fix: bare names, and loop.locked is 1 only when the settling run and both transistor checks show lock.
 - Cause: the divider delay of the fitted model moved the first settling-run edge 0.98 ns later than intended, and the run started with a 2.87 ns lag. Fix: the preset phase adds the divider delay back.
-- Cause: at the fast corner the settling run reached 1 ps only at 2.51 µs and held 0.19 µs of the 0.5 µs before its 2.7 µs stop, because the slow tail of the filter zero (391 kHz at fast) died away late. Fix: the settling run stops at 3.3 µs at every corner.
+- Cause: at the fast corner the settling run reached 1 ps only at 2.51 µs and held 0.19 µs of the 0.5 µs before its 2.7 µs stop, because the slow tail of the filter zero (391 kHz at fast) died away late. Fix: the settling run runs to 3.3 µs at every corner (now at most 3.3 µs: it stops once it has held lock, see CPU time).
 - Cause: a check run took about 20 CPU minutes, with 51,213 time points in 76 ns (1.5 ps on average against the 5 ps limit). ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck that holds an XSPICE device, and the modulator's co-simulation is one, so the oscillator's truncation error held every step to about half its length in a plain transistor deck. Fix: `set xtrtol=7` and KLU in the transistor deck, which halves its time points, and a single check run (see CPU time).
 - Cause: with the divider cells resized (wider TSPC evaluate devices, a weaker CML latch) the transistor deck's operating point failed at tt with the 1 Gohm shunt, after gmin and source stepping. Fix: 100 Mohm, as in the divider bench.
 - Cause: a settling run with a 50 ps step limit and `set xtrtol=7` ran in about half the CPU time, but its corrected phase error scattered by 4.4 ps rms from cycle to cycle against 0.77 ps, its windowed mean wandered by 3.4 ps over the last 0.8 µs, and it never settled to 1 ps at tt. Fix: the settling run keeps its 20 ps limit. At that limit trtol 7 holds the divider edges within 2.4 ps of trtol 1 (see CPU time).
-- Cause: with trtol 7 and KLU the tt settling run stopped at 1.7166 µs with "timestep too small" on `b.xdiv.bout`. The divider model's threshold moves through `nint()` while its track-and-hold slews, and the output source can step when the rounded threshold passes the phase. Fix: the settling run is back at trtol 1 and Sparse, with which every corner has run to its end. A divider model whose falling edge is a smooth function of time is still to be made.
+- Cause: with trtol 7 and KLU the tt settling run stopped at 1.7166 µs with "timestep too small" on `b.xdiv.bout`. The divider model's threshold moves through `nint()` while its track-and-hold slews, and the output source can step when the rounded threshold passes the phase. Fix: the settling run went back to trtol 1 and Sparse, with which every corner has run to its end. Later the threshold was made to follow the track-and-hold itself inside its update window and to be rounded only outside it, so the falling edge is a smooth function of time (over the first microsecond at tt the divider edges moved by 0.41 ps rms, 1.5 ps at most). The settling run stays at trtol 1.
 
 ## CPU time
 
@@ -136,33 +136,58 @@ Most of the settling run's points sit at its 20 ps limit. With trtol 7, over 20 
 
 A limit above 20 ps moves single divider edges by 10 to 25 ps, in a pattern that follows the modulator's word, and a tighter charge tolerance, which holds the step small through every cell's transition, costs as many points as the larger limit saves. trtol 7 with KLU at the 20 ps limit gave 22% fewer points and about 27% less CPU time. It locked at fast (`signoff sim`, settled at 2.50 µs against 2.51 µs, offset 1.3479 ns, step_error_pct 6.01), but in the fresh-clone run of commit 52bd3f7 the tt settling run stopped at 1.7166 µs with "timestep too small" on the divider model's output source, so the settling run is back at trtol 1 and Sparse (see Failures met).
 
+### Settling run stopped at lock
+
+Two changes cut the settling run further. Each step-control variant below ran the first microsecond of the tt settling deck of commit 58fa9b0 on one thread, seven at a time (load average 7 to 9, so the iteration counts compare better than the CPU times), and its fdiv lag at every reference edge was compared with the deck as it stood (trtol 1, Sparse, 20 ps).
+
+| settling deck, first 1 µs at tt | time points | iterations | CPU (s) | lag against 20 ps, rms / max (ps) |
+|---|---|---|---|---|
+| 20 ps limit (as it stood) | 75,125 | 227,240 | 991 | |
+| threshold smooth in its update window, 20 ps | 75,119 | 226,407 | 984 | 0.41 / 1.50 |
+| 50 ps | 57,519 | 195,064 | 881 | 0.75 / 1.87 |
+| 100 ps | 52,320 | 185,590 | 845 | 0.81 / 2.29 |
+| 50 ps, KLU | 57,408 | 194,952 | 850 | 0.79 / 2.55 |
+| 100 ps, KLU | 52,488 | 185,837 | 817 | 0.80 / 2.09 |
+| 100 ps, KLU, smooth threshold (as committed) | 51,921 | 183,815 | 688 | 0.81 / 2.26 |
+| the same with `set xtrtol=2` | 40,885 | 150,613 | 551 | 2.40 / 4.22 |
+| the same with `set xtrtol=3` | 34,369 | 131,629 | 451 | 5.73 / 9.52 |
+
+At trtol 1 the step limit moves the edges by little: a 100 ps limit stays within 2.3 ps of the 20 ps one, with 0.8 ps rms, and cycle to cycle the difference scatters by 1.06 ps rms, which the 16-cycle window of the lock judgement averages to about 0.3 ps. The 10 to 25 ps of the table above came with trtol 7. A larger step costs more Newton iterations a point (3.0 at 20 ps, 3.5 at 100 ps), so 31% fewer points are 19% fewer iterations. A looser trtol drifts by several ps within the first microsecond and was not taken.
+
+The run also stops once it has held lock. `benches/loop.py` drives ngspice in pipe mode: the transient pauses every 0.1 µs from 1.5 µs on (`stop when`, `resume`), writes its record, and the bench's own judgement (settled to 1 ps, held 0.5 µs, no slip) decides whether it goes on, up to 3.3 µs. An error, a stopped process or a time-out fails the bench as before. Since the settled time is the first cycle from which every 16-cycle mean stays within 1 ps of the mean over the rest of the record, a shorter record can move it: at slow it came out at 2.19 µs in a run that stopped at 2.7 µs, against 2.46 µs in a run to 3.3 µs.
+
 ### Whole transistor deck
 
 The whole transistor deck took 17.9 min per 100 ns before the fix (127 ns in 22.8 min CPU at a load average of 17). The check run after the fix gives about 11.5 min CPU per 100 ns once its operating point is found, which would be about 5 hours for 2.7 µs. The two whole runs below advanced 6.1 to 7.5 ns a minute on a shared machine, so 2.7 µs takes 6 to 7.5 hours of wall time. Its phase record at the looser tolerance has not been compared with one at trtol 1.
 
 ## Results
 
-Schematics, loop bench with a 3.3 µs settling run and the late check run, from `signoff sim signoff/achillea.toml loop --corner C` (tt, slow, fast). The divider cells are the resized ones (wider TSPC evaluate devices, a weaker CML latch), so the divider delay differs from earlier records.
+Schematics, loop bench with the settling run stopped at lock and the late check run, from `signoff sim signoff/achillea.toml loop --corner C --out build/work/loop_C` (tt, slow, fast, run side by side on the tree of this release), against the fresh-clone CI run of commit a26510f, whose settling runs went to 3.3 µs at trtol 1 with a 20 ps limit.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| fit_band | 8 | 12 | 5 |
-| fit_vlock_v | 0.7132 | 0.4701 | 0.5571 |
-| fit_kvco_mhz_v | 117.96 | 146.03 | 113.90 |
-| fit_divider_delay_ps | 905.9 | 1183.1 | 719.3 |
-| settle_locked | 1 | 1 | 1 |
-| slips | 0 | 0 | 0 |
-| initial_error_ns | 1.8867 | 1.8898 | 1.8847 |
-| crossings | 0 | 0 | 0 |
-| offset_ns | 1.3906 | 1.3362 | 1.3456 |
-| settled_ns | 1921.1 | 2461.1 | 2514.4 |
-| check_late_lag_ns | 1.8091 | 1.7935 | not finished |
-| check_late_charge_fc | 36.28 | 37.20 | not finished |
-| transistor_count_ok | 1 | 1 | not finished |
-| transistor_correction_ok | 1 | 1 | not finished |
-| locked | 1 | 1 | not printed |
+| figure | tt | slow | fast | tt, a26510f | slow, a26510f | fast, a26510f |
+|---|---|---|---|---|---|---|
+| fit_band | 8 | 12 | 5 | 8 | 12 | 5 |
+| fit_vlock_v | 0.7132 | 0.4701 | 0.5571 | 0.7132 | 0.4701 | 0.5571 |
+| fit_kvco_mhz_v | 117.96 | 146.03 | 113.90 | 117.96 | 146.03 | 113.90 |
+| fit_divider_delay_ps | 905.9 | 1183.1 | 719.3 | 905.9 | 1183.1 | 719.3 |
+| settle_locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| slips | 0 | 0 | 0 | 0 | 0 | 0 |
+| initial_error_ns | 1.8866 | 1.8902 | 1.8848 | 1.8867 | 1.8898 | 1.8847 |
+| crossings | 0 | 0 | 0 | 0 | 0 | 0 |
+| offset_ns | 1.3885 | 1.3328 | 1.3460 | 1.3906 | 1.3362 | 1.3456 |
+| settled_ns | 1934.4 | 2187.8 | 2521.1 | 1921.1 | 2461.1 | 2514.4 |
+| settling run stopped at (µs) | 2.5 | 2.7 | 3.1 | 3.3 | 3.3 | 3.3 |
+| check_late_lag_ns | 1.8091 | 1.7935 | 1.8195 | 1.8091 | 1.7935 | 1.8195 |
+| check_late_charge_fc | 36.28 | 37.20 | 50.84 | 36.28 | 37.20 | 50.84 |
+| transistor_count_ok, transistor_correction_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| step_error_pct | 8.70 | 6.37 | 6.36 | 8.42 | 5.87 | 6.47 |
+| settling run: time points | 131,291 | 131,440 | 168,817 | 248,106 | 231,887 | 264,191 |
+| settling run: iterations | 464,886 | 467,792 | 594,656 | 751,412 | 719,125 | 801,295 |
+| settling run: CPU (s) | 1,711 | 1,697 | 2,229 | 2,838 | 2,786 | 3,049 |
+| whole bench: CPU (min) | 48.8 | 43.0 | 58.0 | not counted | not counted | not counted |
 
-The fast bench ran with one worker and met signoff's 60 minute limit 54 ns into its check run, so its check figures and loop.locked were not printed. Its settling-run figures were read from the run's record with the bench's own judge (vdd 1.26 V). The bench's limit is now 90 minutes. With these cells slow settles at 2.46 µs as well, so a 2.7 µs stop would fail at slow and fast alike. Every corner held at least 0.78 µs of the 3.3 µs run.
+The three benches ran together with up to nine ngspice processes on eight cores, and the CI run with its whole job, so CPU times are inflated by sharing in both. The settling runs took 35% fewer iterations than in the CI run (38, 35 and 26% at tt, slow and fast). The check run and the fit are the same decks, and their figures agree to the last digit.
 
 The lock plot (`doc/plots/lock_tt.png`) is from the settling run of the tt column.
 

@@ -28,7 +28,7 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit a26510f, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). The design is the same in the commit that carries this table. Every figure is from the schematic netlists, or from the model fitted to schematic block runs at the corner (bandwidth, margin, jitter, fractional spurs, spur location, offset margin, model agreement), since no block is drawn yet. Rows still open stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit fd90a4a, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). The design and benches are the same in the commit that carries this table. Every figure is from the schematic netlists, or from the model fitted to schematic block runs at the corner (bandwidth, margin, jitter, fractional spurs, spur location, offset margin, model agreement), since no block is drawn yet. Rows still open stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -59,8 +59,8 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit a2651
 | lock_tt | at least 1 |  | 1 |  |  | met on the schematic |
 | lock | at least 1 |  | 1 | 1 | 1 | met on the schematic |
 | no_crossing | at most 0 |  | 0 | 0 | 0 | met on the schematic |
-| static_offset | no limit | ns | 1.391 | 1.336 | 1.346 | measured on the schematic (stretch) |
-| model_agreement | at most 20 | % | 8.42 | 5.87 | 6.47 | met on the schematic |
+| static_offset | no limit | ns | 1.389 | 1.333 | 1.346 | measured on the schematic (stretch) |
+| model_agreement | at most 20 | % | 8.7 | 6.37 | 6.36 | met on the schematic |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  |  |  |  | not measured |
@@ -80,7 +80,7 @@ Reported figures from the same run, which gate nothing:
 | band that holds 4.0532 GHz | 8 | 12 | 5 | loop, oscillator fit |
 | pump current, slope at lock (µA) | 99.1 | 85.4 | 115.5 | model |
 | divider delay, drive edge to fdiv (ps) | 788 | 1067 | 599 | divider |
-| loop settled to 1 ps at (µs) | 1.92 | 2.46 | 2.51 | loop, settling run |
+| loop settled to 1 ps at (µs), settling run stopped at (µs) | 1.93, 2.5 | 2.19, 2.7 | 2.52, 3.1 | loop, settling run |
 | transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.809, +36.3 | 1.794, +37.2 | 1.820, +50.8 | loop, transistor check |
 | jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 73.6, 15.9, 4.6, 2.3, 2.1 | 70.2, 15.7, 7.2, 1.6, 3.6 | 72.6, 16.2, 3.4, 4.3, 1.9 | model |
 
@@ -105,6 +105,8 @@ The tests build everything from source (netlists, modulator models), run pytest,
 ```
 make check
 ```
+
+`.ci/run` installs what the tests need and runs `make check`, then prints its wall time and CPU time. The records and the CPU budget are in doc/notes/ci.md.
 
 `make loop-full` runs the whole loop on transistors at tt for 2.7 µs, 6 to 7.5 hours on one thread, and is not part of CI. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs.
 

@@ -187,7 +187,7 @@ Schematics, loop bench with the settling run stopped at lock and the late check 
 | settling run: CPU (s) | 1,711 | 1,697 | 2,229 | 2,838 | 2,786 | 3,049 |
 | whole bench: CPU (min) | 48.8 | 43.0 | 58.0 | not counted | not counted | not counted |
 
-The three benches ran together with up to nine ngspice processes on eight cores, and the CI run with its whole job, so CPU times are inflated by sharing in both. The settling runs took 35% fewer iterations than in the CI run (38, 35 and 26% at tt, slow and fast). The check run and the fit are the same decks, and their figures agree to the last digit.
+The three benches ran together with up to nine ngspice processes on eight cores, and the CI run with its whole job, so CPU times are inflated by sharing in both. The settling runs took 35% fewer iterations than in the CI run (38, 35 and 26% at tt, slow and fast). The check run and the fit are the same decks, and their figures agree to the last digit. The fresh-clone CI run of commit fd90a4a gave every loop figure of the first three columns again to its last digit, with the settling runs stopped at the same times.
 
 The lock plot (`doc/plots/lock_tt.png`) is from the settling run of the tt column.
 

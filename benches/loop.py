@@ -29,7 +29,7 @@ SETTLE_STOP = 3.3e-6
 # the settling run is judged from here on, and stops once it holds lock
 SETTLE_FIRST_LOOK = 1.5e-6
 SETTLE_LOOK_EVERY = 0.1e-6
-# edges within 2.3 ps of a 20 ps limit over the first microsecond at tt, with 18% fewer iterations
+# edges within 2.3 ps of a 20 ps limit over the first microsecond at tt, with 19% fewer iterations
 SETTLE_TMAX = "100p"
 WHOLE_STOP = 2.7e-6
 WHOLE_PAUSE = 0.25e-6

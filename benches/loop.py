@@ -41,6 +41,8 @@ EARLIEST_REF = 1.2e-9
 FULL_FOLDER = "build/loop_full"
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 BANDS = 16
+FIT_STEP = "5p"
+FIT_STEP_FINE = "2.5p"
 
 SPICE_FILES = ["spice/behavioural.spice", "spice/mash.spice", "spice/coil.spice",
                "spice/vco.spice", "spice/mmd.spice"]
@@ -204,10 +206,10 @@ def band_nodes(band):
     return {f"b{bit}": "bandn" if (band >> bit) & 1 else "bandsrc" for bit in range(4)}
 
 
-def oscillator(runner, band, control):
-    values = {"vc": control, **band_nodes(band)}
-    name = f"vco_b{band}_{control:.2f}".replace(".", "p")
-    _, log = runner.run(name, "loop_vco.sp", values, timeout=900)
+def oscillator_at(runner, band, control, step):
+    values = {"vc": control, "step": step, **band_nodes(band)}
+    name = f"vco_b{band}_{control:.2f}_{step}".replace(".", "p")
+    _, log = runner.run(name, "loop_vco.sp", values, timeout=1800)
     found = re.findall(r"^oscillator_hz\s+(\S+)", log, re.M)
     if len(found) != 1:
         raise BenchError(f"{name}: no frequency printed")
@@ -215,6 +217,13 @@ def oscillator(runner, band, control):
     if not 3e9 < frequency < 5.5e9:
         raise BenchError(f"{name}: {frequency:.4g} Hz is outside any band")
     return frequency
+
+
+def oscillator(runner, band, control):
+    # trap reads low by (omega h)^2/12, about 5.5 MHz at 5 ps, so h and h/2 are extrapolated
+    coarse = oscillator_at(runner, band, control, FIT_STEP)
+    fine = oscillator_at(runner, band, control, FIT_STEP_FINE)
+    return fine + (fine - coarse) / 3
 
 
 def fit_oscillator(runner):
@@ -358,11 +367,31 @@ def settled_and_held(record, vdd):
         return False
 
 
-def settle(runner, fit, delay):
+def settle_values(fit, delay):
     values = {key: f"{fit[key]:.9g}" for key in ("f0", "k1", "k2", "v0", "vlock")}
     first = REF_START + REF_CHAIN + SETTLE_LAG
     values.update(divdelay=f"{delay:.4g}", tfirst=f"{first:.6g}")
-    folder = runner.place("settle", "loop_settle.sp", values)
+    return values
+
+
+def settle_first_cycle(runner, fit, delay):
+    # reference chain delay and first lag of the settling run, for the whole run's start
+    folder = runner.place("settle_first", "loop_settle.sp", settle_values(fit, delay))
+    stop = REF_START + REF_CHAIN + SETTLE_LAG + 1e-9
+    simulate_until(folder, "settle_first", [], stop, SETTLE_TMAX, "first.txt", "v(ref) v(fdiv)",
+                   lambda record: False, timeout=1800)
+    data = read_wrdata(folder / "first.txt")
+    vdd = float(runner.settings["SIGNOFF_VDD"])
+    ref = regular(edges(data, "v(ref)", vdd), REF_START)
+    fdiv = edges(data, "v(fdiv)", vdd)
+    fdiv = fdiv[fdiv > REF_START]
+    if ref.size < 1 or fdiv.size < 1:
+        raise BenchError("settle_first: no reference or divider edge in the first cycle")
+    return ref[0] - REF_START, fdiv[0] - ref[0]
+
+
+def settle(runner, fit, delay):
+    folder = runner.place("settle", "loop_settle.sp", settle_values(fit, delay))
     vdd = float(runner.settings["SIGNOFF_VDD"])
     looks = np.arange(SETTLE_FIRST_LOOK, SETTLE_STOP, SETTLE_LOOK_EVERY)
     simulate_until(folder, "settle", looks, SETTLE_STOP, SETTLE_TMAX, "settle.txt", "v(ref) v(fdiv) v(vctrl)",
@@ -373,7 +402,11 @@ def settle(runner, fit, delay):
 
 def whole(runner, fit, start_state):
     save = "v(ref) v(fdiv) v(vctrl)"
-    start = start_state["first"] - SETTLE_LAG - REF_CHAIN
+    # the settling run's first lag, so that both records start from the same error
+    chain, lag = settle_first_cycle(runner, fit, start_state["delay"])
+    say(f"whole_start_lag_ns = {lag * 1e9:.4f}")
+    say(f"whole_reference_chain_ps = {chain * 1e12:.1f}")
+    start = start_state["first"] - lag - chain
     values = transistor_values(fit, start, WHOLE_STOP, save, "whole.txt", start_state)
     # The record is rewritten at each pause, so a run stopped early still shows how far it got.
     pauses = np.arange(1, round(WHOLE_STOP / WHOLE_PAUSE)) * WHOLE_PAUSE

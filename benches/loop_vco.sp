@@ -33,7 +33,7 @@ coutn outbn 0 15f
 ikick outp outn pulse(0 5m 0 20p 20p 100p 1)
 
 .control
-tran 5p 6n 0 5p
+tran @step@ 6n 0 @step@
 let ta = -1
 let tb = -1
 meas tran ta when v(outp)=v(outn) rise=1 td=3n

@@ -29,6 +29,9 @@ SETTLE_STOP = 3.3e-6
 # the settling run is judged from here on, and stops once it holds lock
 SETTLE_FIRST_LOOK = 1.5e-6
 SETTLE_LOOK_EVERY = 0.1e-6
+# the pfd's start state is read from a first record written before the first reference edge
+PFD_LOOK = 0.5e-9
+PFD_FLOPS = {"up": "v(xpfd.qup)", "down": "v(xpfd.qdn)"}
 # edges within 2.3 ps of a 20 ps limit over the first microsecond at tt, with 19% fewer iterations
 SETTLE_TMAX = "100p"
 WHOLE_STOP = 2.7e-6
@@ -43,6 +46,8 @@ WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 BANDS = 16
 FIT_STEP = "5p"
 FIT_STEP_FINE = "2.5p"
+# how far a lock voltage may lie outside the fitted 0.45 to 0.75 V when no band holds it inside
+FIT_REACH = 0.03
 
 SPICE_FILES = ["spice/behavioural.spice", "spice/mash.spice", "spice/coil.spice",
                "spice/vco.spice", "spice/mmd.spice"]
@@ -102,9 +107,10 @@ class Runner:
         self.header = Path(settings["SIGNOFF_HEADER"]).read_text()
         self.cells = Path(settings["SIGNOFF_NETLIST"]).read_text()
         self.spice = "\n".join(spice_text(path) for path in SPICE_FILES)
+        self.benches = ROOT / "benches"
 
     def deck(self, template, values):
-        text = (ROOT / "benches" / template).read_text()
+        text = (self.benches / template).read_text()
         for key, value in values.items():
             text = text.replace(f"@{key}@", str(value))
         left = re.findall(r"@\w+@", text)
@@ -235,6 +241,7 @@ def fit_oscillator(runner):
     position = (low**-2 - F_VCO**-2) / (low**-2 - high**-2) * (BANDS - 1)
     band = int(np.clip(np.round(position), 0, BANDS - 1))
     controls = np.array([0.45, 0.6, 0.75])
+    tried = {}
     for _ in range(3):
         points = np.array(parallel([lambda v=v: oscillator(runner, band, v) for v in controls]))
         k2, k1, f0 = np.polyfit(controls - 0.6, points, 2)
@@ -245,13 +252,26 @@ def fit_oscillator(runner):
         if roots.size == 0:
             raise BenchError(f"band {band}: no control voltage gives the target")
         lock = roots[np.argmin(np.abs(roots - 0.6))]
+        tried[band] = {"band": band, "f0": f0, "k1": k1, "k2": k2, "v0": 0.6, "vlock": lock,
+                       "kvco": k1 + 2 * k2 * (lock - 0.6), "points": points}
         if 0.45 <= lock <= 0.75:
-            return {"band": band, "f0": f0, "k1": k1, "k2": k2, "v0": 0.6, "vlock": lock,
-                    "kvco": k1 + 2 * k2 * (lock - 0.6), "points": points}
-        band += 1 if lock > 0.75 else -1
+            return tried[band]
+        step = 1 if lock > 0.75 else -1
+        if band + step in tried:
+            # the target falls between this band's window and the last one's, so the band
+            # whose lock voltage lies nearer its window is taken, a little outside the fit
+            nearest = min(tried.values(), key=lambda fit: window_distance(fit["vlock"]))
+            if window_distance(nearest["vlock"]) <= FIT_REACH:
+                return nearest
+            break
+        band += step
         if not 0 <= band < BANDS:
             break
     raise BenchError(f"no band locks within 0.45 to 0.75 V (last try {lock:.3f} V)")
+
+
+def window_distance(control):
+    return max(0.45 - control, control - 0.75, 0.0)
 
 
 def edges(data, name, vdd):
@@ -390,13 +410,35 @@ def settle_first_cycle(runner, fit, delay):
     return ref[0] - REF_START, fdiv[0] - ref[0]
 
 
-def settle(runner, fit, delay):
+def pfd_clear(record, vdd):
+    # a flop left set pairs the first reference edge with the wrong divider edge
+    data = read_wrdata(record)
+    for flop, column in PFD_FLOPS.items():
+        if column not in data:
+            raise BenchError(f"settling run: no column {column} in the record")
+        if data[column][0] > vdd / 2:
+            raise BenchError(f"settling run: the pfd's {flop} flop is set at the start "
+                             f"({column} = {data[column][0]:.3f} V at {data['time'][0] * 1e9:.2f} ns)")
+
+
+def settle(runner, fit, delay, stop=SETTLE_STOP):
     folder = runner.place("settle", "loop_settle.sp", settle_values(fit, delay))
     vdd = float(runner.settings["SIGNOFF_VDD"])
-    looks = np.arange(SETTLE_FIRST_LOOK, SETTLE_STOP, SETTLE_LOOK_EVERY)
-    simulate_until(folder, "settle", looks, SETTLE_STOP, SETTLE_TMAX, "settle.txt", "v(ref) v(fdiv) v(vctrl)",
-                   lambda record: settled_and_held(record, vdd),
-                   timeout=3 * 3600)
+    looks = np.concatenate(([PFD_LOOK], np.arange(SETTLE_FIRST_LOOK, stop, SETTLE_LOOK_EVERY)))
+    columns = " ".join(["v(ref) v(fdiv) v(vctrl)", *PFD_FLOPS.values()])
+
+    started = False
+
+    def done(record):
+        nonlocal started
+        if not started:
+            pfd_clear(record, vdd)
+            started = True
+            return False
+        return settled_and_held(record, vdd)
+
+    simulate_until(folder, "settle", looks, stop, SETTLE_TMAX, "settle.txt", columns, done, timeout=3 * 3600)
+    pfd_clear(folder / "settle.txt", vdd)
     return folder / "settle.txt", REF_START
 
 

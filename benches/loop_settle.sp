@@ -40,11 +40,16 @@ xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 .ic v(phi)=0 v(xdiv.next)=0 v(xdiv.sum)=0 v(up)=0 v(dn)=0
 + v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock}
 
+* pfd flops clear
+* a kit flop's slave latch (net5 follows q, net2 is its complement) can rest set at the
+* operating point whatever up and dn are given, so the latch itself is preset
+.ic v(xpfd.x1.net5)=0 v(xpfd.x1.net2)={vdd} v(xpfd.x2.net5)=0 v(xpfd.x2.net2)={vdd}
+
 .options klu
 
 * the transient is started and paused from benches/loop.py through ngspice's pipe mode
 .control
-save v(ref) v(fdiv) v(vctrl) v(up) v(dn)
+save v(ref) v(fdiv) v(vctrl) v(up) v(dn) v(xpfd.qup) v(xpfd.qdn)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -402,6 +402,8 @@ def main():
         "from .noise and simulated sensitivities)")
     for name, value in figures(parameters).items():
         say(f"{name} = {value:.4g}")
+        if name == "jitter_ps":
+            say("jitter_ps takes the reference as noiseless: its own phase noise adds to it through N |H|")
 
 
 if __name__ == "__main__":

@@ -46,13 +46,33 @@ let runs = 50
 let band_code = vector(runs)
 let control_v = vector(runs)
 let freq_ghz = vector(runs)
+let fine_ghz = vector(runs)
 let swing_v = vector(runs)
 let buffer_v = vector(runs)
 let supply_ma = vector(runs)
 
-* 16 bands at 0.3, 0.6 and 0.9 V, then band 8 at 0.55 and 0.65 V
-let k = 0
-while k < runs
+* runs repeated at 2.5 ps: bands 0, 8 and 15 at 0.3 and 0.9 V, and the two gain points
+let fine_run = vector(8)
+let fine_run[0] = 0
+let fine_run[1] = 2
+let fine_run[2] = 24
+let fine_run[3] = 26
+let fine_run[4] = 45
+let fine_run[5] = 47
+let fine_run[6] = 48
+let fine_run[7] = 49
+let total = runs + 8
+
+* 16 bands at 0.3, 0.6 and 0.9 V, then band 8 at 0.55 and 0.65 V, at a 5 ps limit, then the repeats
+let j = 0
+while j < total
+  if j < runs
+    let k = j
+    let step = 5e-12
+  else
+    let k = fine_run[j - runs]
+    let step = 2.5e-12
+  end
   if k < 48
     let code = floor(k/3)
     let setting = 0.3 + 0.3*(k % 3)
@@ -70,7 +90,7 @@ while k < runs
   alterparam b3 = $&bit3
   alterparam vc = $&setting
   reset
-  tran 5p 5n
+  tran $&step 5n
 
   * eight periods once the kick has settled
   let ta = -1
@@ -91,16 +111,20 @@ while k < runs
     echo "Error: band $&code at $&setting V gave no clean oscillation"
     quit 1
   end
-  let band_code[k] = code
-  let control_v[k] = setting
   let fnow = 8/(tb - ta)/1e9
-  let freq_ghz[k] = fnow
-  let swing_v[k] = tank_peak
-  let buffer_v[k] = buffer_peak
-  let supply_ma[k] = isup*1e3
-  echo "band $&code vctrl $&setting f_ghz $&fnow swing_v $&tank_peak"
+  if j < runs
+    let band_code[k] = code
+    let control_v[k] = setting
+    let freq_ghz[k] = fnow
+    let swing_v[k] = tank_peak
+    let buffer_v[k] = buffer_peak
+    let supply_ma[k] = isup*1e3
+  else
+    let fine_ghz[k] = fnow
+  end
+  echo "band $&code vctrl $&setting step $&step f_ghz $&fnow swing_v $&tank_peak"
   destroy $curplot
-  let k = k + 1
+  let j = j + 1
 end
 
 * tuning table for the plot
@@ -113,20 +137,40 @@ let f_ghz = const.freq_ghz
 let swing_diff = const.swing_v
 wrdata vco_tuning.txt band vctrl f_ghz swing_diff
 
-* range and overlap
+* range, overlap and gain
+* trap reads the frequency low by about (omega h)^2/12, 3 to 6 MHz here, so each repeated run
+* is extrapolated to f(h/2) + (f(h/2) - f(h))/3; the other bands at 0.3 and 0.9 V take that
+* correction from a quadratic in the band code through bands 0, 8 and 15
 let freq_ghz = const.freq_ghz
-let fmin = freq_ghz[0]
-let fmax = freq_ghz[47]
+let fine_ghz = const.fine_ghz
+let f_ghz = freq_ghz
+let offset = 0
+while offset < 3
+  let c0 = (fine_ghz[offset] - freq_ghz[offset])*4/3
+  let c8 = (fine_ghz[24 + offset] - freq_ghz[24 + offset])*4/3
+  let c15 = (fine_ghz[45 + offset] - freq_ghz[45 + offset])*4/3
+  let b = 0
+  while b < 16
+    let shift = c0*(b - 8)*(b - 15)/120 - c8*b*(b - 15)/56 + c15*b*(b - 8)/105
+    let f_ghz[3*b + offset] = freq_ghz[3*b + offset] + shift
+    let b = b + 1
+  end
+  let offset = offset + 2
+end
+let f_ghz[48] = fine_ghz[48] + (fine_ghz[48] - freq_ghz[48])/3
+let f_ghz[49] = fine_ghz[49] + (fine_ghz[49] - freq_ghz[49])/3
+let fmin = f_ghz[0]
+let fmax = f_ghz[47]
 let overlap = 1e9
 let b = 0
 while b < 15
-  let gap = (freq_ghz[3*b + 2] - freq_ghz[3*b + 3])*1e3
+  let gap = (f_ghz[3*b + 2] - f_ghz[3*b + 3])*1e3
   if gap < overlap
     let overlap = gap
   end
   let b = b + 1
 end
-let kvco = (freq_ghz[49] - freq_ghz[48])*1e3/0.1
+let kvco = (f_ghz[49] - f_ghz[48])*1e3/0.1
 let tail = const.supply_ma[47]
 let swing_min = vecmin(const.swing_v)
 let buffer_min = vecmin(const.buffer_v)

@@ -4,6 +4,7 @@ import sys
 from .mash import MODULUS
 from .parameters import load
 from .report import SOURCES, summary
+from .spur import PROMINENCE_DB
 
 
 def arguments(argv):
@@ -33,13 +34,21 @@ def main(argv=None):
           f"= {ratio:.6f}, output {ratio * options.fref / 1e9:.5f} GHz")
     print(f"bandwidth_mhz = {result['bandwidth_hz'] / 1e6:.3f}")
     print(f"phase_margin_deg = {result['margin_deg']:.1f}")
-    print(f"jitter_ps = {result['jitter_s'] * 1e12:.3f} (estimate from .noise and simulated sensitivities)")
+    print(f"jitter_ps = {result['jitter_s'] * 1e12:.3f} (estimate from .noise and simulated sensitivities, "
+          "reference taken as noiseless)")
     for name in SOURCES:
         print(f"  {name}_pct = {100 * result['shares'][name]:.1f}")
     print(f"offset_margin_ps = {result['margin_s'] * 1e12:.0f}")
     for label, found in (("spur", result["spurs"]), ("spur_without_offset", result["spurs_without_offset"])):
         for frequency, level in found:
             print(f"{label} {frequency / 1e6:.4f} MHz {level:.1f} dBc")
+    spur = result["located_without_offset"]
+    if spur is not None:
+        print(f"spur_location {spur.frequency_hz / 1e6:.4f} MHz, {spur.error_pct:.2f}% off X f_ref / 2^15, "
+              f"{spur.prominence_db:.1f} dB above its neighbours, {spur.level_dbc:.1f} dBc")
+    elif options.fraction:
+        print(f"spur_location: no line of the folded error without the offset stands {PROMINENCE_DB:g} dB "
+              "above its neighbours")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from .mash import MODULUS, phase_error
 from .noise import jitter
 from .parameters import check_parameters
 from .pump import ChargeCurve
-from .spur import PERIODS, expected_location, folded_spur, spurs
+from .spur import PERIODS, PROMINENCE_DB, folded_error, folded_spur, line_levels, located_spur, spurs
 
 F_REF = 150e6
 MEASURED_REF = 150e6
@@ -52,7 +52,11 @@ def summary(parameters, f_ref, integer, fraction, count=5):
     found, path = spurs(loop, bleed, integer, fraction, f_ref, count=count)
     seconds, shares, duty = jitter(parameters, loop, integer, fraction, effective=path)
     plain, plain_path = spurs(loop, without, integer, fraction, f_ref, count=count)
-    return {"folded_without_offset": folded_spur(loop, plain_path, f_ref), "loop": loop, "bandwidth_hz": loop.bandwidth(), "margin_deg": loop.phase_margin(),
+    levels = line_levels(loop, folded_error(plain_path), f_ref)
+    located = located_spur(levels, fraction, f_ref) if fraction else None
+    return {"folded_without_offset": folded_spur(loop, plain_path, f_ref),
+            "located_without_offset": located, "loop": loop, "bandwidth_hz": loop.bandwidth(),
+            "margin_deg": loop.phase_margin(),
             "crossover_hz": loop.crossover(), "jitter_s": seconds, "shares": shares, "duty": duty,
             "spurs": found, "spurs_without_offset": plain, "bleed_a": bleed_current,
             "lock_lag_s": path.lag, "margin_s": offset_margin(bleed, integer, fraction, f_ref)}
@@ -73,18 +77,27 @@ def figures(parameters, f_ref=F_REF, integer=INTEGER):
     result["up_duty_pct"] = 100 * main["duty"]["up"]
     result["reset_duty_pct"] = 100 * main["duty"]["reset"]
 
-    errors = []
+    located = {}
     for word, found in words.items():
         result[f"frac_spur_{word}_dbc"] = found["spurs"][0][1]
         result[f"frac_spur_{word}_mhz"] = found["spurs"][0][0] / 1e6
         if word == 150:
             result["frac_spur_150_nooffset_dbc"] = found["spurs_without_offset"][0][1]
         result[f"spur_{word}_nooffset_mhz"] = found["spurs_without_offset"][0][0] / 1e6
-        location = found["folded_without_offset"][0]
-        result[f"folded_spur_{word}_nooffset_mhz"] = location / 1e6
-        expected = expected_location(word, f_ref)
-        errors.append(100 * abs(location - expected) / expected)
-    result["spur_location_error_pct"] = max(errors)
+        result[f"folded_spur_{word}_nooffset_mhz"] = found["folded_without_offset"][0] / 1e6
+        spur = found["located_without_offset"]
+        if spur is None:
+            raise ValueError(f"spur_location: at X = {word} no line of the folded part without the offset "
+                             f"stands {PROMINENCE_DB:g} dB above its neighbours")
+        located[word] = spur
+
+    # the row's figure, then each word's spur beside it
+    result["spur_location_error_pct"] = max(spur.error_pct for spur in located.values())
+    for word, spur in located.items():
+        result[f"spur_{word}_location_error_pct"] = spur.error_pct
+        result[f"spur_{word}_location_mhz"] = spur.frequency_hz / 1e6
+        result[f"spur_{word}_prominence_db"] = spur.prominence_db
+        result[f"spur_{word}_level_dbc"] = spur.level_dbc
     result["lock_lag_ns"] = main["lock_lag_s"] * 1e9
     result["charge_fit_rms_fc"] = main["loop"].curve.residual_rms * 1e15
     result["charge_fit_nooffset_rms_fc"] = charge_curves(parameters, f_ref)[1].residual_rms * 1e15

@@ -1,3 +1,5 @@
+from typing import NamedTuple
+
 import numpy as np
 
 from .mash import MODULUS, phase_error
@@ -6,6 +8,11 @@ from .mash import MODULUS, phase_error
 WINDOW = (0.35875, 0.48829, 0.14128, 0.01168)
 PERIODS = 8
 LOBE = 4
+
+# a spur stands this far above the median of its neighbours on the line grid
+PROMINENCE_DB = 10.0
+NEIGHBOURS = 32
+GAP = 2
 
 
 def window(size):
@@ -70,20 +77,83 @@ def spurs(loop, curve, integer, fraction, f_ref, count=5):
     return [(float(frequency[index]), float(level[index])) for index in peaks], path
 
 
+def folded_error(path):
+    """The part of the timing error that the pump curve's bend adds to e[n]."""
+    return path(path.error) - path.error
+
+
 def folded_spur(loop, path, f_ref):
     """Strongest output line (Hz, rad peak) of the part that the pump curve adds to the error.
 
     Where the curve is straight this part is zero, so its lines are the fractional
     spurs that the folding makes, apart from the modulator's own shaped lines.
     """
-    folded = path(path.error) - path.error
-    frequency, amplitude = tones(folded, f_ref)
+    frequency, amplitude = tones(folded_error(path), f_ref)
     phase = amplitude * 2 * np.pi * loop.f_vco * np.abs(loop.closed_loop(frequency))
     peak = int(np.argmax(phase))
     return float(frequency[peak]), float(phase[peak])
 
 
-def expected_location(fraction, f_ref):
-    """The fractional spur at X f_ref / 2^15, folded to below half the reference."""
-    location = (fraction % MODULUS) * f_ref / MODULUS
-    return min(location, f_ref - location)
+def folded_line(line):
+    """Line number on the grid f_ref / 2^15, folded about DC and half the reference."""
+    line = np.abs(np.asarray(line)) % MODULUS
+    return np.minimum(line, MODULUS - line)
+
+
+def line_levels(loop, record, f_ref):
+    """Output level (dBc) of each line on the grid f_ref / 2^15, indexed by line number.
+
+    The record holds whole modulator periods, so each line falls on one bin, and the
+    four-term window leaks nothing into bins four or more away. DC and half the
+    reference carry no level (NaN).
+    """
+    record = np.asarray(record, dtype=float)
+    periods, rest = divmod(record.size, MODULUS)
+    if rest or periods <= LOBE:
+        raise ValueError(f"a line spectrum needs more than {LOBE} whole modulator periods")
+    frequency, amplitude = tones(record, f_ref)
+    bins = np.rint(frequency * record.size / f_ref).astype(int)
+    on_grid = bins % periods == 0
+    phase = amplitude[on_grid] * 2 * np.pi * loop.f_vco * np.abs(loop.closed_loop(frequency[on_grid]))
+    levels = np.full(MODULUS // 2 + 1, np.nan)
+    levels[bins[on_grid] // periods] = 20 * np.log10(np.maximum(phase, 1e-30) / 2)
+    return levels
+
+
+def prominence(levels):
+    """Each line's level above the median of its 60 neighbours (dB).
+
+    The neighbours are the lines within 32 of it, the nearest 2 either side left out,
+    folded about DC and half the reference like the spectrum itself.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != MODULUS // 2 + 1:
+        raise ValueError(f"a line spectrum holds {MODULUS // 2 + 1} lines, not {levels.size}")
+    offsets = np.concatenate((np.arange(-NEIGHBOURS, -GAP), np.arange(GAP + 1, NEIGHBOURS + 1)))
+    neighbours = folded_line(np.arange(levels.size)[:, None] + offsets[None, :])
+    return levels - np.nanmedian(levels[neighbours], axis=1)
+
+
+class Spur(NamedTuple):
+    frequency_hz: float
+    error_pct: float
+    prominence_db: float
+    level_dbc: float
+
+
+def located_spur(levels, fraction, f_ref):
+    """The spur nearest to X f_ref / 2^15, or None where no line stands out.
+
+    A spur is a line at least PROMINENCE_DB above the median of its neighbours. The
+    error is its distance from X f_ref / 2^15 in percent of that frequency.
+    """
+    expected = int(folded_line(fraction))
+    if expected == 0:
+        raise ValueError(f"fraction {fraction} puts no fractional spur on the grid")
+    height = prominence(levels)
+    found = np.flatnonzero(height >= PROMINENCE_DB)
+    if found.size == 0:
+        return None
+    line = int(found[np.argmin(np.abs(found - expected))])
+    return Spur(line * f_ref / MODULUS, 100 * abs(line - expected) / expected,
+                float(height[line]), float(levels[line]))

@@ -2,17 +2,17 @@
 
 ## Design
 
-The filter is a third-order passive network of rppd and cap_cmim between the pump output `in` and the oscillator control `vctrl`. R1 in series with C1 sets the zero, C2 on `in` the second pole, and R3 with C3 the third pole. R1 has the width of the bias cell's reference resistor (1 µm), so the product of pump current and R1 tracks over process and temperature. C1 is an array of 40 unit capacitors.
+The filter is a third-order passive network of rppd and cap_cmim between the pump output `in` and the oscillator control `vctrl`. R1 in series with C1 sets the zero, C2 on `in` the second pole, and R3 with C3 the third pole. R1 has the width of the bias cell's reference resistor (1 µm), so the product of pump current and R1 tracks over process and temperature. C1 is an array of 41 unit capacitors.
 
 | element | value | device |
 |---|---|---|
 | R1 (`in` to `zero`) | 13.6 kΩ | rppd w = 1 µm, l = 52.35 µm |
-| C1 (`zero` to vss) | 37.5 pF | cap_cmim 24.95 × 24.95 µm, m = 40 |
-| C2 (`in` to vss) | 1.5 pF | cap_cmim 31.57 × 31.57 µm |
-| R3 (`in` to `vctrl`) | 4.72 kΩ | rppd w = 1 µm, l = 17.98 µm |
-| C3 (`vctrl` to vss) | 1.5 pF | cap_cmim 31.57 × 31.57 µm |
+| C1 (`zero` to vss) | 38.4 pF | cap_cmim 24.95 × 24.95 µm, m = 41 |
+| C2 (`in` to vss) | 1.0 pF | cap_cmim 25.77 × 25.77 µm |
+| R3 (`in` to `vctrl`) | 9.0 kΩ | rppd w = 1 µm, l = 34.54 µm |
+| C3 (`vctrl` to vss) | 0.25 pF | cap_cmim 12.86 × 12.86 µm |
 
-The cap_cmim area is 26,900 µm². R3 puts the R3 C3 corner at 15 MHz with C3, its 50 fF wire load and the oscillator's control input. The varactors of vco_core load `vctrl` with 0.84, 0.71 and 0.47 pF at 0.3, 0.6 and 0.9 V (small signal, tank nodes at vdd, tt), so the corner moves from about 14 to 17 MHz over the control range. A change to the varactors must keep R3 (C3 + C_vco) near 10.6 ns.
+The cap_cmim area of C1 to C3 is 26,350 µm². The varactors of vco_core load `vctrl` with 0.84, 0.71 and 0.47 pF at 0.3, 0.6 and 0.9 V (small signal, tank nodes at vdd, tt), so they make up most of the capacitance behind R3. With C3 and its 50 fF wire load, R3 puts the R3 C3 corner near 15.5, 17.5 and 23 MHz at 0.3, 0.6 and 0.9 V. The loop crosses over near 0.9 MHz, where everything behind R3 adds to C2, so C3 is small and a change to the varactors moves the phase margin (see Phase margin).
 
 ## Calibration switch
 
@@ -45,20 +45,20 @@ From `signoff sim signoff/achillea.toml filter --corner tt,slow,fast` on the sch
 | figure | tt | slow | fast |
 |---|---|---|---|
 | zero (kHz) | 306.0 | 248.1 | 380.9 |
-| second pole (MHz) | 4.55 | 3.86 | 5.36 |
-| third pole (MHz) | 33.8 | 28.9 | 40.0 |
+| second pole (MHz) | 5.33 | 4.58 | 6.19 |
+| third pole (MHz) | 42.0 | 35.5 | 50.5 |
 | R3 C3 corner (MHz) | 19.0 | 17.0 | 21.2 |
-| total capacitance (pF) | 41.0 | 45.0 | 37.0 |
-| vctrl/I_in at 1 MHz (kΩ) | 12.95 | 14.21 | 11.87 |
-| phase at 1 MHz (°) | -31.1 | -30.4 | -32.8 |
-| preset settling, vlo to vhi (µs) | 1.26 | 1.61 | 0.98 |
-| preset settling, vhi to vmid (µs) | 0.86 | 1.23 | 0.58 |
+| total capacitance (pF) | 40.5 | 44.4 | 36.5 |
+| vctrl/I_in at 1 MHz (kΩ) | 13.20 | 14.52 | 12.07 |
+| phase at 1 MHz (°) | -29.0 | -27.8 | -31.1 |
+| preset settling, vlo to vhi (µs) | 1.25 | 1.59 | 0.97 |
+| preset settling, vhi to vmid (µs) | 0.85 | 1.22 | 0.57 |
 | leakage with cal low, 0.3 or 0.9 V (nA) | 0.008 | 1.3 | 0.018 |
-| CPU time (s) | 18 | 18 | 19 |
+| CPU time (s) | 14 | 14 | 14 |
 
-These figures are from runs of the lpf schematic with R3 = 9.0 kΩ, C3 = 0.25 pF and C1 of 41 units (38.4 pF), the values that were taken back (see Phase margin), and not of the drawn filter, and of the present bias and vco_core schematics (`--out build/work/corners/filter_CORNER`). The earlier table, from the first values (40 units of C1, R3 = 4.72 kΩ, C3 = 1.5 pF), gave a second pole of 3.01, 2.49 and 3.65 MHz, an R3 C3 corner of 15.0, 12.6 and 17.9 MHz, -37° at 1 MHz and a vhi to vmid settling of 1.65, 2.62 and 1.03 µs. vmid also moved after the bias cell's replica fix (bias notes), which shortens the vhi to vmid step.
+These figures are from the schematic with the element values above (`--out build/work/f1/filter_CORNER`). With C2 = 1.5 pF and the other values as above, the filter that was taken back once (see Phase margin), the same bench gave a second pole of 4.55, 3.86 and 5.36 MHz, a third pole of 33.8, 28.9 and 40.0 MHz and -31.1, -30.4 and -32.8° at 1 MHz, 0.5 pF more total capacitance, and the zero, the R3 C3 corner and the leakage as above (settling within 0.02 µs). The first values (40 units of C1, C2 = 1.5 pF, R3 = 4.72 kΩ, C3 = 1.5 pF) gave a second pole of 3.01, 2.49 and 3.65 MHz, an R3 C3 corner of 15.0, 12.6 and 17.9 MHz, -37° at 1 MHz and a vhi to vmid settling of 1.65, 2.62 and 1.03 µs, before the bias cell's replica fix (bias notes) moved vmid and shortened that step.
 
-At the crossings, each run once with the whole deck: `signoff sim signoff/achillea.toml filter --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`, and for the passive crossings a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives). Runs in build/work/corners/filter_CROSSING.
+The crossings below are from the filter with C2 = 1.5 pF (the values of the taken-back filter) and were not run again with C2 = 1.0 pF. At the crossings, each run once with the whole deck: `signoff sim signoff/achillea.toml filter --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`, and for the passive crossings a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives). Runs in build/work/corners/filter_CROSSING.
 
 | figure | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C | ss_bcs | ff_wcs |
 |---|---|---|---|---|
@@ -79,45 +79,55 @@ The corners move R and C together (rppd 234 to 286 Ω/sq, cap_cmim ±10%), so th
 
 ## Phase margin
 
-The drawn filter has its first values (element table above). The change below raised the model's margin to 54.4° or more at every corner, but in a fresh-clone signoff run with it the loop bench's settling run at the slow corner lost its preset at the start: `vctrl` fell from 0.47 to 0.08 V within 50 ns, the loop slipped cycles before it relocked, and the bench stopped at reference edge 14 with no single divider edge. With the first values the same corner's settling run rises gently from 0.47 V and locks without a slip. The change was therefore taken back, and phase_margin stays open at the fast corner (49.95°). The cause of the collapse (the small C3 against the varactors' charge at the start of the run is the first suspect) is not found yet.
+The loop crosses over near 0.9 MHz, far below the R3 C3 corner, so at the crossover the R3 branch acts as a plain capacitance C3 + C_vco beside C2. The second pole is set by R1 with C1 in series with C2 + C3 + C_vco, and the ratio of C1 to that sum bounds the phase lead between the zero and the second pole. With the first values (C2 = C3 = 1.5 pF, R3 = 4.72 kΩ, 40 units of C1) the sum was about 3.7 pF, the second pole sat at 3.0 MHz at tt, and the model gave 51.67, 50.16 and 49.95° at tt, slow and fast.
 
-The loop crosses over near 0.9 MHz, far below the R3 C3 corner, so at the crossover the R3 branch acts as a plain capacitance C3 + C_vco beside C2. The second pole is set by R1 with C1 in series with C2 + C3 + C_vco. With the first values (C2 = C3 = 1.5 pF, R3 = 4.72 kΩ, 40 units of C1) that sum was about 3.7 pF and the second pole sat at 3.0 MHz at tt (see Failures met).
+The drawn values cut the sum to about 2 pF. C3 falls to 0.25 pF, so the varactors make up most of the capacitance on `vctrl`, and C2 falls to 1.0 pF. The area given up pays for a 41st unit of C1, which lowers the zero by 2.5%. R3 = 9.0 kΩ puts the R3 C3 corner at 17.5 MHz at 0.6 V.
 
-The values were chosen with the phase-domain model (model notes) before any run. The measured impedance of each corner was multiplied by the ratio of the lumped network with the new values to the network fitted to it, each with that corner's R and C scaling and varactor load, and the margin and bandwidth were evaluated from the corner's measured pump and oscillator. The ripple on `in` is a lumped estimate at tt (pump pulse and bleed into the bare network), which reads about a third above the transistor runs below.
+Every filter that has been run on the model bench, with the model's margin and bandwidth (model fitted to schematic block runs, `signoff sim signoff/achillea.toml model --corner C`):
 
-| C1, C2, C3, R3 | margin tt, slow, fast (°) | bandwidth tt, slow, fast (MHz) | ripple on `in` (mV) |
+| C1, C2, C3, R3 | margin tt, slow, fast (°) | bandwidth tt, slow, fast (MHz) | run |
 |---|---|---|---|
-| 37.5, 1.5, 1.5 pF, 4.72 kΩ (first) | 51.67, 50.16, 49.95 | 1.459, 1.680, 1.491 | 65 |
-| 37.5, 1.0, 0.5 pF, 8.47 kΩ | 57.1, 56.7, 54.4 | 1.456, 1.741, 1.494 | 95 |
-| 37.5, 1.5, 0.25 pF, 10.56 kΩ | 56.2, 55.4, 53.5 | 1.467, 1.755, 1.504 | 66 |
-| 38.4, 1.5, 0.25 pF, 9.0 kΩ (drawn) | 57.1, 56.4, 54.4 | 1.453, 1.741, 1.489 | 66 |
+| 37.5, 1.5, 1.5 pF, 4.72 kΩ (first) | 51.67, 50.16, 49.95 | 1.459, 1.680, 1.491 | `--out build/work/model/C`, fit at 5 ps |
+| 38.4, 1.5, 0.25 pF, 9.0 kΩ (taken back) | 57.17, 56.27, 54.38 | 1.451, 1.742, 1.489 | `--out build/work/filter/model_C`, fit at 5 ps |
+| 38.4, 1.0, 0.25 pF, 9.0 kΩ (drawn) | 58.92, 60.36, 55.70 | 1.430, 1.320, 1.417 | `--out build/work/f1/model_C`, fit extrapolated |
 
-A smaller C2 buys the same margin, but it raises the ripple on `in`, whose crest and trough take headroom from the up cascode at 0.9 V and from the bleed at 0.3 V (Design review, row R9). C2 therefore stays at 1.5 pF and C3 falls to 0.25 pF, so the varactors make up most of the capacitance on `vctrl`. The area given up by C3 pays for a 41st unit of C1, which lowers the zero by 2.5% and adds 0.3 to 0.5° at each corner. R3 = 9.0 kΩ puts the R3 corner at 17.5 MHz at 0.6 V rather than 15 MHz, which adds about 0.5° and raises the ripple on `vctrl` by 1.3 to 3 dB (table below). Keeping 15 MHz (R3 = 10.56 kΩ) gives 53.9° at fast.
+The first two rows came before the oscillator fit was extrapolated from steps of 5 and 2.5 ps (loop notes). The extrapolated fit reads the oscillator a few MHz faster, so the lock voltage falls from 0.7132 to 0.6864 V at tt and from 0.5571 to 0.5273 V at fast, and at slow the fit takes band 11 at 0.7502 V instead of band 12 at 0.4701 V. The gain at 0.75 V is lower, which lowers the slow bandwidth to 1.32 MHz and raises its margin, so the slow column of the last row does not compare with the rows above. The filter that was taken back lost its place because the slow settling run lost its preset at the start, a fault of the settling deck's start state and not of the filter (loop notes, Failures met).
 
-A deck outside the project's benches checked the ripple: the pump bench's PFD, pump and bias with an idle vco_core on `vctrl`, the first and the new filter side by side, the lag fixed at the pump bench's lock lag at that corner (1.319, 1.343 and 1.320 ns), 12 reference cycles from 0.3 V and from 0.9 V, the drift taken out over the last four. Peak to peak, first values / new values (mV):
+The values were chosen with the phase-domain model before any run: the measured impedance of each corner was multiplied by the ratio of the lumped network with the new values to the network fitted to it, and the margin and bandwidth were evaluated from the corner's measured pump and oscillator. From the parameter files of the drawn filter's runs, the same estimate gives 54.1° at fast for C2 = 1.5 pF with the other values drawn, 54.9° with C3 down to 0.1 pF as well, and 56.3° only with 44 units of C1, which costs 1,870 µm² and lowers the zero by a further 7%, so the loop settles more slowly. C2 was therefore reduced. These three are estimates and were not run.
 
-| node, start | tt | slow | fast |
+A smaller C2 raises the ripple on `in`, whose crest and trough take headroom from the up cascode at 0.9 V and from the bleed at 0.3 V (Design review, row R9). A deck outside the project's benches (build/work/ripple) checked both: the pump bench's PFD, pump and bias with an idle vco_core on `vctrl`, the first and the drawn filter side by side, each with its own PFD, pump and bias cell, the lag fixed at the pump bench's lock lag at that corner (1.319, 1.343 and 1.320 ns), both PFD flops preset clear, 12 reference cycles from 0.3 V and from 0.9 V. Over the last four cycles, with the linear drift taken out, first values / drawn values:
+
+| figure, start | tt | slow | fast |
 |---|---|---|---|
-| `in`, 0.3 V | 48.3 / 48.5 | 38.3 / 38.3 | 61.6 / 62.2 |
-| `in`, 0.9 V | 50.1 / 50.4 | 39.5 / 39.9 | 63.6 / 64.5 |
-| `vctrl`, 0.3 V | 4.1 / 4.7 | 2.7 / 3.3 | 6.1 / 6.8 |
-| `vctrl`, 0.9 V | 4.8 / 6.8 | 3.5 / 5.2 | 7.4 / 10.3 |
+| `in` peak to peak (mV), 0.3 V | 49.5 / 68.6 | 38.3 / 53.3 | 64.3 / 88.1 |
+| `in` peak to peak (mV), 0.9 V | 51.4 / 70.1 | 39.6 / 54.3 | 66.3 / 89.3 |
+| `vctrl` peak to peak (mV), 0.3 V | 4.6 / 7.3 | 3.0 / 5.1 | 6.8 / 10.2 |
+| `vctrl` peak to peak (mV), 0.9 V | 5.0 / 9.8 | 3.3 / 6.6 | 7.8 / 14.3 |
+| net pump charge a cycle (fC), 0.3 V | 0.00 / -0.40 | 4.61 / 4.25 | -0.40 / -0.69 |
+| net pump charge a cycle (fC), 0.9 V | -21.61 / -21.59 | -26.22 / -25.50 | -17.17 / -17.95 |
+| lowest `in` (V), 0.3 V | 0.277 / 0.267 | 0.288 / 0.282 | 0.272 / 0.260 |
 
-Both filters saw the same schematics of pfd, cp, bias and vco_core. The ripple on `in` moves by at most 1.4%. The ripple on `vctrl` rises most at 0.9 V, where the varactors are smallest and the R3 corner highest.
+The ripple on `in` rises by 36 to 39%. The net charge at a fixed lag is what a loss of headroom would move, and it moves by at most 0.8 fC, against about 130 fC in each up pulse, so neither the up cascode near 0.9 V nor the bleed near 0.3 V loses current to the larger swing. The charge near 0.9 V is about -20 fC with both filters, because the lock lag of the pump is longer there than at 0.6 V. `vctrl` sags to 0.85 to 0.87 V over those cycles, so the 0.9 V start tests crests of 0.87 to 0.91 V on `in` rather than 0.94 V. The ripple on `vctrl` about doubles near 0.9 V, where the varactors are smallest.
 
-With the new values, from `signoff sim signoff/achillea.toml BENCH --corner C --out build/work/filter/BENCH_C` (the model bench with `MODEL_WORKERS=1`), the margin comes within 0.1° of the estimate above:
+With the drawn values, from `signoff sim signoff/achillea.toml BENCH --corner C --out build/work/f1/BENCH_C`, on the schematics (the model bench with `MODEL_WORKERS=1`, the loop bench with `LOOP_WORKERS=1 MODEL_WORKERS=1`):
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| model.pm_deg (°) | 57.17 | 56.27 | 54.38 | model fitted to schematic block runs |
-| model.bw_mhz | 1.451 | 1.742 | 1.489 | model |
-| model.jitter_ps (estimate) | 1.310 | 1.417 | 1.186 | model |
-| pump.ref_spur_dbc | -59.5 | -60.6 | -57.2 | pump bench, schematic |
-| pump.ripple_mv, `vctrl` in lock | 6.1 | 4.2 | 8.8 | pump bench, schematic |
+| model.pm_deg (°) | 58.92 | 60.36 | 55.70 | model fitted to schematic block runs |
+| model.bw_mhz | 1.430 | 1.320 | 1.417 | model |
+| model.jitter_ps (estimate) | 1.309 | 1.370 | 1.178 | model |
+| pump.ref_spur_dbc | -56.7 | -57.8 | -54.4 | pump bench |
+| pump.ripple_mv, `vctrl` in lock | 8.5 | 5.9 | 12.3 | pump bench |
+| loop.locked | 1 | 1 | 1 | loop bench, settling run and transistor check |
+| loop.crossings | 0 | 0 | 0 | settling run |
+| loop.slips | 0 | 0 | 0 | settling run |
+| loop.settled_ns | 1987.7 | 2434.4 | 1674.4 | settling run |
+| loop.offset_ns | 1.3816 | 1.4923 | 1.3561 | settling run |
+| loop.step_error_pct | 8.30 | 10.77 | 5.20 | settling run against the model |
 
-The pump notes give -61.1, -63.3 and -58.1 dBc and 4.8, 3.1 and 7.6 mV with the first values, from the pump bench as it stood then. The reference spur keeps at least 15 dB of margin at every corner. A stand-alone run of the filter bench's tt deck with the first values gives 3.07 MHz for the second pole, 15.5 MHz for the R3 C3 corner and 0.87 µs of vhi to vmid settling, so the shorter vhi to vmid settling in Results comes from the bias cell and not from the new values.
+The pump notes give -61.3, -63.1 and -58.4 dBc and 4.8, 3.1 and 7.6 mV with the first values. The reference spur keeps at least 12.4 dB to its row. The pump bench finds its band from 5 ps readings and takes band 12 at slow, where the loop now locks in band 11 (pump notes).
 
-The loop bench at the fast corner (`LOOP_WORKERS=1 signoff sim signoff/achillea.toml loop --corner fast --out build/work/filter/loop_fast`, with the tree's 3.3 µs settling run and its one transistor check run) settles to 1 ps at 2.52 µs and holds for 0.77 µs with no slip and no crossing (static offset 1.346 ns). The bench itself gave no figures, because with one worker on a loaded machine it ran past its 60-minute limit during the check run (the settling run alone took 52 minutes), so these figures were read from the settling run's record with the bench's own lock judgement. With the first values the settling run reached 1 ps at 2.51 µs (loop notes). The check run at fast was stopped by that limit, and the loop bench at tt was not run.
+With the first values and the fit at 5 ps the loop bench settled at 1934.4, 2187.8 and 2521.1 ns with offsets of 1.3885, 1.3328 and 1.3460 ns (loop notes, Results). With the drawn values fast settles 0.85 µs sooner and tt 0.05 µs later (1987.7 ns). At slow the loop locks at 0.75 V, where the pump's lock lag is longer (1.49 ns), and the model's step response agrees less well with the settling run (10.8% against 6.4%), though within the model_agreement row's 20%.
 
 ## Failures met
 
@@ -126,8 +136,8 @@ The loop bench at the fast corner (`LOOP_WORKERS=1 signoff sim signoff/achillea.
 - Preset settling was 3.05 µs at tt with a 16 µA ladder and gates of 2/4 µm. Fix: ladder current raised to 40 µA (5.6 kΩ at the taps) and the gates doubled. Settling is 1.27 µs at tt and 1.62 µs at the slow corner.
 - The R3 C3 corner was 12.2 MHz with R3 = 7.07 kΩ once an estimated 0.3 pF oscillator load and the wire load were added, and the estimate proved low once vco_core existed (0.71 pF at 0.6 V). Fix: the bench loads `vctrl` with vco_core itself and R3 = 4.72 kΩ.
 - ngspice's pole-zero analysis gave the zero but stopped at its iteration limit on the poles. The bench computes the poles from the AC response instead.
-- The model gave a phase margin of 51.7, 50.2 and 50.0° at tt, slow and fast against at least 50°, well short of the architecture's 59 to 61°. Cause: C3 (1.5 pF) and the varactor load (0.47 to 0.84 pF) sit behind R3, whose 15 MHz corner is far above the 0.87 MHz crossover, so at the crossover they add to C2 and the second pole sat at 3.0 MHz at tt rather than near 8 MHz. Attempted fix: C3 0.25 pF, R3 9.0 kΩ and a 41st unit of C1, with C2 kept at 1.5 pF for the ripple on `in` (see Phase margin). The model gave 57.2, 56.3 and 54.4°, but the slow settling run then slipped cycles at its start, so the change was taken back and the row is open.
+- The model gave a phase margin of 51.7, 50.2 and 50.0° at tt, slow and fast against at least 50°, well short of the architecture's 59 to 61°. Cause: C3 (1.5 pF) and the varactor load (0.47 to 0.84 pF) sit behind R3, whose 15 MHz corner is far above the 0.87 MHz crossover, so at the crossover they add to C2 and the second pole sat at 3.0 MHz at tt rather than near 8 MHz. A first fix (C3 0.25 pF, R3 9.0 kΩ and a 41st unit of C1, with C2 kept at 1.5 pF) gave 57.2, 56.3 and 54.4°, short at fast of the 55° that leaves 3° for extraction, and was taken back when the slow settling run slipped at its start. That slip came from a PFD flop left set by the settling deck (loop notes, Failures met). Fix: C2 1.0 pF as well, which gives 58.9, 60.4 and 55.7° and raises the ripple on `in` by about 37% with no measurable loss of pump headroom (see Phase margin).
 
 ## Not run
 
-No .noise of R1 and R3, no mismatch run, no transient with the pump attached or with `cal` opening during operation (the channel charge of one gate is a few fC, below 0.2 mV on C1), and no run with the oscillator running, whose large swing changes the varactors' average capacitance on `vctrl`.
+No filter bench at the four crossings with C2 = 1.0 pF, no .noise of R1 and R3, no mismatch run, no transient with `cal` opening during operation (the channel charge of one gate is a few fC, below 0.2 mV on C1), and no run with the oscillator running, whose large swing changes the varactors' average capacitance on `vctrl`.

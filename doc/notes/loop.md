@@ -10,13 +10,13 @@ The whole loop on transistors takes far longer than a corner may take in CI (see
 | transistor check | transistors (`spice/vco.spice`, `cml_buf`, `spice/mmd.spice`, `retime_dff`) | transistors; modulator in co-simulation | 10 reference cycles from lock, first divider edge late | count and sign of the correction |
 | whole transistor run (`make loop-full`) | transistors | transistors | 2.7 µs | lock from the phase record |
 
-Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) are preset to the lock voltage of the fitted oscillator, the PFD starts with both flops clear, and the modulator is held in reset for the first 0.5 ns, during which it puts out 11 (a division by 27). The first divider edge is placed t_off + 0.5 ns = 1.83 ns after the first reference edge in every run. The initial error that a run shows is measured from its waveforms and printed.
+Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) are preset to the lock voltage of the fitted oscillator, the PFD starts with both flops clear (the settling deck presets the slave latch of each flip-flop, and the transistor deck clears a set down flop with a reference pulse, see Failures met), and the modulator is held in reset for the first 0.5 ns, during which it puts out 11 (a division by 27). The first divider edge is placed t_off + 0.5 ns = 1.83 ns after the first reference edge in every run. The initial error that a run shows is measured from its waveforms and printed.
 
 ## Bench
 
 The command bench `loop` is `benches/model.py loop`, the same script as the model bench. It fits the oscillator, then measures the model's blocks (see the model notes) while it runs the loop from `benches/loop.py`, and compares the two. The loop part reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels, links the modulator's compiled model into each run folder, and writes its own `.spiceinit`. The steps at a corner are:
 
-1. Oscillator fit. Bands 0 and 15 are run at 0.6 V, and the band nearest the target (N f_ref = 4.0532 GHz) is chosen from 1/f², which is close to linear in the band code. That band is run at 0.45, 0.6 and 0.75 V, and a quadratic through the three frequencies gives the model's tuning curve and the lock voltage. A lock voltage outside 0.45 to 0.75 V moves to the next band.
+1. Oscillator fit. Bands 0 and 15 are run at 0.6 V, and the band nearest the target (N f_ref = 4.0532 GHz) is chosen from 1/f², which is close to linear in the band code. That band is run at 0.45, 0.6 and 0.75 V, and a quadratic through the three frequencies gives the model's tuning curve and the lock voltage. Each frequency is run at 5 and at 2.5 ps and extrapolated to f(2.5 ps) + (f(2.5 ps) − f(5 ps))/3, because trap reads the oscillator low by about (ωh)²/12. A lock voltage outside 0.45 to 0.75 V moves to the next band. When that band was tried already, the target lies between the two bands' windows, and the band whose lock voltage lies nearer its window is taken if it is within 0.03 V of it.
 2. Probe. The transistor deck runs for 14 ns with the reference held back. It gives the time of the first divider edge from the preset state and the divider delay (input clock edge to fdiv, traced back through c3, c2, c1 and the CML cell output).
 3. In parallel: the settling run and the check run.
 
@@ -55,7 +55,7 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: a 100 ps step limit placed the divider edge up to 5 ps off, because the transistor buffer's charges are below the kit's charge tolerance and never hold the step. Fix: the edge drives a 10 pF capacitor through 1 Ω before the buffer, and the settling run keeps a 20 ps limit.
 - Cause: the operating point of the oscillator together with the divider failed (NaN on the CML cell nodes). Fix: `.options rshunt=1e12` in the transistor deck.
 - Cause: `.ic` on the outputs of the retiming flops made the operating point fail again. Fix: the retiming flops take the state of the operating point, and the modulator's reset word sets the first word they load.
-- Cause: in the transistor deck the divider output is high at the operating point, and `.ic` on the PFD outputs only forced the buffered nodes. The down flop kept a set state inside, so the first reference edge was paired with a divider edge one cycle early, the pump sank 128 µA most of each cycle, and vctrl fell from 0.71 to 0.10 V within ten cycles. `.ic` or `.nodeset` on the flops' internal nodes made the operating point fail. Fix: the probe reads the PFD state left by the operating point, and when the down flop is set a single reference pulse at 0.1 ns (inside the modulator's reset) clears it. An up flop left set stops the bench with an error. In the settling run fdiv is low at the operating point and both flops come out clear.
+- Cause: in the transistor deck the divider output is high at the operating point, and `.ic` on the PFD outputs only forced the buffered nodes. The down flop kept a set state inside, so the first reference edge was paired with a divider edge one cycle early, the pump sank 128 µA most of each cycle, and vctrl fell from 0.71 to 0.10 V within ten cycles. `.ic` or `.nodeset` on the flops' internal nodes made the operating point fail. Fix: the probe reads the PFD state left by the operating point, and when the down flop is set a single reference pulse at 0.1 ns (inside the modulator's reset) clears it. An up flop left set stops the bench with an error. In the settling run fdiv is low at the operating point, and both flops came out clear until the filter changed (see the entry on a smaller C3 below).
 - Cause: the shunt of 1 Tohm stopped being enough after small changes to the bias and PFD cells, and the operating point failed again. Fix: 1 Gohm.
 - Cause: `wrdata` with its default precision wrote two time points 10 fs apart as equal times, which the edge finder refuses. Fix: `set numdgt=15` before `wrdata`.
 - Cause: the bench printed its figures as `loop.NAME`, which signoff does not read (it adds the bench's name itself), and loop.locked was the settling run's alone. Fix: bare names, and loop.locked is 1 only when the settling run and both transistor checks show lock.
@@ -65,6 +65,8 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: with the divider cells resized (wider TSPC evaluate devices, a weaker CML latch) the transistor deck's operating point failed at tt with the 1 Gohm shunt, after gmin and source stepping. Fix: 100 Mohm, as in the divider bench.
 - Cause: a settling run with a 50 ps step limit and `set xtrtol=7` ran in about half the CPU time, but its corrected phase error scattered by 4.4 ps rms from cycle to cycle against 0.77 ps, its windowed mean wandered by 3.4 ps over the last 0.8 µs, and it never settled to 1 ps at tt. Fix: the settling run keeps its 20 ps limit. At that limit trtol 7 holds the divider edges within 2.4 ps of trtol 1 (see CPU time).
 - Cause: with trtol 7 and KLU the tt settling run stopped at 1.7166 µs with "timestep too small" on `b.xdiv.bout`. The divider model's threshold moves through `nint()` while its track-and-hold slews, and the output source can step when the rounded threshold passes the phase. Fix: the settling run went back to trtol 1 and Sparse, with which every corner has run to its end. Later the threshold was made to follow the track-and-hold itself inside its update window and to be rounded only outside it, so the falling edge is a smooth function of time (over the first microsecond at tt the divider edges moved by 0.41 ps rms, 1.5 ps at most). The settling run stays at trtol 1.
+- Cause: with a smaller C3 the slow settling run lost its preset at the start (`vctrl` 0.47 to 0.08 V in 50 ns) and slipped cycles. The settling deck set `up` and `dn` but not the PFD flip-flops' slave latches, and the down flop's latch rested set at the operating point of that matrix, so `dn` stayed high about 5.5 ns a cycle. A 100 ns run at slow with that latch set reproduced the collapse, and with both latches clear the same filter held its preset (Design review, Review of the model, logic and corners, row M1). Fix: the settling deck presets the slave latch node of both flops clear (`.ic` on `net5` and `net2` inside each `sg13g2_dfrbp_1`), the run's record holds `qup` and `qdn`, and the bench stops with an error when the first point of the record shows either set. The record is first written at 0.5 ns, before the first reference edge, so such a run stops there. `tests/test_loop_settle_start.py` runs 30 ns of the settling deck at tt with the latches clear and, from a copy with the down flop preset set (`tests/cases/settle_down_flop_set.patch`), shows the bench refusing the run.
+- Cause: once the fit extrapolated from two step limits, the slow corner's target fell between band 11, which reaches it at 0.7502 V, and band 12, which reaches it at 0.437 V, so the search moved from band 12 to band 11 and back and stopped with "no band locks within 0.45 to 0.75 V". Fix: when the search returns to a band it has tried, it takes the band whose lock voltage lies nearer its window, within 0.03 V of it. The slow corner now locks in band 11 at 0.7502 V instead of band 12 at 0.4701 V.
 
 ## CPU time
 
@@ -161,6 +163,30 @@ The run also stops once it has held lock. `benches/loop.py` drives ngspice in pi
 The whole transistor deck took 17.9 min per 100 ns before the fix (127 ns in 22.8 min CPU at a load average of 17). The check run after the fix gives about 11.5 min CPU per 100 ns once its operating point is found, which would be about 5 hours for 2.7 µs. The two whole runs below advanced 6.1 to 7.5 ns a minute on a shared machine, so 2.7 µs takes 6 to 7.5 hours of wall time. Its phase record at the looser tolerance has not been compared with one at trtol 1.
 
 ## Results
+
+Schematics, with the filter's present values (41 units of C1, C2 = 1.0 pF, R3 = 9.0 kΩ, C3 = 0.25 pF), the oscillator fit extrapolated from two step limits and the PFD latches preset, from `LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim signoff/achillea.toml loop --corner C --out build/work/f1/loop_C`, two or three corners at a time on a shared machine (load average about 8):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fit_band | 8 | 11 | 5 |
+| fit_vlock_v | 0.6864 | 0.7502 | 0.5273 |
+| fit_kvco_mhz_v | 117.38 | 113.23 | 108.74 |
+| fit_divider_delay_ps | 906.2 | 1183.3 | 719.4 |
+| settle_locked | 1 | 1 | 1 |
+| slips | 0 | 0 | 0 |
+| initial_error_ns | 1.8874 | 1.8889 | 1.8853 |
+| crossings | 0 | 0 | 0 |
+| offset_ns | 1.3816 | 1.4923 | 1.3561 |
+| settled_ns | 1987.7 | 2434.4 | 1674.4 |
+| settling run stopped at (µs) | 2.5 | 3.0 | 2.3 |
+| check_late_lag_ns | 1.8067 | 1.7922 | 1.8172 |
+| check_late_charge_fc | 37.90 | 23.62 | 53.08 |
+| transistor_count_ok, transistor_correction_ok | 1, 1 | 1, 1 | 1, 1 |
+| locked | 1 | 1 | 1 |
+| step_error_pct | 8.30 | 10.77 | 5.20 |
+| whole bench: CPU (min) | 31.8 | 32.4 | 31.8 |
+
+At slow the fit now takes band 11 at 0.7502 V (see Failures met). There the pump's lock lag is longer, so the offset rises to 1.49 ns and the late check's charge falls to 23.6 fC, which still has the right sign. The table below is from before these changes (first filter values, fit at 5 ps, PFD latches not preset).
 
 Schematics, loop bench with the settling run stopped at lock and the late check run, from `signoff sim signoff/achillea.toml loop --corner C --out build/work/loop_C` (tt, slow, fast, run side by side on the tree of this release), against the fresh-clone CI run of commit a26510f, whose settling runs went to 3.3 µs at trtol 1 with a 20 ps limit.
 

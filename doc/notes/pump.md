@@ -51,7 +51,7 @@ Junction areas are left at 0 in both schematics, so the kit models compute them 
 
 ## Results
 
-Schematics of pfd, cp, bias, lpf and the oscillator, from `signoff sim signoff/achillea.toml mismatch` and `signoff sim CONFIG pump_new --corner C` for each corner, where CONFIG is a configuration outside the tree that includes `signoff/achillea.toml` and adds the present `benches/pump.sp` as bench pump_new (runs in build/work/cpu_pump/runs/pump_new_C). The bands agree with those the loop bench locks in at slow and fast.
+Schematics of pfd, cp, bias, lpf and the oscillator. The mismatch rows are from `signoff sim signoff/achillea.toml mismatch`. The pump rows are from `signoff sim signoff/achillea.toml pump --corner C --out build/work/f1/pump_C` with the filter's present values (41 units of C1, C2 = 1.0 pF, R3 = 9.0 kΩ, C3 = 0.25 pF). The first filter (40 units, C2 = C3 = 1.5 pF, R3 = 4.72 kΩ) gave the figures in brackets, from a configuration outside the tree that added the same `benches/pump.sp` as bench pump_new (runs in build/work/cpu_pump/runs/pump_new_C). The bench reads the oscillator at 5 ps steps without extrapolation. The bands agree with those the loop bench locks in at tt and fast. At slow the loop's fit, which extrapolates from two step limits, takes band 11 at 0.750 V, where the gain is lower than in band 12, so the spur figure at slow errs high.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -60,26 +60,28 @@ Schematics of pfd, cp, bias, lpf and the oscillator, from `signoff sim signoff/a
 | mismatch.idn_ua | 99.0 | 85.8 | 115.4 |
 | mismatch.ioff_ua | 19.8 | 17.1 | 23.0 |
 | mismatch.ioff_drop_pct | 2.0 | 3.7 | 1.3 |
-| pump.ref_spur_dbc | -61.3 | -63.1 | -58.4 |
+| pump.ref_spur_dbc | -56.7 (-61.3) | -57.8 (-63.1) | -54.4 (-58.4) |
 | pump.band (band that holds 4.0532 GHz) | 8 | 12 | 5 |
 | pump.vtarget_v (its control voltage) | 0.692 | 0.465 | 0.539 |
 | pump.kvco_mhz_v (in that band, ±0.1 V) | 119.7 | 143.4 | 113.0 |
-| pump.ripple_mv (peak to peak) | 4.8 | 3.1 | 7.6 |
-| pump.tone_mv | 2.15 | 1.46 | 3.18 |
-| pump.offset_ns | 1.319 | 1.343 | 1.320 |
-| pump bench CPU time (min, one thread, loaded machine) | 3.5 | 3.3 | 4.1 |
+| pump.ripple_mv (peak to peak) | 8.5 (4.8) | 5.9 (3.1) | 12.3 (7.6) |
+| pump.tone_mv | 3.67 (2.15) | 2.71 (1.46) | 5.04 (3.18) |
+| pump.offset_ns | 1.313 (1.319) | 1.342 (1.343) | 1.312 (1.320) |
+| pump bench CPU time (min, one thread, loaded machine) | 2.3 (3.5) | 1.8 (3.3) | 2.3 (4.1) |
 
 The 20 mismatch samples at tt give updn_pct from 0.09 to 1.73%. Without samples (`signoff sim -j 1 signoff/achillea.toml mismatch --corner C --samples 0 --out build/work/corners/mismatch_C`) the mismatch bench gives 0.23, 0.35 and 0.50% again and takes 4 to 5 s of CPU a corner.
 
-Net pump charge in the second cycle against the source lag (fC), from the same pump runs:
+The reference spur rose by 4.0 to 5.3 dB with the filter's present values, because the smaller C2 and C3 hold `in` and `vctrl` less firmly against each pump pulse (filter notes, Phase margin), and it keeps at least 12.4 dB to the ref_spur row.
+
+Net pump charge in the second cycle against the source lag (fC), from the same pump runs, with the first filter in brackets:
 
 | lag (ns) | tt | slow | fast |
 |---|---|---|---|
-| 0.3 | -101.5 | -85.7 | -121.3 |
-| 0.8 | -52.6 | -45.0 | -63.4 |
-| 1.3 | -2.4 | -4.0 | -2.8 |
-| 1.8 | 49.0 | 37.5 | 60.4 |
-| 2.5 | 122.1 | 97.2 | 151.8 |
+| 0.3 | -100.6 (-101.5) | -83.6 (-85.7) | -121.3 (-121.3) |
+| 0.8 | -52.1 (-52.6) | -43.9 (-45.0) | -63.6 (-63.4) |
+| 1.3 | -1.8 (-2.4) | -3.8 (-4.0) | -2.0 (-2.8) |
+| 1.8 | 49.3 (49.0) | 36.4 (37.5) | 62.4 (60.4) |
+| 2.5 | 121.0 (122.1) | 94.2 (97.2) | 153.6 (151.8) |
 
 At the crossings, each run once: `signoff sim signoff/achillea.toml BENCH --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`, and for the passive crossings a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives). Runs in build/work/corners/BENCH_CROSSING. The mismatch bench ran without samples (`--samples 0`) except at ss, 1.14 V, -40 °C, where its 20 samples also ran.
 

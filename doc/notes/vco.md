@@ -14,9 +14,11 @@ The varactors load vctrl as before the last resizing (m = 58), so the filter's a
 
 ## Bench
 
-`benches/vco.sp` feeds the oscillator from the bias cell, drives vctrl through 500 Ω with 2 pF to ground, and loads each of two buffers with 15 fF per side. A 5 mA, 100 ps current kick across the tank starts it. Each run lasts 5 ns at a 5 ps step, and the frequency is taken over 8 periods after 2 ns. A run in which the tank amplitude falls between 2 to 3 ns and 4 to 5 ns, or any measure fails, stops the deck with an error. The bench sweeps 16 bands at 0.3, 0.6 and 0.9 V and band 8 at 0.55 and 0.65 V, and writes `vco_tuning.txt` in its run folder. `scripts/plot_tuning.py` turns that table into `doc/plots/tuning_tt.png`. One corner takes about 2.5 minutes.
+`benches/vco.sp` feeds the oscillator from the bias cell, drives vctrl through 500 Ω with 2 pF to ground, and loads each of two buffers with 15 fF per side. A 5 mA, 100 ps current kick across the tank starts it. Each run lasts 5 ns at a 5 ps step, and the frequency is taken over 8 periods after 2 ns. A run in which the tank amplitude falls between 2 to 3 ns and 4 to 5 ns, or any measure fails, stops the deck with an error. The bench sweeps 16 bands at 0.3, 0.6 and 0.9 V and band 8 at 0.55 and 0.65 V, and writes `vco_tuning.txt` in its run folder. `scripts/plot_tuning.py` turns that table into `doc/plots/tuning_tt.png`.
 
-The bench's CPU time is set by its 50 runs. In a copy of the tt deck with `rusage` after every run (build/work/cpu_pump/exp/vco0, the first 20 runs), a run took 1 032 to 1 566 time points at 3.2 Newton iterations a point, and its operating point converged directly in about 270 iterations (6% of the run). The 5 ps limit binds over most of each run and is the 50 steps a period that the frequency needs, because a longer trapezoidal step moves the frequency by about (ωh)²/12. Every run is needed by a row or by the tuning plot, and the last nanosecond holds the windows of the swing and supply figures, so the bench was left as it was.
+Trap reads an LC oscillator's frequency low by about (ωh)²/12, which is 3 to 6 MHz here at the 5 ps step. The bench therefore repeats eight runs at 2.5 ps (bands 0, 8 and 15 at 0.3 and 0.9 V, and band 8 at 0.55 and 0.65 V) and extrapolates each to f(2.5 ps) + (f(2.5 ps) − f(5 ps))/3. fmin_ghz, fmax_ghz and kvco_mhz_v come from extrapolated runs. For overlap_mhz the other bands at 0.3 and 0.9 V take their correction from a quadratic in the band code through bands 0, 8 and 15. The correction is larger at 0.3 V (3.9 to 5.8 MHz) than at 0.9 V (2.6 to 4.0 MHz), so it narrows the overlap by about 1.5 to 2 MHz. In a tt run that repeated every band pair of the overlap at 2.5 ps (build/work/vco/vco_tt_allpairs_run.log), the correction of bands 1 to 11 lay within 0.09 MHz of a straight line through bands 0 and 8. `vco_tuning.txt` and the tuning plot keep the 5 ps readings.
+
+The bench's CPU time is set by its 50 runs at 5 ps. In a copy of the tt deck with `rusage` after every run (build/work/cpu_pump/exp/vco0, the first 20 runs), a run took 1 032 to 1 566 time points at 3.2 Newton iterations a point, and its operating point converged directly in about 270 iterations (6% of the run). The 5 ps limit binds over most of each run and is the 50 steps a period that the frequency needs. Every run is needed by a row or by the tuning plot, and the last nanosecond holds the windows of the swing and supply figures, so the 50 runs were left as they were, and the 2.5 ps runs were limited to the eight that the extrapolation needs.
 
 The band-hold bench's earlier deck timed the same oscillator after 7 ns instead of 2 ns. In its runs at tt, with the supply and temperature of its two conditions, the frequency after 2 ns was 0.25 to 1.5 MHz above that after 7 ns at control voltages from 0.51 to 0.83 V, and within 0.05 MHz at 0.35 V (build/work/cpu_pump/runs/bh_old_tt). In one such run (hot_high, band 8 at 0.68 V, build/work/cpu_pump/probe) vctrl stood 3.4 mV above its source just after the kick and settled 0.4 mV below it over about 4 ns, and the amplitude rose by 2% between 2 and 5 ns. The figures of this bench therefore read up to about 1.5 MHz above the later frequency where the control voltage is high, which is small against the margins of its rows.
 
@@ -32,19 +34,22 @@ The band-hold bench's earlier deck timed the same oscillator after 7 ns instead 
 
 ## Results
 
-Schematic, `signoff sim signoff/achillea.toml vco --corner CORNER`:
+Schematic, `signoff sim signoff/achillea.toml vco --corner CORNER --out build/work/vco/vco_CORNER`, with the extrapolated frequencies. The 5 ps readings of the same runs, which are what the bench gave before the 2.5 ps runs were added, are in brackets.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| fmin_ghz (row: at most 3.95) | 3.751 | 3.609 | 3.880 |
-| fmax_ghz (row: at least 4.15) | 4.343 | 4.231 | 4.450 |
-| overlap_mhz (row: at least 20) | 32.3 | 26.6 | 32.7 |
-| kvco_mhz_v | 124.1 | 142.7 | 115.6 |
-| tail_ma | 5.74 | 4.66 | 6.83 |
+| fmin_ghz (row: at most 3.95) | 3.755 (3.751) | 3.613 (3.609) | 3.885 (3.880) |
+| fmax_ghz (row: at least 4.15) | 4.347 (4.343) | 4.235 (4.231) | 4.453 (4.450) |
+| overlap_mhz (row: at least 20) | 30.0 (32.3) | 26.6 (26.6) | 30.6 (32.7) |
+| kvco_mhz_v | 121.6 (124.0) | 138.0 (142.7) | 112.5 (116.3) |
+| tail_ma | 5.75 | 4.66 | 6.83 |
 | swing_v | 0.77 | 0.50 | 1.01 |
 | buffer_swing_v | 0.59 | 0.46 | 0.66 |
+| CPU time (min) | 4.5 | 3.9 | 4.8 |
 
-The crossings, each run once with the whole deck (`signoff sim signoff/achillea.toml vco --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`). `--at` sets the supply and temperature but not the passive corners, so the two passive crossings use a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives), run with `--corner ss_bcs` and `--corner ff_wcs`. Runs in build/work/corners/vco_CROSSING.
+The CPU time is user plus system time of `signoff sim` on a shared machine (load average about 8). The deck as it was before, with the 50 runs at 5 ps alone, took 3.1 min at tt on the same machine at the same time (build/work/vco/old_tt, run by hand on the tt deck that signoff wrote), so the eight 2.5 ps runs add about 45%. The 5 ps gain overstates the extrapolated one by 2 to 3%, because the correction grows towards low control voltage.
+
+The crossings, each run once with the whole deck before the 2.5 ps runs were added, so their frequencies are 5 ps readings (`signoff sim signoff/achillea.toml vco --corner slow --at temp=-40` and `--corner fast --at vdd=1.14 --at temp=125`). `--at` sets the supply and temperature but not the passive corners, so the two passive crossings use a configuration outside the tree that includes `signoff/achillea.toml` and adds the corners ss_bcs (ss, 1.14 V, 125 °C, bcs passives) and ff_wcs (ff, 1.26 V, -40 °C, wcs passives), run with `--corner ss_bcs` and `--corner ff_wcs`. Runs in build/work/corners/vco_CROSSING.
 
 | figure | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C | ss_bcs | ff_wcs |
 |---|---|---|---|---|
@@ -57,7 +62,7 @@ The crossings, each run once with the whole deck (`signoff sim signoff/achillea.
 | buffer_swing_v | 0.54 | 0.54 | 0.54 | 0.63 |
 | CPU time (min, loaded machine) | 5.8 | 5.1 | 5.2 | 5.4 |
 
-Every row holds at the four crossings. The narrowest margins are fmin_ghz at ss_bcs (24 MHz under 3.95 GHz) and fmax_ghz at ff_wcs (27 MHz over 4.15 GHz), both set by the passive corner of the bank and fixed capacitors.
+Every row holds at the four crossings. The narrowest margins are fmin_ghz at ss_bcs (24 MHz under 3.95 GHz) and fmax_ghz at ff_wcs (27 MHz over 4.15 GHz), both set by the passive corner of the bank and fixed capacitors. At the three corners above the extrapolation raised fmin_ghz by 3.9 to 4.6 MHz and fmax_ghz by 3.2 to 3.8 MHz and narrowed the overlap by up to 2.3 MHz, so at ss_bcs about 20 MHz of margin would be left and at ff_wcs about 30 MHz. The crossings were not run again.
 
 ## Gain at the lock point
 
@@ -74,6 +79,8 @@ At slow the gain exceeds the 140 MHz/V budget, and at fast it sits near the 110 
 An amplitude loop was tried in place of the fixed mirror. Two source followers on the tank charge a hold capacitor, a divider of that level is compared with a follower replica biased at vdd, and an NMOS pair steers part of ib_vco away from the tail diode. With a 1:85 tail, the amplitude settled at 0.9 to 1.13 V over the three corners, and the scaled gain at band 8 came within ±6% of its mean. It was not kept, for three reasons. The loop needs about 6 ns to settle, which doubles the bench time. Its start-up overshoot (1.5 V at fast) stalls ngspice's step control on the rfmode=1 varactors unless xmu is lowered to 0.49. At fast, band 8 at 0.45 V also settled into a second state at 3.87 GHz with 0.94 V and the tail at its limit, and the cause was not found.
 
 ## Failures met
+
+- Cause: the tuning figures were read with trap at a 5 ps limit, about 50 steps a period, which reads the frequency low by (ωh)²/12 (3 to 6 MHz) and the gain about 3% high. The loop's oscillator fit, which another run at finer steps is compared with, had the same error. Fix: eight runs repeated at 2.5 ps and extrapolated (see Bench).
 
 - Cause: starting the tank with `.ic` on outp and outn made ngspice stop with "timestep too small" at vctrl whenever the rfmode=1 varactors were used. Fix: the bench starts the tank with a current kick and no `.ic`.
 - Cause: the first core (24 µm pair, 200 µm tail) did not oscillate at slow in band 0. The tail sat in triode at 0.28 V and the pair gave 10 mS. Fix: an 80 µm pair and a 400 µm tail, which give 18.5 mS and a 0.44 V tail node at slow.

@@ -36,7 +36,9 @@ LOGIC_SOURCES := rtl/reset_sync.sv rtl/sync_bits.sv rtl/gray_counter.sv rtl/ref_
 	rtl/mash.sv rtl/achillea_logic.sv
 LOGIC_BENCH := tests/rtl/loop_model.sv tests/rtl/duty_model.sv tests/rtl/logic_tb.sv
 LOGIC_CASES := cold_slow_low cold_slow_high cold_fast_low cold_fast_high word_change relock \
-	missing_ref cal_fail_high cal_fail_low railed override trim_low_end trim_high_end registers
+	missing_ref cal_fail_high cal_fail_low railed override trim_low_end trim_high_end registers \
+	lock_count word_writes acquire_drift acquire_fail watchdog_railed range_slow_low range_slow_high \
+	range_fast_low range_fast_high
 
 .PHONY: logic-synth logic-bench
 
@@ -44,9 +46,14 @@ all: logic-synth
 
 logic-synth: build/rtl/logic_synth.log
 
-build/rtl/logic_synth.log: $(LOGIC_SOURCES)
+# The crossing check reads the netlist that synthesis writes. cmp comes from
+# the duty detector with no clock, so it is checked as a domain of its own.
+build/rtl/logic_synth.log: $(LOGIC_SOURCES) scripts/check_crossings.py
 	@mkdir -p build/rtl
-	$(YOSYS) -q -l $@.part -p "read_slang $(LOGIC_SOURCES); synth -top achillea_logic; check -assert; stat"
+	$(YOSYS) -q -l $@.part -p "read_slang $(LOGIC_SOURCES); synth -top achillea_logic; check -assert; stat; \
+	  write_json build/rtl/logic_netlist.json"
+	@$(PYTHON) scripts/check_crossings.py build/rtl/logic_netlist.json --async cmp > build/rtl/logic_crossings.txt; \
+	status=$$?; cat build/rtl/logic_crossings.txt; cat build/rtl/logic_crossings.txt >> $@.part; exit $$status
 	@mv $@.part $@
 
 # The benches are compiled on every run, so a patched copy is never judged on

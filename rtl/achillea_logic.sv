@@ -47,23 +47,35 @@ module achillea_logic (
     logic        lost_sync;
     logic        duty_high;
 
-    sync_bits #(.WIDTH(12)) gray_crossing (.clk(ref_in), .rst_n(ref_rst_n), .d(gray), .q(gray_sync));
+    // The Gray count is sampled on the falling edge. In lock it changes 0.9 to
+    // 1.8 ns after the rising edge, so a ref clock tree about 1 ns late would
+    // catch it moving at the rising edge.
+    sync_bits #(.WIDTH(12), .FALLING(1'b1)) gray_crossing (
+        .clk(ref_in), .rst_n(ref_rst_n), .d(gray), .q(gray_sync)
+    );
     sync_bits #(.WIDTH(1)) lost_crossing (.clk(ref_in), .rst_n(ref_rst_n), .d(ref_lost), .q(lost_sync));
     sync_bits #(.WIDTH(1)) cmp_crossing (.clk(ref_in), .rst_n(ref_rst_n), .d(cmp), .q(duty_high));
 
     // ref toggle for the watchdog, lost handshake and the lead flop's output
-    logic lead_q;
+    logic [1:0] ref_phase;
+    logic       lead_q;
 
+    // The watchdog's toggle changes every second reference cycle. A flop
+    // toggled every cycle is sampled at about its own rate, and while the
+    // loop slips the modulator moves the divider edge back and forth across
+    // the reference edge, which hides a toggle at each crossing.
     always_ff @(posedge ref_in or negedge ref_rst_n)
         if (!ref_rst_n) begin
-            ref_toggle <= 1'b0;
+            ref_phase <= '0;
             lost_ack <= 1'b0;
             lead_q <= 1'b0;
         end else begin
-            ref_toggle <= !ref_toggle;
+            ref_phase <= ref_phase + 2'd1;
             lost_ack <= lost_sync;
             lead_q <= lead;
         end
+
+    assign ref_toggle = ref_phase[1];
 
     // registers
     logic [4:0]  integer_part;
@@ -129,6 +141,7 @@ module achillea_logic (
     logic       locked;
     logic       trim_done;
     logic [3:0] state_code;
+    logic [1:0] restarts;
 
     sequencer control (
         .ref_clk(ref_in),
@@ -151,7 +164,8 @@ module achillea_logic (
         .cal,
         .sel,
         .band,
-        .state_code
+        .state_code,
+        .restarts
     );
 
     // duty-cycle trim, started by the lock decision
@@ -179,6 +193,6 @@ module achillea_logic (
     assign bleed_en = loop_on && bleed_allowed && !ref_lost;
     assign lock = locked && !ref_lost;
 
-    assign status = {4'd0, band, state_code, trim_done, lock_decided, cal_fail, lock};
+    assign status = {2'd0, restarts, band, state_code, trim_done, lock_decided, cal_fail, lock};
 
 endmodule

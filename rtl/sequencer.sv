@@ -19,7 +19,8 @@ module sequencer (
     output logic        cal,
     output logic [1:0]  sel,
     output logic [3:0]  band,
-    output logic [3:0]  state_code
+    output logic [3:0]  state_code,
+    output logic [1:0]  restarts
 );
 
     localparam logic [1:0] LEVEL_MID = 2'b00;
@@ -30,6 +31,12 @@ module sequencer (
     // level change waits 1024 cycles (6.8 us). A band change alone waits 16.
     localparam logic [9:0] SETTLE_LEVEL = 10'd1023;
     localparam logic [9:0] SETTLE_BAND = 10'd15;
+
+    // Windows without a decision before the search runs again (54.6 us), and
+    // time-outs restarted before cal_fail. The override is exempt, because a
+    // search would not change its band.
+    localparam logic [7:0] ACQUIRE_WINDOWS = 8'd128;
+    localparam logic [1:0] ACQUIRE_RESTARTS = 2'd3;
 
     // one count is 2^15 * 27 / 1024 = 864 units of the divide word
     localparam logic [9:0] WORD_PER_COUNT = 10'd864;
@@ -56,6 +63,7 @@ module sequencer (
     logic [22:0] last_distance;
     logic        last_below;
     logic        range_fail;
+    logic [7:0]  acquire_windows;
 
     // measured less wanted, in units of 2^-15 of the divide ratio
     logic signed [23:0] error;
@@ -115,8 +123,11 @@ module sequencer (
             last_distance <= '0;
             last_below <= 1'b0;
             range_fail <= 1'b0;
+            acquire_windows <= '0;
+            restarts <= '0;
         end else if (restart || ((state == TRIM || state == LOCKED) && lock_lost)) begin
             state <= PRESET;
+            restarts <= '0;
             begin_measure(4'd8, LEVEL_MID, SETTLE_LEVEL);
         end else begin
             if (timer != '0)
@@ -131,6 +142,7 @@ module sequencer (
                         if (override_on) begin
                             state <= ACQUIRE;
                             band <= override_band;
+                            acquire_windows <= '0;
                         end else begin
                             state <= SEARCH;
                             bit_index <= 2'd3;
@@ -186,13 +198,29 @@ module sequencer (
                     end
 
                 RETURN:
-                    if (settled)
+                    if (settled) begin
                         state <= ACQUIRE;
+                        acquire_windows <= '0;
+                    end
 
                 // step 4, loop closed, 16 exact windows wanted
                 ACQUIRE:
-                    if (lock_found)
+                    if (lock_found) begin
                         state <= TRIM;
+                        restarts <= '0;
+                    end else if (meter_done && !override_on) begin
+                        acquire_windows <= acquire_windows + 8'd1;
+                        if (acquire_windows == ACQUIRE_WINDOWS - 8'd1) begin
+                            if (restarts == ACQUIRE_RESTARTS) begin
+                                state <= FAILED;
+                                begin_measure(band, LEVEL_MID, SETTLE_LEVEL);
+                            end else begin
+                                state <= PRESET;
+                                restarts <= restarts + 2'd1;
+                                begin_measure(4'd8, LEVEL_MID, SETTLE_LEVEL);
+                            end
+                        end
+                    end
 
                 // step 5, lock decided, the port waits for the trim
                 TRIM:

@@ -1,5 +1,6 @@
 module sync_bits #(
-    parameter int WIDTH = 1
+    parameter int WIDTH = 1,
+    parameter bit FALLING = 1'b0
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -9,13 +10,24 @@ module sync_bits #(
 
     logic [WIDTH-1:0] first;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            first <= '0;
-            q <= '0;
-        end else begin
-            first <= d;
-            q <= first;
-        end
+    if (FALLING) begin : falling_edge
+        always_ff @(negedge clk or negedge rst_n)
+            if (!rst_n) begin
+                first <= '0;
+                q <= '0;
+            end else begin
+                first <= d;
+                q <= first;
+            end
+    end else begin : rising_edge
+        always_ff @(posedge clk or negedge rst_n)
+            if (!rst_n) begin
+                first <= '0;
+                q <= '0;
+            end else begin
+                first <= d;
+                q <= first;
+            end
+    end
 
 endmodule

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -124,3 +125,38 @@ def test_cosim_matches_bench(tmp_path, subcircuit, word):
     delays = np.array(delays)
     assert delays.size > CYCLES
     assert DELAY_LOW < delays.min() and delays.max() < DELAY_HIGH, (delays.min(), delays.max())
+
+
+def synthesis_copy(folder, patch=None):
+    for name in ["Makefile", "mk", "rtl", "scripts"]:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, folder / name)
+        else:
+            shutil.copy(source, folder / name)
+    if patch is not None:
+        applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/cases" / patch)], cwd=folder,
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    return subprocess.run(["make", "--no-print-directory", "-C", str(folder), "logic-synth"],
+                          capture_output=True, text=True, timeout=600)
+
+
+def crossing_figures(text):
+    return {name: int(value) for name, value in re.findall(r"^(crossings|violations) = (\d+)$", text, re.M)}
+
+
+def test_crossing_check_passes_on_the_logic(tmp_path):
+    result = synthesis_copy(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert crossing_figures(result.stdout) == {"crossings": 16, "violations": 0}
+
+
+def test_crossing_check_fails_on_a_one_flop_synchroniser(tmp_path):
+    result = synthesis_copy(tmp_path, "logic_sync_one_flop.patch")
+    assert result.returncode != 0
+    figures = crossing_figures(result.stdout)
+    assert figures["violations"] == 12, result.stdout
+    for bit in range(12):
+        assert f"VIOLATION gray_crossing.q[{bit}] " in result.stdout
+    assert not (tmp_path / "build/rtl/logic_synth.log").exists()

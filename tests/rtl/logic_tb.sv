@@ -14,6 +14,13 @@ module logic_tb;
     // trim: six search steps and at least one track step of 32 cycles
     localparam int TRIM_LEAST_CYCLES = 7 * 32;
 
+    // lock decision and acquisition limits of the sequence
+    localparam int WINDOW_CYCLES = 64;
+    localparam int WINDOWS_IN_ROW = 16;
+    localparam int ACQUIRE_WINDOWS = 128;
+    localparam int ACQUIRE_RESTARTS = 3;
+    localparam logic [3:0] STATE_ACQUIRE = 4'd6;
+
     logic        rst_n = 1'b0;
     logic [3:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
@@ -61,6 +68,13 @@ module logic_tb;
     real lock_rise_ns = 0.0;
     real lock_fall_ns = 0.0;
     real decision_ns = 0.0;
+    int  decisions = 0;
+    int  closings = 0;
+    int  exact_run = 0;
+    int  bad_windows = 0;
+    bit  lead_in_window = 1'b0;
+    bit  early_decision = 1'b0;
+    int  false_ref_lost = 0;
 
     // a reference period with no divider edge or with two is a slip
     always @(posedge fdiv)
@@ -84,8 +98,45 @@ module logic_tb;
         if (lock)
             trim_moved_in_lock = 1'b1;
 
-    always @(posedge dut.lock_decided)
+    always @(posedge dut.lock_decided) begin
         decision_ns = $realtime;
+        decisions++;
+        if (exact_run < WINDOWS_IN_ROW) begin
+            if (!early_decision)
+                $display("      lock decided at %.2f us after %0d exact windows in a row", $realtime / 1e3, exact_run);
+            early_decision = 1'b1;
+        end
+    end
+
+    always @(posedge dut.loop_on)
+        closings++;
+
+    always @(posedge dut.ref_lost)
+        if (loop.stop_from_ns < 0.0 || $realtime < loop.stop_from_ns) begin
+            if (false_ref_lost == 0)
+                $display("      watchdog flags a running reference at %.2f us, lag %.2f ns", $realtime / 1e3,
+                         loop.lag_ns);
+            false_ref_lost++;
+        end
+
+    // The windows that the detector is given, read mid-cycle: a window is
+    // exact with a count of 64 and no lead event in it.
+    always @(negedge ref_clk)
+        if (!dut.loop_on) begin
+            exact_run = 0;
+            lead_in_window = 1'b0;
+        end else if (dut.meter_done) begin
+            if (dut.meter_count == 12'(WINDOW_CYCLES) && !lead_in_window && !dut.lead_q)
+                exact_run++;
+            else begin
+                exact_run = 0;
+                bad_windows++;
+            end
+            lead_in_window = 1'b0;
+        end else if (dut.lead_q) begin
+            exact_run = 0;
+            lead_in_window = 1'b1;
+        end
 
     always @(posedge lock) begin
         lock_rises++;
@@ -177,6 +228,22 @@ module logic_tb;
         #(span_ns);
     endtask
 
+    task automatic wait_state(input logic [3:0] code, input real timeout_ns, output bit reached);
+        real deadline;
+        deadline = $realtime + timeout_ns;
+        while (dut.state_code != code && $realtime < deadline)
+            @(posedge ref_clk);
+        reached = dut.state_code == code;
+    endtask
+
+    task automatic wait_decision(input int decisions_before, input real timeout_ns, output bit decided);
+        real deadline;
+        deadline = $realtime + timeout_ns;
+        while (decisions == decisions_before && $realtime < deadline)
+            #10;
+        decided = decisions > decisions_before;
+    endtask
+
     function automatic int nearest_band(input real target_hz);
         int best;
         real distance, best_distance;
@@ -250,6 +317,8 @@ module logic_tb;
     // the end of every case
     task automatic check_monitors();
         check(!slip_in_lock, "lock falls within a window of a cycle slip");
+        check(!early_decision, "lock decided only after 16 exact windows in a row");
+        check(false_ref_lost == 0, "the watchdog stays quiet while the reference runs");
         check(!lock_before_trim, "lock rises only after the trim holds or saturates");
         check(!trim_moved_in_lock, "trim code fixed while lock is high");
         check(!pump_in_cal, "pump and bleed off while the filter is preset");
@@ -418,6 +487,241 @@ module logic_tb;
         $display("      %s: trim %0d, duty %.2f%%", label, trim, duty.duty_pct());
     endtask
 
+    // A swallowed edge or a phase jump about ten windows into the count must
+    // start it again: the decision comes 16 exact windows after the fault.
+    task automatic spoil_lock_count(input bit swallow, input string label);
+        bit reached, decided;
+        int run_before, bad_before, decisions_before;
+        real fault_ns;
+        wait_state(STATE_ACQUIRE, LOCK_TIMEOUT_NS, reached);
+        check(reached, {label, ": the loop closes"});
+        while (exact_run < 10 && dut.state_code == STATE_ACQUIRE)
+            @(negedge ref_clk);
+        run_before = exact_run;
+        bad_before = bad_windows;
+        decisions_before = decisions;
+        if (swallow)
+            loop.swallow = 1'b1;
+        else
+            loop.jump_ns = 2.5;
+        fault_ns = $realtime;
+        wait_decision(decisions_before, ACQUIRE_WINDOWS * WINDOW_CYCLES * REF_PERIOD_NS, decided);
+        $display("      %s: fault after %0d exact windows, %0d bad windows, decision %.2f windows after the fault",
+                 label, run_before, bad_windows - bad_before,
+                 (decision_ns - fault_ns) / (WINDOW_CYCLES * REF_PERIOD_NS));
+        check(run_before >= 8 && run_before < WINDOWS_IN_ROW, {label, ": the fault lands about ten windows into the count"});
+        check(bad_windows > bad_before, {label, ": the fault spoils a window"});
+        check(decided, {label, ": lock is decided after the fault"});
+        check(decided && decision_ns - fault_ns >= WINDOWS_IN_ROW * WINDOW_CYCLES * REF_PERIOD_NS,
+              {label, ": the decision comes at least 16 windows after the fault"});
+    endtask
+
+    task automatic case_lock_count();
+        bit locked;
+        power_up(1'b0, -1.0);
+        spoil_lock_count(1'b1, "lock count, swallowed edge");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "lock count: lock rises after the swallowed edge");
+        write_word(26.33);
+        spoil_lock_count(1'b0, "lock count, phase jump");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "lock count: lock rises after the phase jump");
+        if (locked)
+            check_locked_run("lock count");
+    endtask
+
+    // In lock, a write of the fraction alone and of the integer alone each
+    // restart calibration, and writes elsewhere leave lock alone.
+    task automatic case_word_writes();
+        bit locked;
+        int falls_before;
+        logic [15:0] data;
+        cold_start(1'b0, 27.0 + 700.0 / 32768.0, 3.0, "word writes, first lock");
+
+        write_register(4'h1, 16'd16384);
+        repeat (3) @(posedge ref_clk);
+        check(!lock && cal, "word writes: a fraction write clears lock and restarts within 3 cycles");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked && word_ratio() == 27.5, "word writes: lock rises again at 27.5");
+        if (locked) begin
+            check_band(27.5 * REF_HZ, "word writes, fraction");
+            check_locked_run("word writes, fraction");
+        end
+
+        write_register(4'h0, 16'd26);
+        repeat (3) @(posedge ref_clk);
+        check(!lock && cal, "word writes: an integer write clears lock and restarts within 3 cycles");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked && word_ratio() == 26.5, "word writes: lock rises again at 26.5");
+        if (locked) begin
+            check_band(26.5 * REF_HZ, "word writes, integer");
+            check_locked_run("word writes, integer");
+        end
+
+        // the control register with its own value, then read-only and unused addresses
+        falls_before = lock_falls;
+        write_register(4'h3, 16'h3);
+        write_register(4'h4, 16'hffff);
+        write_register(4'h5, 16'h0);
+        write_register(4'h9, 16'hffff);
+        repeat (1024) @(posedge ref_clk);
+        check(lock && !cal && lock_falls == falls_before && dut.state_code == 4'd8,
+              "word writes: writes to other registers leave lock and the sequence alone");
+        read_register(4'h3, data);
+        check(data == 16'h3, "word writes: the control register reads back");
+    endtask
+
+    // The oscillator drifts down in the first 2 us of the acquisition, until
+    // its band at the pump's rail is 40 MHz short. The sequence must give up
+    // after the window limit, search again and lock in a higher band.
+    task automatic case_acquire_drift();
+        bit reached, locked;
+        int first_band, decisions_before;
+        real target_hz, final_shift, close_ns, restart_ns, windows;
+        logic [15:0] data;
+        power_up(1'b0, 1.5);
+        write_word(26.33);
+        target_hz = word_ratio() * REF_HZ;
+        wait_state(STATE_ACQUIRE, LOCK_TIMEOUT_NS, reached);
+        check(reached, "acquisition drift: the loop closes");
+        close_ns = $realtime;
+        first_band = band;
+        decisions_before = decisions;
+        final_shift = target_hz - 40e6 - loop.curve_hz(band, loop.RAIL_HIGH);
+        $display("      acquisition drift: band %0d, oscillator drifts by %.1f MHz", first_band, final_shift / 1e6);
+        for (int step = 1; step <= 20; step++) begin
+            loop.shift_hz = final_shift * step / 20.0;
+            #100;
+        end
+        while (!cal && $realtime < close_ns + 2.0 * ACQUIRE_WINDOWS * WINDOW_CYCLES * REF_PERIOD_NS)
+            @(posedge ref_clk);
+        restart_ns = $realtime;
+        windows = (restart_ns - close_ns) / (WINDOW_CYCLES * REF_PERIOD_NS);
+        $display("      acquisition drift: search restarted %.2f windows after the loop closed, control %.3f V",
+                 windows, loop.vc1);
+        check(decisions == decisions_before, "acquisition drift: no lock decision in the drifted band");
+        check(cal && windows >= ACQUIRE_WINDOWS - 0.1 && windows <= ACQUIRE_WINDOWS + 0.5,
+              "acquisition drift: the search restarts after 128 windows without a decision");
+        read_register(4'h4, data);
+        check(data[13:12] == 2'd1 && !cal_fail, "acquisition drift: status counts one restart and cal_fail stays low");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked && band > first_band, "acquisition drift: lock rises in a higher band");
+        if (locked) begin
+            check_band(target_hz, "acquisition drift");
+            read_register(4'h4, data);
+            check(data[13:12] == 2'd0, "acquisition drift: the decision clears the restart count");
+            check_locked_run("acquisition drift");
+        end
+    endtask
+
+    // The oscillator runs 120 MHz low whenever the pump is on, as with a
+    // count that misreads the band, so no band the search picks can lock.
+    // After three restarts cal_fail must rise and hold.
+    bit pull_on = 1'b0;
+
+    always @(pump_en)
+        if (pull_on)
+            loop.shift_hz = pump_en ? -120e6 : 0.0;
+
+    task automatic case_acquire_fail();
+        bit locked, pump_seen;
+        real deadline, fail_ns;
+        logic [15:0] data;
+        power_up(1'b0, 0.0);
+        pull_on = 1'b1;
+        deadline = $realtime + (ACQUIRE_RESTARTS + 2) * 140e3;
+        while (!cal_fail && $realtime < deadline)
+            #10;
+        fail_ns = $realtime;
+        $display("      acquisition failure: cal_fail at %.1f us after %0d closings", fail_ns / 1e3, closings);
+        check(cal_fail, "acquisition failure: cal_fail rises");
+        check(closings == ACQUIRE_RESTARTS + 1, "acquisition failure: three restarts before cal_fail");
+        read_register(4'h4, data);
+        check(data[13:12] == 2'(ACQUIRE_RESTARTS), "acquisition failure: status counts three restarts");
+        pump_seen = 1'b0;
+        repeat (2) @(posedge ref_clk);
+        deadline = $realtime + 50e3;
+        while ($realtime < deadline) begin
+            #10;
+            pump_seen |= pump_en || bleed_en || !cal;
+        end
+        check(cal_fail && !pump_seen && closings == ACQUIRE_RESTARTS + 1,
+              "acquisition failure: cal_fail holds with the pump off and the filter preset");
+        check(lock_rises == 0 && decisions == 0, "acquisition failure: lock never rises");
+
+        pull_on = 1'b0;
+        loop.shift_hz = 0.0;
+        write_register(4'h1, 16'd700);
+        repeat (3) @(posedge ref_clk);
+        check(!cal_fail, "acquisition failure: a word write clears cal_fail");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "acquisition failure: lock rises once the oscillator holds");
+    endtask
+
+    // A loop railed 30 MHz short slips a cycle every 0.9 us, and at each slip
+    // the modulator moves the divider edge back and forth across the
+    // reference edge. The override keeps it railed for 300 us, and the
+    // watchdog must not take it for a missing reference.
+    task automatic case_watchdog_railed();
+        bit locked, pump_off_seen;
+        int best;
+        real ratio, deadline;
+        ratio = 26.33;
+        power_up(1'b0, 0.0);
+        write_word(ratio);
+        best = nearest_band(ratio * REF_HZ);
+        loop.shift_hz = ratio * REF_HZ - 30e6 - loop.curve_hz(4'(best), loop.RAIL_HIGH);
+        write_register(4'h2, 16'h10 | 16'(best));
+        wait_state(STATE_ACQUIRE, 20e3, locked);
+        pump_off_seen = 1'b0;
+        deadline = $realtime + 300e3;
+        repeat (2) @(posedge ref_clk);
+        while ($realtime < deadline) begin
+            #10;
+            pump_off_seen |= !pump_en;
+        end
+        $display("      railed override: control %.3f V, %0d closings, watchdog flags %0d", loop.vc1, closings,
+                 false_ref_lost);
+        check(!pump_off_seen && lock_rises == 0 && closings == 1,
+              "railed override: the loop stays closed with lock low for 300 us");
+        loop.shift_hz = 0.0;
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "railed override: lock rises once the oscillator returns");
+    endtask
+
+    // Targets two counts beyond and two counts inside one end of the reach:
+    // band 0 at vlo or band 15 at vhi.
+    task automatic case_range_end(input bit fast, input bit high_end, input string label);
+        bit locked, pump_seen;
+        real reach_hz, beyond_hz, inside_hz, deadline;
+        power_up(fast, 0.0);
+        reach_hz = high_end ? loop.curve_hz(4'd15, loop.vhi) : loop.curve_hz(4'd0, loop.vlo);
+        beyond_hz = reach_hz + (high_end ? 2.0 : -2.0) * COUNT_HZ;
+        inside_hz = reach_hz - (high_end ? 2.0 : -2.0) * COUNT_HZ;
+        $display("      %s: reach %.4f GHz, beyond %.4f, inside %.4f", label, reach_hz / 1e9, beyond_hz / 1e9,
+                 inside_hz / 1e9);
+
+        write_word(beyond_hz / REF_HZ);
+        pump_seen = 1'b0;
+        deadline = $realtime + LOCK_TIMEOUT_NS;
+        while (!cal_fail && !lock && $realtime < deadline) begin
+            #10;
+            pump_seen |= pump_en || bleed_en;
+        end
+        check(cal_fail && lock_rises == 0 && !pump_seen,
+              {label, ": two counts beyond the reach, cal_fail rises with the pump off"});
+
+        write_word(inside_hz / REF_HZ);
+        repeat (3) @(posedge ref_clk);
+        check(!cal_fail, {label, ": a word write clears cal_fail"});
+        deadline = $realtime + LOCK_TIMEOUT_NS;
+        while (!cal_fail && !lock && $realtime < deadline)
+            #10;
+        $display("      %s: inside, band %0d, control %.3f V, cal_fail %b, lock %b", label, band, loop.vc1,
+                 cal_fail, lock);
+        check(!cal_fail && lock, {label, ": two counts inside the reach, lock with cal_fail low"});
+    endtask
+
     task automatic case_registers();
         logic [15:0] data;
         power_up(1'b0, 0.0);
@@ -477,6 +781,24 @@ module logic_tb;
             case_trim_saturates(1'b1, -14.5, 63, "trim saturates high");
         else if (case_name == "registers")
             case_registers();
+        else if (case_name == "lock_count")
+            case_lock_count();
+        else if (case_name == "word_writes")
+            case_word_writes();
+        else if (case_name == "acquire_drift")
+            case_acquire_drift();
+        else if (case_name == "acquire_fail")
+            case_acquire_fail();
+        else if (case_name == "watchdog_railed")
+            case_watchdog_railed();
+        else if (case_name == "range_slow_low")
+            case_range_end(1'b0, 1'b0, "slow, low end");
+        else if (case_name == "range_slow_high")
+            case_range_end(1'b0, 1'b1, "slow, high end");
+        else if (case_name == "range_fast_low")
+            case_range_end(1'b1, 1'b0, "fast, low end");
+        else if (case_name == "range_fast_high")
+            case_range_end(1'b1, 1'b1, "fast, high end");
         else begin
             $display("unknown case %s", case_name);
             $fatal(1);

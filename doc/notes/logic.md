@@ -8,7 +8,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 |---|---|
 | achillea_logic.sv | top, crossings, output gating |
 | reset_sync.sv | reset release, one for each clock |
-| sync_bits.sv | two-flop synchroniser |
+| sync_bits.sv | two-flop synchroniser, on the rising or the falling edge |
 | gray_counter.sv | free-running 12-bit Gray counter (fdiv) |
 | ref_watchdog.sv | missing-reference watchdog (fdiv) |
 | fdiv_meter.sv | Gray decode and fdiv counts over 64 or 1024 reference cycles |
@@ -29,7 +29,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 | reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write port, sampled on the ref rising edge |
 | reg_rdata[15:0] | out | register read data, combinational from reg_addr |
 | lock | out | loop locked and duty trimmed |
-| cal_fail | out | the target lies outside the oscillator's reach |
+| cal_fail | out | the target lies outside the oscillator's reach, or the loop failed to lock after three restarts |
 | band[3:0] | out | oscillator bank code, 0 is the lowest frequency |
 | p[3:0] | out | modulator word to the retiming flops, N = 16 + p |
 | pump_en, bleed_en | out | pump and bleed enables |
@@ -47,11 +47,11 @@ Every output except reg_rdata leaves a flop, or a gate of flops that do not chan
 | 1 | fraction | [14:0] | 700 | read and write, a write restarts calibration |
 | 2 | band override | [3:0] band, [4] enable | 8, 0 | read and write, a write restarts calibration |
 | 3 | control | [0] pump allowed, [1] bleed allowed | 1, 1 | read and write |
-| 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band | | read only |
+| 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band, [13:12] acquisition restarts | | read only |
 | 5 | trim | [5:0] trim code | 32 | read only |
 | 6 | count | [11:0] fdiv count of the last window | | read only |
 
-Other addresses read 0. The divide ratio is integer part + fraction / 2^15.
+Other addresses read 0, and writes to addresses 3 to 15 never restart calibration. The divide ratio is integer part + fraction / 2^15. The restart count in status is the number of acquisitions that timed out since the last lock decision, register write or reset. With cal_fail high it tells a failed acquisition (3) from a target outside the reach (0 to 2).
 
 ## Sequence
 
@@ -63,10 +63,10 @@ Other addresses read 0. The divide ratio is integer part + fraction / 2^15.
 | RANGE_LOW | 3 | 0 | vlo | off, held | 1024 cycles of settling and a count |
 | RANGE_HIGH | 4 | 15 | vhi | off, held | 1024 cycles of settling and a count |
 | RETURN | 5 | chosen | vmid | off, held | 1024 cycles have passed |
-| ACQUIRE | 6 | chosen | open | on | 16 exact windows in a row |
+| ACQUIRE | 6 | chosen | open | on | 16 exact windows in a row, or 128 windows without them |
 | TRIM | 7 | chosen | open | on | the trim holds or saturates |
 | LOCKED | 8 | chosen | open | on | loss of lock or a restart |
-| FAILED | 9 | chosen | vmid | off, held | a restart |
+| FAILED | 9 | chosen | vmid | off, held | a register write or a reset |
 
 Each count takes 1024 reference cycles with the modulator held at 27. One count is 4 MHz of oscillator frequency, and the measured ratio is compared with the divide word as 864 × count against the word in units of 2^-15. A count follows 16 cycles of settling after a band change and 1024 cycles (6.8 µs) after a change of filter level, because the preset needs up to 3.2 µs to settle at the crossings (filter notes).
 
@@ -74,9 +74,21 @@ The search is binary from band 8 down to bit 0, each trial keeping its bit when 
 
 The range check counts band 0 at vlo and band 15 at vhi, the two ends of the oscillator's reach. cal_fail rises when band 0 at vlo is above the target or band 15 at vhi is below it. The sequencer then holds with the filter at vmid, pump, bleed and modulator off and lock low, until reset or a write to the word or band registers. The architecture describes this check as band 0 at vhi and band 15 at vlo. That reading fits a bank whose band 0 is the highest frequency. In this oscillator band 0 has every capacitor switched in and is the lowest, so the levels are swapped to keep the check on the reach. The oscillator bench shows what the other reading would cost. Band 15 at 0.3 V gives 4.157 GHz at the slow corner and band 0 at 0.9 V gives 3.941 GHz at the fast corner, both within 7 MHz (under two counts) of the ends of the divide range. At the crossing ss, 1.14 V, 125 °C with bcs passives, band 0 already reaches 3.926 GHz at 0.3 V (oscillator notes), so band 0 at vhi would lie above 3.95 GHz and cal_fail would rise on a target that band 0 can hold.
 
-In ACQUIRE the loop is closed and the meter runs windows of 64 reference cycles back to back. Lock is decided after 16 windows in a row of exactly 64 fdiv counts with no lead event. The decision starts the trim, and the lock port rises only when the trim holds or saturates. From TRIM on, a window of any other count or a single lead event restarts the sequence at PRESET, as do a write to registers 0 to 2 and a missing reference. A bad window during ACQUIRE only clears the run of good windows.
+In ACQUIRE the loop is closed and the meter runs windows of 64 reference cycles back to back. Lock is decided after 16 windows in a row of exactly 64 fdiv counts with no lead event. A bad window during ACQUIRE clears the run, so the decision comes at least 16 exact windows after the last bad one. The decision starts the trim, and the lock port rises only when the trim holds or saturates. From TRIM on, a window of any other count or a single lead event restarts the sequence at PRESET, as do a write to registers 0 to 2 and a missing reference.
 
-With the band override enabled, PRESET goes straight to ACQUIRE with the register band, with no search and no range check.
+An acquisition that reaches no decision within 128 windows times out. The band may have drifted between the search and the closing, or a count may have misread it, and the loop then sits railed with no lock. The first three time-outs in a row restart the sequence at PRESET, so the band search runs again. The fourth goes to FAILED and raises cal_fail, with the filter at vmid and pump, bleed and modulator off. A lock decision, a register write or a reset clears the count of time-outs.
+
+| limit | value |
+|---|---|
+| window | 64 reference cycles (427 ns) |
+| exact windows in a row for a decision | 16 (6.8 µs) |
+| windows in ACQUIRE without a decision | 128 (54.6 µs) |
+| time-outs restarted before cal_fail | 3 |
+| longest time from a write to cal_fail by time-outs | 4 × (75.6 + 54.6) µs = 521 µs |
+
+With a bandwidth of 1.2 to 1.9 MHz the loop settles within a few µs of closing, so 128 windows leave room for a slow settling and several spoilt runs of 16 before a time-out.
+
+With the band override enabled, PRESET goes straight to ACQUIRE with the register band, with no search and no range check. The acquisition then has no time-out, because a restart would return to the same band. The loop stays closed on the register band with lock low, as bring-up needs.
 
 ## Duty trim
 
@@ -86,9 +98,11 @@ The trim counter starts at code 32 and runs a binary search from bit 5 to bit 0,
 
 The ref domain holds everything except two blocks in the fdiv domain: the Gray counter and the watchdog. Each domain has its own reset synchroniser, asserted asynchronously by rst_n and released by two flops on its own clock.
 
-The Gray counter is clocked by fdiv and leaves a register. The ref domain samples it through two flops and decodes it. fdiv runs at most 1.33 times faster than ref, so two Gray bits at most can change between samples, and only one of them can be near the sampling edge. The sampled value is therefore one of two consecutive counts, and the flow must keep the skew of the 12 bits within one fdiv period (5.0 ns). Both ends of a window see the same synchroniser delay, so counts are exact in lock, where the divider edge lies 1.33 ns from the reference edge.
+The Gray counter is clocked by fdiv and leaves a register. The ref domain samples it through two flops on the reference falling edge and decodes it on the rising edge, half a cycle later. In lock the count changes 0.9 to 1.8 ns after the reference rising edge, so a rising-edge sample would sit within about 1 ns of the change, and a ref clock tree that much later than fdiv's would read windows of 63 or 65 in lock. The falling edge comes 3.33 ns after the rising edge, about 1.5 ns clear of the change. fdiv runs at most 1.33 times faster than ref, so two Gray bits at most can change between samples, and only one of them can be near the sampling edge. The sampled value is therefore one of two consecutive counts, and the flow must keep the skew of the 12 bits within one fdiv period (5.0 ns). Both ends of a window see the same synchroniser delay, so counts are exact in lock. The maximum skew on the Gray bus and on the two clock trees is given to the OpenROAD flow when it is set up.
 
-The watchdog samples a ref-domain toggle flop through two flops on fdiv. ref itself is never sampled, because in lock fdiv would see it at the same phase every cycle. When the toggle has not moved for 8 fdiv cycles, ref_lost rises and removes pump_en, bleed_en and lock at once, since the ref domain is frozen while ref is missing. ref_lost is held until the ref domain answers through a two-flop handshake, so a reference that returns for a single edge still restarts the sequence. The cmp input is synchronised by two flops on ref. lead comes from a flop clocked by ref and is registered once.
+The watchdog samples a ref-domain toggle through two flops on fdiv. The toggle is bit 1 of a two-bit counter, so it changes every second reference cycle. ref itself is never sampled, because in lock fdiv would see it at the same phase every cycle. A toggle that changed every cycle would be sampled at about its own rate, and a loop that slips would hide its changes (see Failures met). When the toggle has not moved for 8 fdiv cycles, ref_lost rises and removes pump_en, bleed_en and lock at once, since the ref domain is frozen while ref is missing. ref_lost is held until the ref domain answers through a two-flop handshake, so a reference that returns for a single edge still restarts the sequence. The cmp input is synchronised by two flops on ref. lead comes from a flop clocked by ref and is registered once.
+
+`make logic-synth` writes the netlist (`build/rtl/logic_netlist.json`) and runs `scripts/check_crossings.py` on it. The clock domains are the input ports that clock flip-flops (ref_in on either edge, and fdiv), and cmp is checked as a domain of its own. A flip-flop whose data comes from another domain must take its D input straight from a flip-flop of that domain (or from cmp itself), have no enable or synchronous reset, and drive exactly one load, the D input of a second flip-flop of its own domain. An asynchronous set or reset fed from another domain is a violation as well. A violation fails the synthesis step, and so `make all`.
 
 ## Testbench
 
@@ -99,7 +113,7 @@ The watchdog samples a ref-domain toggle flop through two flops on fdiv. ref its
 - The divider divides by 16 + p, where p is taken at each fdiv edge and used from the next division cycle, as through the retiming flops.
 - `tests/rtl/duty_model.sv` gives a duty of 50% + offset + 0.41% × (code - 32), averaged with a 25 ns time constant before the comparator.
 
-Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case also checks, over its whole run, that lock falls within 72 reference cycles of a cycle slip (a reference period with no divider edge or with two), that lock rises only after the trim holds, at least 224 cycles after the decision, that the trim code never moves while lock is high, that pump and bleed are off whenever the filter is preset, and that no output is unknown after reset.
+Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case also checks, over its whole run, that lock falls within 72 reference cycles of a cycle slip (a reference period with no divider edge or with two), that lock is decided only after 16 windows in a row of exactly 64 counts with no lead event (the bench follows the meter's windows and the registered lead itself), that lock rises only after the trim holds, at least 224 cycles after the decision, that the trim code never moves while lock is high, that pump and bleed are off whenever the filter is preset, that the watchdog never flags a running reference, and that no output is unknown after reset.
 
 | case | corner | what is checked |
 |---|---|---|
@@ -114,34 +128,71 @@ Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case 
 | override | slow | band override with the nearest band locks within 40 µs without a search, an override three bands low leaves the loop railed with lock low, clearing the override recalibrates and locks |
 | trim_low_end, trim_high_end | slow, fast | duty offsets of +14.5% and -14.5%: the trim saturates at 0 and 63 and lock rises after it |
 | registers | slow | reset values, read-back, status, trim and an unused address |
+| lock_count | slow | a swallowed divider edge, and after a new word a divider edge moved 2.5 ns early, each after 10 exact windows of the first acquisition: the fault spoils a window, and lock is decided at least 16 windows later |
+| word_writes | slow | in lock at 27 + 700/2^15, a write of the fraction alone (27.5) and then of the integer alone (26.5) each clear lock and restart within 3 cycles and relock at the new word, writes to the control, status, trim and an unused address leave lock and LOCKED alone for 1024 cycles |
+| acquire_drift | slow | at 26.33, the oscillator drifts down in the first 2 µs after the loop closes until its band at the pump's rail is 40 MHz short: no decision, the search restarts 128 windows after the closing, status counts one restart, lock in a higher band and the count cleared |
+| acquire_fail | slow | the oscillator runs 120 MHz low whenever the pump is on: four closings, cal_fail after the fourth time-out, status counts three restarts, pump off and filter preset for 50 µs, lock never rises, a word write with the oscillator restored clears cal_fail and locks |
+| watchdog_railed | slow | at 26.33, the band override holds the loop railed 30 MHz short for 300 µs, slipping a cycle about every 0.9 µs: the loop stays closed with lock low and no restart, lock rises when the oscillator returns |
+| range_slow_low, range_slow_high, range_fast_low, range_fast_high | slow, fast | targets two counts (7.9 MHz) beyond and then two counts inside one end of the reach (band 0 at vlo or band 15 at vhi): cal_fail with the pump off beyond, lock with cal_fail low inside |
 
 `tests/rtl/logic_reset_tb.sv` is the reset test. It powers up with rst_n low and both clocks running, releases reset and samples every output at each ref edge (reg_rdata at all 16 addresses) for 2000 cycles, then asserts rst_n with both clocks stopped. An output that is ever x or z is counted, and the outputs must hold their reset values in both resets.
 
-`make logic-bench` compiles both benches, checks that `tests/rtl/vco_curves.svh` is what its generator gives, runs each case and the reset test, and prints `failures = N` (failed checks of every case plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. The whole bench takes about 2.3 minutes on one core.
+`make logic-bench` compiles both benches, checks that `tests/rtl/vco_curves.svh` is what its generator gives, runs each case and the reset test, and prints `failures = N` (failed checks of every case plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. The whole bench took 2.9 minutes on one core in the sign-off run below, and up to 4.2 minutes in other runs.
 
 ## Results
 
-From `signoff sim signoff/achillea.toml logic --out build/work/logic/bench` and `make logic-bench`, on the RTL with the behavioural loop above (model, no transistors):
+From `signoff sim signoff/achillea.toml logic --out build/work/logic/signoff` and the case logs it leaves in build/rtl, on the RTL with the behavioural loop above (model, no transistors):
 
 | figure | result |
 |---|---|
-| failures | 0 (202 checks in 14 cases) |
+| failures | 0 (365 checks in 23 cases) |
 | unknown_outputs | 0 |
 
 | case | band chosen (nearest at vmid) | control at lock (V) | lock decided, lock port (µs from reset) | trim code, duty (%) |
 |---|---|---|---|---|
-| slow 26.33 | 9 (9) | 0.586 | 82.61, 84.34 | 21, 50.19 |
+| slow 26.33 | 9 (9) | 0.588 | 83.04, 84.77 | 21, 50.19 |
 | slow 27.67 | 14 (14) | 0.576 | 83.04, 84.77 | 48, 50.26 |
 | fast 26.33 | 1 (1) | 0.715 | 82.61, 84.34 | 10, 50.08 |
 | fast 27.67 | 8 (8) | 0.558 | 83.04, 84.77 | 59, 50.17 |
 
 A cold start takes 84 µs to the lock port: 75.6 µs of presets and counts, 6.8 µs of the 16 windows and 1.7 µs of trim. The behavioural loop settles within the first window after it closes, so the first 16 windows are all exact. The lock fell 70.8 ns after the last reference edge in the missing-reference case, and the railed loop lost lock by a lead event as it slipped its first cycle, because the modulator's word moves the divider edge across the reference edge while the pump is railed. Every locked run averaged N f_ref to within 2 kHz over 4096 cycles, where the check allows 0.5 MHz.
 
-`make logic-synth` (yosys 0.69, read_slang, generic synth, part of `make`): 289 flip-flops and 1816 generic cells, of which the modulator takes 75 flip-flops; check -assert finds no problem.
+In the lock_count case the swallowed edge and the phase jump each spoilt one window after 10 exact ones, and lock was decided 17.02 windows after each fault. In acquire_drift the search restarted 128.03 windows after the loop closed (control 0.987 V, at the rail) and the loop then locked in band 11 against band 9 before. In acquire_fail cal_fail rose 521.2 µs after reset, after four closings. The range cases gave:
+
+| corner, end | reach (GHz) | two counts beyond | two counts inside: band, control at lock (V) |
+|---|---|---|---|
+| slow, low | 3.6083 | cal_fail | 0, 0.386 |
+| slow, high | 4.2290 | cal_fail | 15, 0.766 |
+| fast, low | 3.8818 | cal_fail | 0, 0.409 |
+| fast, high | 4.4554 | cal_fail | 15, 0.794 |
+
+`make logic-synth` (yosys 0.69, read_slang, generic synth, part of `make`): 300 flip-flops and 1913 generic cells, of which the modulator takes 75 flip-flops; check -assert finds no problem. The acquisition time-out, its restart count and the watchdog's two-bit toggle added 11 flip-flops and 97 cells to the 289 and 1816 before. The crossing check finds 16 crossings and no violation:
+
+| from, to | first flop (edge) | second flop |
+|---|---|---|
+| fdiv, ref_in | gray_crossing.first[0] to [11] (falling) | gray_crossing.q[0] to [11] |
+| fdiv, ref_in | lost_crossing.first (rising) | lost_crossing.q |
+| cmp, ref_in | cmp_crossing.first (rising) | cmp_crossing.q |
+| ref_in, fdiv | watchdog.toggle_sync[0] (rising) | watchdog.toggle_sync[1] |
+| ref_in, fdiv | watchdog.ack_sync[0] (rising) | watchdog.ack_sync[1] |
+
+`tests/cases/logic_sync_one_flop.patch` cuts the Gray synchroniser to one flop. On a copy with it, `make logic-synth` fails with 12 violations, one for each bit of gray_crossing.q, which now feeds the decoder's gates (pytest `test_crossing_check_fails_on_a_one_flop_synchroniser`; the unpatched copy passes with 16 crossings).
 
 ## Fault
 
-`tests/faults/logic_lock_window_loose.patch` makes the lock detector take windows of 63 to 65 counts as exact. signoff applies it to a copy and reruns the `logic_bench` row, which fails with 2 failures: the swallowed divider edge in the relock case leaves lock high, and the slip monitor sees lock still high 72 cycles after the slip. Checked with a configuration holding only the logic bench and this fault (`signoff run ... --only faults`): caught by spec:logic_bench, 2 (at most 0).
+`tests/faults/logic_lock_window_loose.patch` makes the lock detector take windows of 63 to 65 counts as exact. signoff applies it to a copy and reruns the `logic_bench` row. Checked with a configuration holding only the logic bench and this fault (`signoff run ... --only faults`), before the cases below were added: caught by spec:logic_bench, 2 (at most 0), from the relock case (the swallowed divider edge leaves lock high, and the slip monitor sees lock still high 72 cycles after the slip). The patch still applies unchanged, and `make logic-bench` on a copy with it now gives 8 failures: the same two in relock, the lock_count swallowed edge decided too early, and the check that lock is decided only after 16 exact windows in a row in cold_slow_low, railed, lock_count, word_writes and range_slow_high, whose acquisitions saw windows of 63 or 65 while the loop settled.
+
+## Slips
+
+Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the logic and its bench (`build/work/logic/slip_NAME`), where the whole `make logic-bench` was run once on the final RTL. No case that was in the bench before these was among the failing ones.
+
+| slip | patch | failing cases (failed checks) |
+|---|---|---|
+| lock counted over 16 good windows in all, not in a row (review G1) | logic_slip_lock_count_in_all.patch | lock_count (3), acquire_drift (4), watchdog_railed (2) |
+| a fraction write without a restart (review G2) | logic_slip_fraction_no_restart.patch | word_writes (4), acquire_fail (2) |
+| no acquisition time-out (review G3) | logic_slip_acquire_no_timeout.patch | acquire_drift (3), acquire_fail (4) |
+| range check on band 0 at vhi and band 15 at vlo (review G5) | logic_slip_range_levels_swapped.patch | range_slow_low, range_slow_high, range_fast_low, range_fast_high (1 each, the target inside the reach) |
+| watchdog toggle changing every reference cycle | logic_slip_watchdog_every_cycle.patch | watchdog_railed (2): ref_lost 4 times in 300 µs, the first 76.1 µs after reset, and 4 closings |
 
 ## Failures met
 
@@ -150,11 +201,13 @@ A cold start takes 84 µs to the lock port: 75.6 µs of presets and counts, 6.8 
 - cal and pump_en were decoded from the state register, and the bench saw both high for a delta cycle at every restart. The same decode drove the modulator's asynchronous reset and the lock port, where a glitch in hardware would reset the modulator or flash lock. Fix: loop_on, lock and cal_fail leave flops, one cycle after the state.
 - An abrupt 56 MHz step of the oscillator in the railed case broke lock by a window of 62 before the loop ever reached the rail, so the case did not test a railed loop. Fix: the drift is a ramp over 20 µs, which the loop tracks until the rail.
 - A phase monitor that required every divider edge within 0.2 to 3 ns of its reference edge while lock is high failed on a loop drifting slowly out of lock, because a count detector can only see a whole slipped cycle. Fix: the monitor requires lock to fall within 72 cycles of a cycle slip.
+- The missing-reference watchdog flagged a running reference while the loop slipped. In the first run of the no-time-out slip, the acquire_drift case restarted the sequence by ref_lost 115 µs after the loop closed, railed 40 MHz short. With the old watchdog, the watchdog_railed case raised ref_lost 3 and 4 times in 300 µs when run 20 and 30 MHz short (debug runs with the shortfall as a plusarg). Cause: the watchdog's toggle changed every reference cycle and fdiv, at about the same rate, sampled it. When a slip brings the divider edge to the reference edge, the modulator moves it to either side from one cycle to the next, and each crossing hides one change, so 8 fdiv cycles without a change occur with the reference running. A false ref_lost also clears the count of acquisition time-outs, so a loop that can never lock could restart for ever without cal_fail. Fix: the toggle changes every second reference cycle, and the longest run of unchanged samples in the same case fell from 8 to 2 fdiv cycles (the limit is 8). The watchdog_railed case and the whole-run watchdog check cover it.
 - The first band curves used the band-8 gain scaled by the cube of the frequency for every band. For band 15 at the slow corner this gave a slope at 0.6 V of 176 MHz/V against a mean of 123 MHz/V, and the cubic fell near 0.9 V. Fix: every band takes band 8's ratio of peak to mean slope, and the generator refuses a curve that does not rise at 0.3 and 0.9 V.
 
 ## Not run
 
-- The kit's OpenROAD flow, so there are no timing figures, no clock-to-output delay for p[3:0] and no check of the Gray bus skew.
+- The kit's OpenROAD flow, so there are no timing figures, no clock-to-output delay for p[3:0], no maximum skew set on the Gray bus or the two clock trees and no check of it.
+- The crossing check on the flow's mapped netlist. It runs on the generic netlist that Yosys writes.
 - The logic with transistors or in co-simulation in a loop deck. The modulator alone runs there (modulator notes).
 - Oscillator curves at tt and at the crossings. The bench holds the slow and fast curves only.
 - A duty detector with offset or hysteresis, and a comparator that chatters near 50%.

@@ -19,7 +19,7 @@ First review
      - The crossover was taken for the bandwidth. With the first filter the -3 dB bandwidth reached 2.41 MHz at 150 MHz/V, above the 2.0 MHz limit.
      - fatal
      - Loop gain cut by 0.8 (R1 = 13.6 kΩ, C1 = 37.5 pF, C2 = 1.5 pF), K_vco at lock held to 110 to 140 MHz/V, I_cp R1 within ±8%.
-     - bandwidth_low, bandwidth_high and phase_margin rows (model bench). The margin misses 50° at fast by 0.05°, because C3 and the varactor load add to C2 at the crossover; a filter with a smaller C3 was tried and taken back (doc/notes/filter.md)
+     - bandwidth_low, bandwidth_high and phase_margin rows (model bench), met at tt, slow and fast with the filter of row M2
    * - R2
      - Every counter ran on the reference clock, which sees only the beat of fdiv against ref, so band search and lock detection could not work.
      - fatal
@@ -58,7 +58,7 @@ First review
    * - R9
      - The cascoded up branch lost its current at 0.9 V on the slow corner, and the bleed left saturation at 0.3 V.
      - serious
-     - Replica-feedback cascoded pump and a larger C2.
+     - Replica-feedback cascoded pump and a larger C2 (1.5 pF). C2 was later cut to 1.0 pF for the phase margin (row M2), which moves the net pump charge at a fixed lag by at most 0.8 fC at 0.3 and 0.9 V.
      - pump_mismatch (20 samples) and pump_mismatch_corners rows; offset_margin and no_crossing rows
    * - R10
      - The duty-cycle trim hunted by several codes because of its synchroniser and detector delay.
@@ -143,3 +143,68 @@ The first closed loop was reviewed as it stood: its netlists, benches, run recor
      - serious
      - The transistor deck runs about twice as fast (ngspice cuts trtol to 1 when a deck holds an XSPICE device, and the deck sets it back to 7), and the whole run rewrites its record every 0.25 µs so that a stopped run still shows how far it got. It has not yet run to its end.
      - ``make loop-full``, recorded in the loop notes
+
+Review of the model, logic and corners
+--------------------------------------
+
+The model, the logic and the three corners were reviewed as they landed: the settling and transistor decks, the oscillator fit, the model's equations and spur path, and the logic and its bench, with short runs at the slow corner, planted logic slips run on copies, and a whole CI run on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The settling deck preset ``up`` and ``dn`` but not the PFD flip-flops' slave latches, which could rest set at the operating point depending on unrelated parts of the matrix. With the down latch set, the slow run of the smaller-C3 filter lost its preset (``vctrl`` 0.47 to 0.08 V in 50 ns) and slipped.
+     - serious
+     - The settling deck presets the slave latch of both flops clear. The run's record holds ``qup`` and ``qdn``, first written at 0.5 ns, before the first reference edge, and the loop bench stops with an error when either is set there.
+     - ``lock`` at tt, slow and fast (loop bench); ``tests/test_loop_settle_start.py`` runs 30 ns of the settling deck at tt and shows a start with the down flop set refused
+   * - M2
+     - The phase margin was 51.67, 50.16 and 49.95° at tt, slow and fast. C3 and the varactors sit behind R3, so at the 0.9 MHz crossover they add to C2, and the row missed at fast with nothing left for extraction.
+     - serious
+     - C1 41 units (38.4 pF), C2 1.0 pF, R3 9.0 kΩ, C3 0.25 pF: 58.92, 60.36 and 55.70° with a bandwidth of 1.430, 1.320 and 1.417 MHz (model bench). The ripple on ``in`` rises by 36 to 39%, and the net pump charge at a fixed lag moves by at most 0.8 fC at 0.3 and 0.9 V.
+     - phase_margin, bandwidth_low and bandwidth_high (model bench), ref_spur (pump bench), ``lock`` and ``no_crossing`` at the three corners (loop bench)
+   * - M3
+     - The oscillator fit ran trap at a 5 ps limit, which reads the frequency about 5.5 MHz low at 4 GHz, so the settling run's oscillator ran slower than the whole transistor run's and the tuning figures read low.
+     - serious
+     - The loop's fit and the tuning figures are read at 5 and 2.5 ps and extrapolated, f = f(h/2) + (f(h/2) − f(h))/3. The whole transistor run starts from the settling run's own first lag, measured in a first-cycle run of the settling deck. At slow the fit now takes band 11 at 0.750 V, because the target falls between the windows of bands 11 and 12. The pump bench still reads its band at 5 ps and takes band 12 at slow, so its spur figure there errs high.
+     - vco bench rows; loop fit; the whole run against the settling run and the model (loop notes)
+   * - M4
+     - The spur-location figure took the strongest line of the folded error without the offset. That record repeats every 2^15 cycles, so it is a floor of lines f_ref/2^15 apart, and at fast a floor line at 595 kHz beat the attenuated fundamental at 3.204 MHz (81.4%).
+     - serious
+     - A spur is a line at least 10 dB above the median of its 60 neighbours on the 2^15 grid (±32 lines, ±2 left out). The figure is the distance from X f_ref / 2^15 (folded about f_ref/2) to the nearest spur of the folded part without the offset, the worse of X = 150 and 700. A word with no spur fails the bench, and each spur's prominence and level are printed.
+     - spur_location at tt, slow and fast (model bench); ``tests/test_model_spur.py`` (a line among noise-like lines, a missing line, a factor of 2 in f_ref)
+   * - M5
+     - The jitter estimate left the reference's own noise out without saying so.
+     - minor
+     - The reference is stated as noiseless beside jitter_ps, in the model command's jitter line, in the model notes and in the README. A -155 dBc/Hz floor would add 39 fs rms at tt.
+     - jitter row's printout (model bench)
+   * - G1
+     - A decision that counted 16 good windows in all, not in a row, passed every case, because the bench's loop settles inside the first window.
+     - serious
+     - The detector already cleared its count on a bad window. A case puts a swallowed edge and a phase jump about ten windows into the count, and every case checks that the decision follows 16 exact windows in a row.
+     - logic bench (lock_count); the slip fails lock_count, acquire_drift and watchdog_railed
+   * - G2
+     - A fraction-only write was never tried, so a slip that left it without a restart passed.
+     - serious
+     - Cases in lock write the fraction alone and the integer alone, each restarting calibration within 3 cycles, and write other registers, which do not restart it.
+     - logic bench (word_writes); the slip fails word_writes and acquire_fail
+   * - G3
+     - ACQUIRE had no time-out. A band that could not hold the target left the sequencer closed, with lock and cal_fail low, for ever.
+     - serious
+     - 128 windows without a decision rerun the band search; the fourth time-out raises cal_fail with the pump off. The restart count is in status bits 13 and 12.
+     - logic bench (acquire_drift, acquire_fail); the slip fails both
+   * - G4
+     - The Gray count was sampled on the reference rising edge, about 1 ns from where it changes, and a synchroniser cut to one flop passed every case.
+     - serious
+     - The ref domain samples the count on the reference falling edge. A structural check over the netlist that Yosys writes fails the synthesis step unless every crossing flop takes its input straight from a flop of the other domain and drives only a second flop. The skew constraints come with the flow.
+     - synthesis step (16 crossings, none in violation); pytest with a one-flop copy (12 violations); the flow is not yet built
+   * - G5
+     - The calibration-fail cases lay far outside the bands' reach, so a range check on the wrong levels passed.
+     - minor
+     - Cases two counts beyond and two counts inside each end of the reach, at slow and fast.
+     - logic bench (range_slow_low, range_slow_high, range_fast_low, range_fast_high); the swapped-level slip fails all four

@@ -20,7 +20,7 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 | retiming | cells/retime_dff.sch | four flops clocked by fdiv that load the word for the next division cycle |
 | PFD | cells/pfd.sch | tristate, kit flip-flops, reset delay, lead flop |
 | pump | cells/cp.sch | cascoded, replica feedback, bleed sink with its own enable |
-| filter | cells/lpf.sch | R1 C1 C2 and R3 C3 in rppd and cap_cmim (13.6 kΩ, 37.5 pF, 1.5 pF, 4.72 kΩ, 1.5 pF), calibration switch to vlo, vmid and vhi |
+| filter | cells/lpf.sch | R1 C1 C2 and R3 C3 in rppd and cap_cmim (13.6 kΩ, 38.4 pF, 1.0 pF, 9.0 kΩ, 0.25 pF), calibration switch to vlo, vmid and vhi |
 | modulator | rtl/mash.sv | MASH 1-1-1, 15-bit accumulators, shaped LSB dither, ref falling edge, registered output |
 | logic | rtl/achillea_logic.sv and the files it instantiates | start-up sequencer, band search by fdiv-domain counts, range check, exact-window lock decision, reference watchdog, registers, duty trim counter |
 | model | model/, benches/model.py | phase-domain loop fitted to block runs at the corner: bandwidth, margin, jitter by source, fractional spurs, phase-step response |

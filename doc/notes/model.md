@@ -119,60 +119,52 @@ A copy of the tt divider deck of a model bench run (build/work/cpu_divider/mdiv)
 
 ## Figures
 
-The drawn filter has its first values (C3 = 1.5 pF, R3 = 4.72 kΩ, 40 units of C1), because a filter with a smaller C3 made the slow settling run slip at its start (filter notes, Phase margin). Its model figures are in the paragraph after the table, from `signoff sim signoff/achillea.toml model --corner C --out build/work/model/C`, and in the README's results. The table itself is of the filter that was taken back. Every figure in it is the model's, fitted to schematic block runs, from `signoff sim signoff/achillea.toml model --corner C --out build/work/filter/model_C` for C = tt, slow and fast, with the filter of C3 = 0.25 pF and R3 = 9.0 kΩ and one worker (`MODEL_WORKERS=1`). The jitter and its shares are estimates.
+Every figure below is the model's, fitted to schematic block runs of the present filter (41 units of C1, C2 = 1.0 pF, R3 = 9.0 kΩ, C3 = 0.25 pF) with the oscillator fit extrapolated from steps of 5 and 2.5 ps, from `MODEL_WORKERS=1 signoff sim signoff/achillea.toml model --corner C --out build/work/model_C` on commit 0b50383 for C = tt, slow and fast. The jitter and its shares are estimates, with the reference taken as noiseless.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band holding 4.0532 GHz | 8 | 12 | 5 |
-| lock voltage (V) | 0.713 | 0.470 | 0.557 |
-| K_vco at lock (MHz/V) | 118.0 | 146.0 | 113.9 |
-| I_cp, slope at lock (µA), model.icp_ua | 99.1 | 85.4 | 115.5 |
-| bleed (µA), model.ioff_ua | 19.7 | 17.0 | 22.9 |
+| band holding 4.0532 GHz | 8 | 11 | 5 |
+| lock voltage (V) | 0.686 | 0.750 | 0.527 |
+| K_vco at lock (MHz/V) | 117.4 | 113.2 | 108.7 |
+| I_cp, slope at lock (µA), model.icp_ua | 99.2 | 85.8 | 115.5 |
+| bleed (µA), model.ioff_ua | 19.7 | 17.1 | 22.9 |
 | reset pulse (ns) | 0.521 | 0.732 | 0.379 |
 | divider delay (ps) | 896 | 1170 | 711 |
-| tank swing, differential peak (V) | 0.92 | 0.78 | 1.07 |
-| charge fit residual, with and without bleed (fC rms) | 0.097, 0.046 | 0.121, 0.038 | 0.136, 0.076 |
-| model.lock_lag_ns | 1.355 | 1.321 | 1.327 |
-| model.bw_mhz | 1.451 | 1.742 | 1.489 |
-| crossover (MHz), not the bandwidth | 0.903 | 1.027 | 0.925 |
-| model.pm_deg | 57.17 | 56.27 | 54.38 |
-| model.jitter_ps (estimate) | 1.310 | 1.417 | 1.186 |
-| share: pump up source (%) | 71.5 | 68.7 | 70.1 |
-| share: bleed (%) | 15.5 | 15.4 | 15.6 |
-| share: reset pulse, both sources (%) | 4.5 | 7.2 | 3.3 |
-| share: modulator (%) | 4.8 | 3.1 | 7.5 |
-| share: divider (%) | 2.0 | 3.6 | 1.8 |
-| share: oscillator (%) | 0.74 | 0.36 | 0.93 |
-| share: filter resistors (%) | 0.91 | 1.53 | 0.71 |
+| tank swing, differential peak (V) | 0.92 | 0.76 | 1.07 |
+| charge fit residual, with and without bleed (fC rms) | 0.130, 0.048 | 0.139, 0.057 | 0.120, 0.073 |
+| model.lock_lag_ns | 1.343 | 1.447 | 1.325 |
+| model.bw_mhz | 1.430 | 1.320 | 1.417 |
+| crossover (MHz), not the bandwidth | 0.913 | 0.844 | 0.901 |
+| model.pm_deg | 58.92 | 60.36 | 55.70 |
+| model.jitter_ps (estimate, reference noiseless) | 1.309 | 1.370 | 1.178 |
+| share: pump up source (%) | 69.9 | 70.5 | 68.4 |
+| share: bleed (%) | 15.3 | 14.4 | 15.3 |
+| share: reset pulse, both sources (%) | 4.5 | 6.4 | 3.3 |
+| share: modulator (%) | 6.9 | 4.0 | 10.0 |
+| share: divider (%) | 2.0 | 3.1 | 1.6 |
+| share: oscillator (%) | 0.61 | 0.41 | 0.91 |
+| share: filter resistors (%) | 0.88 | 1.20 | 0.67 |
 | share: pump idle, buffers (%) | below 0.01 | below 0.01 | below 0.01 |
-| up duty, reset duty (%) | 20.3, 7.8 | 19.8, 11.0 | 19.9, 5.7 |
-| model.frac_spur_150_dbc (at MHz) | -69.9 (8.578) | -70.4 (8.578) | -69.1 (8.578) |
-| model.frac_spur_700_dbc (at MHz) | -68.7 (13.76) | -69.4 (4.994) | -67.8 (13.76) |
-| model.frac_spur_150_nooffset_dbc (at MHz) | -63.7 (0.687) | -59.3 (0.687) | -53.6 (0.687) |
+| up duty, reset duty (%) | 20.2, 7.8 | 21.7, 11.0 | 19.9, 5.7 |
+| model.frac_spur_150_dbc (at MHz) | -68.7 (8.578) | -70.3 (8.578) | -68.5 (8.578) |
+| model.frac_spur_700_dbc (at MHz) | -67.4 (13.76) | -69.1 (13.76) | -66.9 (13.76) |
+| model.frac_spur_150_nooffset_dbc (at MHz) | -62.1 (0.687) | -58.3 (0.687) | -53.0 (0.687) |
 | strongest output line at X = 700 without the offset (MHz) | 13.76 | 13.76 | 0.050 |
-| strongest folded line without the offset, X = 150 and 700 (MHz) | 0.687, 3.204 | 0.687, 3.204 | 0.687, 0.595 |
-| spur location by the former measure, the strongest folded line (%) | 0 | 0 | 81.4 (misses 1) |
-| model.offset_margin_ps | 398 | 363 | 370 |
+| strongest folded line without the offset, X = 150 and 700 (MHz) | 0.687, 3.204 | 0.687, 3.204 | 0.687, 0.050 |
+| model.spur_location_error_pct | 0 | 0 | 0 |
+| X = 150: spur (MHz), height above the median (dB), level (dBc) | 0.687, 28.5, -62.1 | 0.687, 33.7, -58.3 | 0.687, 24.6, -53.0 |
+| X = 700: spur (MHz), height above the median (dB), level (dBc) | 3.204, 30.0, -74.6 | 3.204, 34.6, -71.5 | 3.204, 24.6, -65.9 |
+| model.offset_margin_ps | 386 | 489 | 368 |
 
-With the spurs taken from the fitted curve, the largest line with the offset is a line of the modulator's own shaped error (8.6 MHz and 13.8 MHz), not a product of the pump curve, at every corner. The folded part alone stays at -89 dBc or below with the offset (-100 dBc at tt for X = 150). Without the offset the folding at the zero-lag bend puts a spur at 687 kHz for X = 150. At the fast corner the folded lines of X = 700 lie within a few dB of each other across the band, and the strongest (595 kHz, -65.9 dBc) beats the fundamental at 3.204 MHz (-66.5 dBc) by 0.6 dB, so the former measure missed there (see Attempts). The sampling delay (T_ref/2) takes about 1.1° of margin and the divider delay about 0.2°.
+With the spurs taken from the fitted curve, the largest line with the offset is a line of the modulator's own shaped error (8.6 MHz and 13.8 MHz), not a product of the pump curve, at every corner. Without the offset the folding at the zero-lag bend puts a spur at 687 kHz for X = 150 and at 3.204 MHz for X = 700. At fast the folded lines of X = 700 lie within a few dB of each other across the band, and the strongest is a floor line, not the fundamental, which is why the former measure missed there (see Attempts). The fundamental still stands 24.6 dB above the median of its neighbours. The sampling delay (T_ref/2) takes about 1.1° of margin and the divider delay about 0.2°.
 
-With the first filter (C3 = 1.5 pF, R3 = 4.72 kΩ, 40 units of C1) the same bench gave a margin of 51.67, 50.16 and 49.95° and a bandwidth of 1.459, 1.680 and 1.491 MHz at tt, slow and fast (`--out build/work/model/C`), and a jitter of 1.316, 1.428 and 1.180 ps. The smaller C3 lets more of the modulator's shaped error through above the bandwidth, so the fractional spurs with the offset, which are lines of that error, rose by 2.7 to 3.4 dB, and the modulator's share of the jitter rose by a factor of 1.7 to 2.1. The five-element network now fits the simulated impedance within 5.2%, 4.1% and 1.5% at tt, slow and fast (4.5% at tt before), and it still serves only the step response and the frequencies outside the simulated ones.
+At slow the loop now locks in band 11 at 0.750 V rather than in band 12 (loop notes, Failures met), where K_vco is lower and the pump's lock lag longer, so the bandwidth falls to 1.32 MHz and the offset margin rises.
+
+The filter before the phase-margin repair (C3 = 1.5 pF, R3 = 4.72 kΩ, C2 = 1.5 pF, 40 units of C1) gave a margin of 51.67, 50.16 and 49.95° and a bandwidth of 1.459, 1.680 and 1.491 MHz at tt, slow and fast (`--out build/work/model/C`, fit at 5 ps), and a jitter of 1.316, 1.428 and 1.180 ps. The smaller C2 and C3 let more of the modulator's shaped error through above the bandwidth, so the fractional spurs with the offset, which are lines of that error, rose by 3.2 to 4.4 dB, and the modulator's share of the jitter rose. The filter values and every filter tried are in the filter notes.
 
 The pump's up source sets most of the jitter. Its .noise density at the lock voltage is 24 pA/√Hz at 1 MHz against 5 pA/√Hz of the bleed, which carries one fifth of its current. Both carry the bias cell's noise, which the model adds as if it were independent.
 
-### Spur location
-
-The figures below are the model's, fitted to schematic block runs of the present filter (C3 = 1.5 pF, R3 = 4.72 kΩ, 40 units of C1) with the oscillator fit extrapolated from steps of 5 and 2.5 ps. They come from `signoff sim signoff/achillea.toml model --corner C --out build/work/model_C` with one worker (tt from `build/work/model_tt_final`). At slow that bench stops in the oscillator fit, because band 12 holds the target at 0.437 V, below the fit's 0.45 V, and band 11 needs more than 0.75 V. The slow column therefore comes from a copy of the project whose fit accepts 0.40 V (`build/work/slow_window`), and it is not a sign-off figure.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| model.spur_location_error_pct | 0 | 0 | 0 |
-| X = 150: spur (MHz), height above the median (dB), level (dBc) | 0.687, 28.7, -61.4 | 0.687, 24.9, -61.6 | 0.687, 24.7, -52.4 |
-| X = 700: spur (MHz), height above the median (dB), level (dBc) | 3.204, 29.9, -76.9 | 3.204, 25.0, -77.5 | 3.204, 24.6, -67.6 |
-| strongest folded line at X = 700 (MHz, dBc) | 3.204, -76.9 | 3.204, -77.5 | 0.595, -64.7 |
-| model.jitter_ps (estimate, reference noiseless) | 1.307 | 1.409 | 1.160 |
-
-The bench runs about 4.5 minutes of ngspice at one corner on one worker (slow: 270 s, from the run folders' times on a shared machine), and about 10 s of model.
+The bench runs about 4.5 minutes of ngspice at one corner on one worker, and about 10 s of model.
 
 ## Command
 
@@ -240,4 +232,4 @@ The line is therefore a line of the folded error that a loop running the same mo
 
 ### jitter_stretch
 
-The stretch row (at most 1 ps) misses at every corner (1.310, 1.417 and 1.186 ps). No attempt was made on it.
+The stretch row (at most 1 ps) misses at every corner (1.309, 1.370 and 1.178 ps with the present filter). No attempt was made on it.

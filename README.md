@@ -28,27 +28,27 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit fd90a4a, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). The design and benches are the same in the commit that carries this table. Every figure is from the schematic netlists, or from the model fitted to schematic block runs at the corner (bandwidth, margin, jitter, fractional spurs, spur location, offset margin, model agreement), since no block is drawn yet. Rows still open stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit ff41a39, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). The design and benches are the same in the commit that carries this table. Every figure is from the schematic netlists, or from the model fitted to schematic block runs at the corner (bandwidth, margin, jitter, fractional spurs, spur location, offset margin, model agreement), since no block is drawn yet. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). Rows still open stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| tuning_low | at most 3.95 | GHz | 3.751 | 3.609 | 3.88 | met on the schematic |
-| tuning_high | at least 4.15 | GHz | 4.343 | 4.231 | 4.45 | met on the schematic |
-| band_overlap | at least 20 | MHz | 32.29 | 26.58 | 32.68 | met on the schematic |
+| tuning_low | at most 3.95 | GHz | 3.755 | 3.613 | 3.885 | met on the schematic |
+| tuning_high | at least 4.15 | GHz | 4.346 | 4.235 | 4.453 | met on the schematic |
+| band_overlap | at least 20 | MHz | 29.99 | 26.64 | 30.61 | met on the schematic |
 | divider_moduli | at most 0 |  | 0 | 0 | 0 | met on the schematic |
-| bandwidth_low | at least 1.2 | MHz | 1.459 | 1.68 | 1.491 | met on the schematic |
-| bandwidth_high | at most 2 | MHz | 1.459 | 1.68 | 1.491 | met on the schematic |
-| phase_margin | at least 50 | deg | 51.67 | 50.16 | 49.95 | missed on the schematic |
-| jitter | at most 1.5 | ps rms | 1.316 | 1.428 | 1.18 | met on the schematic |
-| jitter_stretch | at most 1 | ps rms | 1.316 | 1.428 | 1.18 | missed on the schematic (stretch) |
-| frac_spur_150 | at most -40 | dBc | -73.13 | -73.55 | -71.83 | met on the schematic |
-| frac_spur_700 | at most -40 | dBc | -72.14 | -72.29 | -70.67 | met on the schematic |
-| frac_spur_150_stretch | at most -50 | dBc | -73.13 | -73.55 | -71.83 | met on the schematic (stretch) |
-| frac_spur_700_stretch | at most -50 | dBc | -72.14 | -72.29 | -70.67 | met on the schematic (stretch) |
-| spur_location | at most 1 | % | 0 | 0 | 81.43 | missed on the schematic |
-| offset_margin | at least 0 | ps | 397.8 | 363.0 | 369.5 | met on the schematic |
-| frac_spur_150_without_offset | no limit | dBc | -63.12 | -58.73 | -53.10 | measured on the schematic (stretch) |
-| ref_spur | at most -42 | dBc | -61.34 | -63.12 | -58.44 | met on the schematic |
+| bandwidth_low | at least 1.2 | MHz | 1.43 | 1.32 | 1.417 | met on the schematic |
+| bandwidth_high | at most 2 | MHz | 1.43 | 1.32 | 1.417 | met on the schematic |
+| phase_margin | at least 50 | deg | 58.92 | 60.36 | 55.7 | met on the schematic |
+| jitter | at most 1.5 | ps rms | 1.309 | 1.37 | 1.178 | met on the schematic |
+| jitter_stretch | at most 1 | ps rms | 1.309 | 1.37 | 1.178 | missed on the schematic (stretch) |
+| frac_spur_150 | at most -40 | dBc | -68.74 | -70.34 | -68.52 | met on the schematic |
+| frac_spur_700 | at most -40 | dBc | -67.35 | -69.1 | -66.94 | met on the schematic |
+| frac_spur_150_stretch | at most -50 | dBc | -68.74 | -70.34 | -68.52 | met on the schematic (stretch) |
+| frac_spur_700_stretch | at most -50 | dBc | -67.35 | -69.1 | -66.94 | met on the schematic (stretch) |
+| spur_location | at most 1 | % | 0 | 0 | 0 | met on the schematic |
+| offset_margin | at least 0 | ps | 385.5 | 489.2 | 367.5 | met on the schematic |
+| frac_spur_150_without_offset | no limit | dBc | -62.11 | -58.3 | -53.04 | measured on the schematic (stretch) |
+| ref_spur | at most -42 | dBc | -56.68 | -57.77 | -54.44 | met on the schematic |
 | pump_mismatch | at most 5 | % | 1.728 (worst of 20) |  |  | met on the schematic |
 | pump_mismatch_corners | at most 5 | % | 0.2281 | 0.3476 | 0.5042 | met on the schematic |
 | duty_low | at least 49 | % |  |  |  | not measured |
@@ -59,8 +59,8 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit fd90a
 | lock_tt | at least 1 |  | 1 |  |  | met on the schematic |
 | lock | at least 1 |  | 1 | 1 | 1 | met on the schematic |
 | no_crossing | at most 0 |  | 0 | 0 | 0 | met on the schematic |
-| static_offset | no limit | ns | 1.389 | 1.333 | 1.346 | measured on the schematic (stretch) |
-| model_agreement | at most 20 | % | 8.7 | 6.37 | 6.36 | met on the schematic |
+| static_offset | no limit | ns | 1.382 | 1.492 | 1.356 | measured on the schematic (stretch) |
+| model_agreement | at most 20 | % | 8.3 | 10.77 | 5.2 | met on the schematic |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  |  |  |  | not measured |
@@ -76,13 +76,13 @@ Reported figures from the same run, which gate nothing:
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| K_vco at the band that holds 4.0532 GHz (MHz/V) | 117.96 | 146.03 | 113.90 | loop, oscillator fit |
-| band that holds 4.0532 GHz | 8 | 12 | 5 | loop, oscillator fit |
-| pump current, slope at lock (µA) | 99.1 | 85.4 | 115.5 | model |
+| K_vco at the band that holds 4.0532 GHz (MHz/V) | 117.38 | 113.23 | 108.74 | loop, oscillator fit |
+| band that holds 4.0532 GHz, control voltage at lock (V) | 8, 0.686 | 11, 0.750 | 5, 0.527 | loop, oscillator fit |
+| pump current, slope at lock (µA) | 99.2 | 85.8 | 115.5 | model |
 | divider delay, drive edge to fdiv (ps) | 788 | 1067 | 599 | divider |
-| loop settled to 1 ps at (µs), settling run stopped at (µs) | 1.93, 2.5 | 2.19, 2.7 | 2.52, 3.1 | loop, settling run |
-| transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.809, +36.3 | 1.794, +37.2 | 1.820, +50.8 | loop, transistor check |
-| jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 73.6, 15.9, 4.6, 2.3, 2.1 | 70.2, 15.7, 7.2, 1.6, 3.6 | 72.6, 16.2, 3.4, 4.3, 1.9 | model |
+| loop settled to 1 ps at (µs), settling run stopped at (µs) | 1.99, 2.5 | 2.43, 3.0 | 1.67, 2.3 | loop, settling run |
+| transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.807, +37.9 | 1.792, +23.6 | 1.817, +53.1 | loop, transistor check |
+| jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 69.9, 15.3, 4.5, 6.9, 2.0 | 70.5, 14.4, 6.4, 4.0, 3.1 | 68.4, 15.3, 3.3, 10.0, 1.6 | model |
 
 The loop bench runs two runs at each corner, because the whole transistor loop needs 6 to 7.5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) is longer than a working session, whose end stops it. Two runs were stopped with their sessions after about 1.7 µs of its 2.7 µs, with no slip and still settling (records to 1.5 µs), and it stays open (doc/notes/loop.md).
 

@@ -28,7 +28,7 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit ff41a39, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). The design and benches are the same in the commit that carries this table. Every figure is from the schematic netlists, or from the model fitted to schematic block runs at the corner (bandwidth, margin, jitter, fractional spurs, spur location, offset margin, model agreement), since no block is drawn yet. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). Rows still open stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit ff41a39, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). The design and benches are the same in the commit that carries this table, and the fresh-clone run of commit 73e301f gave every figure again. Every figure is from the schematic netlists, or from the model fitted to schematic block runs at the corner (bandwidth, margin, jitter, fractional spurs, spur location, offset margin, model agreement), since no block is drawn yet. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). Rows still open stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|

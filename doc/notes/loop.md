@@ -10,7 +10,7 @@ The whole loop on transistors takes far longer than a corner may take in CI (see
 | transistor check | transistors (`spice/vco.spice`, `cml_buf`, `spice/mmd.spice`, `retime_dff`) | transistors; modulator in co-simulation | 10 reference cycles from lock, first divider edge late | count and sign of the correction |
 | whole transistor run (`make loop-full`) | transistors | transistors | 2.7 µs | lock from the phase record |
 
-Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) are preset to the lock voltage of the fitted oscillator, the PFD starts with both flops clear (the settling deck presets the slave latch of each flip-flop, and the transistor deck clears a set down flop with a reference pulse, see Failures met), and the modulator is held in reset for the first 0.5 ns, during which it puts out 11 (a division by 27). The first divider edge is placed t_off + 0.5 ns = 1.83 ns after the first reference edge in every run. The initial error that a run shows is measured from its waveforms and printed.
+Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) are preset to the lock voltage of the fitted oscillator, the PFD starts with both flops clear (the settling deck presets the slave latch of each flip-flop, and the transistor deck clears a set down flop with a reference pulse, see Failures met), and the modulator is held in reset for the first 0.5 ns, during which it puts out 11 (a division by 27). The first divider edge is placed t_off + 0.5 ns = 1.83 ns after the first reference edge in the settling run and the check, which the divider model's output buffer and the reference inverters turn into a measured first lag of about 1.887 ns in the settling run. The whole run starts from that measured lag: a first-cycle run of the settling deck (`settle_first`, 3.9 ns) gives the reference chain's delay and the settling run's first lag, and the whole run's reference is placed so that the probe's first divider edge follows it by the same lag. The initial error that a run shows is measured from its waveforms and printed.
 
 ## Bench
 
@@ -219,35 +219,39 @@ The lock plot (`doc/plots/lock_tt.png`) is from the settling run of the tt colum
 
 ## Whole transistor run
 
-`make loop-full` runs the transistor deck above (trtol 7, KLU, 100 Mohm shunt) at tt for 2.7 µs and rewrites its record every 0.25 µs (`stop when` and `resume` in the deck's control block), so that a run stopped early can still be judged as far as it got. It was started at 14:56 on one thread, in a folder of its own, on the schematics of commit d70ee99 (the cells before this release's divider and filter changes) with this release's loop deck and bench. The fit gave band 8, 0.7132 V and 117.96 MHz/V, and the probe 980.1 ps of divider delay.
+`make loop-full` runs the transistor deck above (trtol 7, KLU, 100 Mohm shunt) at tt for 2.7 µs and rewrites its record every 0.25 µs (`stop when` and `resume` in the deck's control block), so that a run stopped early can still be judged as far as it got. It runs the loop bench's own oscillator fit and probe first, then the first cycle of the settling deck (`settle_first`), and places its reference so that it starts from the settling run's measured first lag. `scripts/compare_runs.py` compares its record with a settling run's and with the model's step response over their common span. Each record is judged with the bench's own pairing and modulator correction. Every phase error is measured from the settling run's static offset, and every rms difference is given in percent of the settling run's initial error, as loop.step_error_pct is.
 
-The run reached 1.5 µs of its 2.7 µs after 3 hours 16 minutes of CPU time (3 hours 24 minutes of wall time) on a machine shared with other runs (load average 5 to 12), about 7.5 ns a minute. It went on to 1.74 µs before the work stopped, but its record was last written at 1.5 µs. Its 1.5 µs record, judged with the bench's own pairing and modulator correction, against the settling run at tt on the same cells (`signoff sim signoff/achillea.toml loop --corner tt`, the run in the CPU table above):
+### Runs of this release
 
-| time (µs) | whole transistor run, lag (ns) | settling run, lag (ns) |
+Two whole runs were started at the start of the work, each on one thread in a folder of its own:
+
+| run | cells and decks | fit | first lag (ns) | settling run and model compared |
+|---|---|---|---|---|
+| A | commit 64036cc: the first filter (40 units of C1, C2 = C3 = 1.5 pF, R3 = 4.72 kΩ), settling deck before the PFD latch preset | band 8, 0.6864 V, 117.38 MHz/V, divider delay 906.0 ps | 1.8869 | `LOOP_WORKERS=1 signoff sim signoff/achillea.toml loop --corner tt` and `model --corner tt` on the same tree (settled 1.92 µs, offset 1.3730 ns, step_error_pct 8.19) |
+| B | commit 0b50383: the present filter and settling deck, the cells and decks of this release | band 8, 0.6864 V, 117.38 MHz/V, divider delay 906.2 ps | 1.8874 | the tt settling run and model bench of the fresh-clone CI run of commit 73e301f |
+
+Run A was started first, because the filter of this release was chosen during the work. Its filter differs from the release's, but the oscillator, divider, pump and PFD are the same, and it compares the phase-domain models with the transistors on its own filter.
+
+Run A, from its record at 2.0 µs (3 hours 4 minutes of CPU to 2.05 µs, 8 to 11 ns a minute beside two CI runs):
+
+| time (µs) | whole run, lag (ns) | settling run, lag (ns) | model, lag (ns) |
+|---|---|---|---|
+| 0 (first cycle) | 1.8836 | 1.8869 | 1.8869 |
+| 0.27 | 1.4220 | 1.4619 | 1.3977 |
+| 0.53 | 1.2514 | 1.3094 | 1.2427 |
+| 0.80 | 1.2906 | 1.3181 | 1.2797 |
+| 1.07 | 1.3496 | 1.3596 | 1.3322 |
+| 1.33 | 1.3792 | 1.3869 | 1.3594 |
+| 1.60 | 1.3929 | 1.4009 | 1.3703 |
+| 1.99 | 1.3986 | 1.4077 | 1.3735 |
+
+| over 1.99 µs | rms difference (% of the initial error) | rms difference (ps) |
 |---|---|---|
-| 0 (first cycle) | 1.8092 | 1.8867 |
-| 0.27 | 1.2995 | 1.4883 |
-| 0.53 | 1.1660 | 1.3319 |
-| 0.80 | 1.2504 | 1.3376 |
-| 1.07 | 1.3291 | 1.3744 |
-| 1.33 | 1.3681 | 1.4017 |
-| 1.49 | 1.3792 | 1.3891 |
+| whole run against the model | 4.18 | 21.5 |
+| settling run against the model | 8.14 | 41.8 |
+| whole run against the settling run | 5.77 | 29.6 |
 
-In the whole run every divider period is a whole count of 23 to 31 oscillator periods, with one divider edge for every reference edge, no slip and no crossing, and its lag stays above 1.16 ns throughout. It has not settled to 1 ps or held, so it gives no lock figure. Its lag falls faster in the first 0.5 µs than the settling run's and undershoots further (1.166 ns against 1.332 ns), and the two records differ by 116 ps rms over the 1.49 µs. Part of that is the smaller initial error of the whole run (the probe places its first edge 77 ps earlier). The rest points to a frequency error of the transistor oscillator at the preset control voltage against the fitted model: about 3 MHz would explain the first 0.3 µs. This is not yet established, and the phase-domain models are not yet shown to match the transistors over a whole settling. The whole run stays open in `signoff/pending`.
+The whole run has no slip and no crossing, every divider period is a whole count of 23 to 31 oscillator periods, and it settled to 1 ps at 1.906 µs with a static offset of 1.3778 ns, against 1.921 µs and 1.3730 ns in the settling run. At 2.0 µs it had held for 0.09 µs of the 0.5 µs that lock needs. Over 1.5 µs the three figures were 4.01, 8.67 and 6.60%.
 
-A second run on the committed cells (commit 2a22e59, the same cells and decks as this release) started at 20:30 on one thread and ran beside the rest of the work and a fresh-clone CI run (load average 4 to 9). It advanced 6.1 to 7 ns a minute and was at 1.5 µs at 00:10, with its record written to 1.5 µs. Judged the same way, it has no slip and no crossing, every divider period is a whole count of 23 to 31 oscillator periods, and its lag stays above 1.177 ns. Against the settling run at tt of the fresh-clone run of commit a26510f (same cells):
-
-| time (µs) | whole transistor run, lag (ns) | settling run, lag (ns) |
-|---|---|---|
-| 0 (first cycle) | 1.8091 | 1.8867 |
-| 0.27 | 1.3127 | 1.4883 |
-| 0.53 | 1.1807 | 1.3319 |
-| 0.80 | 1.2616 | 1.3376 |
-| 1.07 | 1.3383 | 1.3744 |
-| 1.33 | 1.3767 | 1.4017 |
-| 1.49 | 1.3879 | 1.4121 |
-
-The two records differ by 106 ps rms over 1.49 µs, as in the first run, and the whole run has not settled.
-
-At that pace the whole run needs 6 to 7.5 hours, and every run stops when a working session ends, after 5 hours at most. ngspice cannot save a transient and resume it in another process, so the whole run cannot reach lock on this machine as the work is organised. It stays open in `signoff/pending`.
+The earlier whole runs (commits d70ee99 and 2a22e59, oscillator fit at 5 ps, first divider edge from the probe) differed from the settling run by 116 and 106 ps rms over 1.49 µs and undershot it by 150 to 170 ps at 0.5 µs. The fit's step error (Design review, Review of the model, logic and corners, row M3) explains most of that: extrapolated from 5 and 2.5 ps, the fit reads 3 to 4 MHz higher at each point, which lowers the preset lock voltage by about 30 mV at 117 MHz/V, and the two runs now start within 3.3 ps of each other and stay within 29.6 ps rms.
 

@@ -253,5 +253,27 @@ Run A, from its record at 2.0 µs (3 hours 4 minutes of CPU to 2.05 µs, 8 to 11
 
 The whole run has no slip and no crossing, every divider period is a whole count of 23 to 31 oscillator periods, and it settled to 1 ps at 1.906 µs with a static offset of 1.3778 ns, against 1.921 µs and 1.3730 ns in the settling run. At 2.0 µs it had held for 0.09 µs of the 0.5 µs that lock needs. Over 1.5 µs the three figures were 4.01, 8.67 and 6.60%.
 
+Run B, from its record at 1.5 µs (2 hours 21 minutes of CPU, 2 hours 40 minutes of wall time beside run A and two CI runs):
+
+| time (µs) | whole run, lag (ns) | settling run, lag (ns) | model, lag (ns) |
+|---|---|---|---|
+| 0 (first cycle) | 1.8818 | 1.8874 | 1.8874 |
+| 0.27 | 1.4218 | 1.4673 | 1.3985 |
+| 0.53 | 1.2785 | 1.3401 | 1.2799 |
+| 0.80 | 1.3028 | 1.3396 | 1.3007 |
+| 1.07 | 1.3520 | 1.3702 | 1.3396 |
+| 1.33 | 1.3806 | 1.3932 | 1.3638 |
+| 1.49 | 1.3915 | 1.4029 | 1.3719 |
+
+| over 1.49 µs | rms difference (% of the initial error) | rms difference (ps) |
+|---|---|---|
+| whole run against the model | 3.78 | 19.1 |
+| settling run against the model | 8.82 | 44.6 |
+| whole run against the settling run | 7.49 | 37.9 |
+
+Run B has no slip and no crossing, and every divider period is a whole count of 23 to 31 oscillator periods. It had not settled to 1 ps at 1.5 µs, and the settling run of this release settles at 1.99 µs, so lock would be judged at about 2.5 µs.
+
+In both runs the whole run follows the model more closely than the settling run does. The settling run lags the whole run by 40 to 60 ps over the first 0.5 µs and by about 10 ps after 1.3 µs. Its oscillator and divider are the phase-domain models, which the other blocks share with the whole run, so the difference lies in those models. The cause was not looked into.
+
 The earlier whole runs (commits d70ee99 and 2a22e59, oscillator fit at 5 ps, first divider edge from the probe) differed from the settling run by 116 and 106 ps rms over 1.49 µs and undershot it by 150 to 170 ps at 0.5 µs. The fit's step error (Design review, Review of the model, logic and corners, row M3) explains most of that: extrapolated from 5 and 2.5 ps, the fit reads 3 to 4 MHz higher at each point, which lowers the preset lock voltage by about 30 mV at 117 MHz/V, and the two runs now start within 3.3 ps of each other and stay within 29.6 ps rms.
 

@@ -160,7 +160,7 @@ The run also stops once it has held lock. `benches/loop.py` drives ngspice in pi
 
 ### Whole transistor deck
 
-The whole transistor deck took 17.9 min per 100 ns before the fix (127 ns in 22.8 min CPU at a load average of 17). The check run after the fix gives about 11.5 min CPU per 100 ns once its operating point is found, which would be about 5 hours for 2.7 µs. The two whole runs below advanced 6.1 to 7.5 ns a minute on a shared machine, so 2.7 µs takes 6 to 7.5 hours of wall time. Its phase record at the looser tolerance has not been compared with one at trtol 1.
+The whole transistor deck took 17.9 min per 100 ns before the fix (127 ns in 22.8 min CPU at a load average of 17). The check run after the fix gives about 11.5 min CPU per 100 ns once its operating point is found, which would be about 5 hours for 2.7 µs. The two whole runs of the previous release advanced 6.1 to 7.5 ns a minute on a shared machine, and the two of this release (below) 7 to 11 ns a minute, so 2.7 µs takes 4.5 to 5 hours of wall time. Its phase record at the looser tolerance has not been compared with one at trtol 1.
 
 ## Results
 

@@ -232,7 +232,7 @@ Two whole runs were started at the start of the work, each on one thread in a fo
 
 Run A was started first, because the filter of this release was chosen during the work. Its filter differs from the release's, but the oscillator, divider, pump and PFD are the same, and it compares the phase-domain models with the transistors on its own filter.
 
-Run A, from its record at 2.0 µs (3 hours 4 minutes of CPU to 2.05 µs, 8 to 11 ns a minute beside two CI runs):
+Run A, from its record at 2.0 µs (3 hours 4 minutes of CPU to 2.05 µs, 7 to 11 ns a minute beside two CI runs):
 
 | time (µs) | whole run, lag (ns) | settling run, lag (ns) | model, lag (ns) |
 |---|---|---|---|
@@ -251,7 +251,7 @@ Run A, from its record at 2.0 µs (3 hours 4 minutes of CPU to 2.05 µs, 8 to 11
 | settling run against the model | 8.14 | 41.8 |
 | whole run against the settling run | 5.77 | 29.6 |
 
-The whole run has no slip and no crossing, every divider period is a whole count of 23 to 31 oscillator periods, and it settled to 1 ps at 1.906 µs with a static offset of 1.3778 ns, against 1.921 µs and 1.3730 ns in the settling run. At 2.0 µs it had held for 0.09 µs of the 0.5 µs that lock needs. Over 1.5 µs the three figures were 4.01, 8.67 and 6.60%.
+Run A ran to its end at 2.7 µs (16,023 s of analysis time, 4 hours 27 minutes) and locked: `locked = 1`, no slip, no crossing, settled to 1 ps at 1.926 µs with a static offset of 1.3731 ns, against 1.921 µs and 1.3730 ns in its settling run. Every divider period is a whole count of 23 to 31 oscillator periods. Over the 2.49 µs that it shares with the settling run, the whole run differs from the model by 4.35% (22.4 ps rms), the settling run from the model by 7.86%, and the whole run from the settling run by 5.20% (26.7 ps rms). Over 1.5 µs the three figures were 4.01, 8.67 and 6.60%. It is the first whole transistor run of the loop to lock, but on the previous filter, so it does not close the whole run of this release.
 
 Run B, from its record at 1.5 µs (2 hours 21 minutes of CPU, 2 hours 40 minutes of wall time beside run A and two CI runs):
 
@@ -271,7 +271,7 @@ Run B, from its record at 1.5 µs (2 hours 21 minutes of CPU, 2 hours 40 minutes
 | settling run against the model | 8.82 | 44.6 |
 | whole run against the settling run | 7.49 | 37.9 |
 
-Run B has no slip and no crossing, and every divider period is a whole count of 23 to 31 oscillator periods. It had not settled to 1 ps at 1.5 µs, and the settling run of this release settles at 1.99 µs, so lock would be judged at about 2.5 µs.
+Run B has no slip and no crossing, and every divider period is a whole count of 23 to 31 oscillator periods. Its record at 2.0 µs, the last written before the session ended, gives 3.95, 8.30 and 6.57% (33.2 ps rms) over 1.99 µs, and a lag of 1.4051 ns at 1.99 µs against 1.4151 ns in the settling run and 1.3813 ns in the model. Judged on that record it settled to 1 ps at 1.933 µs with a static offset of 1.3629 ns, against 1.988 µs and 1.3816 ns in the settling run, and had held 0.06 µs of the 0.5 µs that lock needs.
 
 In both runs the whole run follows the model more closely than the settling run does. The settling run lags the whole run by 40 to 60 ps over the first 0.5 µs and by about 10 ps after 1.3 µs. Its oscillator and divider are the phase-domain models, which the other blocks share with the whole run, so the difference lies in those models. The cause was not looked into.
 

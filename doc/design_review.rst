@@ -141,7 +141,7 @@ The first closed loop was reviewed as it stood: its netlists, benches, run recor
    * - L5
      - The whole transistor loop at tt had not run to its end, so the settling run's phase-domain oscillator and divider had not been compared with transistors over a whole settling.
      - serious
-     - The transistor deck runs about twice as fast (ngspice cuts trtol to 1 when a deck holds an XSPICE device, and the deck sets it back to 7), and the whole run rewrites its record every 0.25 µs so that a stopped run still shows how far it got. It has not yet run to its end.
+     - The transistor deck runs about twice as fast (ngspice cuts trtol to 1 when a deck holds an XSPICE device, and the deck sets it back to 7), and the whole run rewrites its record every 0.25 µs so that a stopped run still shows how far it got. A whole run on the previous filter ran to its end and locked (row M3); the run on this release's cells reached 2.0 µs.
      - ``make loop-full``, recorded in the loop notes
 
 Review of the model, logic and corners
@@ -172,7 +172,7 @@ The model, the logic and the three corners were reviewed as they landed: the set
      - The oscillator fit ran trap at a 5 ps limit, which reads the frequency about 5.5 MHz low at 4 GHz, so the settling run's oscillator ran slower than the whole transistor run's and the tuning figures read low.
      - serious
      - The loop's fit and the tuning figures are read at 5 and 2.5 ps and extrapolated, f = f(h/2) + (f(h/2) − f(h))/3. The whole transistor run starts from the settling run's own first lag, measured in a first-cycle run of the settling deck. At slow the fit now takes band 11 at 0.750 V, because the target falls between the windows of bands 11 and 12. The pump bench still reads its band at 5 ps and takes band 12 at slow, so its spur figure there errs high.
-     - vco bench rows; loop fit; the whole run against the settling run and the model (loop notes)
+     - vco bench rows; loop fit; the whole run against the settling run and the model (loop notes: 3.95% of the initial error from the model over 1.99 µs on this release's cells; on the previous filter the whole run locked at 2.7 µs, 4.35% from the model over 2.49 µs)
    * - M4
      - The spur-location figure took the strongest line of the folded error without the offset. That record repeats every 2^15 cycles, so it is a floor of lines f_ref/2^15 apart, and at fast a floor line at 595 kHz beat the attenuated fundamental at 3.204 MHz (81.4%).
      - serious

@@ -40,16 +40,16 @@ ikick outp outn pulse(0 5m 0 20p 20p 100p 1)
 set num_threads=1
 option temp=@temp@
 
-op
-let vmid_v = v(vmid)
-echo "vmid_v = $&vmid_v"
 if @dc_only@ = 1
+  op
+  let vmid_v = v(vmid)
+  echo "vmid_v = $&vmid_v"
   quit 0
 end
-destroy $curplot
 
 * the control node and the amplitude settle in about 5 ns, then eight periods are timed
-save outp outn
+* vmid is read from the transient's own operating point, which is the one op gives
+save outp outn vmid
 let attempt = 0
 let done = 0
 while done = 0
@@ -84,7 +84,9 @@ if early_peak <= 0 or late_peak < 0.8*early_peak
   quit 1
 end
 
+let vmid_v = v(vmid)[0]
 let f = 8/(tb - ta)/1e9
+echo "vmid_v = $&vmid_v"
 echo "freq_ghz = $&f"
 echo "swing_v = $&late_peak"
 .endc

@@ -55,6 +55,8 @@ xd3 d3 q3 vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+* true gmin stepping is skipped, because it never converges here and source stepping starts afresh after it
+set dyngmin
 save clkp clkn fdiv p0 p1 p2 p3 q0 q1 q2 q3 vdd xmmd.f0p xmmd.f0n xmmd.c1 xmmd.c2 xmmd.c3
 let skip = 2
 let periods = 16
@@ -81,13 +83,13 @@ while runs < 2
   reset
 
   * After 40 ns the counter reads 1 only once, after the 18th fdiv edge, which closes the last counted cycle.
-  * The run is paused there and goes on for 1 ns, which covers the drive edge after the last window.
+  * The run is paused there and goes on for 0.5 ns, which covers the drive edge after the last window down to 3 GHz.
   delete all
   stop when time > 40n when v(q0) > 0.8 when v(q1) < 0.4 when v(q2) < 0.4 when v(q3) < 0.4
   tran 5p $&tstop 0 5p
   let tnow = time[length(time) - 1]
-  if tnow lt tstop - 1n
-    let tend = tnow + 1n
+  if tnow lt tstop - 500p
+    let tend = tnow + 500p
     delete all
     stop when time > $&tend
     resume

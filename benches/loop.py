@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import shutil
@@ -31,7 +32,7 @@ SETTLE_FIRST_LOOK = 1.5e-6
 SETTLE_LOOK_EVERY = 0.1e-6
 # the pfd's start state is read from a first record written before the first reference edge
 PFD_LOOK = 0.5e-9
-PFD_FLOPS = {"up": "v(xpfd.qup)", "down": "v(xpfd.qdn)"}
+PFD_FLOPS = {"up": "xpc.xpfd.qup", "down": "xpc.xpfd.qdn"}
 # edges within 2.3 ps of a 20 ps limit over the first microsecond at tt, with 19% fewer iterations
 SETTLE_TMAX = "100p"
 WHOLE_STOP = 2.7e-6
@@ -90,6 +91,24 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+@functools.lru_cache(maxsize=None)
+def hierarchical(netlist):
+    return re.search(r"^\.subckt\s+pfd\s", Path(netlist).read_text(), re.M | re.I) is not None
+
+
+def cell_net(name):
+    # The extracted pfd_cp is flat, so the schematic's xpc.xpfd.x1.net5 is xpc.xpfd_x1_net5 there.
+    if hierarchical(os.environ["SIGNOFF_NETLIST"]):
+        return name
+    instance, _, path = name.partition(".")
+    return f"{instance}.{path.replace('.', '_')}"
+
+
+def cell_nets(text):
+    # every net of the pfd and pump cell (instance xpc) that a deck names
+    return re.sub(r"\bxpc\.[\w.]+", lambda found: cell_net(found.group(0)), text)
+
+
 def spice_text(path):
     text = (ROOT / path).read_text()
     # the co-simulation models are linked into each run folder
@@ -117,7 +136,7 @@ class Runner:
         if left:
             raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
         title, body = text.split("\n", 1)
-        return "\n".join([title, self.header, self.cells, self.spice, body])
+        return "\n".join([title, self.header, self.cells, self.spice, cell_nets(body)])
 
     def run(self, name, template, values, timeout=3600):
         folder = self.place(name, template, values)
@@ -140,9 +159,10 @@ class Runner:
 
 
 def run_errors(log):
+    # ngspice only warns about an .ic or .nodeset on a net that does not exist
     return [line for line in log.splitlines()
             if line.lower().startswith("error") or "simulation(s) aborted" in line
-            or "timestep too small" in line.lower()]
+            or "timestep too small" in line.lower() or "non-existent node" in line]
 
 
 def simulate_until(folder, name, looks, stop, tmax, output, columns, done, timeout):
@@ -325,7 +345,7 @@ def transistor_values(fit, start, stop, save, output, start_state=None, tmax="5p
 
 def probe(runner, fit):
     # first divider edge from the preset state, with the reference held back
-    save = ("v(fdiv) v(up) v(dn) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) v(xmmd.c3) "
+    save = ("v(fdiv) v(xpc.up) v(xpc.dn) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) v(xmmd.c3) "
             "v(xmmd.f0p) v(xmmd.f0n)")
     values = transistor_values(fit, 1e-6, 14e-9, save, "probe.txt")
     folder, _ = runner.run("probe", "loop_lock.sp", values, timeout=1800)
@@ -336,7 +356,8 @@ def probe(runner, fit):
         raise BenchError("probe: fewer than two divider edges in 14 ns")
 
     # pfd state left by the operating point, before any edge
-    state = {name: np.interp(0.3e-9, data["time"], data[f"v({name})"]) > vdd / 2 for name in ("up", "dn")}
+    state = {name: np.interp(0.3e-9, data["time"], data[f"v({cell_net('xpc.' + name)})"]) > vdd / 2
+             for name in ("up", "dn")}
     if state["up"]:
         raise BenchError("probe: the operating point leaves the pfd's up flop set")
     if fdiv[0] < 0.5e-9:
@@ -413,7 +434,8 @@ def settle_first_cycle(runner, fit, delay):
 def pfd_clear(record, vdd):
     # a flop left set pairs the first reference edge with the wrong divider edge
     data = read_wrdata(record)
-    for flop, column in PFD_FLOPS.items():
+    for flop, net in PFD_FLOPS.items():
+        column = f"v({cell_net(net)})"
         if column not in data:
             raise BenchError(f"settling run: no column {column} in the record")
         if data[column][0] > vdd / 2:
@@ -425,20 +447,16 @@ def settle(runner, fit, delay, stop=SETTLE_STOP):
     folder = runner.place("settle", "loop_settle.sp", settle_values(fit, delay))
     vdd = float(runner.settings["SIGNOFF_VDD"])
     looks = np.concatenate(([PFD_LOOK], np.arange(SETTLE_FIRST_LOOK, stop, SETTLE_LOOK_EVERY)))
-    columns = " ".join(["v(ref) v(fdiv) v(vctrl)", *PFD_FLOPS.values()])
+    columns = " ".join(["v(ref) v(fdiv) v(vctrl)", *(f"v({cell_net(net)})" for net in PFD_FLOPS.values())])
 
-    started = False
-
+    # the first look, before any edge, checks the pfd's start state
     def done(record):
-        nonlocal started
-        if not started:
+        if read_wrdata(record)["time"][-1] < SETTLE_FIRST_LOOK:
             pfd_clear(record, vdd)
-            started = True
             return False
         return settled_and_held(record, vdd)
 
     simulate_until(folder, "settle", looks, stop, SETTLE_TMAX, "settle.txt", columns, done, timeout=3 * 3600)
-    pfd_clear(folder / "settle.txt", vdd)
     return folder / "settle.txt", REF_START
 
 

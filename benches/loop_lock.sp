@@ -42,11 +42,10 @@ xmmd vdd 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 mmd
 ikick outp outn pulse(0 5m 0 20p 20p 100p 1)
 
 * pfd, pump and filter
-xpfd vdd 0 ref fdiv up upb dn dnb lead pfd
+xpc vdd 0 ref fdiv lead pump ib_cp en bleed_en pfd_cp
 xlead leadb lead vdd 0 sg13g2_inv_1
 ven en 0 {vdd}
 vbleed bleed_en 0 {vdd}
-xcp vdd 0 up upb dn dnb pump ib_cp en bleed_en cp
 vpump pump in 0
 vcal cal 0 0
 vsel0 sel0 0 0
@@ -59,7 +58,7 @@ xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 * 1e-4 of the pump current.
 .options rshunt=1e8 klu
 
-.ic v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock} v(up)=0 v(dn)=0
+.ic v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock} v(xpc.up)=0 v(xpc.dn)=0
 
 .control
 * ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device (here the

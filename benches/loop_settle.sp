@@ -27,29 +27,28 @@ xdiv vdd 0 phi p0 p1 p2 p3 fdiv phase_mmd fc={fvco} phi0={-fvco*(tfirst-divdelay
 xvaractor vdd 0 vdd vdd vctrl ib_vco vco_core
 
 * pfd, pump and filter
-xpfd vdd 0 ref fdiv up upb dn dnb lead pfd
+xpc vdd 0 ref fdiv lead in ib_cp en bleed_en pfd_cp
 xlead leadb lead vdd 0 sg13g2_inv_1
 ven en 0 {vdd}
 vbleed bleed_en 0 {vdd}
-xcp vdd 0 up upb dn dnb in ib_cp en bleed_en cp
 vcal cal 0 0
 vsel0 sel0 0 0
 vsel1 sel1 0 0
 xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 
-.ic v(phi)=0 v(xdiv.next)=0 v(xdiv.sum)=0 v(up)=0 v(dn)=0
+.ic v(phi)=0 v(xdiv.next)=0 v(xdiv.sum)=0 v(xpc.up)=0 v(xpc.dn)=0
 + v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock}
 
 * pfd flops clear
 * a kit flop's slave latch (net5 follows q, net2 is its complement) can rest set at the
 * operating point whatever up and dn are given, so the latch itself is preset
-.ic v(xpfd.x1.net5)=0 v(xpfd.x1.net2)={vdd} v(xpfd.x2.net5)=0 v(xpfd.x2.net2)={vdd}
+.ic v(xpc.xpfd.x1.net5)=0 v(xpc.xpfd.x1.net2)={vdd} v(xpc.xpfd.x2.net5)=0 v(xpc.xpfd.x2.net2)={vdd}
 
 .options klu
 
 * the transient is started and paused from benches/loop.py through ngspice's pipe mode
 .control
-save v(ref) v(fdiv) v(vctrl) v(up) v(dn) v(xpfd.qup) v(xpfd.qdn)
+save v(ref) v(fdiv) v(vctrl) v(xpc.up) v(xpc.dn) v(xpc.xpfd.qup) v(xpc.xpfd.qdn)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

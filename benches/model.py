@@ -53,6 +53,18 @@ KICK_WIDTH = 20e-12
 KICK_START = 3.5e-9
 TANK_POINTS = 8
 
+# pfd flops (up, down) and bleed enable of each pump state in the noise runs
+PUMP_STATES = {"bleed": (0, 0, 1), "up": (1, 0, 0), "down": (0, 1, 0), "off": (0, 0, 0)}
+# The preset run holds the flops by the deck's .ic through a transient's operating point,
+# which every stepping method keeps, lets them run free for 2 ns and writes every vector there.
+PRESET_CONTROL = """.control
+tran 10p 2n 1.95n
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata preset.txt all
+.endc"""
+
 
 class BenchError(Exception):
     pass
@@ -72,8 +84,12 @@ class Runner:
         self.cells = Path(settings["SIGNOFF_NETLIST"]).read_text()
         self.spice = "\n".join((ROOT / path).read_text() for path in SPICE_FILES)
 
-    def deck(self, template, values):
+    def deck(self, template, values, control=None):
         text = (ROOT / "benches" / template).read_text()
+        if control is not None:
+            text = re.sub(r"^\.control$.*?^\.endc$", control, text, count=1, flags=re.M | re.S)
+        # the template's names follow the schematic; values (the preset nodesets) already name the nets run
+        text = loop_bench.cell_nets(text)
         for key, value in values.items():
             text = text.replace(f"@{key}@", str(value))
         left = re.findall(r"@\w+@", text)
@@ -83,12 +99,27 @@ class Runner:
         body = re.sub(r"^\.include\s+spice/\S+\s*$", "", body, flags=re.M | re.I)
         return "\n".join([title, self.header, self.cells, self.spice, body])
 
-    def run(self, name, template, values, timeout=1200):
+    def run(self, name, template, values, timeout=1200, control=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.init)
-        (folder / "deck.sp").write_text(self.deck(template, values))
+        (folder / "deck.sp").write_text(self.deck(template, values, control))
         return folder, loop_bench.simulate(folder, name, timeout)
+
+    def run_in_state(self, name, template, values):
+        # A .nodeset alone is lost in the gmin or source stepping that these operating
+        # points need, so every node gets one from the preset run and Newton starts there.
+        folder, _ = self.run(f"{name}_preset", template, {**values, "nodesets": ""}, control=PRESET_CONTROL)
+        lines = (folder / "preset.txt").read_text().splitlines()
+        if len(lines) < 2 or len(lines[0].split()) != len(lines[-1].split()):
+            raise BenchError(f"{name}: the preset run's record cannot be read")
+        names, last = lines[0].split(), np.array(lines[-1].split(), dtype=float)
+        if not np.all(np.isfinite(last)):
+            raise BenchError(f"{name}: the preset run ends with a value that is not finite")
+        # device-inner nodes and branch currents carry a '#', and time is written twice
+        nodesets = "\n".join(f".nodeset v({net})={value:.9g}" for net, value in zip(names, last)
+                             if net != "time" and "#" not in net)
+        return self.run(name, template, {**values, "nodesets": nodesets})
 
 
 def parallel(jobs):
@@ -143,9 +174,11 @@ def charge_curve(runner, vlock, bleed):
         raise BenchError(f"{name}: {ref.size} reference edges for {schedule.size} cycles")
 
     charges, measured, resets = [], [], []
-    up_edges = edge_times(time, column(data, "v(up)", name), runner.vdd)
-    dn_rise = edge_times(time, column(data, "v(dn)", name), runner.vdd)
-    dn_fall = edge_times(time, column(data, "v(dn)", name), runner.vdd, direction="fall")
+    up = column(data, f"v({loop_bench.cell_net('xpc.up')})", name)
+    down = column(data, f"v({loop_bench.cell_net('xpc.dn')})", name)
+    up_edges = edge_times(time, up, runner.vdd)
+    dn_rise = edge_times(time, down, runner.vdd)
+    dn_fall = edge_times(time, down, runner.vdd, direction="fall")
     for cycle in range(WARM_CYCLES, schedule.size):
         middle = ref[cycle]
         inside = (time >= middle - WINDOW_LEAD) & (time <= middle + T_REF - WINDOW_LEAD)
@@ -174,8 +207,20 @@ def charge_curve(runner, vlock, bleed):
 
 # filter impedance and noise
 
+def check_pump_state(log, run, up, down, vdd):
+    # the pfd outputs at the analysis run's operating point
+    found = re.findall(r"^pump_state\s+(\S+)\s+(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{run}: no pump state printed")
+    up_v, down_v = (float(value) for value in found[0])
+    if (up_v > vdd / 2) != bool(up) or (down_v > vdd / 2) != bool(down):
+        raise BenchError(f"{run}: the pfd gives up {up_v:.3f} V and dn {down_v:.3f} V at the operating point, "
+                         f"not the state meant (up {up}, down {down})")
+
+
 def filter_blocks(runner, vlock):
-    folder, _ = runner.run("filter", "model_filter.sp", {"vlock": f"{vlock:.5f}"})
+    folder, log = runner.run_in_state("filter", "model_filter.sp", {"vlock": f"{vlock:.5f}"})
+    check_pump_state(log, "filter", 0, 0, runner.vdd)
     table = read_table(folder / "impedance.txt", "filter", 5)
     frequency = table[:, 0]
     z_in = table[:, 1] + 1j * table[:, 2]
@@ -190,13 +235,62 @@ def filter_blocks(runner, vlock):
 
 # pump, buffer and driver noise
 
+def noise_generators(path, run):
+    # output density of a .noise run with every generator's share, all in A/sqrt(Hz)
+    if not path.is_file():
+        raise BenchError(f"{run}: {path.name} was not written")
+    lines = path.read_text().splitlines()
+    names = []
+    for token in lines[0].split():
+        # some generators of the kit's resistor model have spaces in their names
+        if token.startswith(("frequency", "onoise_", "inoise_")):
+            names.append(token)
+        elif names:
+            names[-1] += f" {token}"
+    table = np.array([line.split() for line in lines[1:]], dtype=float)
+    if table.ndim != 2 or table.shape[1] != len(names) or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{run}: {path.name} cannot be read")
+
+    # a device's total is named as the prefix of its generators
+    devices = {name.rsplit("_", 1)[0] for name in names}
+    generators = [index for index, name in enumerate(names) if name.startswith("onoise_")
+                  and name != "onoise_spectrum" and name not in devices]
+    total = table[:, names.index("onoise_spectrum")]
+    if not np.allclose(np.sqrt(np.sum(table[:, generators] ** 2, axis=1)), total, rtol=1e-3):
+        raise BenchError(f"{run}: the generators of {path.name} do not add up to its output noise")
+    return {"frequency": table[:, 0], "total": total, "names": [names[index] for index in generators],
+            "generators": table[:, generators]}
+
+
 def device_noise(runner, vlock):
-    folder, log = runner.run("noise", "model_noise.sp", {"vlock": f"{vlock:.5f}"})
-    result = {}
-    for state in ("bleed", "up", "both", "off"):
-        table = read_table(folder / f"pump_{state}.txt", "noise", 2)
-        result["frequency_hz"] = list(table[:, 0])
-        result[f"pump_{state}_a2_hz"] = list(table[:, 1] ** 2)
+    spectra, runs = {}, {}
+    for state, (up, down, bleed) in PUMP_STATES.items():
+        name = f"noise_{state}"
+        values = {"vlock": f"{vlock:.5f}", "upset": up, "dnset": down, "bleedon": bleed,
+                  "extras": int(state == "off")}
+        runs[state] = runner.run_in_state(name, "model_noise.sp", values)
+        folder, log = runs[state]
+        check_pump_state(log, name, up, down, runner.vdd)
+        spectra[state] = noise_generators(folder / "pump.txt", name)
+    frequency = spectra["off"]["frequency"]
+    if any(not np.array_equal(spectrum["frequency"], frequency) for spectrum in spectra.values()):
+        raise BenchError("noise: the pump states were not run at the same frequencies")
+    if spectra["up"]["names"] != spectra["down"]["names"]:
+        raise BenchError("noise: the up and down runs have different noise generators")
+
+    # The reset pulse turns both sources on at once, which the pfd cannot hold at DC. Each
+    # generator's shares of the up-alone and down-alone outputs are combined as in phase, which is
+    # exact for a generator in one source's path and holds for the bias that the replica loop makes
+    # both sources follow. Adding the two spectra would count that bias twice.
+    both = np.sum((spectra["up"]["generators"] - spectra["down"]["generators"]) ** 2, axis=1)
+    if np.any(both <= 0):
+        raise BenchError("noise: the reset pulse's estimate is not positive")
+    result = {"frequency_hz": list(frequency), "pump_bleed_a2_hz": list(spectra["bleed"]["total"] ** 2),
+              "pump_up_a2_hz": list(spectra["up"]["total"] ** 2), "pump_both_a2_hz": list(both),
+              "pump_off_a2_hz": list(spectra["off"]["total"] ** 2)}
+
+    # buffer and driver, from the run with all off
+    folder, log = runs["off"]
     buffer = read_table(folder / "buffer.txt", "noise", 2)
     result["buffer_v2_hz"] = float(np.mean(buffer[:, 1] ** 2))
     driver = read_table(folder / "driver.txt", "noise", 2)

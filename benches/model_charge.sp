@@ -22,11 +22,10 @@ xdiv2 fdiv fdivb vdd 0 sg13g2_inv_2
 * pfd and pump, the output held at the lock level
 * The filter would carry each cycle's charge into the next one (C2 moves by up
 * to 60 mV and relaxes over 20 ns), so the output is held for a static curve.
-xpfd vdd 0 ref fdiv up upb dn dnb lead pfd
+xpc vdd 0 ref fdiv lead pump ib_cp en bleed_en pfd_cp
 xlead leadb lead vdd 0 sg13g2_inv_1
 ven en 0 {vdd}
 vbleed bleed_en 0 {bleedon*vdd}
-xcp vdd 0 up upb dn dnb pump ib_cp en bleed_en cp
 vsense pump lock 0
 vlock lock 0 {vlock}
 
@@ -34,11 +33,11 @@ vlock lock 0 {vlock}
 .options method=trap reltol=1e-4
 
 .control
-save time i(vsense) v(ref) v(fdiv) v(up) v(dn)
+save time i(vsense) v(ref) v(fdiv) v(xpc.up) v(xpc.dn)
 tran 2p @tstop@ 0 20p
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata charge.txt i(vsense) v(ref) v(fdiv) v(up) v(dn)
+wrdata charge.txt i(vsense) v(ref) v(fdiv) v(xpc.up) v(xpc.dn)
 .endc
 .end

@@ -6,7 +6,6 @@ divider delay from the oscillator edge to fdiv, word 11 (division by 27)
 vdd vdd 0 {vdd}
 vpd pd 0 0
 xbias vdd 0 pd ib_vco ib_cp ib_cml1 ib_cml2 ib_cml3 vlo vmid vhi bias
-rcp ib_cp 0 10k
 
 * control through the filter's output resistance
 vcontrol control 0 {vc}
@@ -26,18 +25,22 @@ xp1 p1 low vdd 0 sg13g2_inv_1
 xp2 p2 bandsrc vdd 0 sg13g2_inv_1
 xp3 p3 low vdd 0 sg13g2_inv_1
 
-* oscillator, buffers and divider, the divider output loaded by the pfd
+* oscillator, buffers and divider
 xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 vco
 xbufdiv vdd 0 outp outn clkp clkn ib_cml1 cml_buf
 xbufout vdd 0 outp outn outbp outbn ib_cml3 cml_buf
 coutp outbp 0 15f
 coutn outbn 0 15f
 xmmd vdd 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 mmd
-xpfd vdd 0 low fdiv up upb dn dnb lead pfd
 ikick outp outn pulse(0 5m 0 20p 20p 100p 1)
 
-* The operating point of oscillator and divider together fails without a shunt.
-.options rshunt=1e9 method=trap
+* pfd and pump as the divider's load, the pump disabled and its output held
+xpc vdd 0 low fdiv lead hold ib_cp low low pfd_cp
+vhold hold 0 {vc}
+
+* The operating point of oscillator and divider together fails without a shunt, and
+* with the extracted pfd_cp at tt it still failed at 1 GOhm.
+.options rshunt=1e8 method=trap
 
 .control
 save v(fdiv) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) v(xmmd.c3) v(xmmd.f0p) v(xmmd.f0n)

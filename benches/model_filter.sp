@@ -11,15 +11,16 @@ vcml1 ib_cml1 0 0.5
 vcml2 ib_cml2 0 0.5
 vcml3 ib_cml3 0 0.5
 
-* pump idle on the filter input, sources steered to their dumps, bleed off
-vlow low 0 0
-xup upb low vdd 0 sg13g2_inv_1
-xupt up upb vdd 0 sg13g2_inv_1
-xdn dnb low vdd 0 sg13g2_inv_1
-xdnt dn dnb vdd 0 sg13g2_inv_1
+* pump idle on the filter input, both pfd flops clear, bleed off
+vref ref 0 0
+vfdiv fdiv 0 0
 ven en 0 {vdd}
 vbleed bleed_en 0 0
-xcp vdd 0 up upb dn dnb in ib_cp en bleed_en cp
+xpc vdd 0 ref fdiv lead in ib_cp en bleed_en pfd_cp
+
+* flop state for the preset run, and every node of its result for this one
+.ic v(xpc.xpfd.x1.net5)=0 v(xpc.xpfd.x1.net2)={vdd} v(xpc.xpfd.x2.net5)=0 v(xpc.xpfd.x2.net2)={vdd}
+@nodesets@
 
 * filter, switch open, oscillator core at the control output with its tank at vdd
 vcal cal 0 0
@@ -36,6 +37,10 @@ lhold hold in 1e6
 iac 0 in dc 0 ac 1
 
 .control
+op
+let up_v = v(xpc.up)
+let dn_v = v(xpc.dn)
+echo "pump_state $&up_v $&dn_v"
 ac dec 20 1k 2g
 set wr_singlescale
 set wr_vecnames

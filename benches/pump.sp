@@ -28,11 +28,10 @@ xdiv1 fdivb divs vdd 0 sg13g2_inv_2
 xdiv2 fdiv fdivb vdd 0 sg13g2_inv_2
 
 * pfd, pump and filter
-xpfd vdd 0 ref fdiv up upb dn dnb lead pfd
+xpc vdd 0 ref fdiv lead pump ib_cp en bleed_en pfd_cp
 xlead leadb lead vdd 0 sg13g2_inv_1
 ven en 0 {vdd}
 vbleed bleed_en 0 {vdd}
-xcp vdd 0 up upb dn dnb pump ib_cp en bleed_en cp
 vsense pump in 0
 vcal cal 0 0
 vsel0 sel0 0 0

@@ -80,7 +80,7 @@ C {lab_pin.sym} 400 430 0 1 {name=l44 lab=vcp}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=l45 lab=vcn}
 C {lab_pin.sym} 600 430 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M10 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M10 l=2u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l47 lab=ap}
 C {lab_pin.sym} 20 670 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} -20 700 0 0 {name=l49 lab=vbp}
@@ -140,11 +140,7 @@ C {lab_pin.sym} 820 930 0 1 {name=l84 lab=bnd}
 C {lab_pin.sym} 780 900 0 0 {name=l85 lab=vcn}
 C {lab_pin.sym} 820 900 0 1 {name=l86 lab=vss}
 T {dump cascode holds an where the output cascode does} 860 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=C4 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 770 0 1 {name=l87 lab=out}
-C {lab_pin.sym} 1000 830 0 1 {name=l88 lab=vss}
-T {wire load} 1030 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M18 l=2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M18 l=2u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l89 lab=apr}
 C {lab_pin.sym} 20 1170 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l91 lab=vbp}
@@ -175,10 +171,10 @@ C {lab_pin.sym} 420 1370 0 1 {name=l109 lab=anr}
 C {lab_pin.sym} 420 1430 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 380 1400 0 0 {name=l111 lab=vbn}
 C {lab_pin.sym} 420 1400 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 1300 0 0 {name=C5 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1300 0 0 {name=C5 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1270 0 1 {name=l113 lab=vbp}
 C {lab_pin.sym} 600 1330 0 1 {name=l114 lab=rep}
-T {miller compensation} 630 1290 0 0 0.2 0.2 {}
+T {miller compensation, sized on the extracted cell} 630 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M24 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=l115 lab=tn}
 C {lab_pin.sym} 20 1730 0 1 {name=l116 lab=vss}

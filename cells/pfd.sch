@@ -56,14 +56,6 @@ T {pass gate stands in for the inverter that Q has after Q_N} 760 190 0 0 0.2 0.
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 850 120 0 0 {name=xu4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 810 120 0 0 {name=l30 lab=upc}
 C {lab_pin.sym} 890 120 0 1 {name=l31 lab=upb}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Cu1 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 1 {name=l32 lab=up}
-C {lab_pin.sym} 1000 30 0 1 {name=l33 lab=vss}
-T {wire load} 1030 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 120 0 0 {name=Cu2 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 90 0 1 {name=l34 lab=upb}
-C {lab_pin.sym} 1000 150 0 1 {name=l35 lab=vss}
-T {wire load} 1030 110 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 400 300 0 0 {name=xd1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 360 300 0 0 {name=l36 lab=qdn}
 C {lab_pin.sym} 440 300 0 1 {name=l37 lab=dna}
@@ -87,14 +79,6 @@ T {pass gate stands in for the inverter that Q has after Q_N} 760 490 0 0 0.2 0.
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 850 420 0 0 {name=xd4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 810 420 0 0 {name=l50 lab=dnc}
 C {lab_pin.sym} 890 420 0 1 {name=l51 lab=dnb}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=Cd1 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 1 {name=l52 lab=dn}
-C {lab_pin.sym} 1000 330 0 1 {name=l53 lab=vss}
-T {wire load} 1030 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 420 0 0 {name=Cd2 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 390 0 1 {name=l54 lab=dnb}
-C {lab_pin.sym} 1000 450 0 1 {name=l55 lab=vss}
-T {wire load} 1030 410 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 900 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -90 880 0 0 {name=l56 lab=ref}
 C {lab_pin.sym} -90 900 0 0 {name=l57 lab=dn}

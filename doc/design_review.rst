@@ -92,7 +92,7 @@ Second review
      - The PFD and pump were never drawn, so pump mismatch, spurs, jitter and lock would all be judged on schematic netlists, and the wiring capacitance on the pump's switch and output nodes would be found only after the loop was finished.
      - serious
      - A configuration of kind analog for the drawn PFD, pump and bleed with DRC and LVS, whose extracted netlist the pump, model and loop benches use; CI runs both configurations.
-     - not yet built (layout)
+     - signoff/pfd_cp.toml (DRC zero, LVS match, pump_mismatch_drawn at tt, slow and fast); every row of the models configuration that simulates the pump runs on the extracted cell (layout notes)
    * - S2
      - The locked control voltage follows vdd minus the varactor threshold. A band chosen at 1.26 V and 125 °C with lock at 0.45 V needs about 0.22 V at 1.14 V and -40 °C, below the pump's range, while every bench picks its band afresh.
      - serious
@@ -208,3 +208,68 @@ The model, the logic and the three corners were reviewed as they landed: the set
      - minor
      - Cases two counts beyond and two counts inside each end of the reach, at slow and fast.
      - logic bench (range_slow_low, range_slow_high, range_fast_low, range_fast_high); the swapped-level slip fails all four
+
+Review of the drawn PFD and pump
+--------------------------------
+
+The drawn cell was reviewed as it first passed DRC and LVS, by a reviewer new to the project: the layout script and its GDS, the extracted netlist (every coupling capacitance parsed), the schematics and the benches that moved to the combined cell, with short charge, skew and operating-point runs on the extracted and schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The Metal4 trunks were sorted by name, so ref, fdiv and lead ran for 110 µm beside ib, rep, na and pa, and the PFD's outputs shared the bias row's channel. Switching nets coupled 22.4 fF into rep and 29.8 fF into ib, and a charge run at fixed lag gave 4.3% less pump gain than the same netlist with those couplings grounded.
+     - serious
+     - Trunks ordered by kind with a supply between the pump's nodes and the switching nets, switching tracks at the channel edges with a grounded track beside any analog neighbour, the PFD's nets kept to the PFD's own channel, and ref, fdiv and lead brought out at the bottom edge. The largest coupling from the PFD into a pump node is now 2.79 fF (ap, from the up switches' own gate lines), 0.98 fF or less elsewhere.
+     - tests/test_layout_coupling.py (1 fF into high-impedance nodes, 3 fF into steered source nodes; eight nodes fail on the first drawing); the pump, model and loop rows on the extracted cell
+   * - X2
+     - The pass gates sat 45 µm from the inverters they join, and up and upb crossed 60 and 92 ps apart at tt and slow against 5 ps on the schematic. The pump notes still claimed 9 ps.
+     - moderate
+     - Each pass gate pair centred under its two inverters, the lead flop beside the down path, and the output branch of each switch row nearest the trunks. The up pair now crosses 36, 58 and 27 ps apart at tt, slow and fast, and the down pair 9, 14 and 8 ps. The rest comes from the complement path's two extra wired nets (13 fF), which the pass gate's match to the flop's inner inverter does not include; it is left as it stands and recorded.
+     - pfd bench of the drawn cell's configuration (extracted, every corner); layout and pump notes
+   * - X3
+     - The up and replica sources were drawn as eight 20 µm fingers while the schematic had sixteen of 10 µm, so the extracted up current at slow and 0.9 V read 0.65 µA below the schematic's.
+     - moderate
+     - The schematic now has ng=8, as drawn.
+     - LVS; the mismatch rows on both netlists
+   * - X4
+     - The bench changes removed the wire loads without the layout key, so the models configuration would have simulated a schematic with no PFD or pump wire load at all.
+     - serious
+     - The layout key of pfd_cp lands in the same change, so every bench of the models configuration simulates the extracted cell.
+     - values.csv of the CI run (netlist column) for the pump, mismatch, model and loop rows
+   * - X5
+     - The sampled mismatch row runs at tt only, and at slow and 0.9 V the amplifier's PMOS pair is starved, so rep sits 16 mV below out.
+     - moderate
+     - 20 samples run at slow on the extracted cell give at most 2.20% against 5%. The amplifier is unchanged.
+     - `signoff sim signoff/achillea.toml mismatch --corner slow --samples 20`, recorded in the layout notes
+   * - X6
+     - The drawn cell's mismatch deck fed an ideal 20 µA into ib, which moves the pump's current by -14% and +15% at slow and fast and stands in for an analog block.
+     - moderate
+     - The drawn cell's configuration runs benches/mismatch.sp with the bias cell's schematic included.
+     - pump_mismatch_drawn row (drawn cell's configuration)
+   * - X7
+     - A 42 ns charge run took 44% more CPU on the extracted cell than on the schematic, with CI already over its budget.
+     - moderate
+     - Most of that came from the switching kicks of X1 on high-impedance nodes. The CI run of this change records the loop bench's time on the extracted cell; the budget row stays in ``signoff/pending`` while it is over.
+     - CI notes
+   * - X8
+     - The bias diode that sets I_cp sits in the bias row, one row below the down sinks' centroid, so a gradient across 13 µm moves I_cp.
+     - minor
+     - Not changed, and the gradient's effect was not measured. The bleed-to-pump ratio that sets the offset does not depend on the diode, and the bandwidth rows take I_cp from the drawn cell and the bias cell at each corner.
+     - bandwidth rows at the three corners
+   * - X9
+     - The layout script carried dead code, a row parameter named like the net up, an uncommented trunk order, a clash check that skipped the supply pairs, unexplained pcell offsets and layers outside its table.
+     - minor
+     - Dead code removed, the parameter renamed `rising`, the orders commented, the supply pairs checked like any other nets (only the Metal5 join strap is left out), the offsets explained and every layer taken from the table.
+     - `make layout`
+   * - X10
+     - The layout notes gave no result or run, and the pump notes kept the 9 ps claim.
+     - minor
+     - Both notes updated with the figures of the extracted cell and the run behind them.
+     - layout and pump notes

@@ -7,7 +7,7 @@ LOOP_FULL := build/loop_full
 loop: all rtl
 	signoff sim signoff/achillea.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py $(LOOP_DIR)/settle/settle.txt doc/plots/lock_tt.png \
-	  --title "settling run, tt, schematic (phase-domain oscillator and divider)"
+	  --title "settling run, tt, extracted pfd_cp, other blocks schematic (phase-domain oscillator and divider)"
 
 # Whole loop on transistors at tt, 2.7 us, for hours. signoff's time limit would stop it,
 # so signoff only writes the header and cells (the bench then exits 1 by design).
@@ -17,4 +17,4 @@ loop-full: all rtl
 	SIGNOFF_DIR=$(LOOP_FULL) SIGNOFF_HEADER=$(LOOP_FULL)/header.spice SIGNOFF_NETLIST=$(LOOP_FULL)/cells.spice \
 	  SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 LOOP_RUN=full LOOP_WORKERS=1 \
 	  $(PYTHON) benches/loop.py > $(LOOP_FULL)/result.txt; status=$$?; cat $(LOOP_FULL)/result.txt; exit $$status
-	$(PYTHON) scripts/plot_lock.py $(LOOP_FULL)/whole/whole.txt doc/plots/lock_tt.png --title "whole transistor run, tt, schematic"
+	$(PYTHON) scripts/plot_lock.py $(LOOP_FULL)/whole/whole.txt doc/plots/lock_tt.png --title "whole transistor run, tt, extracted pfd_cp, other blocks schematic"

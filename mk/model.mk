@@ -12,4 +12,4 @@ model-parameters: model
 
 model-plot: model/corner_tt.json
 	$(PYTHON) scripts/plot_noise.py model/corner_tt.json doc/plots/noise_tt.png \
-	  --title "tt, 27 + 700/2^15: model fitted to schematic block runs (estimate)"
+	  --title "tt, 27 + 700/2^15: model fitted to block runs, extracted pfd_cp (estimate)"

@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 # the settling deck's cells and every level the bench inlines
 CELLS = ["bias", "vco_core", "bank_unit", "cml_buf", "div23_cml", "div23_tspc", "cml2cmos",
-         "retime_dff", "pfd", "cp", "lpf"]
+         "retime_dff", "pfd_cp", "lpf"]
 STOP = 30e-9
 
 # the header that signoff writes for the tt corner
@@ -70,8 +70,8 @@ def test_settling_deck_starts_with_both_flops_clear(loop_bench, runner):
     record, _ = loop_bench.settle(runner, fit, delay, stop=STOP)
     data = read_wrdata(record)
     assert data["time"][-1] == pytest.approx(STOP, rel=1e-3)
-    assert data["v(xpfd.qup)"][0] < 0.1
-    assert data["v(xpfd.qdn)"][0] < 0.1
+    assert data["v(xpc.xpfd.qup)"][0] < 0.1
+    assert data["v(xpc.xpfd.qdn)"][0] < 0.1
 
 
 def test_bench_refuses_a_start_with_the_down_flop_set(loop_bench, runner, tmp_path):

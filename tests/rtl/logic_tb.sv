@@ -532,31 +532,27 @@ module logic_tb;
 
     // In lock, a write of the fraction alone and of the integer alone each
     // restart calibration, and writes elsewhere leave lock alone.
-    task automatic case_word_writes();
+    task automatic relock_after_write(input logic [3:0] address, input logic [15:0] value, input real ratio,
+                                      input string article, input string word);
         bit locked;
+        write_register(address, value);
+        repeat (3) @(posedge ref_clk);
+        check(!lock && cal, $sformatf("word writes: %s write clears lock and restarts within 3 cycles", article));
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked && word_ratio() == ratio, $sformatf("word writes: lock rises again at %.1f", ratio));
+        if (locked) begin
+            check_band(ratio * REF_HZ, {"word writes, ", word});
+            check_locked_run({"word writes, ", word});
+        end
+    endtask
+
+    task automatic case_word_writes();
         int falls_before;
         logic [15:0] data;
         cold_start(1'b0, 27.0 + 700.0 / 32768.0, 3.0, "word writes, first lock");
 
-        write_register(4'h1, 16'd16384);
-        repeat (3) @(posedge ref_clk);
-        check(!lock && cal, "word writes: a fraction write clears lock and restarts within 3 cycles");
-        wait_lock(LOCK_TIMEOUT_NS, locked);
-        check(locked && word_ratio() == 27.5, "word writes: lock rises again at 27.5");
-        if (locked) begin
-            check_band(27.5 * REF_HZ, "word writes, fraction");
-            check_locked_run("word writes, fraction");
-        end
-
-        write_register(4'h0, 16'd26);
-        repeat (3) @(posedge ref_clk);
-        check(!lock && cal, "word writes: an integer write clears lock and restarts within 3 cycles");
-        wait_lock(LOCK_TIMEOUT_NS, locked);
-        check(locked && word_ratio() == 26.5, "word writes: lock rises again at 26.5");
-        if (locked) begin
-            check_band(26.5 * REF_HZ, "word writes, integer");
-            check_locked_run("word writes, integer");
-        end
+        relock_after_write(4'h1, 16'd16384, 27.5, "a fraction", "fraction");
+        relock_after_write(4'h0, 16'd26, 26.5, "an integer", "integer");
 
         // the control register with its own value, then read-only and unused addresses
         falls_before = lock_falls;

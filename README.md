@@ -20,6 +20,7 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 | retiming | cells/retime_dff.sch | four flops clocked by fdiv that load the word for the next division cycle |
 | PFD | cells/pfd.sch | tristate, kit flip-flops, reset delay, lead flop |
 | pump | cells/cp.sch | cascoded, replica feedback, bleed sink with its own enable |
+| drawn PFD and pump | cells/pfd_cp.sch, layout/pfd_cp.py | the PFD and the pump as one cell, drawn from the kit's pcells and standard cells; every bench simulates its extracted netlist |
 | filter | cells/lpf.sch | R1 C1 C2 and R3 C3 in rppd and cap_cmim (13.6 kΩ, 38.4 pF, 1.0 pF, 9.0 kΩ, 0.25 pF), calibration switch to vlo, vmid and vhi |
 | modulator | rtl/mash.sv | MASH 1-1-1, 15-bit accumulators, shaped LSB dither, ref falling edge, registered output |
 | logic | rtl/achillea_logic.sv and the files it instantiates | start-up sequencer, band search by fdiv-domain counts, range check, exact-window lock decision, reference watchdog, registers, duty trim counter |
@@ -86,6 +87,12 @@ Reported figures from the same run, which gate nothing:
 
 The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, longer than a working session allows beside the rest of the work. On the cells of this release it reached 2.0 µs in a working session with no slip, settling but not yet held for 0.5 µs (run B of the loop notes, schematic). Over those 1.99 µs it differs from the model's step response by 3.95% of the initial error, the settling run differs from the model by 8.30%, and the whole run from the settling run by 6.57% (33.2 ps rms), with the settling run and model of the fresh-clone run of 73e301f. A run on the previous filter (run A, commit 64036cc) ran to 2.7 µs and locked, settled at 1.926 µs with an offset of 1.3731 ns against its settling run's 1.921 µs and 1.3730 ns, and gave 4.35, 7.86 and 5.20% over 2.49 µs. The whole run of this release stays open in `signoff/pending`.
 
+## Layout
+
+The PFD, the pump and its bleed are the IP's one drawn cell, `pfd_cp`, 126.1 × 154.1 µm (doc/notes/layout.md). The up source and its replica, and the down source, its replica and the bleed sink, are each drawn from one unit on a common centroid with dummies at the ends, the bleed sink in the middle of the down row. The pump's NMOS and PMOS stand in guard rings of their own, the PFD has its own supply and ties, which meet the pump's only beside the ports, and the pump's analog nodes are kept apart from the PFD's switching nets by supply trunks and grounded tracks. The kit's KLayout deck finds no error, LVS matches the schematic (signoff/pfd_cp.toml), and Magic's extraction (capacitance only) is the netlist that every bench of both configurations simulates.
+
+![drawn PFD and pump](doc/plots/layout_pfd_cp.png)
+
 ![tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![settling run at tt](doc/plots/lock_tt.png)
@@ -108,6 +115,8 @@ make check
 
 `.ci/run` installs what the tests need and runs `make check`, then prints its wall time and CPU time. The records and the CPU budget are in doc/notes/ci.md.
 
+`make layout` draws the PFD and pump cell into build/gds/pfd_cp.gds, and `make layout-plot` redraws its plot. `signoff run signoff/pfd_cp.toml` checks it alone (DRC, LVS, extraction, its mismatch and pfd benches and its layout fault).
+
 `make loop-full` runs the whole loop on transistors at tt for 2.7 µs, about 4.5 to 5 hours on one thread, and is not part of CI. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs. `scripts/compare_runs.py` compares that record with a settling run's record and the model's parameters at tt.
 
 The model answers for any reference, integer part and fraction from a corner's measured parameters. The committed file holds the tt parameters of a model bench run (`make model-parameters` makes it again):
@@ -120,7 +129,7 @@ It prints the -3 dB bandwidth, phase margin, jitter from 10 kHz to 75 MHz with e
 
 ## Tools
 
-The project needs ngspice 45 (with d_cosim), xschem, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, SciPy, matplotlib and pytest (CI installs them in a venv from requirements.txt), the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then every open item stands in `signoff/pending` with its reason, and the run ends `SIGNOFF OPEN`.
+The project needs ngspice 45 (with d_cosim), xschem, KLayout (with the kit's pcells through KLAYOUT_PATH), Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, SciPy, matplotlib and pytest (CI installs them in a venv from requirements.txt), the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine, which runs the kit's KLayout DRC deck, Magic and netgen for the drawn cell. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then every open item stands in `signoff/pending` with its reason, and the run ends `SIGNOFF OPEN`.
 
 ## Documents
 

@@ -26,7 +26,7 @@ The figures are the least and greatest of the six control voltages from step 3.
 
 ## Bench
 
-`benches/band_hold.py` is a command bench. It writes one deck a run from the template `benches/band_hold.sp`, with the header and cells from signoff and the supply, temperature, band and control voltage filled in. The circuit is the one of the oscillator tuning bench: bias cell, `spice/vco.spice`, vctrl driven through 500 Ω with 2 pF, two `cml_buf` loads of 15 fF a side and a 5 mA, 100 ps start-up kick. The supply source uses its own parameter, and the temperature is set with `option temp` in the control block, so the corner's header only supplies the process. Each run lasts 8 ns at a 5 ps step, and eight periods after 5 ns are timed. A run whose zero crossings are missing after one retry at reltol = 1e-4, or whose amplitude between 7 and 8 ns is below 0.8 of that between 4 and 5 ns, stops the bench with a non-zero exit. So does a required control voltage outside 0.05 to 1.15 V, which the bench does not extrapolate to. Results are cached by condition, band and control voltage, which gives 34 to 36 runs and 6 to 6.5 minutes of CPU a corner on one thread of a loaded machine. A control voltage that lands on the target to the printed digit is not run again and counts once in the interpolation. The run folder holds `band_hold.txt` with the band, the frequency error at vmid and the held control voltage of every case.
+`benches/band_hold.py` is a command bench. It writes one deck a run from the template `benches/band_hold.sp`, with the header and cells from signoff and the supply, temperature, band and control voltage filled in. The circuit is the one of the oscillator tuning bench: bias cell, `spice/vco.spice`, vctrl driven through 500 Ω with 2 pF, two `cml_buf` loads of 15 fF a side and a 5 mA, 100 ps start-up kick. The supply source uses its own parameter, and the temperature is set with `option temp` in the control block, so the corner's header only supplies the process. Each run lasts 8 ns at a 5 ps step, and eight periods after 5 ns are timed. A run reads `vmid` from the first point of its transient, whose operating point is the one `op` gives, and the bench stops if that differs by more than 1 mV from the calibration run. A run whose zero crossings are missing after one retry at reltol = 1e-4, or whose amplitude between 7 and 8 ns is below 0.8 of that between 4 and 5 ns, stops the bench with a non-zero exit. So does a required control voltage outside 0.05 to 1.15 V, which the bench does not extrapolate to. Results are cached by condition, band and control voltage, which gives 34 to 36 runs and 6 to 6.5 minutes of CPU a corner on one thread of a loaded machine. A control voltage that lands on the target to the printed digit is not run again and counts once in the interpolation. The run folder holds `band_hold.txt` with the band, the frequency error at vmid and the held control voltage of every case.
 
 The band search uses exact frequencies. The sequencer's 1024-cycle count quantises them to about 4 MHz, which can move the chosen band where two bands are nearly equally far from the target.
 

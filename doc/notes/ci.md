@@ -39,3 +39,53 @@ These add up to about 295 CPU minutes before the faults, pytest and the build. I
 3. Commit fd90a4a: the settling run stops once it has held lock, at a 100 ps step limit with KLU, with the divider model's falling edge made smooth (35% fewer iterations in the settling runs of the three corners; offset_ns moved by 3.4 ps at most and step_error_pct by 0.5 points at most, and settled_ns by 13 ns at tt and fast and by 273 ns at slow, whose run stopped 0.6 µs earlier; loop notes).
 
 What is left is set by the benches' content. Every transistor run with the oscillator at 4 GHz takes steps of about 3 ps that the oscillator's truncation error sets, and a Newton iteration costs about 4 ms over the settling run's 270 transistors and about 7 ms over the divider deck's 600 devices. The divider bench must count 16 division cycles at each end of the range, the loop bench must run its settling run for its settling time and a 0.5 µs hold at three corners, and its ten transistor cycles a corner are the check that the models stand for the transistors. A larger step or truncation tolerance moved the divider edges of the settling run by several picoseconds (loop notes), against a lock judged to 1 ps.
+
+## Divider, oscillator and band-hold benches
+
+Copies of the decks that `signoff sim` wrote at tt for the schematic, with `rusage` after each run (build/work/ci), show where these benches spend their time. Device evaluation takes 84 to 89% of the analysis time and the matrix factor and solve 5 to 9%, so the cost follows the number of Newton iterations.
+
+| run | length | time points and iterations | analysis (s) |
+|---|---|---|---|
+| divider, band 0 at 0.3 V | 107.0 ns | 21447 accepted, 2 rejected, 73290 iterations | 239 |
+| divider, band 15 at 0.9 V | 92.7 ns | 30822 accepted, 6600 rejected, 122495 iterations | 444 |
+| vco, one of 50 at 5 ps (band 0, 0.3 V) | 5 ns | 1030 accepted, 2 rejected, 3154 iterations and 273 for the operating point | 2.5, and 0.2 to read the deck again at `reset` |
+| band_hold before the change, one of 35 decks (hot_high, band 8) | 8 ns | 1845 accepted, 147 rejected, 6579 iterations and twice 273 for the operating point | 4.1, and 0.5 to read the deck |
+
+The band 0 run of the divider and the oscillator runs step at the 5 ps limit. Band 15 of the divider costs twice as much a nanosecond, with a mean step of 3.0 ps and 18% of its steps rejected. The oscillator deck alone shows the same over 5 ns at 5 ps: 1032 time points in band 0 at 0.3 V, 1402 in band 0 at 0.9 V, 1114 in band 15 at 0.3 V and 1923 in band 15 at 0.9 V, of which 2, 149, 51 and 323 were rejected. The truncation error of the varactors at a high control voltage and of the bank with every unit off sets those steps, so the steps and tolerances stay as they are.
+
+Three changes were made, and none moves a point that a run keeps:
+
+- The divider decks `set dyngmin`, which skips the true gmin stepping that ngspice tries between dynamic gmin stepping and source stepping. It failed in every run that reached it (tt, and band 0 at fast), and source stepping clears the solution before it starts, so the operating point is the same in all 16 printed digits of its 2381 node voltages and branch currents, at the three corners and in both bands (op-only copies of the decks). At tt this saves about 900 of 3400 operating point iterations a run. At slow, in band 15 at fast and at the divider_cold crossing, dynamic gmin stepping converges and nothing changes.
+- The divider runs go on for 0.5 ns after the pause on the counter in place of 1 ns. The last edge measured comes at most 1.5 drive periods after the 18th fdiv edge, which 0.5 ns covers down to 3 GHz, and the oscillator reaches at least 3.593 GHz at every crossing.
+- Each band-hold run reads vmid from the first point of its transient in place of a separate `op`. The transient's own operating point is the same (vmid 0.6807866339632667 V, and 4.033685305990323 GHz either way at hot_high, band 8, 0.6808 V), and each of the 33 transient runs saves 273 iterations.
+
+Each pair below ran at the same time on this machine, with other jobs bringing the load to between 3 and 15 on 8 cores. Single runs of one deck at different times differed by up to 17%, which is more than the saving. The divider rows are ngspice on the decks that signoff wrote with `rusage` added (build/work/ci/pair_tt and pair_cold), and the band_hold row is `signoff sim` of the bench before (a copy of the tree at HEAD) and after (build/work/ci/new_band_hold_tt).
+
+| bench | CPU before (min) | CPU after (min) | Newton iterations before | after |
+|---|---|---|---|---|
+| divider, tt | 11.42 | 11.31 | 195785 | 192940 |
+| divider_cold, slow at -40 °C | 6.68 | 6.63 | 105995 | 105438 |
+| band_hold, tt | 3.19 | 3.09 | not counted | 33 × 273 fewer |
+| vco, tt | 3.74 | unchanged | | |
+
+The printed figures, all on the schematic, are the same before and after (`signoff sim signoff/achillea.toml divider --corner C`, in build/work/ci/base_divider_C and new_divider_C), and so are all 429 measure results of the divider deck at each corner, all 216 of divider_cold and the vmid_v, freq_ghz and swing_v of every band-hold run:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| divider.miscounts | 0 | 0 | 0 |
+| divider.delay_ps | 788.273 | 1066.51 | 598.539 |
+| divider.delay_spread_ps | 36.26 | 37.74 | 21.94 |
+| divider.fmin_ghz | 3.75186 | 3.61378 | 3.88225 |
+| divider.fmax_ghz | 4.34435 | 4.22921 | 4.45154 |
+| band_hold.vctrl_min_v | 0.3534 | not rerun | not rerun |
+| band_hold.vctrl_max_v | 0.8347 | not rerun | not rerun |
+
+divider_cold gave miscounts = 0, delay_ps = 1043.73, delay_spread_ps = 66.81 and fmax_ghz = 4.23918 both times. The saving is about 1% of the divider benches and 3% of band_hold, about 40 CPU seconds over the three corners and the cold row, against the 13 minutes by which CI is over its budget.
+
+Tried and not kept:
+
+- Straight to source stepping (`.option noopiter gminsteps=0`) took 388 to 544 operating point iterations in place of 478 to 3398, and gave the same operating point at tt and in band 0 at fast. At slow and in band 15 at fast, where dynamic gmin stepping converges, it reached another state of the retiming flops (p0 high in place of low, and 282 to 567 nodes moved), which would move the start-up and every edge after it.
+- In the oscillator bench, `alter` on the band and control sources in place of `alterparam` and `reset`, to save reading the deck 58 times (0.2 s a run, 6% of the bench). The operating point of the second run came out with the tank at 12.4 V and 170 mA from the supply, and the run did not oscillate, also with `noopiter`. The bench keeps `reset`.
+- `noopiter` alone in the oscillator bench would skip its failed direct solution (100 of 273 operating point iterations, 3% of the bench) but moves the operating point in the tenth digit. It was not run through the figures.
+
+The oscillator bench is unchanged. Every run is a frequency that a row or the tuning plot needs, at the 5 ps or 2.5 ps step it needs, and each ends with its last window (4 to 5 ns).

@@ -65,7 +65,7 @@ The same stand-alone run counts right at 4.6 GHz at tt and at the fast corner, a
 
 The word comes from a 4-bit ripple counter of kit flip-flops clocked by fdiv, through kit buffers into four `retime_dff` flops clocked by fdiv, whose outputs drive p0 to p3. Each modulus from 16 to 31 therefore appears once in 16 consecutive cycles. The counter is held in reset for the first 3 ns, so the first two fdiv edges both load word 0. The first fdiv cycle is skipped. The 16 counted cycles start at the second fdiv edge and carry words 0 to 15, and the run ends with an error unless every word was counted at both settings.
 
-After 40 ns the counter reads 1 only once, after the 18th fdiv edge, which closes the last counted cycle. Each run is paused there (`stop when` on q0 to q3) and goes on for 1 ns. The drive edge that must follow the last window comes at most 1.5 drive periods after that fdiv edge, so 1 ns covers it down to 1.5 GHz. The transient's own stop time is only a ceiling: 2 ns plus 412 drive periods, reckoned at 3.45 GHz in band 0 and 4.0 GHz in band 15 (121 and 105 ns), which is about 10 ns past the last counted edge at the lowest frequency either band has reached at any corner or crossing (3.593 and 4.177 GHz, ff devices with wcs passives, oscillator bench). A lower frequency leaves an edge missing, and the run then ends with an error.
+After 40 ns the counter reads 1 only once, after the 18th fdiv edge, which closes the last counted cycle. Each run is paused there (`stop when` on q0 to q3) and goes on for 0.5 ns. The drive edge that must follow the last window comes at most 1.5 drive periods after that fdiv edge, so 0.5 ns covers it down to 3 GHz. The transient's own stop time is only a ceiling: 2 ns plus 412 drive periods, reckoned at 3.45 GHz in band 0 and 4.0 GHz in band 15 (121 and 105 ns), which is about 10 ns past the last counted edge at the lowest frequency either band has reached at any corner or crossing (3.593 and 4.177 GHz, ff devices with wcs passives, oscillator bench). A lower frequency leaves an edge missing, and the run then ends with an error.
 
 For each of the 16 cycles the word is read from the p nodes 1 ns after the fdiv edge that opens the cycle. The cycle is counted right when the expected number of rising zero crossings of clkp - clkn falls inside the cycle and one more does not. The window edges are the fdiv edges shifted to half a drive period away from the drive edges. A missing fdiv edge, drive edge or ripple edge, or a failed measure, ends the run with an error, so no figure is printed.
 
@@ -95,9 +95,9 @@ The cost of every run is device evaluation, at about 7 ms a Newton iteration for
 | 12 ns, 5 ps limit | 3963 | 4782 | 15176 | 3398 | 144 |
 | 12 ns, 3 ps limit | 4829 | 5313 | 16590 | 3398 | 143 |
 
-The mean step is 3 ps, and 43% of the steps after the first 4 ns are below 2 ps, on the switching edges. The 5 ps limit does not set the step count: a 10 ps limit gave more points, because more steps are rejected and cut, and a 3 ps limit gave 11% more time points. With the output path's cml2cmos replaced by 15 fF on each buffer output (12 ns, trial only), the time points were the same (4809 against 4782), so no single load sets the step. The operating point fails the direct solution and both kinds of gmin stepping and is found by source stepping, about 25 s of each run, 4% of the bench. The same 12 ns on ngspice's default sparse solver took 130 s against 144 s with KLU. The transient cost the same per iteration, and the operating point converged in 1655 iterations against 3398. The deck keeps KLU, because the sparse solver was not run at the corners.
+The mean step is 3 ps, and 43% of the steps after the first 4 ns are below 2 ps, on the switching edges. The 5 ps limit does not set the step count: a 10 ps limit gave more points, because more steps are rejected and cut, and a 3 ps limit gave 11% more time points. With the output path's cml2cmos replaced by 15 fF on each buffer output (12 ns, trial only), the time points were the same (4809 against 4782), so no single load sets the step. At tt, and in band 0 at fast, the operating point fails the direct solution and dynamic gmin stepping and is found by source stepping. The deck skips the true gmin stepping that ngspice tries in between (`set dyngmin`), because it failed wherever it was reached, and source stepping clears the solution before it starts. That takes about 900 of the 3400 iterations away and leaves the operating point the same in every printed digit. At slow, in band 15 at fast and at the divider_cold crossing, dynamic gmin stepping converges (478 to 1992 iterations at slow and fast). The same 12 ns on ngspice's default sparse solver took 130 s against 144 s with KLU. The transient cost the same per iteration, and the operating point converged in 1655 iterations against 3398. The deck keeps KLU, because the sparse solver was not run at the corners.
 
-The part that could go was simulated time. A fixed stop time had to suit the lowest frequency at any corner, so at tt it ran 15 ns past the last counted edge in band 0 and 13 ns in band 15. The pause on the counter ends each run 1 ns after the 18th fdiv edge. Each run below is `signoff sim signoff/achillea.toml divider --corner C` with the deck before the change (fast from build/work/corners/divider_fast, the others in build/work/cpu_divider/base_C), and the same deck with the pause under a configuration outside the tree (build/work/cpu_divider/new_C). CPU is the user time of the whole run on a machine that carried six to nine other single-thread jobs.
+The part that could go was simulated time. A fixed stop time had to suit the lowest frequency at any corner, so at tt it ran 15 ns past the last counted edge in band 0 and 13 ns in band 15. The pause on the counter ended each run 1 ns after the 18th fdiv edge (0.5 ns since, see CI time notes, Divider, oscillator and band-hold benches). Each run below is `signoff sim signoff/achillea.toml divider --corner C` with the deck before the change (fast from build/work/corners/divider_fast, the others in build/work/cpu_divider/base_C), and the same deck with the pause under a configuration outside the tree (build/work/cpu_divider/new_C). CPU is the user time of the whole run on a machine that carried six to nine other single-thread jobs.
 
 | corner | end of band 0 run (ns) | end of band 15 run (ns) | CPU before (min) | CPU after (min) |
 |---|---|---|---|---|

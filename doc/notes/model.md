@@ -40,7 +40,9 @@ The pump's noise is cyclostationary. The bleed conducts for the whole reference 
 
 S_i = S_bleed + (t_0 / T_ref) S_up + (t_rst / T_ref) S_both + (1 - (t_0 + t_rst) / T_ref) S_off
 
-S_up, S_both and S_off come from .noise with the bleed off and the pump output held at the lock voltage, S_bleed with the bleed alone.
+S_up and S_off come from .noise with the bleed off and the pump output held at the lock voltage, S_bleed with the bleed alone. Each state is set in the PFD flops of `pfd_cp` with ref and fdiv held low (see Bench).
+
+The PFD cannot hold both sources on at DC, because its reset clears both flops, so S_both is estimated from the up-alone and down-alone runs. ngspice gives each noise generator's share of the output in both runs, and the two shares of each generator are combined as in phase, S_both = Σ_g (√S_g,up − √S_g,dn)². That is exact for a generator in one source's path, and it holds for the bias that both sources share, because the replica loop moves the up current with the down current. A generator in the bias therefore adds little while both sources conduct. The sum S_up + S_dn − S_off, which takes the two sources as uncorrelated, read 2.6 times too high in amplitude at 1 kHz and 3.7 times at 1 MHz. Against a deck outside the project that drove the pump's inputs of the tt schematic directly (both on, no wire loads), the estimate agrees within 0.2% up to 1 MHz, 2% at 10 MHz, 6% at 32 MHz and 9% at 100 MHz, and it reads 24% low at 1 GHz.
 
 The oscillator's sensitivity g(θ) = Δφ/Δq (rad/C) comes from 20 charge kicks of 30 fC between the tank nodes in one transient, each at another point of the cycle and five periods after the one before. Its phase jump is the step between straight lines fitted through the zero crossings on either side, and a Fourier series to the third harmonic is fitted to the 20 points. The differential noise current S_i(θ, f) of the core, coil, bank and bias comes from .noise with the tank nodes held at eight points of the half cycle, v_d = A sin θ about the centre tap (the second half has the same noise). Then
 
@@ -87,11 +89,15 @@ The loop bench compares this with the settling run. loop.step_error_pct is the r
 | oscillator fit | benches/loop_vco.sp (through the loop bench's `fit_oscillator`) | the band that holds 4.0532 GHz, the lock voltage and K_vco |
 | charge_bleed | benches/model_charge.sp | net pump charge per cycle at 21 lags from -0.6 to 2.4 ns, bleed on; the reset pulse |
 | charge_no_bleed | benches/model_charge.sp | the same at 11 lags from -0.6 to 0.9 ns, bleed off |
-| filter | benches/model_filter.sp | Z(f) from 1 kHz to 2 GHz and the filter's noise at `vctrl` |
-| noise | benches/model_noise.sp | .noise of the pump in four states, the CML buffer at its crossing, the divider's output driver at its threshold |
+| filter | benches/model_filter.sp | Z(f) from 1 kHz to 2 GHz and the filter's noise at `vctrl`, the pump idle |
+| noise | benches/model_noise.sp | .noise of the pump with the bleed alone, the up or the down source alone, and all off, one run each with every generator's share; the CML buffer at its crossing and the divider's output driver at its threshold in the run with all off |
 | divider | benches/model_divider.sp | divider delay and fdiv slope at word 11, driven by the oscillator at the lock point |
 | isf | benches/model_isf.sp | the 20 kicks, the tank and buffer swings |
 | tank | benches/model_tank.sp | the tank's differential noise current at eight points of the cycle |
+
+Every deck places the PFD and pump as one cell, `pfd_cp` (instance `xpc`), as the drawn layout will be. The divider deck keeps it as the load of fdiv, with the pump disabled and its output held. The nets inside the cell are named in the decks as in the schematic (`xpc.xpfd.qup`). The extracted netlist is flat, where that net is `xpc.xpfd_qup`, so `cell_net` in `benches/loop.py` rewrites such names when `$SIGNOFF_NETLIST` holds no `.subckt pfd`, and a run fails when ngspice reports an `.ic` or `.nodeset` on a net that does not exist.
+
+The filter and noise runs need the pump in a set state at the operating point. A `.nodeset` on the flops' latches is lost in the gmin or source stepping that these operating points need, so each run is preceded by a preset run of the same deck: a 2 ns transient whose operating point holds the latches by `.ic` through every stepping method. Its last point gives every node a `.nodeset`, Newton starts from there in the run itself, and the bench stops when up and dn at that operating point are not those of the state meant.
 
 The charge decks drive the PFD from ref and fdiv through kit inverters with 40 ps edges. fdiv is a piecewise-linear source whose lag changes each reference cycle, one cycle a lag in rising order after three settling cycles, and the charge is integrated from 2 ns before each reference edge to 2 ns before the next. fdiv stays high for 1.5 ns, so no edge of ref, fdiv or the pump pulse falls within 0.7 ns of a window boundary at any lag. The lag is measured at the PFD inputs. The pump output is held at the lock voltage, because with the filter on it each cycle's charge moves C2 by up to 60 mV, which relaxes over 20 ns and moves the next cycle's charge.
 
@@ -198,6 +204,9 @@ The narrow mirror gives less than half the current (narrow-width effect), and of
 
 ## Failures met
 
+- Cause: with the PFD in the noise deck, both sources on (the reset pulse) cannot be held at DC. The sum of the up-alone and down-alone spectra less the idle one counted the bias noise that both sources share twice, read 2.6 to 3.7 times too high in amplitude and gave the reset pulse 35% of the jitter (1.587 ps at tt against 1.309 ps). Fix: each noise generator's shares of the two spectra are combined as in phase (see Noise), which gave 1.308 ps and 4.5% (`signoff sim signoff/achillea.toml model --corner tt`, schematic).
+- Cause: on the extracted pfd_cp at tt the divider run's transient operating point failed ("timestep too small" at the initial point, on ib_cml2) with a 1 GΩ shunt on every node. Fix: 100 MΩ, as in the transistor deck. Whether the two values give the same figures was not compared; the figures quoted since come from runs at 100 MΩ.
+- Cause: the preset run's node list holds nodes inside the kit's capacitor model (xpc.x32.1 for a cap_cmim of the extracted cell), and the bench's conversion of schematic names to the flat cell's names turned them into names that do not exist, so the filter run stopped on ngspice's "non-existent node" warning. Fix: the conversion applies to the deck's own text only, and the preset values keep the names that ngspice printed.
 - Cause: the spur path first interpolated through the simulated charge points (monotone cubic). Their scatter of about 0.1 fC, about 1 ps of lag, gave frac_spur_150_dbc = -35.5 dBc at the slow corner and -50.3 dBc at tt, and a window boundary at the falling reference edge had given -37.6 dBc before. Fix: a least-squares fit with a bend allowed only at zero lag (see Spur path), and a charge window that ends 2 ns before the next reference edge, 0.7 ns or more from every edge of the sweep.
 - Cause: the first charge deck interleaved the lags about the middle with the filter on the pump output, so each cycle's charge of up to 90 fC left C2 tens of millivolts away for the next cycle, and the curve came out ragged (two neighbouring lags 0.15 ns apart gave -29.4 and -30.5 fC). Fix: the output is held at the lock voltage and the lags run in order.
 - Cause: the 5-element network fitted the filter's impedance within 3% at vctrl = 0.61 V but only within 4.5% at the tt lock voltage (0.71 V). Fix: the simulated impedance itself is used within its frequencies, and the network only in the step response.

@@ -4,7 +4,7 @@
 
 `pfd` is a tristate detector of two kit flip-flops (sg13g2_dfrbp_1) with D tied high. ref sets the up flop and fdiv the down flop. A sg13g2_nand2_1 of both outputs clears them through one sg13g2_dlygate4sd2_1, which adds the reset delay that keeps the detector out of its dead zone. The delay cell alone adds 209 ps at tt, 279 ps at the slow corner and 161 ps at the fast corner, and the resulting down pulse (the reset pulse seen by the pump) is 0.52, 0.71 and 0.39 ns wide.
 
-Each output pair is buffered to the pump. The true output comes from Q through sg13g2_inv_2 and sg13g2_inv_4, and the complement from Q_N through sg13g2_inv_2, a pass gate (NMOS 1/0.13 µm, PMOS 2/0.13 µm, always on) and sg13g2_inv_4. Q_N leads Q by one inverter inside the flop, and the pass gate makes up that stage, so up and upb (and dn and dnb) cross within 9 ps at every corner with the pump as the load. The outputs carry 4 fF wire loads. The delay, pulse and skew figures in this section come from a stand-alone deck outside the project (schematics of pfd and cp, the kit's corner libraries, an ideal 20 µA into ib and the pump output held at 0.6 V).
+Each output pair is buffered to the pump. The true output comes from Q through sg13g2_inv_2 and sg13g2_inv_4, and the complement from Q_N through sg13g2_inv_2, a pass gate (NMOS 1/0.13 µm, PMOS 2/0.13 µm, always on) and sg13g2_inv_4. Q_N leads Q by one inverter inside the flop, and the pass gate makes up that stage, so on the schematics with their former 4 fF wire loads up and upb (and dn and dnb) crossed within 9 ps at every corner with the pump as the load. The delay, pulse and skew figures in this section come from a stand-alone deck outside the project (schematics of pfd and cp with those wire loads, the kit's corner libraries, an ideal 20 µA into ib and the pump output held at 0.6 V). On the drawn cell the up pair crosses 36, 58 and 27 ps apart at tt, slow and fast and the down pair 9, 14 and 8 ps apart (pfd bench of the drawn cell's configuration, extracted; layout notes).
 
 A third flop samples dn on the rising edge of ref and drives `lead`. lead is high when the divider edge arrived before the reference edge, which in lock only happens when the loop has lost its offset.
 
@@ -21,9 +21,9 @@ A third flop samples dn on the rising edge of ref and drives `lead`. lead is hig
 
 `cp` sources and sinks I_cp = 5 × ib (100 µA for ib = 20 µA) and sinks a constant bleed of I_off = ib (20 µA). The 20 µA from the bias cell enters a diode (8/2 µm), and every NMOS mirror on its gate (vbn) uses the same 8 µm finger and 2 µm length.
 
-Each direction is a source, a pair of steering switches and a cascode. The down source (40/2 µm, five fingers) feeds either the output cascode through the switch driven by dn or a dump cascode through the switch driven by dnb. The up side is the same with a 160/2 µm PMOS source and switches driven by upb and up. The dump cascodes have the gate bias and size of the output cascodes, so the source drain stays where it was when the current is steered away. Both sources therefore conduct all the time, and no node swings when a pulse starts.
+Each direction is a source, a pair of steering switches and a cascode. The down source (40/2 µm, five fingers) feeds either the output cascode through the switch driven by dn or a dump cascode through the switch driven by dnb. The up side is the same with a 160/2 µm PMOS source (eight fingers of 20 µm, as drawn) and switches driven by upb and up. The dump cascodes have the gate bias and size of the output cascodes, so the source drain stays where it was when the current is steered away. Both sources therefore conduct all the time, and no node swings when a pulse starts.
 
-Replica feedback sets the up current. A replica branch of full-size devices, with its switches held on, meets at node `rep`. An amplifier compares `rep` with `out` and drives the gate of both PMOS sources (vbp) until the replica's up and down currents are equal at the output voltage. The main branches see the same gate and drain voltages as the replica, so I_up = I_dn even where the sources and cascodes leave saturation. The amplifier has an NMOS and a PMOS input pair (8/1 µm and 16/1 µm, 10 µA tails) whose outputs are summed at vbp, so it works from 0.3 to 0.9 V of output. A 0.49 pF capacitor from vbp to rep splits the poles of the replica loop.
+Replica feedback sets the up current. A replica branch of full-size devices, with its switches held on, meets at node `rep`. An amplifier compares `rep` with `out` and drives the gate of both PMOS sources (vbp) until the replica's up and down currents are equal at the output voltage. The main branches see the same gate and drain voltages as the replica, so I_up = I_dn even where the sources and cascodes leave saturation. The amplifier has an NMOS and a PMOS input pair (8/1 µm and 16/1 µm, 10 µA tails) whose outputs are summed at vbp, so it works from 0.3 to 0.9 V of output. A 0.94 pF capacitor (25 × 25 µm) from vbp to rep splits the poles of the replica loop; it was 0.49 pF until the cell was drawn (Failures met).
 
 The cascode gates come from weak diodes fed with 20 µA: vcn is 0.74 V and vcp 0.18 V at tt (0.86 and 0.12 V at the slow corner, 0.66 and 0.32 V at the fast corner). The low vcp leaves the up cascode in triode near 0.9 V, which is where the slow corner has only about 0.24 V for source, switch and cascode. The replica loop absorbs that.
 
@@ -41,11 +41,30 @@ en low opens the gate line of vbn, pulls it to vss and pulls vbp to vdd, so neit
 | en | in | high enables the pump and the bleed |
 | bleed_en | in | high enables the bleed |
 
-Junction areas are left at 0 in both schematics, so the kit models compute them from w and ng. The output carries a 24 fF wire load.
+Junction areas are left at 0 in both schematics, so the kit models compute them from w and ng.
+
+## Combined cell
+
+The PFD and the pump are drawn as one layout cell, `pfd_cp` (`cells/pfd_cp.sch`). It holds one instance of each, `xpfd` and `xcp`, joined by up, upb, dn and dnb, and it is the block that LVS compares and that every bench simulates. Every deck places it as `xpc`. The symbols `cells/pfd.sym` and `cells/cp.sym` have the pin order of their schematics, and the Makefile adds `cells/` to xschem's library path so that the hierarchy is netlisted into `build/netlist/pfd_cp.spice`, which holds `pfd_cp`, `pfd` and `cp`.
+
+The estimated wire loads of both schematics were removed with the combined cell: 1.6 × 1.6 µm cap_cmim (3.8 fF) on each of up, upb, dn and dnb, and 4 × 4 µm (24 fF) on the pump output. The extracted layout carries the real loads.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | |
+| ref | in | reference, rising edge active |
+| fdiv | in | divider output, rising edge active |
+| lead | out | dn sampled at the ref edge |
+| out | inout | to the loop filter |
+| ib | in | 20 µA from the bias cell into the pump's diode |
+| en | in | high enables the pump and the bleed |
+| bleed_en | in | high enables the bleed |
 
 ## Benches
 
-`benches/mismatch.sp` holds up or dn on with static levels through kit inverters like the PFD's output stage, feeds ib from the bias cell and sweeps a source on `out` from 0.3 to 0.9 V in 50 mV steps. updn_pct is the worst |I_up - I_dn| over the mean of the two at the same voltage. The deck stops with an error when up and down currents sum to less than 40 µA anywhere, because such a pump has no mismatch to measure. ioff_ua is the bleed at 0.6 V and ioff_drop_pct its loss at 0.3 V.
+`benches/mismatch.sp` holds ref and fdiv low, feeds ib from the bias cell and sets the pump's state in the PFD flops: the up flop alone, the down flop alone, or both clear with the bleed on. The slave latch of each flop is held by `.ic` through the operating point of a short transient, and each output level from 0.3 to 0.9 V in 50 mV steps is the operating point of its own transient, at which the current is read. The deck stops with an error when up and dn at an operating point, or after the latches have run free for 1 ns at the last level, are not those of the state meant. updn_pct is the worst |I_up - I_dn| over the mean of the two at the same voltage. The deck also stops when up and down currents sum to less than 40 µA anywhere, because such a pump has no mismatch to measure. ioff_ua is the bleed at 0.6 V and ioff_drop_pct its loss at 0.3 V. The deck takes about 10 to 14 s of CPU a run against 4 to 5 s for the former DC sweeps, because every level needs its own operating point.
+
+`benches/mismatch_drawn.sp` is the same deck with the cell alone, its 20 µA from an ideal source in place of the bias cell. The configuration of the drawn cell runs it as its bench `mismatch`.
 
 `benches/pump.sp` drives ref and fdiv at 150 MHz through kit inverters from 40 ps edges into the PFD, the pump, the bias cell and `lpf`, whose output is loaded by an idle `vco_core`. Five short runs (two reference cycles each) give the net pump charge in the second cycle at lags of 0.3, 0.8, 1.3, 1.8 and 2.5 ns. The zero of that charge is found between the bracketing points and refined by one more run. The locked run starts the filter at 0.6 V and lasts 12 cycles, and the last four give the ripple. The linear drift of vctrl over those cycles is removed before the 150 MHz component (tone_mv) and the peak-to-peak ripple are taken. The pump half and the oscillator half of the deck share only vdd, and each run holds only the half it needs (`.if` on the parameter `oscillator`, which `alterparam` and `reset` evaluate again). The oscillator, fed from its own bias cell behind 500 Ω and 2 pF, gives K_vco in the band that holds N f_ref = 27.0214 × 150 MHz = 4.0532 GHz at the corner, which is the band the loop locks in. The bench runs bands 0 and 15 at 0.6 V and picks the band from 1/f², which is close to linear in the band code (eight periods after 2 ns). It then runs that band at 0.5 and 0.7 V and puts the target's control voltage on the secant between them. A target outside 0.45 to 0.75 V moves the search to the neighbouring band, at most three times, as the loop bench's oscillator fit does. K_vco comes from two runs at the target's control voltage ±0.1 V (16 periods after 2 ns). The spur is 20 log10(K_vco V1 / (2 f_ref)). The bench prints the band and the target's control voltage (band, vtarget_v). offset_ns is the lag between the ref and fdiv edges at the PFD inputs in the locked run. The charge against lag is written to `charge.txt` in the run folder for the model.
 
@@ -91,7 +110,27 @@ At the crossings, each run once: `signoff sim signoff/achillea.toml BENCH --corn
 
 The earlier pump bench at ff, 1.14 V, 125 °C, with K_vco from band 8 and before the PFD pass gates were widened, gave -57.6 dBc with K_vco = 138.5 MHz/V and 1.363 ns of offset.
 
-Not run: the pump bench with mismatch samples, the pump bench with its band search at the four crossings and any extracted layout (neither cell is drawn yet).
+Not run: the pump bench with mismatch samples and the pump bench with its band search at the four crossings. The figures of this section are from the schematics; the drawn cell's are in the layout notes and the README.
+
+### Combined cell without wire loads
+
+The tables above come from the separate pfd and cp schematics with their wire loads. The combined cell without them gave the figures below (schematic). The mismatch rows are from `signoff sim signoff/achillea.toml mismatch --corner C --samples 0`, the 20 samples from the same command at tt without `--samples`, and the pump rows from `signoff sim signoff/achillea.toml pump --corner tt`. The mismatch_drawn rows come from a deck for the drawn cell alone, with an ideal 20 µA into ib, run by hand on the schematic netlist of `pfd_cp` with the kit's corner libraries. That deck was replaced before the layout landed: the drawn cell's configuration now runs benches/mismatch.sp with the bias cell's schematic feeding ib (Design review, Review of the drawn PFD and pump, row X6).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| mismatch.updn_pct (%) | 0.228 | 0.354 | 0.506 |
+| mismatch.iup_ua | 99.04 | 85.72 | 115.44 |
+| mismatch.idn_ua | 99.03 | 85.78 | 115.42 |
+| mismatch.ioff_ua | 19.75 | 17.15 | 23.00 |
+| mismatch.ioff_drop_pct | 2.03 | 3.70 | 1.28 |
+| mismatch_drawn.updn_pct (%) | 0.230 | 0.676 | 0.444 |
+| mismatch_drawn.iup_ua, idn_ua | 97.94, 97.94 | 100.07, 100.14 | 96.27, 96.26 |
+| mismatch_drawn.ioff_ua, ioff_drop_pct | 19.53, 2.00 | 20.06, 4.20 | 19.16, 1.04 |
+| pump.ref_spur_dbc | -56.5 | | |
+| pump.ripple_mv, tone_mv | 8.64, 3.74 | | |
+| pump.offset_ns | 1.313 | | |
+
+The 20 mismatch samples at tt give updn_pct from 0.12 to 2.69% (sample 15), against 0.09 to 1.73% before. They are other draws: the PFD's devices now come before the pump's in the netlist, and with the same seed the former deck and cells give 0.57%. The drawn-block deck fed an ideal 20 µA at every corner, so its currents stayed near 96 to 100 µA, where the bias cell's current moves those of the mismatch deck from 86 to 115 µA. The tone rose by 2% and the spur by 0.2 dB without the 24 fF on the pump output.
 
 ### Bench run time
 
@@ -123,6 +162,9 @@ The runs before are the copy with `rusage` at tt and build/work/corners/pump_C a
 
 ## Failures met
 
+- Cause: on the extracted cell, with the wiring of vbp (165 fF) and rep (68 fF) and the 0.49 pF compensation, the filter impedance that the model bench fits showed a bump near 30 MHz at tt, and the fit missed its 10% tolerance (10.8%, against 5.7% on the schematic). A larger compensation capacitor removes the bump, so it is taken as the replica loop's peaking. Fix: 0.94 pF, which gave 2.5% on the same deck with only the capacitor changed (1.35 pF gave 1.7%).
+
+- Cause: with the PFD in the mismatch deck, a `.nodeset` on the slave latches of its flops had no effect. A node set is kept only while Newton's first attempt runs, and the operating point of the pump with its bias needs gmin or source stepping, which both flops came out of clear. Fix: each level is the operating point of a transient, during which `.ic` holds the latches through every stepping method, and the deck checks up and dn at that point and after 1 ns of free running.
 - Cause: the first pump switched each source on its own drain. While off, the drain of the PMOS source rose to vdd, and on every up pulse its charge went to the output, about 100 fC a cycle. The zero of the net charge fell to a lag of 0.38 ns instead of 1.33 ns, which would have removed the offset. Fix: each source is steered between the output cascode and a dump cascode of the same bias, so the source drains stay put.
 - Cause: the pump diode was one 8 µm finger and the down source 40 µm in eight 5 µm fingers, so the narrow-width effect gave 88 µA instead of 100 µA. Fix: every mirror on vbn uses 8 µm fingers and the same 2 µm length.
 - Cause: with 20/1 µm and 80/1 µm sources, the worst of 20 mismatch samples was 3.3%. Fix: 40/2 µm and 160/2 µm sources, which bring it to 1.7%.

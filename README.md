@@ -29,7 +29,7 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit ff41a39, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). The design and benches are the same in the commit that carries this table, and the fresh-clone run of commit 73e301f gave every figure again. Every figure is from the schematic netlists, or from the model fitted to schematic block runs at the corner (bandwidth, margin, jitter, fractional spurs, spur location, offset margin, model agreement), since no block is drawn yet. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). Rows still open stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit CICOMMIT, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model and loop rows. The model is fitted to those block runs at each corner. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). Rows still open stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -37,31 +37,31 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit ff41a
 | tuning_high | at least 4.15 | GHz | 4.346 | 4.235 | 4.453 | met on the schematic |
 | band_overlap | at least 20 | MHz | 29.99 | 26.64 | 30.61 | met on the schematic |
 | divider_moduli | at most 0 |  | 0 | 0 | 0 | met on the schematic |
-| bandwidth_low | at least 1.2 | MHz | 1.43 | 1.32 | 1.417 | met on the schematic |
-| bandwidth_high | at most 2 | MHz | 1.43 | 1.32 | 1.417 | met on the schematic |
-| phase_margin | at least 50 | deg | 58.92 | 60.36 | 55.7 | met on the schematic |
-| jitter | at most 1.5 | ps rms | 1.309 | 1.37 | 1.178 | met on the schematic |
-| jitter_stretch | at most 1 | ps rms | 1.309 | 1.37 | 1.178 | missed on the schematic (stretch) |
-| frac_spur_150 | at most -40 | dBc | -68.74 | -70.34 | -68.52 | met on the schematic |
-| frac_spur_700 | at most -40 | dBc | -67.35 | -69.1 | -66.94 | met on the schematic |
-| frac_spur_150_stretch | at most -50 | dBc | -68.74 | -70.34 | -68.52 | met on the schematic (stretch) |
-| frac_spur_700_stretch | at most -50 | dBc | -67.35 | -69.1 | -66.94 | met on the schematic (stretch) |
-| spur_location | at most 1 | % | 0 | 0 | 0 | met on the schematic |
-| offset_margin | at least 0 | ps | 385.5 | 489.2 | 367.5 | met on the schematic |
-| frac_spur_150_without_offset | no limit | dBc | -62.11 | -58.3 | -53.04 | measured on the schematic (stretch) |
-| ref_spur | at most -42 | dBc | -56.68 | -57.77 | -54.44 | met on the schematic |
-| pump_mismatch | at most 5 | % | 1.728 (worst of 20) |  |  | met on the schematic |
-| pump_mismatch_corners | at most 5 | % | 0.2281 | 0.3476 | 0.5042 | met on the schematic |
+| bandwidth_low | at least 1.2 | MHz | 1.427 | 1.32 | 1.414 | met on the extracted pfd_cp |
+| bandwidth_high | at most 2 | MHz | 1.427 | 1.32 | 1.414 | met on the extracted pfd_cp |
+| phase_margin | at least 50 | deg | 58.83 | 60.3 | 55.61 | met on the extracted pfd_cp |
+| jitter | at most 1.5 | ps rms | 1.329 | 1.426 | 1.182 | met on the extracted pfd_cp |
+| jitter_stretch | at most 1 | ps rms | 1.329 | 1.426 | 1.182 | missed on the extracted pfd_cp (stretch) |
+| frac_spur_150 | at most -40 | dBc | -68.81 | -70.27 | -68.57 | met on the extracted pfd_cp |
+| frac_spur_700 | at most -40 | dBc | -67.41 | -68.24 | -66.99 | met on the extracted pfd_cp |
+| frac_spur_150_stretch | at most -50 | dBc | -68.81 | -70.27 | -68.57 | met on the extracted pfd_cp (stretch) |
+| frac_spur_700_stretch | at most -50 | dBc | -67.41 | -68.24 | -66.99 | met on the extracted pfd_cp (stretch) |
+| spur_location | at most 1 | % | 0 | 0 | 0 | met on the extracted pfd_cp |
+| offset_margin | at least 0 | ps | 388 | 522.7 | 357.9 | met on the extracted pfd_cp |
+| frac_spur_150_without_offset | no limit | dBc | -57.71 | -57.43 | -51.77 | measured on the extracted pfd_cp (stretch) |
+| ref_spur | at most -42 | dBc | -56.96 | -58.02 | -54.74 | met on the extracted pfd_cp |
+| pump_mismatch | at most 5 | % | 1.635 (worst of 20) |  |  | met on the extracted pfd_cp |
+| pump_mismatch_corners | at most 5 | % | 0.1968 | 0.783 | 0.4239 | met on the extracted pfd_cp |
 | duty_low | at least 49 | % |  |  |  | not measured |
 | duty_high | at most 51 | % |  |  |  | not measured |
 | duty_low_corners | at least 49 | % |  |  |  | not measured |
 | duty_high_corners | at most 51 | % |  |  |  | not measured |
 | power | at most 90 | mW |  |  |  | not measured |
-| lock_tt | at least 1 |  | 1 |  |  | met on the schematic |
-| lock | at least 1 |  | 1 | 1 | 1 | met on the schematic |
-| no_crossing | at most 0 |  | 0 | 0 | 0 | met on the schematic |
-| static_offset | no limit | ns | 1.382 | 1.492 | 1.356 | measured on the schematic (stretch) |
-| model_agreement | at most 20 | % | 8.3 | 10.77 | 5.2 | met on the schematic |
+| lock_tt | at least 1 |  | 1 |  |  | met on the extracted pfd_cp |
+| lock | at least 1 |  | 1 | 1 | 1 | met on the extracted pfd_cp |
+| no_crossing | at most 0 |  | 0 | 0 | 0 | met on the extracted pfd_cp |
+| static_offset | no limit | ns | 1.389 | 1.531 | 1.34 | measured on the extracted pfd_cp (stretch) |
+| model_agreement | at most 20 | % | 8.7 | 12.14 | 6.34 | met on the extracted pfd_cp |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  |  |  |  | not measured |
@@ -79,11 +79,25 @@ Reported figures from the same run, which gate nothing:
 |---|---|---|---|---|
 | K_vco at the band that holds 4.0532 GHz (MHz/V) | 117.38 | 113.23 | 108.74 | loop, oscillator fit |
 | band that holds 4.0532 GHz, control voltage at lock (V) | 8, 0.686 | 11, 0.750 | 5, 0.527 | loop, oscillator fit |
-| pump current, slope at lock (µA) | 99.2 | 85.8 | 115.5 | model |
+| pump current, slope at lock (µA) | 98.86 | 85.8 | 115.2 | model |
 | divider delay, drive edge to fdiv (ps) | 788 | 1067 | 599 | divider |
-| loop settled to 1 ps at (µs), settling run stopped at (µs) | 1.99, 2.5 | 2.43, 3.0 | 1.67, 2.3 | loop, settling run |
-| transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.807, +37.9 | 1.792, +23.6 | 1.817, +53.1 | loop, transistor check |
-| jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 69.9, 15.3, 4.5, 6.9, 2.0 | 70.5, 14.4, 6.4, 4.0, 3.1 | 68.4, 15.3, 3.3, 10.0, 1.6 | model |
+| loop settled to 1 ps at (µs), settling run stopped at (µs) | 2.05, 2.6 | 2.63, 3.2 | 2.49, 3.0 | loop, settling run |
+| transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.790, +34.3 | 1.769, +19.7 | 1.806, +52.7 | loop, transistor check |
+| jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 68.3, 14.9, 4.9, 6.4, 4.1 | 66.8, 13.2, 6.8, 4.5, 7.1 | 67.6, 15.2, 3.6, 9.4, 2.6 | model |
+
+The rows on the extracted cell replace figures from the schematics with their estimated wire loads (fresh-clone run of commit ff41a39, the previous README). Between the two runs the wire loads were removed, the drawn cell was extracted, the up sources went to eight fingers, the replica loop's compensation to 0.94 pF, and the model took the reset pulse's noise from the up-alone and down-alone states. The last column gives what separate runs showed; where it says not isolated, no run separated the causes.
+
+| row | schematic, tt / slow / fast | extracted pfd_cp, tt / slow / fast | what moved it |
+|---|---|---|---|
+| ref_spur (dBc) | -56.68 / -57.77 / -54.44 | -56.96 / -58.02 / -54.74 | without the wire loads the schematic gave -56.5 at tt (pump notes); the drawn cell takes 0.4 dB off that |
+| pump_mismatch, worst of 20 at tt (%) | 1.728 | 1.635 | other random draws: the combined cell orders its devices differently in the netlist (pump notes) |
+| pump_mismatch_corners (%) | 0.228 / 0.348 / 0.504 | 0.197 / 0.783 / 0.424 | at slow, the drawn 20 µm fingers: 0.354% on the schematic with 16 fingers, 0.783% with the cell as drawn (layout notes, review row X3) |
+| static_offset (ns) | 1.382 / 1.492 / 1.356 | 1.389 / 1.531 / 1.340 | not isolated |
+| lock, settled at (µs) | 1.99 / 2.43 / 1.67 | 2.05 / 2.63 / 2.49 | at fast, 2.57 µs already on the schematic without wire loads (loop notes, Results); the rest not isolated |
+| phase_margin (deg) | 58.92 / 60.36 / 55.70 | 58.83 / 60.30 / 55.61 | not isolated |
+| jitter (ps rms) | 1.309 / 1.370 / 1.178 | 1.329 / 1.426 / 1.182 | the new reset-pulse noise gave 1.308 at tt on the schematic (model notes), so the rise at tt is the drawn cell's; slow not isolated |
+| offset_margin (ps) | 385.5 / 489.2 / 367.5 | 388.0 / 522.7 / 357.9 | follows the static offset |
+| model_agreement (%) | 8.30 / 10.77 / 5.20 | 8.70 / 12.14 / 6.34 | not isolated |
 
 The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, longer than a working session allows beside the rest of the work. On the cells of this release it reached 2.0 µs in a working session with no slip, settling but not yet held for 0.5 µs (run B of the loop notes, schematic). Over those 1.99 µs it differs from the model's step response by 3.95% of the initial error, the settling run differs from the model by 8.30%, and the whole run from the settling run by 6.57% (33.2 ps rms), with the settling run and model of the fresh-clone run of 73e301f. A run on the previous filter (run A, commit 64036cc) ran to 2.7 µs and locked, settled at 1.926 µs with an offset of 1.3731 ns against its settling run's 1.921 µs and 1.3730 ns, and gave 4.35, 7.86 and 5.20% over 2.49 µs. The whole run of this release stays open in `signoff/pending`.
 

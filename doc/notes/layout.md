@@ -73,3 +73,4 @@ The pump, model and loop rows of the models configuration simulate this extracte
 - Cause: in the first drawing the Metal4 trunks were sorted by name, so ref, fdiv and lead ran for 110 µm beside ib, rep, na and pa, and the PFD's outputs shared the bias row's channel. The extracted cell coupled 22 fF into rep and 30 fF into ib from switching nets, and a charge run outside the project showed the pump's gain 4.3% lower than with those couplings grounded (Design review, Review of the drawn PFD and pump, row X1). Fix: the trunk and track order and shields above; the coupling test fails on that first drawing (eight nodes over their limit, rep at 22.4 fF and ib at 29.8 fF).
 - Cause: the first drawing placed the pass gates 45 µm from the inverters they join and the lead flop at the far end of the row, so the up pair crossed 60 ps apart at tt and dn carried 45 fF. Fix: each pass gate pair under its inverters, the lead flop beside the down path, and the output branch of each switch row nearest the trunks, which left the skews in the table above.
 - Cause: the first drawing used 20 µm fingers for the up and replica sources while the schematic had 16 fingers of 10 µm, so the extracted up current at slow and 0.9 V read 0.65 µA below the schematic's. Fix: the schematic now has eight fingers (ng=8), as drawn.
+- Cause: the two circuit faults (replica pair swapped, bleed at half width) still patched only cells/cp.sch, so in the fresh-clone CI run of commit c6173af the benches simulated an extracted cell without the slip. The bleed fault moved nothing, and the replica fault's extraction no longer matched its schematic, so the nets kept no schematic names and its run stopped on an .ic to a net that did not exist. Fix: each patch makes the same slip in the layout script as in the schematic, and the faults rebuild the layout (`make netlists layout`).

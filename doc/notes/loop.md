@@ -164,7 +164,21 @@ The whole transistor deck took 17.9 min per 100 ns before the fix (127 ns in 22.
 
 ## Results
 
-Schematics, with the filter's present values (41 units of C1, C2 = 1.0 pF, R3 = 9.0 kΩ, C3 = 0.25 pF), the oscillator fit extrapolated from two step limits and the PFD latches preset, from `LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim signoff/achillea.toml loop --corner C --out build/work/f1/loop_C`, two or three corners at a time on a shared machine (load average about 8):
+The drawn PFD and pump, extracted, with the other blocks on their schematics, from the fresh-clone CI run of commit c6173af (its loop bench), beside the combined cell's schematic without wire loads, before the up sources went to eight fingers and the compensation to 0.94 pF (`signoff sim signoff/achillea.toml loop --corner C` before the layout key was added):
+
+| figure | tt | slow | fast | tt, schematic | slow, schematic | fast, schematic |
+|---|---|---|---|---|---|---|
+| fit_band, fit_vlock_v | 8, 0.6864 | 11, 0.7502 | 5, 0.5273 | 8, 0.6864 | 11, 0.7502 | 5, 0.5273 |
+| locked, slips, crossings | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
+| offset_ns | 1.3893 | 1.5310 | 1.3400 | 1.3848 | 1.4944 | 1.3460 |
+| settled_ns | 2054.4 | 2627.8 | 2494.4 | 2054 | 2414 | 2574 |
+| settling run stopped at (µs) | 2.6 | 3.2 | 3.0 | | | |
+| check_late_lag_ns, check_late_charge_fc | 1.7902, 34.33 | 1.7686, 19.67 | 1.8063, 52.66 | 1.8067, 38.04 | 1.7922, 23.68 | 1.8171, 53.33 |
+| step_error_pct | 8.70 | 12.14 | 6.34 | 7.75 | 10.78 | 6.98 |
+
+The fast corner's settling moved from 1.67 µs to about 2.5 µs with the removal of the wire loads, before the layout, and in that schematic run the 16-cycle mean still drifted about 5 ps between 1.7 and 2.6 µs. The late check's charge keeps its sign at every corner on the drawn cell, and falls most at slow (19.7 fC).
+
+Before the layout: schematics with their wire loads, with the filter's present values (41 units of C1, C2 = 1.0 pF, R3 = 9.0 kΩ, C3 = 0.25 pF), the oscillator fit extrapolated from two step limits and the PFD latches preset, from `LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim signoff/achillea.toml loop --corner C --out build/work/f1/loop_C`, two or three corners at a time on a shared machine (load average about 8):
 
 | figure | tt | slow | fast |
 |---|---|---|---|

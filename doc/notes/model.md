@@ -191,7 +191,7 @@ The bench runs about 4.5 minutes of ngspice at one corner on one worker, and abo
 
 ## Fault
 
-`tests/faults/cp_bleed_half_width.patch` draws the bleed mirror of `cp` (M37) at 4 µm instead of 8 µm, a slip that a designer could make. It is applied to a copy of the project, whose netlists are rebuilt (`make netlists`), and the [[fault]] entry `cp_bleed_half_width` expects spec:offset_margin to fail. On a patched copy, `signoff sim signoff/achillea.toml model --corner C` gives:
+`tests/faults/cp_bleed_half_width.patch` specifies and draws the bleed mirror of `cp` (M37) at 4 µm instead of 8 µm, a slip that a designer could make, in the schematic and in the layout script alike, since the benches simulate the extracted cell. It is applied to a copy of the project, whose netlists and layout are rebuilt (`make netlists layout`), and the [[fault]] entry `cp_bleed_half_width` expects spec:offset_margin to fail. On a patched copy of the schematics, before the cell was drawn, `signoff sim signoff/achillea.toml model --corner C` gave:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -200,7 +200,9 @@ The bench runs about 4.5 minutes of ngspice at one corner on one worker, and abo
 | model.offset_margin_ps | -356 | -380 | -391 |
 | model.jitter_ps | 0.90 | 1.00 | 0.81 |
 
-The narrow mirror gives less than half the current (narrow-width effect), and offset_margin falls below zero at every corner. The spur rows still pass with the fault, because the lags stay above zero even at the low end of the span. The jitter falls by a third, because the bleed's noise halves and the up source conducts for half as long: the offset is paid for in jitter. `signoff run --only` was not used for this check, because a whole signoff run empties the shared build/signoff folder that other runs use.
+With the slip in the layout script too, on the extracted cell, `signoff run signoff/achillea.toml --only faults` (a run of the working tree that became the commit after c6173af) gave offset_margin from -405.4 ps (fast) to -227.6 ps against at least 0.
+
+The narrow mirror gives less than half the current (narrow-width effect), and offset_margin falls below zero at every corner. The spur rows still pass with the fault, because the lags stay above zero even at the low end of the span. The jitter falls by a third, because the bleed's noise halves and the up source conducts for half as long: the offset is paid for in jitter. For the schematic figures, `signoff run --only` was not used, because a whole signoff run empties the shared build/signoff folder that other runs use.
 
 ## Failures met
 

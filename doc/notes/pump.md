@@ -175,4 +175,4 @@ The runs before are the copy with `rusage` at tt and build/work/corners/pump_C a
 
 ## Fault
 
-`tests/faults/cp_replica_pair_swapped.patch` swaps the gates of the amplifier's PMOS input pair, so that half of the amplifier feeds back with the wrong sign. Applied to a copy of the project, the mismatch bench gives updn_pct = 200% at tt, 137% at the slow corner and 200% at the fast corner, against 0.23 to 0.50% without it.
+`tests/faults/cp_replica_pair_swapped.patch` swaps the gates of the amplifier's PMOS input pair in the schematic and in the layout script alike, so that half of the amplifier feeds back with the wrong sign. Since the cell is drawn, a slip in the schematic alone would change only the LVS reference and not the extracted netlist that the benches simulate. Applied to a copy of the schematics before the cell was drawn, the mismatch bench gave updn_pct = 200% at tt, 137% at the slow corner and 200% at the fast corner, against 0.23 to 0.50% without it. With the slip in the layout script too, on the extracted cell, the fault run of `signoff run signoff/achillea.toml --only faults` gave 197.9 to 200% at the three corners.

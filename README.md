@@ -99,7 +99,7 @@ The rows on the extracted cell replace figures from the schematics with their es
 | offset_margin (ps) | 385.5 / 489.2 / 367.5 | 388.0 / 522.7 / 357.9 | follows the static offset |
 | model_agreement (%) | 8.30 / 10.77 / 5.20 | 8.70 / 12.14 / 6.34 | not isolated |
 
-The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, longer than a working session allows beside the rest of the work. On the cells of this release it reached 2.0 µs in a working session with no slip, settling but not yet held for 0.5 µs (run B of the loop notes, schematic). Over those 1.99 µs it differs from the model's step response by 3.95% of the initial error, the settling run differs from the model by 8.30%, and the whole run from the settling run by 6.57% (33.2 ps rms), with the settling run and model of the fresh-clone run of 73e301f. A run on the previous filter (run A, commit 64036cc) ran to 2.7 µs and locked, settled at 1.926 µs with an offset of 1.3731 ns against its settling run's 1.921 µs and 1.3730 ns, and gave 4.35, 7.86 and 5.20% over 2.49 µs. The whole run of this release stays open in `signoff/pending`.
+The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, about 4.5 hours on one thread, longer than a working session allows beside the rest of the work. It has not been run with the drawn cell. On the schematic cells before the layout, run B reached 2.0 µs with no slip, settling but not yet held, within 3.95% of the initial error of the model's step response and 6.57% of the settling run; run C WHOLERUNC; and run A, on the filter before that, ran to 2.7 µs and locked (loop notes, Whole transistor run). The whole run of this release stays open in `signoff/pending`.
 
 ## Layout
 

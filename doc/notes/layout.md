@@ -74,3 +74,4 @@ The pump, model and loop rows of the models configuration simulate this extracte
 - Cause: the first drawing placed the pass gates 45 µm from the inverters they join and the lead flop at the far end of the row, so the up pair crossed 60 ps apart at tt and dn carried 45 fF. Fix: each pass gate pair under its inverters, the lead flop beside the down path, and the output branch of each switch row nearest the trunks, which left the skews in the table above.
 - Cause: the first drawing used 20 µm fingers for the up and replica sources while the schematic had 16 fingers of 10 µm, so the extracted up current at slow and 0.9 V read 0.65 µA below the schematic's. Fix: the schematic now has eight fingers (ng=8), as drawn.
 - Cause: the two circuit faults (replica pair swapped, bleed at half width) still patched only cells/cp.sch, so in the fresh-clone CI run of commit c6173af the benches simulated an extracted cell without the slip. The bleed fault moved nothing, and the replica fault's extraction no longer matched its schematic, so the nets kept no schematic names and its run stopped on an .ic to a net that did not exist. Fix: each patch makes the same slip in the layout script as in the schematic, and the faults rebuild the layout (`make netlists layout`).
+- Cause: when KLayout starts, the kit's pcell library writes, imports and deletes a file of fixed name in the temporary folder, so in the fresh-clone CI run of commit 1e19da0 two fault copies that built their layouts at the same moment raced, one lost the file, the pcell library was missing and the bleed fault's build failed. Fix: each KLayout run of the Makefile gets a temporary folder of its own (TMPDIR).

@@ -141,7 +141,7 @@ The first closed loop was reviewed as it stood: its netlists, benches, run recor
    * - L5
      - The whole transistor loop at tt had not run to its end, so the settling run's phase-domain oscillator and divider had not been compared with transistors over a whole settling.
      - serious
-     - The transistor deck runs about twice as fast (ngspice cuts trtol to 1 when a deck holds an XSPICE device, and the deck sets it back to 7), and the whole run rewrites its record every 0.25 µs so that a stopped run still shows how far it got. A whole run on the previous filter ran to its end and locked (row M3); the run on this release's cells reached 2.0 µs.
+     - The transistor deck runs about twice as fast (ngspice cuts trtol to 1 when a deck holds an XSPICE device, and the deck sets it back to 7), and the whole run rewrites its record every 0.25 µs so that a stopped run still shows how far it got. A whole run on the previous filter ran to its end and locked (row M3), and run C on the schematic cells with the present filter ran to 2.7 µs and locked (settled at 2.066 µs, offset 1.3790 ns). No whole run has been made with the drawn PFD and pump.
      - ``make loop-full``, recorded in the loop notes
 
 Review of the model, logic and corners
@@ -232,7 +232,7 @@ The drawn cell was reviewed as it first passed DRC and LVS, by a reviewer new to
      - The pass gates sat 45 µm from the inverters they join, and up and upb crossed 60 and 92 ps apart at tt and slow against 5 ps on the schematic. The pump notes still claimed 9 ps.
      - moderate
      - Each pass gate pair centred under its two inverters, the lead flop beside the down path, and the output branch of each switch row nearest the trunks. The up pair now crosses 36, 58 and 27 ps apart at tt, slow and fast, and the down pair 9, 14 and 8 ps. The rest comes from the complement path's two extra wired nets (13 fF), which the pass gate's match to the flop's inner inverter does not include; it is left as it stands and recorded.
-     - pfd bench of the drawn cell's configuration (extracted, every corner); layout and pump notes
+     - pfd bench of the drawn cell's configuration (`signoff sim`, extracted, every corner; no row uses it, so CI does not run it); layout and pump notes
    * - X3
      - The up and replica sources were drawn as eight 20 µm fingers while the schematic had sixteen of 10 µm, so the extracted up current at slow and 0.9 V read 0.65 µA below the schematic's.
      - moderate

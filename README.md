@@ -29,7 +29,7 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit CICOMMIT, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model and loop rows. The model is fitted to those block runs at each corner. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). Rows still open stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit ebb0d5e, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv); the run of commit c6173af gave the same figures. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model and loop rows. The model is fitted to those block runs at each corner. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). Rows still open stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -99,11 +99,11 @@ The rows on the extracted cell replace figures from the schematics with their es
 | offset_margin (ps) | 385.5 / 489.2 / 367.5 | 388.0 / 522.7 / 357.9 | follows the static offset |
 | model_agreement (%) | 8.30 / 10.77 / 5.20 | 8.70 / 12.14 / 6.34 | not isolated |
 
-The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, about 4.5 hours on one thread, longer than a working session allows beside the rest of the work. It has not been run with the drawn cell. On the schematic cells before the layout, run B reached 2.0 µs with no slip, settling but not yet held, within 3.95% of the initial error of the model's step response and 6.57% of the settling run; run C WHOLERUNC; and run A, on the filter before that, ran to 2.7 µs and locked (loop notes, Whole transistor run). The whole run of this release stays open in `signoff/pending`.
+The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, about 4.5 hours on one thread, longer than a working session allows beside the rest of the work. It has not been run with the drawn cell. On the schematic cells before the layout, run B reached 2.0 µs with no slip, settling but not yet held, within 3.95% of the initial error of the model's step response and 6.57% of the settling run; run C, on the same cells (commit 0feecc0), ran to 2.7 µs and locked, settling to 1 ps at 2.066 µs with a static offset of 1.3790 ns and no slip or crossing; and run A, on the filter before that, ran to 2.7 µs and locked (loop notes, Whole transistor run). The whole run of this release stays open in `signoff/pending`.
 
 ## Layout
 
-The PFD, the pump and its bleed are the IP's one drawn cell, `pfd_cp`, 126.1 × 154.1 µm (doc/notes/layout.md). The up source and its replica, and the down source, its replica and the bleed sink, are each drawn from one unit on a common centroid with dummies at the ends, the bleed sink in the middle of the down row. The pump's NMOS and PMOS stand in guard rings of their own, the PFD has its own supply and ties, which meet the pump's only beside the ports, and the pump's analog nodes are kept apart from the PFD's switching nets by supply trunks and grounded tracks. The kit's KLayout deck finds no error, LVS matches the schematic (signoff/pfd_cp.toml), and Magic's extraction (capacitance only) is the netlist that every bench of both configurations simulates.
+The PFD, the pump and its bleed are the IP's one drawn cell, `pfd_cp`, 126.1 × 154.1 µm (doc/notes/layout.md). The up source and its replica, and the down source, its replica and the bleed sink, are each drawn from one unit on a common centroid with dummies at the ends, the bleed sink in the middle of the down row. The pump's NMOS and PMOS stand in guard rings of their own, the PFD has its own supply and ties, which meet the pump's only beside the ports, and the pump's analog nodes are kept apart from the PFD's switching nets by supply trunks and grounded tracks. The kit's KLayout deck finds no error, LVS matches the schematic (signoff/pfd_cp.toml), and Magic's extraction (capacitance only) is the netlist that every bench of both configurations simulates. In the fresh-clone run of commit ebb0d5e, `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS, with pump_mismatch_drawn at 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%) and its layout fault caught by LVS.
 
 ![drawn PFD and pump](doc/plots/layout_pfd_cp.png)
 
@@ -129,7 +129,7 @@ make check
 
 `.ci/run` installs what the tests need and runs `make check`, then prints its wall time and CPU time. The records and the CPU budget are in doc/notes/ci.md.
 
-`make layout` draws the PFD and pump cell into build/gds/pfd_cp.gds, and `make layout-plot` redraws its plot. `signoff run signoff/pfd_cp.toml` checks it alone (DRC, LVS, extraction, its mismatch and pfd benches and its layout fault).
+`make layout` draws the PFD and pump cell into build/gds/pfd_cp.gds, and `make layout-plot` redraws its plot. `signoff run signoff/pfd_cp.toml` checks it alone (DRC, LVS, extraction, its mismatch bench and its layout fault), and `signoff sim signoff/pfd_cp.toml pfd` prints its PFD's skews, delay and reset pulse.
 
 `make loop-full` runs the whole loop on transistors at tt for 2.7 µs, about 4.5 to 5 hours on one thread, and is not part of CI. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs. `scripts/compare_runs.py` compares that record with a settling run's record and the model's parameters at tt.
 

@@ -13,7 +13,8 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | ff41a39 | 2500 | 212.7 | OPEN | 24 of 32, all misses pending; faults 4 of 4 in 288 s |
 | 73e301f | 2459 | 213.1 | OPEN | 24 of 32, all misses pending, every figure as in the run of ff41a39; faults 4 of 4 in 211 s |
 | c6173af | 2351 | 198.0 | FAIL | 24 of 32, all misses pending, first run on the extracted pfd_cp; faults 2 of 4 (the two circuit faults patched the schematic alone, layout notes), and signoff/pfd_cp.toml was not reached |
-| 1e19da0 | 2160 | 177.5 | FAIL | 24 of 32, all misses pending, every figure as in the run of c6173af; faults 3 of 4: the bleed fault's layout build failed on a race in the kit's pcell library (layout notes), so its model runs did not run; signoff/pfd_cp.toml was not reached |
+| 1e19da0 | 2160 | 177.5 | FAIL | spec open, every miss pending (its figures were not read before its folder was removed); faults 3 of 4: the bleed fault's layout build failed on a race in the kit's pcell library (layout notes), so its model runs did not run; signoff/pfd_cp.toml was not reached |
+| ebb0d5e | 2766 | 227.1 | OPEN (achillea), PASS (pfd_cp) | 24 of 32, all misses pending, figures as in the run of c6173af; faults 4 of 4 in 409 s; pfd_cp: DRC, LVS, pump_mismatch_drawn 0.197, 0.783 and 0.424% and its layout fault |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 
@@ -91,3 +92,7 @@ Tried and not kept:
 - `noopiter` alone in the oscillator bench would skip its failed direct solution (100 of 273 operating point iterations, 3% of the bench) but moves the operating point in the tenth digit. It was not run through the figures.
 
 The oscillator bench is unchanged. Every run is a frequency that a row or the tuning plot needs, at the 5 ps or 2.5 ps step it needs, and each ends with its last window (4 to 5 ns).
+
+## The drawn cell
+
+The run of ebb0d5e is the first with every fault working on the extracted cell. It took 227.1 CPU minutes against 198.0 for c6173af, whose bleed fault ran the model bench on an extracted cell without its slip and whose replica fault stopped at once. The difference was not broken down by bench; candidates are the bleed fault's model runs at three corners, the mismatch bench's transient operating points (about three times its former CPU, pump notes) and a whole run that shared the machine for the run's first four minutes. ci_cpu_budget stays open.

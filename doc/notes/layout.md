@@ -35,7 +35,7 @@ Every port is labelled on Metal4 at the end of its trunk: ref, fdiv and lead at 
 
 ## Checks
 
-`signoff run signoff/pfd_cp.toml` runs the kit's KLayout deck (zero errors), Magic's extraction and netgen's LVS (match), and two benches on the extracted cell at tt, slow and fast: `mismatch` (benches/mismatch.sp, the same deck as the models configuration's, with the bias cell's schematic feeding ib) for the pump_mismatch_drawn row, and `pfd` (benches/pfd.sp), which prints the crossing skew of each output pair, the delay from ref to up and the reset pulse. The layout fault (tests/faults/layout_bleed_drain_on_down_node.patch) wires the bleed sink's drain to the down source's node instead of its own, and LVS refuses it. tests/test_layout_coupling.py extracts the cell and fails when the PFD's switching nets (ref, fdiv, lead, up, upb, dn, dnb and the PFD's inner nets) couple more than 1 fF into any high-impedance node of the pump (out, ib, rep, vbp, vbn, vcn, vcp, the amplifier's inner nodes) or more than 3 fF into a source node that the switches steer.
+`signoff run signoff/pfd_cp.toml` runs the kit's KLayout deck (zero errors), Magic's extraction and netgen's LVS (match), and the `mismatch` bench (benches/mismatch.sp, the same deck as the models configuration's, with the bias cell's schematic feeding ib) on the extracted cell at tt, slow and fast for the pump_mismatch_drawn row. The configuration's `pfd` bench (benches/pfd.sp) prints the crossing skew of each output pair, the delay from ref to up and the reset pulse; no row uses it, so `signoff run` leaves it out and it is run with `signoff sim signoff/pfd_cp.toml pfd --corner C`. The layout fault (tests/faults/layout_bleed_drain_on_down_node.patch) wires the bleed sink's drain to the down source's node instead of its own, and LVS refuses it. tests/test_layout_coupling.py extracts the cell and fails when the PFD's switching nets (ref, fdiv, lead, up, upb, dn, dnb and the PFD's inner nets) couple more than 1 fF into any high-impedance node of the pump (out, ib, rep, vbp, vbn, vcn, vcp, the amplifier's inner nodes) or more than 3 fF into a source node that the switches steer.
 
 ## Results
 

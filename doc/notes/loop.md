@@ -235,7 +235,7 @@ The lock plot (`doc/plots/lock_tt.png`) is from the settling run of the tt colum
 
 `make loop-full` runs the transistor deck above (trtol 7, KLU, 100 Mohm shunt) at tt for 2.7 µs and rewrites its record every 0.25 µs (`stop when` and `resume` in the deck's control block), so that a run stopped early can still be judged as far as it got. It runs the loop bench's own oscillator fit and probe first, then the first cycle of the settling deck (`settle_first`), and places its reference so that it starts from the settling run's measured first lag. `scripts/compare_runs.py` compares its record with a settling run's and with the model's step response over their common span. Each record is judged with the bench's own pairing and modulator correction. Every phase error is measured from the settling run's static offset, and every rms difference is given in percent of the settling run's initial error, as loop.step_error_pct is.
 
-### Runs of this release
+### Runs before the layout
 
 Two whole runs were started at the start of the work, each on one thread in a folder of its own:
 
@@ -291,3 +291,5 @@ In both runs the whole run follows the model more closely than the settling run 
 
 The earlier whole runs (commits d70ee99 and 2a22e59, oscillator fit at 5 ps, first divider edge from the probe) differed from the settling run by 116 and 106 ps rms over 1.49 µs and undershot it by 150 to 170 ps at 0.5 µs. The fit's step error (Design review, Review of the model, logic and corners, row M3) explains most of that: extrapolated from 5 and 2.5 ps, the fit reads 3 to 4 MHz higher at each point, which lowers the preset lock voltage by about 30 mV at 117 MHz/V, and the two runs now start within 3.3 ps of each other and stay within 29.6 ps rms.
 
+
+Run C, on the cells and decks of commit 0feecc0 (the same cells and settling deck as run B), was started in a folder of its own at the start of the session that drew the PFD and pump, on one thread beside that work and its CI runs, and ran to its end at 2.7 µs in about 3 hours 50 minutes. It locked: `locked = 1`, no slip, no crossing, an initial error of 1.8818 ns, settled to 1 ps at 2.066 µs with a static offset of 1.3790 ns (fit band 8, 0.6864 V, 117.38 MHz/V, divider delay 906.2 ps, first lag 1.8874 ns). It was not compared with a settling run and model of the same cells, since none was kept. The make target's last step, the lock plot from the whole record, stopped with "reference edges 0 and 1 are 4.45 ns apart" (its check of the reference period meets the whole record's first cycle), so doc/plots/lock_tt.png was not redrawn from it. This is the whole run of the schematic cells with this filter; the drawn cell has no whole run yet.

@@ -21,6 +21,9 @@ TRACK = 300
 SPACE = 300
 WIDE = {"vdd": 1000, "vss": 1000, "vddd": 600, "vssd": 600, "out": 600}
 MARGIN = 1100
+# gate pad: via1 centred 0.33 um above the active and 0.41 um past the unit's right edge
+PAD_RISE = 330
+PAD_RIGHT = 410
 PORTS = ["vdd", "vss", "ref", "fdiv", "lead", "out", "ib", "en", "bleed_en"]
 BOTTOM_PORTS = {"ref", "fdiv", "lead"}
 SUPPLIES = {"vdd", "vss", "vddd", "vssd"}
@@ -88,11 +91,11 @@ class Unit:
         box("m1", 340, width + 200, right + 560, width + 460, cell=cell)
         for x in list(range(500, right - 300, 500)) + [right + 410]:
             box("cont", x - 80, width + 250, x + 80, width + 410, cell=cell)
-        box("via1", right + 315, width + 235, right + 505, width + 425, cell=cell)
-        box("m2", right + 265, width + 185, right + 555, width + 475, cell=cell)
+        box("via1", right + PAD_RIGHT - 95, width + PAD_RISE - 95, right + PAD_RIGHT + 95, width + PAD_RISE + 95, cell=cell)
+        for _, shape in self.metal2(0, 0, False):
+            box("m2", shape.left, shape.bottom, shape.right, shape.top, cell=cell)
         for x, _ in self.strips():
             box("m1", x - 105, 0, x + 105, width, cell=cell)
-            box("m2", x - STUB // 2, 0, x + STUB // 2, width, cell=cell)
             count = max(1, (width - 300) // 500 + 1)
             for k in range(count):
                 y = width // 2 + int((k - (count - 1) / 2) * 500)
@@ -101,6 +104,17 @@ class Unit:
 
     def strips(self):
         return [(150 + k * self.pitch, self.source if k % 2 == 0 else self.drain) for k in range(self.fingers + 1)]
+
+    def gate_pin(self, x, base, flipped):
+        return x + self.right + PAD_RIGHT, base - PAD_RISE if flipped else base + self.width + PAD_RISE
+
+    def metal2(self, x, base, flipped):
+        """the placed unit's metal2 by net: its gate pad and a stub on every strip"""
+        pad_x, pad_y = self.gate_pin(x, base, flipped)
+        shapes = [(self.gate, pya.Box(pad_x - 145, pad_y - 145, pad_x + 145, pad_y + 145))]
+        shapes += [(net, pya.Box(x + strip_x - STUB // 2, base, x + strip_x + STUB // 2, base + self.width))
+                   for strip_x, net in self.strips()]
+        return shapes
 
 
 class Tie:
@@ -128,6 +142,9 @@ class Tie:
 
     def strips(self):
         return [(500, self.net)]
+
+    def metal2(self, x, base, flipped):
+        return [(self.net, pya.Box(x + 500 - STUB // 2, base, x + 500 + STUB // 2, base + self.width))]
 
 
 def mos(kind, width, length, fingers, drain, gate, source):
@@ -194,15 +211,15 @@ class Row:
                 x = max(x, x0 + item[1])
                 continue
             width = item.width
-            if item.gate is None or item.gate in self.rising:
-                self.placements.append((item.cell, pya.Trans(x, base)))
-                gate_y = base + width + 330
-            else:
+            flipped = item.gate is not None and item.gate not in self.rising
+            if flipped:
                 self.placements.append((item.cell, pya.Trans(pya.Trans.M0, x, base + width)))
-                gate_y = base - 330
+            else:
+                self.placements.append((item.cell, pya.Trans(x, base)))
+            item.flipped = flipped
             if item.gate is not None:
-                direction = "up" if item.gate in self.rising else "down"
-                self.pins.append((item.gate, x + item.right + 410, gate_y, direction, 145))
+                direction = "down" if flipped else "up"
+                self.pins.append((item.gate, *item.gate_pin(x, base, flipped), direction, 145))
             for strip_x, net in item.strips():
                 direction = "up" if net in self.rising else "down"
                 self.pins.append((net, x + strip_x, base + (width if direction == "up" else 0), direction, 0))
@@ -478,12 +495,8 @@ for row in rows:
     if row.std:
         continue
     for item in row.transistors():
-        x, base = item.origin
-        for strip_x, net in item.strips():
-            metal["m2"].setdefault(net, pya.Region()).insert(pya.Box(x + strip_x - STUB // 2, base, x + strip_x + STUB // 2, base + item.width))
-        if item.gate is not None:
-            gate_y = base + item.width + 330 if item.gate in row.rising else base - 330
-            metal["m2"].setdefault(item.gate, pya.Region()).insert(pya.Box(x + item.right + 265, gate_y - 145, x + item.right + 555, gate_y + 145))
+        for net, shape in item.metal2(*item.origin, item.flipped):
+            metal["m2"].setdefault(net, pya.Region()).insert(shape)
 
 # stubs from every pin to its track
 uses = {}
@@ -515,6 +528,14 @@ def trunk_rank(net):
     return next((index for index, group in enumerate(classes) if net in group), 2), net
 
 
+def trunk_left(net):
+    return trunk_x[net] - width_of(net) // 2
+
+
+def trunk_right(net):
+    return trunk_x[net] + width_of(net) // 2
+
+
 for net in sorted(trunked, key=trunk_rank):
     trunk_x[net] = x + width_of(net) // 2
     x += width_of(net) + 400
@@ -524,19 +545,18 @@ for net, by_channel in uses.items():
     for channel, xs in by_channel.items():
         track_y = channels[channel]["tracks"][net]
         half = width_of(net) // 2
-        end = trunk_x[net] + width_of(net) // 2 if net in trunk_x else max(xs) + 145
+        end = trunk_right(net) if net in trunk_x else max(xs) + 145
         box("m3", min(xs) - 145, track_y - half, end, track_y + half, net)
         if net in trunk_x:
-            vias("via3", trunk_x[net] - width_of(net) // 2, track_y - half, trunk_x[net] + width_of(net) // 2, track_y + half, net)
+            vias("via3", trunk_left(net), track_y - half, trunk_right(net), track_y + half, net)
             reach[net].append(track_y)
 
 for index, channel in enumerate(channels):
     for key, track_y in channel["tracks"].items():
         if key.startswith("shield"):
             start = min(x for net, by_channel in uses.items() for x in by_channel.get(index, [])) - 145
-            box("m3", start, track_y - TRACK // 2, trunk_x["vss"] + width_of("vss") // 2, track_y + TRACK // 2, "vss")
-            vias("via3", trunk_x["vss"] - width_of("vss") // 2, track_y - TRACK // 2,
-                 trunk_x["vss"] + width_of("vss") // 2, track_y + TRACK // 2, "vss")
+            box("m3", start, track_y - TRACK // 2, trunk_right("vss"), track_y + TRACK // 2, "vss")
+            vias("via3", trunk_left("vss"), track_y - TRACK // 2, trunk_right("vss"), track_y + TRACK // 2, "vss")
             reach["vss"].append(track_y)
 
 # ring ties to the supply trunks through metal3 at a row's height
@@ -546,8 +566,8 @@ for area, net, row_name in ((nring, "vss", "down sinks"), (pring, "vdd", "up sou
     band_x = area[2] - 350
     vias("via1", band_x - 200, strap_y - 500, band_x + 200, strap_y + 500, net)
     vias("via2", band_x - 200, strap_y - 500, band_x + 200, strap_y + 500, net)
-    box("m3", band_x - 200, strap_y - 500, trunk_x[net] + width_of(net) // 2, strap_y + 500, net)
-    vias("via3", trunk_x[net] - width_of(net) // 2, strap_y - 500, trunk_x[net] + width_of(net) // 2, strap_y + 500, net)
+    box("m3", band_x - 200, strap_y - 500, trunk_right(net), strap_y + 500, net)
+    vias("via3", trunk_left(net), strap_y - 500, trunk_right(net), strap_y + 500, net)
     reach[net].append(strap_y)
 
 # capacitors in a column right of the trunks: bottom plate by metal5, top plate by topmetal1
@@ -557,9 +577,8 @@ for top_net, bottom_net, side in capacitors:
     device = ly.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
     top.insert(pya.CellInstArray(device.cell_index(), pya.Trans(x_caps, cap_y)))
     strap_y = cap_y + 2000
-    box("m5", trunk_x[bottom_net] - width_of(bottom_net) // 2, strap_y - 500, x_caps, strap_y + 500, bottom_net)
-    vias("via4", trunk_x[bottom_net] - width_of(bottom_net) // 2, strap_y - 500,
-         trunk_x[bottom_net] + width_of(bottom_net) // 2, strap_y + 500, bottom_net)
+    box("m5", trunk_left(bottom_net), strap_y - 500, x_caps, strap_y + 500, bottom_net)
+    vias("via4", trunk_left(bottom_net), strap_y - 500, trunk_right(bottom_net), strap_y + 500, bottom_net)
     reach[bottom_net].append(strap_y)
     strap_y = cap_y + size - 2500
     tx = trunk_x[top_net]
@@ -573,9 +592,9 @@ for top_net, bottom_net, side in capacitors:
 # the pfd's supply meets the pump's only here, at the ports
 join_y = max(channels[-1]["y1"], cap_y) + 1000
 for digital, analog in (("vddd", "vdd"), ("vssd", "vss")):
-    box("m5", trunk_x[digital] - width_of(digital) // 2, join_y - 500, trunk_x[analog] + width_of(analog) // 2, join_y + 500)
+    box("m5", trunk_left(digital), join_y - 500, trunk_right(analog), join_y + 500)
     for net in (digital, analog):
-        vias("via4", trunk_x[net] - width_of(net) // 2, join_y - 500, trunk_x[net] + width_of(net) // 2, join_y + 500, net)
+        vias("via4", trunk_left(net), join_y - 500, trunk_right(net), join_y + 500, net)
         reach[net].append(join_y)
     join_y += 2000
 

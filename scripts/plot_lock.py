@@ -27,6 +27,14 @@ def arguments():
     return parser.parse_args()
 
 
+def regular(ref):
+    # leaves out the pulse that clears the pfd before the reference train starts
+    start = 0
+    while start + 1 < ref.size and abs(ref[start + 1] - ref[start] - T_REF) > 0.01 * T_REF:
+        start += 1
+    return ref[start:]
+
+
 def main():
     options = arguments()
     data = read_wrdata(options.record)
@@ -34,8 +42,9 @@ def main():
         if name not in data:
             raise ValueError(f"{options.record}: no column {name}")
     time = data["time"]
-    ref = edges_inside(edge_times(time, data["v(ref)"], options.vdd), T_REF, time[-1])
+    ref = edges_inside(regular(edge_times(time, data["v(ref)"], options.vdd)), T_REF, time[-1])
     fdiv = edge_times(time, data["v(fdiv)"], options.vdd)
+    fdiv = fdiv[fdiv > ref[0] - T_REF / 2]
     pairs = pair_edges(ref, fdiv, T_REF)
     if pairs.difference.size < 16:
         raise ValueError(f"{options.record}: only {pairs.difference.size} paired edges")

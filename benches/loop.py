@@ -129,14 +129,15 @@ class Runner:
         self.benches = ROOT / "benches"
 
     def deck(self, template, values):
-        text = (self.benches / template).read_text()
+        title, body = (self.benches / template).read_text().split("\n", 1)
+        # the template's names follow the schematic; values already name the nets as run
+        body = cell_nets(body)
         for key, value in values.items():
-            text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@\w+@", text)
+            body = body.replace(f"@{key}@", str(value))
+        left = re.findall(r"@\w+@", body)
         if left:
             raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
-        title, body = text.split("\n", 1)
-        return "\n".join([title, self.header, self.cells, self.spice, cell_nets(body)])
+        return "\n".join([title, self.header, self.cells, self.spice, body])
 
     def run(self, name, template, values, timeout=3600):
         folder = self.place(name, template, values)
@@ -345,8 +346,8 @@ def transistor_values(fit, start, stop, save, output, start_state=None, tmax="5p
 
 def probe(runner, fit):
     # first divider edge from the preset state, with the reference held back
-    save = ("v(fdiv) v(xpc.up) v(xpc.dn) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) v(xmmd.c3) "
-            "v(xmmd.f0p) v(xmmd.f0n)")
+    save = (f"v(fdiv) v({cell_net('xpc.up')}) v({cell_net('xpc.dn')}) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) "
+            "v(xmmd.c3) v(xmmd.f0p) v(xmmd.f0n)")
     values = transistor_values(fit, 1e-6, 14e-9, save, "probe.txt")
     folder, _ = runner.run("probe", "loop_lock.sp", values, timeout=1800)
     data = read_wrdata(folder / "probe.txt")

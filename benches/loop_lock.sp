@@ -64,6 +64,8 @@ xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 * ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device (here the
 * modulator), which halves every transistor time step. 7 is its default.
 set xtrtol=7
+* true gmin stepping is skipped, because it never converges here and source stepping starts afresh after it
+set dyngmin
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -28,7 +28,8 @@ cp3 p3 vss 3f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 715n
+* the words are read at mid-period, so a step limit of the word edges' 50 ps serves
+tran 10p 715n 0 50p
 wrdata mash_cosim.txt v(ref) v(rst_n) v(p0) v(p1) v(p2) v(p3)
 quit
 .endc

@@ -1,6 +1,6 @@
 pump up and down current matching over the output range
 
-.param upset=0 dnset=0 bleedon=0
+.param upset=1 dnset=0 bleedon=0
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -50,26 +50,25 @@ let dn_high = 0
 
 * up flop alone, down flop alone, both clear with the bleed on
 while run < 3
-  if run = 0
-    alterparam upset=1
-  end
   if run = 1
     alterparam upset=0
     alterparam dnset=1
+    reset
   end
   if run = 2
     alterparam dnset=0
     alterparam bleedon=1
+    reset
   end
-  reset
   let k = 0
   while k < levels
     let level = 0.3 + 0.05 * k
     alter vout dc = $&level
+    * the short run's step limit is its whole length, since only its operating point is read
     if k = levels - 1
       tran 20p 1n
     else
-      tran 1p 2p
+      tran 1p 2p 0 2p
     end
 
     * current and state at the operating point, and at the last level after 1 ns of free running

@@ -25,7 +25,7 @@ loop_bench = load_loop_bench()
 from measure.edges import crossings, edge_times  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 from model import figures as model_figures  # noqa: E402
-from model.parameters import check_parameters, save as save_parameters  # noqa: E402
+from model.parameters import LAYOUT, check_group, check_parameters, save as save_parameters  # noqa: E402
 from model.step import step_response as model_step_response  # noqa: E402
 
 F_REF = 150e6
@@ -57,8 +57,9 @@ TANK_POINTS = 8
 PUMP_STATES = {"bleed": (0, 0, 1), "up": (1, 0, 0), "down": (0, 1, 0), "off": (0, 0, 0)}
 # The preset run holds the flops by the deck's .ic through a transient's operating point,
 # which every stepping method keeps, lets them run free for 2 ns and writes every vector there.
+# Its step limit is given, since ngspice's default is a fiftieth of the 50 ps written (1 ps).
 PRESET_CONTROL = """.control
-tran 10p 2n 1.95n
+tran 10p 2n 1.95n 10p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -406,12 +407,11 @@ def tank_noise(runner, fit, amplitude, frequency):
             "low_a2_hz": low, "high_a2_hz": high}
 
 
-def measure_blocks(runner, fit=None):
+def measure_blocks(runner):
     loop_bench.WORKERS = WORKERS
-    if fit is None:
-        fit = loop_bench.fit_oscillator(runner)
-        say(f"fit_band = {fit['band']}")
-        say(f"fit_vlock_v = {fit['vlock']:.4f}")
+    fit = loop_bench.fit_oscillator(runner)
+    say(f"fit_band = {fit['band']}")
+    say(f"fit_vlock_v = {fit['vlock']:.4f}")
     vlock = fit["vlock"]
     jobs = [lambda: charge_curve(runner, vlock, True),
             lambda: charge_curve(runner, vlock, False),
@@ -436,6 +436,23 @@ def measure_blocks(runner, fit=None):
         "oscillator": oscillator,
     }
     return check_parameters(parameters)
+
+
+def measure_step_blocks(runner, fit):
+    # only the blocks that the step response reads, since the model bench runs the rest at every corner
+    vlock = fit["vlock"]
+    jobs = [lambda: charge_curve(runner, vlock, True),
+            lambda: filter_blocks(runner, vlock),
+            lambda: divider_blocks(runner, fit)]
+    bleed, filter_data, divider = parallel(jobs)
+    parameters = {
+        "kvco_hz_v": float(fit["kvco"]),
+        "charge_bleed": {"lag_s": bleed["lag_s"], "charge_c": bleed["charge_c"]},
+        "filter": filter_data,
+        "divider": divider,
+    }
+    check_group(parameters, {name: LAYOUT[name] for name in parameters}, "")
+    return parameters
 
 
 def figures(parameters):
@@ -469,7 +486,7 @@ def loop_main():
     loop_runner = loop_bench.Runner(settings)
     fit = loop_bench.fit_oscillator(loop_runner)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(measure_blocks, Runner(settings), fit)
+        blocks = pool.submit(measure_step_blocks, Runner(settings), fit)
         result = loop_bench.two_runs(loop_runner, fit)
         parameters = blocks.result()
     say("run: step_error_pct is the model's phase-step response against the settling run, "

@@ -59,7 +59,14 @@ if @extras@ = 1
   setplot previous
   wrdata buffer.txt onoise_spectrum
   * divider output driver at its switching threshold, found by a sweep first
-  dc vdrive 0 1.4 0.2m
+  * The 0.2 mV grid is swept only 20 mV either side of a 10 mV sweep's crossing, because
+  * each of the 7000 points of a whole sweep costs a solution of the deck.
+  dc vdrive 0 1.4 10m
+  let half = 0.5 * v(vdd)[0]
+  meas dc coarse when v(fdiv)=$&half cross=1
+  let fine_start = 2e-4 * floor((coarse - 0.02) / 2e-4)
+  let fine_stop = fine_start + 0.04
+  dc vdrive $&fine_start $&fine_stop 0.2m
   let half = 0.5 * v(vdd)[0]
   meas dc threshold when v(fdiv)=$&half cross=1
   alter vdrive dc = $&threshold

@@ -40,6 +40,27 @@ These add up to about 295 CPU minutes before the faults, pytest and the build. I
 1. Commit 52bd3f7: the pump bench runs only its own half of the deck and skips gmin stepping (about 10 down to 3.5 CPU minutes a corner), the band-hold runs last 8 ns (about 20% less), and the divider runs end 1 ns after their last counted edge (6 to 17% less). Every figure stayed within its printed digits or far inside its row.
 2. Commit 52bd3f7 also ran the settling run at trtol 7 with KLU (27% less CPU in a one-microsecond test). In its fresh-clone run the tt settling run stopped with "timestep too small", and commit a26510f took it back (loop notes, Failures met).
 3. Commit fd90a4a: the settling run stops once it has held lock, at a 100 ps step limit with KLU, with the divider model's falling edge made smooth (35% fewer iterations in the settling runs of the three corners; offset_ns moved by 3.4 ps at most and step_error_pct by 0.5 points at most, and settled_ns by 13 ns at tt and fast and by 273 ns at slow, whose run stopped 0.6 µs earlier; loop notes).
+4. The mismatch deck reads each output level from the operating point of a 2 ps transient. Without a step limit of its own each such run took 59 time points and 116 Newton iterations after an operating point of about 94, because ngspice limits the step to a fiftieth of the run. The short runs now have a 2 ps limit (16 points), and the first pump state runs on the deck as loaded, without a `reset`. The last level keeps its 1 ns free run at 20 ps. Side by side, `signoff sim -j 1 signoff/achillea.toml mismatch --corner tt` (the nominal run and 20 samples, extracted pfd_cp) took 409.7 s of CPU before (a copy of the tree at HEAD, build/work/cpu/mm_before_tt) and 266.5 s after (build/work/cpu/mm_after_tt). All five figures of the 21 runs are equal in every printed digit (updn_pct 0.196796%, samples 0.10427 to 1.6354%). After the change the replica fault still gives 199.917% at tt and signoff/pfd_cp.toml gives 0.782956% at slow, as in the fresh-clone run of ebb0d5e. The deck runs 29 times in CI, which saves about 3.3 CPU minutes.
+5. The preset runs of the model bench (`tran 10p 2n 1.95n`) stepped at 1 ps, since ngspice's default limit is the smaller of the print step and a fiftieth of the span written. They now run with a 10 ps limit. Their last point only seeds the `.nodeset` of the filter or noise run that follows.
+6. The noise run with all pump sources off found the output driver's threshold with a 7000-point DC sweep at 0.2 mV. It now sweeps at 10 mV and then at 0.2 mV over 40 mV around that crossing, on the same grid. At tt the threshold came out at 0.6248362 V and the run took 3.3 s of CPU in place of 23.3 s.
+7. The loop bench measured every block of the model, although its step_error_pct reads only the oscillator fit, the charge curve with the bleed, the filter impedance and the divider delay. It now runs only the charge run with the bleed, the filter run with its preset and the divider run. The model bench runs the rest at every corner on the same netlists, so no check is lost. This leaves out 122.4 s of CPU a corner at tt (the charge run without the bleed, the four noise runs and their presets, the kick run and the tank noise). After entries 5 to 8, `LOOP_WORKERS=2 MODEL_WORKERS=1 signoff sim -j 1 signoff/achillea.toml loop --corner tt` (build/work/cpu/loop_after_tt) printed every figure as the fresh-clone run of ebb0d5e did (step_error_pct 8.70, offset_ns 1.3893, settled_ns 2054.4) and took 1521.5 s of CPU, of which 110.0 s in its block runs.
+8. The transistor deck of the loop bench (`benches/loop_lock.sp`, the probe and the check run) sets `dyngmin`, as the divider decks do. At tt and fast, where true gmin stepping failed in every run, the operating point of the probe and of the check run is equal in all 2966 vectors at the first time point, and it saves about 1000 of 3400 iterations (3 s at tt and 5.6 to 6.5 s at fast a run, decks of the fresh-clone run of ebb0d5e in build/work/cpu/op). In the tt loop bench of entry 7 the probe and the check run took 1010 iterations fewer each than in the fresh-clone run, with the same 4060 and 26345 time points. At slow, dynamic gmin stepping converges and nothing changes.
+9. Not kept: `dyngmin` in the charge deck and in the divider deck of the model bench. Their true gmin stepping also fails, and it would save 1.3 to 2 s and 3.6 s a run, but source stepping then reaches an operating point that differs by 0.4 nV (charge deck without the bleed at fast) and 4 nV (divider deck at fast) at a few nodes, so the saving was not worth a check of every figure.
+10. `tests/test_rtl.py` runs the modulator's co-simulation for 715 ns at the 10 ps step that its print step set. The deck now has a 50 ps limit, the rise time of the word outputs, and the two cases took 11 and 10 s in place of 21 s. Both still match the RTL bench word for word.
+
+Entries 5 to 7 were measured together, side by side with `MODEL_WORKERS=1 signoff sim -j 1 signoff/achillea.toml model --corner tt` before (the copy at HEAD, build/work/cpu/model_before_tt) and after (build/work/cpu/model_after_tt), with each ngspice run's CPU logged by a wrapper around ngspice (extracted pfd_cp, the other blocks on their schematics):
+
+| runs at tt | CPU before (s) | CPU after (s) |
+|---|---|---|
+| five preset runs | 51.3 | 12.9 |
+| noise run with all off (driver sweep) | 23.3 | 3.3 |
+| oscillator fit (ten runs) | 49.2 | 51.2 |
+| other block runs | 198.5 | 198.2 |
+| whole bench (`/usr/bin/time`) | 330.6 | 273.8 |
+
+All 41 printed figures are equal in every digit, and so is every value in parameters.json except the filter's z_real at its 27 lowest frequencies (1 to 20 kHz), which moved by 2.8e-5 of its value at most. At fast, the same command after the change (build/work/cpu/model_after_fast) printed all 41 figures as the fresh-clone run of ebb0d5e did, with the five presets at 17.0 s and the noise run with all off at 2.7 s of CPU. With the settling record of the tt loop bench of the fresh-clone run of ebb0d5e, step_error_pct comes to 8.699538281870563 with the parameters before and 8.699538280344353 after. The model bench runs six times in CI (three corners and the bleed fault) and the loop bench three, so entries 5 to 8 save about 12.6 CPU minutes if the other corners save what tt does.
+
+Taken together, entries 4 to 10 save about 16 CPU minutes, which would bring the run of ebb0d5e to about 211 minutes, still above the budget.
 
 What is left is set by the benches' content. Every transistor run with the oscillator at 4 GHz takes steps of about 3 ps that the oscillator's truncation error sets, and a Newton iteration costs about 4 ms over the settling run's 270 transistors and about 7 ms over the divider deck's 600 devices. The divider bench must count 16 division cycles at each end of the range, the loop bench must run its settling run for its settling time and a 0.5 µs hold at three corners, and its ten transistor cycles a corner are the check that the models stand for the transistors. A larger step or truncation tolerance moved the divider edges of the settling run by several picoseconds (loop notes), against a lock judged to 1 ps.
 

@@ -14,7 +14,7 @@ Every run starts from a defined state. The filter nodes (`in`, `zero`, `vctrl`) 
 
 ## Bench
 
-The command bench `loop` is `benches/model.py loop`, the same script as the model bench. It fits the oscillator, then measures the model's blocks (see the model notes) while it runs the loop from `benches/loop.py`, and compares the two. The loop part reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels, links the modulator's compiled model into each run folder, and writes its own `.spiceinit`. The PFD and pump are one cell, `pfd_cp` (instance `xpc`), in both loop decks. Their presets and records name its inner nets as in the schematic (`xpc.xpfd.x1.net5`, `xpc.xpfd.qup`), and `cell_net` gives the flat form of the extracted netlist (`xpc.xpfd_x1_net5`) when `$SIGNOFF_NETLIST` holds no `.subckt pfd`. The schematics lost their estimated wire loads with the combined cell, and the extracted layout will bring the real ones. The steps at a corner are:
+The command bench `loop` is `benches/model.py loop`, the same script as the model bench. It fits the oscillator, then measures the blocks that the model's step response reads (the charge curve with the bleed, the filter and the divider delay, see the model notes) while it runs the loop from `benches/loop.py`, and compares the two. The loop part reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels, links the modulator's compiled model into each run folder, and writes its own `.spiceinit`. The PFD and pump are one cell, `pfd_cp` (instance `xpc`), in both loop decks. Their presets and records name its inner nets as in the schematic (`xpc.xpfd.x1.net5`, `xpc.xpfd.qup`), and `cell_net` gives the flat form of the extracted netlist (`xpc.xpfd_x1_net5`) when `$SIGNOFF_NETLIST` holds no `.subckt pfd`. The schematics lost their estimated wire loads with the combined cell, and the extracted layout will bring the real ones. The steps at a corner are:
 
 1. Oscillator fit. Bands 0 and 15 are run at 0.6 V, and the band nearest the target (N f_ref = 4.0532 GHz) is chosen from 1/f², which is close to linear in the band code. That band is run at 0.45, 0.6 and 0.75 V, and a quadratic through the three frequencies gives the model's tuning curve and the lock voltage. Each frequency is run at 5 and at 2.5 ps and extrapolated to f(2.5 ps) + (f(2.5 ps) − f(5 ps))/3, because trap reads the oscillator low by about (ωh)²/12. A lock voltage outside 0.45 to 0.75 V moves to the next band. When that band was tried already, the target lies between the two bands' windows, and the band whose lock voltage lies nearer its window is taken if it is within 0.03 V of it.
 2. Probe. The transistor deck runs for 14 ns with the reference held back. It gives the time of the first divider edge from the preset state and the divider delay (input clock edge to fdiv, traced back through c3, c2, c1 and the CML cell output).

@@ -62,7 +62,7 @@ The estimated wire loads of both schematics were removed with the combined cell:
 
 ## Benches
 
-`benches/mismatch.sp` holds ref and fdiv low, feeds ib from the bias cell and sets the pump's state in the PFD flops: the up flop alone, the down flop alone, or both clear with the bleed on. The slave latch of each flop is held by `.ic` through the operating point of a short transient, and each output level from 0.3 to 0.9 V in 50 mV steps is the operating point of its own transient, at which the current is read. The deck stops with an error when up and dn at an operating point, or after the latches have run free for 1 ns at the last level, are not those of the state meant. updn_pct is the worst |I_up - I_dn| over the mean of the two at the same voltage. The deck also stops when up and down currents sum to less than 40 µA anywhere, because such a pump has no mismatch to measure. ioff_ua is the bleed at 0.6 V and ioff_drop_pct its loss at 0.3 V. The deck takes about 10 to 14 s of CPU a run against 4 to 5 s for the former DC sweeps, because every level needs its own operating point.
+`benches/mismatch.sp` holds ref and fdiv low, feeds ib from the bias cell and sets the pump's state in the PFD flops: the up flop alone, the down flop alone, or both clear with the bleed on. The slave latch of each flop is held by `.ic` through the operating point of a short transient, and each output level from 0.3 to 0.9 V in 50 mV steps is the operating point of its own transient, at which the current is read. The deck stops with an error when up and dn at an operating point, or after the latches have run free for 1 ns at the last level, are not those of the state meant. updn_pct is the worst |I_up - I_dn| over the mean of the two at the same voltage. The deck also stops when up and down currents sum to less than 40 µA anywhere, because such a pump has no mismatch to measure. ioff_ua is the bleed at 0.6 V and ioff_drop_pct its loss at 0.3 V. Only the operating point of each short transient is read, so those runs last 2 ps at a 2 ps step limit. The deck takes about 13 s of CPU a run at tt under `signoff sim` against 4 to 5 s for the former DC sweeps, because every level needs its own operating point (CI notes, Attempts on the budget).
 
 `benches/mismatch_drawn.sp` is the same deck with the cell alone, its 20 µA from an ideal source in place of the bias cell. The configuration of the drawn cell runs it as its bench `mismatch`.
 

@@ -58,33 +58,40 @@ build/rtl/logic_synth.log: $(LOGIC_SOURCES) scripts/check_crossings.py
 
 # The benches are compiled on every run, so a patched copy is never judged on
 # an old build. The bench files come first, so the logic takes their
-# timescale. Every case must end with its closing line, so a run that stops,
-# or a missing tool, fails here and never prints a figure.
+# timescale.
 logic-bench: $(LOGIC_BENCH) tests/rtl/logic_reset_tb.sv tests/rtl/vco_curves.svh $(LOGIC_SOURCES)
 	@mkdir -p build/rtl
 	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -s logic_tb -o build/rtl/logic_tb.vvp $(LOGIC_BENCH) $(LOGIC_SOURCES)
 	@$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o build/rtl/logic_reset_tb.vvp tests/rtl/logic_reset_tb.sv $(LOGIC_SOURCES)
 	@$(PYTHON) scripts/vco_curves.py --check
-	@failures=0; \
-	for name in $(LOGIC_CASES); do \
-	  log=build/rtl/logic_$$name.log; \
-	  $(VVP) -n build/rtl/logic_tb.vvp +case=$$name > $$log 2>&1; status=$$?; \
-	  closing=$$(grep -E '^logic: [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
-	  if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
-	    echo "case $$name did not finish (exit $$status), see $$log"; exit 1; \
-	  fi; \
-	  grep '^FAIL' $$log | sed "s/^/$$name: /"; \
-	  echo "case $$name: $${closing#logic: }"; \
-	  failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/'))); \
-	done; \
-	log=build/rtl/logic_reset.log; \
-	$(VVP) -n build/rtl/logic_reset_tb.vvp > $$log 2>&1; status=$$?; \
-	closing=$$(grep -E '^reset: [0-9]+ unknown outputs, [0-9]+ reset value errors$$' $$log | tail -n 1); \
-	if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
-	  echo "reset test did not finish (exit $$status), see $$log"; exit 1; \
-	fi; \
-	grep '^FAIL' $$log; \
-	unknown=$$(echo "$$closing" | sed -E 's/^reset: ([0-9]+) unknown.*/\1/'); \
-	errors=$$(echo "$$closing" | sed -E 's/.*, ([0-9]+) reset value errors/\1/'); \
-	echo "failures = $$((failures + errors))"; \
-	echo "unknown_outputs = $$unknown"
+	@$(call run_logic_cases,build/rtl)
+
+# Runs every case of $(1)/logic_tb.vvp and the reset test of
+# $(1)/logic_reset_tb.vvp, with their logs in $(1). Every case must end with
+# its closing line, so a run that stops, or a missing tool, fails here and
+# never prints a figure.
+define run_logic_cases
+failures=0; \
+for name in $(LOGIC_CASES); do \
+  log=$(1)/logic_$$name.log; \
+  $(VVP) -n $(1)/logic_tb.vvp +case=$$name > $$log 2>&1; status=$$?; \
+  closing=$$(grep -E '^logic: [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
+  if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
+    echo "case $$name did not finish (exit $$status), see $$log"; exit 1; \
+  fi; \
+  grep '^FAIL' $$log | sed "s/^/$$name: /"; \
+  echo "case $$name: $${closing#logic: }"; \
+  failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/'))); \
+done; \
+log=$(1)/logic_reset.log; \
+$(VVP) -n $(1)/logic_reset_tb.vvp > $$log 2>&1; status=$$?; \
+closing=$$(grep -E '^reset: [0-9]+ unknown outputs, [0-9]+ reset value errors$$' $$log | tail -n 1); \
+if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
+  echo "reset test did not finish (exit $$status), see $$log"; exit 1; \
+fi; \
+grep '^FAIL' $$log; \
+unknown=$$(echo "$$closing" | sed -E 's/^reset: ([0-9]+) unknown.*/\1/'); \
+errors=$$(echo "$$closing" | sed -E 's/.*, ([0-9]+) reset value errors/\1/'); \
+echo "failures = $$((failures + errors))"; \
+echo "unknown_outputs = $$unknown"
+endef

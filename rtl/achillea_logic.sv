@@ -178,12 +178,27 @@ module achillea_logic (
         .done(trim_done)
     );
 
+    // The modulator's accumulators run on the falling edge. The word reaches
+    // them through falling-edge flops, so their adders have the whole cycle
+    // and not the half cycle after the register block's rising edge.
+    logic [4:0]  mash_integer;
+    logic [14:0] mash_fraction;
+
+    always_ff @(negedge ref_in or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            mash_integer <= 5'd27;
+            mash_fraction <= 15'd700;
+        end else begin
+            mash_integer <= integer_part;
+            mash_fraction <= fraction;
+        end
+
     // modulator, held in reset outside step 4
     mash modulator (
         .ref_clk(ref_in),
         .rst_n(loop_on),
-        .integer_part,
-        .fraction,
+        .integer_part(mash_integer),
+        .fraction(mash_fraction),
         .p
     );
 

@@ -70,11 +70,9 @@ module sequencer (
     logic [22:0] distance;
     logic        below;
     logic        above;
+    logic        weighed;
 
     assign error = $signed({2'b00, 22'(meter_count) * 22'(WORD_PER_COUNT)}) - $signed({4'd0, word});
-    assign below = error < 0;
-    assign above = error > 0;
-    assign distance = below ? 23'(-error) : 23'(error);
 
     assign state_code = state;
     assign lock_decided = state == TRIM || state == LOCKED;
@@ -101,6 +99,22 @@ module sequencer (
     assign settled = !counting && timer == '0;
     assign measured = counting && meter_done;
     assign meter_restart = settled;
+
+    // The product, the difference and the comparisons after them do not fit
+    // one cycle at the slow corner, so a count is weighed in the cycle after
+    // it arrives and each decision on it comes a cycle later.
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            weighed <= 1'b0;
+            distance <= '0;
+            below <= 1'b0;
+            above <= 1'b0;
+        end else begin
+            weighed <= measured;
+            distance <= error < 0 ? 23'(-error) : 23'(error);
+            below <= error < 0;
+            above <= error > 0;
+        end
 
     task automatic begin_measure(input logic [3:0] next_band, input logic [1:0] level,
                                  input logic [9:0] settle);
@@ -152,7 +166,7 @@ module sequencer (
 
                 // step 2, binary search from band 8 at vmid
                 SEARCH:
-                    if (measured) begin
+                    if (weighed) begin
                         last_band <= band;
                         last_distance <= distance;
                         last_below <= below;
@@ -171,7 +185,7 @@ module sequencer (
 
                 // the neighbour the search did not measure, nearer kept
                 NEIGHBOUR:
-                    if (measured) begin
+                    if (weighed) begin
                         chosen <= distance < last_distance ? band : last_band;
                         state <= RANGE_LOW;
                         range_fail <= 1'b0;
@@ -180,14 +194,14 @@ module sequencer (
 
                 // step 3, the ends of the reach: band 0 at vlo, band 15 at vhi
                 RANGE_LOW:
-                    if (measured) begin
+                    if (weighed) begin
                         range_fail <= above;
                         state <= RANGE_HIGH;
                         begin_measure(4'd15, LEVEL_HIGH, SETTLE_LEVEL);
                     end
 
                 RANGE_HIGH:
-                    if (measured) begin
+                    if (weighed) begin
                         if (range_fail || below) begin
                             state <= FAILED;
                             begin_measure(chosen, LEVEL_MID, SETTLE_LEVEL);

@@ -2,14 +2,14 @@
 * (mash_150), compiled by make rtl. libvvp runs one simulation a process, so
 * a deck may hold only one of them.
 
-* The d_cosim delay of 400 ps is an sg13g2_inv_1 on the clock (about 50 ps)
-* and the sg13g2_dfrbp_1 clock to Q (0.34 to 0.35 ns at 0.1 ns slew and 5 fF)
-* from the kit's slow Liberty file (1.08 V, 125 C). The sg13g2_buf_1 on each
-* bit adds about 0.1 ns at the slow corner, for about 0.5 ns in all.
+* The routed logic's word settles 1.06 to 1.22 ns after the falling edge at
+* ref_in at the flow's slow corner and 0.45 to 0.52 ns at its fast corner. Every
+* corner takes the latest, 1.22 ns, as the d_cosim delay of 1.12 ns and the
+* sg13g2_buf_1 on each bit (about 0.1 ns).
 .model mash_ref_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model mash_word_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
-.model mash_model_700 d_cosim simulation="ivlng" delay=400p sim_args=["$ROOT/build/cosim/mash_700.vvp"]
-.model mash_model_150 d_cosim simulation="ivlng" delay=400p sim_args=["$ROOT/build/cosim/mash_150.vvp"]
+.model mash_model_700 d_cosim simulation="ivlng" delay=1.12n sim_args=["$ROOT/build/cosim/mash_700.vvp"]
+.model mash_model_150 d_cosim simulation="ivlng" delay=1.12n sim_args=["$ROOT/build/cosim/mash_150.vvp"]
 
 * bit order of the model vectors is [ref rst_n] and [p3 p2 p1 p0]
 .subckt mash vdd vss ref rst_n p0 p1 p2 p3

@@ -17,8 +17,8 @@ VDD = 1.2
 CYCLES = 100
 
 # model delay plus half the bridge ramp plus one sg13g2_buf_1 at tt
-DELAY_LOW = 0.40e-9
-DELAY_HIGH = 0.55e-9
+DELAY_LOW = 1.12e-9
+DELAY_HIGH = 1.30e-9
 
 CLOSING = re.compile(r"^mash: (\d+) passed, (\d+) failed$", re.M)
 

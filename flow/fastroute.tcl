@@ -1,0 +1,4 @@
+# Global routing holds back 30% of each layer, which leaves the detailed
+# router room to clear its violations quickly.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -27,6 +27,33 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 | model | model/, benches/model.py | phase-domain loop fitted to block runs at the corner: bandwidth, margin, jitter by source, fractional spurs, phase-step response |
 | measurement | measure/ | edges, frequency, phase pairing, lock judgement, tones |
 
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| ref_in | in | 150 MHz CMOS reference |
+| clk_out, clk_outb | out | corrected clock and its complement, 3.95 to 4.15 GHz, to the serializer's clock input |
+| rst_n | in | asynchronous reset, active low, released synchronously to each clock |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write port, sampled on the rising edge of ref_in |
+| reg_rdata[15:0] | out | register read data |
+| lock | out | loop locked and output duty trimmed |
+| cal_fail | out | target outside the oscillator's reach, or no lock after three restarts |
+| vdd, vss | supply | 1.2 V ± 5% |
+
+The registers, the start-up sequence and the electrical figures are in the datasheet (doc/datasheet.md).
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.14 | 1.2 | 1.26 | V |
+| junction temperature | -40 | 27 | 125 | °C |
+| reference frequency | | 150 | | MHz |
+| divide ratio | 26.33 | | 27.67 | |
+| output frequency | 3.95 | | 4.15 | GHz |
+
+Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss devices, worst-case passives, 1.14 V, 125 °C) and fast (ff devices, best-case passives, 1.26 V, -40 °C).
+
 ## Results
 
 Every figure below comes from one run: the fresh-clone `.ci/run` of commit ebb0d5e, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv); the run of commit c6173af gave the same figures. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model and loop rows. The model is fitted to those block runs at each corner. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). Rows still open stand in `signoff/pending` with their reasons.
@@ -130,6 +157,8 @@ make check
 `.ci/run` installs what the tests need and runs `make check`, then prints its wall time and CPU time. The records and the CPU budget are in doc/notes/ci.md.
 
 `make layout` draws the PFD and pump cell into build/gds/pfd_cp.gds, and `make layout-plot` redraws its plot. `signoff run signoff/pfd_cp.toml` checks it alone (DRC, LVS, extraction, its mismatch bench and its layout fault), and `signoff sim signoff/pfd_cp.toml pfd` prints its PFD's skews, delay and reset pulse.
+
+`make flow` runs the kit's stock OpenROAD flow on the logic into build/flow, as part of `make`, and `make flow-bench` times the routed design at the flow's slow and fast corners (bench `flow`). `make logic-bench-routed` runs the logic testbench on the routed netlist and `make flow-power` estimates the logic's power at the typical view; neither is part of CI (doc/notes/flow.md).
 
 `make loop-full` runs the whole loop on transistors at tt for 2.7 µs, about 4.5 to 5 hours on one thread, and is not part of CI. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs. `scripts/compare_runs.py` compares that record with a settling run's record and the model's parameters at tt.
 

@@ -33,7 +33,7 @@ CPU minutes of one `signoff sim` of each bench at tt, one thread each, on a mach
 | mismatch (20 samples at tt) | 1.4 | 3 | profile of commit 417f7bb |
 | divider_cold (slow, -40 °C) | 11.8 | 1 | divider notes |
 
-These add up to about 295 CPU minutes before the faults, pytest and the build. In the CI run of fd90a4a, with up to twelve processes on eight cores, the loop bench's settling, check and probe runs logged 163 minutes of analysis time over the three corners, against 202 minutes in the run of a26510f; the settling runs alone 108 minutes against 145. The loop bench alone, at about 150 minutes over three corners, is three quarters of the budget.
+These add up to about 295 CPU minutes before the faults, pytest and the build. Of the build, the stock OpenROAD flow on the logic (`make flow`, two threads) takes 5.9 to 7.7 CPU minutes, the second on a loaded machine, and the flow bench 5 s (flow notes). In the CI run of fd90a4a, with up to twelve processes on eight cores, the loop bench's settling, check and probe runs logged 163 minutes of analysis time over the three corners, against 202 minutes in the run of a26510f; the settling runs alone 108 minutes against 145. The loop bench alone, at about 150 minutes over three corners, is three quarters of the budget.
 
 ## Attempts on the budget
 

@@ -8,7 +8,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 |---|---|
 | achillea_logic.sv | top, crossings, output gating |
 | reset_sync.sv | reset release, one for each clock |
-| sync_bits.sv | two-flop synchroniser, on the rising or the falling edge |
+| sync_bits.sv | two-flop synchroniser, on the rising edge or from the falling edge to the rising edge |
 | gray_counter.sv | free-running 12-bit Gray counter (fdiv) |
 | ref_watchdog.sv | missing-reference watchdog (fdiv) |
 | fdiv_meter.sv | Gray decode and fdiv counts over 64 or 1024 reference cycles |
@@ -68,7 +68,7 @@ Other addresses read 0, and writes to addresses 3 to 15 never restart calibratio
 | LOCKED | 8 | chosen | open | on | loss of lock or a restart |
 | FAILED | 9 | chosen | vmid | off, held | a register write or a reset |
 
-Each count takes 1024 reference cycles with the modulator held at 27. One count is 4 MHz of oscillator frequency, and the measured ratio is compared with the divide word as 864 × count against the word in units of 2^-15. A count follows 16 cycles of settling after a band change and 1024 cycles (6.8 µs) after a change of filter level, because the preset needs up to 3.2 µs to settle at the crossings (filter notes).
+Each count takes 1024 reference cycles with the modulator held at 27. One count is 4 MHz of oscillator frequency, and the measured ratio is compared with the divide word as 864 × count against the word in units of 2^-15. The difference and its magnitude are registered, and the sequencer acts on them one cycle after the meter delivers the count, because the product and the comparisons after it do not fit one cycle at the slow corner. A count follows 16 cycles of settling after a band change and 1024 cycles (6.8 µs) after a change of filter level, because the preset needs up to 3.2 µs to settle at the crossings (filter notes).
 
 The search is binary from band 8 down to bit 0, each trial keeping its bit when the oscillator is below the target. The last trial is an odd band. If it was below the target, the band above it is counted (band 15 counts itself again), otherwise the band below it. The nearer of the two is kept.
 
@@ -98,7 +98,7 @@ The trim counter starts at code 32 and runs a binary search from bit 5 to bit 0,
 
 The ref domain holds everything except two blocks in the fdiv domain: the Gray counter and the watchdog. Each domain has its own reset synchroniser, asserted asynchronously by rst_n and released by two flops on its own clock.
 
-The Gray counter is clocked by fdiv and leaves a register. The ref domain samples it through two flops on the reference falling edge and decodes it on the rising edge, half a cycle later. In lock the count changes 0.9 to 1.8 ns after the reference rising edge, so a rising-edge sample would sit within about 1 ns of the change, and a ref clock tree that much later than fdiv's would read windows of 63 or 65 in lock. The falling edge comes 3.33 ns after the rising edge, about 1.5 ns clear of the change. fdiv runs at most 1.33 times faster than ref, so two Gray bits at most can change between samples, and only one of them can be near the sampling edge. The sampled value is therefore one of two consecutive counts, and the flow must keep the skew of the 12 bits within one fdiv period (5.0 ns). Both ends of a window see the same synchroniser delay, so counts are exact in lock. The maximum skew on the Gray bus and on the two clock trees is given to the OpenROAD flow when it is set up.
+The Gray counter is clocked by fdiv and leaves a register. The ref domain samples it on the reference falling edge, and a second flop takes the sample on the next rising edge, so the decode and the count after it have the whole cycle. In lock the count changes 0.9 to 1.8 ns after the reference rising edge, so a rising-edge sample would sit within about 1 ns of the change, and a ref clock tree that much later than fdiv's would read windows of 63 or 65 in lock. The falling edge comes 3.33 ns after the rising edge, about 1.5 ns clear of the change. fdiv runs at most 1.33 times faster than ref, so two Gray bits at most can change between samples, and only one of them can be near the sampling edge. The sampled value is therefore one of two consecutive counts, and the flow must keep the skew of the 12 bits within one fdiv period (5.0 ns). Both ends of a window see the same synchroniser delay, so counts are exact in lock. The flow bounds every path between the two domains at 2.0 ns without clock latency, which keeps the skew of the Gray bits far inside one fdiv period (flow notes).
 
 The watchdog samples a ref-domain toggle through two flops on fdiv. The toggle is bit 1 of a two-bit counter, so it changes every second reference cycle. ref itself is never sampled, because in lock fdiv would see it at the same phase every cycle. A toggle that changed every cycle would be sampled at about its own rate, and a loop that slips would hide its changes (see Failures met). When the toggle has not moved for 8 fdiv cycles, ref_lost rises and removes pump_en, bleed_en and lock at once, since the ref domain is frozen while ref is missing. ref_lost is held until the ref domain answers through a two-flop handshake, so a reference that returns for a single edge still restarts the sequence. The cmp input is synchronised by two flops on ref. lead comes from a flop clocked by ref and is registered once.
 
@@ -139,9 +139,11 @@ Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case 
 
 `make logic-bench` compiles both benches, checks that `tests/rtl/vco_curves.svh` is what its generator gives, runs each case and the reset test, and prints `failures = N` (failed checks of every case plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. The whole bench took 2.9 minutes on one core in the sign-off run below, and up to 4.2 minutes in other runs.
 
+`make logic-bench-routed` runs the same cases and the reset test on the flow's routed netlist (`6_final.v`) with the kit's Verilog models, at zero delay. The testbench instantiates `achillea_logic` by name and reads internal signals (dut.loop_on, dut.trim_done and so on), so `scripts/routed_probes.py` renames the netlist's module to `achillea_logic_routed` and writes a wrapper `achillea_logic` with the same ports around it. The wrapper reads each probed register from its flip-flops (inverted for a register that resets to 1, see the flow notes), trim_done from the net that carries it into the sequencer, because synthesis made the trim counter's phase one-hot, and lock_decided from the state register as the sequencer defines it. A probe that the netlist lacks stops the script, so every check of the RTL run also runs on the netlist. The target is not part of CI, because it takes about 5 CPU minutes.
+
 ## Results
 
-From `signoff sim signoff/achillea.toml logic --out build/work/logic/signoff` and the case logs it leaves in build/rtl, on the RTL with the behavioural loop above (model, no transistors):
+From `make logic-bench` and the case logs it leaves in build/rtl, on the RTL with the changes of the flow notes and the behavioural loop above (model, no transistors):
 
 | figure | result |
 |---|---|
@@ -150,14 +152,14 @@ From `signoff sim signoff/achillea.toml logic --out build/work/logic/signoff` an
 
 | case | band chosen (nearest at vmid) | control at lock (V) | lock decided, lock port (µs from reset) | trim code, duty (%) |
 |---|---|---|---|---|
-| slow 26.33 | 9 (9) | 0.588 | 83.04, 84.77 | 21, 50.19 |
-| slow 27.67 | 14 (14) | 0.576 | 83.04, 84.77 | 48, 50.26 |
-| fast 26.33 | 1 (1) | 0.715 | 82.61, 84.34 | 10, 50.08 |
-| fast 27.67 | 8 (8) | 0.558 | 83.04, 84.77 | 59, 50.17 |
+| slow 26.33 | 9 (9) | 0.587 | 83.09, 84.81 | 21, 50.19 |
+| slow 27.67 | 14 (14) | 0.577 | 83.09, 84.81 | 48, 50.26 |
+| fast 26.33 | 1 (1) | 0.716 | 82.66, 84.39 | 10, 50.08 |
+| fast 27.67 | 8 (8) | 0.560 | 83.09, 84.81 | 59, 50.17 |
 
 A cold start takes 84 µs to the lock port: 75.6 µs of presets and counts, 6.8 µs of the 16 windows and 1.7 µs of trim. The behavioural loop settles within the first window after it closes, so the first 16 windows are all exact. The lock fell 70.8 ns after the last reference edge in the missing-reference case, and the railed loop lost lock by a lead event as it slipped its first cycle, because the modulator's word moves the divider edge across the reference edge while the pump is railed. Every locked run averaged N f_ref to within 2 kHz over 4096 cycles, where the check allows 0.5 MHz.
 
-In the lock_count case the swallowed edge and the phase jump each spoilt one window after 10 exact ones, and lock was decided 17.02 windows after each fault. In acquire_drift the search restarted 128.03 windows after the loop closed (control 0.987 V, at the rail) and the loop then locked in band 11 against band 9 before. In acquire_fail cal_fail rose 521.2 µs after reset, after four closings. The range cases gave:
+In the lock_count case the swallowed edge and the phase jump each spoilt one window after 10 exact ones, and lock was decided 17.02 windows after each fault. In acquire_drift the search restarted 128.03 windows after the loop closed (control 0.987 V, at the rail) and the loop then locked in band 11 against band 9 before. In acquire_fail cal_fail rose 521.4 µs after reset, after four closings. The range cases gave:
 
 | corner, end | reach (GHz) | two counts beyond | two counts inside: band, control at lock (V) |
 |---|---|---|---|
@@ -166,7 +168,7 @@ In the lock_count case the swallowed edge and the phase jump each spoilt one win
 | fast, low | 3.8818 | cal_fail | 0, 0.409 |
 | fast, high | 4.4554 | cal_fail | 15, 0.794 |
 
-`make logic-synth` (yosys 0.69, read_slang, generic synth, part of `make`): 300 flip-flops and 1913 generic cells, of which the modulator takes 75 flip-flops; check -assert finds no problem. The acquisition time-out, its restart count and the watchdog's two-bit toggle added 11 flip-flops and 97 cells to the 289 and 1816 before. The crossing check finds 16 crossings and no violation:
+`make logic-synth` (yosys 0.69, read_slang, generic synth, part of `make`): 345 flip-flops and 1926 generic cells, of which the modulator takes 75 flip-flops; check -assert finds no problem. The acquisition time-out, its restart count and the watchdog's two-bit toggle added 11 flip-flops and 97 cells to the 289 and 1816 before, and the timing fixes of the flow notes 45 flip-flops to the 300 after them. The crossing check finds 16 crossings and no violation:
 
 | from, to | first flop (edge) | second flop |
 |---|---|---|
@@ -178,13 +180,35 @@ In the lock_count case the swallowed edge and the phase jump each spoilt one win
 
 `tests/cases/logic_sync_one_flop.patch` cuts the Gray synchroniser to one flop. On a copy with it, `make logic-synth` fails with 12 violations, one for each bit of gray_crossing.q, which now feeds the decoder's gates (pytest `test_crossing_check_fails_on_a_one_flop_synchroniser`; the unpatched copy passes with 16 crossings).
 
+### Routed netlist
+
+From `make logic-bench-routed` on the routed netlist of the flow run in the flow notes (kit cell models, zero delay):
+
+| case | passed, failed | case | passed, failed |
+|---|---|---|---|
+| cold_slow_low | 15, 0 | registers | 15, 0 |
+| cold_slow_high | 15, 0 | lock_count | 23, 0 |
+| cold_fast_low | 15, 0 | word_writes | 31, 0 |
+| cold_fast_high | 15, 0 | acquire_drift | 18, 0 |
+| word_change | 23, 0 | acquire_fail | 14, 0 |
+| relock | 27, 0 | watchdog_railed | 9, 0 |
+| missing_ref | 24, 0 | range_slow_low | 10, 0 |
+| cal_fail_high | 13, 0 | range_slow_high | 10, 0 |
+| cal_fail_low | 13, 0 | range_fast_low | 10, 0 |
+| railed | 21, 0 | range_fast_high | 10, 0 |
+| override | 16, 0 | | |
+| trim_low_end | 9, 0 | | |
+| trim_high_end | 9, 0 | | |
+
+That is 365 checks passed and none failed, with failures = 0 and unknown_outputs = 0 (the reset test included). Two runs on a shared machine took 300 and 340 s of CPU (5 min 21 s and 5 min 41 s of wall time). The cold starts chose the same bands and trim codes as the RTL run. In slow 26.33 the lock was decided one window earlier than on the RTL (82.66 against 83.09 µs, control 0.588 V), and the other three cold starts matched the RTL's times. The cause of that window was not traced.
+
 ## Fault
 
 `tests/faults/logic_lock_window_loose.patch` makes the lock detector take windows of 63 to 65 counts as exact. signoff applies it to a copy and reruns the `logic_bench` row. Checked with a configuration holding only the logic bench and this fault (`signoff run ... --only faults`), before the cases below were added: caught by spec:logic_bench, 2 (at most 0), from the relock case (the swallowed divider edge leaves lock high, and the slip monitor sees lock still high 72 cycles after the slip). The patch still applies unchanged, and `make logic-bench` on a copy with it now gives 8 failures: the same two in relock, the lock_count swallowed edge decided too early, and the check that lock is decided only after 16 exact windows in a row in cold_slow_low, railed, lock_count, word_writes and range_slow_high, whose acquisitions saw windows of 63 or 65 while the loop settled.
 
 ## Slips
 
-Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the logic and its bench (`build/work/logic/slip_NAME`), where the whole `make logic-bench` was run once on the final RTL. No case that was in the bench before these was among the failing ones.
+Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the logic and its bench (`build/work/logic/slip_NAME`), where the whole `make logic-bench` was run once on the final RTL. No case that was in the bench before these was among the failing ones. After the timing fixes of the flow notes, each slip was run again in `build/work/logic/logic_slip_NAME` and failed the same cases with the same counts.
 
 | slip | patch | failing cases (failed checks) |
 |---|---|---|
@@ -202,12 +226,13 @@ Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the l
 - An abrupt 56 MHz step of the oscillator in the railed case broke lock by a window of 62 before the loop ever reached the rail, so the case did not test a railed loop. Fix: the drift is a ramp over 20 µs, which the loop tracks until the rail.
 - A phase monitor that required every divider edge within 0.2 to 3 ns of its reference edge while lock is high failed on a loop drifting slowly out of lock, because a count detector can only see a whole slipped cycle. Fix: the monitor requires lock to fall within 72 cycles of a cycle slip.
 - The missing-reference watchdog flagged a running reference while the loop slipped. In the first run of the no-time-out slip, the acquire_drift case restarted the sequence by ref_lost 115 µs after the loop closed, railed 40 MHz short. With the old watchdog, the watchdog_railed case raised ref_lost 3 and 4 times in 300 µs when run 20 and 30 MHz short (debug runs with the shortfall as a plusarg). Cause: the watchdog's toggle changed every reference cycle and fdiv, at about the same rate, sampled it. When a slip brings the divider edge to the reference edge, the modulator moves it to either side from one cycle to the next, and each crossing hides one change, so 8 fdiv cycles without a change occur with the reference running. A false ref_lost also clears the count of acquisition time-outs, so a loop that can never lock could restart for ever without cal_fail. Fix: the toggle changes every second reference cycle, and the longest run of unchanged samples in the same case fell from 8 to 2 fdiv cycles (the limit is 8). The watchdog_railed case and the whole-run watchdog check cover it.
+- Three paths missed setup at the slow corner in the first flow runs: the word into the modulator's falling-edge accumulators, the Gray decode after a synchroniser that ended on the falling edge, and the band choice after the count's product. Causes and fixes are in the flow notes.
 - The first band curves used the band-8 gain scaled by the cube of the frequency for every band. For band 15 at the slow corner this gave a slope at 0.6 V of 176 MHz/V against a mean of 123 MHz/V, and the cubic fell near 0.9 V. Fix: every band takes band 8's ratio of peak to mean slope, and the generator refuses a curve that does not rise at 0.3 and 0.9 V.
 
 ## Not run
 
-- The kit's OpenROAD flow, so there are no timing figures, no clock-to-output delay for p[3:0], no maximum skew set on the Gray bus or the two clock trees and no check of it.
 - The crossing check on the flow's mapped netlist. It runs on the generic netlist that Yosys writes.
+- The routed netlist with delays. `make logic-bench-routed` runs it at zero delay.
 - The logic with transistors or in co-simulation in a loop deck. The modulator alone runs there (modulator notes).
 - Oscillator curves at tt and at the crossings. The bench holds the slow and fast curves only.
 - A duty detector with offset or hysteresis, and a comparator that chatters near 50%.

@@ -28,7 +28,7 @@ The dither moves the divider phase by b[n] - b[n-14], at most one 2^-15 of a VCO
 
 `spice/mash.spice` holds `mash` (27 + 700/2^15) and `mash_150` (27 + 150/2^15), with ports vdd vss ref rst_n p0 p1 p2 p3. An adc_bridge at vdd/2 feeds d_cosim, which runs the Icarus model compiled by `make rtl` into `build/cosim/mash_700.vvp` and `build/cosim/mash_150.vvp`. The d_cosim vectors are [ref rst_n] and [p3 p2 p1 p0]. A dac_bridge with 50 ps ramps drives one sg13g2_buf_1 for each bit. The model path is given as `$ROOT/build/cosim/...`. signoff replaces `$ROOT` in decks and links the file into the run folder, while a script that writes its own deck must do both itself, because ngspice lowers the case of `sim_args`.
 
-The d_cosim delay is 400 ps. It stands for an sg13g2_inv_1 on the clock (about 50 ps) and the sg13g2_dfrbp_1 clock to Q from the kit's slow Liberty file (1.08 V, 125 °C), which is 0.34 to 0.35 ns at 0.1 ns input slew and 5 fF. The buffer adds its own delay, so the word settles about 0.5 ns after the reference falling edge. This must be replaced by the clock-to-output delay that the flow reports once the logic is placed.
+The d_cosim delay is the clock-to-output delay of the routed logic (flow notes). The word settles 1.06 to 1.22 ns after the falling edge at ref_in at the flow's slow corner and 0.45 to 0.52 ns at its fast corner, clock tree included. Every loop deck takes the latest, 1.22 ns, as a d_cosim delay of 1.12 ns and the sg13g2_buf_1 on each bit (about 0.1 ns at tt). In the routed logic the word then changes at least 2 ns from every divider edge, which lies 0.8 to 1.8 ns after a reference rising edge in lock. Before the flow the delay was 400 ps, from the kit's slow Liberty clock-to-output figure, and the co-simulation test in tests/test_rtl.py now holds each word change 1.12 to 1.30 ns after its falling edge.
 
 libvvp holds one simulation per process, so a deck may contain only one Icarus d_cosim instance. Any other logic in a loop deck must be compiled into the same model.
 

@@ -1,0 +1,96 @@
+# achillea-clock datasheet
+
+achillea-clock is a fractional-N clock synthesizer IP on IHP SG13G2 (sg13_lv devices). From a 150 MHz CMOS reference it makes a 3.95 to 4.15 GHz half-rate clock for the serializer of an 8 Gb/s-class transmitter, which uses both edges of the clock. A duty-cycle corrector trims the output to 50 ± 1% after lock.
+
+The loop is a type-II charge-pump loop with a third-order passive filter and an LC oscillator with a 4-bit capacitor bank. It is linearised by a constant offset current: a bleed of 0.2 I_cp into the pump output makes the divider edge lag the reference by about 1.33 ns, which is more than the modulator's whole phase-error span of about four oscillator periods. The pump therefore works on its up branch alone, and its up/down mismatch does not fold the modulator's quantisation error into the band. The static phase offset that this leaves is reported below.
+
+```
+ref_in ──► PFD ──up/dn──► pump + bleed ──► filter ──vctrl──► LC VCO ──► CML buffer ──► CML-to-CMOS ──► DCC ──► clk_out, clk_outb
+            ▲   └─ lead ─► logic                              ▲  │                                   ▲  │
+            │                                      band[3:0] ─┘  ▼                           trim[5:0]  └─► duty detector ─► cmp
+            └──── fdiv ◄── MMD 16..31 ◄── CML buffer
+                             ▲ p[3:0]
+                   retiming flops ◄── MASH 1-1-1 (logic)
+```
+
+| block | contents |
+|---|---|
+| oscillator | NMOS cross-coupled pair, MOS varactors, 4-bit cap_cmim bank, coil of about 1 nH (Q = 10) outside the IP's drawn cells |
+| divider | N = 16 + p, one CML 2/3 cell and three TSPC 2/3 cells, 23 to 31 in use |
+| modulator | MASH 1-1-1, 15-bit accumulators with shaped LSB dither, on the reference falling edge, registered word |
+| PFD and pump | tristate PFD of kit flip-flops with a reset delay, cascoded pump with replica feedback (I_cp = 100 µA), bleed sink (20 µA); the one drawn cell |
+| filter | R1 C1 C2 and R3 C3 in rppd and cap_cmim, with a calibration switch to 0.3, 0.6 or 0.9 V |
+| output path | CML buffer, CML-to-CMOS buffer, duty-cycle corrector with a 6-bit trim, transistor duty detector |
+| logic | start-up sequencer, band search, range check, lock detection, reference watchdog, register block, trim counter |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| ref_in | in | 150 MHz CMOS reference |
+| clk_out, clk_outb | out | corrected clock and its complement, 3.95 to 4.15 GHz, to the serializer's clock input |
+| rst_n | in | asynchronous reset, active low, released synchronously to each clock |
+| reg_addr[3:0] | in | register address |
+| reg_wdata[15:0] | in | register write data |
+| reg_we | in | register write enable, sampled on the rising edge of ref_in |
+| reg_rdata[15:0] | out | register read data, combinational from reg_addr |
+| lock | out | loop locked and output duty trimmed |
+| cal_fail | out | target outside the oscillator's reach, or no lock after three restarts |
+| vdd, vss | supply | 1.2 V ± 5% |
+
+## Registers
+
+The register port is in the reference clock domain. A write to the integer part, the fraction or the band override restarts calibration from the band search, and lock falls within three reference cycles.
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | integer part | [4:0] | 27 | read and write |
+| 1 | fraction | [14:0] | 700 | read and write |
+| 2 | band override | [3:0] band, [4] enable | 8, 0 | read and write |
+| 3 | control | [0] pump allowed, [1] bleed allowed | 1, 1 | read and write |
+| 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band, [13:12] restarts | | read only |
+| 5 | trim | [5:0] duty trim code | 32 | read only |
+| 6 | count | [11:0] fdiv count of the last window | | read only |
+
+The output frequency is f_ref (integer + fraction / 2^15). The integer part must be 26 or 27 and the word must lie between 26.33 and 27.67, so that the modulator's swing of -3 to +4 keeps the divider within 23 to 31. The band override enters the sequence at the lock step with the given band, for bring-up.
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.14 | 1.2 | 1.26 | V |
+| junction temperature | -40 | 27 | 125 | °C |
+| reference frequency | | 150 | | MHz |
+| divide ratio | 26.33 | | 27.67 | |
+| output frequency | 3.95 | | 4.15 | GHz |
+
+The corners of every figure below are tt at 1.2 V and 27 °C, slow (ss devices, worst-case passives, 1.14 V, 125 °C) and fast (ff devices, best-case passives, 1.26 V, -40 °C).
+
+## Start-up and calibration
+
+After reset the pump and bleed are off, the filter is switched to 0.6 V, the bank is at band 8 and the modulator is held. The logic then runs these steps, each in the reference domain:
+
+1. Band search. With the divider at 27, the logic counts fdiv over 1024 reference cycles for each trial band (4 MHz of oscillator frequency a count), a 4-bit binary search followed by a count of the neighbour that the search did not measure. The nearer of the two is kept.
+2. Range check. The lowest band is counted with the filter at 0.3 V and the highest at 0.9 V. A target outside both raises cal_fail, and the sequence holds with the pump off.
+3. Lock. The filter switch opens, pump and bleed turn on and the modulator starts. Lock is decided after 16 windows of 64 reference cycles in a row, each with exactly 64 fdiv counts and no lead event. After 128 windows without a decision the sequence restarts, and three restarts raise cal_fail.
+4. Duty trim. The trim counter runs a binary search from code 32 on the duty detector's output and then single steps until the first reversal, waiting 32 reference cycles after each step. The code then holds, or stays at 0 or 63. The lock pin rises only after the trim holds.
+
+In the logic's bench around the behavioural loop, lock is asserted about 85 µs after reset at both ends of the divide range, at the slow and fast oscillator curves (doc/notes/logic.md). Loss of lock (a window other than 64 or a lead event), a register write that restarts calibration, or a missing reference clears lock and restarts from step 1. The watchdog, clocked by fdiv, turns the pump and bleed off after 8 fdiv cycles without a reference edge.
+
+## Electrical characteristics
+
+RESULTS_TABLE
+
+## Plots
+
+![tuning curves at tt](plots/tuning_tt.png)
+
+![lock transient at tt](plots/lock_tt.png)
+
+![phase noise by source at tt](plots/noise_tt.png)
+
+![drawn PFD and pump](plots/layout_pfd_cp.png)
+
+## Open rows
+
+OPEN_ROWS

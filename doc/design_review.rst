@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a failing case they showed, its severity, the fix now in the design, and the test or run that covers it. Rows marked *not yet built* name work that later releases of the IP carry; their items stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a failing case they showed, its severity, the fix now in the design, and the test or run that covers it.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - Every counter ran on the reference clock, which sees only the beat of fdiv against ref, so band search and lock detection could not work.
      - fatal
      - Gray-coded counter clocked by fdiv, read through a synchroniser, and fdiv timed as a second clock.
-     - logic bench (band search and lock around the model at slow and fast); the flow is not yet built
+     - logic bench (band search and lock around the model at slow and fast); flow bench (fdiv timed as a 5.0 ns clock asynchronous to ref, flow_setup and flow_hold rows)
    * - R3
      - A 256-cycle count resolved 15.8 MHz and could leave the lock voltage outside the pump range. Band 0 was never counted, and cal_fail was ambiguous between corners.
      - serious
@@ -44,7 +44,7 @@ First review
      - The chained 15-bit MASH settled after the next divider edge, so the retiming flops could load a mix of two words.
      - serious
      - MASH on the reference falling edge with a registered word, retimed by flops clocked by fdiv.
-     - MASH self-checking test and the loop bench, which runs the modulator through d_cosim with the stated clock-to-output delay; the flow constraint is not yet built
+     - MASH self-checking test; flow bench, whose SDC holds p[3:0] to 2.5 ns after the falling edge (1.06 to 1.22 ns at slow, 0.45 to 0.52 ns at fast on the routed logic); the loop decks run the modulator through d_cosim with the slow corner's 1.22 ns
    * - R7
      - The loop run started from an undefined divider, PFD and oscillator state, so the applied phase step was unknown.
      - serious
@@ -64,7 +64,7 @@ First review
      - The duty-cycle trim hunted by several codes because of its synchroniser and detector delay.
      - serious
      - Wait 32 reference cycles after each step and hold after the first reversal.
-     - logic bench (trim case); the corrector is not yet built
+     - logic bench (trim cases, lock only after the trim holds); dcc bench, which runs the same search on the transistor corrector and detector (duty_low and duty_high with 20 samples, duty_low_corners and duty_high_corners)
    * - R11
      - The jitter budget left out MASH quantisation noise and pump conduction during the reset pulse.
      - minor
@@ -201,8 +201,8 @@ The model, the logic and the three corners were reviewed as they landed: the set
    * - G4
      - The Gray count was sampled on the reference rising edge, about 1 ns from where it changes, and a synchroniser cut to one flop passed every case.
      - serious
-     - The ref domain samples the count on the reference falling edge. A structural check over the netlist that Yosys writes fails the synthesis step unless every crossing flop takes its input straight from a flop of the other domain and drives only a second flop. The skew constraints come with the flow.
-     - synthesis step (16 crossings, none in violation); pytest with a one-flop copy (12 violations); the flow is not yet built
+     - The ref domain samples the count on the reference falling edge. A structural check over the netlist that Yosys writes fails the synthesis step unless every crossing flop takes its input straight from a flop of the other domain and drives only a second flop. The flow bounds the crossing paths.
+     - synthesis step (16 crossings, none in violation); pytest with a one-flop copy (12 violations); flow bench, whose SDC bounds every path between ref and fdiv to 2.0 ns without clock latency
    * - G5
      - The calibration-fail cases lay far outside the bands' reach, so a range check on the wrong levels passed.
      - minor

@@ -3,8 +3,8 @@
 achillea-clock is a fractional-N clock synthesizer IP on IHP SG13G2 (sg13_lv devices, 1.2 V ± 5%, -40 to 125 °C). It multiplies a 150 MHz reference by 26.33 to 27.67 to give a 3.95 to 4.15 GHz half-rate clock for the transmit side of an 8 Gb/s-class serial link. The loop is linearised by a constant offset current: a bleed of 0.2 I_cp into the pump output makes the divider edge lag the reference by about 1.33 ns, so the pump stays on its up branch and its up/down mismatch does not fold the modulator's quantisation error into the band.
 
 ```
-ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order filter ──vctrl──► LC VCO ──► CML buffer ──► CML-to-CMOS ──► clock out
-                 ▲   └─ lead flop                                             ▲  │
+ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order filter ──vctrl──► LC VCO ──► CML buffer ──► CML-to-CMOS ──► DCC ──► clock out
+                 ▲   └─ lead flop                                             ▲  │                     trim[5:0] ──┘  └──► duty detector
                  │                                               band[3:0] ───┘  ▼
                  └──── fdiv ◄── MMD 16..31 (CML 2/3 + 3 × TSPC 2/3) ◄── CML buffer
                                    ▲ p[3:0]
@@ -21,9 +21,11 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 | PFD | cells/pfd.sch | tristate, kit flip-flops, reset delay, lead flop |
 | pump | cells/cp.sch | cascoded, replica feedback, bleed sink with its own enable |
 | drawn PFD and pump | cells/pfd_cp.sch, layout/pfd_cp.py | the PFD and the pump as one cell, drawn from the kit's pcells and standard cells; every bench simulates its extracted netlist |
+| corrector | cells/dcc.sch, cells/duty_det.sch | current-starved edge-adjusting stage with a 6-bit trim, complementary outputs to the serializer, RC averages of both outputs and a comparator |
 | filter | cells/lpf.sch | R1 C1 C2 and R3 C3 in rppd and cap_cmim (13.6 kΩ, 38.4 pF, 1.0 pF, 9.0 kΩ, 0.25 pF), calibration switch to vlo, vmid and vhi |
 | modulator | rtl/mash.sv | MASH 1-1-1, 15-bit accumulators, shaped LSB dither, ref falling edge, registered output |
 | logic | rtl/achillea_logic.sv and the files it instantiates | start-up sequencer, band search by fdiv-domain counts, range check, exact-window lock decision, reference watchdog, registers, duty trim counter |
+| logic flow | flow/, mk/flow.mk | the logic through the kit's stock OpenROAD flow, timed at its slow and fast corners with a 5% derate |
 | model | model/, benches/model.py | phase-domain loop fitted to block runs at the corner: bandwidth, margin, jitter by source, fractional spurs, phase-step response |
 | measurement | measure/ | edges, frequency, phase pairing, lock judgement, tones |
 
@@ -172,7 +174,7 @@ It prints the -3 dB bandwidth, phase margin, jitter from 10 kHz to 75 MHz with e
 
 ## Tools
 
-The project needs ngspice 45 (with d_cosim), xschem, KLayout (with the kit's pcells through KLAYOUT_PATH), Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, SciPy, matplotlib and pytest (CI installs them in a venv from requirements.txt), the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine, which runs the kit's KLayout DRC deck, Magic and netgen for the drawn cell. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then every open item stands in `signoff/pending` with its reason, and the run ends `SIGNOFF OPEN`.
+The project needs ngspice 45 (with d_cosim), xschem, KLayout (with the kit's pcells through KLAYOUT_PATH), Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME, the kit's stock flow for the logic), GNU time, Python 3 with NumPy, SciPy, matplotlib and pytest (CI installs them in a venv from requirements.txt), the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine, which runs the kit's KLayout DRC deck, Magic and netgen for the drawn cell. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then every open item stands in `signoff/pending` with its reason, and the run ends `SIGNOFF OPEN`.
 
 ## Documents
 

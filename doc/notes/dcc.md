@@ -102,7 +102,50 @@ The crossings, each run once (`--corner fast --samples 0 --at vdd=1.14 --at temp
 | buffer_duty_pct | 54.35 | 42.49 |
 | buffer_swing_v | 0.420 | 0.490 |
 
-At ss, 1.14 V and -40 °C the buffer's duty is 42.5%, the search ends at code 63, and `out` stays at 34.7%. With the oscillator's 0.58 V swing at that crossing in place of 0.50 V, code 63 gives 43.2% (5 ns runs outside the bench). The case is listed in `signoff/pending`.
+At ss, 1.14 V and -40 °C the buffer's duty is 42.5%, the search ends at code 63, and `out` stays at 34.7%. With the oscillator's 0.58 V swing at that crossing in place of 0.50 V, code 63 gives 43.2% (5 ns runs outside the bench). The case is listed in `signoff/pending`. At ff, 1.26 V and 125 °C (`--corner fast --samples 0 --at temp=125`) the corrector holds 50.43% at code 21 from a buffer duty of 54.10%.
+
+### Slow, cold crossing
+
+The trim stage itself is not what changes with temperature. Driven from an ideal rail-to-rail pulse (58% high, 50 ps edges) with the bench's load, the stage and `x` give the same duty at ss, 1.14 V, -40 °C and at ss, 1.14 V, 125 °C (64.5% at code 32 at both). The input is what differs. At -40 °C the high pulse of the buffer's `outp` is 42.5% wide at half supply and peaks at 1.05 V, 90 mV below the supply, with the corrector's 12 µm of input gate on the buffer's 6/3 µm output stage. At that temperature an ss device with 0.6 V on its gate carries a third of its current at 125 °C, so the trim stage's pull-down, through the 4 µm NMOS switch, answers late to the rounded pulse. At code 32, `x` is 29.6% high from an input of 42.5% at -40 °C, and 45.6% from 48.8% at 125 °C. The balance code moves from 49 at 125 °C to beyond 63 at -40 °C (about 80 from the slope at `x`), while tt holds code 24 and its mismatch samples reach down to code 12.
+
+A lighter corrector input helps the buffer only a little. Halving the trim stage's switches raises the input's duty at -40 °C from 42.5 to 44.4%. The buffer is outside this block.
+
+The tries below were 5.3 ns transients of the bench circuit at fixed codes (the deck of `benches/dcc.sp` with static trim bits and no search, duty read at half supply over the last four periods, schematic netlists, outside CI), then the bench itself for the best one. A balance code is where `out` crosses 50%.
+
+| try | balance code (tt, ss 125 °C, ss -40 °C) | step near balance (tt, ss -40 °C) | result |
+|---|---|---|---|
+| design as drawn | 24, 49, beyond 63 | 0.21%, no balance | `out` 34.1% at code 63 at -40 °C |
+| 8/4 µm inverter ahead of the trim stage | about 59, 31, below 0 | | the error changes sign, `out` 80.9% at code 16 at -40 °C |
+| trim switches halved (4/2 µm) | about 14, 41, beyond 63 | | `x` 41.2% at code 63 at -40 °C |
+| PMOS always-on part 30 to 18 units | 21, 41, 61 | 0.27%, 2.5% | steps too coarse at -40 °C |
+| NMOS switch 6 µm | about 16, below 32, 62 | 0.45%, 0.83% | one code of margin at -40 °C |
+| NMOS switch 10 µm | about 4, not run, 51 | 0.78%, 0.74% | tt samples would reach code 0 |
+| NMOS switch 8 µm, NMOS always-on part 14 to 6 units | 15, not run, 57 | 0.79%, 1.1% | steps too coarse at tt |
+| NMOS switch 7 µm, NMOS always-on part 14 to 10 units | 10, 19, 59 | 1.0%, 1.1% | bench below |
+| NMOS switch 7 µm | about 10, not run, 59 | 0.68%, 1.0% | as the one above at tt |
+| both switches 4 µm | below 0, not run, below 32 | | `out` 69.6% at code 32 at tt |
+| both switches 6 µm | below 0, not run, about 36 | | `out` 59.4% at code 16 at tt |
+| both switches 6 µm, PMOS always-on part 60 units | about 1, not run, about 37 | 0.41%, | tt at the end of the range |
+| both switches 6 µm, `x` at 8/10 µm | about 30, not run, beyond 32 | | `out` 9.4% at code 32 at -40 °C |
+| both switches 6 µm, PMOS always-on part 60 units, `x` at 10/8.5 µm | about 8, not run, about 70 | 0.38%, 0.4% | the cold balance moves further than the tt one |
+| both switches 6 µm, PMOS always-on part 60 units, first split inverters at 10/2.5 µm | about 24, not run, beyond 48 | 0.2%, | `out` 32.8% and `outb` 63.2% at code 48 at -40 °C |
+
+Every change that brings the -40 °C balance below code 63 moves the tt balance towards code 0, where the NMOS bank is small and each code moves the duty further. The spread between the tt and the slow, cold balance stays between 42 and 49 codes in all the tries on the NMOS side.
+
+The ratio of the two switches sets how much of the input's error at -40 °C the stage adds. At code 32 the duty of `x` at tt lies 23.4% above that at -40 °C as drawn (8/4 µm), 26.7% with 4/2 µm, 13.0% with 6/6 µm and 7.6% with 4/4 µm, because a pull-down switch as wide as the pull-up answers the rounded top of the input sooner. The step per code falls with it, since the switches then take more of the stage's resistance than the banks (0.16% of `x` a code at tt with 4/4 µm), so the distance between the tt and the cold balance stays near 35 to 47 codes. A wider `x` NMOS, used to bring the tt balance back into the range, brings the error back as well (17% with 6/6 µm switches and `x` at 8/10 µm).
+
+The bench with the NMOS switch at 7 µm and 10 always-on units (`signoff sim signoff/achillea.toml dcc` with the options below, schematic netlists, folders build/signoff/vP_tt, vP_corners and vP_fasthot, and the default folder for the crossing):
+
+| run | duty_pct | trim_code | buffer_duty_pct |
+|---|---|---|---|
+| `--corner slow --samples 0 --at temp=-40` | 50.39 | 59 | 41.57 |
+| `--corner tt --samples 0` | 50.40 | 10 | 53.84 |
+| `--corner tt --samples 20` | 49.53 to 51.17, 4 samples above 51 | 6 to 14 | 50.96 to 56.47 |
+| `--corner slow --samples 0` | 50.80 | 19 | 48.88 |
+| `--corner fast --samples 0` | 50.46 | 10 | 53.36 |
+| `--corner fast --samples 0 --at temp=125` | 50.94 | 9 | 54.68 |
+
+It reaches 50% at the cold crossing but fails duty_high on the mismatch run and has less margin at every other corner, so the corrector was left as drawn. Closing the crossing needs a smaller spread of balance codes, which means a smaller duty error from the buffer at -40 °C, or a trim whose step stays near 0.4% over a wider range than six binary-weighted bits in a starved stage give.
 
 ## Failures met
 
@@ -116,3 +159,4 @@ At ss, 1.14 V and -40 °C the buffer's duty is 42.5%, the search ends at code 63
 - Cause: ngspice's `meas avg` read the difference of the averages of `out` and `outb` as 0.05, 6.1 and 5.2 mV over three windows of four periods on one run, where the running integral gives 1.9 to 2.2 mV. It shifted the held code by one or two. Fix: the running integral.
 - Cause: windows anchored on `out`'s crossings failed where `out` did not toggle (ss, -40 °C). Fix: fixed windows of four periods, duty read only where `out` toggles, and the crossing measures listed in the bench's `may_fail`.
 - Cause: the first bench took 16 s at tt, with two resets a code and a separate 1 ps run for the held duty. Fix: trim bits by `alter`, decided codes reused, and the held duty from its own search run, 13 s.
+- Cause: at ss, 1.14 V and -40 °C the buffer's narrow, rounded high pulse (42.5%, 1.05 V peak) is widened into a larger error by the trim stage, and the balance lies beyond code 63. No fix was kept. The tries and the best one's bench figures are under Slow, cold crossing.

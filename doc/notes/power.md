@@ -46,7 +46,7 @@ Figures at tt from `signoff sim signoff/achillea.toml power --corner tt` with `d
 
 The total is 20.3 mW against the limit of 90 mW. In the same runs lag_ns was 1.225 (1.230 with the schematic pfd_cp), vctrl_v 0.6855 (0.6865) and output_ghz 4.052. The drawn cell takes 0.05 mW more than its schematic, which has had no wire loads since the cell was drawn.
 
-The logic (sequencer, modulator, registers and trim counter) is not in the deck as transistors, so its power is not in the total.
+The logic (sequencer, modulator, registers and trim counter) is not in the deck as transistors, so its power is not in the total. The flow's vectorless estimate for the routed logic is 7.87 mW at the typical view (`make flow-power`, flow notes), with an input activity of 0.1 and fdiv at 200 MHz, which would bring the IP to about 28 mW.
 
 A whole run of the bench took 2.0 CPU minutes with the extracted cell and 1.5 with the schematic (user time of `signoff sim` on a machine shared with other runs). The operating point takes about half a minute of that.
 

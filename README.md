@@ -58,7 +58,7 @@ Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss device
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit ebb0d5e, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN (its spec/table.md and values.csv); the run of commit c6173af gave the same figures. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model and loop rows. The model is fitted to those block runs at each corner. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). Rows still open stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit cc33566, whose `signoff run signoff/achillea.toml` and `signoff run signoff/pfd_cp.toml` both ended SIGNOFF PASS (their spec/table.md and values.csv). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -81,26 +81,26 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit ebb0d
 | ref_spur | at most -42 | dBc | -56.96 | -58.02 | -54.74 | met on the extracted pfd_cp |
 | pump_mismatch | at most 5 | % | 1.635 (worst of 20) |  |  | met on the extracted pfd_cp |
 | pump_mismatch_corners | at most 5 | % | 0.1968 | 0.783 | 0.4239 | met on the extracted pfd_cp |
-| duty_low | at least 49 | % |  |  |  | not measured |
-| duty_high | at most 51 | % |  |  |  | not measured |
-| duty_low_corners | at least 49 | % |  |  |  | not measured |
-| duty_high_corners | at most 51 | % |  |  |  | not measured |
-| power | at most 90 | mW |  |  |  | not measured |
+| duty_low | at least 49 | % | 49.4 (worst of 20) |  |  | met on the schematic |
+| duty_high | at most 51 | % | 50.86 (worst of 20) |  |  | met on the schematic |
+| duty_low_corners | at least 49 | % | 49.98 | 50.31 | 50.24 | met on the schematic |
+| duty_high_corners | at most 51 | % | 49.98 | 50.31 | 50.24 | met on the schematic |
+| power | at most 90 | mW | 20.32 |  |  | met on the extracted pfd_cp |
 | lock_tt | at least 1 |  | 1 |  |  | met on the extracted pfd_cp |
 | lock | at least 1 |  | 1 | 1 | 1 | met on the extracted pfd_cp |
 | no_crossing | at most 0 |  | 0 | 0 | 0 | met on the extracted pfd_cp |
-| static_offset | no limit | ns | 1.389 | 1.531 | 1.34 | measured on the extracted pfd_cp (stretch) |
-| model_agreement | at most 20 | % | 8.7 | 12.14 | 6.34 | met on the extracted pfd_cp |
+| static_offset | no limit | ns | 1.391 | 1.53 | 1.342 | measured on the extracted pfd_cp (stretch) |
+| model_agreement | at most 20 | % | 8.41 | 12.46 | 5.93 | met on the extracted pfd_cp |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
-| flow_violations | at most 0 |  |  |  |  | not measured |
-| flow_setup | at least 0 | ns |  |  |  | not measured |
-| flow_hold | at least 0 | ns |  |  |  | not measured |
+| flow_violations | at most 0 |  | 0 |  |  | met on the routed logic |
+| flow_setup | at least 0 | ns | 0.5566 |  |  | met on the routed logic |
+| flow_hold | at least 0 | ns | 0.0672 |  |  | met on the routed logic |
 | band_hold_low | at least 0.3 | V | 0.3534 | 0.375 | 0.3914 | met on the schematic |
 | band_hold_high | at most 0.9 | V | 0.8347 | 0.7127 | 0.8776 | met on the schematic |
 | divider_cold | at most 0 |  |  | 0 |  | met on the schematic |
 
-The divider_cold row is a project row at ss, 1.14 V and -40 °C. band_hold_low and band_hold_high are project rows for a band chosen at one supply and temperature extreme and held at the other.
+The divider_cold row is a project row at ss, 1.14 V and -40 °C. band_hold_low and band_hold_high are project rows for a band chosen at one supply and temperature extreme and held at the other. In the same run, `signoff run signoff/pfd_cp.toml` found no DRC error and an LVS match on the drawn cell, and pump_mismatch_drawn was 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%).
 
 Reported figures from the same run, which gate nothing:
 
@@ -110,23 +110,21 @@ Reported figures from the same run, which gate nothing:
 | band that holds 4.0532 GHz, control voltage at lock (V) | 8, 0.686 | 11, 0.750 | 5, 0.527 | loop, oscillator fit |
 | pump current, slope at lock (µA) | 98.86 | 85.8 | 115.2 | model |
 | divider delay, drive edge to fdiv (ps) | 788 | 1067 | 599 | divider |
-| loop settled to 1 ps at (µs), settling run stopped at (µs) | 2.05, 2.6 | 2.63, 3.2 | 2.49, 3.0 | loop, settling run |
-| transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.790, +34.3 | 1.769, +19.7 | 1.806, +52.7 | loop, transistor check |
+| loop settled to 1 ps at (µs), settling run stopped at (µs) | 2.07, 2.6 | 2.48, 3.0 | 2.47, 3.0 | loop, settling run |
+| transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.790, +34.3 | 1.769, +19.7 | 1.811, +49.4 | loop, transistor check |
 | jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 68.3, 14.9, 4.9, 6.4, 4.1 | 66.8, 13.2, 6.8, 4.5, 7.1 | 67.6, 15.2, 3.6, 9.4, 2.6 | model |
+| corrector: buffer duty before trim (%), held code, outb duty (%) | 53.33, 24, 49.75 | 48.76, 49, 49.32 | 52.90, 25, 49.96 | dcc |
+| power: oscillator, divider, corrector, two CML buffers, CML-to-CMOS, PFD and pump, bias (mW) | 7.29, 4.37, 2.56, 3.50, 1.49, 0.58, 0.45 | | | power |
+| flow: setup and hold slack (ns) | | 0.557, 0.230 | 1.755, 0.067 | flow |
 
-The rows on the extracted cell replace figures from the schematics with their estimated wire loads (fresh-clone run of commit ff41a39, the previous README). Between the two runs the wire loads were removed, the drawn cell was extracted, the up sources went to eight fingers, the replica loop's compensation to 0.94 pF, and the model took the reset pulse's noise from the up-alone and down-alone states. The last column gives what separate runs showed; where it says not isolated, no run separated the causes.
+Between the run of ebb0d5e (the previous README) and this one, the loop decks changed only in the modulator's co-simulation delay, from 0.4 ns to the routed logic's 1.12 ns (mash notes), and in `dyngmin` in the transistor deck, which left its operating point equal at tt and fast (CI notes, entry 8). The two were not run apart. Every row that both runs judged gave the same figure outside the loop bench.
 
-| row | schematic, tt / slow / fast | extracted pfd_cp, tt / slow / fast | what moved it |
-|---|---|---|---|
-| ref_spur (dBc) | -56.68 / -57.77 / -54.44 | -56.96 / -58.02 / -54.74 | without the wire loads the schematic gave -56.5 at tt (pump notes); the drawn cell takes 0.4 dB off that |
-| pump_mismatch, worst of 20 at tt (%) | 1.728 | 1.635 | other random draws: the combined cell orders its devices differently in the netlist (pump notes) |
-| pump_mismatch_corners (%) | 0.228 / 0.348 / 0.504 | 0.197 / 0.783 / 0.424 | at slow, the drawn 20 µm fingers: 0.354% on the schematic with 16 fingers, 0.783% with the cell as drawn (layout notes, review row X3) |
-| static_offset (ns) | 1.382 / 1.492 / 1.356 | 1.389 / 1.531 / 1.340 | not isolated |
-| lock, settled at (µs) | 1.99 / 2.43 / 1.67 | 2.05 / 2.63 / 2.49 | at fast, 2.57 µs already on the schematic without wire loads (loop notes, Results); the rest not isolated |
-| phase_margin (deg) | 58.92 / 60.36 / 55.70 | 58.83 / 60.30 / 55.61 | not isolated |
-| jitter (ps rms) | 1.309 / 1.370 / 1.178 | 1.329 / 1.426 / 1.182 | the new reset-pulse noise gave 1.308 at tt on the schematic (model notes), so the rise at tt is the drawn cell's; slow not isolated |
-| offset_margin (ps) | 385.5 / 489.2 / 367.5 | 388.0 / 522.7 / 357.9 | follows the static offset |
-| model_agreement (%) | 8.30 / 10.77 / 5.20 | 8.70 / 12.14 / 6.34 | not isolated |
+| row | ebb0d5e, tt / slow / fast | cc33566, tt / slow / fast |
+|---|---|---|
+| static_offset (ns) | 1.389 / 1.531 / 1.340 | 1.391 / 1.530 / 1.342 |
+| lock, settled at (µs) | 2.05 / 2.63 / 2.49 | 2.07 / 2.48 / 2.47 |
+| model_agreement (%) | 8.70 / 12.14 / 6.34 | 8.41 / 12.46 / 5.93 |
+| transistor check, mean charge at fast (fC a cycle) | +52.7 | +49.4 |
 
 The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, about 4.5 hours on one thread, longer than a working session allows beside the rest of the work. It has not been run with the drawn cell. On the schematic cells before the layout, run B reached 2.0 µs with no slip, settling but not yet held, within 3.95% of the initial error of the model's step response and 6.57% of the settling run; run C, on the same cells (commit 0feecc0), ran to 2.7 µs and locked, settling to 1 ps at 2.066 µs with a static offset of 1.3790 ns and no slip or crossing; and run A, on the filter before that, ran to 2.7 µs and locked (loop notes, Whole transistor run). The whole run of this release stays open in `signoff/pending`.
 

@@ -75,11 +75,36 @@ After reset the pump and bleed are off, the filter is switched to 0.6 V, the ban
 3. Lock. The filter switch opens, pump and bleed turn on and the modulator starts. Lock is decided after 16 windows of 64 reference cycles in a row, each with exactly 64 fdiv counts and no lead event. After 128 windows without a decision the sequence restarts, and three restarts raise cal_fail.
 4. Duty trim. The trim counter runs a binary search from code 32 on the duty detector's output and then single steps until the first reversal, waiting 32 reference cycles after each step. The code then holds, or stays at 0 or 63. The lock pin rises only after the trim holds.
 
-In the logic's bench around the behavioural loop, lock is asserted about 85 µs after reset at both ends of the divide range, at the slow and fast oscillator curves (doc/notes/logic.md). Loss of lock (a window other than 64 or a lead event), a register write that restarts calibration, or a missing reference clears lock and restarts from step 1. The watchdog, clocked by fdiv, turns the pump and bleed off after 8 fdiv cycles without a reference edge.
+In the logic's bench around the behavioural loop, lock is asserted 84.4 to 84.8 µs after reset at both ends of the divide range, at the slow and fast oscillator curves (doc/notes/logic.md). Loss of lock (a window other than 64 or a lead event), a register write that restarts calibration, or a missing reference clears lock and restarts from step 1. The watchdog, clocked by fdiv, turns the pump and bleed off after 8 fdiv cycles without a reference edge.
 
 ## Electrical characteristics
 
-RESULTS_TABLE
+The figures come from the fresh-clone CI run of commit cc33566 (`signoff run signoff/achillea.toml`, SIGNOFF PASS), as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples at tt where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
+
+| parameter | limit | min | typical | max | unit | run |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 0 at 0.3 V | at most 3.95 | 3.613 | 3.755 | 3.885 | GHz | oscillator bench, schematic |
+| highest frequency, band 15 at 0.9 V | at least 4.15 | 4.235 | 4.346 | 4.453 | GHz | oscillator bench, schematic |
+| least overlap of adjacent bands | at least 20 | 26.64 | 29.99 | 30.61 | MHz | oscillator bench, schematic |
+| closed-loop -3 dB bandwidth | 1.2 to 2.0 | 1.32 | 1.427 | 1.427 | MHz | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| phase margin | at least 50 | 55.61 | 58.83 | 60.3 | ° | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| integrated jitter, 10 kHz to 75 MHz (estimate, reference noiseless) | at most 1.5 | 1.182 | 1.329 | 1.426 | ps rms | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| reference spur | at most -42 | -58.02 | -56.96 | -54.74 | dBc | pump bench, extracted pfd_cp, other blocks schematic |
+| largest fractional spur, 27 + 150/2^15 | at most -40 | -70.27 | -68.81 | -68.57 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| largest fractional spur, 27 + 700/2^15 | at most -40 | -68.24 | -67.41 | -66.99 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| static phase offset, divider edge after reference | reported | 1.342 | 1.391 | 1.53 | ns | loop bench, settling run, extracted pfd_cp, other blocks schematic |
+| offset less the modulator's phase-error span | at least 0 | 357.9 | 388 | 522.7 | ps | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| pump up/down mismatch, 0.3 to 0.9 V | at most 5 | 0.1968 | 0.1968 | 0.783 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
+| pump up/down mismatch, 20 mismatch samples at tt | at most 5 | 0.1043 | | 1.635 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
+| output duty cycle after trim | 49 to 51 | 49.98 | 49.98 | 50.31 | % | corrector bench, schematic |
+| output duty cycle after trim, 20 mismatch samples at tt | 49 to 51 | 49.4 | | 50.86 | % | corrector bench, schematic |
+| supply power in lock, logic aside | at most 90 | | 20.32 | | mW | power bench, extracted pfd_cp, other blocks schematic, tt only |
+| model against transistors, phase-step response | at most 20 | 5.93 | 8.41 | 12.46 | % | loop bench, extracted pfd_cp, other blocks schematic |
+| logic setup slack, flow's slow and fast corners, 5% derate | at least 0 | 0.557 | | 1.755 | ns | flow bench, routed logic with extracted parasitics |
+| logic hold slack, same corners | at least 0 | 0.067 | | 0.230 | ns | flow bench, routed logic with extracted parasitics |
+| time from reset release to lock, both ends of the divide range | | 84.4 | | 84.8 | µs | logic bench, RTL around the behavioural loop at the slow and fast oscillator curves |
+
+The power figure covers every analog block and the corrector, on transistors. The routed logic adds about 7.9 mW at the typical view by the flow's vectorless estimate (flow notes), so the IP draws about 28 mW in all. The largest shares are the oscillator (7.29 mW), the divider (4.37 mW), the two CML buffers (3.50 mW) and the corrector (2.56 mW).
 
 ## Plots
 
@@ -93,4 +118,11 @@ RESULTS_TABLE
 
 ## Open rows
 
-OPEN_ROWS
+Every row of the specification is met in the run above, except the stretch goal for jitter (at most 1.0 ps rms), which stands at 1.18 to 1.43 ps. These items are open in `signoff/pending`:
+
+| item | state |
+|---|---|
+| duty cycle at ss, 1.14 V, -40 °C | a crossing outside the three corners: the CML-to-CMOS buffer's duty is 42.5% there and the trim reaches only 34.7% at code 63. A stronger trim that held 50.4% there let 4 of 20 mismatch samples at tt exceed 51% (duty-cycle corrector notes). |
+| band held at ff with wcs passives | a band chosen at 1.14 V and -40 °C needs 0.930 V of control at the other extreme, above the 0.9 V of the pump's range (band-hold notes). |
+| whole transistor loop at tt | the 2.7 µs run of every block on transistors with the drawn cell takes about 4 hours on one thread and runs outside CI (loop notes). |
+| CI time | the CI run took more than the 200 CPU minutes of its budget (CI notes). |

@@ -15,6 +15,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | c6173af | 2351 | 198.0 | FAIL | 24 of 32, all misses pending, first run on the extracted pfd_cp; faults 2 of 4 (the two circuit faults patched the schematic alone, layout notes), and signoff/pfd_cp.toml was not reached |
 | 1e19da0 | 2160 | 177.5 | FAIL | spec open, every miss pending (its figures were not read before its folder was removed); faults 3 of 4: the bleed fault's layout build failed on a race in the kit's pcell library (layout notes), so its model runs did not run; signoff/pfd_cp.toml was not reached |
 | ebb0d5e | 2766 | 227.1 | OPEN (achillea), PASS (pfd_cp) | 24 of 32, all misses pending, figures as in the run of c6173af; faults 4 of 4 in 409 s; pfd_cp: DRC, LVS, pump_mismatch_drawn 0.197, 0.783 and 0.424% and its layout fault |
+| cc33566 | 3564 | 270.9 | PASS (achillea), PASS (pfd_cp) | 32 of 32, the first run with the flow, corrector and power benches; faults 4 of 4 in 266 s; it shared the machine with a whole transistor run (one thread) for its whole length and with the corrector's design runs (up to eight ngspice processes) for its first 30 minutes |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 
@@ -113,6 +114,10 @@ Tried and not kept:
 - `noopiter` alone in the oscillator bench would skip its failed direct solution (100 of 273 operating point iterations, 3% of the bench) but moves the operating point in the tenth digit. It was not run through the figures.
 
 The oscillator bench is unchanged. Every run is a frequency that a row or the tuning plot needs, at the 5 ps or 2.5 ps step it needs, and each ends with its last window (4 to 5 ns).
+
+## The flow, corrector and power benches
+
+The run of cc33566 adds the stock flow to the build (5.9 to 8.3 CPU minutes on its own, flow notes), the corrector bench (23 runs of 13 to 26 s) and the power bench (2 CPU minutes alone), and takes off the savings of entries 4 to 10 (about 16 minutes). It took 270.9 CPU minutes. Its loop bench logged 7684 s of ngspice analysis time, of which the settling runs took 1786, 1596 and 1586 s at tt, slow and fast and the check runs 763, 630 and 790 s, and the power bench logged 348 s against about 120 s when run alone. The machine carried a load of 9 to 16 for much of the run (a whole transistor run and the corrector's design runs beside it), which inflates every CPU figure on these 8 vCPUs, so the increase over the run of ebb0d5e was not broken down by bench. ci_cpu_budget stays open.
 
 ## The drawn cell
 

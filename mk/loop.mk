@@ -7,7 +7,7 @@ LOOP_FULL := build/loop_full
 loop: all rtl
 	signoff sim signoff/achillea.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py $(LOOP_DIR)/settle/settle.txt doc/plots/lock_tt.png \
-	  --title "settling run, tt, extracted pfd_cp, other blocks schematic (phase-domain oscillator and divider)"
+	  --title "settling run at tt, extracted pfd_cp, phase-domain VCO and divider"
 
 # Whole loop on transistors at tt, 2.7 us, for hours. signoff's time limit would stop it,
 # so signoff only writes the header and cells (the bench then exits 1 by design).

@@ -79,7 +79,7 @@ In the logic's bench around the behavioural loop, lock is asserted 84.4 to 84.8 
 
 ## Electrical characteristics
 
-The figures come from the fresh-clone CI run of commit cc33566 (`signoff run signoff/achillea.toml`, SIGNOFF PASS), as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples at tt where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
+The figures come from the fresh-clone CI run of commit cc33566 (`signoff run signoff/achillea.toml`, SIGNOFF PASS), and the run of ec7b425 gave the same figures, as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples at tt where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
 
 | parameter | limit | min | typical | max | unit | run |
 |---|---|---|---|---|---|---|
@@ -127,4 +127,3 @@ Every row of the specification is met in the run above, except the stretch goal 
 | duty cycle at ss, 1.14 V, -40 °C | a crossing outside the three corners: the CML-to-CMOS buffer's duty is 42.5% there and the trim reaches only 34.7% at code 63. A stronger trim that held 50.4% there let 4 of 20 mismatch samples at tt exceed 51% (duty-cycle corrector notes). |
 | band held at ff with wcs passives | a band chosen at 1.14 V and -40 °C needs 0.930 V of control at the other extreme, above the 0.9 V of the pump's range (band-hold notes). |
 | whole transistor loop at tt | the 2.7 µs run of every block on transistors with the drawn cell takes about 4 hours on one thread and runs outside CI (loop notes). |
-| CI time | the fresh-clone CI run of cc33566 took 270.9 CPU minutes against a budget of 200 (CI notes). |

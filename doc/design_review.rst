@@ -141,7 +141,7 @@ The first closed loop was reviewed as it stood: its netlists, benches, run recor
    * - L5
      - The whole transistor loop at tt had not run to its end, so the settling run's phase-domain oscillator and divider had not been compared with transistors over a whole settling.
      - serious
-     - The transistor deck runs about twice as fast (ngspice cuts trtol to 1 when a deck holds an XSPICE device, and the deck sets it back to 7), and the whole run rewrites its record every 0.25 µs so that a stopped run still shows how far it got. A whole run on the previous filter ran to its end and locked (row M3), and run C on the schematic cells with the present filter ran to 2.7 µs and locked (settled at 2.066 µs, offset 1.3790 ns). No whole run has been made with the drawn PFD and pump.
+     - The transistor deck runs about twice as fast (ngspice cuts trtol to 1 when a deck holds an XSPICE device, and the deck sets it back to 7), and the whole run rewrites its record every 0.25 µs so that a stopped run still shows how far it got. A whole run on the previous filter ran to its end and locked (row M3), and run C on the schematic cells with the present filter ran to 2.7 µs and locked (settled at 2.066 µs, offset 1.3790 ns). Run D with the drawn PFD and pump ran to 2.7 µs and locked (settled at 2.186 µs, offset 1.3856 ns, 4.39% from the model's step response).
      - ``make loop-full``, recorded in the loop notes
 
 Review of the model, logic and corners

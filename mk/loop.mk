@@ -17,4 +17,4 @@ loop-full: all rtl
 	SIGNOFF_DIR=$(LOOP_FULL) SIGNOFF_HEADER=$(LOOP_FULL)/header.spice SIGNOFF_NETLIST=$(LOOP_FULL)/cells.spice \
 	  SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 LOOP_RUN=full LOOP_WORKERS=1 \
 	  $(PYTHON) benches/loop.py > $(LOOP_FULL)/result.txt; status=$$?; cat $(LOOP_FULL)/result.txt; exit $$status
-	$(PYTHON) scripts/plot_lock.py $(LOOP_FULL)/whole/whole.txt doc/plots/lock_tt.png --title "whole transistor run, tt, extracted pfd_cp, other blocks schematic"
+	$(PYTHON) scripts/plot_lock.py $(LOOP_FULL)/whole/whole.txt doc/plots/lock_whole_tt.png --title "whole transistor run at tt, extracted pfd_cp"

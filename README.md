@@ -126,7 +126,7 @@ Between the run of ebb0d5e (the previous README) and this one, the loop decks ch
 | model_agreement (%) | 8.70 / 12.14 / 6.34 | 8.41 / 12.46 / 5.93 |
 | transistor check, mean charge at fast (fC a cycle) | +52.7 | +49.4 |
 
-The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, about 4.5 hours on one thread, longer than a working session allows beside the rest of the work. It has not been run with the drawn cell. On the schematic cells before the layout, run B reached 2.0 µs with no slip, settling but not yet held, within 3.95% of the initial error of the model's step response and 6.57% of the settling run; run C, on the same cells (commit 0feecc0), ran to 2.7 µs and locked, settling to 1 ps at 2.066 µs with a static offset of 1.3790 ns and no slip or crossing; and run A, on the filter before that, ran to 2.7 µs and locked (loop notes, Whole transistor run). The whole run of this release stays open in `signoff/pending`.
+The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, about 4 hours on one thread. Run D, with the drawn cell and every other cell of this release on the decks of commit fe6e5ce (the modulator's delay still 0.4 ns), locked: no slip and no crossing, an initial error of 1.8857 ns, settled to 1 ps at 2.186 µs with a static offset of 1.3856 ns. Over the 2.59 µs that it shares with the tt settling run of the fresh-clone run of ebb0d5e (same cells and decks), it differs from the model's step response by 4.39% and from the settling run by 5.68% (28.5 ps rms), in percent of the initial error (loop notes, Whole transistor run).
 
 ## Layout
 
@@ -137,6 +137,8 @@ The PFD, the pump and its bleed are the IP's one drawn cell, `pfd_cp`, 126.1 × 
 ![tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![settling run at tt](doc/plots/lock_tt.png)
+
+![whole transistor run at tt](doc/plots/lock_whole_tt.png)
 
 ![phase noise by source at tt](doc/plots/noise_tt.png)
 
@@ -160,7 +162,7 @@ make check
 
 `make flow` runs the kit's stock OpenROAD flow on the logic into build/flow, as part of `make`, and `make flow-bench` times the routed design at the flow's slow and fast corners (bench `flow`). `make logic-bench-routed` runs the logic testbench on the routed netlist and `make flow-power` estimates the logic's power at the typical view; neither is part of CI (doc/notes/flow.md).
 
-`make loop-full` runs the whole loop on transistors at tt for 2.7 µs, about 4.5 to 5 hours on one thread, and is not part of CI. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs. `scripts/compare_runs.py` compares that record with a settling run's record and the model's parameters at tt.
+`make loop-full` runs the whole loop on transistors at tt for 2.7 µs, about 4 hours on one thread, and is not part of CI, and draws doc/plots/lock_whole_tt.png from its record. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs. `scripts/compare_runs.py` compares that record with a settling run's record and the model's parameters at tt.
 
 The model answers for any reference, integer part and fraction from a corner's measured parameters. The committed file holds the tt parameters of a model bench run (`make model-parameters` makes it again):
 

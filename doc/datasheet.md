@@ -108,11 +108,13 @@ The power figure covers every analog block and the corrector, on transistors. Th
 
 ## Plots
 
-Each plot names the run that made it in its title: the tuning curves from the oscillator bench on the schematic, the lock transient from the loop bench's settling run with the extracted PFD and pump, the phase noise by source from the model fitted at tt, and the drawn cell from its layout script (`make layout-plot`).
+Each plot names the run that made it in its title: the tuning curves from the oscillator bench on the schematic, the lock transients from the loop bench's settling run and from the whole transistor run D, both with the extracted PFD and pump, the phase noise by source from the model fitted at tt, and the drawn cell from its layout script (`make layout-plot`).
 
 ![tuning curves at tt](plots/tuning_tt.png)
 
-![lock transient at tt](plots/lock_tt.png)
+![lock transient at tt, settling run](plots/lock_tt.png)
+
+![lock transient at tt, every block on transistors](plots/lock_whole_tt.png)
 
 ![phase noise by source at tt](plots/noise_tt.png)
 
@@ -126,4 +128,3 @@ Every row of the specification is met in the run above, except the stretch goal 
 |---|---|
 | duty cycle at ss, 1.14 V, -40 °C | a crossing outside the three corners: the CML-to-CMOS buffer's duty is 42.5% there and the trim reaches only 34.7% at code 63. A stronger trim that held 50.4% there let 4 of 20 mismatch samples at tt exceed 51% (duty-cycle corrector notes). |
 | band held at ff with wcs passives | a band chosen at 1.14 V and -40 °C needs 0.930 V of control at the other extreme, above the 0.9 V of the pump's range (band-hold notes). |
-| whole transistor loop at tt | the 2.7 µs run of every block on transistors with the drawn cell takes about 4 hours on one thread and runs outside CI (loop notes). |

@@ -294,3 +294,15 @@ The earlier whole runs (commits d70ee99 and 2a22e59, oscillator fit at 5 ps, fir
 
 
 Run C, on the cells and decks of commit 0feecc0 (the same cells and settling deck as run B), was started in a folder of its own at the start of the session that drew the PFD and pump, on one thread beside that work and its CI runs, and ran to its end at 2.7 µs in about 3 hours 50 minutes. It locked: `locked = 1`, no slip, no crossing, an initial error of 1.8818 ns, settled to 1 ps at 2.066 µs with a static offset of 1.3790 ns (fit band 8, 0.6864 V, 117.38 MHz/V, divider delay 906.2 ps, first lag 1.8874 ns). It was not compared with a settling run and model of the same cells, since none was kept. The make target's last step, the lock plot from the whole record, stopped with "reference edges 0 and 1 are 4.45 ns apart" (its check of the reference period meets the whole record's first cycle), so doc/plots/lock_tt.png was not redrawn from it. This is the whole run of the schematic cells with this filter; the drawn cell has no whole run yet.
+
+### Run D, the drawn cell
+
+Run D ran `make loop-full` on the tree of commit fe6e5ce (the extracted pfd_cp, every other block on its schematic, the modulator's co-simulation delay still 0.4 ns) in a folder of its own, on one thread beside this issue's work and its CI runs, from 18:17 to 22:08 (13,764 s of analysis time). It locked: `locked = 1`, no slip, no crossing, an initial error of 1.8857 ns, settled to 1 ps at 2.186 µs with a static offset of 1.3856 ns (fit band 8, 0.6864 V, 117.38 MHz/V, divider delay 917.6 ps, first lag 1.8913 ns). `scripts/compare_runs.py` against the tt settling run and model parameters of the fresh-clone run of ebb0d5e, whose decks and cells are the same, gives over their common 2.593 µs (390 cycles):
+
+| comparison | rms difference, % of the initial error |
+|---|---|
+| settling run against the model | 8.25 |
+| whole run against the model | 4.39 |
+| whole run against the settling run | 5.68 (28.5 ps) |
+
+The settling run of ebb0d5e settled at 2.054 µs with an offset of 1.3893 ns, so the phase-domain oscillator and divider put the settling 132 ns early and the offset 3.7 ps high against the transistors. The modulator's delay went to 1.12 ns after this run started (mash notes). The settling runs of the two delays differ by 20 ns in settling time and 1.4 ps in offset at tt (README, what moved), and no whole run was made with the new delay. The make target's lock plot ran from this record (doc/plots/lock_whole_tt.png).

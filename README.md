@@ -58,7 +58,7 @@ Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss device
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit cc33566, whose `signoff run signoff/achillea.toml` and `signoff run signoff/pfd_cp.toml` both ended SIGNOFF PASS (their spec/table.md and values.csv). The fresh-clone run of commit ec7b425 gave every figure again, to its last digit, in 2200 s of wall time and 173.4 CPU minutes. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit cc33566, whose `signoff run signoff/achillea.toml` and `signoff run signoff/pfd_cp.toml` both ended SIGNOFF PASS (their spec/table.md and values.csv). The fresh-clone runs of commits ec7b425 and 95e8243 gave every figure again, to its last digit, the second in 2103 s of wall time and 169.6 CPU minutes. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|

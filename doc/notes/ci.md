@@ -17,6 +17,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | ebb0d5e | 2766 | 227.1 | OPEN (achillea), PASS (pfd_cp) | 24 of 32, all misses pending, figures as in the run of c6173af; faults 4 of 4 in 409 s; pfd_cp: DRC, LVS, pump_mismatch_drawn 0.197, 0.783 and 0.424% and its layout fault |
 | cc33566 | 3564 | 270.9 | PASS (achillea), PASS (pfd_cp) | 32 of 32, the first run with the flow, corrector and power benches; faults 4 of 4 in 266 s; it shared the machine with a whole transistor run (one thread) for its whole length and with the corrector's design runs (up to eight ngspice processes) for its first 30 minutes |
 | ec7b425 | 2200 | 173.4 | PASS (achillea), PASS (pfd_cp) | 32 of 32, every figure as in the run of cc33566; faults 4 of 4 in 219 s; it shared the machine with the whole transistor run (one thread) alone |
+| 95e8243 | 2103 | 169.6 | PASS (achillea), PASS (pfd_cp) | 32 of 32, every figure as in the runs of cc33566 and ec7b425; faults 4 of 4 in 245 s; nothing else ran on the machine |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 

@@ -1,13 +1,40 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+
+# Every Python step runs in the project's venv, made from requirements.txt. A make
+# that signoff starts in a copy of the project is handed the venv in VENV.
+VENV ?= $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+VENV_READY := $(VENV)/.installed
+# the benches that signoff starts call python3, so the venv goes first on PATH
+WITH_VENV := PATH="$(VENV)/bin:$$PATH" VENV="$(VENV)"
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff check clean
+.PHONY: all help venv netlists test signoff check clean
 
 all: netlists layout
+
+help:
+	@echo "make loop         settling run and transistor check at tt, lock plot in build/plots (the main job)"
+	@echo "make check        builds everything, runs pytest and signoff run on every configuration (the tests)"
+	@echo "make model        model bench at tt, its figures printed by signoff"
+	@echo "make layout       draws the pfd_cp cell into build/gds/pfd_cp.gds"
+	@echo "make flow         stock OpenROAD flow on the logic into build/flow"
+	@echo "make loop-full    whole loop on transistors at tt, about 4 hours, and doc/plots/lock_whole_tt.png"
+	@echo "make lock-plot    doc/plots/lock_tt.png from the last make loop"
+	@echo "make model-plot   doc/plots/noise_tt.png from model/corner_tt.json"
+	@echo "make layout-plot  doc/plots/layout_pfd_cp.png from the drawn cell"
+	@echo "make venv         the Python venv (.venv) alone, which every other target makes when needed"
+
+venv: $(VENV_READY)
+
+# made again when requirements.txt is newer than the last install
+$(VENV_READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 -include mk/*.mk
 
@@ -26,13 +53,13 @@ build/netlist/%.spice: cells/%.sch
 # the drawn cell carries the pfd and pump subcircuits in its own netlist
 build/netlist/pfd_cp.spice: cells/pfd.sch cells/pfd.sym cells/cp.sch cells/cp.sym
 
-test: all
-	$(PYTHON) -m pytest -q tests
+test: all $(VENV_READY)
+	$(WITH_VENV) $(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the included limits files aside
-signoff: all
+signoff: all $(VENV_READY)
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config; \
+	  $(WITH_VENV) signoff run $$config; \
 	done
 
 check: test signoff

@@ -84,6 +84,7 @@ class Runner:
         self.header = Path(settings["SIGNOFF_HEADER"]).read_text()
         self.cells = Path(settings["SIGNOFF_NETLIST"]).read_text()
         self.spice = "\n".join((ROOT / path).read_text() for path in SPICE_FILES)
+        self.done = {}
 
     def deck(self, template, values, control=None):
         text = (ROOT / "benches" / template).read_text()
@@ -101,11 +102,17 @@ class Runner:
         return "\n".join([title, self.header, self.cells, self.spice, body])
 
     def run(self, name, template, values, timeout=1200, control=None):
+        # a run already made on the same deck is read back, not made again
+        deck = self.deck(template, values, control)
+        if name in self.done and self.done[name][0] == deck:
+            return self.done[name][1]
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.init)
-        (folder / "deck.sp").write_text(self.deck(template, values, control))
-        return folder, loop_bench.simulate(folder, name, timeout)
+        (folder / "deck.sp").write_text(deck)
+        result = folder, loop_bench.simulate(folder, name, timeout)
+        self.done[name] = deck, result
+        return result
 
     def run_in_state(self, name, template, values):
         # A .nodeset alone is lost in the gmin or source stepping that these operating
@@ -412,6 +419,11 @@ def measure_blocks(runner):
     fit = loop_bench.fit_oscillator(runner)
     say(f"fit_band = {fit['band']}")
     say(f"fit_vlock_v = {fit['vlock']:.4f}")
+
+    # the fit's own runs of the lowest and highest band at 0.6 V
+    reach = [loop_bench.oscillator(runner, band, 0.6) for band in (0, loop_bench.BANDS - 1)]
+    say(f"reach_low_ghz = {reach[0] / 1e9:.4f}")
+    say(f"reach_high_ghz = {reach[1] / 1e9:.4f}")
     vlock = fit["vlock"]
     jobs = [lambda: charge_curve(runner, vlock, True),
             lambda: charge_curve(runner, vlock, False),
@@ -425,6 +437,7 @@ def measure_blocks(runner):
         "corner": runner.settings["SIGNOFF_CORNER"],
         "vdd_v": runner.vdd,
         "band": int(fit["band"]),
+        "reach_hz": [float(frequency) for frequency in reach],
         "vlock_v": float(vlock),
         "kvco_hz_v": float(fit["kvco"]),
         "charge_bleed": {"lag_s": bleed["lag_s"], "charge_c": bleed["charge_c"]},

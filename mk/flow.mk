@@ -40,7 +40,7 @@ flow-bench: $(FLOW_ODB) flow/bench.py flow/corner.tcl
 
 # Power at the typical view with nominal parasitics and an input activity of
 # 0.1, with fdiv at its shortest period of 5 ns.
-flow-power: $(FLOW_ODB) flow/corner.tcl
+flow-power: $(FLOW_ODB) flow/corner.tcl $(VENV_READY)
 	@mkdir -p $(FLOW_WORK)/power
 	@CORNER_LIB=$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib ODB=$(FLOW_ODB) \
 	  RCX_RULES=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules RC_SCALE=1.0 \
@@ -54,7 +54,7 @@ flow-power: $(FLOW_ODB) flow/corner.tcl
 # delays. A wrapper named achillea_logic gives the testbench the internal
 # signals it reads from the routed registers. Icarus prints a "sorry" for each
 # edge-sensitive ifnone path in the models, so the compile logs go to files.
-logic-bench-routed: $(FLOW_ODB) scripts/routed_probes.py $$(LOGIC_BENCH) tests/rtl/logic_reset_tb.sv \
+logic-bench-routed: $(VENV_READY) $(FLOW_ODB) scripts/routed_probes.py $$(LOGIC_BENCH) tests/rtl/logic_reset_tb.sv \
 		tests/rtl/vco_curves.svh
 	@mkdir -p $(FLOW_SIM)
 	@$(PYTHON) scripts/routed_probes.py $(FLOW_RESULTS)/6_final.v \

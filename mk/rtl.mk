@@ -48,7 +48,7 @@ logic-synth: build/rtl/logic_synth.log
 
 # The crossing check reads the netlist that synthesis writes. cmp comes from
 # the duty detector with no clock, so it is checked as a domain of its own.
-build/rtl/logic_synth.log: $(LOGIC_SOURCES) scripts/check_crossings.py
+build/rtl/logic_synth.log: $(LOGIC_SOURCES) scripts/check_crossings.py | $(VENV_READY)
 	@mkdir -p build/rtl
 	$(YOSYS) -q -l $@.part -p "read_slang $(LOGIC_SOURCES); synth -top achillea_logic; check -assert; stat; \
 	  write_json build/rtl/logic_netlist.json"

@@ -1,10 +1,27 @@
 import argparse
+import math
 import sys
 
 from .mash import MODULUS
 from .parameters import load
-from .report import SOURCES, summary
+from .report import SOURCES, check_word, summary
 from .spur import PROMINENCE_DB
+
+MOST_SPURS = 50
+
+
+def reference(text):
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"the reference must be a positive number of Hz, not {text}")
+    return value
+
+
+def spur_count(text):
+    value = int(text)
+    if not 1 <= value <= MOST_SPURS:
+        raise argparse.ArgumentTypeError(f"the spurs to list must be 1 to {MOST_SPURS}, not {text}")
+    return value
 
 
 def arguments(argv):
@@ -12,12 +29,12 @@ def arguments(argv):
         prog="python3 -m model",
         description="Bandwidth, phase margin, jitter and the largest fractional spurs of the loop "
                     "at one divider word, from one corner's block parameters.")
-    parser.add_argument("--fref", type=float, default=150e6, help="reference frequency (Hz)")
+    parser.add_argument("--fref", type=reference, default=150e6, help="reference frequency (Hz)")
     parser.add_argument("--integer", type=int, required=True, help="integer part of the division")
     parser.add_argument("--fraction", type=int, required=True, help="fractional word X")
     parser.add_argument("--modulus", type=int, default=MODULUS, help="modulator modulus (2^15)")
     parser.add_argument("--parameters", required=True, help="a corner's parameter file")
-    parser.add_argument("--spurs", type=int, default=5, help="spurs to list")
+    parser.add_argument("--spurs", type=spur_count, default=5, help=f"spurs to list (1 to {MOST_SPURS})")
     return parser.parse_args(argv)
 
 
@@ -25,9 +42,8 @@ def main(argv=None):
     options = arguments(argv)
     if options.modulus != MODULUS:
         raise ValueError(f"the modulator's modulus is fixed at {MODULUS}")
-    if options.fref <= 0:
-        raise ValueError("the reference frequency must be positive")
     parameters = load(options.parameters)
+    check_word(parameters, options.fref, options.integer, options.fraction)
     result = summary(parameters, options.fref, options.integer, options.fraction, options.spurs)
     ratio = options.integer + options.fraction / MODULUS
     print(f"corner {parameters['corner']}, N = {options.integer} + {options.fraction}/{MODULUS} "
@@ -39,16 +55,19 @@ def main(argv=None):
     for name in SOURCES:
         print(f"  {name}_pct = {100 * result['shares'][name]:.1f}")
     print(f"offset_margin_ps = {result['margin_s'] * 1e12:.0f}")
+    if not options.fraction:
+        print("integer mode: no fractional spurs")
+        return
     for label, found in (("spur", result["spurs"]), ("spur_without_offset", result["spurs_without_offset"])):
         for frequency, level in found:
             print(f"{label} {frequency / 1e6:.4f} MHz {level:.1f} dBc")
     spur = result["located_without_offset"]
-    if spur is not None:
-        print(f"spur_location {spur.frequency_hz / 1e6:.4f} MHz, {spur.error_pct:.2f}% off X f_ref / 2^15, "
-              f"{spur.prominence_db:.1f} dB above its neighbours, {spur.level_dbc:.1f} dBc")
-    elif options.fraction:
+    if spur is None:
         print(f"spur_location: no line of the folded error without the offset stands {PROMINENCE_DB:g} dB "
               "above its neighbours")
+    else:
+        print(f"spur_location {spur.frequency_hz / 1e6:.4f} MHz, {spur.error_pct:.2f}% off X f_ref / 2^15, "
+              f"the most prominent line, {spur.prominence_db:.1f} dB above its neighbours, {spur.level_dbc:.1f} dBc")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ LAYOUT = {
     "corner": str,
     "vdd_v": float,
     "band": int,
+    "reach_hz": list,
     "vlock_v": float,
     "kvco_hz_v": float,
     "reset_pulse_s": float,
@@ -70,6 +71,9 @@ def check_group(values, layout, where):
 
 def check_parameters(parameters):
     check_group(parameters, LAYOUT, "")
+    reach = parameters["reach_hz"]
+    if len(reach) != 2 or not 0 < reach[0] < reach[1]:
+        raise ValueError(f"reach_hz must be a lowest and a highest frequency, not {reach}")
     return parameters
 
 

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from .loop import Loop
@@ -12,6 +14,9 @@ MEASURED_REF = 150e6
 INTEGER = 27
 WORDS = (150, 700)
 JITTER_WORD = 700
+# the divider's range and the modulator's swing about the integer part (MASH 1-1-1)
+DIVISION = (23, 31)
+SWING = (-3, 4)
 SOURCES = ("bleed", "pump_up", "pump_reset", "pump_idle", "filter", "modulator", "oscillator",
            "divider", "buffers")
 
@@ -42,11 +47,30 @@ def offset_margin(curve, integer, fraction, f_ref):
     return curve.lock(error) - (np.max(error) - np.min(error))
 
 
+def check_word(parameters, f_ref, integer, fraction):
+    """Stops on a word that the divider or the oscillator cannot make."""
+    if not math.isfinite(f_ref) or f_ref <= 0:
+        raise ValueError(f"the reference frequency must be a positive number of Hz, not {f_ref}")
+    if not 0 <= fraction < MODULUS:
+        raise ValueError(f"fraction {fraction} is outside 0 to {MODULUS - 1}")
+    # integer mode is held to the same integer parts, as the datasheet gives them for every word
+    low, high = integer + SWING[0], integer + SWING[1]
+    if low < DIVISION[0] or high > DIVISION[1]:
+        raise ValueError(
+            f"integer part {integer} swings the division over {low} to {high}, outside the divider's "
+            f"{DIVISION[0]} to {DIVISION[1]}, so the integer part must be {DIVISION[0] - SWING[0]} to "
+            f"{DIVISION[1] - SWING[1]}")
+    output = f_ref * (integer + fraction / MODULUS)
+    low, high = parameters["reach_hz"]
+    if not low <= output <= high:
+        raise ValueError(f"output {output / 1e9:.4f} GHz is outside the oscillator's reach at "
+                         f"{parameters['corner']}, {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+
+
 def summary(parameters, f_ref, integer, fraction, count=5):
     """Loop, noise and spur figures of one word at one reference."""
     parameters = check_parameters(parameters)
-    if not 0 <= fraction < MODULUS:
-        raise ValueError(f"fraction {fraction} is outside 0 to {MODULUS - 1}")
+    check_word(parameters, f_ref, integer, fraction)
     bleed, without, bleed_current = charge_curves(parameters, f_ref)
     loop = Loop(parameters, f_ref, integer + fraction / MODULUS, curve=bleed)
     found, path = spurs(loop, bleed, integer, fraction, f_ref, count=count)

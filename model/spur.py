@@ -62,6 +62,8 @@ def spectrum(loop, path, f_ref):
 
 def spurs(loop, curve, integer, fraction, f_ref, count=5):
     """Largest output spurs (Hz, dBc) for one word, strongest first."""
+    if count < 1:
+        raise ValueError(f"at least one spur must be asked for, not {count}")
     error = phase_error(integer, fraction, PERIODS, f_ref)
     path = PumpPath(curve, error)
     frequency, phase = spectrum(loop, path, f_ref)
@@ -142,18 +144,20 @@ class Spur(NamedTuple):
 
 
 def located_spur(levels, fraction, f_ref):
-    """The spur nearest to X f_ref / 2^15, or None where no line stands out.
+    """The most prominent line and its distance from X f_ref / 2^15, or None where no line stands out.
 
-    A spur is a line at least PROMINENCE_DB above the median of its neighbours. The
-    error is its distance from X f_ref / 2^15 in percent of that frequency.
+    The most prominent line is the one standing highest above the median of its
+    neighbours, and it must stand at least PROMINENCE_DB. The error is its distance
+    from X f_ref / 2^15 in percent of that frequency.
     """
     expected = int(folded_line(fraction))
     if expected == 0:
         raise ValueError(f"fraction {fraction} puts no fractional spur on the grid")
     height = prominence(levels)
-    found = np.flatnonzero(height >= PROMINENCE_DB)
-    if found.size == 0:
+    if np.all(np.isnan(height)):
+        raise ValueError("the line spectrum holds no level")
+    line = int(np.nanargmax(height))
+    if height[line] < PROMINENCE_DB:
         return None
-    line = int(found[np.argmin(np.abs(found - expected))])
     return Spur(line * f_ref / MODULUS, 100 * abs(line - expected) / expected,
                 float(height[line]), float(levels[line]))

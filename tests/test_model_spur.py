@@ -72,12 +72,23 @@ def test_the_two_nearest_lines_either_side_are_left_out():
     assert prominence(levels)[700] < 10
 
 
-def test_nearest_of_two_spurs_is_taken():
+def test_most_prominent_of_two_spurs_is_taken():
     levels = np.full(MODULUS // 2 + 1, -90.0)
     levels[[130, 703]] = [-60.0, -75.0]
     spur = located_spur(levels, 700, F_REF)
-    assert spur.frequency_hz == pytest.approx(703 * F_REF / MODULUS)
-    assert spur.error_pct == pytest.approx(100 * 3 / 700)
+    assert spur.frequency_hz == pytest.approx(130 * F_REF / MODULUS)
+    assert spur.error_pct == pytest.approx(100 * 570 / 700)
+
+
+def test_prominence_not_level_picks_the_line():
+    # the louder line stands on a floor 20 dB higher, so it stands out less
+    levels = np.full(MODULUS // 2 + 1, -100.0)
+    levels[:400] = -80.0
+    levels[130] = -65.0
+    levels[700] = -70.0
+    spur = located_spur(levels, 700, F_REF)
+    assert spur.error_pct == 0
+    assert spur.prominence_db == pytest.approx(30.0)
 
 
 # synthetic records through a flat loop
@@ -97,16 +108,41 @@ def test_fraction_above_half_the_modulus_folds():
     assert spur.error_pct == pytest.approx(0.0, abs=1e-9)
 
 
-def test_weaker_fundamental_beside_a_stronger_floor_line_is_found():
-    # the strongest line lies at line 130 and beats the fundamental by 6 dB
-    record = floor() + tone(130, 2 * TONE) + tone(700)
-    spur = locate(record, 700)
+class ShapedLoop(FlatLoop):
+    """A loop that passes 600 kHz and takes 20 dB off 3.2 MHz, as the fast corner's does in part."""
+
+    def closed_loop(self, frequency):
+        return np.where(frequency < 1e6, 1.0, 0.1)
+
+
+def test_weaker_fundamental_beside_a_louder_floor_line_is_found():
+    # line 130 is 14 dB louder at the output, but the fundamental stands higher above its own floor
+    record = floor() + tone(130, TONE / 2) + tone(700)
+    levels = line_levels(ShapedLoop(), record, F_REF)
+    assert levels[130] - levels[700] == pytest.approx(14, abs=0.5)
+    spur = located_spur(levels, 700, F_REF)
     assert spur.error_pct == pytest.approx(0.0, abs=1e-9)
-    assert spur.level_dbc == pytest.approx(closed_form_dbc(TONE), abs=0.5)
+    assert spur.level_dbc == pytest.approx(closed_form_dbc(0.1 * TONE), abs=0.5)
+
+
+NEIGHBOUR = 5.2e-14
+FAR_LINE = 6e-14
+
+
+def test_missing_fundamental_with_prominent_neighbours_fails():
+    # lines 693 and 715, 1% and 2% away, stand 12 dB out and line 130 stands 17 dB out
+    record = floor() + tone(693, NEIGHBOUR) + tone(715, NEIGHBOUR) + tone(130, FAR_LINE)
+    height = prominence(line_levels(FlatLoop(), record, F_REF))
+    assert height[693] >= 12 and height[715] >= 12
+    assert height[130] < 18
+    assert locate(record + tone(700), 700).error_pct == 0
+    spur = locate(record, 700)
+    assert spur.frequency_hz == pytest.approx(130 * F_REF / MODULUS)
+    assert spur.error_pct > 50
 
 
 def test_missing_line_fails():
-    # about one line in 2^10 of such a floor stands 10 dB out by chance, 24 here, the nearest at 935
+    # about one line in 2^10 of such a floor stands 10 dB out by chance, 24 here, the highest 12.0 dB at 8906
     assert locate(floor(), 700).error_pct > 1
     assert locate(floor() + tone(130, 2 * TONE), 700).error_pct > 1
     assert locate(floor() + tone(150), 700).error_pct > 1

@@ -4,7 +4,7 @@ import sys
 
 from .mash import MODULUS
 from .parameters import load
-from .report import SOURCES, check_word, summary
+from .report import SOURCES, summary
 from .spur import PROMINENCE_DB
 
 MOST_SPURS = 50
@@ -43,7 +43,6 @@ def main(argv=None):
     if options.modulus != MODULUS:
         raise ValueError(f"the modulator's modulus is fixed at {MODULUS}")
     parameters = load(options.parameters)
-    check_word(parameters, options.fref, options.integer, options.fraction)
     result = summary(parameters, options.fref, options.integer, options.fraction, options.spurs)
     ratio = options.integer + options.fraction / MODULUS
     print(f"corner {parameters['corner']}, N = {options.integer} + {options.fraction}/{MODULUS} "

@@ -2,6 +2,14 @@
 
 `.ci/run` prints its wall time and the user and system time of all its child processes (`times` in its own shell). The issue's budget is 200 CPU minutes, so that a 2-core CI machine ends inside its 120-minute limit; the wall target is 30 minutes.
 
+## Set-up
+
+The README's two commands, `make loop` and `make check`, set up the Python environment themselves. Every target with a Python step depends on `.venv/.installed`, which make writes after `python3 -m venv .venv` and `pip install -r requirements.txt`, so the venv is made when that file is missing, as in a fresh clone, and made again when requirements.txt is newer. Every Python step runs `.venv/bin/python3`. Every `signoff run` and `signoff sim` that make starts has `.venv/bin` first on PATH and the venv's path in `VENV`, so the benches that signoff starts as `python3 benches/...` run in the venv, and a make that signoff starts (the logic and flow benches) takes the venv from `VENV`, which keeps it working in a fault's copy of the project. `make venv` makes the venv alone, for the model's command (`make venv && .venv/bin/python3 -m model ...`) or a `signoff sim` started by hand, which needs `PATH=$PWD/.venv/bin:$PATH` because signoff does not know the venv.
+
+`.ci/run` installs the system packages that are missing (make, patch, rsync, GNU time and python3-venv), checks the tools, the PDK and the flow, and runs `make check`, then prints its wall and CPU time. It no longer makes the venv.
+
+`make help` lists the targets that a user runs. `make loop` writes its lock plot to build/plots/lock_tt.png and prints that path, so a clone stays clean after it, and `make lock-plot` redraws the committed doc/plots/lock_tt.png from the record of the last `make loop`.
+
 ## Runs
 
 Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with nothing else running.

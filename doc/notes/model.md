@@ -2,7 +2,7 @@
 
 ## Design
 
-`model/` is a Python package (NumPy, SciPy) that describes the loop in the phase domain about its lock point. Its parameters come from short transistor runs of the blocks at one corner, made by the command bench `model` (`benches/model.py`). Every figure it gives is a figure of the model fitted to schematic block runs. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
+`model/` is a Python package (NumPy, SciPy) that describes the loop in the phase domain about its lock point. Its parameters come from short transistor runs of the blocks at one corner, made by the command bench `model` (`benches/model.py`). Every figure it gives is a figure of the model fitted to those block runs, which simulate the extracted pfd_cp and the other blocks' schematics. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ### Open loop
 
@@ -66,11 +66,22 @@ over whole modulator periods, after one period from release. The pump delivers Q
 
 The curve with the bleed sets the spurs with the offset (frac_spur_150_dbc, frac_spur_700_dbc). The curve with the bleed off runs through zero lag, where the up and down sources take turns and their mismatch folds the error. It sets frac_spur_150_nooffset_dbc.
 
-The fractional spurs are located in the folded part without the offset, the timing error less e[n] from the curve without the bleed. It holds what the pump curve's bend adds, so where the curve is straight it is zero. Its record repeats every 2^15 cycles, so its spectrum is a set of lines f_ref / 2^15 apart (every eighth bin), and the four-term window leaks nothing from one line into the next. Each line is taken to the output through 2π f_vco |H|. A line is a spur when it stands at least 10 dB above the median of its 60 neighbours on that grid, which are the lines within 32 of it with the nearest 2 on either side left out, folded about DC and f_ref / 2 as the spectrum is.
+The fractional spurs are located in the folded part without the offset, the timing error less e[n] from the curve without the bleed. It holds what the pump curve's bend adds, so where the curve is straight it is zero. Its record repeats every 2^15 cycles, so its spectrum is a set of lines f_ref / 2^15 apart (every eighth bin), and the four-term window leaks nothing from one line into the next. Each line is taken to the output through 2π f_vco |H|. A line's prominence is its level above the median of its 60 neighbours on that grid, which are the lines within 32 of it with the nearest 2 on either side left out, folded about DC and f_ref / 2 as the spectrum is. The spur is the most prominent line of the whole grid, and it must stand at least 10 dB out.
 
-spur_location_error_pct is the worse, over X = 150 and 700, of |f_s - f_X| / f_X, where f_X is X f_ref / 2^15 folded about f_ref / 2 and f_s is the spur nearest to it. A word without any spur stops the model with an error, and the bench fails. For each word the bench prints the spur's error, frequency, height above the median and output level (spur_X_location_error_pct, spur_X_location_mhz, spur_X_prominence_db, spur_X_level_dbc). spur_X_nooffset_mhz is the strongest output line overall and folded_spur_X_nooffset_mhz the strongest folded one.
+spur_location_error_pct is the worse, over X = 150 and 700, of |f_s - f_X| / f_X, where f_X is X f_ref / 2^15 folded about f_ref / 2 and f_s is the most prominent line. A word whose most prominent line stands less than 10 dB out stops the model with an error, and the bench fails. For each word the bench prints the spur's error, frequency, height above the median and output level (spur_X_location_error_pct, spur_X_location_mhz, spur_X_prominence_db, spur_X_level_dbc). spur_X_nooffset_mhz is the strongest output line overall and folded_spur_X_nooffset_mhz the strongest folded one.
 
-The whole output spectrum without the offset is not used for the location, because the modulator's own shaped error has lines that stand 10 dB out in clusters. With the shaped error alone, as from a straight pump curve that folds nothing, line 699 stands 10.4 dB out at every corner, 0.14% from 3.204 MHz, so the whole spectrum would meet the row at X = 700 with no fractional spur at all. The folded part has such lines as well, about half as many (994 to 1150 at X = 700 against 2092 to 2175 in the whole spectrum). At fast, line 693 of X = 700 stands 12.8 dB out, 1.0% from the fundamental, so a fundamental missing there would still read 1.0% and meet the limit. At tt the nearest other spur is 31% (X = 150) and 37% (X = 700) away, and at slow 100% and 2.1% (model, parameters of `build/work/model_tt_final`, `build/work/slow_window` and `build/work/model_fast`, evaluated outside the bench).
+The whole output spectrum without the offset is not used for the location, because the modulator's own shaped error has lines that stand 10 dB out in clusters. With the shaped error alone, as from a straight pump curve that folds nothing, line 699 stands 10.4 dB out at every corner, 0.14% from 3.204 MHz, so the whole spectrum would meet the row at X = 700 with no fractional spur at all. The folded part has such lines as well, about half as many. The nearest line that stands 10 dB out is therefore no test of the fundamental, which is why the figure takes the most prominent line. At X = 700 lines 693 and 715 stand 10 dB out at every corner, so with the fundamental missing the nearest such line would still read 1.00% and meet the row. The most prominent line is the fundamental at every corner and word. Without it the most prominent lines lie near f_ref / 2, between 69 and 72 MHz, and the figure would read over 2000%. The margin is thin at X = 700, where the runner-up stands 1.0 dB (tt) and 1.1 dB (fast) below the fundamental:
+
+| word, corner | fundamental above its neighbours (dB) | runner-up, line (MHz), above its neighbours (dB) | lines 10 dB out | nearest other line 10 dB out |
+|---|---|---|---|---|
+| X = 150, tt | 23.0 | 15698 (71.86), 18.7 | 451 | 155, 3.3% |
+| X = 150, slow | 23.2 | 15698 (71.86), 15.9 | 97 | 96, 36% |
+| X = 150, fast | 23.8 | 15698 (71.86), 18.1 | 581 | 123, 18% |
+| X = 700, tt | 24.0 | 15733 (72.02), 23.0 | 1128 | 693, 1.00% |
+| X = 700, slow | 25.0 | 15115 (69.19), 16.6 | 287 | 693, 1.00% |
+| X = 700, fast | 24.8 | 15427 (70.62), 23.7 | 1160 | 693, 1.00% |
+
+The table is the model on the parameters of the model bench runs under Figures, evaluated outside the bench. The runner-up and the nearest other line leave out the fundamental and the two lines either side of it.
 
 offset_margin_ps is t_0 less the modulator's full phase-error span, max e - min e, the smaller over X = 150 and 700. The span is about 0.96 ns at both words.
 
@@ -82,11 +93,11 @@ The loop bench compares this with the settling run. loop.step_error_pct is the r
 
 ## Bench
 
-`benches/model.py` is the command bench `model`. It reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels (coil, oscillator, divider), writes its own `.spiceinit` into each run folder and runs ngspice there, in at most `MODEL_WORKERS` processes at once (three unless set). It exits non-zero when a run fails, when a measurement is missing or out of range, or when the model cannot be evaluated. It writes nothing outside its own folder and reads no other bench's results. The measurement and the model are importable: `measure_blocks(runner)` returns the parameters, `figures(parameters)` the printed figures, and `step_response(parameters, initial_error, reference_times)` the phase-step response.
+`benches/model.py` is the command bench `model`. It reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels (coil, oscillator, divider), writes its own `.spiceinit` into each run folder and runs ngspice there, in at most `MODEL_WORKERS` processes at once (three unless set). It exits non-zero when a run fails, when a measurement is missing or out of range, or when the model cannot be evaluated. It writes nothing outside its own folder and reads no other bench's results. The reach (reach_hz) is read back from the fit's own runs of bands 0 and 15 at 0.6 V, because the runner returns a run already made on the same deck rather than making it again. The measurement and the model are importable: `measure_blocks(runner)` returns the parameters, `figures(parameters)` the printed figures, and `step_response(parameters, initial_error, reference_times)` the phase-step response.
 
 | run | deck | what it gives |
 |---|---|---|
-| oscillator fit | benches/loop_vco.sp (through the loop bench's `fit_oscillator`) | the band that holds 4.0532 GHz, the lock voltage and K_vco |
+| oscillator fit | benches/loop_vco.sp (through the loop bench's `fit_oscillator`) | the band that holds 4.0532 GHz, the lock voltage and K_vco, and the reach (bands 0 and 15 at 0.6 V) |
 | charge_bleed | benches/model_charge.sp | net pump charge per cycle at 21 lags from -0.6 to 2.4 ns, bleed on; the reset pulse |
 | charge_no_bleed | benches/model_charge.sp | the same at 11 lags from -0.6 to 0.9 ns, bleed off |
 | filter | benches/model_filter.sp | Z(f) from 1 kHz to 2 GHz and the filter's noise at `vctrl`, the pump idle |
@@ -125,44 +136,45 @@ A copy of the tt divider deck of a model bench run (build/work/cpu_divider/mdiv)
 
 ## Figures
 
-Every figure below is the model's, fitted to schematic block runs of the present filter (41 units of C1, C2 = 1.0 pF, R3 = 9.0 kΩ, C3 = 0.25 pF) with the oscillator fit extrapolated from steps of 5 and 2.5 ps, from `MODEL_WORKERS=1 signoff sim signoff/achillea.toml model --corner C --out build/work/model_C` on commit 0b50383 for C = tt, slow and fast. The jitter and its shares are estimates, with the reference taken as noiseless.
+Every figure below is the model's, fitted to block runs of the extracted pfd_cp with the other blocks on their schematics, from `MODEL_WORKERS=2 signoff sim signoff/achillea.toml model --corner C --out build/work/model/C` for C = tt, slow and fast, on the working tree that became commit 9a9d646. Every figure that a row judges is equal in every printed digit to the fresh-clone run of cc33566. The jitter and its shares are estimates, with the reference taken as noiseless.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band holding 4.0532 GHz | 8 | 11 | 5 |
 | lock voltage (V) | 0.686 | 0.750 | 0.527 |
 | K_vco at lock (MHz/V) | 117.4 | 113.2 | 108.7 |
-| I_cp, slope at lock (µA), model.icp_ua | 99.2 | 85.8 | 115.5 |
-| bleed (µA), model.ioff_ua | 19.7 | 17.1 | 22.9 |
-| reset pulse (ns) | 0.521 | 0.732 | 0.379 |
-| divider delay (ps) | 896 | 1170 | 711 |
+| reach, bands 0 and 15 at 0.6 V (GHz), model.reach_low_ghz and model.reach_high_ghz | 3.7854 to 4.3107 | 3.6477 to 4.2016 | 3.9120 to 4.4165 |
+| I_cp, slope at lock (µA), model.icp_ua | 98.86 | 85.8 | 115.2 |
+| bleed (µA), model.ioff_ua | 19.72 | 17.11 | 22.89 |
+| reset pulse (ns) | 0.591 | 0.850 | 0.425 |
+| divider delay (ps) | 910 | 1189 | 721 |
 | tank swing, differential peak (V) | 0.92 | 0.76 | 1.07 |
-| charge fit residual, with and without bleed (fC rms) | 0.130, 0.048 | 0.139, 0.057 | 0.120, 0.073 |
-| model.lock_lag_ns | 1.343 | 1.447 | 1.325 |
-| model.bw_mhz | 1.430 | 1.320 | 1.417 |
-| crossover (MHz), not the bandwidth | 0.913 | 0.844 | 0.901 |
-| model.pm_deg | 58.92 | 60.36 | 55.70 |
-| model.jitter_ps (estimate, reference noiseless) | 1.309 | 1.370 | 1.178 |
-| share: pump up source (%) | 69.9 | 70.5 | 68.4 |
-| share: bleed (%) | 15.3 | 14.4 | 15.3 |
-| share: reset pulse, both sources (%) | 4.5 | 6.4 | 3.3 |
-| share: modulator (%) | 6.9 | 4.0 | 10.0 |
-| share: divider (%) | 2.0 | 3.1 | 1.6 |
-| share: oscillator (%) | 0.61 | 0.41 | 0.91 |
-| share: filter resistors (%) | 0.88 | 1.20 | 0.67 |
+| charge fit residual, with and without bleed (fC rms) | 0.177, 0.055 | 0.265, 0.152 | 0.133, 0.051 |
+| model.lock_lag_ns | 1.345 | 1.480 | 1.315 |
+| model.bw_mhz | 1.427 | 1.320 | 1.414 |
+| crossover (MHz), not the bandwidth | 0.910 | 0.844 | 0.899 |
+| model.pm_deg | 58.83 | 60.30 | 55.61 |
+| model.jitter_ps (estimate, reference noiseless) | 1.329 | 1.426 | 1.182 |
+| share: pump up source (%) | 68.3 | 66.8 | 67.6 |
+| share: bleed (%) | 14.9 | 13.2 | 15.2 |
+| share: reset pulse, both sources (%) | 4.9 | 6.8 | 3.6 |
+| share: modulator (%) | 6.4 | 4.5 | 9.4 |
+| share: divider (%) | 4.1 | 7.1 | 2.6 |
+| share: oscillator (%) | 0.60 | 0.38 | 0.90 |
+| share: filter resistors (%) | 0.86 | 1.11 | 0.66 |
 | share: pump idle, buffers (%) | below 0.01 | below 0.01 | below 0.01 |
-| up duty, reset duty (%) | 20.2, 7.8 | 21.7, 11.0 | 19.9, 5.7 |
-| model.frac_spur_150_dbc (at MHz) | -68.7 (8.578) | -70.3 (8.578) | -68.5 (8.578) |
-| model.frac_spur_700_dbc (at MHz) | -67.4 (13.76) | -69.1 (13.76) | -66.9 (13.76) |
-| model.frac_spur_150_nooffset_dbc (at MHz) | -62.1 (0.687) | -58.3 (0.687) | -53.0 (0.687) |
+| up duty, reset duty (%) | 20.2, 8.9 | 22.2, 12.8 | 19.7, 6.4 |
+| model.frac_spur_150_dbc (at MHz) | -68.81 (8.578) | -70.27 (0.536) | -68.57 (8.578) |
+| model.frac_spur_700_dbc (at MHz) | -67.41 (13.76) | -68.24 (0.050) | -66.99 (13.76) |
+| model.frac_spur_150_nooffset_dbc (at MHz) | -57.71 (0.687) | -57.43 (0.687) | -51.77 (0.687) |
 | strongest output line at X = 700 without the offset (MHz) | 13.76 | 13.76 | 0.050 |
-| strongest folded line without the offset, X = 150 and 700 (MHz) | 0.687, 3.204 | 0.687, 3.204 | 0.687, 0.050 |
+| strongest folded line without the offset, X = 150 and 700 (MHz) | 0.687, 0.050 | 0.687, 3.204 | 0.687, 0.050 |
 | model.spur_location_error_pct | 0 | 0 | 0 |
-| X = 150: spur (MHz), height above the median (dB), level (dBc) | 0.687, 28.5, -62.1 | 0.687, 33.7, -58.3 | 0.687, 24.6, -53.0 |
-| X = 700: spur (MHz), height above the median (dB), level (dBc) | 3.204, 30.0, -74.6 | 3.204, 34.6, -71.5 | 3.204, 24.6, -65.9 |
-| model.offset_margin_ps | 386 | 489 | 368 |
+| X = 150: most prominent line (MHz), height above the median (dB), level (dBc) | 0.687, 23.0, -57.7 | 0.687, 23.2, -57.4 | 0.687, 23.8, -51.8 |
+| X = 700: most prominent line (MHz), height above the median (dB), level (dBc) | 3.204, 24.0, -69.8 | 3.204, 25.0, -70.0 | 3.204, 24.9, -64.7 |
+| model.offset_margin_ps | 388 | 522.7 | 357.9 |
 
-With the spurs taken from the fitted curve, the largest line with the offset is a line of the modulator's own shaped error (8.6 MHz and 13.8 MHz), not a product of the pump curve, at every corner. Without the offset the folding at the zero-lag bend puts a spur at 687 kHz for X = 150 and at 3.204 MHz for X = 700. At fast the folded lines of X = 700 lie within a few dB of each other across the band, and the strongest is a floor line, not the fundamental, which is why the former measure missed there (see Attempts). The fundamental still stands 24.6 dB above the median of its neighbours. The sampling delay (T_ref/2) takes about 1.1° of margin and the divider delay about 0.2°.
+With the spurs taken from the fitted curve, the largest line with the offset lies at 8.578 MHz (X = 150) and 13.76 MHz (X = 700) at tt and fast, and at 536 kHz and 50 kHz at slow. Without the offset the folding at the zero-lag bend puts a spur at 687 kHz for X = 150 and at 3.204 MHz for X = 700. At tt and fast the folded lines of X = 700 lie within a few dB of each other across the band, and the strongest is a floor line at 50 kHz, not the fundamental, which is why the first measure missed (see Attempts). The fundamental stands 24.0 to 25.0 dB above the median of its neighbours. The sampling delay (T_ref/2) takes about 1.1° of margin and the divider delay about 0.2°.
 
 At slow the loop now locks in band 11 at 0.750 V rather than in band 12 (loop notes, Failures met), where K_vco is lower and the pump's lock lag longer, so the bandwidth falls to 1.32 MHz and the offset margin rises.
 
@@ -174,9 +186,22 @@ The bench runs about 4.5 minutes of ngspice at one corner on one worker, and abo
 
 ## Command
 
-`python3 -m model --fref 150e6 --integer 27 --fraction 700 --modulus 32768 --parameters model/corner_tt.json` prints the bandwidth, margin, jitter with its shares, the offset margin, the five largest spurs with and without the offset, and the spur nearest to X f_ref / 2^15 without the offset with its height above its neighbours and its level. It takes any reference, integer part and fraction. The modulus is the modulator's 2^15. The bleed's charge per cycle is moved to the given reference period. K_vco, the noise densities and the charge curves stay those measured at 4.0532 GHz and 150 MHz, so figures far from that point are extrapolations, and a word whose lag runs past the measured lags stops with an error.
+`python3 -m model --fref 150e6 --integer 27 --fraction 700 --modulus 32768 --parameters model/corner_tt.json` prints the bandwidth, margin, jitter with its shares, the offset margin, the five largest spurs with and without the offset, and the most prominent line of the folded error without the offset with its distance from X f_ref / 2^15, its height above its neighbours and its level. It runs in the project's venv, which `make venv` makes in a fresh clone (`make venv && .venv/bin/python3 -m model ...`). It takes any reference, integer part and fraction that the IP can make. The modulus is the modulator's 2^15. The bleed's charge per cycle is moved to the given reference period. K_vco, the noise densities and the charge curves stay those measured at 4.0532 GHz and 150 MHz, so figures far from that point are extrapolations, and a word whose lag runs past the measured lags stops with an error.
 
-`model/corner_tt.json` is generated: `make model-parameters` copies it from the bench's run (`signoff sim signoff/achillea.toml model --corner tt`). `make model-plot` draws doc/plots/noise_tt.png from it with `scripts/plot_noise.py`.
+The command exits with a message and status 1 (2 for an argument that argparse refuses) on any of these inputs:
+
+| input | refused | message |
+|---|---|---|
+| --spurs | outside 1 to 50 | the range |
+| --fref | inf, nan, zero or negative | a positive number of Hz |
+| --integer | the modulator's swing of -3 to +4 about it leaves the divider's 23 to 31 | the swing, the divider's range and the integer parts 26 and 27 |
+| --fraction | outside 0 to 32767 | the range |
+| output, f_ref (integer + X / 2^15) | outside the reach that the parameter file holds | the corner and the reach |
+| --modulus | other than 32768 | the modulus |
+
+The integer parts are held to 26 and 27 in integer mode (fraction 0) as well, although the modulator does not swing there, because the datasheet gives them for every word. Integer mode prints no spur lines. The reach is that of bands 0 and 15 at 0.6 V (Bench), so it lies inside the bands' whole span and refuses some outputs that the loop could still lock to. At tt it runs from 3.7854 to 4.3107 GHz, so 150 MHz × 26.0 (3.90 GHz) is answered there, while 150 MHz × 28.0 and 100 MHz × 31.0 are refused by the divider's range.
+
+`model/corner_tt.json` is generated: `make model-parameters` copies it from the bench's run (`signoff sim signoff/achillea.toml model --corner tt`). The committed file comes from the tt run under Figures (build/work/model/tt), whose parameters equal those of the file before in every value, with reach_hz added. `make model-plot` draws doc/plots/noise_tt.png from it with `scripts/plot_noise.py`.
 
 ![phase noise by source at tt, model](../plots/noise_tt.png)
 
@@ -186,7 +211,8 @@ The bench runs about 4.5 minutes of ngspice at one corner on one worker, and abo
 |---|---|
 | tests/test_model_mash.py | the Python modulator against rtl/mash.sv in Icarus over 2^15 + 16 words at X = 150 and 700 (fails when iverilog or vvp is missing), period sums and range |
 | tests/test_model_loop.py | a second-order loop against its closed-form bandwidth and margin, the bandwidth is not the crossover, K_pd = I_cp/2π, a tone of known frequency and level in noise, the bleed at full weight and the up source at its duty, the charge fit keeps a 2% bend at zero lag and drops 0.1 fC of scatter, a lag outside the curve fails |
-| tests/test_model_spur.py | the spur rule on known line spectra (a line 11 dB and 9 dB above a flat floor, the nearest two lines left out, the nearer of two spurs), a line among noise-like lines found with its level and height, a fraction above half the modulus, a fundamental beside a stronger floor line, a missing line and a line at 2X or X/2 fail, the location scales with f_ref, broken records fail, the row takes the worse word in either order, and a word without a spur stops the figures |
+| tests/test_model_spur.py | the spur rule on known line spectra (a line 11 dB and 9 dB above a flat floor, the nearest two lines left out, the more prominent of two spurs, prominence rather than level), a line among noise-like lines found with its level and height, a fraction above half the modulus, a fundamental beside a floor line 14 dB louder at the output, a missing fundamental whose neighbours 693 and 715 stand 12 dB out (the figure must read over 50%), a missing line and a line at 2X or X/2 fail, the location scales with f_ref, broken records fail, the row takes the worse word in either order, and a word without a spur stops the figures |
+| tests/test_model_command.py | the command with --spurs 0, -1 and 51, --fref inf, nan, -inf, 0 and -150e6, integer parts 15, 20, 25, 28, 29 and 31, integer mode at 28 and at 31 with 100 MHz, a fraction of 2^15, and outputs outside the tt reach (100, 140 and 170 MHz references) exits non-zero with the range in its message and no traceback, within 120 s; the ends of the reach are answered, integer mode prints no spur lines, and a fractional word lists the spurs asked for |
 | tests/test_model_inputs.py | the spur level of a known timing tone (a factor of 2 or 2π would show), the step response settles (a swapped sign would run away), missing and garbled parameters and a wrong modulus fail |
 
 ## Fault
@@ -216,6 +242,8 @@ The narrow mirror gives less than half the current (narrow-width effect), and of
 - Cause: the noise analyses stopped with "Noise input source has no AC value" when vdd was named as the input. Fix: a separate source with an AC value serves as the input.
 - Cause: at X = 700 the strongest output line without the offset lay at 50 kHz, a line of the modulator's own shaped error, and not a product of the folding. Fix: the spur location is read from the folded part (see Spur path).
 - Cause: spur_location took the strongest line of the folded part without the offset. That part repeats every 2^15 cycles, so it is a set of lines f_ref / 2^15 apart, and at fast its line 130 (595 kHz) stood 3 dB above the fundamental at 3.204 MHz, which the loop attenuates, and the row read 81%. Fix: a spur is a line 10 dB above the median of its neighbours, and the row takes the spur nearest to X f_ref / 2^15 (see Spur path).
+- Cause: spur_location took the spur nearest to X f_ref / 2^15, and a spur was any line 10 dB above the median of its neighbours. Between 97 and 1160 of the 16 385 lines pass that test, lines 693 and 715 among them at X = 700, so with the fundamental missing the figure would still read 1.00% and meet its row. Fix: the figure takes the most prominent line (see Spur path), and a test removes the fundamental from a record whose neighbours stand 12 dB out.
+- Cause: the command hung with `--spurs 0` or `-1`, because the spur list never reached its count, ended in a traceback with `--fref inf`, and for an integer part outside the divider's reach stopped on the lags or the pump charge without naming the range. Fix: the arguments are checked before the model runs, and the integer part, the fraction and the output against the divider and the reach (see Command).
 - Open: with the bleed off, the lags of -0.9 and -0.75 ns gave charges 1.2 and 1.7 fC (tt) off a smooth curve through the other points, with three settling cycles ahead of the sweep as with one, and the fit through them showed a 9% mismatch that the mismatch bench does not (0.23%). The cause was not found. The sweep without the bleed now starts at -0.6 ns; without the offset the modulator's lags stay within ±0.5 ns of lock.
 
 ## Attempts

@@ -2,10 +2,18 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # Every Python step runs in the project's venv, made from requirements.txt. A make
-# that signoff starts in a copy of the project is handed the venv in VENV.
-VENV ?= $(CURDIR)/.venv
+# that signoff or a test starts, in the project or in a copy of it, is handed the
+# venv in VENV and leaves it as it is.
+ifeq ($(origin VENV),environment)
+PYTHON := $(VENV)/bin/python3
+else ifneq ($(wildcard requirements.txt),)
+VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python3
 VENV_READY := $(VENV)/.installed
+else
+# a partial copy, as the tests make for synthesis, takes the python3 on PATH
+PYTHON := python3
+endif
 # the benches that signoff starts call python3, so the venv goes first on PATH
 WITH_VENV := PATH="$(VENV)/bin:$$PATH" VENV="$(VENV)"
 
@@ -31,10 +39,12 @@ help:
 venv: $(VENV_READY)
 
 # made again when requirements.txt is newer than the last install
+ifdef VENV_READY
 $(VENV_READY): requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
+endif
 
 -include mk/*.mk
 

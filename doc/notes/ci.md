@@ -4,11 +4,26 @@
 
 ## Set-up
 
-The README's two commands, `make loop` and `make check`, set up the Python environment themselves. Every target with a Python step depends on `.venv/.installed`, which make writes after `python3 -m venv .venv` and `pip install -r requirements.txt`, so the venv is made when that file is missing, as in a fresh clone, and made again when requirements.txt is newer. Every Python step runs `.venv/bin/python3`. Every `signoff run` and `signoff sim` that make starts has `.venv/bin` first on PATH and the venv's path in `VENV`, so the benches that signoff starts as `python3 benches/...` run in the venv, and a make that signoff starts (the logic and flow benches) takes the venv from `VENV`, which keeps it working in a fault's copy of the project. `make venv` makes the venv alone, for the model's command (`make venv && .venv/bin/python3 -m model ...`) or a `signoff sim` started by hand, which needs `PATH=$PWD/.venv/bin:$PATH` because signoff does not know the venv.
+The README's two commands, `make loop` and `make check`, set up the Python environment themselves. Every target with a Python step depends on `.venv/.installed`, which make writes after `python3 -m venv .venv` and `pip install -r requirements.txt`, so the venv is made when that file is missing, as in a fresh clone, and made again when requirements.txt is newer. Every Python step runs `.venv/bin/python3`. Every `signoff run` and `signoff sim` that make starts has `.venv/bin` first on PATH and the venv's path in `VENV`, so the benches that signoff starts as `python3 benches/...` run in the venv, and a make that signoff or a test starts (the logic and flow benches, the tests' synthesis copies) takes the venv from `VENV` and leaves it as it is, which keeps it working in a copy of the project. A partial copy started without `VENV`, one without requirements.txt, takes the python3 on PATH. `make venv` makes the venv alone, for the model's command (`make venv && .venv/bin/python3 -m model ...`) or a `signoff sim` started by hand, which needs `PATH=$PWD/.venv/bin:$PATH` because signoff does not know the venv.
 
 `.ci/run` installs the system packages that are missing (make, patch, rsync, GNU time and python3-venv), checks the tools, the PDK and the flow, and runs `make check`, then prints its wall and CPU time. It no longer makes the venv.
 
 `make help` lists the targets that a user runs. `make loop` writes its lock plot to build/plots/lock_tt.png and prints that path, so a clone stays clean after it, and `make lock-plot` redraws the committed doc/plots/lock_tt.png from the record of the last `make loop`.
+
+Fresh clones under /tmp with an empty HOME, VIRTUAL_ENV unset, PATH starting with /usr/local/bin:/usr/bin:/bin and the run pinned to two cores (`nice taskset -c 6,7`), on a machine that other jobs loaded to about 4:
+
+| commit | command | wall | result |
+|---|---|---|---|
+| 9a9d646 | `make help` | at once | the ten targets |
+| 9a9d646 | `make venv && .venv/bin/python3 -m model --fref 150e6 --integer 27 --fraction 700 --modulus 32768 --parameters model/corner_tt.json` | 15 s | the model's figures at tt |
+| 9a9d646 | `make loop` | 17 min 40 s | lock at tt, model_agreement 8.41%, static_offset 1.3907 ns, build/plots/lock_tt.png, the clone clean after it; the flow took 3 min 8 s of it |
+| 2b502b6 | `make test` | 4 min 18 s | 186 passed, the build included |
+
+`make check` was not run in a fresh clone.
+
+### Failures met
+
+- Cause: the first venv rule stood as an order-only prerequisite of the logic synthesis, and the tests' synthesis copies, which hold no requirements.txt, stopped with no rule to make it (`make test` in a fresh clone of 9a9d646, two crossing tests failed). Fix: a make handed the venv in `VENV`, or one in a copy without requirements.txt, has no venv rule.
 
 ## Runs
 

@@ -144,7 +144,9 @@ The PFD, the pump and its bleed are the IP's one drawn cell, `pfd_cp`, 126.1 × 
 
 ## Commands
 
-The main job runs the loop at the typical corner on its default word 27 + 700/2^15, prints the lock figures and the model's agreement with the settling run, and writes the lock plot (doc/plots/lock_tt.png):
+Both commands below make everything they need from a fresh clone: the Python venv (`.venv`, from requirements.txt, made again when that file is newer), the netlists, the drawn cell and the logic's flow. `make help` lists the targets a user runs.
+
+The main job runs the loop at the typical corner on its default word 27 + 700/2^15, prints the lock figures and the model's agreement with the settling run, and writes the lock plot to build/plots/lock_tt.png, whose path it prints. From a fresh clone it took about 18 minutes of wall time on two cores, the build and the flow included (CI notes). `make lock-plot` copies the last run's plot over the committed doc/plots/lock_tt.png.
 
 ```
 make loop
@@ -156,7 +158,7 @@ The tests build everything from source (netlists, modulator models), run pytest,
 make check
 ```
 
-`.ci/run` installs what the tests need and runs `make check`, then prints its wall time and CPU time. The records and the CPU budget are in doc/notes/ci.md.
+`.ci/run` installs the system packages that are missing, runs `make check`, then prints its wall time and CPU time. The records and the CPU budget are in doc/notes/ci.md. A `signoff sim` started by hand needs the venv first on PATH (`PATH=$PWD/.venv/bin:$PATH`).
 
 `make layout` draws the PFD and pump cell into build/gds/pfd_cp.gds, and `make layout-plot` redraws its plot. `signoff run signoff/pfd_cp.toml` checks it alone (DRC, LVS, extraction, its mismatch bench and its layout fault), and `signoff sim signoff/pfd_cp.toml pfd` prints its PFD's skews, delay and reset pulse.
 
@@ -167,14 +169,14 @@ make check
 The model answers for any reference, integer part and fraction from a corner's measured parameters. The committed file holds the tt parameters of a model bench run (`make model-parameters` makes it again):
 
 ```
-python3 -m model --fref 150e6 --integer 27 --fraction 700 --modulus 32768 --parameters model/corner_tt.json
+make venv && .venv/bin/python3 -m model --fref 150e6 --integer 27 --fraction 700 --modulus 32768 --parameters model/corner_tt.json
 ```
 
-It prints the -3 dB bandwidth, phase margin, jitter from 10 kHz to 75 MHz with each source's share, the offset margin and the largest spurs with and without the offset, with their frequencies. K_vco, the noise and the pump's charge curve stay those measured at 4.0532 GHz, so answers far from that point are extrapolations.
+It prints the -3 dB bandwidth, phase margin, jitter from 10 kHz to 75 MHz with each source's share, the offset margin and the largest spurs with and without the offset, with their frequencies. K_vco, the noise and the pump's charge curve stay those measured at 4.0532 GHz, so answers far from that point are extrapolations. It refuses, naming the range, an integer part other than 26 or 27 (the modulator's swing of -3 to +4 must keep the divider within 23 to 31), an output outside the oscillator's reach that the parameter file holds (bands 0 and 15 at 0.6 V), a reference that is not finite and positive, and a spur count outside 1 to 50. A fraction of 0 prints no spur lines.
 
 ## Tools
 
-The project needs ngspice 45 (with d_cosim), xschem, KLayout (with the kit's pcells through KLAYOUT_PATH), Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME, the kit's stock flow for the logic), GNU time, Python 3 with NumPy, SciPy, matplotlib and pytest (CI installs them in a venv from requirements.txt), the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine, which runs the kit's KLayout DRC deck, Magic and netgen for the drawn cell. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then every open item stands in `signoff/pending` with its reason, and the run ends `SIGNOFF OPEN`.
+The project needs ngspice 45 (with d_cosim), xschem, KLayout (with the kit's pcells through KLAYOUT_PATH), Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME, the kit's stock flow for the logic), GNU time, Python 3 with its venv module (make builds .venv with NumPy, SciPy, matplotlib and pytest from requirements.txt), the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine, which runs the kit's KLayout DRC deck, Magic and netgen for the drawn cell. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until then every open item stands in `signoff/pending` with its reason, and the run ends `SIGNOFF OPEN`.
 
 ## Documents
 

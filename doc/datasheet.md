@@ -52,7 +52,7 @@ The register port is in the reference clock domain. A write to the integer part,
 | 5 | trim | [5:0] duty trim code | 32 | read only |
 | 6 | count | [11:0] fdiv count of the last window | | read only |
 
-The output frequency is f_ref (integer + fraction / 2^15). The integer part must be 26 or 27 and the word must lie between 26.33 and 27.67, so that the modulator's swing of -3 to +4 keeps the divider within 23 to 31. The band override enters the sequence at the lock step with the given band, for bring-up.
+The output frequency is f_ref (integer + fraction / 2^15). The integer part must be 26 or 27, so that the modulator's swing of -3 to +4 keeps the divider within 23 to 31, and the word must lie between 26.33 and 27.67, which gives the output range of 3.95 to 4.15 GHz from a 150 MHz reference. The band override enters the sequence at the lock step with the given band, for bring-up.
 
 ## Operating conditions
 

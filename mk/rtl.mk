@@ -36,9 +36,9 @@ LOGIC_SOURCES := rtl/reset_sync.sv rtl/sync_bits.sv rtl/gray_counter.sv rtl/ref_
 	rtl/mash.sv rtl/achillea_logic.sv
 LOGIC_BENCH := tests/rtl/loop_model.sv tests/rtl/duty_model.sv tests/rtl/logic_tb.sv
 LOGIC_CASES := cold_slow_low cold_slow_high cold_fast_low cold_fast_high word_change relock \
-	missing_ref cal_fail_high cal_fail_low railed override trim_low_end trim_high_end registers \
-	lock_count word_writes acquire_drift acquire_fail watchdog_railed range_slow_low range_slow_high \
-	range_fast_low range_fast_high
+	missing_ref cal_fail_high cal_fail_low railed override trim_low_end trim_high_end trim_drift \
+	trim_constant trim_recover registers lock_count word_writes acquire_drift acquire_fail restart_count \
+	watchdog_railed range_slow_low range_slow_high range_fast_low range_fast_high
 
 .PHONY: logic-synth logic-bench
 

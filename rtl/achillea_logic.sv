@@ -16,7 +16,8 @@ module achillea_logic (
     output logic        bleed_en,
     output logic        cal,
     output logic [1:0]  sel,
-    output logic [5:0]  trim
+    output logic [5:0]  trim,
+    output logic        lean
 );
 
     // resets
@@ -169,13 +170,17 @@ module achillea_logic (
     );
 
     // duty-cycle trim, started by the lock decision
+    logic trim_saturated;
+
     trim_counter trimmer (
         .ref_clk(ref_in),
         .rst_n(ref_rst_n),
         .run(lock_decided),
         .duty_high,
+        .lean,
         .trim,
-        .done(trim_done)
+        .done(trim_done),
+        .saturated(trim_saturated)
     );
 
     // The modulator's accumulators run on the falling edge. The word reaches
@@ -208,6 +213,6 @@ module achillea_logic (
     assign bleed_en = loop_on && bleed_allowed && !ref_lost;
     assign lock = locked && !ref_lost;
 
-    assign status = {2'd0, restarts, band, state_code, trim_done, lock_decided, cal_fail, lock};
+    assign status = {1'b0, trim_saturated, restarts, band, state_code, trim_done, lock_decided, cal_fail, lock};
 
 endmodule

@@ -241,7 +241,10 @@ module sequencer (
                     if (trim_done)
                         state <= LOCKED;
 
-                LOCKED: ;
+                // a saturated trim takes lock down with the loop still closed
+                LOCKED:
+                    if (!trim_done)
+                        state <= TRIM;
 
                 // held until a register write or a reset
                 FAILED: ;

@@ -12,7 +12,7 @@ module logic_reset_tb;
     logic [15:0] reg_wdata = '0;
     logic        reg_we = 1'b0;
     logic [15:0] reg_rdata;
-    logic        lock, cal_fail, pump_en, bleed_en, cal;
+    logic        lock, cal_fail, pump_en, bleed_en, cal, lean;
     logic [3:0]  band, p;
     logic [1:0]  sel;
     logic [5:0]  trim;
@@ -24,10 +24,10 @@ module logic_reset_tb;
     achillea_logic dut (
         .ref_in, .rst_n, .fdiv, .lead, .cmp,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .lock, .cal_fail, .band, .p, .pump_en, .bleed_en, .cal, .sel, .trim
+        .lock, .cal_fail, .band, .p, .pump_en, .bleed_en, .cal, .sel, .trim, .lean
     );
 
-    localparam int OUTPUTS = 10;
+    localparam int OUTPUTS = 11;
 
     bit unknown [OUTPUTS];
 
@@ -36,7 +36,7 @@ module logic_reset_tb;
         logic [OUTPUTS-1:0] bad;
         bad = {$isunknown(reg_rdata), $isunknown(lock), $isunknown(cal_fail), $isunknown(band),
                $isunknown(p), $isunknown(pump_en), $isunknown(bleed_en), $isunknown(cal),
-               $isunknown(sel), $isunknown(trim)};
+               $isunknown(sel), $isunknown(trim), $isunknown(lean)};
         for (int i = 0; i < OUTPUTS; i++)
             if (bad[OUTPUTS - 1 - i])
                 unknown[i] = 1'b1;
@@ -54,6 +54,7 @@ module logic_reset_tb;
             7: return "cal";
             8: return "sel";
             9: return "trim";
+            10: return "lean";
             default: return "";
         endcase
     endfunction
@@ -62,10 +63,10 @@ module logic_reset_tb;
 
     task automatic expect_reset_values(input string when);
         if (lock !== 1'b0 || cal_fail !== 1'b0 || pump_en !== 1'b0 || bleed_en !== 1'b0 || cal !== 1'b1
-            || sel !== 2'b00 || band !== 4'd8 || p !== 4'd11 || trim !== 6'd32) begin
+            || sel !== 2'b00 || band !== 4'd8 || p !== 4'd11 || trim !== 6'd32 || lean !== 1'b0) begin
             errors++;
-            $display("FAIL  %s: outputs not at their reset values (lock %b cal_fail %b pump_en %b bleed_en %b cal %b sel %b band %0d p %0d trim %0d)",
-                     when, lock, cal_fail, pump_en, bleed_en, cal, sel, band, p, trim);
+            $display("FAIL  %s: outputs not at their reset values (lock %b cal_fail %b pump_en %b bleed_en %b cal %b sel %b band %0d p %0d trim %0d lean %b)",
+                     when, lock, cal_fail, pump_en, bleed_en, cal, sel, band, p, trim, lean);
         end else
             $display("pass  %s: outputs at their reset values", when);
     endtask

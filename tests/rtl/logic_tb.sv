@@ -11,8 +11,16 @@ module logic_tb;
     // lock must fall within a window and a few cycles of a cycle slip
     localparam int SLIP_GRACE = 72;
 
-    // trim: six search steps and at least one track step of 32 cycles
-    localparam int TRIM_LEAST_CYCLES = 7 * 32;
+    // Each trim decision takes 40 cycles: six search decisions and at least
+    // one step decision before lock, and three votes for a step in lock.
+    localparam int DECISION_CYCLES = 40;
+    localparam int TRIM_LEAST_CYCLES = 7 * DECISION_CYCLES;
+    localparam int TRACK_VOTES = 3;
+
+    // A step in lock follows decisions up to three decisions old, so the duty
+    // at the old code may have slewed a little since.
+    localparam real STEP_TOLERANCE_PCT = 0.1;
+    localparam real LOCK_DUTY_PCT = 1.0;
 
     // lock decision and acquisition limits of the sequence
     localparam int WINDOW_CYCLES = 64;
@@ -30,16 +38,16 @@ module logic_tb;
     logic [3:0]  band, p;
     logic [1:0]  sel;
     logic [5:0]  trim;
-    logic        ref_clk, fdiv, lead, cmp;
+    logic        ref_clk, fdiv, lead, cmp, lean;
 
     loop_model loop (.band, .p, .pump_en, .bleed_en, .cal, .sel, .ref_clk, .fdiv, .lead);
 
-    duty_model duty (.ref_clk, .trim, .cmp);
+    duty_model duty (.ref_clk, .trim, .lean, .cmp);
 
     achillea_logic dut (
         .ref_in(ref_clk), .rst_n, .fdiv, .lead, .cmp,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .lock, .cal_fail, .band, .p, .pump_en, .bleed_en, .cal, .sel, .trim
+        .lock, .cal_fail, .band, .p, .pump_en, .bleed_en, .cal, .sel, .trim, .lean
     );
 
     int passed = 0;
@@ -59,7 +67,11 @@ module logic_tb;
     int  fdiv_in_period = 0;
     int  slip_age = -1;
     bit  slip_in_lock = 1'b0;
-    bit  trim_moved_in_lock = 1'b0;
+    bit  trim_step_bad = 1'b0;
+    bit  duty_off_in_lock = 1'b0;
+    int  trim_last = 32;
+    int  trim_age = 0;
+    int  track_steps = 0;
     bit  lock_before_trim = 1'b0;
     bit  pump_in_cal = 1'b0;
     bit  unknown_output = 1'b0;
@@ -94,9 +106,35 @@ module logic_tb;
         fdiv_in_period = 0;
     end
 
-    always @(trim)
-        if (lock)
-            trim_moved_in_lock = 1'b1;
+    // steps of the trim while lock is high, read mid-cycle
+    always @(negedge ref_clk) begin
+        if (int'(trim) != trim_last) begin
+            if (lock) begin
+                real old_pct;
+                bit  up;
+                track_steps++;
+                old_pct = duty.duty_at(trim_last);
+                up = int'(trim) > trim_last;
+                if ((up ? int'(trim) - trim_last : trim_last - int'(trim)) != 1
+                    || trim_age + 1 < TRACK_VOTES * DECISION_CYCLES
+                    || (up ? old_pct > 50.0 - duty.DEADBAND_PCT + STEP_TOLERANCE_PCT
+                           : old_pct < 50.0 + duty.DEADBAND_PCT - STEP_TOLERANCE_PCT)) begin
+                    if (!trim_step_bad)
+                        $display("      trim step %0d to %0d in lock at %.2f us, %0d cycles after the last, duty %.3f%% before",
+                                 trim_last, trim, $realtime / 1e3, trim_age + 1, old_pct);
+                    trim_step_bad = 1'b1;
+                end
+            end
+            trim_last = int'(trim);
+            trim_age = 0;
+        end else
+            trim_age++;
+        if (lock && (duty.duty_pct() > 50.0 + LOCK_DUTY_PCT || duty.duty_pct() < 50.0 - LOCK_DUTY_PCT)) begin
+            if (!duty_off_in_lock)
+                $display("      duty %.3f%% with lock high at %.2f us", duty.duty_pct(), $realtime / 1e3);
+            duty_off_in_lock = 1'b1;
+        end
+    end
 
     always @(posedge dut.lock_decided) begin
         decision_ns = $realtime;
@@ -108,8 +146,20 @@ module logic_tb;
         end
     end
 
-    always @(posedge dut.loop_on)
+    // the length of every acquisition that ends without a decision
+    real closing_ns = 0.0;
+    int  decisions_at_closing = 0;
+    real timeout_windows[$];
+
+    always @(posedge dut.loop_on) begin
         closings++;
+        closing_ns = $realtime;
+        decisions_at_closing = decisions;
+    end
+
+    always @(negedge dut.loop_on)
+        if (decisions == decisions_at_closing)
+            timeout_windows.push_back(($realtime - closing_ns) / (WINDOW_CYCLES * REF_PERIOD_NS));
 
     always @(posedge dut.ref_lost)
         if (loop.stop_from_ns < 0.0 || $realtime < loop.stop_from_ns) begin
@@ -209,6 +259,8 @@ module logic_tb;
     task automatic power_up(input bit fast, input real duty_offset);
         set_corner(fast);
         duty.offset_pct = duty_offset;
+        duty.target_pct = duty_offset;
+        duty.slew_pct_per_us = 0.0;
         rst_n = 1'b0;
         #50;
         @(negedge ref_clk);
@@ -319,8 +371,10 @@ module logic_tb;
         check(!slip_in_lock, "lock falls within a window of a cycle slip");
         check(!early_decision, "lock decided only after 16 exact windows in a row");
         check(false_ref_lost == 0, "the watchdog stays quiet while the reference runs");
-        check(!lock_before_trim, "lock rises only after the trim holds or saturates");
-        check(!trim_moved_in_lock, "trim code fixed while lock is high");
+        check(!lock_before_trim, "lock rises only after the trim settles inside the band");
+        check(!trim_step_bad,
+              "in lock the trim steps one code at a time, three decisions apart, toward the band it left");
+        check(!duty_off_in_lock, "duty within 50 +- 1% whenever lock is high");
         check(!pump_in_cal, "pump and bleed off while the filter is preset");
         check(!unknown_output, "no unknown output after reset");
     endtask
@@ -474,17 +528,138 @@ module logic_tb;
         check(locked, "band override: lock rises after the override is cleared");
     endtask
 
-    task automatic case_trim_saturates(input bit fast, input real duty_offset, input int end_code,
-                                       input string label);
-        bit locked;
+    // lock with the band from the register, which saves the search
+    task automatic override_lock(input bit fast, input real duty_offset, output bit locked);
         int best;
         power_up(fast, duty_offset);
         best = nearest_band(word_ratio() * REF_HZ);
         write_register(4'h2, 16'h10 | 16'(best));
         wait_lock(40e3, locked);
-        check(locked, {label, ": lock rises"});
+    endtask
+
+    task automatic slew_duty(input real target_pct, input real pct_per_us);
+        duty.target_pct = target_pct;
+        duty.slew_pct_per_us = pct_per_us;
+        while (duty.offset_pct != target_pct)
+            @(posedge ref_clk);
+    endtask
+
+    // A duty beyond the corrector's reach saturates the trim at an end code.
+    // The status bit rises and lock stays low with the loop closed.
+    task automatic case_trim_saturates(input bit fast, input real duty_offset, input int end_code,
+                                       input string label);
+        bit decided, pump_off_seen;
+        real deadline;
+        logic [15:0] data;
+        power_up(fast, duty_offset);
+        write_register(4'h2, 16'h10 | 16'(nearest_band(word_ratio() * REF_HZ)));
+        wait_decision(0, 40e3, decided);
+        check(decided, {label, ": lock is decided"});
+        wait_ns(50 * DECISION_CYCLES * REF_PERIOD_NS);
+        read_register(4'h4, data);
+        $display("      %s: trim %0d, duty %.2f%%, status %h", label, trim, duty.duty_pct(), data);
         check(trim == end_code, {label, ": trim saturates at its end code"});
-        $display("      %s: trim %0d, duty %.2f%%", label, trim, duty.duty_pct());
+        check(data[14] && !data[3], {label, ": status shows a saturated trim and no trim done"});
+        pump_off_seen = 1'b0;
+        deadline = $realtime + HOLD_NS;
+        while ($realtime < deadline) begin
+            #10;
+            pump_off_seen |= !pump_en;
+        end
+        check(lock_rises == 0 && !lock, {label, ": lock stays low for 30 us"});
+        check(!pump_off_seen && closings == 1 && dut.lock_decided, {label, ": the loop stays closed and decided"});
+    endtask
+
+    // After lock the duty drifts up by six codes and then down by twelve, as
+    // the die warms and cools. The code must follow with lock high.
+    task automatic case_trim_drift();
+        bit locked;
+        int falls_before, code_before;
+        logic [15:0] data;
+        override_lock(1'b0, 2.0, locked);
+        check(locked, "trim drift: lock rises");
+        if (!locked)
+            return;
+        wait_ns(10e3);
+        falls_before = lock_falls;
+        code_before = trim;
+        $display("      trim drift: locked at code %0d, duty %.2f%%", trim, duty.duty_pct());
+
+        slew_duty(2.0 + 6 * duty.STEP_PCT, 0.05);
+        wait_ns(10e3);
+        $display("      trim drift: duty up by six codes, code %0d, duty %.2f%%, %0d steps in lock", trim,
+                 duty.duty_pct(), track_steps);
+        check(code_before - trim >= 5 && code_before - trim <= 7, "trim drift: the code follows six codes down");
+        check(duty.duty_pct() > 50.0 - duty.DEADBAND_PCT && duty.duty_pct() <= 50.0 + duty.DEADBAND_PCT,
+              "trim drift: the duty is back inside the band");
+        code_before = trim;
+
+        slew_duty(2.0 - 6 * duty.STEP_PCT, 0.05);
+        wait_ns(10e3);
+        $display("      trim drift: duty down by twelve codes, code %0d, duty %.2f%%, %0d steps in lock", trim,
+                 duty.duty_pct(), track_steps);
+        check(trim - code_before >= 11 && trim - code_before <= 13, "trim drift: the code follows twelve codes up");
+        check(duty.duty_pct() > 50.0 - duty.DEADBAND_PCT && duty.duty_pct() <= 50.0 + duty.DEADBAND_PCT,
+              "trim drift: the duty is back inside the band");
+        read_register(4'h4, data);
+        check(lock && lock_falls == falls_before && !data[14], "trim drift: lock stays high and no saturation");
+    endtask
+
+    // A duty at the balance between two codes (24 at 49.795% and 25 at
+    // 50.205%), where a comparator with one threshold would always ask to move.
+    task automatic case_trim_constant();
+        bit locked;
+        int steps_before, falls_before;
+        real deadline;
+        override_lock(1'b0, 3.075, locked);
+        check(locked, "constant duty: lock rises");
+        if (!locked)
+            return;
+        $display("      constant duty: locked at code %0d, duty %.3f%%", trim, duty.duty_pct());
+        check(trim == 24 || trim == 25, "constant duty: the trim ends on one of the two balance codes");
+        steps_before = track_steps;
+        falls_before = lock_falls;
+        deadline = $realtime + 200e3;
+        while ($realtime < deadline && trim == trim_last)
+            #100;
+        check(track_steps == steps_before && trim_age >= 29000,
+              "constant duty: the code never moves over 200 us in lock");
+        check(lock && lock_falls == falls_before, "constant duty: lock stays high");
+    endtask
+
+    // The duty drifts beyond the reach at the top end in lock and back again.
+    task automatic case_trim_recover();
+        bit locked;
+        int falls_before;
+        logic [15:0] data;
+        real start_pct;
+        start_pct = -10.0;
+        override_lock(1'b0, start_pct, locked);
+        check(locked, "trim recovery: lock rises");
+        if (!locked)
+            return;
+        $display("      trim recovery: locked at code %0d, duty %.2f%%", trim, duty.duty_pct());
+        falls_before = lock_falls;
+
+        slew_duty(-14.5, 0.05);
+        wait_ns(10e3);
+        read_register(4'h4, data);
+        $display("      trim recovery: beyond the reach, code %0d, duty %.2f%%, lock fell at %.2f us", trim,
+                 duty.duty_pct(), lock_fall_ns / 1e3);
+        check(trim == 63 && data[14] && !lock && lock_falls == falls_before + 1,
+              "trim recovery: the code saturates at 63, the status bit rises and lock falls");
+        check(closings == 1 && dut.lock_decided && pump_en,
+              "trim recovery: the loop stays closed while the trim is saturated");
+
+        slew_duty(start_pct, 0.05);
+        wait_ns(10e3);
+        read_register(4'h4, data);
+        $display("      trim recovery: back inside, code %0d, duty %.2f%%, lock rose at %.2f us", trim,
+                 duty.duty_pct(), lock_rise_ns / 1e3);
+        check(!data[14] && lock && lock_rises == 2, "trim recovery: the status bit clears and lock rises again");
+        check(trim < 63 && duty.duty_pct() > 50.0 - duty.DEADBAND_PCT && duty.duty_pct() <= 50.0 + duty.DEADBAND_PCT,
+              "trim recovery: the code follows the duty back inside the band");
+        check(closings == 1, "trim recovery: no restart of the sequence");
     endtask
 
     // A swallowed edge or a phase jump about ten windows into the count must
@@ -619,21 +794,42 @@ module logic_tb;
         if (pull_on)
             loop.shift_hz = pump_en ? -120e6 : 0.0;
 
-    task automatic case_acquire_fail();
-        bit locked, pump_seen;
-        real deadline, fail_ns;
+    // Every time-out must end its acquisition after exactly 128 windows, not
+    // merely before a deadline.
+    task automatic check_timeouts(input int first, input string label);
+        bit exact;
+        exact = timeout_windows.size() - first == ACQUIRE_RESTARTS + 1;
+        for (int index = first; index < timeout_windows.size(); index++) begin
+            $display("      %s: time-out %0d after %.2f windows", label, index - first + 1, timeout_windows[index]);
+            exact &= timeout_windows[index] >= ACQUIRE_WINDOWS - 0.1 && timeout_windows[index] <= ACQUIRE_WINDOWS + 0.5;
+        end
+        check(exact, {label, ": four time-outs of 128 windows each"});
+    endtask
+
+    // runs acquisitions that never lock until cal_fail rises
+    task automatic fail_acquisitions(input string label);
+        int closings_before, first;
+        real deadline;
         logic [15:0] data;
-        power_up(1'b0, 0.0);
-        pull_on = 1'b1;
+        closings_before = closings;
+        first = timeout_windows.size();
         deadline = $realtime + (ACQUIRE_RESTARTS + 2) * 140e3;
         while (!cal_fail && $realtime < deadline)
             #10;
-        fail_ns = $realtime;
-        $display("      acquisition failure: cal_fail at %.1f us after %0d closings", fail_ns / 1e3, closings);
-        check(cal_fail, "acquisition failure: cal_fail rises");
-        check(closings == ACQUIRE_RESTARTS + 1, "acquisition failure: three restarts before cal_fail");
+        $display("      %s: cal_fail at %.1f us after %0d closings", label, $realtime / 1e3, closings - closings_before);
+        check(cal_fail, {label, ": cal_fail rises"});
+        check(closings - closings_before == ACQUIRE_RESTARTS + 1, {label, ": three restarts before cal_fail"});
+        check_timeouts(first, label);
         read_register(4'h4, data);
-        check(data[13:12] == 2'(ACQUIRE_RESTARTS), "acquisition failure: status counts three restarts");
+        check(data[13:12] == 2'(ACQUIRE_RESTARTS), {label, ": status counts three restarts"});
+    endtask
+
+    task automatic case_acquire_fail();
+        bit locked, pump_seen;
+        real deadline;
+        power_up(1'b0, 0.0);
+        pull_on = 1'b1;
+        fail_acquisitions("acquisition failure");
         pump_seen = 1'b0;
         repeat (2) @(posedge ref_clk);
         deadline = $realtime + 50e3;
@@ -652,6 +848,22 @@ module logic_tb;
         check(!cal_fail, "acquisition failure: a word write clears cal_fail");
         wait_lock(LOCK_TIMEOUT_NS, locked);
         check(locked, "acquisition failure: lock rises once the oscillator holds");
+    endtask
+
+    // A word write after a failed acquisition must clear the count of
+    // time-outs, so cal_fail again needs four of them.
+    task automatic case_restart_count();
+        logic [15:0] data;
+        power_up(1'b0, 0.0);
+        pull_on = 1'b1;
+        fail_acquisitions("restart count, first failure");
+        write_register(4'h1, 16'd700);
+        repeat (3) @(posedge ref_clk);
+        read_register(4'h4, data);
+        $display("      restart count: status %h after the word write", data);
+        check(!cal_fail && data[13:12] == 2'd0, "restart count: a word write clears cal_fail and the restart count");
+        fail_acquisitions("restart count, second failure");
+        check(lock_rises == 0 && decisions == 0, "restart count: lock never rises");
     endtask
 
     // A loop railed 30 MHz short slips a cycle every 0.9 us, and at each slip
@@ -775,6 +987,12 @@ module logic_tb;
             case_trim_saturates(1'b0, 14.5, 0, "trim saturates low");
         else if (case_name == "trim_high_end")
             case_trim_saturates(1'b1, -14.5, 63, "trim saturates high");
+        else if (case_name == "trim_drift")
+            case_trim_drift();
+        else if (case_name == "trim_constant")
+            case_trim_constant();
+        else if (case_name == "trim_recover")
+            case_trim_recover();
         else if (case_name == "registers")
             case_registers();
         else if (case_name == "lock_count")
@@ -785,6 +1003,8 @@ module logic_tb;
             case_acquire_drift();
         else if (case_name == "acquire_fail")
             case_acquire_fail();
+        else if (case_name == "restart_count")
+            case_restart_count();
         else if (case_name == "watchdog_railed")
             case_watchdog_railed();
         else if (case_name == "range_slow_low")

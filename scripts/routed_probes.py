@@ -14,17 +14,17 @@ REGISTERS = {
     "integer_part": "register_block.integer_part",
     "fraction": "register_block.fraction",
     "state_code": "control.state",
+    "trim_phase": "trimmer.phase",
+    "trim_saturated": "trimmer.saturated",
 }
 
-# The trim counter's phase is one-hot after synthesis, so its done flag is
-# read from the net that carries it into the sequencer.
-NETS = {
-    "trim_done": "control.trim_done",
-}
+# nets of the netlist, for probes with no register of their own
+NETS = {}
 
-# as in sequencer.sv: TRIM is 7 and LOCKED is 8
+# as in sequencer.sv (TRIM is 7, LOCKED is 8) and trim_counter.sv (TRACK is 3)
 DERIVED = {
     "lock_decided": "state_code == 4'd7 || state_code == 4'd8",
+    "trim_done": "trim_phase == 2'd3 && !trim_saturated",
 }
 
 

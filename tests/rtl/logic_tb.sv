@@ -373,7 +373,7 @@ module logic_tb;
         check(false_ref_lost == 0, "the watchdog stays quiet while the reference runs");
         check(!lock_before_trim, "lock rises only after the trim settles inside the band");
         check(!trim_step_bad,
-              "in lock the trim steps one code at a time, three decisions apart, toward the band it left");
+              "in lock the trim steps one code at a time, three decisions apart, only with the duty outside the band");
         check(!duty_off_in_lock, "duty within 50 +- 1% whenever lock is high");
         check(!pump_in_cal, "pump and bleed off while the filter is preset");
         check(!unknown_output, "no unknown output after reset");

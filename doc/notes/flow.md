@@ -39,7 +39,7 @@ Clocks are created on the ports and propagated once the tree is built. Every fig
 | ref_in | clock ref, 6.667 ns | 150 MHz reference |
 | fdiv | clock fdiv, 5.0 ns | its shortest period, 23 VCO periods at 4.6 GHz |
 | reg_addr, reg_wdata, reg_we | input delay 2.0 ns max, 0.1 ns min, from the mean arrival of ref at the registers | register port in the ref domain |
-| reg_rdata, lock, cal_fail, band, pump_en, bleed_en, cal, sel, trim | output delay 2.0 ns max, 0 min, from the same arrival | status and quasi-static controls, read in the ref domain |
+| reg_rdata, lock, cal_fail, band, pump_en, bleed_en, cal, sel, trim, lean | output delay 2.0 ns max, 0 min, from the same arrival | status and quasi-static controls, read in the ref domain |
 | lead | input delay 1.0 ns max, 0.1 ns min, from ref_in | it leaves the PFD's lead flop, which is clocked by ref_in itself |
 | p[3:0] | output delay 4.167 ns max and 0 min against the falling edge of ref | the word must settle within 2.5 ns of the falling edge at ref_in |
 | cmp, rst_n | max delay 2.0 ns to the first flops, no hold check | no clock, each enters through a two-flop synchroniser |
@@ -62,29 +62,29 @@ The bench exits non-zero, with no figure, when the DRC report is missing or has 
 
 ## Results
 
-From `signoff sim signoff/achillea.toml flow --corner tt` on the working tree with the RTL changes below, on the routed layout with extracted parasitics (the last `make flow` of 2026-12-21):
+From `make flow` and then `make flow-bench` on the logic with the deadband trim and its `lean` output (the trim counter's phase kept binary, see the logic notes), on the routed layout with extracted parasitics:
 
 | figure | slow | fast | result | row |
 |---|---|---|---|---|
-| setup slack (ns) | 0.557 | 1.755 | 0.5566 | flow_setup, at least 0 |
-| hold slack (ns) | 0.230 | 0.067 | 0.0672 | flow_hold, at least 0 |
+| setup slack (ns) | 0.406 | 1.755 | 0.4063 | flow_setup, at least 0 |
+| hold slack (ns) | 0.192 | 0.050 | 0.0500 | flow_hold, at least 0 |
 | max slew, max capacitance, max fanout | 0, 0, 0 | 0, 0, 0 | | |
 | routing DRC, antenna nets | 0, 0 | | violations = 0 | flow_violations, at most 0 |
-| p[3:0] after the falling edge at ref_in (ns) | 1.060 to 1.223 | 0.449 to 0.518 | | |
+| p[3:0] after the falling edge at ref_in (ns) | 0.978 to 1.164 | 0.419 to 0.503 | | |
 
-The slow setup slack is set by the register read path from reg_addr to reg_rdata, which lies between two port budgets. The fast hold slack is on direct flop-to-flop paths, such as the synchronisers and the modulator's dither register. The p[3:0] arrival includes the clock tree, so it is the clock-to-output delay that a loop deck needs for the modulator at each corner.
+The slow setup slack is set by the register read path from reg_addr to reg_rdata, which lies between two port budgets. The fast hold slack is on direct flop-to-flop paths, such as the synchronisers (here lost_crossing) and the modulator's dither register. Before the deadband trim the layout left 0.557 ns of setup slack on the same read path and 0.067 ns of hold slack. The p[3:0] arrival includes the clock tree, so it is the clock-to-output delay that a loop deck needs for the modulator at each corner.
 
 | quantity | value |
 |---|---|
-| standard cells (fill aside) | 2,633: 345 flip-flops, 1,600 multi-input gates, 322 inverters, 85 clock buffers, 131 clock inverters, 150 timing-repair buffers |
-| cell area | 38,630 µm² |
-| core, die | 75,116 µm², 311.5 × 311.5 µm (97,004 µm²) |
-| fill cells | 10,434 |
-| wall time, CPU time | 3 min 28 s and 5.85 min (338.4 s user, 12.6 s system), of which detailed routing took 240 s and global routing 50 s; a second run, identical in its results, took 4 min 36 s and 7.74 min while other work loaded the 8-core machine (load average 5 to 8) |
+| standard cells (fill aside) | 2,673: 356 flip-flops, 1,638 multi-input gates, 303 inverters, 84 clock buffers, 136 clock inverters, 156 timing-repair buffers |
+| cell area | 39,913 µm² |
+| core, die | 77,087 µm², 314.9 × 314.9 µm (99,146 µm²) |
+| fill cells | 10,646 |
+| wall time, CPU time | 3 min 35 s and 6.17 min (360.0 s user, 10.0 s system), of which detailed routing took 277 s of CPU (150 s of wall time) and global routing 44 s, with other work on the 8-core machine (load average about 4) |
 
-Yosys maps every flip-flop to sg13g2_dfrbpq (reset to 0 only), so the 45 registers that reset to 1 are stored inverted, with an inverter at D and at Q.
+Yosys maps every flip-flop to sg13g2_dfrbpq (reset to 0 only), so the 44 registers that reset to 1 are stored inverted, with an inverter at D and at Q.
 
-`make flow-power` reports the logic's power at the typical view (1.20 V, 25 °C) with nominal extraction: 7.87 mW, of which 3.67 mW in the flip-flops, 2.46 mW in the clock trees and 1.75 mW in the gates. It is a vectorless estimate from OpenSTA, with an input activity of 0.1 and fdiv at 200 MHz, its shortest period, against 150 MHz in lock.
+`make flow-power` reports the logic's power at the typical view (1.20 V, 25 °C) with nominal extraction, on the layout above: 8.15 mW, of which 3.76 mW in the flip-flops, 2.71 mW in the clock trees and 1.68 mW in the gates (7.87 mW before the deadband trim). It is a vectorless estimate from OpenSTA, with an input activity of 0.1 and fdiv at 200 MHz, its shortest period, against 150 MHz in lock.
 
 The logic testbench on the routed netlist is in the logic notes.
 

@@ -14,7 +14,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 | fdiv_meter.sv | Gray decode and fdiv counts over 64 or 1024 reference cycles |
 | lock_detect.sv | exact-window lock decision and loss of lock |
 | sequencer.sv | start-up sequence, band search and range check |
-| trim_counter.sv | 6-bit duty trim |
+| trim_counter.sv | 6-bit duty trim, search and tracking through the detector's deadband |
 | registers.sv | register block |
 
 ## Ports
@@ -25,7 +25,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 | rst_n | in | asynchronous reset, released through two flops in each clock domain |
 | fdiv | in | divider output, rising edge |
 | lead | in | the PFD's lead flop (dn sampled at the ref edge), registered once on ref |
-| cmp | in | duty detector comparator, high when the duty is above 50% |
+| cmp | in | duty detector comparator, high when the duty is above 50% + δ with lean high, or above 50% − δ with lean low |
 | reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write port, sampled on the ref rising edge |
 | reg_rdata[15:0] | out | register read data, combinational from reg_addr |
 | lock | out | loop locked and duty trimmed |
@@ -36,6 +36,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 | cal | out | filter calibration switch closed |
 | sel[1:0] | out | filter preset level: 00 vmid, 01 vlo, 10 vhi |
 | trim[5:0] | out | duty corrector code, a higher code gives a higher duty |
+| lean | out | duty detector threshold select, high for 50% + δ and low for 50% − δ |
 
 Every output except reg_rdata leaves a flop, or a gate of flops that do not change together, so a change of state does not glitch the analog controls or the modulator's asynchronous reset. pump_en, bleed_en and lock are also gated by the watchdog.
 
@@ -47,7 +48,7 @@ Every output except reg_rdata leaves a flop, or a gate of flops that do not chan
 | 1 | fraction | [14:0] | 700 | read and write, a write restarts calibration |
 | 2 | band override | [3:0] band, [4] enable | 8, 0 | read and write, a write restarts calibration |
 | 3 | control | [0] pump allowed, [1] bleed allowed | 1, 1 | read and write |
-| 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band, [13:12] acquisition restarts | | read only |
+| 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band, [13:12] acquisition restarts, [14] trim saturated | | read only |
 | 5 | trim | [5:0] trim code | 32 | read only |
 | 6 | count | [11:0] fdiv count of the last window | | read only |
 
@@ -64,8 +65,8 @@ Other addresses read 0, and writes to addresses 3 to 15 never restart calibratio
 | RANGE_HIGH | 4 | 15 | vhi | off, held | 1024 cycles of settling and a count |
 | RETURN | 5 | chosen | vmid | off, held | 1024 cycles have passed |
 | ACQUIRE | 6 | chosen | open | on | 16 exact windows in a row, or 128 windows without them |
-| TRIM | 7 | chosen | open | on | the trim holds or saturates |
-| LOCKED | 8 | chosen | open | on | loss of lock or a restart |
+| TRIM | 7 | chosen | open | on | the trim is done |
+| LOCKED | 8 | chosen | open | on | loss of lock or a restart, or a saturated trim (back to TRIM) |
 | FAILED | 9 | chosen | vmid | off, held | a register write or a reset |
 
 Each count takes 1024 reference cycles with the modulator held at 27. One count is 4 MHz of oscillator frequency, and the measured ratio is compared with the divide word as 864 × count against the word in units of 2^-15. The difference and its magnitude are registered, and the sequencer acts on them one cycle after the meter delivers the count, because the product and the comparisons after it do not fit one cycle at the slow corner. A count follows 16 cycles of settling after a band change and 1024 cycles (6.8 µs) after a change of filter level, because the preset needs up to 3.2 µs to settle at the crossings (filter notes).
@@ -74,7 +75,7 @@ The search is binary from band 8 down to bit 0, each trial keeping its bit when 
 
 The range check counts band 0 at vlo and band 15 at vhi, the two ends of the oscillator's reach. cal_fail rises when band 0 at vlo is above the target or band 15 at vhi is below it. The sequencer then holds with the filter at vmid, pump, bleed and modulator off and lock low, until reset or a write to the word or band registers. The architecture describes this check as band 0 at vhi and band 15 at vlo. That reading fits a bank whose band 0 is the highest frequency. In this oscillator band 0 has every capacitor switched in and is the lowest, so the levels are swapped to keep the check on the reach. The oscillator bench shows what the other reading would cost. Band 15 at 0.3 V gives 4.157 GHz at the slow corner and band 0 at 0.9 V gives 3.941 GHz at the fast corner, both within 7 MHz (under two counts) of the ends of the divide range. At the crossing ss, 1.14 V, 125 °C with bcs passives, band 0 already reaches 3.926 GHz at 0.3 V (oscillator notes), so band 0 at vhi would lie above 3.95 GHz and cal_fail would rise on a target that band 0 can hold.
 
-In ACQUIRE the loop is closed and the meter runs windows of 64 reference cycles back to back. Lock is decided after 16 windows in a row of exactly 64 fdiv counts with no lead event. A bad window during ACQUIRE clears the run, so the decision comes at least 16 exact windows after the last bad one. The decision starts the trim, and the lock port rises only when the trim holds or saturates. From TRIM on, a window of any other count or a single lead event restarts the sequence at PRESET, as do a write to registers 0 to 2 and a missing reference.
+In ACQUIRE the loop is closed and the meter runs windows of 64 reference cycles back to back. Lock is decided after 16 windows in a row of exactly 64 fdiv counts with no lead event. A bad window during ACQUIRE clears the run, so the decision comes at least 16 exact windows after the last bad one. The decision starts the trim, and the lock port rises only when the trim is done, that is, settled in the band and not saturated. From TRIM on, a window of any other count or a single lead event restarts the sequence at PRESET, as do a write to registers 0 to 2 and a missing reference.
 
 An acquisition that reaches no decision within 128 windows times out. The band may have drifted between the search and the closing, or a count may have misread it, and the loop then sits railed with no lock. The first three time-outs in a row restart the sequence at PRESET, so the band search runs again. The fourth goes to FAILED and raises cal_fail, with the filter at vmid and pump, bleed and modulator off. A lock decision, a register write or a reset clears the count of time-outs.
 
@@ -92,7 +93,22 @@ With the band override enabled, PRESET goes straight to ACQUIRE with the registe
 
 ## Duty trim
 
-The trim counter starts at code 32 and runs a binary search from bit 5 to bit 0, waiting 32 reference cycles after each step before it reads the synchronised comparator. A high comparator clears the bit under test. It then steps by one code every 32 cycles and holds at the first reversal, without taking the reversed step, or at code 0 or 63 when the comparator asks to go beyond them. The code is held while the loop is unlocked, and a new lock decision runs the whole search again. The shortest trim is seven waits (224 cycles, 1.5 µs).
+The duty detector has a deadband, selected by the `lean` output. With lean high, cmp is high only when the detector's average is above 50% + δ, and with lean low when it is above 50% − δ, where δ is about 0.4% of the period. The comparator settles within about 3 reference cycles of a change of lean, and cmp reaches the trim counter through the two-flop synchroniser.
+
+A decision takes 40 reference cycles. The counter waits 32 cycles with lean low, after a code change or after the previous decision, and takes the first reading. It then raises lean for 8 cycles, which leaves 3 cycles for the comparator, 2 for the synchroniser and 3 in hand, takes the second reading and lowers lean again.
+
+| first reading (lean low) | second reading (lean high) | decision |
+|---|---|---|
+| high | high | above the band, a lower code wanted |
+| low | low | below the band, a higher code wanted |
+| high | low | in the band |
+| low | high | in the band (not expected from the detector, and taken as no request) |
+
+The trim starts at code 32 and decides bits 5 to 0 in turn, clearing the bit under test when the decision is above the band. It then takes single steps, one a decision, and ends at the first decision in the band, at a reversal (without taking the reversed step), or at code 0 or 63 with the decision still asking to go beyond it. The trim is done when it ends in the band or at a reversal, and TRIM then goes to LOCKED. The shortest trim is seven decisions (280 cycles, 1.9 µs).
+
+In lock the counter goes on deciding every 40 cycles. A step needs 3 of the last 4 decisions on the same side of the band, counted since the code last moved, and a decision in the band never moves the code. The code can therefore move at most once in three decisions (120 cycles, 0.8 µs). A duty at the balance between two codes reads in the band at both, because δ is about one code, and the code stays put. A comparator with one threshold would ask to move at every decision there.
+
+A trim is saturated when the code is 0 or 63 and the decision asks to go beyond it: the last decision of the search, or 3 of the last 4 decisions in lock. Status bit 14 is then set and trim done (bit 3) is low. The sequencer goes from LOCKED back to TRIM, and lock falls two cycles after the flag with the loop still closed and no new search. The flag clears when 3 of the last 4 decisions are in the band, or when 3 of them ask for a step away from the end, which is then taken. Trim done then rises again, and lock follows through LOCKED. The trim is held while the loop is unlocked, and a new lock decision runs the whole search again.
 
 ## Clocks and crossings
 
@@ -111,9 +127,9 @@ The watchdog samples a ref-domain toggle through two flops on fdiv. The toggle i
 - `tests/rtl/loop_model.sv` makes the reference and fdiv and models the oscillator, the divider, the tristate PFD with its lead flop, the pump, the bleed and the filter. The oscillator follows the band curves of `tests/rtl/vco_curves.svh`, generated by `scripts/vco_curves.py` from `tests/cases/vco_bands.txt`. That table holds the oscillator bench's points on the schematic at the slow and fast corners (`signoff sim signoff/achillea.toml vco --corner slow` and `--corner fast`, run folders build/work/logic/vco_slow and build/work/logic/vco_fast). Each band is a cubic through its points at 0.3, 0.6 and 0.9 V, whose slope at 0.6 V is the band's mean slope times the ratio that band 8 shows between its gain from 0.55 to 0.65 V and its mean slope. K_vco at 0.6 V in band 8 is then 142.7 MHz/V at slow and 116.3 MHz/V at fast, as the bench measured. Outside 0.3 to 0.9 V the curves continue at their end slopes.
 - The loop is second order: I_cp = 100 µA, I_off = 20 µA, R1 = 13.6 kΩ and C1 = 37.5 pF. The voltage across R1 acts as a phase kick, and C2 and R3 C3 are left out. At N = 27 the -3 dB bandwidth is 1.23 MHz and the damping 0.86 at 116 MHz/V, and 1.45 MHz and 0.96 at 143 MHz/V. The pump's current stops beyond 0.2 and 1.0 V. With cal high the filter settles to the selected level with a time constant of 0.66 µs (slow) or 0.26 µs (fast), from the filter bench's vhi-to-vmid settling times. The levels are the bias bench's (vlo, vmid, vhi of 0.287, 0.545, 0.856 V at slow and 0.317, 0.645, 0.946 V at fast).
 - The divider divides by 16 + p, where p is taken at each fdiv edge and used from the next division cycle, as through the retiming flops.
-- `tests/rtl/duty_model.sv` gives a duty of 50% + offset + 0.41% × (code - 32), averaged with a 25 ns time constant before the comparator. The transistor corrector measures 0.14% (fast), 0.21% (tt) and 0.68% (slow) a code, and its detector's time constant is 29 to 36 ns (duty-cycle corrector notes). The model keeps the planned 0.41% and 25 ns, which these cases were not run with. The search ends within one code of the duty detector's threshold at any step, and the duty rows judge the transistor corrector under the same search in the dcc bench.
+- `tests/rtl/duty_model.sv` gives a duty of 50% + offset + 0.41% × (code - 32), averaged with a 25 ns time constant before the comparator. The comparator's threshold is 50.4% with lean high and 49.6% with lean low, and it follows lean three reference cycles late. The bench can slew the offset to a new value at a set rate, which stands in for a die that warms or cools. The transistor corrector measures 0.14% (fast), 0.21% (tt) and 0.68% (slow) a code, and its detector's time constant is 29 to 36 ns (duty-cycle corrector notes). The model keeps the planned 0.41% and 25 ns, which these cases were not run with. The band (0.8%) is wider than a code at each of those steps, so a code in the band exists at any of them. The duty rows of the dcc bench judge the transistor corrector.
 
-Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case also checks, over its whole run, that lock falls within 72 reference cycles of a cycle slip (a reference period with no divider edge or with two), that lock is decided only after 16 windows in a row of exactly 64 counts with no lead event (the bench follows the meter's windows and the registered lead itself), that lock rises only after the trim holds, at least 224 cycles after the decision, that the trim code never moves while lock is high, that pump and bleed are off whenever the filter is preset, that the watchdog never flags a running reference, and that no output is unknown after reset.
+Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case also checks, over its whole run, that lock falls within 72 reference cycles of a cycle slip (a reference period with no divider edge or with two), that lock is decided only after 16 windows in a row of exactly 64 counts with no lead event (the bench follows the meter's windows and the registered lead itself), that lock rises only after the trim is done, at least 280 cycles after the decision, that in lock the trim moves by one code at a time, at least 120 cycles after its last move and only with the duty at the old code outside 50 ± 0.4% on the side that the step corrects (within 0.1%, to allow for the slew since the decisions), that the duty is within 50 ± 1% whenever lock is high, that pump and bleed are off whenever the filter is preset, that the watchdog never flags a running reference, and that no output is unknown after reset.
 
 | case | corner | what is checked |
 |---|---|---|
@@ -126,49 +142,65 @@ Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case 
 | cal_fail_low | fast | the same at 23.5, below every band |
 | railed | slow | after lock at 26.33 the oscillator drifts down over 20 µs until its band at the rail is 20 MHz short: lock falls, then returns in a higher band |
 | override | slow | band override with the nearest band locks within 40 µs without a search, an override three bands low leaves the loop railed with lock low, clearing the override recalibrates and locks |
-| trim_low_end, trim_high_end | slow, fast | duty offsets of +14.5% and -14.5%: the trim saturates at 0 and 63 and lock rises after it |
+| trim_low_end, trim_high_end | slow, fast | band override, duty offsets of +14.5% and -14.5%: the trim saturates at 0 and 63, status bit 14 (trim saturated) is high and bit 3 (trim done) low, lock stays low for 30 µs with the loop closed and decided |
+| trim_drift | slow | band override, offset +2.0%: after lock the offset slews at 0.05%/µs by six codes up and then twelve codes down, the code follows each time (five to seven codes, then eleven to thirteen) and ends with the duty in the band, lock stays high and nothing saturates |
+| trim_constant | slow | band override, offset +3.075%, the balance between codes 24 (49.795%) and 25 (50.205%): the trim ends on one of them and never moves over 200 µs of lock, and lock stays high |
+| trim_recover | slow | band override, offset -10%: after lock the offset slews to -14.5% at 0.05%/µs, the code saturates at 63, the status bit rises and lock falls with the loop closed. When the offset slews back, the bit clears, lock rises again with no restart and the code follows the duty back into the band |
 | registers | slow | reset values, read-back, status, trim and an unused address |
 | lock_count | slow | a swallowed divider edge, and after a new word a divider edge moved 2.5 ns early, each after 10 exact windows of the first acquisition: the fault spoils a window, and lock is decided at least 16 windows later |
 | word_writes | slow | in lock at 27 + 700/2^15, a write of the fraction alone (27.5) and then of the integer alone (26.5) each clear lock and restart within 3 cycles and relock at the new word, writes to the control, status, trim and an unused address leave lock and LOCKED alone for 1024 cycles |
 | acquire_drift | slow | at 26.33, the oscillator drifts down in the first 2 µs after the loop closes until its band at the pump's rail is 40 MHz short: no decision, the search restarts 128 windows after the closing, status counts one restart, lock in a higher band and the count cleared |
-| acquire_fail | slow | the oscillator runs 120 MHz low whenever the pump is on: four closings, cal_fail after the fourth time-out, status counts three restarts, pump off and filter preset for 50 µs, lock never rises, a word write with the oscillator restored clears cal_fail and locks |
+| acquire_fail | slow | the oscillator runs 120 MHz low whenever the pump is on: four closings, each time-out after 128 windows (127.9 to 128.5), cal_fail after the fourth, status counts three restarts, pump off and filter preset for 50 µs, lock never rises, a word write with the oscillator restored clears cal_fail and locks |
+| restart_count | slow | the acquisition failure as in acquire_fail, then a word write with the oscillator still low: cal_fail clears and the restart count reads 0, and cal_fail again needs four time-outs of 128 windows each, with status counting three restarts |
 | watchdog_railed | slow | at 26.33, the band override holds the loop railed 30 MHz short for 300 µs, slipping a cycle about every 0.9 µs: the loop stays closed with lock low and no restart, lock rises when the oscillator returns |
 | range_slow_low, range_slow_high, range_fast_low, range_fast_high | slow, fast | targets two counts (7.9 MHz) beyond and then two counts inside one end of the reach (band 0 at vlo or band 15 at vhi): cal_fail with the pump off beyond, lock with cal_fail low inside |
 
 `tests/rtl/logic_reset_tb.sv` is the reset test. It powers up with rst_n low and both clocks running, releases reset and samples every output at each ref edge (reg_rdata at all 16 addresses) for 2000 cycles, then asserts rst_n with both clocks stopped. An output that is ever x or z is counted, and the outputs must hold their reset values in both resets.
 
-`make logic-bench` compiles both benches, checks that `tests/rtl/vco_curves.svh` is what its generator gives, runs each case and the reset test, and prints `failures = N` (failed checks of every case plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. The whole bench took 2.9 minutes on one core in the sign-off run below, and up to 4.2 minutes in other runs.
+`make logic-bench` compiles both benches, checks that `tests/rtl/vco_curves.svh` is what its generator gives, runs each case and the reset test, and prints `failures = N` (failed checks of every case plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. With the trim cases and restart_count the whole bench took 3.3 minutes on one core (two runs of the Results below, 3 min 16 s and 3 min 18 s). Before them it took 2.9 to 4.2 minutes.
 
-`make logic-bench-routed` runs the same cases and the reset test on the flow's routed netlist (`6_final.v`) with the kit's Verilog models, at zero delay. The testbench instantiates `achillea_logic` by name and reads internal signals (dut.loop_on, dut.trim_done and so on), so `scripts/routed_probes.py` renames the netlist's module to `achillea_logic_routed` and writes a wrapper `achillea_logic` with the same ports around it. The wrapper reads each probed register from its flip-flops (inverted for a register that resets to 1, see the flow notes), trim_done from the net that carries it into the sequencer, because synthesis made the trim counter's phase one-hot, and lock_decided from the state register as the sequencer defines it. A probe that the netlist lacks stops the script, so every check of the RTL run also runs on the netlist. The target is not part of CI, because it takes about 5 CPU minutes.
+`make logic-bench-routed` runs the same cases and the reset test on the flow's routed netlist (`6_final.v`) with the kit's Verilog models, at zero delay. The testbench instantiates `achillea_logic` by name and reads internal signals (dut.loop_on, dut.trim_done and so on), so `scripts/routed_probes.py` renames the netlist's module to `achillea_logic_routed` and writes a wrapper `achillea_logic` with the same ports around it. The wrapper reads each probed register from its flip-flops (inverted for a register that resets to 1, see the flow notes). It derives lock_decided from the state register as the sequencer defines it, and trim_done from the trim counter's phase and saturation flops as the counter defines it. The phase carries `fsm_encoding = "none"`, because synthesis would otherwise make it one-hot, and trim_done is no longer a net of its own once the sequencer's logic absorbs it. A probe that the netlist lacks stops the script, so every check of the RTL run also runs on the netlist. The target is not part of CI, because it takes about 5 CPU minutes.
 
 ## Results
 
-From `make logic-bench` and the case logs it leaves in build/rtl, on the RTL with the changes of the flow notes and the behavioural loop above (model, no transistors):
+From `make logic-bench` and the case logs it leaves in build/rtl, on the RTL with the deadband trim and the behavioural loop above (model, no transistors):
 
 | figure | result |
 |---|---|
-| failures | 0 (365 checks in 23 cases) |
+| failures | 0 (453 checks in 27 cases) |
 | unknown_outputs | 0 |
 
 | case | band chosen (nearest at vmid) | control at lock (V) | lock decided, lock port (µs from reset) | trim code, duty (%) |
 |---|---|---|---|---|
-| slow 26.33 | 9 (9) | 0.587 | 83.09, 84.81 | 21, 50.19 |
-| slow 27.67 | 14 (14) | 0.577 | 83.09, 84.81 | 48, 50.26 |
-| fast 26.33 | 1 (1) | 0.716 | 82.66, 84.39 | 10, 50.08 |
-| fast 27.67 | 8 (8) | 0.560 | 83.09, 84.81 | 59, 50.17 |
+| slow 26.33 | 9 (9) | 0.586 | 83.09, 84.97 | 21, 50.19 |
+| slow 27.67 | 14 (14) | 0.576 | 83.09, 84.97 | 48, 50.26 |
+| fast 26.33 | 1 (1) | 0.716 | 82.66, 84.55 | 10, 50.08 |
+| fast 27.67 | 8 (8) | 0.558 | 83.09, 84.97 | 59, 50.17 |
 
-A cold start takes 84 µs to the lock port: 75.6 µs of presets and counts, 6.8 µs of the 16 windows and 1.7 µs of trim. The behavioural loop settles within the first window after it closes, so the first 16 windows are all exact. The lock fell 70.8 ns after the last reference edge in the missing-reference case, and the railed loop lost lock by a lead event as it slipped its first cycle, because the modulator's word moves the divider edge across the reference edge while the pump is railed. Every locked run averaged N f_ref to within 2 kHz over 4096 cycles, where the check allows 0.5 MHz.
+A cold start takes 85 µs to the lock port: 75.6 µs of presets and counts, 6.8 µs of the 16 windows and 1.9 µs of trim. The behavioural loop settles within the first window after it closes, so the first 16 windows are all exact. The lock fell 66.5 ns after the last reference edge in the missing-reference case, and the railed loop lost lock by a lead event as it slipped its first cycle, because the modulator's word moves the divider edge across the reference edge while the pump is railed. Every locked run averaged N f_ref to within 2 kHz over 4096 cycles, where the check allows 0.5 MHz.
 
-In the lock_count case the swallowed edge and the phase jump each spoilt one window after 10 exact ones, and lock was decided 17.02 windows after each fault. In acquire_drift the search restarted 128.03 windows after the loop closed (control 0.987 V, at the rail) and the loop then locked in band 11 against band 9 before. In acquire_fail cal_fail rose 521.4 µs after reset, after four closings. The range cases gave:
+In the lock_count case the swallowed edge and the phase jump each spoilt one window after 10 exact ones, and lock was decided 17.02 windows after each fault. In acquire_drift the search restarted 128.03 windows after the loop closed (control 0.987 V, at the rail) and the loop then locked in band 11 against band 9 before. In acquire_fail cal_fail rose 521.4 µs after reset, after four closings, and every time-out came 128.02 windows after its closing. In restart_count the status read 0800 (hex) after the word write, with no restarts counted, and cal_fail rose again 1042.8 µs after reset, after four more closings of 128.02 windows each.
+
+The trim cases gave:
+
+| case | code at the end of the search (duty) | afterwards | result |
+|---|---|---|---|
+| trim_low_end | 0 (51.38%) | lock low, status 4c74 (hex) | saturated, bit 14 set |
+| trim_high_end | 63 (48.21%) | lock low, status 4574 (hex) | saturated, bit 14 set |
+| trim_drift | 28 (50.36%) | duty six codes higher: code 22 (50.36%), then twelve codes lower: code 33 (49.95%) | 17 single steps, lock high throughout |
+| trim_constant | 25 (50.205%) | 200 µs at constant duty | no step |
+| trim_recover | 57 (50.25%) | code 63 and lock low at 78.57 µs, lock high again at 144.17 µs, back to code 57 (50.25%) | one lock fall, no restart |
+
+The range cases gave:
 
 | corner, end | reach (GHz) | two counts beyond | two counts inside: band, control at lock (V) |
 |---|---|---|---|
-| slow, low | 3.6083 | cal_fail | 0, 0.386 |
+| slow, low | 3.6083 | cal_fail | 0, 0.387 |
 | slow, high | 4.2290 | cal_fail | 15, 0.766 |
-| fast, low | 3.8818 | cal_fail | 0, 0.409 |
-| fast, high | 4.4554 | cal_fail | 15, 0.794 |
+| fast, low | 3.8818 | cal_fail | 0, 0.410 |
+| fast, high | 4.4554 | cal_fail | 15, 0.810 |
 
-`make logic-synth` (yosys 0.69, read_slang, generic synth, part of `make`): 345 flip-flops and 1926 generic cells, of which the modulator takes 75 flip-flops; check -assert finds no problem. The acquisition time-out, its restart count and the watchdog's two-bit toggle added 11 flip-flops and 97 cells to the 289 and 1816 before, and the timing fixes of the flow notes 45 flip-flops to the 300 after them. The crossing check finds 16 crossings and no violation:
+`make logic-synth` (yosys 0.69, read_slang, generic synth, part of `make`): 356 flip-flops and 2004 generic cells, of which the modulator takes 75 flip-flops, and check -assert finds no problem. The deadband trim added 11 flip-flops and 78 cells to the 345 and 1926 before. Earlier, the acquisition time-out, its restart count and the watchdog's two-bit toggle added 11 flip-flops and 97 cells to the 289 and 1816 before them, and the timing fixes of the flow notes 45 flip-flops to the 300 after them. The crossing check finds 16 crossings and no violation:
 
 | from, to | first flop (edge) | second flop |
 |---|---|---|
@@ -182,41 +214,47 @@ In the lock_count case the swallowed edge and the phase jump each spoilt one win
 
 ### Routed netlist
 
-From `make logic-bench-routed` on the routed netlist of the flow run in the flow notes (kit cell models, zero delay):
+From `make logic-bench-routed` on the routed netlist of the flow run in the flow notes, with the deadband trim (kit cell models, zero delay):
 
 | case | passed, failed | case | passed, failed |
 |---|---|---|---|
-| cold_slow_low | 15, 0 | registers | 15, 0 |
-| cold_slow_high | 15, 0 | lock_count | 23, 0 |
-| cold_fast_low | 15, 0 | word_writes | 31, 0 |
-| cold_fast_high | 15, 0 | acquire_drift | 18, 0 |
-| word_change | 23, 0 | acquire_fail | 14, 0 |
-| relock | 27, 0 | watchdog_railed | 9, 0 |
-| missing_ref | 24, 0 | range_slow_low | 10, 0 |
-| cal_fail_high | 13, 0 | range_slow_high | 10, 0 |
-| cal_fail_low | 13, 0 | range_fast_low | 10, 0 |
-| railed | 21, 0 | range_fast_high | 10, 0 |
-| override | 16, 0 | | |
-| trim_low_end | 9, 0 | | |
-| trim_high_end | 9, 0 | | |
+| cold_slow_low | 16, 0 | trim_recover | 14, 0 |
+| cold_slow_high | 16, 0 | registers | 16, 0 |
+| cold_fast_low | 16, 0 | lock_count | 24, 0 |
+| cold_fast_high | 16, 0 | word_writes | 32, 0 |
+| word_change | 24, 0 | acquire_drift | 19, 0 |
+| relock | 28, 0 | acquire_fail | 16, 0 |
+| missing_ref | 25, 0 | restart_count | 18, 0 |
+| cal_fail_high | 14, 0 | watchdog_railed | 10, 0 |
+| cal_fail_low | 14, 0 | range_slow_low | 11, 0 |
+| railed | 22, 0 | range_slow_high | 11, 0 |
+| override | 17, 0 | range_fast_low | 11, 0 |
+| trim_low_end | 13, 0 | range_fast_high | 11, 0 |
+| trim_high_end | 13, 0 | | |
+| trim_drift | 14, 0 | | |
+| trim_constant | 12, 0 | | |
 
-That is 365 checks passed and none failed, with failures = 0 and unknown_outputs = 0 (the reset test included). Two runs on a shared machine took 300 and 340 s of CPU (5 min 21 s and 5 min 41 s of wall time). The cold starts chose the same bands and trim codes as the RTL run. In slow 26.33 the lock was decided one window earlier than on the RTL (82.66 against 83.09 µs, control 0.588 V), and the other three cold starts matched the RTL's times. The cause of that window was not traced.
+That is 453 checks passed and none failed, with failures = 0 and unknown_outputs = 0 (the reset test included). The run took 326 s of CPU (5 min 27 s of wall time). The cold starts chose the same bands and trim codes as the RTL run. In slow 26.33 the lock was decided one window earlier than on the RTL (82.66 against 83.09 µs, control 0.588 V), as in the routed runs before the deadband trim, and the other three cold starts matched the RTL's times. In trim_recover the lock fell and rose again 0.43 µs (one window) later than on the RTL, and the trim codes and duties were the same. The other trim cases, acquire_fail and restart_count printed the same figures as on the RTL. The cause of the one-window differences was not traced.
 
 ## Fault
 
-`tests/faults/logic_lock_window_loose.patch` makes the lock detector take windows of 63 to 65 counts as exact. signoff applies it to a copy and reruns the `logic_bench` row. Checked with a configuration holding only the logic bench and this fault (`signoff run ... --only faults`), before the cases below were added: caught by spec:logic_bench, 2 (at most 0), from the relock case (the swallowed divider edge leaves lock high, and the slip monitor sees lock still high 72 cycles after the slip). The patch still applies unchanged, and `make logic-bench` on a copy with it now gives 8 failures: the same two in relock, the lock_count swallowed edge decided too early, and the check that lock is decided only after 16 exact windows in a row in cold_slow_low, railed, lock_count, word_writes and range_slow_high, whose acquisitions saw windows of 63 or 65 while the loop settled.
+`tests/faults/logic_lock_window_loose.patch` makes the lock detector take windows of 63 to 65 counts as exact. signoff applies it to a copy and reruns the `logic_bench` row. Checked with a configuration holding only the logic bench and this fault (`signoff run ... --only faults`), before the cases below were added: caught by spec:logic_bench, 2 (at most 0), from the relock case (the swallowed divider edge leaves lock high, and the slip monitor sees lock still high 72 cycles after the slip). The patch still applies unchanged. `make logic-bench` on a copy with it (`build/work/logic/fault_lock_window_loose`) gave 8 failures before the deadband trim, and the same 8 with it and its new cases: the same two in relock, the lock_count swallowed edge decided too early, and the check that lock is decided only after 16 exact windows in a row in cold_slow_low, railed, lock_count, word_writes and range_slow_high, whose acquisitions saw windows of 63 or 65 while the loop settled.
 
 ## Slips
 
-Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the logic and its bench (`build/work/logic/slip_NAME`), where the whole `make logic-bench` was run once on the final RTL. No case that was in the bench before these was among the failing ones. After the timing fixes of the flow notes, each slip was run again in `build/work/logic/logic_slip_NAME` and failed the same cases with the same counts.
+Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the logic and its bench in `build/work/logic/logic_slip_NAME`, where the whole `make logic-bench` was run once. The table gives the run on the RTL with the deadband trim and the 27 cases above. The first five slips had failed the same cases with the same counts in the earlier bench of 23 cases, except for the checks added since (each time-out's length, and restart_count).
 
 | slip | patch | failing cases (failed checks) |
 |---|---|---|
 | lock counted over 16 good windows in all, not in a row (review G1) | logic_slip_lock_count_in_all.patch | lock_count (3), acquire_drift (4), watchdog_railed (2) |
-| a fraction write without a restart (review G2) | logic_slip_fraction_no_restart.patch | word_writes (4), acquire_fail (2) |
-| no acquisition time-out (review G3) | logic_slip_acquire_no_timeout.patch | acquire_drift (3), acquire_fail (4) |
+| a fraction write without a restart (review G2) | logic_slip_fraction_no_restart.patch | word_writes (4), acquire_fail (2), restart_count (3) |
+| no acquisition time-out (review G3) | logic_slip_acquire_no_timeout.patch | acquire_drift (3), acquire_fail (5), restart_count (8) |
 | range check on band 0 at vhi and band 15 at vlo (review G5) | logic_slip_range_levels_swapped.patch | range_slow_low, range_slow_high, range_fast_low, range_fast_high (1 each, the target inside the reach) |
 | watchdog toggle changing every reference cycle | logic_slip_watchdog_every_cycle.patch | watchdog_railed (2): ref_lost 4 times in 300 µs, the first 76.1 µs after reset, and 4 closings |
+| restart count not cleared by a write, a loss of lock or a lost reference (review G6) | logic_slip_restarts_kept.patch | restart_count (3): status 3800 (hex) after the word write, and cal_fail after one time-out (651.8 µs from reset) |
+| window count not cleared at RETURN (review G7) | logic_slip_window_count_kept.patch | acquire_fail (1), restart_count (3): the first time-out after 128.02 windows and every later one after 256.02, cal_fail at 685.3 µs |
+
+Both new slips are caught. With the G7 slip, cal_fail in acquire_fail rose at 685.3 µs, inside the case's 700 µs deadline, and only the check of each time-out's length failed there. The G2 slip also fails restart_count, because that case writes the fraction.
 
 ## Failures met
 
@@ -226,6 +264,10 @@ Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the l
 - An abrupt 56 MHz step of the oscillator in the railed case broke lock by a window of 62 before the loop ever reached the rail, so the case did not test a railed loop. Fix: the drift is a ramp over 20 µs, which the loop tracks until the rail.
 - A phase monitor that required every divider edge within 0.2 to 3 ns of its reference edge while lock is high failed on a loop drifting slowly out of lock, because a count detector can only see a whole slipped cycle. Fix: the monitor requires lock to fall within 72 cycles of a cycle slip.
 - The missing-reference watchdog flagged a running reference while the loop slipped. In the first run of the no-time-out slip, the acquire_drift case restarted the sequence by ref_lost 115 µs after the loop closed, railed 40 MHz short. With the old watchdog, the watchdog_railed case raised ref_lost 3 and 4 times in 300 µs when run 20 and 30 MHz short (debug runs with the shortfall as a plusarg). Cause: the watchdog's toggle changed every reference cycle and fdiv, at about the same rate, sampled it. When a slip brings the divider edge to the reference edge, the modulator moves it to either side from one cycle to the next, and each crossing hides one change, so 8 fdiv cycles without a change occur with the reference running. A false ref_lost also clears the count of acquisition time-outs, so a loop that can never lock could restart for ever without cal_fail. Fix: the toggle changes every second reference cycle, and the longest run of unchanged samples in the same case fell from 8 to 2 fdiv cycles (the limit is 8). The watchdog_railed case and the whole-run watchdog check cover it.
+- The first trim counter named its in-band decision `inside`, which is a SystemVerilog keyword, and Icarus stopped with syntax errors. Fix: the decision is `in_band`.
+- The flow's Yosys reader (`read_verilog -sv`) stopped at the size casts of the first majority vote, which Icarus had accepted. Fix: the vote is written as gates of the four decisions.
+- The constant-duty case first failed its check that lock stays high, because the bench counts lock's change from x to 0 at time zero as a fall. Fix: the trim cases count the falls after their own lock, as the other cases do.
+- The first routed run with the deadband trim stopped in `scripts/routed_probes.py` with "no net control.trim_done in the netlist". Cause: trim done became a gate of the trim counter's phase and saturation flag, and synthesis merged it into the sequencer's next-state logic, while the phase itself was recoded one-hot. Fix: the phase keeps its binary encoding (`fsm_encoding = "none"`), and the wrapper derives trim_done from the phase and saturation flops.
 - Three paths missed setup at the slow corner in the first flow runs: the word into the modulator's falling-edge accumulators, the Gray decode after a synchroniser that ended on the falling edge, and the band choice after the count's product. Causes and fixes are in the flow notes.
 - The first band curves used the band-8 gain scaled by the cube of the frequency for every band. For band 15 at the slow corner this gave a slope at 0.6 V of 176 MHz/V against a mean of 123 MHz/V, and the cubic fell near 0.9 V. Fix: every band takes band 8's ratio of peak to mean slope, and the generator refuses a curve that does not rise at 0.3 and 0.9 V.
 
@@ -235,5 +277,6 @@ Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the l
 - The routed netlist with delays. `make logic-bench-routed` runs it at zero delay.
 - The logic with transistors or in co-simulation in a loop deck. The modulator alone runs there (modulator notes).
 - Oscillator curves at tt and at the crossings. The bench holds the slow and fast curves only.
-- A duty detector with offset or hysteresis, and a comparator that chatters near 50%.
+- The logic with the transistor duty detector and its lean input. The model's deadband is exactly 50 ± 0.4%.
+- A detector with offset, and a comparator that chatters near either threshold. The model is noiseless, so the majority vote in lock was exercised by the slewed duty only, not by noise.
 - A reference that stops for less than 8 fdiv cycles, and fdiv stopping.

@@ -18,7 +18,7 @@ vdivider vdd vdd_divider 0
 vretiming vdd vdd_retiming 0
 vpfd_pump vdd vdd_pfd_pump 0
 vfilter vdd vdd_filter 0
-vcml2cmos vdd vdd_cml2cmos 0
+vconverter vdd vdd_converter 0
 vcorrector vdd vdd_corrector 0
 vduty_detector vdd vdd_duty_detector 0
 
@@ -82,10 +82,10 @@ vsel1 sel1 0 0
 xlpf vdd_filter 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 
 * output path
-xcml2cmos vdd_cml2cmos 0 outbp outbn clk clkb cml2cmos
-xclkb_load clkb 0 cap_cmim w=2.3u l=2.3u m=1
-xdcc vdd_corrector 0 clk clk_out clk_outb trim0 trim1 trim2 trim3 trim4 trim5 dcc
-xdet vdd_duty_detector 0 clk_out clk_outb cmp duty_det
+xconverter vdd_converter 0 outbp outbn clk clkb output_converter
+xdcc vdd_corrector 0 clk clkb clk_out clk_outb trim0 trim1 trim2 trim3 trim4 trim5 dcc
+xdet vdd_duty_detector 0 clk_out clk_outb lean cmp duty_det
+vlean lean 0 0
 xsync_load cmp 0 cap_cmim w=1.2u l=1.2u m=1
 
 * serializer clock input, four flop clock stages and a wire on each side
@@ -113,16 +113,16 @@ xwire_n clk_outb 0 cap_cmim w=2.6u l=2.6u m=1
 
 .ic v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock} v(xpc.up)=0 v(xpc.dn)=0
 
-* With the tank at rest the output buffer sits at its switching point, and
-* every operating point method fails on the corrector behind it. Its input is
-* held low for the operating point only.
-.ic v(clk)=0
+* With the tank at rest the converter sits at its switching point, and the
+* operating point of the corrector's latches behind it can fail. The converter's
+* outputs are held apart for the operating point only.
+.ic v(clk)=0 v(clkb)={vdd}
 
 .control
 set num_threads=1
 * ngspice cuts trtol to 1 for the modulator's XSPICE device, which halves every step
 set xtrtol=7
-save v(vdd) v(ref) v(fdiv) v(vctrl) v(clk_out) i(vdd) i(vbias) i(voscillator) i(vdivider_buffer) i(voutput_buffer) i(vdivider) i(vretiming) i(vpfd_pump) i(vfilter) i(vcml2cmos) i(vcorrector) i(vduty_detector)
+save v(vdd) v(ref) v(fdiv) v(vctrl) v(clk_out) i(vdd) i(vbias) i(voscillator) i(vdivider_buffer) i(voutput_buffer) i(vdivider) i(vretiming) i(vpfd_pump) i(vfilter) i(vconverter) i(vcorrector) i(vduty_detector)
 
 * Two reference cycles serve, because every block draws a nearly steady
 * current in lock. The first cycle, in which the tank amplitude and the pump's
@@ -183,7 +183,7 @@ if total le 0
 end
 
 let shares = 0
-foreach block bias oscillator divider_buffer output_buffer divider retiming pfd_pump filter cml2cmos corrector duty_detector
+foreach block bias oscillator divider_buffer output_buffer divider retiming pfd_pump filter converter corrector duty_detector
   * a failed meas leaves the sentinel, which no block can draw
   let block_current = -1
   meas tran block_current avg i(v$block) from=$&first to=$&last

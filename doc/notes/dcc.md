@@ -1,162 +1,165 @@
-# Duty-cycle corrector and detector
+# Output converter, duty-cycle corrector and detector
 
 ## Design
 
-The corrector (`dcc`) takes the CML-to-CMOS buffer's `outp` and drives the serializer's clock pair `out` and `outb`. Its duty is set by the logic's trim counter through `trim[5:0]`, and the detector (`duty_det`) tells the counter whether `out` is high for more than half the period.
+The output CML buffer (`cml_buf` with `ib_cml3`) drives the output converter (`output_converter`), which turns each side of the CML clock into a rail-to-rail clock. The corrector (`dcc`) carries the two converter outputs through two matched trim paths to the serializer's clock pair `out` and `outb`, and ties the two outputs together with a latch. The detector (`duty_det`) compares the averages of `out` and `outb` and tells the logic's trim counter whether the interval from the rise of `out` to the rise of `outb` lies above or below half the period, with a deadband that the logic selects through `lean`. The divider keeps its own `cml2cmos`.
 
-### Corrector
+### Converter
 
-The edge is moved by one current-starved inverter. Its pull-up (8 µm) takes its source from a bank of PMOS switches to vdd, and its pull-down (4 µm) from a bank of NMOS switches to vss. Each bank has an always-on part (30 units of 0.4 µm on the PMOS side, 14 units of 0.2 µm on the NMOS side) and binary units of 1 to 32 on the trim bits. Both banks are gated by the same bits: a PMOS unit conducts while its bit is low and an NMOS unit while it is high. A higher code therefore weakens the pull-up and strengthens the pull-down, the stage's output rises later and falls earlier, and after the following inversions the duty of `out` rises. No inverted trim bits are needed. The output node sees one pull-up and one pull-down drain whatever the code, so the load of the stage does not change with the trim.
-
-A single trim stage was kept because every inverter at 4 GHz in this process adds gain to a duty error at the slow corner, where an inverter at fanout 1 takes about 37 ps (Failures met). The stage is followed by a restoring inverter (`x`, 12/7 µm), whose ratio places the balance near code 24 at tt.
-
-`x` feeds two paths. The out side has one inverter (8/4 µm) and a driver (12/6 µm); the outb side has two inverters (8/4 µm each) and the same driver. A latch of two inverters at a quarter of the driver's size (3/1.5 µm) ties `out` and `outb` together. Each path therefore handles the duty error of the shared part the same way, and the detector sees the shared part's error as a difference between `out` and `outb`. All devices are at 0.13 µm, and each signal node from the trim stage to the drivers carries a 1 fF wire load.
+Each side of the CML clock is AC-coupled through 294 fF of cap_cmim (14 × 14 µm) into an inverter of 10/5 µm whose input is tied to its own output through 8 kΩ of rppd (0.5 × 15.4 µm). The inverter therefore sits at its own switching point at every corner, and the mean of its output equals the bias of its input. Two more inverters (8/4 µm each) bring the edges to the rails. The `outp` side takes its input from `inn` and has three inversions, so `outp` is in phase with `inp`. A latch of half the last inverter's size (4/2 µm) between `outp` and `outn` makes the two outputs cross together, which takes most of each side's own duty error out. All devices are at 0.13 µm.
 
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | |
-| in | in | CML-to-CMOS buffer output (`outp` of `cml2cmos`) |
+| inp, inn | in | CML clock from `cml_buf` |
+| outp, outn | out | rail-to-rail clocks, `outp` in phase with `inp` |
+
+The first inverter is sized against its own load. With the 4/2 µm inverter that the design review suggested, the chain had a gain near 1 at 4 GHz at ss and 125 °C and did not reach the rails (Failures met). The coupling time constant is 2.6 ns, far from the clock, and short enough for the bench's presets (see Bench). The converter's output duty is 49.8%, 50.0% and 51.4% at tt, the slow corner and ss, 1.14 V, -40 °C, and the interval between the rises of `outp` and `outn` is 50.0% by symmetry.
+
+### Corrector
+
+The corrector contains two copies of the trim path of the first design, one for each output. A path is a current-starved inverter (8/4 µm) whose pull-up takes its source from a bank of PMOS switches to vdd and whose pull-down from a bank of NMOS switches to vss, followed by a restoring inverter (8/4 µm), a buffer (8/4 µm) and a driver (12/6 µm). Each bank has an always-on part (30 units of 0.4 µm on the PMOS side, 14 units of 0.2 µm on the NMOS side) and binary units of 1 to 32 on the trim bits. Every node from the trim stage to the driver carries a 1 fF wire load.
+
+The `out` path takes the trim code and the `outb` path takes its bits inverted, from six small inverters inside the cell, so both paths use the same devices with mirrored codes. A higher code makes `out` rise earlier and `outb` rise later, and the interval from the rise of `out` to the rise of `outb` grows by the sum of the two steps. Both paths sit at the middle of their range at code 31.5, where the interval at the converter's output is 50% at every corner, so the trim only has to cover the mismatch between the paths.
+
+A latch of 14/4 µm between `out` and `outb`, above the driver's size, makes the two outputs cross together. Each path's own duty error (the converter side's duty varies with a sigma of 1.7% over the slow mismatch samples) is then shared between the two crossings instead of reaching `out`. The PMOS-heavy ratio puts the crossing near half the supply.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | |
+| inp, inn | in | converter outputs (`outp`, `outn`) |
 | out, outb | out | complementary rail-to-rail clock to the serializer |
-| trim0 to trim5 | in | trim code from the logic, a higher code gives a higher duty of `out` |
+| trim0 to trim5 | in | trim code from the logic, a higher code gives a longer interval from the rise of `out` to the rise of `outb` |
 
-The step per code depends on the edge rate, because the starved stage moves its edges in proportion to their own length. Near the code that each corner holds it is 0.21% at tt, 0.68% at the slow corner and 0.14% at the fast corner (0.5, 1.7 and 0.35 ps of edge shift). The step was set for the slow corner, since the held code lies up to one step above the detector's threshold. The range over codes 0 to 63 and the monotonicity at every carry come from 5 ns runs of the bench circuit at each code with a 2 ps step (out's duty, read at half supply):
+The interval and the duty of `out` at fixed codes come from 8 ns transients of the bench circuit (static trim bits, no search, edges read at half supply over the last four periods, schematic netlists, outside CI):
 
-| corner | code 0 | code 24 | code 48 | code 63 | steps at 7/8, 15/16, 31/32, 47/48 |
-|---|---|---|---|---|---|
-| tt | 37.8% | 49.9% | 54.6% | 59.6% | +0.56, +0.30, +0.19, +0.23% |
-| slow | no toggling below code 15 (19.8% at 15) | 34.3% | 49.4% | 66.6% | none, +2.89, +0.62, +0.64% |
-| fast | 42.2% | 50.1% | 53.0% | 55.7% | +0.37, +0.20, +0.12, +0.13% |
-
-At the slow corner the chain cannot pass the narrow high pulses below code 15, so `out` stays low there. The detector reads that as a low duty, which sends the search upwards, the right way.
-
-`outb` lags `out` by 20 ps at tt, 30 ps at the slow corner and 15 ps at the fast corner (crossing of `out` against the matching crossing of `outb` at the held code), one inverter less the pull of the latch.
+| corner | interval at code 16, 31, 46 | duty of `out` at code 16, 31, 46 | interval step near code 31 |
+|---|---|---|---|
+| tt | 47.47, 49.91, 52.30% | 47.37, 49.84, 52.18% | 0.16% |
+| slow | 42.36, 49.74, 56.91% | 42.65, 49.72, 56.42% | 0.48% |
+| fast | 48.43, 49.94, 51.42% | 48.89, 50.37, 51.76% | 0.10% |
+| ss, 1.14 V, -40 °C | 44.24, 49.80, 55.25% | 44.06, 49.43, 54.46% | 0.37% |
 
 ### Detector
 
-`out` and `outb` each go through 140 kΩ of rppd (0.5 × 280 µm) to 250 fF of cap_cmim (13 × 13 µm), a time constant of 36 ns at tt. rppd and cap_cmim are both low at the fast corner, where it is 29 ns, still above the 25 ns that the architecture asks for. The two branches are equal, so `out` and `outb` see the same load. The averages differ by the supply times the difference of the two duties, 2.4 mV for each 0.1% of duty when `outb` is the complement of `out`.
+`out` and `outb` each go through 140 kΩ of rppd (0.5 × 280 µm) to 250 fF of cap_cmim (13 × 13 µm), a time constant of 36 ns at tt and 29 ns at the fast corner. The two branches are equal, so `out` and `outb` see the same load. The comparator is the PMOS pair of the first design (two fingers of 20/1 µm, each in its own well at the tail, 48 µA of tail from a 12 µA reference on 52 kΩ of rppd), with an NMOS mirror, a second stage and an inverter to `cmp`. The mirror and the second stage's NMOS are 2 × 1/2 µm, so the comparator follows a change of `lean` within about 20 ns (the 2 × 2/4 µm mirror of the first design took 58 ns). `cmp` is high when the average of `out` is above that of `outb`.
 
-The comparator is a PMOS pair (two fingers of 20/1 µm, each in its own well at the tail) with an NMOS mirror (2 × 2/4 µm), a second stage of the mirror's size under a PMOS source of half the tail, and an inverter to `cmp`. A diode of 4/1 µm on 52 kΩ of rppd sets 12 µA, the tail carries four times that, and the detector draws 68 µA at tt. The inputs sit near half the supply, where the wide pair leaves the tail in saturation. `cmp` is high when the average of `out` is above that of `outb`.
+Because the latch keeps `out` and `outb` complementary, `out` falls as `outb` rises, and the difference of the two averages is the supply times twice the excess of the interval over half the period (24 mV for each 1% at 1.2 V). The detector therefore holds the interval, and with it the duty of `out`. A set-reset latch detector, set by the rise of `out` and reset by the rise of `outb`, was built and measured first. It gave the right figures at every corner but an offset of 0.7 to 1.6% of the period (sigma over ten slow mismatch seeds) and lost its state in some samples, so it was not kept (Failures met). Note that the averages cannot tell a delay between the two paths from a duty error. A constant skew between the paths that the latch does not absorb moves the interval, so the two paths must be drawn alike.
+
+The deadband is set by a PMOS source of 0.5/1 µm on the reference (about 1.5 µA), steered by two 1 µm switches into the output side of the pair when `lean` is high and into the other side when `lean` is low. The source's current tracks the tail, so the deadband follows the pair's transconductance.
 
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | |
 | out, outb | in | the corrector's outputs |
-| cmp | out | high while the duty of `out` is above 50% |
+| lean | in | ref-domain level from the logic, changes at most every few reference cycles |
+| cmp | out | lean high: high while the interval is above 50% + δ; lean low: high while it is above 50% − δ |
 
-The input-referred offset is +0.64 mV at tt, +1.25 mV at the slow corner and +0.23 mV at the fast corner, with 0.73 mV of sigma over 16 mismatch seeds at tt (a DC sweep of one input against the other at 0.6 V, outside CI). 1 mV is 0.04% of duty, so the comparator takes little of the 0.6% that the design review allows the detector.
+The thresholds come from DC sweeps of the comparator alone (inputs at half supply, one input swept, outside CI), converted to the interval at 2 × vdd per unit:
+
+| corner | threshold, lean low | threshold, lean high | δ below, δ above | half the largest step near the held code |
+|---|---|---|---|---|
+| tt | -5.7 mV | +6.9 mV | 0.24, 0.29% | 0.08% |
+| slow | -6.1 mV | +8.1 mV | 0.27, 0.36% | 0.24% |
+| fast | -5.7 mV | +6.1 mV | 0.23, 0.24% | 0.05% |
+| ss, 1.14 V, -40 °C | -4.7 mV | +6.9 mV | 0.21, 0.30% | 0.19% |
+| ff, 1.14 V, 125 °C | -7.1 mV | +8.1 mV | 0.31, 0.36% | |
+
+δ is 0.21 to 0.36% of the period, under the 0.4% that the architecture suggests. The logic's binary search decides on "both high", so it ends just inside the upper edge of the band, and a δ of 0.4 to 0.45% held the interval at 50.4 to 50.5% at tt (Failures met). A comparator alone with its inputs 2 mV apart, with `lean` stepped from low to high, settles in 17 ns at tt and at the slow corner, 14 ns at the fast corner and 22 ns at ss, 1.14 V, -40 °C (transients outside CI).
 
 ## Load
 
-Each of `out` and `outb` drives the serializer's clock input: four clock pins of kit flip-flops and 10 fF of wire (cap_cmim, 2.6 × 2.6 µm). The clock pin of sg13g2_dfrbp_1 is an inverter of the sg13g2_inv_1 size, so each pin is that inverter with 3 fF on its output for the flop's inner clock node, at a small part of a whole flop's simulation cost. `cmp` drives 2.2 fF for the data pin of the logic's synchroniser. The unused `outn` of the CML-to-CMOS buffer carries 15 fF, about the corrector's input.
+Each of `out` and `outb` drives the serializer's clock input: four clock pins of kit flip-flops and 10 fF of wire (cap_cmim, 2.6 × 2.6 µm). The clock pin of sg13g2_dfrbp_1 is an inverter of the sg13g2_inv_1 size, so each pin is that inverter with 3 fF on its output for the flop's inner clock node. `cmp` drives 2.2 fF for the data pin of the logic's synchroniser. Both converter outputs are used, so no dummy load is needed.
 
 ## Bench
 
-`benches/dcc.sp` (signoff bench `dcc`) drives the output CML buffer (`cml_buf`, with `ib_cml3` from the bias cell) from a 4.05 GHz differential sine centred on the supply, through 127 Ω on each side, the tank's loss at resonance (Q = 10, 1 nH). The amplitude is the oscillator bench's least swing at each corner's supply: 0.77, 0.50 and 1.01 V differential peak at 1.2, 1.14 and 1.26 V. The buffer chain is `cml_buf`, `cml2cmos`, `dcc` and `duty_det` with the load above. The trim bits are static levels.
+`benches/dcc.sp` (signoff bench `dcc`) drives the output CML buffer from a 4.05 GHz differential sine centred on the supply, through 127 Ω on each side, the tank's loss at resonance (Q = 10, 1 nH). The amplitude is the oscillator bench's least swing at each corner's supply: 0.77, 0.50 and 1.01 V differential peak at 1.2, 1.14 and 1.26 V. The chain is `cml_buf`, `output_converter`, `dcc` and `duty_det` with the load above. The trim bits and `lean` are static levels.
 
-The deck runs the logic's trim counter in its `.control` block: a binary search from code 32, then single steps until the first reversal or an end code, each decision read from the transistor comparator. In place of the logic's 32-cycle wait, each code runs a short transient that gives the averages of `out` and `outb`, and a second short transient starts with the detector's capacitors preset to those averages (`.ic` on parameters, `alterparam` and `reset`), so the comparator decides on the settled averages as it does after the wait. Further details of the run:
+The deck runs the logic's trim counter in its `.control` block, each decision read from the transistor comparator. A decision is a pair of readings, one with `lean` low and one with `lean` high. Both high means the interval is above the band and the code steps down, both low means it is below and the code steps up, and anything else is inside the band. The search is binary from code 32 on "both high", then single steps until a decision is inside the band, the steps reverse (held at the last code), or an end code is reached with the decision still asking for more (`saturated` = 1).
 
-- The CML buffer's bias (`ib_cml3` and the buffer's tail node) drifts for about 5 ns after the clock starts. A first run of 5.3 ns at code 32 gives their settled values, which every later run presets. The same run gives the buffer's duty and swing and the duty of `out` before trim.
-- The averages come from the running integral of `out` and `outb` over four periods, read at both ends of the window (Failures met). The decision run lasts 0.3 ns after its operating point.
-- The trim bits change by `alter` for the averaging run, so each code needs one `reset`. A code already decided is not run again, since it decides the same way. The search took six runs at every corner.
-- The duty of `out` is read at half supply from the crossings of four periods, interpolated, in the averaging run of each code. `duty_pct` is that of the held code.
-- Where the input's 20 to 80% edge is slower than 32 ps (39 ps at the slow corner against 26 ps at tt and 20 ps at the fast corner), the runs take a 2 ps step and start their window after 2.1 ns; elsewhere a 5 ps step and 0.55 ns. Against a 1 ps step, 5 ps reads the duty of `out` and `outb` within 0.02% at tt and the fast corner, and 2 ps within 0.03% at the slow corner, where 5 ps was 0.25% off.
+In place of the logic's 32-cycle wait, each code runs a transient that gives the averages of `out` and `outb`, and the two readings start with the detector's capacitors preset to those averages (`.ic` on parameters, `alterparam` and `reset`), so the comparator decides on the settled averages. Further details of the run:
+
+- A first run of 5.3 ns at code 32 gives the settled values of the CML buffer's bias (`ib_cml3`, the buffer's tail) and of the converter's input nodes, which every later run presets. The same run gives the converter's duty and swing and its edge rate.
+- Each start from the operating point sets off a transient of the converter's coupling that moves the interval by 1.5% at 1 ns and 0.04% at 3.5 ns at tt, so the averages are read from 3.5 ns. At ss and -40 °C it settles later, and where the converter's 20 to 80% edge is slower than 50 ps (53 ps there, 44 to 48 ps at the slow corner) the window starts at 6 ns.
+- The averages come from the running integral of `out` and `outb` over four periods, read at both ends of the window. The readings are the comparator's output at the operating point of a 10 ps run.
+- The trim bits change by `alter` for the averaging run, so each code needs one `reset`. A code already decided is not run again, since it decides the same way.
+- A code at which `out` or `outb` stays still is a decision from the constant averages, like any other. Only the held code must toggle, since its edges give the figures, and the run fails where it does not.
+- Every run takes a 5 ps step. At the slow corner a 2 ps step gave the same held code and figures within 0.01%.
+- Every `meas` has a value that no result can take before it runs, and that value is checked before the result is used.
 
 | figure | meaning |
 |---|---|
-| duty_pct | duty of the loaded `out` at the held code (rows duty_low, duty_high, duty_low_corners, duty_high_corners) |
+| duty_pct | duty of the loaded `out` at the held code (rows duty_low, duty_high, duty_low_corners, duty_high_corners, duty_low_slow, duty_high_slow, duty_low_cold, duty_high_cold) |
+| interval_pct | rise of `out` to rise of `outb` at the held code, in % of the period (rows interval_low, interval_high, interval_low_slow, interval_high_slow, interval_low_cold, interval_high_cold) |
 | outb_duty_pct | duty of `outb` at the held code |
 | trim_code | held code |
 | decision_runs | codes simulated by the search |
-| buffer_duty_pct | duty of the buffer's `outp` (the corrector's input) |
+| saturated | 1 where the search ends at code 0 or 63 still asking for more |
+| buffer_duty_pct | duty of the converter's `outp` (the corrector's input) |
 | buffer_swing_v | differential peak of the CML buffer's output |
-| untrimmed_duty_pct | duty of `out` at code 32, where it toggles |
 | input_edge_ps | 20 to 80% rise of the corrector's input |
 | step_ps | step limit of the search runs |
 
+The planted fault `tests/faults/dcc_outb_extra_inverter.patch` feeds the `outb` path from the same converter output as the `out` path and gives it one inverter more, as in the first design. signoff's `[[fault]]` applies it to a copy and expects interval_low to fail.
+
 ## Results
 
-Schematic netlists, `signoff sim signoff/achillea.toml dcc --corner tt --samples 20`, `--corner slow --samples 0` and `--corner fast --samples 0`, run folders build/work/dcc/final_tt, final_slow and final_fast.
+Schematic netlists, `signoff sim signoff/achillea.toml dcc` with the options below, run folders under build/signoff:
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| duty_pct (rows: 49 to 51) | 49.98 | 50.31 | 50.24 |
-| outb_duty_pct | 49.75 | 49.32 | 49.96 |
-| trim_code | 24 | 49 | 25 |
-| buffer_duty_pct | 53.33 | 48.76 | 52.90 |
-| buffer_swing_v | 0.564 | 0.431 | 0.642 |
-| untrimmed_duty_pct | 51.48 | 40.21 | 51.06 |
-| input_edge_ps | 25.9 | 39.1 | 19.7 |
-| step_ps | 5 | 2 | 5 |
-| CPU time of one run (s) | 13.0 | 26.0 | 14.6 |
+| folder | options |
+|---|---|
+| dcc_final_tt | `--corner tt` (tt and its 20 mismatch samples) |
+| dcc_final_slow | `--corner slow` (slow, its 20 mismatch samples and ss, 1.14 V, -40 °C for the cold rows) |
+| dcc_final_fast | `--corner fast --samples 0` |
+| dcc_final_fasthot | `--corner fast --samples 0 --at vdd=1.14 --at temp=125` |
 
-The mismatch run at tt (20 fixed seeds) held duties of 49.40 to 50.86%, with a mean of 50.12% and a sigma of 0.47%. The held codes ran from 12 to 37 and the buffer's duty from 50.5 to 55.9%. Half the sum of the duties of `out` and `outb` at the held code, which the detector cannot see, varied with a sigma of 0.39%, so the split between `out` and `outb` sets most of the spread, and the worst sample keeps only 0.14% from the upper limit. A 2 nm change of channel length changes a 0.13 µm PMOS's current by 2.2% (0.29% for the NMOS), and the five PMOS devices of the two paths carry most of that sigma. One sample ran in 13.2 s.
+| figure | tt | slow | fast | ss, 1.14 V, -40 °C | ff, 1.14 V, 125 °C |
+|---|---|---|---|---|---|
+| duty_pct (rows: 49 to 51) | 49.94 | 49.91 | 50.55 | 49.65 | 51.73 |
+| interval_pct (rows: 49 to 51) | 50.17 | 50.10 | 50.18 | 50.19 | 50.32 |
+| outb_duty_pct | 49.59 | 49.67 | 50.20 | 49.27 | 51.10 |
+| trim_code | 33 | 32 | 34 | 32 | 34 |
+| decision_runs | 6 | 6 | 6 | 6 | 6 |
+| saturated | 0 | 0 | 0 | 0 | 0 |
+| buffer_duty_pct | 49.76 | 50.02 | 49.92 | 51.41 | 50.22 |
+| buffer_swing_v | 0.497 | 0.391 | 0.560 | 0.450 | 0.372 |
+| input_edge_ps | 31.2 | 46.5 | 22.4 | 53.1 | 29.6 |
+| CPU time of one run (s) | 17.3 | 16.2 | 22.0 | 22.5 | |
 
-CPU time is user time of ngspice alone on the deck that signoff wrote, on a shared machine with a load of 2 to 4.
+| mismatch run (20 fixed seeds) | duty_pct | interval_pct | outb_duty_pct | trim_code | buffer_duty_pct |
+|---|---|---|---|---|---|
+| tt | 49.37 to 50.47 (sigma 0.27) | 49.62 to 50.83 (sigma 0.35) | 48.87 to 49.98 | 24 to 45 | 48.67 to 51.08 |
+| slow | 49.30 to 50.38 (sigma 0.29) | 49.36 to 50.84 (sigma 0.43) | 48.77 to 50.42 | 18 to 48 | 46.07 to 53.49 |
 
-The crossings, each run once (`--corner fast --samples 0 --at vdd=1.14 --at temp=125` and `--corner slow --samples 0 --at temp=-40`, folders final_cross_fast and final_cross_slow):
+No sample saturated, and every search took six runs. CPU time is user time of ngspice alone on the deck that signoff wrote, on a shared machine with a load of 4 to 6.
 
-| figure | ff, 1.14 V, 125 °C | ss, 1.14 V, -40 °C |
-|---|---|---|
-| duty_pct | 50.44 | 34.66 |
-| trim_code | 23 | 63 |
-| buffer_duty_pct | 54.35 | 42.49 |
-| buffer_swing_v | 0.420 | 0.490 |
+The ff, 1.14 V, 125 °C crossing holds the interval at 50.32% but the duty of `out` at 51.73%. No row covers that crossing. The latch's crossing point moves with temperature, so the duty minus the interval at code 32 runs from -0.61% at ss, -40 °C to +1.41% at ff, 125 °C with the 14/4 µm latch (fixed-code transients as above). Ratios of 12/5, 14/6 and 10/4 µm bring ff, 125 °C to +0.27 to +0.47% but ss, -40 °C and the slow corner to -0.8 to -2.2%, where the slow mismatch samples have no margin left, so 14/4 µm was kept.
 
-At ss, 1.14 V and -40 °C the buffer's duty is 42.5%, the search ends at code 63, and `out` stays at 34.7%. With the oscillator's 0.58 V swing at that crossing in place of 0.50 V, code 63 gives 43.2% (5 ns runs outside the bench). The case is listed in `signoff/pending`. At ff, 1.26 V and 125 °C (`--corner fast --samples 0 --at temp=125`) the corrector holds 50.43% at code 21 from a buffer duty of 54.10%.
+The planted fault was run once on a copy of the project with the patch applied (`--corner tt --samples 0` and `--corner slow --samples 0`, schematic netlists, outside the project's folders). At tt the search ends at code 63 with `saturated` = 1, the interval at 47.49% and the duty of `out` at 46.06%, so interval_low fails and the duty rows fail with it. At the slow corner and at ss, 1.14 V, -40 °C, `out` or `outb` does not toggle at code 63 and the run fails. The duty rows alone do not pass on this fault.
 
-### Slow, cold crossing
-
-The trim stage itself is not what changes with temperature. Driven from an ideal rail-to-rail pulse (58% high, 50 ps edges) with the bench's load, the stage and `x` give the same duty at ss, 1.14 V, -40 °C and at ss, 1.14 V, 125 °C (64.5% at code 32 at both). The input is what differs. At -40 °C the high pulse of the buffer's `outp` is 42.5% wide at half supply and peaks at 1.05 V, 90 mV below the supply, with the corrector's 12 µm of input gate on the buffer's 6/3 µm output stage. At that temperature an ss device with 0.6 V on its gate carries a third of its current at 125 °C, so the trim stage's pull-down, through the 4 µm NMOS switch, answers late to the rounded pulse. At code 32, `x` is 29.6% high from an input of 42.5% at -40 °C, and 45.6% from 48.8% at 125 °C. The balance code moves from 49 at 125 °C to beyond 63 at -40 °C (about 80 from the slope at `x`), while tt holds code 24 and its mismatch samples reach down to code 12.
-
-A lighter corrector input helps the buffer only a little. Halving the trim stage's switches raises the input's duty at -40 °C from 42.5 to 44.4%. The buffer is outside this block.
-
-The tries below were 5.3 ns transients of the bench circuit at fixed codes (the deck of `benches/dcc.sp` with static trim bits and no search, duty read at half supply over the last four periods, schematic netlists, outside CI), then the bench itself for the best one. A balance code is where `out` crosses 50%.
-
-| try | balance code (tt, ss 125 °C, ss -40 °C) | step near balance (tt, ss -40 °C) | result |
-|---|---|---|---|
-| design as drawn | 24, 49, beyond 63 | 0.21%, no balance | `out` 34.1% at code 63 at -40 °C |
-| 8/4 µm inverter ahead of the trim stage | about 59, 31, below 0 | | the error changes sign, `out` 80.9% at code 16 at -40 °C |
-| trim switches halved (4/2 µm) | about 14, 41, beyond 63 | | `x` 41.2% at code 63 at -40 °C |
-| PMOS always-on part 30 to 18 units | 21, 41, 61 | 0.27%, 2.5% | steps too coarse at -40 °C |
-| NMOS switch 6 µm | about 16, below 32, 62 | 0.45%, 0.83% | one code of margin at -40 °C |
-| NMOS switch 10 µm | about 4, not run, 51 | 0.78%, 0.74% | tt samples would reach code 0 |
-| NMOS switch 8 µm, NMOS always-on part 14 to 6 units | 15, not run, 57 | 0.79%, 1.1% | steps too coarse at tt |
-| NMOS switch 7 µm, NMOS always-on part 14 to 10 units | 10, 19, 59 | 1.0%, 1.1% | bench below |
-| NMOS switch 7 µm | about 10, not run, 59 | 0.68%, 1.0% | as the one above at tt |
-| both switches 4 µm | below 0, not run, below 32 | | `out` 69.6% at code 32 at tt |
-| both switches 6 µm | below 0, not run, about 36 | | `out` 59.4% at code 16 at tt |
-| both switches 6 µm, PMOS always-on part 60 units | about 1, not run, about 37 | 0.41%, | tt at the end of the range |
-| both switches 6 µm, `x` at 8/10 µm | about 30, not run, beyond 32 | | `out` 9.4% at code 32 at -40 °C |
-| both switches 6 µm, PMOS always-on part 60 units, `x` at 10/8.5 µm | about 8, not run, about 70 | 0.38%, 0.4% | the cold balance moves further than the tt one |
-| both switches 6 µm, PMOS always-on part 60 units, first split inverters at 10/2.5 µm | about 24, not run, beyond 48 | 0.2%, | `out` 32.8% and `outb` 63.2% at code 48 at -40 °C |
-
-Every change that brings the -40 °C balance below code 63 moves the tt balance towards code 0, where the NMOS bank is small and each code moves the duty further. The spread between the tt and the slow, cold balance stays between 42 and 49 codes in all the tries on the NMOS side.
-
-The ratio of the two switches sets how much of the input's error at -40 °C the stage adds. At code 32 the duty of `x` at tt lies 23.4% above that at -40 °C as drawn (8/4 µm), 26.7% with 4/2 µm, 13.0% with 6/6 µm and 7.6% with 4/4 µm, because a pull-down switch as wide as the pull-up answers the rounded top of the input sooner. The step per code falls with it, since the switches then take more of the stage's resistance than the banks (0.16% of `x` a code at tt with 4/4 µm), so the distance between the tt and the cold balance stays near 35 to 47 codes. A wider `x` NMOS, used to bring the tt balance back into the range, brings the error back as well (17% with 6/6 µm switches and `x` at 8/10 µm).
-
-The bench with the NMOS switch at 7 µm and 10 always-on units (`signoff sim signoff/achillea.toml dcc` with the options below, schematic netlists, folders build/signoff/vP_tt, vP_corners and vP_fasthot, and the default folder for the crossing):
-
-| run | duty_pct | trim_code | buffer_duty_pct |
-|---|---|---|---|
-| `--corner slow --samples 0 --at temp=-40` | 50.39 | 59 | 41.57 |
-| `--corner tt --samples 0` | 50.40 | 10 | 53.84 |
-| `--corner tt --samples 20` | 49.53 to 51.17, 4 samples above 51 | 6 to 14 | 50.96 to 56.47 |
-| `--corner slow --samples 0` | 50.80 | 19 | 48.88 |
-| `--corner fast --samples 0` | 50.46 | 10 | 53.36 |
-| `--corner fast --samples 0 --at temp=125` | 50.94 | 9 | 54.68 |
-
-It reaches 50% at the cold crossing but fails duty_high on the mismatch run and has less margin at every other corner, so the corrector was left as drawn. Closing the crossing needs a smaller spread of balance codes, which means a smaller duty error from the buffer at -40 °C, or a trim whose step stays near 0.4% over a wider range than six binary-weighted bits in a starved stage give.
 
 ## Failures met
 
+The first corrector (one shared trim path, one inverter more on the outb side, a mirror-loaded converter):
+
 - Cause: the first corrector had two starved stages and a split at fanout 2 to 3 into an sg13g2_inv_4 and 20 fF. At the slow corner it stopped toggling above code 40, and the sum of the duties of `out` and `outb` moved between 97 and 107% with the code. Fix: one trim stage, fanout near 1, the load above, and a trim strength set at the slow corner.
 - Cause: a pass gate in the out side to match the outb side's extra inversion, or a latch of half to three quarters of the driver, put the sum of the two duties 3 to 5% below 100%. Fix: plain inverters on both sides and a latch of a quarter of the driver.
-- Cause: the first mismatch run held 49.21 to 51.17% (two samples above 51%), with 0.5% of sigma from the split. Fix: twice the widths in the trim stage and the split (49.12 to 50.92% on the bench of that time). PMOS of 0.15 and 0.18 µm in the three inverters of the split lowered that sigma to 0.35 and 0.31% (16 seeds each, outside CI), but raised the slow corner's step to 0.8 and 1.0% a code, and at 0.15 µm its offset to -0.6%, so they were not kept.
 - Cause: the comparator's first tail (2/2 µm) sat in triode with inputs at 0.6 V and gave 2 to 5 mV of offset at the slow corner. Fix: the wide pair in its own well and 4/1 µm tail devices.
 - Cause: runs of under 2 ns read `out` up to 0.6% off while the CML buffer's bias drifted. Fix: the long first run and the presets.
-- Cause: at the slow corner the chain needs 2 ns to settle from its operating point. With a 0.55 ns start the search held code 43, where the settled duty is 46.7% and the bench read 50.4%. Fix: the 2.1 ns start for slow inputs.
-- Cause: with a 5 ps step at the slow corner the duties of `out` and `outb` were 0.25% off each, in opposite directions. Fix: the 2 ps step there.
-- Cause: ngspice's `meas avg` read the difference of the averages of `out` and `outb` as 0.05, 6.1 and 5.2 mV over three windows of four periods on one run, where the running integral gives 1.9 to 2.2 mV. It shifted the held code by one or two. Fix: the running integral.
-- Cause: windows anchored on `out`'s crossings failed where `out` did not toggle (ss, -40 °C). Fix: fixed windows of four periods, duty read only where `out` toggles, and the crossing measures listed in the bench's `may_fail`.
-- Cause: the first bench took 16 s at tt, with two resets a code and a separate 1 ps run for the held duty. Fix: trim bits by `alter`, decided codes reused, and the held duty from its own search run, 13 s.
-- Cause: at ss, 1.14 V and -40 °C the buffer's narrow, rounded high pulse (42.5%, 1.05 V peak) is widened into a larger error by the trim stage, and the balance lies beyond code 63. No fix was kept. The tries and the best one's bench figures are under Slow, cold crossing.
+- Cause: ngspice's `meas avg` read the difference of the averages of `out` and `outb` as 0.05, 6.1 and 5.2 mV over three windows of four periods on one run, where the running integral gives 1.9 to 2.2 mV. Fix: the running integral.
+- Cause: windows anchored on `out`'s crossings failed where `out` did not toggle. Fix: fixed windows of four periods, edges read only where they exist, and the crossing measures listed in the bench's `may_fail`.
+- Cause: at ss, 1.14 V and -40 °C the mirror-loaded converter gave a narrow, rounded high pulse (42.5%, 1.05 V peak), the trim stage widened the error, and the balance lay beyond code 63 (34.7% at code 63). At the slow corner with the 20 fixed seeds, the converter's duty spread over 33.7 to 59.6% and 11 samples missed the duty rows. `clk_outb` lagged `clk_out` by 15 to 30 ps, an interval of 56 to 63%, which the detector could not see. Fix: the present design.
+
+The present design:
+
+- Cause: a self-biased converter of 4/2 µm inverters (first stage into a 4/2 µm and an 8/4 µm stage, 100 fF of coupling) had a gain near 1 at 4 GHz at ss and 125 °C and did not reach the rails, and the corrector behind it did not toggle. Fix: a 10/5 µm first stage into two 8/4 µm stages, with 294 fF of coupling.
+- Cause: a cross-coupled pair between the two converter sides at the self-biased nodes, or at the second stage, latched at the operating point or added hysteresis, and both outputs stuck at the slow corner. Fix: the latch only at the converter's outputs, at half their driver.
+- Cause: without that latch the converter's duty was 59.7% on both sides at ss, 1.14 V, -40 °C, while the interval between its outputs stayed at 50.0%. Fix: the latch, 49.7 to 50.3% at the corners at code 31 (fixed-code transients).
+- Cause: a converter biased from a shorted replica inverter through 2 to 4 kΩ, tried for faster settling, did not toggle at the slow corner and gave 45.6% at tt, because the bias no longer follows the inverter's own output. Fix: the feedback bias was kept.
+- Cause: with mirrored codes and the quarter-size output latch of the first design, the duty of `out` followed its own path's duty error, 55.3% at an interval of 50.5% at the slow corner. A 12/6 µm latch put both duties near 48% at the slow corner. Fix: a PMOS-heavy latch above the driver's size (10/3 µm, then 14/4 µm, which lowered the sigma of the duty minus the interval over ten slow seeds at a fixed code from 0.55 to 0.37%).
+- Cause: each search run restarts the sine, and the converter's coupling settles with its bias loop. With 16 kΩ of feedback and the first design's 0.55 ns start, the interval at code 32 read 47.9% against 50.1% settled, and the search held code 53 at tt with a duty of 52.6%. Fix: 8 kΩ (4 kΩ stopped the converter at ss, -40 °C) and a 3.5 ns start, which read 50.02% at tt with the 10/3 µm latch against 49.56 and 49.93% at 1.5 and 2.5 ns and 50.06% after 16 ns.
+- Cause: at ss, 1.14 V, -40 °C the 3.5 ns start read 48.1% at code 32, against 50.2% with a 6 ns start. Fix: the 6 ns start where the converter's edge is slower than 50 ps.
+- Cause: the first detector averaged a set-reset latch, set by a pulse from the rise of `out` and reset by one from the rise of `outb` (a NAND of the input and its delayed complement). With a NAND latch, `q` fell only to 0.48 V at the slow corner, loaded by the series NMOS and the rppd's capacitance. With pulses that drive both latch nodes and inverters before the rppd, it read the interval within 0.1% at every corner, but the offset of the detector alone, driven by ideal pulses over ten slow mismatch seeds, had a sigma of 1.6% (0.7% with every device doubled, 0.4% tripled, with one seed still at -1.1%). On the bench (`signoff sim signoff/achillea.toml dcc --corner slow` and `--corner tt` on that detector, folders since replaced) the slow samples held intervals of 47.2 to 82.0% with the latch stuck in one state at some codes, and the tt samples 48.6 to 51.4%, outside duty_low and duty_high. Fix: the average detector on the latched outputs.
+- Cause: an output stage driven by pulses from each path's rising edge, with a cross-coupled latch, which would make the two averages a direct measure of the interval, stuck or reversed the direction of the trim at the slow corner, where the pulses grew to half a period. It was not kept.
+- Cause: a deadband of 0.4 to 0.45% (2.5 µA in the lean source) held the interval at 50.4 to 50.5% at tt, because the binary search on "both high" ends just inside the upper edge of the band. Fix: 1.5 µA, a δ of 0.21 to 0.36%.
+- Cause: the comparator's 2 × 2/4 µm mirror and second stage took 58 ns to follow `lean` with 3 mV at the inputs. Fix: 2 × 1/2 µm, 17 ns at tt with 2 mV at the inputs.

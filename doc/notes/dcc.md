@@ -138,6 +138,10 @@ The ff, 1.14 V, 125 °C crossing holds the interval at 50.32% but the duty of `o
 The planted fault was run once on a copy of the project with the patch applied (`--corner tt --samples 0` and `--corner slow --samples 0`, schematic netlists, outside the project's folders). At tt the search ends at code 63 with `saturated` = 1, the interval at 47.49% and the duty of `out` at 46.06%, so interval_low fails and the duty rows fail with it. At the slow corner and at ss, 1.14 V, -40 °C, `out` or `outb` does not toggle at code 63 and the run fails. The duty rows alone do not pass on this fault.
 
 
+### Power
+
+`benches/power.sp` instantiates the output path as built here (`output_converter`, both of its outputs into `dcc`, and `duty_det` with `lean` low), each block on its own supply source. `signoff sim signoff/achillea.toml power --corner tt --samples 0 --out build/signoff/power_final` (the extracted pfd_cp, every other block on its schematic) gave 21.29 mW in all (row power, at most 90 mW), with 1.69 mW for the converter, 3.32 mW for the corrector and 0.07 mW for the detector, the output at 4.053 GHz in lock. The mirror-loaded converter and the first corrector took 1.49 and 2.56 mW in the same bench.
+
 ## Failures met
 
 The first corrector (one shared trim path, one inverter more on the outb side, a mirror-loaded converter):

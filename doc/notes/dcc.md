@@ -102,6 +102,10 @@ In place of the logic's 32-cycle wait, each code runs a transient that gives the
 
 The planted fault `tests/faults/dcc_outb_extra_inverter.patch` feeds the `outb` path from the same converter output as the `out` path and gives it one inverter more, as in the first design. signoff's `[[fault]]` applies it to a copy and expects interval_low to fail.
 
+### Trim hold
+
+`benches/trim_hold.py` (signoff command bench `trim_hold`) runs the deck of `benches/dcc.sp` with the supply and temperature of one extreme (1.26 V and 125 °C, or 1.14 V and -40 °C) in place of the corner's, takes the held code, and runs the deck again at the other extreme from that code with single steps on the pair rule only. Both orders are run at each process corner, and the bench prints the least and greatest duty of `out` and interval at the second extreme (rows trim_hold_duty_low, trim_hold_duty_high, trim_hold_interval_low, trim_hold_interval_high, 49 to 51%), and `saturated` where a track ended at an end code.
+
 ## Results
 
 Schematic netlists, `signoff sim signoff/achillea.toml dcc` with the options below, run folders under build/signoff:
@@ -138,6 +142,27 @@ The ff, 1.14 V, 125 °C crossing holds the interval at 50.32% but the duty of `o
 The planted fault was run once on a copy of the project with the patch applied (`--corner tt --samples 0` and `--corner slow --samples 0`, schematic netlists, outside the project's folders). At tt the search ends at code 63 with `saturated` = 1, the interval at 47.49% and the duty of `out` at 46.06%, so interval_low fails and the duty rows fail with it. At the slow corner and at ss, 1.14 V, -40 °C, `out` or `outb` does not toggle at code 63 and the run fails. The duty rows alone do not pass on this fault.
 
 
+### Trim hold
+
+Schematic netlists, `signoff sim signoff/achillea.toml trim_hold --corner C --samples 0 --out build/signoff/trim_hold_C`:
+
+| corner | trimmed at 1.26 V, 125 °C, held at 1.14 V, -40 °C | trimmed at 1.14 V, -40 °C, held at 1.26 V, 125 °C |
+|---|---|---|
+| tt | code 34 to 33: duty 50.17%, interval 50.26% | code 33 kept: duty 50.79%, interval 50.11% |
+| slow | code 33 to 32: duty 49.64%, interval 50.19% | code 32 kept: duty 50.18%, interval 49.95% |
+| fast | code 35 to 33: duty 50.53%, interval 50.17% | code 33 kept: duty 51.45%, interval 50.11% |
+
+A run of four decks took 51 s of CPU at the fast corner (signoff's own wall time with one core). The interval stays within 49.95 to 50.26% everywhere and no track saturated, but at the fast corner, 1.26 V and 125 °C the duty of `out` is 51.45% (51.65% where the search itself runs there), so trim_hold_duty_high misses at the fast corner. The cause is the one at ff, 1.14 V, 125 °C above. At code 32 the driver alone gives `out` 49.7% there and the output latch adds 1.8%, where it takes 0.6% off at tt. The sizes as built and three attempts, each from 8 ns transients at code 32 (duty minus interval, schematic netlists, outside CI):
+
+| attempt | ff, 1.26 V, 125 °C | ss, 1.14 V, -40 °C | tt | result |
+|---|---|---|---|---|
+| latch 14/4 µm, as built | +1.34% | -0.61% | -0.26% | trim_hold duty 51.45% at the fast corner (bench) |
+| latch 12/5, 14/6 and 10/4 µm | +0.27 to +0.47% | -0.80 to -2.21% | -0.71 to -1.52% | best 10/4 µm, whose tt and slow duties would sit 0.7 to 1.0% below the interval and leave the slow mismatch samples no margin |
+| buffer 12/6, driver 20/10 and latch 20/6 µm | -1.41% | -6.04% | -3.78% | the spread between corners grew from 2.0 to 4.6% |
+| latch 10/3 µm | +0.99% | +0.06% | -0.05% | about 51.1% expected at the fast corner, with the slow mismatch sigma of the first sizes (0.45% against 0.34%) |
+
+The trim_hold_duty_high row at the fast corner is left missed. Holding the duty there needs an output stage whose crossing point does not move with temperature, or a second detector of the duty of `out`.
+
 ### Power
 
 `benches/power.sp` instantiates the output path as built here (`output_converter`, both of its outputs into `dcc`, and `duty_det` with `lean` low), each block on its own supply source. `signoff sim signoff/achillea.toml power --corner tt --samples 0 --out build/signoff/power_final` (the extracted pfd_cp, every other block on its schematic) gave 21.29 mW in all (row power, at most 90 mW), with 1.69 mW for the converter, 3.32 mW for the corrector and 0.07 mW for the detector, the output at 4.053 GHz in lock. The mirror-loaded converter and the first corrector took 1.49 and 2.56 mW in the same bench.
@@ -167,3 +192,4 @@ The present design:
 - Cause: an output stage driven by pulses from each path's rising edge, with a cross-coupled latch, which would make the two averages a direct measure of the interval, stuck or reversed the direction of the trim at the slow corner, where the pulses grew to half a period. It was not kept.
 - Cause: a deadband of 0.4 to 0.45% (2.5 µA in the lean source) held the interval at 50.4 to 50.5% at tt, because the binary search on "both high" ends just inside the upper edge of the band. Fix: 1.5 µA, a δ of 0.21 to 0.36%.
 - Cause: the comparator's 2 × 2/4 µm mirror and second stage took 58 ns to follow `lean` with 3 mV at the inputs. Fix: 2 × 1/2 µm, 17 ns at tt with 2 mV at the inputs.
+- Cause: the output latch's crossing point moves with temperature and process, so the duty of `out` lies 1.3 to 1.4% above the interval at ff and 125 °C and 0.6% below it at ss and -40 °C. The trim holds the interval, so the duty reaches 51.45% after a track at the fast corner, 1.26 V, 125 °C and 51.73% at ff, 1.14 V, 125 °C. No fix was kept (Trim hold, under Results).

@@ -139,6 +139,15 @@ No sample saturated, and every search took six runs. CPU time is user time of ng
 
 The ff, 1.14 V, 125 °C crossing holds the interval at 50.32% but the duty of `out` at 51.73%. No row covers that crossing. The latch's crossing point moves with temperature, so the duty minus the interval at code 32 runs from -0.61% at ss, -40 °C to +1.41% at ff, 125 °C with the 14/4 µm latch (fixed-code transients as above). Ratios of 12/5, 14/6 and 10/4 µm bring ff, 125 °C to +0.27 to +0.47% but ss, -40 °C and the slow corner to -0.8 to -2.2%, where the slow mismatch samples have no margin left, so 14/4 µm was kept.
 
+The two crossings of process and passives, ss with bcs passives at 1.14 V and -40 °C and ff with wcs passives at 1.14 V and 125 °C, have no corner in the configuration. 8 ns transients at fixed codes (schematic netlists, outside CI) give:
+
+| crossing | converter duty at code 32 | interval at code 16, 32, 46 | duty of `out` at code 32 |
+|---|---|---|---|
+| ss, bcs, 1.14 V, -40 °C | 49.38% | 44.31, 50.16, 55.18% | 49.46% |
+| ff, wcs, 1.14 V, 125 °C | 50.63% | 47.62, 50.02, 52.21% | 51.46% |
+
+The converter stays near 50% and the interval at the middle code near 50%, so both lie well inside the trim's reach. The duty of `out` at ff and 125 °C shows the latch's offset described above.
+
 The planted fault was run once on a copy of the project with the patch applied (`--corner tt --samples 0` and `--corner slow --samples 0`, schematic netlists, outside the project's folders). At tt the search ends at code 63 with `saturated` = 1, the interval at 47.49% and the duty of `out` at 46.06%, so interval_low fails and the duty rows fail with it. At the slow corner and at ss, 1.14 V, -40 °C, `out` or `outb` does not toggle at code 63 and the run fails. The duty rows alone do not pass on this fault.
 
 
@@ -152,7 +161,7 @@ Schematic netlists, `signoff sim signoff/achillea.toml trim_hold --corner C --sa
 | slow | code 33 to 32: duty 49.64%, interval 50.19% | code 32 kept: duty 50.18%, interval 49.95% |
 | fast | code 35 to 33: duty 50.53%, interval 50.17% | code 33 kept: duty 51.45%, interval 50.11% |
 
-A run of four decks took 51 s of CPU at the fast corner (signoff's own wall time with one core). The interval stays within 49.95 to 50.26% everywhere and no track saturated, but at the fast corner, 1.26 V and 125 °C the duty of `out` is 51.45% (51.65% where the search itself runs there), so trim_hold_duty_high misses at the fast corner. The cause is the one at ff, 1.14 V, 125 °C above. At code 32 the driver alone gives `out` 49.7% there and the output latch adds 1.8%, where it takes 0.6% off at tt. The sizes as built and three attempts, each from 8 ns transients at code 32 (duty minus interval, schematic netlists, outside CI):
+A run of four decks took 51 s of CPU at the fast corner (user time of `signoff sim` with one core). The interval stays within 49.95 to 50.26% everywhere and no track saturated, but at the fast corner, 1.26 V and 125 °C the duty of `out` is 51.45% (51.65% where the search itself runs there), so trim_hold_duty_high misses at the fast corner. The cause is the one at ff, 1.14 V, 125 °C above. At code 32 the driver alone gives `out` 49.7% there and the output latch adds 1.8%, where it takes 0.6% off at tt. The sizes as built and three attempts, each from 8 ns transients at code 32 (duty minus interval, schematic netlists, outside CI):
 
 | attempt | ff, 1.26 V, 125 °C | ss, 1.14 V, -40 °C | tt | result |
 |---|---|---|---|---|

@@ -14,7 +14,7 @@ Each side of the CML clock is AC-coupled through 294 fF of cap_cmim (14 × 14 µ
 | inp, inn | in | CML clock from `cml_buf` |
 | outp, outn | out | rail-to-rail clocks, `outp` in phase with `inp` |
 
-The first inverter is sized against its own load. With the 4/2 µm inverter that the design review suggested, the chain had a gain near 1 at 4 GHz at ss and 125 °C and did not reach the rails (Failures met). The coupling time constant is 2.6 ns, far from the clock, and short enough for the bench's presets (see Bench). The converter's output duty is 49.8%, 50.0% and 51.4% at tt, the slow corner and ss, 1.14 V, -40 °C, and the interval between the rises of `outp` and `outn` is 50.0% by symmetry.
+The first inverter is sized against its own load. With a 4/2 µm first inverter (about 15 fF of gate behind 100 fF, as the design review suggested), the chain had a gain near 1 at 4 GHz at ss and 125 °C and did not reach the rails (Failures met). The coupling time constant is 2.6 ns, far from the clock, and short enough for the bench's presets (see Bench). The converter's output duty is 49.8%, 50.0% and 51.4% at tt, the slow corner and ss, 1.14 V, -40 °C, and the interval between the rises of `outp` and `outn` is 50.0% by symmetry.
 
 ### Corrector
 
@@ -44,9 +44,9 @@ The interval and the duty of `out` at fixed codes come from 8 ns transients of t
 
 `out` and `outb` each go through 140 kΩ of rppd (0.5 × 280 µm) to 250 fF of cap_cmim (13 × 13 µm), a time constant of 36 ns at tt and 29 ns at the fast corner. The two branches are equal, so `out` and `outb` see the same load. The comparator is the PMOS pair of the first design (two fingers of 20/1 µm, each in its own well at the tail, 48 µA of tail from a 12 µA reference on 52 kΩ of rppd), with an NMOS mirror, a second stage and an inverter to `cmp`. The mirror and the second stage's NMOS are 2 × 1/2 µm, so the comparator follows a change of `lean` within about 20 ns (the 2 × 2/4 µm mirror of the first design took 58 ns). `cmp` is high when the average of `out` is above that of `outb`.
 
-Because the latch keeps `out` and `outb` complementary, `out` falls as `outb` rises, and the difference of the two averages is the supply times twice the excess of the interval over half the period (24 mV for each 1% at 1.2 V). The detector therefore holds the interval, and with it the duty of `out`. A set-reset latch detector, set by the rise of `out` and reset by the rise of `outb`, was built and measured first. It gave the right figures at every corner but an offset of 0.7 to 1.6% of the period (sigma over ten slow mismatch seeds) and lost its state in some samples, so it was not kept (Failures met). Note that the averages cannot tell a delay between the two paths from a duty error. A constant skew between the paths that the latch does not absorb moves the interval, so the two paths must be drawn alike.
+Because the latch keeps `out` and `outb` complementary, `out` falls as `outb` rises, and the difference of the two averages is the supply times twice the excess of the interval over half the period (24 mV for each 1% at 1.2 V). The detector therefore holds the interval, and with it the duty of `out`. A set-reset latch detector, set by the rise of `out` and reset by the rise of `outb`, was built and measured first. It gave the right figures at every corner but an offset of 0.7 to 1.6% of the period (sigma over ten slow mismatch seeds) and lost its state in some samples, so it was not kept (Failures met). Note that the averages cannot tell a delay between the two paths from a duty error. At the slow corner and a fixed code, 12 fF more on the `outb` path's buffer node moves the interval by +0.55% and the detector's reading by -1.3%, so the trim would move the interval further off. The two paths must therefore be drawn alike, and a skew of a few ps between them is not corrected.
 
-The deadband is set by a PMOS source of 0.5/1 µm on the reference (about 1.5 µA), steered by two 1 µm switches into the output side of the pair when `lean` is high and into the other side when `lean` is low. The source's current tracks the tail, so the deadband follows the pair's transconductance.
+The deadband is set by a PMOS source of 0.5/1 µm on the reference (about 1.5 µA), steered by two 1 µm switches into the `out` side of the pair when `lean` is high and into the `outb` side when `lean` is low. The source's current tracks the tail, so the deadband follows the pair's transconductance.
 
 | port | direction | description |
 |---|---|---|
@@ -80,7 +80,7 @@ The deck runs the logic's trim counter in its `.control` block, each decision re
 In place of the logic's 32-cycle wait, each code runs a transient that gives the averages of `out` and `outb`, and the two readings start with the detector's capacitors preset to those averages (`.ic` on parameters, `alterparam` and `reset`), so the comparator decides on the settled averages. Further details of the run:
 
 - A first run of 5.3 ns at code 32 gives the settled values of the CML buffer's bias (`ib_cml3`, the buffer's tail) and of the converter's input nodes, which every later run presets. The same run gives the converter's duty and swing and its edge rate.
-- Each start from the operating point sets off a transient of the converter's coupling that moves the interval by 1.5% at 1 ns and 0.04% at 3.5 ns at tt, so the averages are read from 3.5 ns. At ss and -40 °C it settles later, and where the converter's 20 to 80% edge is slower than 50 ps (53 ps there, 44 to 48 ps at the slow corner) the window starts at 6 ns.
+- Each start from the operating point sets off a transient of the converter's coupling. At tt it moves the interval at code 32 by 0.5% with a 1.5 ns start and by 0.04% with a 3.5 ns start, so the averages are read from 3.5 ns. At ss and -40 °C it settles later, and where the converter's 20 to 80% edge is slower than 50 ps (53 ps there, 44 to 48 ps at the slow corner) the window starts at 6 ns.
 - The averages come from the running integral of `out` and `outb` over four periods, read at both ends of the window. The readings are the comparator's output at the operating point of a 10 ps run.
 - The trim bits change by `alter` for the averaging run, so each code needs one `reset`. A code already decided is not run again, since it decides the same way.
 - A code at which `out` or `outb` stays still is a decision from the constant averages, like any other. Only the held code must toggle, since its edges give the figures, and the run fails where it does not.
@@ -163,12 +163,12 @@ Schematic netlists, `signoff sim signoff/achillea.toml trim_hold --corner C --sa
 
 A run of four decks took 51 s of CPU at the fast corner (user time of `signoff sim` with one core). The interval stays within 49.95 to 50.26% everywhere and no track saturated, but at the fast corner, 1.26 V and 125 °C the duty of `out` is 51.45% (51.65% where the search itself runs there), so trim_hold_duty_high misses at the fast corner. The cause is the one at ff, 1.14 V, 125 °C above. At code 32 the driver alone gives `out` 49.7% there and the output latch adds 1.8%, where it takes 0.6% off at tt. The sizes as built and three attempts, each from 8 ns transients at code 32 (duty minus interval, schematic netlists, outside CI):
 
-| attempt | ff, 1.26 V, 125 °C | ss, 1.14 V, -40 °C | tt | result |
+| attempt | ff, 125 °C | ss, 1.14 V, -40 °C | tt | result |
 |---|---|---|---|---|
-| latch 14/4 µm, as built | +1.34% | -0.61% | -0.26% | trim_hold duty 51.45% at the fast corner (bench) |
-| latch 12/5, 14/6 and 10/4 µm | +0.27 to +0.47% | -0.80 to -2.21% | -0.71 to -1.52% | best 10/4 µm, whose tt and slow duties would sit 0.7 to 1.0% below the interval and leave the slow mismatch samples no margin |
-| buffer 12/6, driver 20/10 and latch 20/6 µm | -1.41% | -6.04% | -3.78% | the spread between corners grew from 2.0 to 4.6% |
-| latch 10/3 µm | +0.99% | +0.06% | -0.05% | about 51.1% expected at the fast corner, with the slow mismatch sigma of the first sizes (0.45% against 0.34%) |
+| latch 14/4 µm, as built | +1.34% at 1.26 V | -0.61% | -0.26% | trim_hold duty 51.45% at the fast corner (bench) |
+| latch 12/5, 14/6 and 10/4 µm | +0.27 to +0.47% at 1.14 V | -0.80 to -2.21% | -0.71 to -1.52% | best 10/4 µm, whose tt and slow duties would sit 0.7 to 1.0% below the interval and leave the slow mismatch samples no margin |
+| buffer 12/6, driver 20/10 and latch 20/6 µm | -1.41% at 1.26 V | -6.04% | -3.78% | the spread between corners grew from 2.0 to 4.6% |
+| latch 10/3 µm | +0.99% at 1.26 V | +0.06% | -0.05% | about 51.1% expected at the fast corner, and the duty's share of the slow mismatch rises from 0.34 to 0.45% sigma (ten seeds) |
 
 The trim_hold_duty_high row at the fast corner is left missed. Holding the duty there needs an output stage whose crossing point does not move with temperature, or a second detector of the duty of `out`.
 

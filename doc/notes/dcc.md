@@ -44,7 +44,7 @@ The interval and the duty of `out` at fixed codes come from 8 ns transients of t
 
 `out` and `outb` each go through 140 kΩ of rppd (0.5 × 280 µm) to 250 fF of cap_cmim (13 × 13 µm), a time constant of 36 ns at tt and 29 ns at the fast corner. The two branches are equal, so `out` and `outb` see the same load. The comparator is the PMOS pair of the first design (two fingers of 20/1 µm, each in its own well at the tail, 48 µA of tail from a 12 µA reference on 52 kΩ of rppd), with an NMOS mirror, a second stage and an inverter to `cmp`. The mirror and the second stage's NMOS are 2 × 1/2 µm, so the comparator follows a change of `lean` within about 20 ns (the 2 × 2/4 µm mirror of the first design took 58 ns). `cmp` is high when the average of `out` is above that of `outb`.
 
-Because the latch keeps `out` and `outb` complementary, `out` falls as `outb` rises, and the difference of the two averages is the supply times twice the excess of the interval over half the period (24 mV for each 1% at 1.2 V). The detector therefore holds the interval, and with it the duty of `out`. A set-reset latch detector, set by the rise of `out` and reset by the rise of `outb`, was built and measured first. It gave the right figures at every corner but an offset of 0.7 to 1.6% of the period (sigma over ten slow mismatch seeds) and lost its state in some samples, so it was not kept (Failures met). Note that the averages cannot tell a delay between the two paths from a duty error. At the slow corner and a fixed code, 12 fF more on the `outb` path's buffer node moves the interval by +0.55% and the detector's reading by -1.3%, so the trim would move the interval further off. The two paths must therefore be drawn alike, and a skew of a few ps between them is not corrected.
+Because the latch keeps `out` and `outb` complementary, `out` falls as `outb` rises, and the difference of the two averages is the supply times twice the excess of the interval over half the period (24 mV for each 1% at 1.2 V). The detector therefore holds the interval, and with it the duty of `out`. A set-reset latch detector, set by the rise of `out` and reset by the rise of `outb`, was built and measured first. It gave the right figures at every corner but an offset of 0.7 to 1.6% of the period (sigma over ten slow mismatch seeds) and lost its state in some samples, so it was not kept (Failures met). Note that the averages cannot tell a delay between the two paths from a duty error. At the slow corner and a fixed code, 12 fF more on the `outb` path's buffer node moves the interval by +0.55% and the detector's reading by -1.1%, so the trim would move the interval further off (to about 51.4% at 0.48% a code). The two paths must therefore be drawn alike, and a skew of a few ps between them is not corrected.
 
 The deadband is set by a PMOS source of 0.5/1 µm on the reference (about 1.5 µA), steered by two 1 µm switches into the `out` side of the pair when `lean` is high and into the `outb` side when `lean` is low. The source's current tracks the tail, so the deadband follows the pair's transconductance.
 

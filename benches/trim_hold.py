@@ -56,5 +56,5 @@ if __name__ == "__main__":
     try:
         main()
     except BenchError as error:
-        say(f"dcc_hold: {error}")
+        say(f"trim_hold: {error}")
         sys.exit(1)

@@ -2,14 +2,14 @@
 
 ## Bench
 
-`benches/power.sp` holds the whole IP on transistors at tt, in lock at 27 + 700/2^15: the bias cell, the oscillator with its coil and 4-bit bank, both CML buffers, the divider (`spice/mmd.spice`), the four retiming flops, the PFD with the pump and bleed (`pfd_cp`), the filter, and the output path of `cml2cmos`, `dcc` at trim code 32 and `duty_det`. The corrector drives the serializer's clock input, which is modelled as four flip-flop clock stages (sg13g2_inv_1 with its inner node's load) and a wire on each of out and outb, the same load as in the corrector bench.
+`benches/power.sp` holds the whole IP on transistors at tt, in lock at 27 + 700/2^15: the bias cell, the oscillator with its coil and 4-bit bank, both CML buffers, the divider (`spice/mmd.spice`), the four retiming flops, the PFD with the pump and bleed (`pfd_cp`), the filter, and the output path of `output_converter`, `dcc` at trim code 32 and `duty_det` with `lean` low. The corrector drives the serializer's clock input, which is modelled as four flip-flop clock stages (sg13g2_inv_1 with its inner node's load) and a wire on each of out and outb, the same load as in the corrector bench.
 
 One {vdd} source feeds every block through a zero-volt source of its own, so the deck prints the power of each block and `total_mw`, which the power row holds to at most 90 mW at tt. The parts that stand for what lies outside the IP run from a second source, `bench`, that no figure counts. These are the reference's two inverters, the modulator's output buffers, the kit inverters that drive the band and trim bits, the load of the logic's pins and the serializer load.
 
 | figure | meaning |
 |---|---|
 | total_mw | every IP block together, from the main supply's current |
-| bias_mw, oscillator_mw, divider_buffer_mw, output_buffer_mw, divider_mw, retiming_mw, pfd_pump_mw, filter_mw, cml2cmos_mw, corrector_mw, duty_detector_mw | each block's own supply |
+| bias_mw, oscillator_mw, divider_buffer_mw, output_buffer_mw, divider_mw, retiming_mw, pfd_pump_mw, filter_mw, converter_mw, corrector_mw, duty_detector_mw | each block's own supply |
 | lag_ns | mean delay of the divider edge after the reference edge in the two averaged cycles |
 | vctrl_v | control voltage at the end of the run |
 | output_ghz | frequency of the corrector's out over 50 periods |
@@ -27,32 +27,32 @@ The deck prints no `total_mw`, so the row fails, when any of these checks fails:
 
 ## Results
 
-Figures at tt from `signoff sim signoff/achillea.toml power --corner tt` with `dcc` and `duty_det` among the library's cells, which simulates the extracted `pfd_cp` and every other block on its schematic, and from the same command with `--schematic` for the schematic `pfd_cp`. The corrector and detector are the schematics of `dcc` and `duty_det` at trim code 32.
+Figures at tt from `signoff sim signoff/achillea.toml power --corner tt --samples 0 --out build/signoff/power_final` on commit 68178d6, which simulates the extracted `pfd_cp` and every other block on its schematic. The output path is the schematic of `output_converter`, `dcc` at trim code 32 and `duty_det`. Every figure below is printed by that run.
 
-| block | extracted pfd_cp (mW) | share (%) | schematic pfd_cp (mW) |
-|---|---|---|---|
-| oscillator (core, tank, bank and band inverters) | 7.291 | 35.9 | 7.291 |
-| divider (CML and TSPC cells, level shift, output buffer) | 4.367 | 21.5 | 4.364 |
-| corrector (`dcc`) | 2.544 | 12.5 | 2.544 |
-| divider CML buffer | 1.754 | 8.6 | 1.754 |
-| output CML buffer | 1.744 | 8.6 | 1.744 |
-| CML-to-CMOS output buffer | 1.491 | 7.3 | 1.491 |
-| PFD, pump and bleed | 0.582 | 2.9 | 0.529 |
-| bias | 0.448 | 2.2 | 0.448 |
-| duty detector | 0.069 | 0.3 | 0.069 |
-| retiming flops | 0.011 | 0.1 | 0.011 |
-| filter | 0.0003 | 0.0 | 0.0003 |
-| total | 20.30 | 100 | 20.25 |
+| block | power (mW) | share (%) |
+|---|---|---|
+| oscillator (core, tank, bank and band inverters) | 7.291 | 34.2 |
+| divider (CML and TSPC cells, level shift, output buffer) | 4.368 | 20.5 |
+| corrector (`dcc`, two trim paths) | 3.321 | 15.6 |
+| divider CML buffer | 1.754 | 8.2 |
+| output CML buffer | 1.751 | 8.2 |
+| output converter | 1.690 | 7.9 |
+| PFD, pump and bleed | 0.582 | 2.7 |
+| bias | 0.448 | 2.1 |
+| duty detector | 0.071 | 0.3 |
+| retiming flops | 0.011 | 0.1 |
+| filter | 0.0003 | 0.0 |
+| total | 21.29 | 100 |
 
-The total is 20.3 mW against the limit of 90 mW. In the same runs lag_ns was 1.225 (1.230 with the schematic pfd_cp), vctrl_v 0.6855 (0.6865) and output_ghz 4.052. The drawn cell takes 0.05 mW more than its schematic, which has had no wire loads since the cell was drawn.
+The total is 21.3 mW against the limit of 90 mW. In the same run lag_ns was 1.224, vctrl_v 0.6852 and output_ghz 4.053. The output path of the first design (a mirror-loaded `cml2cmos` and one trim path) took 1.49 mW in its converter and 2.56 mW in its corrector in the same bench, so the matched paths add about 1 mW.
 
-The logic (sequencer, modulator, registers and trim counter) is not in the deck as transistors, so its power is not in the total. The flow's vectorless estimate for the routed logic is 7.87 mW at the typical view (`make flow-power`, flow notes), with an input activity of 0.1 and fdiv at 200 MHz, which would bring the IP to about 28 mW.
+The logic (sequencer, modulator, registers and trim counter) is not in the deck as transistors, so its power is not in the total. The flow's vectorless estimate for the routed logic is 8.15 mW at the typical view (`make flow-power`, flow notes), with an input activity of 0.1 and fdiv at 200 MHz, which would bring the IP to about 29 mW.
 
 A whole run of the bench took 2.0 CPU minutes with the extracted cell and 1.5 with the schematic (user time of `signoff sim` on a machine shared with other runs). The operating point takes about half a minute of that.
 
 ## Averaging window
 
-The same deck was run by hand for seven reference cycles to see how far two cycles stand from a settled figure. The total power of each cycle was:
+The deck of the first design (its mirror-loaded converter and one trim path) was run by hand for seven reference cycles to see how far two cycles stand from a settled figure. The total power of each cycle was:
 
 | cycle | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|

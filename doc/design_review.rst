@@ -273,3 +273,83 @@ The drawn cell was reviewed as it first passed DRC and LVS, by a reviewer new to
      - minor
      - Both notes updated with the figures of the extracted cell and the run behind them.
      - layout and pump notes
+
+Review of the drawn pump, the corrector, the flow and the power
+---------------------------------------------------------------
+
+The release that first ended SIGNOFF PASS on both configurations was reviewed: the corrector, detector and converter netlists, the dcc and power benches, the drawn cell, the datasheet against its run and the logic's new cases, with the corrector bench run at the slow corner on the 20 fixed mismatch seeds, planted logic slips run on copies, the model's command given bad input, and a whole CI run on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The duty rows ran on mismatch samples at tt only. At slow, with the same 20 seeds, 11 samples failed and six gave no clock at all, because the mirror-loaded CML-to-CMOS pair's pull-up weakens at ss and -40 °C (its duty spread over 33.7 to 59.6% at slow and was 42.5% at ss, 1.14 V, -40 °C).
+     - serious
+     - The output path has a converter of its own (``output_converter``): each CML side is AC-coupled through 294 fF into a 10/5 µm inverter biased at its own switching point through 8 kΩ, then two inverters and a latch between the two outputs. Its duty is 49.8, 50.0 and 51.4% at tt, slow and ss, 1.14 V, -40 °C. The divider keeps ``cml2cmos``.
+     - duty_low_slow, duty_high_slow and pump_mismatch_slow (20 samples at slow); duty_low_cold, duty_high_cold, interval_low_cold and interval_high_cold (ss, 1.14 V, -40 °C); the other crossings at fixed codes in the corrector notes
+   * - D2
+     - The trim held its code for good after the first reversal, while the balance code moves about 9 codes from -40 to 125 °C, so a code trimmed at one temperature extreme gave 52.3 or 48.5% at the other.
+     - serious
+     - The trim tracks in lock: a step needs 3 of the last 4 settled decisions outside the detector's deadband on the same side, a decision inside it never moves the code, and a code at 0 or 63 still asking for more sets status bit 14 and holds lock low until it clears.
+     - logic bench (trim_drift, trim_constant, trim_low_end, trim_high_end, trim_recover); trim_hold rows at tt, slow and fast, of which trim_hold_duty_high stays missed at fast (51.45%, pending)
+   * - D3
+     - clk_outb lagged clk_out by 15 to 30 ps (one inverter more on the outb side), so the interval from the rise of out to the rise of outb was 56 to 63% of the period, which the averaging detector could not see.
+     - serious
+     - out and outb come from two copies of one trim path, the outb path on the inverted code, each fed by its own side of the converter, with a latch between the two outputs. A higher code lengthens the interval, and the bench prints it as interval_pct.
+     - interval_low and interval_high at tt, slow and fast; interval_low_slow and interval_high_slow (20 samples at slow); the planted fault dcc_outb_extra_inverter
+   * - D4
+     - The corrector bench voided a run where out stopped toggling at a visited code, and a search ending at code 63 set done, so lock could rise with no clock.
+     - minor
+     - A visited code that does not toggle is a decision from its constant averages, and only the held code must toggle. The bench prints ``saturated`` and the logic holds lock low on a saturated trim.
+     - dcc bench at slow with 20 samples; logic bench (trim_low_end, trim_high_end); trim_hold_saturated
+   * - D5
+     - The power notes' table gave the corrector as 2.544 mW and the total as 20.30 mW, where the run that the README and datasheet named gave 2.56 and 20.32 mW.
+     - minor
+     - The power notes' table is taken from the run that it names, which also has the new output path (21.29 mW).
+     - power notes; power row
+   * - P1
+     - spur_location took the nearest line standing 10 dB above its neighbours, and hundreds of lines pass that test, so with the fundamental missing the figure would still read 1.00% and meet its row.
+     - serious
+     - The figure is the distance to the most prominent line of the folded error without the offset, and a word whose most prominent line stands less than 10 dB out stops the model.
+     - spur_location at tt, slow and fast (0% at each, the fundamental 23.0 to 25.0 dB out); tests/test_model_spur.py removes the fundamental from a record whose neighbours stand 12 dB out and reads 81%
+   * - P2
+     - The model's command hung with ``--spurs 0`` or ``-1``, ended in a traceback with ``--fref inf``, and for an integer outside the divider's reach named no range.
+     - minor
+     - Clear errors with a non-zero exit that name the valid range: a spur count of 1 to 50, a finite positive reference, an integer part of 26 or 27, and an output inside the oscillator's reach that the parameter file holds. A fraction of 0 prints no spur lines.
+     - tests/test_model_command.py
+   * - G6
+     - The restart count was not tested for its clearing, so with the line that clears it removed every case passed.
+     - serious
+     - A case fails an acquisition, writes the word, and checks that the restart count reads 0 and that cal_fail again needs four time-outs.
+     - logic bench (restart_count); the slip tests/cases/logic_slip_restarts_kept.patch fails it with 3 checks, run once on a copy
+   * - G7
+     - The window count was not cleared at RETURN, and the case's 700 µs deadline still passed with later time-outs of 256 windows.
+     - minor
+     - Every time-out's length is checked in windows (128).
+     - logic bench (acquire_fail, restart_count); the slip tests/cases/logic_slip_window_count_kept.patch fails both, run once on a copy
+
+Review of the plan's next steps
+-------------------------------
+
+The change to the architecture for the corrector's tracking, the matched outputs, spread-spectrum clocking and the next drawn blocks was reviewed against the specification and the measured figures. Rows A1, A2, A4 and A5 belong to spread-spectrum clocking and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A3
+     - A detector that compares the averages of out and outb is blind to a constant delay between the two paths, and a ±1 track in lock dithers between two codes every 32 cycles, a 2.3 MHz duty modulation of about 1.7 ps at slow.
+     - serious
+     - The detector has a deadband of 0.21 to 0.36% of the period on either side, selected by the logic's ``lean`` output, and the logic's 3-of-4 rule holds the code still inside it. The paths are matched and latched together. A set-reset latch detector of the interval was built and dropped, because its offset had a sigma of 0.7 to 1.6% over slow mismatch seeds, so the detector still compares averages and a constant delay between the drawn paths stays uncorrected (interval_detector in ``signoff/pending``).
+     - interval rows at every corner and on the slow mismatch run; logic bench (trim_constant); the planted fault dcc_outb_extra_inverter fails interval_low, and on it the duty rows fail as well (the search saturates at code 63 at tt, 46.06% duty, 47.49% interval)

@@ -3,8 +3,8 @@
 achillea-clock is a fractional-N clock synthesizer IP on IHP SG13G2 (sg13_lv devices, 1.2 V ± 5%, -40 to 125 °C). It multiplies a 150 MHz reference by 26.33 to 27.67 to give a 3.95 to 4.15 GHz half-rate clock for the transmit side of an 8 Gb/s-class serial link. The loop is linearised by a constant offset current: a bleed of 0.2 I_cp into the pump output makes the divider edge lag the reference by about 1.33 ns, so the pump stays on its up branch and its up/down mismatch does not fold the modulator's quantisation error into the band.
 
 ```
-ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order filter ──vctrl──► LC VCO ──► CML buffer ──► CML-to-CMOS ──► DCC ──► clock out
-                 ▲   └─ lead flop                                             ▲  │                     trim[5:0] ──┘  └──► duty detector
+ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order filter ──vctrl──► LC VCO ──► CML buffer ──► converter ──► DCC ──► clk_out, clk_outb
+                 ▲   └─ lead flop                                             ▲  │                   trim[5:0] ──┘  └──► duty detector ◄── lean
                  │                                               band[3:0] ───┘  ▼
                  └──── fdiv ◄── MMD 16..31 (CML 2/3 + 3 × TSPC 2/3) ◄── CML buffer
                                    ▲ p[3:0]
@@ -15,13 +15,14 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 |---|---|---|
 | bias | cells/bias.sch | vdd/3 across rppd, cascoded mirrors, calibration levels with vmid tracking the varactor threshold |
 | oscillator | cells/vco_core.sch, cells/bank_unit.sch, spice/coil.spice, spice/vco.spice | NMOS cross-coupled pair, MOS varactors, 4-bit cap_cmim bank, coil as a pi model with Q = 10 |
-| buffer | cells/cml_buf.sch, cells/cml2cmos.sch | CML buffers from the tank, CML-to-CMOS level shift |
+| buffer | cells/cml_buf.sch, cells/cml2cmos.sch | CML buffers from the tank, the divider's CML-to-CMOS level shift |
+| output converter | cells/output_converter.sch | the output path's CML-to-CMOS converter: on each side an AC-coupled inverter biased at its own switching point, two inverters and a latch between the outputs |
 | divider | cells/div23_cml.sch, cells/div23_tspc.sch, spice/mmd.spice | N = 16 + p, a CML 2/3 cell and three TSPC 2/3 cells |
 | retiming | cells/retime_dff.sch | four flops clocked by fdiv that load the word for the next division cycle |
 | PFD | cells/pfd.sch | tristate, kit flip-flops, reset delay, lead flop |
 | pump | cells/cp.sch | cascoded, replica feedback, bleed sink with its own enable |
 | drawn PFD and pump | cells/pfd_cp.sch, layout/pfd_cp.py | the PFD and the pump as one cell, drawn from the kit's pcells and standard cells; every bench simulates its extracted netlist |
-| corrector | cells/dcc.sch, cells/duty_det.sch | current-starved edge-adjusting stage with a 6-bit trim, complementary outputs to the serializer, RC averages of both outputs and a comparator |
+| corrector | cells/dcc.sch, cells/duty_det.sch | two matched current-starved trim paths on one 6-bit code (the outb path on the inverted bits) and a latch between out and outb, to the serializer; RC averages of both outputs and a comparator with a deadband that the logic selects through lean |
 | filter | cells/lpf.sch | R1 C1 C2 and R3 C3 in rppd and cap_cmim (13.6 kΩ, 38.4 pF, 1.0 pF, 9.0 kΩ, 0.25 pF), calibration switch to vlo, vmid and vhi |
 | modulator | rtl/mash.sv | MASH 1-1-1, 15-bit accumulators, shaped LSB dither, ref falling edge, registered output |
 | logic | rtl/achillea_logic.sv and the files it instantiates | start-up sequencer, band search by fdiv-domain counts, range check, exact-window lock decision, reference watchdog, registers, duty trim counter |

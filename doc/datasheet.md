@@ -5,10 +5,10 @@ achillea-clock is a fractional-N clock synthesizer IP on IHP SG13G2 (sg13_lv dev
 The loop is a type-II charge-pump loop with a third-order passive filter and an LC oscillator with a 4-bit capacitor bank. It is linearised by a constant offset current: a bleed of 0.2 I_cp into the pump output makes the divider edge lag the reference by about 1.33 ns, which is more than the modulator's whole phase-error span of about four oscillator periods. The pump therefore works on its up branch alone, and its up/down mismatch does not fold the modulator's quantisation error into the band. The static phase offset that this leaves is reported below.
 
 ```
-ref_in ──► PFD ──up/dn──► pump + bleed ──► filter ──vctrl──► LC VCO ──► CML buffer ──► CML-to-CMOS ──► DCC ──► clk_out, clk_outb
-            ▲   └─ lead ─► logic                              ▲  │                                   ▲  │
-            │                                      band[3:0] ─┘  ▼                           trim[5:0]  └─► duty detector ─► cmp
-            └──── fdiv ◄── MMD 16..31 ◄── CML buffer
+ref_in ──► PFD ──up/dn──► pump + bleed ──► filter ──vctrl──► LC VCO ──► CML buffer ──► converter ──► DCC ──► clk_out, clk_outb
+            ▲   └─ lead ─► logic                              ▲  │                                 ▲  │
+            │                                      band[3:0] ─┘  ▼                         trim[5:0]  └─► duty detector ─► cmp
+            └──── fdiv ◄── MMD 16..31 ◄── CML buffer                                       lean (logic) ──────┘
                              ▲ p[3:0]
                    retiming flops ◄── MASH 1-1-1 (logic)
 ```
@@ -20,7 +20,7 @@ ref_in ──► PFD ──up/dn──► pump + bleed ──► filter ──vc
 | modulator | MASH 1-1-1, 15-bit accumulators with shaped LSB dither, on the reference falling edge, registered word |
 | PFD and pump | tristate PFD of kit flip-flops with a reset delay, cascoded pump with replica feedback (I_cp = 100 µA), bleed sink (20 µA); the one drawn cell |
 | filter | R1 C1 C2 and R3 C3 in rppd and cap_cmim, with a calibration switch to 0.3, 0.6 or 0.9 V |
-| output path | CML buffer, CML-to-CMOS buffer, duty-cycle corrector with a 6-bit trim, transistor duty detector |
+| output path | CML buffer, AC-coupled self-biased converter on each side, duty-cycle corrector with two matched trim paths on one 6-bit code and a latch between the outputs, transistor detector with a deadband selected by the logic |
 | logic | start-up sequencer, band search, range check, lock detection, reference watchdog, register block, trim counter |
 
 ## Pins
@@ -48,7 +48,7 @@ The register port is in the reference clock domain. A write to the integer part,
 | 1 | fraction | [14:0] | 700 | read and write |
 | 2 | band override | [3:0] band, [4] enable | 8, 0 | read and write |
 | 3 | control | [0] pump allowed, [1] bleed allowed | 1, 1 | read and write |
-| 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band, [13:12] restarts | | read only |
+| 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band, [13:12] restarts, [14] trim saturated | | read only |
 | 5 | trim | [5:0] duty trim code | 32 | read only |
 | 6 | count | [11:0] fdiv count of the last window | | read only |
 
@@ -73,9 +73,9 @@ After reset the pump and bleed are off, the filter is switched to 0.6 V, the ban
 1. Band search. With the divider at 27, the logic counts fdiv over 1024 reference cycles for each trial band (4 MHz of oscillator frequency a count), a 4-bit binary search followed by a count of the neighbour that the search did not measure. The nearer of the two is kept.
 2. Range check. The lowest band is counted with the filter at 0.3 V and the highest at 0.9 V. A target outside both raises cal_fail, and the sequence holds with the pump off.
 3. Lock. The filter switch opens, pump and bleed turn on and the modulator starts. Lock is decided after 16 windows of 64 reference cycles in a row, each with exactly 64 fdiv counts and no lead event. After 128 windows without a decision the sequence restarts, and three restarts raise cal_fail.
-4. Duty trim. The trim counter runs a binary search from code 32 on the duty detector's output and then single steps until the first reversal, waiting 32 reference cycles after each step. The code then holds, or stays at 0 or 63. The lock pin rises only after the trim holds.
+4. Duty trim. Each decision of the trim counter is a pair of comparator readings taken 32 reference cycles after a step, one with the detector's deadband raised (`lean` high) and one with it lowered. Both high means the interval from the rise of clk_out to the rise of clk_outb lies above the deadband, both low below it, and otherwise inside. The counter runs a binary search from code 32 and then single steps until a decision lies inside the deadband, the steps reverse, or an end code is reached. The lock pin rises after that. In lock the trim goes on tracking: a step needs 3 of the last 4 decisions on the same side of the deadband, and a decision inside it never moves the code, so the code stays still at a constant temperature. A code at 0 or 63 whose decisions still ask for more sets status bit 14 (trim saturated), clears bit 3 and holds the lock pin low with the loop closed, until the decisions come back.
 
-In the logic's bench around the behavioural loop, lock is asserted 84.4 to 84.8 µs after reset at both ends of the divide range, at the slow and fast oscillator curves (doc/notes/logic.md). Loss of lock (a window other than 64 or a lead event), a register write that restarts calibration, or a missing reference clears lock and restarts from step 1. The watchdog, clocked by fdiv, turns the pump and bleed off after 8 fdiv cycles without a reference edge.
+In the logic's bench around the behavioural loop, lock is asserted 84.55 to 84.97 µs after reset at both ends of the divide range, at the slow and fast oscillator curves (doc/notes/logic.md). Loss of lock (a window other than 64 or a lead event), a register write that restarts calibration, or a missing reference clears lock and restarts from step 1. The watchdog, clocked by fdiv, turns the pump and bleed off after 8 fdiv cycles without a reference edge.
 
 ## Electrical characteristics
 

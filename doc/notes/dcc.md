@@ -104,7 +104,7 @@ The planted fault `tests/faults/dcc_outb_extra_inverter.patch` feeds the `outb` 
 
 ### Trim hold
 
-`benches/trim_hold.py` (signoff command bench `trim_hold`) runs the deck of `benches/dcc.sp` with the supply and temperature of one extreme (1.26 V and 125 °C, or 1.14 V and -40 °C) in place of the corner's, takes the held code, and runs the deck again at the other extreme from that code with single steps on the pair rule only. Both orders are run at each process corner, and the bench prints the least and greatest duty of `out` and interval at the second extreme (rows trim_hold_duty_low, trim_hold_duty_high, trim_hold_interval_low, trim_hold_interval_high, 49 to 51%), and `saturated` where a track ended at an end code.
+`benches/trim_hold.py` (signoff command bench `trim_hold`) runs the deck of `benches/dcc.sp` with the supply and temperature of one extreme (1.26 V and 125 °C, or 1.14 V and -40 °C) in place of the corner's, takes the held code, and runs the deck again at the other extreme from that code with single steps on the pair rule only. Both orders are run at each process corner, and the bench prints the least and greatest duty of `out` and interval at the second extreme (rows trim_hold_duty_low, trim_hold_duty_high, trim_hold_interval_low, trim_hold_interval_high, 49 to 51%), and `saturated` where a track ended at an end code (row trim_hold_saturated, at most 0). A search at the first extreme that saturates leaves no code to hold, and the bench fails. The bench shares its deck runner (`benches/deck_runner.py`) with the band-hold bench.
 
 ## Results
 

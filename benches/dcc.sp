@@ -246,6 +246,20 @@ while phase lt 2
       let duty_of[code] = 25*high_out/period
       let duty_b_of[code] = 25*high_outb/period
       let interval_of[code] = 25*gap/period
+    else
+      * without a clock on both outputs the duties come from the averages, exact for a still
+      * output, and where outb never rises after out does, the interval is at least the rest of the run
+      let duty_of[code] = 100*out_avg/(2*half)
+      let duty_b_of[code] = 100*outb_avg/(2*half)
+      let first_rise = -1
+      let later_rise_b = -1
+      meas tran first_rise when v(out)=$&half rise=1 td=$&start
+      if first_rise gt 0
+        meas tran later_rise_b when v(outb)=$&half rise=1 td=$&first_rise
+        if later_rise_b lt 0
+          let interval_of[code] = 100*(length - first_rise)/period
+        end
+      end
     end
     let mean_out[0] = out_avg
     let mean_outb[0] = outb_avg
@@ -315,8 +329,8 @@ end
 let duty = duty_of[code]
 let duty_b = duty_b_of[code]
 let interval = interval_of[code]
-if duty lt 0 or duty_b lt 0 or interval lt 0
-  echo "Error: out or outb does not toggle at the held code $&code"
+if interval lt 0
+  echo "Error: no interval at the held code $&code, where out never rises or edges are missing"
   quit 1
 end
 let step_ps = 1e12*step

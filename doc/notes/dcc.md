@@ -83,7 +83,7 @@ In place of the logic's 32-cycle wait, each code runs a transient that gives the
 - Each start from the operating point sets off a transient of the converter's coupling. At tt it moves the interval at code 32 by 0.5% with a 1.5 ns start and by 0.04% with a 3.5 ns start, so the averages are read from 3.5 ns. At ss and -40 °C it settles later, and where the converter's 20 to 80% edge is slower than 50 ps (53 ps there, 44 to 48 ps at the slow corner) the window starts at 6 ns.
 - The averages come from the running integral of `out` and `outb` over four periods, read at both ends of the window. The readings are the comparator's output at the operating point of a 10 ps run.
 - The trim bits change by `alter` for the averaging run, so each code needs one `reset`. A code already decided is not run again, since it decides the same way.
-- A code at which `out` or `outb` stays still is a decision from the constant averages, like any other. Only the held code must toggle, since its edges give the figures, and the run fails where it does not.
+- A code at which `out` or `outb` stays still is a decision from the constant averages, like any other. Where the held code has no clock on both outputs, the duties are read from the averages (exact for an output that stays still), and where `outb` never rises after `out` does, `interval_pct` is the rest of the run from that rise, a lower bound that fails interval_high. The run fails where `out` never rises or where both toggle with edges missing.
 - Every run takes a 5 ps step. At the slow corner a 2 ps step gave the same held code and figures within 0.01%.
 - Every `meas` has a value that no result can take before it runs, and that value is checked before the result is used.
 
@@ -148,7 +148,7 @@ The two crossings of process and passives, ss with bcs passives at 1.14 V and -4
 
 The converter stays near 50% and the interval at the middle code near 50%, so both lie well inside the trim's reach. The duty of `out` at ff and 125 °C shows the latch's offset described above.
 
-The planted fault was run once on a copy of the project with the patch applied (`--corner tt --samples 0` and `--corner slow --samples 0`, schematic netlists, outside the project's folders). At tt the search ends at code 63 with `saturated` = 1, the interval at 47.49% and the duty of `out` at 46.06%, so interval_low fails and the duty rows fail with it. At the slow corner and at ss, 1.14 V, -40 °C, `out` or `outb` does not toggle at code 63 and the run fails. The duty rows alone do not pass on this fault.
+The planted fault was run on a copy of the project with the patch applied (schematic netlists, outside the project's folders). At tt (the fault run of the fresh-clone CI run of 0e53175) the search ends at code 63 with `saturated` = 1, the interval at 47.49% and the duty of `out` at 46.06%, so interval_low fails and the duty rows fail with it. At the fast corner (`signoff sim signoff/achillea.toml dcc --corner fast --samples 0` on the copy) the search holds code 3 with the interval at 51.99% and the duty of `out` at 50.43%, so interval_high fails while the duty rows pass. At the slow corner (`--corner slow --samples 0`) the search ends at code 63, where `outb` stays high and `out` is 27.0% high, so interval_high (a lower bound of 486.8%) and duty_low_corners fail. In the CI run of 0e53175 that slow run had no figure, because the bench then failed where the held code had no clock on both outputs, and signoff did not count the fault as caught. The averaging detector reads the extra inverter's delay as a duty error of the wrong sign, which is why the search runs to an end code (see Detector).
 
 
 ### Trim hold

@@ -59,7 +59,7 @@ Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss device
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit cc33566, whose `signoff run signoff/achillea.toml` and `signoff run signoff/pfd_cp.toml` both ended SIGNOFF PASS (their spec/table.md and values.csv). The fresh-clone runs of commits ec7b425 and 95e8243 gave every figure again, to its last digit, the second in 2103 s of wall time and 169.6 CPU minutes. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit 8077293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN, every row met except trim_hold_duty_high, which stands in `signoff/pending` (its spec/table.md and values.csv). The fresh-clone run of commit 0e53175, which differs only in the corrector bench's reading of a held code without a clock and in documents, gave every figure of the table to the last digit. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -82,11 +82,25 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit cc335
 | ref_spur | at most -42 | dBc | -56.96 | -58.02 | -54.74 | met on the extracted pfd_cp |
 | pump_mismatch | at most 5 | % | 1.635 (worst of 20) |  |  | met on the extracted pfd_cp |
 | pump_mismatch_corners | at most 5 | % | 0.1968 | 0.783 | 0.4239 | met on the extracted pfd_cp |
-| duty_low | at least 49 | % | 49.4 (worst of 20) |  |  | met on the schematic |
-| duty_high | at most 51 | % | 50.86 (worst of 20) |  |  | met on the schematic |
-| duty_low_corners | at least 49 | % | 49.98 | 50.31 | 50.24 | met on the schematic |
-| duty_high_corners | at most 51 | % | 49.98 | 50.31 | 50.24 | met on the schematic |
-| power | at most 90 | mW | 20.32 |  |  | met on the extracted pfd_cp |
+| pump_mismatch_slow | at most 5 | % |  | 1.599 (worst of 20) |  | met on the extracted pfd_cp |
+| duty_low | at least 49 | % | 49.37 (worst of 20) |  |  | met on the schematic |
+| duty_high | at most 51 | % | 50.47 (worst of 20) |  |  | met on the schematic |
+| duty_low_corners | at least 49 | % | 49.94 | 49.91 | 50.55 | met on the schematic |
+| duty_high_corners | at most 51 | % | 49.94 | 49.91 | 50.55 | met on the schematic |
+| duty_low_slow | at least 49 | % |  | 49.30 (worst of 20) |  | met on the schematic |
+| duty_high_slow | at most 51 | % |  | 50.38 (worst of 20) |  | met on the schematic |
+| interval_low | at least 49 | % | 50.17 | 50.10 | 50.18 | met on the schematic |
+| interval_high | at most 51 | % | 50.17 | 50.10 | 50.18 | met on the schematic |
+| interval_low_slow | at least 49 | % |  | 49.36 (worst of 20) |  | met on the schematic |
+| interval_high_slow | at most 51 | % |  | 50.84 (worst of 20) |  | met on the schematic |
+| duty_low_cold, duty_high_cold | 49 to 51 | % |  | 49.65 |  | met on the schematic |
+| interval_low_cold, interval_high_cold | 49 to 51 | % |  | 50.19 |  | met on the schematic |
+| trim_hold_duty_low | at least 49 | % | 50.17 | 49.64 | 50.53 | met on the schematic |
+| trim_hold_duty_high | at most 51 | % | 50.79 | 50.18 | 51.45 | missed at fast, pending |
+| trim_hold_interval_low | at least 49 | % | 50.11 | 49.95 | 50.11 | met on the schematic |
+| trim_hold_interval_high | at most 51 | % | 50.25 | 50.19 | 50.17 | met on the schematic |
+| trim_hold_saturated | at most 0 |  | 0 | 0 | 0 | met on the schematic |
+| power | at most 90 | mW | 21.29 |  |  | met on the extracted pfd_cp |
 | lock_tt | at least 1 |  | 1 |  |  | met on the extracted pfd_cp |
 | lock | at least 1 |  | 1 | 1 | 1 | met on the extracted pfd_cp |
 | no_crossing | at most 0 |  | 0 | 0 | 0 | met on the extracted pfd_cp |
@@ -95,15 +109,15 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit cc335
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  | 0 |  |  | met on the routed logic |
-| flow_setup | at least 0 | ns | 0.5566 |  |  | met on the routed logic |
-| flow_hold | at least 0 | ns | 0.0672 |  |  | met on the routed logic |
+| flow_setup | at least 0 | ns | 0.4063 |  |  | met on the routed logic |
+| flow_hold | at least 0 | ns | 0.05 |  |  | met on the routed logic |
 | band_hold_low | at least 0.3 | V | 0.3534 | 0.375 | 0.3914 | met on the schematic |
 | band_hold_high | at most 0.9 | V | 0.8347 | 0.7127 | 0.8776 | met on the schematic |
 | divider_cold | at most 0 |  |  | 0 |  | met on the schematic |
 
-The divider_cold row is a project row at ss, 1.14 V and -40 °C. band_hold_low and band_hold_high are project rows for a band chosen at one supply and temperature extreme and held at the other. In the same run, `signoff run signoff/pfd_cp.toml` found no DRC error and an LVS match on the drawn cell, and pump_mismatch_drawn was 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%).
+The divider_cold row is a project row at ss, 1.14 V and -40 °C. band_hold_low and band_hold_high are project rows for a band chosen at one supply and temperature extreme and held at the other. The interval rows are project rows on the rise of clk_out to the rise of clk_outb, which the serializer uses, in % of the period. The cold rows hold duty and interval at ss, 1.14 V and -40 °C, and the trim_hold rows judge the corrector trimmed at one supply and temperature extreme and tracked from its code at the other (corrector notes). trim_hold_duty_high misses at fast (51.45%), because the output latch's crossing point moves with temperature, and stands in `signoff/pending` after three recorded attempts. In the same run, `signoff run signoff/pfd_cp.toml` found no DRC error and an LVS match on the drawn cell, and pump_mismatch_drawn was 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%).
 
-Reported figures from the same run, which gate nothing:
+Reported figures, which gate nothing. The corrector, power and flow lines come from the run above. The loop, model and divider lines come from the fresh-clone run of cc33566, whose cells and benches they share with this release, and every row that they feed gave the same figure in the run above.
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
@@ -114,18 +128,9 @@ Reported figures from the same run, which gate nothing:
 | loop settled to 1 ps at (µs), settling run stopped at (µs) | 2.07, 2.6 | 2.48, 3.0 | 2.47, 3.0 | loop, settling run |
 | transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.790, +34.3 | 1.769, +19.7 | 1.811, +49.4 | loop, transistor check |
 | jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 68.3, 14.9, 4.9, 6.4, 4.1 | 66.8, 13.2, 6.8, 4.5, 7.1 | 67.6, 15.2, 3.6, 9.4, 2.6 | model |
-| corrector: buffer duty before trim (%), held code, outb duty (%) | 53.33, 24, 49.75 | 48.76, 49, 49.32 | 52.90, 25, 49.96 | dcc |
-| power: oscillator, divider, corrector, two CML buffers, CML-to-CMOS, PFD and pump, bias (mW) | 7.29, 4.37, 2.56, 3.50, 1.49, 0.58, 0.45 | | | power |
-| flow: setup and hold slack (ns) | | 0.557, 0.230 | 1.755, 0.067 | flow |
-
-Between the run of ebb0d5e (the previous README) and this one, the loop decks changed only in the modulator's co-simulation delay, from 0.4 ns to the routed logic's 1.12 ns (mash notes), and in `dyngmin` in the transistor deck, which left its operating point equal at tt and fast (CI notes, entry 8). The two were not run apart. Every row that both runs judged gave the same figure outside the loop bench.
-
-| row | ebb0d5e, tt / slow / fast | cc33566, tt / slow / fast |
-|---|---|---|
-| static_offset (ns) | 1.389 / 1.531 / 1.340 | 1.391 / 1.530 / 1.342 |
-| lock, settled at (µs) | 2.05 / 2.63 / 2.49 | 2.07 / 2.48 / 2.47 |
-| model_agreement (%) | 8.70 / 12.14 / 6.34 | 8.41 / 12.46 / 5.93 |
-| transistor check, mean charge at fast (fC a cycle) | +52.7 | +49.4 |
+| corrector: converter duty before trim (%), held code, outb duty (%) | 49.75, 33, 49.59 | 50.02, 32, 49.67 | 49.92, 34, 50.20 | dcc |
+| power: oscillator, divider, corrector, two CML buffers, output converter, PFD and pump, bias (mW) | 7.29, 4.37, 3.32, 3.51, 1.69, 0.58, 0.45 | | | power |
+| flow: setup and hold slack (ns) | | 0.406, 0.192 | 1.755, 0.050 | flow |
 
 The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, about 4 hours on one thread. Run D, with the drawn cell and every other cell of this release on the decks of commit fe6e5ce (the modulator's delay still 0.4 ns), locked: no slip and no crossing, an initial error of 1.8857 ns, settled to 1 ps at 2.186 µs with a static offset of 1.3856 ns. Over the 2.59 µs that it shares with the tt settling run of the fresh-clone run of ebb0d5e (same cells and decks), it differs from the model's step response by 4.39% and from the settling run by 5.68% (28.5 ps rms), in percent of the initial error (loop notes, Whole transistor run).
 

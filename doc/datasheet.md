@@ -79,7 +79,7 @@ In the logic's bench around the behavioural loop, lock is asserted 84.55 to 84.9
 
 ## Electrical characteristics
 
-The figures come from the fresh-clone CI run of commit cc33566 (`signoff run signoff/achillea.toml`, SIGNOFF PASS), and the run of ec7b425 gave the same figures, as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples at tt where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
+The figures come from the fresh-clone CI run of commit 8077293 (`signoff run signoff/achillea.toml`, SIGNOFF OPEN with the one miss below in `signoff/pending`), as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
 
 | parameter | limit | min | typical | max | unit | run |
 |---|---|---|---|---|---|---|
@@ -96,15 +96,25 @@ The figures come from the fresh-clone CI run of commit cc33566 (`signoff run sig
 | offset less the modulator's phase-error span | at least 0 | 357.9 | 388 | 522.7 | ps | model fitted to block runs, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 0.3 to 0.9 V | at most 5 | 0.1968 | 0.1968 | 0.783 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 20 mismatch samples at tt | at most 5 | 0.1043 | | 1.635 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
-| output duty cycle after trim | 49 to 51 | 49.98 | 49.98 | 50.31 | % | corrector bench, schematic |
-| output duty cycle after trim, 20 mismatch samples at tt | 49 to 51 | 49.4 | | 50.86 | % | corrector bench, schematic |
-| supply power in lock, logic aside | at most 90 | | 20.32 | | mW | power bench, extracted pfd_cp, other blocks schematic, tt only |
+| pump up/down mismatch, 20 mismatch samples at slow | at most 5 | 0.4758 | | 1.599 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
+| output duty cycle after trim | 49 to 51 | 49.91 | 49.94 | 50.55 | % | corrector bench, schematic |
+| output duty cycle after trim, 20 mismatch samples at tt | 49 to 51 | 49.37 | | 50.47 | % | corrector bench, schematic |
+| output duty cycle after trim, 20 mismatch samples at slow | 49 to 51 | 49.30 | | 50.38 | % | corrector bench, schematic |
+| rise of clk_out to rise of clk_outb after trim, in % of the period | 49 to 51 | 50.10 | 50.17 | 50.18 | % | corrector bench, schematic |
+| the same, 20 mismatch samples at tt | | 49.62 | | 50.83 | % | corrector bench, schematic |
+| the same, 20 mismatch samples at slow | 49 to 51 | 49.36 | | 50.84 | % | corrector bench, schematic |
+| duty cycle and interval at ss, 1.14 V, -40 °C | 49 to 51 | 49.65 | | 50.19 | % | corrector bench, schematic |
+| duty cycle, trimmed at one supply and temperature extreme and tracked at the other | 49 to 51 | 49.64 | 50.17 to 50.79 | 51.45 | % | trim-hold bench, schematic; 51.45% at fast is open |
+| interval, the same | 49 to 51 | 49.95 | 50.11 to 50.25 | 50.26 | % | trim-hold bench, schematic |
+| supply power in lock, logic aside | at most 90 | | 21.29 | | mW | power bench, extracted pfd_cp, other blocks schematic, tt only |
 | model against transistors, phase-step response | at most 20 | 5.93 | 8.41 | 12.46 | % | loop bench, extracted pfd_cp, other blocks schematic |
-| logic setup slack, flow's slow and fast corners, 5% derate | at least 0 | 0.557 | | 1.755 | ns | flow bench, routed logic with extracted parasitics |
-| logic hold slack, same corners | at least 0 | 0.067 | | 0.230 | ns | flow bench, routed logic with extracted parasitics |
-| time from reset release to lock, both ends of the divide range | | 84.4 | | 84.8 | µs | logic bench, RTL around the behavioural loop at the slow and fast oscillator curves |
+| logic setup slack, flow's slow and fast corners, 5% derate | at least 0 | 0.406 | | 1.755 | ns | flow bench, routed logic with extracted parasitics |
+| logic hold slack, same corners | at least 0 | 0.050 | | 0.192 | ns | flow bench, routed logic with extracted parasitics |
+| time from reset release to lock, both ends of the divide range | | 84.55 | | 84.97 | µs | logic bench, RTL around the behavioural loop at the slow and fast oscillator curves |
 
-The power figure covers every analog block and the corrector, on transistors. The routed logic adds about 7.9 mW at the typical view by the flow's vectorless estimate (flow notes), so the IP draws about 28 mW in all. The largest shares are the oscillator (7.29 mW), the divider (4.37 mW), the two CML buffers (3.50 mW) and the corrector (2.56 mW).
+The power figure covers every analog block and the output path, on transistors. The routed logic adds about 8.2 mW at the typical view by the flow's vectorless estimate (flow notes), so the IP draws about 29 mW in all. The largest shares are the oscillator (7.29 mW), the divider (4.37 mW), the two CML buffers (3.51 mW), the corrector (3.32 mW) and the output converter (1.69 mW).
+
+The trim servos the averages of clk_out and clk_outb, which the latch between them keeps complementary. It therefore does not correct a constant delay between the two drawn output paths, which must be drawn alike: at the slow corner 12 fF more on one path's buffer node moves the interval by about 0.55% and the trim would carry it to about 51.4% (corrector notes). At ff, 1.14 V and 125 °C, a crossing outside the three corners, the corrector holds the interval at 50.32% and the duty of clk_out at 51.73%.
 
 ## Plots
 
@@ -126,5 +136,7 @@ Every row of the specification is met in the run above, except the stretch goal 
 
 | item | state |
 |---|---|
-| duty cycle at ss, 1.14 V, -40 °C | a crossing outside the three corners: the CML-to-CMOS buffer's duty is 42.5% there and the trim reaches only 34.7% at code 63. A stronger trim that held 50.4% there let 4 of 20 mismatch samples at tt exceed 51% (duty-cycle corrector notes). |
+| duty cycle after trim hold at fast | trimmed at 1.14 V and -40 °C and tracked at 1.26 V and 125 °C, the duty of clk_out is 51.45% with the interval at 50.11%, because the output latch's crossing point moves with temperature (corrector notes, Trim hold). |
+| duty cycle at ff, 1.14 V, 125 °C | a crossing outside the three corners, 51.73% for the same cause. |
+| interval detector | the detector compares averages and does not see a constant delay between the two output paths. A detector of the interval itself, built from a set-reset latch, had an offset sigma of 0.7 to 1.6% at slow and was not kept. |
 | band held at ff with wcs passives | a band chosen at 1.14 V and -40 °C needs 0.930 V of control at the other extreme, above the 0.9 V of the pump's range (band-hold notes). |

@@ -27,7 +27,7 @@ The deck prints no `total_mw`, so the row fails, when any of these checks fails:
 
 ## Results
 
-Figures at tt from `signoff sim signoff/achillea.toml power --corner tt --samples 0 --out build/signoff/power_final` on commit 68178d6, which simulates the extracted `pfd_cp` and every other block on its schematic. The output path is the schematic of `output_converter`, `dcc` at trim code 32 and `duty_det`. Every figure below is printed by that run.
+Figures at tt from `signoff sim signoff/achillea.toml power --corner tt --samples 0 --out build/signoff/power_final` on commit 68178d6, which simulates the extracted `pfd_cp` and every other block on its schematic. The output path is the schematic of `output_converter`, `dcc` at trim code 32 and `duty_det`. Every figure below is printed by that run, and the power bench of the fresh-clone CI runs of 0e53175 and 8077293 printed every one of them again.
 
 | block | power (mW) | share (%) |
 |---|---|---|

@@ -135,7 +135,7 @@ Schematic netlists, `signoff sim signoff/achillea.toml dcc` with the options bel
 | tt | 49.37 to 50.47 (sigma 0.27) | 49.62 to 50.83 (sigma 0.35) | 48.87 to 49.98 | 24 to 45 | 48.67 to 51.08 |
 | slow | 49.30 to 50.38 (sigma 0.29) | 49.36 to 50.84 (sigma 0.43) | 48.77 to 50.42 | 18 to 48 | 46.07 to 53.49 |
 
-No sample saturated, and every search took six runs. The dcc and trim_hold benches of the fresh-clone CI runs of 0e53175 and 8077293 (cells and benches of commit 68178d6 with the trim-hold bench on the shared runner) gave every figure of these tables that they print again, to its last digit. CPU time is user time of ngspice alone on the deck that signoff wrote, on a shared machine with a load of 4 to 6.
+No sample saturated, and every search took six runs. The dcc and trim_hold benches of the fresh-clone CI runs of 0e53175 and 8077293 (cells and benches of commit 68178d6 with the trim-hold bench on the shared runner) gave the same duty, interval, held code and converter duty at tt, slow, fast and ss, 1.14 V, -40 °C, the same ranges of duty and interval over both mismatch runs, and the same trim-hold figures. The other columns were not compared. CPU time is user time of ngspice alone on the deck that signoff wrote, on a shared machine with a load of 4 to 6.
 
 The ff, 1.14 V, 125 °C crossing holds the interval at 50.32% but the duty of `out` at 51.73%. No row covers that crossing. The latch's crossing point moves with temperature, so the duty minus the interval at code 32 runs from -0.61% at ss, -40 °C to +1.41% at ff, 125 °C with the 14/4 µm latch (fixed-code transients as above). Ratios of 12/5, 14/6 and 10/4 µm bring ff, 125 °C to +0.27 to +0.47% but ss, -40 °C and the slow corner to -0.8 to -2.2%, where the slow mismatch samples have no margin left, so 14/4 µm was kept.
 

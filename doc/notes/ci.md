@@ -41,6 +41,8 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | cc33566 | 3564 | 270.9 | PASS (achillea), PASS (pfd_cp) | 32 of 32, the first run with the flow, corrector and power benches; faults 4 of 4 in 266 s; it shared the machine with a whole transistor run (one thread) for its whole length and with the corrector's design runs (up to eight ngspice processes) for its first 30 minutes |
 | ec7b425 | 2200 | 173.4 | PASS (achillea), PASS (pfd_cp) | 32 of 32, every figure as in the run of cc33566; faults 4 of 4 in 219 s; it shared the machine with the whole transistor run (one thread) alone |
 | 95e8243 | 2103 | 169.6 | PASS (achillea), PASS (pfd_cp) | 32 of 32, every figure as in the runs of cc33566 and ec7b425; faults 4 of 4 in 245 s; nothing else ran on the machine |
+| 0e53175 | 2825 | 227.7 | FAIL (achillea), pfd_cp not reached | 47 of 48, the miss (trim_hold_duty_high at fast) pending; faults 4 of 5 in 391 s: the corrector's outb fault was not counted as caught, because at slow its held code had no clock on outb and the bench then gave no figure (corrector notes) |
+| 8077293 | 3052 | 250.0 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, every figure of values.csv as in the run of 0e53175; faults 5 of 5 in 451 s; pytest 186 passed; pfd_cp: DRC, LVS, pump_mismatch_drawn 0.197, 0.783 and 0.424% and its layout fault |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 
@@ -145,6 +147,10 @@ The oscillator bench is unchanged. Every run is a frequency that a row or the tu
 The run of cc33566 adds the stock flow to the build (5.9 to 8.3 CPU minutes on its own, flow notes), the corrector bench (23 runs of 13 to 26 s) and the power bench (2 CPU minutes alone), and takes off the savings of entries 4 to 10 (about 16 minutes). It took 270.9 CPU minutes. Its loop bench logged 7684 s of ngspice analysis time, of which the settling runs took 1786, 1596 and 1586 s at tt, slow and fast and the check runs 763, 630 and 790 s, and the power bench logged 348 s against about 120 s when run alone. The machine carried a load of 9 to 16 for much of the run (a whole transistor run and the corrector's design runs beside it), which inflates every CPU figure on these 8 vCPUs, so the increase over the run of ebb0d5e was not broken down by bench. the row stayed open after it.
 
 The run of ec7b425, with the same benches and figures and only the whole transistor run beside it, took 173.4 CPU minutes and 2200 s. Its settling runs logged 1073, 941 and 907 s of analysis time and its check runs 447, 383 and 454 s, against 1786, 1596, 1586, 763, 630 and 790 s in the run of cc33566, and its power bench 206 s against 348 s. The decks and figures of the two runs are the same, so the difference is taken to come from the load on the 8 vCPUs, which was not measured apart. The budget of 200 minutes is met in this run, and ci_cpu_budget was taken off the pending list. A run on a loaded machine can still exceed it.
+
+## The output path and the slow mismatch runs
+
+The runs of 0e53175 and 8077293 add the corrector's mismatch run at the slow corner (21 runs), its cold crossing, the pump's mismatch run at slow (20 runs), the trim-hold bench (four decks a corner), the corrector's planted fault and the longer logic bench, and the corrector's runs now take about 17 s in place of 13 s at tt. From the spans of their run folders in the run of 0e53175, the corrector bench took about 16 minutes, the mismatch bench 8, the trim-hold bench 5 and the corrector's fault 2, against about 5, 4, 0 and 0 before, which accounts for about 22 of the 58 minutes over the run of 95e8243. The two runs of this release, with the same decks and every figure equal, took 227.7 and 250.0 CPU minutes with nothing else running. Their settling runs logged 1173, 1187 and 1356 s and 1053, 1070 and 1219 s of analysis time at tt, slow and fast, against 1073, 941 and 907 s in the run of ec7b425 on the same loop decks, and the flow's build took 349 and 495 s of user time, so the load of more parallel runs on the 8 vCPUs inflates every figure, by an amount that was not measured apart. No saving was made in this release, and ci_cpu_budget is back on the pending list.
 
 ## The drawn cell
 

@@ -134,8 +134,8 @@ module trim_counter (
                     end
 
                 // In lock a step needs 3 of the last 4 decisions on one side,
-                // counted since the code last moved. A duty at a balance
-                // between two codes then cannot make the code dither.
+                // counted since the code last moved, and a decision inside the
+                // deadband never moves the code, so a constant duty holds it.
                 TRACK:
                     if (decided) begin
                         up_history <= up_votes;

@@ -98,6 +98,7 @@ The logic testbench on the routed netlist is in the logic notes.
 - With the speed mapping the flow placed 3,300 cells and took 14.5 CPU minutes, 9.4 of them in detailed routing. With the timing fixes above it still took 11.4 CPU minutes for 2,777 cells at two threads. Fix: ABC_AREA = 1 gives 2,633 cells and 5.85 CPU minutes, with 0.56 ns of setup slack left at slow. Utilisations of 55% and 60%, tried with the speed mapping, did not shorten the run.
 - The first gate-level run of cold_slow_low failed its check of the mean oscillator frequency, because the probe read the word as 1 instead of 26. Cause: the registers that reset to 1 are stored inverted (see Results), and the probe read their Q. Fix: `scripts/routed_probes.py` takes ~Q for every register whose flop type resets to 1, and fails on a flop of any other cell.
 - ORFS records its cts metrics before POST_CTS_TCL runs, so `4_1_cts.json` shows the slack before the repair (a hold slack of -0.46 ns in one run). Read the global route and finish metrics, or the bench, instead.
+- `make -j2 all` stopped in the stock flow with "No rule to make target .../2_1_floorplan.sdc", because the flow's own make then runs under the project's jobserver and its floorplan steps race. Not fixed: plain `make`, as the README's commands and CI run it, builds the flow in one pass.
 
 ## Not run
 

@@ -43,6 +43,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | 95e8243 | 2103 | 169.6 | PASS (achillea), PASS (pfd_cp) | 32 of 32, every figure as in the runs of cc33566 and ec7b425; faults 4 of 4 in 245 s; nothing else ran on the machine |
 | 0e53175 | 2825 | 227.7 | FAIL (achillea), pfd_cp not reached | 47 of 48, the miss (trim_hold_duty_high at fast) pending; faults 4 of 5 in 391 s: the corrector's outb fault was not counted as caught, because at slow its held code had no clock on outb and the bench then gave no figure (corrector notes) |
 | 8077293 | 3052 | 250.0 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, every figure of values.csv as in the run of 0e53175; faults 5 of 5 in 451 s; pytest 186 passed; pfd_cp: DRC, LVS, pump_mismatch_drawn 0.197, 0.783 and 0.424% and its layout fault |
+| 6762436 | 3176 | 253.5 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, values.csv identical to the run of 8077293 (the commits between change a comment in rtl/trim_counter.sv and documents); faults 5 of 5; pytest 186 passed |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 

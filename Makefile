@@ -67,9 +67,11 @@ test: all $(VENV_READY)
 	$(WITH_VENV) $(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the included limits files aside
+# one process a bench: signoff already fills every core, and runs on more
+# processes than cores took up to 70% more CPU time each
 signoff: all $(VENV_READY)
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  $(WITH_VENV) signoff run $$config; \
+	  $(WITH_VENV) LOOP_WORKERS=1 MODEL_WORKERS=1 signoff run $$config; \
 	done
 
 check: test signoff

@@ -498,10 +498,14 @@ def loop_main():
         raise BenchError("the loop bench's whole run is started by benches/loop.py (make loop-full)")
     loop_runner = loop_bench.Runner(settings)
     fit = loop_bench.fit_oscillator(loop_runner)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(measure_step_blocks, Runner(settings), fit)
+    if WORKERS == 1:
         result = loop_bench.two_runs(loop_runner, fit)
-        parameters = blocks.result()
+        parameters = measure_step_blocks(Runner(settings), fit)
+    else:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            blocks = pool.submit(measure_step_blocks, Runner(settings), fit)
+            result = loop_bench.two_runs(loop_runner, fit)
+            parameters = blocks.result()
     say("run: step_error_pct is the model's phase-step response against the settling run, "
         f"rms over the settling in % of the initial error (model fitted to {block_runs()})")
     say(f"step_error_pct = {step_error(parameters, result):.2f}")

@@ -44,6 +44,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | 0e53175 | 2825 | 227.7 | FAIL (achillea), pfd_cp not reached | 47 of 48, the miss (trim_hold_duty_high at fast) pending; faults 4 of 5 in 391 s: the corrector's outb fault was not counted as caught, because at slow its held code had no clock on outb and the bench then gave no figure (corrector notes) |
 | 8077293 | 3052 | 250.0 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, every figure of values.csv as in the run of 0e53175; faults 5 of 5 in 451 s; pytest 186 passed; pfd_cp: DRC, LVS, pump_mismatch_drawn 0.197, 0.783 and 0.424% and its layout fault |
 | 6762436 | 3176 | 253.5 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, values.csv identical to the run of 8077293 (the commits between change a comment in rtl/trim_counter.sv and documents); faults 5 of 5; pytest 186 passed |
+| 035a8c9 | 3206 | 192.0 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, values.csv identical to the run of 6762436; faults 5 of 5 in 673 s; pytest 186 passed; the first run with one process a bench (Contention) |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 
@@ -151,7 +152,37 @@ The run of ec7b425, with the same benches and figures and only the whole transis
 
 ## The output path and the slow mismatch runs
 
-The runs of 0e53175 and 8077293 add the corrector's mismatch run at the slow corner (21 runs), its cold crossing, the pump's mismatch run at slow (20 runs), the trim-hold bench (four decks a corner), the corrector's planted fault and the longer logic bench, and the corrector's runs now take about 17 s in place of 13 s at tt. From the spans of their run folders in the run of 0e53175, the corrector bench took about 16 minutes, the mismatch bench 8, the trim-hold bench 5 and the corrector's fault 2, against about 5, 4, 0 and 0 before, which accounts for about 22 of the 58 minutes over the run of 95e8243. The two runs of this release, with the same decks and every figure equal, took 227.7 and 250.0 CPU minutes with nothing else running. Their settling runs logged 1173, 1187 and 1356 s and 1053, 1070 and 1219 s of analysis time at tt, slow and fast, against 1073, 941 and 907 s in the run of ec7b425 on the same loop decks, and the flow's build took 349 and 495 s of user time, so the load of more parallel runs on the 8 vCPUs inflates every figure, by an amount that was not measured apart. No saving was made in this release, and ci_cpu_budget is back on the pending list.
+The runs of 0e53175 and 8077293 add the corrector's mismatch run at the slow corner (21 runs), its cold crossing, the pump's mismatch run at slow (20 runs), the trim-hold bench (four decks a corner), the corrector's planted fault and the longer logic bench, and the corrector's runs now take about 17 s in place of 13 s at tt. From the spans of their run folders in the run of 0e53175, the corrector bench took about 16 minutes, the mismatch bench 8, the trim-hold bench 5 and the corrector's fault 2, against about 5, 4, 0 and 0 before, which accounts for about 22 of the 58 minutes over the run of 95e8243. The two runs of this release, with the same decks and every figure equal, took 227.7 and 250.0 CPU minutes with nothing else running. Their settling runs logged 1173, 1187 and 1356 s and 1053, 1070 and 1219 s of analysis time at tt, slow and fast, against 1073, 941 and 907 s in the run of ec7b425 on the same loop decks, and the flow's build took 349 and 495 s of user time, so the load of more parallel runs on the 8 vCPUs inflates every figure, by an amount that was not measured apart. No saving was made in this release, and ci_cpu_budget went back on the pending list until the run of 035a8c9 (Contention).
+
+## Contention
+
+The same deck costs more CPU time the more processes share the 8 vCPUs. The transistor check of the loop bench at tt (the deck of the fresh-clone run of 6762436, 26355 time points and 84497 iterations every time) took 345.7 s of analysis time alone on the machine, 415 to 446 s in each of eight copies started together, and 586.1 s in that CI run, where 9 to 14 processes ran at once while it ran. One oscillator run of the loop bench's fit (5 ns) took 3.22 s of user time alone, 3.36 s with four copies at once, 3.34 s with eight and 4.12 s with sixteen. The two small runs fit in the caches, so the large decks lose more to a full machine than they do.
+
+`signoff run` already starts one bench for each core, and counts a command bench as one. The loop and model benches started up to three ngspice processes each, so the spec check ran 12 to 14 processes at once for much of its first 15 minutes. `make signoff` now sets `LOOP_WORKERS=1` and `MODEL_WORKERS=1`, and with one worker the loop bench runs its block runs after the settling run and the transistor check, one ngspice process at a time. The main job (`make loop`) and a `signoff sim` by hand keep three workers.
+
+The fresh-clone run of 035a8c9 gave every figure of values.csv as the run of 6762436 did, in 3206 s of wall time and 192.0 CPU minutes, against 3176 s and 253.5 minutes. Its spec check took 2129 s against about 2390 s, and its faults 673 s against 509 s. A sampler read the CPU time of every process of that run whose working folder lay in the clone once a second (a script outside the project):
+
+| part | CPU (min) |
+|---|---|
+| loop bench, three corners | 70.8 |
+| divider bench, three corners | 27.0 |
+| corrector bench, tt and slow with 20 samples each, fast, cold crossing | 12.8 |
+| model bench, three corners | 11.0 |
+| bleed fault (model bench at three corners on the patched copy) | 10.1 |
+| oscillator bench | 7.9 |
+| mismatch bench | 6.8 |
+| band-hold bench | 5.7 |
+| pump bench | 4.9 |
+| divider_cold | 4.7 |
+| Icarus runs (the logic bench, its fault and the modulator's fault) | 3.4 |
+| trim-hold bench | 2.6 |
+| power bench | 1.7 |
+| corrector and replica faults | 2.1 |
+| pfd_cp configuration | 0.7 |
+| other sampled processes (Python, KLayout) | 2.7 |
+| not sampled (the flow, which runs in its own folder, pytest's temporary folders and processes shorter than a second) | 16.9 |
+
+The margin under the budget is 8 minutes, less than the 10% by which two runs of the same commit have differed on this machine, so a run on a loaded machine can still exceed it.
 
 ## The drawn cell
 

@@ -93,7 +93,7 @@ The loop bench compares this with the settling run. loop.step_error_pct is the r
 
 ## Bench
 
-`benches/model.py` is the command bench `model`. It reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels (coil, oscillator, divider), writes its own `.spiceinit` into each run folder and runs ngspice there, in at most `MODEL_WORKERS` processes at once (three unless set). It exits non-zero when a run fails, when a measurement is missing or out of range, or when the model cannot be evaluated. It writes nothing outside its own folder and reads no other bench's results. The reach (reach_hz) is read back from the fit's own runs of bands 0 and 15 at 0.6 V, because the runner returns a run already made on the same deck rather than making it again. The measurement and the model are importable: `measure_blocks(runner)` returns the parameters, `figures(parameters)` the printed figures, and `step_response(parameters, initial_error, reference_times)` the phase-step response.
+`benches/model.py` is the command bench `model`. It reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, inlines the SPICE levels (coil, oscillator, divider), writes its own `.spiceinit` into each run folder and runs ngspice there, in at most `MODEL_WORKERS` processes at once (three unless set, one under `make signoff`). It exits non-zero when a run fails, when a measurement is missing or out of range, or when the model cannot be evaluated. It writes nothing outside its own folder and reads no other bench's results. The reach (reach_hz) is read back from the fit's own runs of bands 0 and 15 at 0.6 V, because the runner returns a run already made on the same deck rather than making it again. The measurement and the model are importable: `measure_blocks(runner)` returns the parameters, `figures(parameters)` the printed figures, and `step_response(parameters, initial_error, reference_times)` the phase-step response.
 
 | run | deck | what it gives |
 |---|---|---|

@@ -45,6 +45,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | 8077293 | 3052 | 250.0 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, every figure of values.csv as in the run of 0e53175; faults 5 of 5 in 451 s; pytest 186 passed; pfd_cp: DRC, LVS, pump_mismatch_drawn 0.197, 0.783 and 0.424% and its layout fault |
 | 6762436 | 3176 | 253.5 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, values.csv identical to the run of 8077293 (the commits between change a comment in rtl/trim_counter.sv and documents); faults 5 of 5; pytest 186 passed |
 | 035a8c9 | 3206 | 192.0 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, values.csv identical to the run of 6762436; faults 5 of 5 in 673 s; pytest 186 passed; the first run with one process a bench (Contention) |
+| 7af29cd | 3220 | 206.3 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, values.csv identical to the run of 035a8c9 (the commit between changes documents and the pending list only); faults 5 of 5 in 624 s; spec check 2222 s; nothing else ran on the machine |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 
@@ -182,7 +183,7 @@ The fresh-clone run of 035a8c9 gave every figure of values.csv as the run of 676
 | other sampled processes (Python, KLayout) | 2.7 |
 | not sampled (the flow, which runs in its own folder, pytest's temporary folders and processes shorter than a second) | 16.9 |
 
-The margin under the budget is 8 minutes, less than the 10% by which two runs of the same commit have differed on this machine, so a run on a loaded machine can still exceed it.
+The margin under the budget was 8 minutes, less than the 10% by which two runs of the same commit have differed on this machine. The next fresh-clone run, of 7af29cd with the same code and nothing else running, took 206.3 CPU minutes, with the loop bench at 73.3, the divider bench at 30.3 and the corrector bench at 15.5 minutes by the same sampler, every part a few percent above the run of 035a8c9. ci_cpu_budget therefore stays on the pending list. Not tried yet: `signoff run -j 7` or fewer, which would trade wall time for less contention, and cheaper divider and corrector runs.
 
 ## The drawn cell
 

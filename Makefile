@@ -69,12 +69,9 @@ test: all $(VENV_READY)
 # every configuration in signoff/, the included limits files aside
 # one process a bench: signoff already fills every core, and runs on more
 # processes than cores took up to 70% more CPU time each
-# Two cores are left free, because a large deck took 20 to 29% more CPU time
-# with eight copies on eight cores than alone.
-SIGNOFF_CORES := $(shell n=$$(nproc); echo $$(( n > 2 ? n - 2 : 1 )))
 signoff: all $(VENV_READY)
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  $(WITH_VENV) LOOP_WORKERS=1 MODEL_WORKERS=1 signoff run -j $(SIGNOFF_CORES) $$config; \
+	  $(WITH_VENV) LOOP_WORKERS=1 MODEL_WORKERS=1 signoff run $$config; \
 	done
 
 check: test signoff

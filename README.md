@@ -59,7 +59,7 @@ Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss device
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit 8077293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN, every row met except trim_hold_duty_high, which stands in `signoff/pending` (its spec/table.md and values.csv). The fresh-clone run of commit 0e53175, which differs only in the corrector bench's reading of a held code without a clock and in documents, gave every figure of the table to the last digit. The run of 8077293 took 3052 s of wall time and 250.0 CPU minutes, and the fresh-clone run of 6762436, whose code differs only in a comment, gave the same values.csv in 3176 s and 253.5 CPU minutes, both over the budget of 200. The fresh-clone runs of 035a8c9, which gives each bench one process under `signoff run`, and of 7af29cd, which changes documents only, gave the same values.csv in 3206 s and 192.0 CPU minutes and in 3220 s and 206.3 CPU minutes, so the budget is not yet met reliably (ci_cpu_budget in `signoff/pending`, CI notes). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit 8077293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN, every row met except trim_hold_duty_high, which stands in `signoff/pending` (its spec/table.md and values.csv). The fresh-clone run of commit 0e53175, which differs only in the corrector bench's reading of a held code without a clock and in documents, gave every figure of the table to the last digit. The run of 8077293 took 3052 s of wall time and 250.0 CPU minutes, and the fresh-clone run of 6762436, whose code differs only in a comment, gave the same values.csv in 3176 s and 253.5 CPU minutes, both over the budget of 200. The fresh-clone runs of 035a8c9, which gives each bench one process under `signoff run`, and of 7af29cd, which changes documents only, gave the same values.csv in 3206 s and 192.0 CPU minutes and in 3220 s and 206.3 CPU minutes, and the run of e53111c, which left two cores free, gave the same figures in 3411 s and 192.1 CPU minutes, so the budget is not yet met reliably (ci_cpu_budget in `signoff/pending`, CI notes). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|

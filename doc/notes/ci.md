@@ -46,6 +46,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | 6762436 | 3176 | 253.5 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, values.csv identical to the run of 8077293 (the commits between change a comment in rtl/trim_counter.sv and documents); faults 5 of 5; pytest 186 passed |
 | 035a8c9 | 3206 | 192.0 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, values.csv identical to the run of 6762436; faults 5 of 5 in 673 s; pytest 186 passed; the first run with one process a bench (Contention) |
 | 7af29cd | 3220 | 206.3 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, values.csv identical to the run of 035a8c9 (the commit between changes documents and the pending list only); faults 5 of 5 in 624 s; spec check 2222 s; nothing else ran on the machine |
+| e53111c | 3411 | 192.1 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, every row's figure as in the run of 035a8c9; faults 5 of 5 in 723 s; spec check 2320 s; `signoff run -j 6`, so two cores stayed free; nothing else ran on the machine |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 
@@ -183,7 +184,9 @@ The fresh-clone run of 035a8c9 gave every figure of values.csv as the run of 676
 | other sampled processes (Python, KLayout) | 2.7 |
 | not sampled (the flow, which runs in its own folder, pytest's temporary folders and processes shorter than a second) | 16.9 |
 
-The margin under the budget was 8 minutes, less than the 10% by which two runs of the same commit have differed on this machine. The next fresh-clone run, of 7af29cd with the same code and nothing else running, took 206.3 CPU minutes, with the loop bench at 73.3, the divider bench at 30.3 and the corrector bench at 15.5 minutes by the same sampler, every part a few percent above the run of 035a8c9. ci_cpu_budget therefore stays on the pending list. Not tried yet: `signoff run -j 7` or fewer, which would trade wall time for less contention, and cheaper divider and corrector runs.
+The margin under the budget was 8 minutes, less than the 10% by which two runs of the same commit have differed on this machine. The next fresh-clone run, of 7af29cd with the same code and nothing else running, took 206.3 CPU minutes, with the loop bench at 73.3, the divider bench at 30.3 and the corrector bench at 15.5 minutes by the same sampler, every part a few percent above the run of 035a8c9. ci_cpu_budget therefore stays on the pending list. Not tried yet: cheaper divider and corrector runs.
+
+The run of e53111c gave `signoff run` six cores of the eight (`-j 6`), so that no more than six decks shared the machine. It took 192.1 CPU minutes, as the run of 035a8c9 on eight cores did, and 205 s more wall time. By the same sampler the loop bench took 70.2 minutes, the divider bench 24.9, the corrector bench 13.1, the model bench 11.5 and the bleed fault 10.9. One loop bench at tt, run by hand with two other benches on the machine (`LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim signoff/achillea.toml loop --corner tt`), took 1454 s of user time, of which the settling run logged 875.5 s (121,989 time points, 435,812 iterations) and the transistor check 350.7 s, so the loop bench at three corners costs about 70 minutes however full the machine is. Contention therefore accounts for little of the total once each bench has one process, and the commit after e53111c gives signoff every core again. The budget needs less work in the benches themselves. The settling run is the largest single part (about 45 of the 70 loop minutes), and about a quarter of its time points fall inside the two 300 ps update windows of the behavioural divider's count, whose 33 ps track-and-hold the solver follows in steps of about 10 ps.
 
 ## The drawn cell
 

@@ -36,7 +36,7 @@ vsel0 sel0 0 0
 vsel1 sel1 0 0
 xlpf vdd 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 
-.ic v(phi)=0 v(xdiv.next)=0 v(xdiv.sum)=0 v(xpc.up)=0 v(xpc.dn)=0
+.ic v(phi)=0 v(xpc.up)=0 v(xpc.dn)=0
 + v(in)={vlock} v(vctrl)={vlock} v(xlpf.zero)={vlock}
 
 * pfd flops clear

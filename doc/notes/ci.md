@@ -186,7 +186,7 @@ The fresh-clone run of 035a8c9 gave every figure of values.csv as the run of 676
 
 The margin under the budget was 8 minutes, less than the 10% by which two runs of the same commit have differed on this machine. The next fresh-clone run, of 7af29cd with the same code and nothing else running, took 206.3 CPU minutes, with the loop bench at 73.3, the divider bench at 30.3 and the corrector bench at 15.5 minutes by the same sampler, every part a few percent above the run of 035a8c9. ci_cpu_budget therefore stays on the pending list. Not tried yet: cheaper divider and corrector runs.
 
-The run of e53111c gave `signoff run` six cores of the eight (`-j 6`), so that no more than six decks shared the machine. It took 192.1 CPU minutes, as the run of 035a8c9 on eight cores did, and 205 s more wall time. By the same sampler the loop bench took 70.2 minutes, the divider bench 24.9, the corrector bench 13.1, the model bench 11.5 and the bleed fault 10.9. One loop bench at tt, run by hand with two other benches on the machine (`LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim signoff/achillea.toml loop --corner tt`), took 1454 s of user time, of which the settling run logged 875.5 s (121,989 time points, 435,812 iterations) and the transistor check 350.7 s, so the loop bench at three corners costs about 70 minutes however full the machine is. Contention therefore accounts for little of the total once each bench has one process, and the commit after e53111c gives signoff every core again. The budget needs less work in the benches themselves. The settling run is the largest single part (about 45 of the 70 loop minutes), and about a quarter of its time points fall inside the two 300 ps update windows of the behavioural divider's count, whose 33 ps track-and-hold the solver follows in steps of about 10 ps.
+The run of e53111c gave `signoff run` six cores of the eight (`-j 6`), so that no more than six decks shared the machine. It took 192.1 CPU minutes, as the run of 035a8c9 on eight cores did, and 205 s more wall time. By the same sampler the loop bench took 70.2 minutes, the divider bench 24.9, the corrector bench 13.1, the model bench 11.5 and the bleed fault 10.9. One loop bench at tt, run by hand with two other benches on the machine (`LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim signoff/achillea.toml loop --corner tt`), took 1454 s of user time, of which the settling run logged 875.5 s (121,989 time points, 435,812 iterations) and the transistor check 350.7 s, so the loop bench at three corners costs about 70 minutes however full the machine is. Contention therefore accounts for little of the total once each bench has one process, and the commit after e53111c gives signoff every core again. The budget needs less work in the benches themselves. The settling run is the largest single part (about 45 of the 70 loop minutes), and the behavioural divider's count, first two windowed analog track-and-holds with a 33 ps time constant, is now a digital register and dac, which takes 8 to 10% of the settling run's iterations away at each corner (loop notes, Count register of the divider model).
 
 ## The drawn cell
 

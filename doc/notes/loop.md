@@ -45,7 +45,7 @@ The settling run's phase record, the lag of fdiv at each reference edge less the
 
 `phase_vco` integrates the frequency deviation from a fixed fc into a 1 nF capacitor, so its node holds the oscillator phase in cycles relative to fc·t. The deviation stays within a few cycles over a run, which keeps the integration and Newton tolerances far below 1 ps.
 
-`phase_mmd` holds the threshold of the next edge modulo 64 cycles. The edge is a tanh of the phase past that threshold. About 1 ns after each edge a windowed track-and-hold adds 16 + p to the rounded threshold, and about 1.5 ns after the edge a second one copies the sum back. Both round their input, so the small analog error of a held value never reaches the edge time. Inside the second window the edge reads the moving held value itself, so that the falling edge, which the new threshold makes, is smooth in time; outside it reads the rounded value. The retiming flops are XSPICE flip-flops (`phase_retime`).
+`phase_mmd` holds the threshold of the next edge modulo 64 cycles. The edge is a tanh of the phase past that threshold. 1.5 ns after each edge a 6-bit XSPICE register loads the count plus 16 plus p (a gate adder), and a dac with a 20 ps ramp turns it into the threshold, so the threshold is an exact integer outside that ramp, and the ramp through the phase makes the falling edge smoothly in time. The retiming flops are XSPICE flip-flops (`phase_retime`).
 
 In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every division count was exact and the edges stayed within 0.03 ps rms of the ideal times. With a 20 ps step limit the error at the output of the kit buffer was 0.33 ps rms, and a 10 ps RC on a 10 pF capacitor ahead of the buffer holds the rendered edge within 0.06 ps rms even with a 100 ps limit.
 
@@ -158,6 +158,18 @@ Two changes cut the settling run further. Each step-control variant below ran th
 At trtol 1 the step limit moves the edges by little: a 100 ps limit stays within 2.3 ps of the 20 ps one, with 0.8 ps rms, and cycle to cycle the difference scatters by 1.06 ps rms, which the 16-cycle window of the lock judgement averages to about 0.3 ps. The 10 to 25 ps of the table above came with trtol 7. A larger step costs more Newton iterations a point (3.0 at 20 ps, 3.5 at 100 ps), so 31% fewer points are 19% fewer iterations. A looser trtol drifts by several ps within the first microsecond and was not taken.
 
 The run also stops once it has held lock. `benches/loop.py` drives ngspice in pipe mode: the transient pauses every 0.1 µs from 1.5 µs on (`stop when`, `resume`), writes its record, and the bench's own judgement (settled to 1 ps, held 0.5 µs, no slip) decides whether it goes on, up to 3.3 µs. An error, a stopped process or a time-out fails the bench as before. Since the settled time is the first cycle from which every 16-cycle mean stays within 1 ps of the mean over the rest of the record, a shorter record can move it: at slow it came out at 2.19 µs in a run that stopped at 2.7 µs, against 2.46 µs in a run to 3.3 µs.
+
+### Count register of the divider model
+
+The divider model first kept its count in two windowed analog track-and-holds with a 33 ps time constant, which the solver followed in steps of about 10 ps for 600 ps of every cycle. A 6-bit XSPICE register and dac in their place gave, over the first 0.6 µs of the tt settling deck of 2cac924 (one thread, in pipe mode, /tmp runs), 24,839 time points and 91,894 iterations against 27,787 and 99,664, with the divider edges within 0.23 ps rms and 0.64 ps at most of the track-and-hold model. `LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim signoff/achillea.toml loop` at each corner (the three at once, on a machine loaded to 8 or 9) then gave:
+
+| corner | settling run, time points / iterations, before | after | settled (ns), before / after | offset (ns) | step_error_pct | bench user time (s) |
+|---|---|---|---|---|---|---|
+| tt | 121,989 / 435,812 | 109,267 / 402,740 | 2074.4 / 2087.8 | 1.3907 / 1.3906 | 8.41 / 8.37 | 1454 / 1318 |
+| slow | 125,730 / 444,223 | 108,826 / 401,788 | 2481.1 / 2474.4 | 1.5305 / 1.5317 | 12.46 / 12.41 | 1232 after |
+| fast | 148,280 / 525,358 | 135,638 / 499,431 | 2467.7 / 2501.1 | 1.3421 / 1.3407 | 5.93 / 6.18 | 1514 after |
+
+The figures before are the fresh-clone CI run of e53111c, and the tt bench time before is the run by hand of the CI notes (Contention). Every corner locked with no crossing, and the transistor check is unchanged, as it does not use the model.
 
 ### Whole transistor deck
 

@@ -535,9 +535,13 @@ def main():
     say(f"run: model fitted to {block_runs()} at this corner (noise is an estimate "
         "from .noise and simulated sensitivities)")
     for name, value in figures(parameters).items():
-        say(f"{name} = {value:.4g}")
+        # the worst spur's word is printed whole
+        say(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
         if name == "jitter_ps":
             say("jitter_ps takes the reference as noiseless: its own phase noise adds to it through N |H|")
+        if name == "pn_10mhz_dbc_hz":
+            say("jitter_1m_75m_ps and the pn_ figures (L(f) at 10 kHz to 10 MHz from the carrier) are estimates "
+                "from .noise and simulated sensitivities, with the reference noiseless")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,17 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 from .mash import MODULUS
 from .parameters import load
-from .report import SOURCES, summary
+from .noise import OFFSETS
+from .report import CLOSE_BAND, SOURCES, offset_name, summary
 from .spur import PROMINENCE_DB
 
 MOST_SPURS = 50
+CORNERS = ("tt", "slow", "fast")
+PACKAGE = Path(__file__).resolve().parent
 
 
 def reference(text):
@@ -33,7 +37,9 @@ def arguments(argv):
     parser.add_argument("--integer", type=int, required=True, help="integer part of the division")
     parser.add_argument("--fraction", type=int, required=True, help="fractional word X")
     parser.add_argument("--modulus", type=int, default=MODULUS, help="modulator modulus (2^15)")
-    parser.add_argument("--parameters", required=True, help="a corner's parameter file")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--parameters", help="a corner's parameter file")
+    source.add_argument("--corner", choices=CORNERS, help="the committed parameters of that corner")
     parser.add_argument("--spurs", type=spur_count, default=5, help=f"spurs to list (1 to {MOST_SPURS})")
     return parser.parse_args(argv)
 
@@ -42,7 +48,7 @@ def main(argv=None):
     options = arguments(argv)
     if options.modulus != MODULUS:
         raise ValueError(f"the modulator's modulus is fixed at {MODULUS}")
-    parameters = load(options.parameters)
+    parameters = load(options.parameters or PACKAGE / f"corner_{options.corner}.json")
     result = summary(parameters, options.fref, options.integer, options.fraction, options.spurs)
     ratio = options.integer + options.fraction / MODULUS
     print(f"corner {parameters['corner']}, N = {options.integer} + {options.fraction}/{MODULUS} "
@@ -53,6 +59,10 @@ def main(argv=None):
           "reference taken as noiseless)")
     for name in SOURCES:
         print(f"  {name}_pct = {100 * result['shares'][name]:.1f}")
+    print(f"jitter_1m_75m_ps = {result['close_jitter_s'] * 1e12:.3f} (the same estimate from "
+          f"{CLOSE_BAND[0] / 1e6:g} to {CLOSE_BAND[1] / 1e6:g} MHz)")
+    for offset, level in zip(OFFSETS, result["phase_noise_dbc_hz"]):
+        print(f"phase_noise_{offset_name(offset)}_dbc_hz = {level:.1f} (estimate)")
     print(f"offset_margin_ps = {result['margin_s'] * 1e12:.0f}")
     if not options.fraction:
         print("integer mode: no fractional spurs")

@@ -4,6 +4,9 @@ from .mash import phase_error
 
 BAND = (10e3, 75e6)
 HARMONICS = 3
+OFFSETS = (10e3, 100e3, 1e6, 10e6)
+# the modulator's lines are spread over a tenth of a decade about each offset
+LINE_SPREAD = 10 ** 0.05
 
 
 def log_interpolate(frequency, known_frequency, known_density):
@@ -102,8 +105,11 @@ def modulator_lines(integer, fraction, f_ref, periods=4, effective=None):
     return frequency[1:-1], power[1:-1]
 
 
-def output_noise(parameters, loop, frequency, integer, fraction, effective=None):
-    """Output phase noise of each source (rad^2/Hz) on the grid, and the modulator's lines (rad^2)."""
+def output_noise(parameters, loop, frequency, integer, fraction, effective=None, lines=None):
+    """Output phase noise of each source (rad^2/Hz) on the grid, and the modulator's lines (rad^2).
+
+    `lines` are the modulator's lines from modulator_lines, where they are already known.
+    """
     s = 2j * np.pi * frequency
     vco_gain = 2 * np.pi * loop.kvco / s
     error = loop.error_transfer(frequency)
@@ -130,21 +136,25 @@ def output_noise(parameters, loop, frequency, integer, fraction, effective=None)
     buffer_phase = 2 * noise["buffer_v2_hz"] / oscillator["buffer_amplitude_v"] ** 2
     sources["buffers"] = buffer_phase * (np.abs(through) ** 2 + 1)
 
-    line_frequency, line_power = modulator_lines(integer, fraction, loop.f_ref, effective=effective)
+    if lines is None:
+        lines = modulator_lines(integer, fraction, loop.f_ref, effective=effective)
+    line_frequency, line_power = lines
     transfer = np.abs(loop.closed_loop(line_frequency)) ** 2 * (2 * np.pi * loop.f_vco) ** 2
     lines = (line_frequency, line_power * transfer)
     return sources, lines, duty
 
 
-def jitter(parameters, loop, integer, fraction, effective=None, points=2000):
-    """Integrated jitter (s rms) from 10 kHz to 75 MHz, and each source's share of its square.
+def jitter(parameters, loop, integer, fraction, effective=None, points=2000, band=BAND, lines=None):
+    """Integrated jitter (s rms) over the band, and each source's share of its square.
 
     The band ends at half the reference where that is lower.
     """
-    band = (BAND[0], min(BAND[1], loop.f_ref / 2))
+    band = (band[0], min(band[1], loop.f_ref / 2))
+    if not 0 < band[0] < band[1]:
+        raise ValueError(f"the band {band[0]:.3g} to {band[1]:.3g} Hz holds no frequencies")
     frequency = np.geomspace(band[0], band[1], points)
     sources, (line_frequency, line_power), duty = output_noise(
-        parameters, loop, frequency, integer, fraction, effective)
+        parameters, loop, frequency, integer, fraction, effective, lines)
     variance = {name: float(np.trapezoid(density, frequency)) for name, density in sources.items()}
     inside = (line_frequency >= band[0]) & (line_frequency <= band[1])
     variance["modulator"] = float(np.sum(line_power[inside]))
@@ -152,3 +162,22 @@ def jitter(parameters, loop, integer, fraction, effective=None, points=2000):
     seconds = np.sqrt(total) / (2 * np.pi * loop.f_vco)
     shares = {name: value / total for name, value in variance.items()}
     return seconds, shares, duty
+
+
+def phase_noise(parameters, loop, integer, fraction, offsets=OFFSETS, effective=None, lines=None):
+    """Single-sideband phase noise L(f) (dBc/Hz) of every source together at each offset.
+
+    The modulator's lines count as a density, their power over a tenth of a decade
+    about the offset divided by its width, as in the noise plot.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or not np.all(offsets > 0) or np.any(offsets >= loop.f_ref / 2):
+        raise ValueError(f"phase-noise offsets must lie between 0 and half the reference, not {offsets}")
+    sources, (line_frequency, line_power), _ = output_noise(
+        parameters, loop, offsets, integer, fraction, effective, lines)
+    density = sum(sources.values())
+    for index, offset in enumerate(offsets):
+        low, high = offset / LINE_SPREAD, offset * LINE_SPREAD
+        inside = (line_frequency >= low) & (line_frequency < high)
+        density[index] += np.sum(line_power[inside]) / (high - low)
+    return 10 * np.log10(density / 2)

@@ -4,7 +4,7 @@ import numpy as np
 
 from .loop import Loop
 from .mash import MODULUS, phase_error
-from .noise import jitter
+from .noise import OFFSETS, jitter, modulator_lines, phase_noise
 from .parameters import check_parameters
 from .pump import ChargeCurve
 from .spur import PERIODS, PROMINENCE_DB, folded_error, folded_spur, line_levels, located_spur, spurs
@@ -14,6 +14,9 @@ MEASURED_REF = 150e6
 INTEGER = 27
 WORDS = (150, 700)
 JITTER_WORD = 700
+# the short-pattern words that the bench judges for the worst fractional spur (spur grid notes)
+SPUR_WORDS = ((27, 16384),)
+CLOSE_BAND = (1e6, 75e6)
 # the divider's range and the modulator's swing about the integer part (MASH 1-1-1)
 DIVISION = (23, 31)
 SWING = (-3, 4)
@@ -67,6 +70,28 @@ def check_word(parameters, f_ref, integer, fraction):
                          f"{parameters['corner']}, {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
 
 
+def word_spurs(parameters, f_ref, integer, fraction, count=5):
+    """Largest output spurs (Hz, dBc) with the offset, the measure of the frac_spur rows."""
+    check_word(parameters, f_ref, integer, fraction)
+    if not fraction:
+        raise ValueError("integer mode has no fractional spur")
+    bleed, _, _ = charge_curves(parameters, f_ref)
+    loop = Loop(parameters, f_ref, integer + fraction / MODULUS, curve=bleed)
+    return spurs(loop, bleed, integer, fraction, f_ref, count=count)[0]
+
+
+def worst_spur(parameters, words, f_ref=F_REF):
+    """The word with the largest fractional spur, as (integer, fraction, Hz, dBc)."""
+    parameters = check_parameters(parameters)
+    found = []
+    for integer, fraction in words:
+        frequency, level = word_spurs(parameters, f_ref, integer, fraction, count=1)[0]
+        found.append((integer, fraction, frequency, level))
+    if not found:
+        raise ValueError("no word to take the worst spur over")
+    return max(found, key=lambda entry: entry[3])
+
+
 def summary(parameters, f_ref, integer, fraction, count=5):
     """Loop, noise and spur figures of one word at one reference."""
     parameters = check_parameters(parameters)
@@ -74,7 +99,9 @@ def summary(parameters, f_ref, integer, fraction, count=5):
     bleed, without, bleed_current = charge_curves(parameters, f_ref)
     loop = Loop(parameters, f_ref, integer + fraction / MODULUS, curve=bleed)
     found, path = spurs(loop, bleed, integer, fraction, f_ref, count=count)
-    seconds, shares, duty = jitter(parameters, loop, integer, fraction, effective=path)
+    # the modulator's lines serve both bands and the phase noise
+    lines = modulator_lines(integer, fraction, f_ref, effective=path)
+    seconds, shares, duty = jitter(parameters, loop, integer, fraction, effective=path, lines=lines)
     plain, plain_path = spurs(loop, without, integer, fraction, f_ref, count=count)
     levels = line_levels(loop, folded_error(plain_path), f_ref)
     located = located_spur(levels, fraction, f_ref) if fraction else None
@@ -83,7 +110,16 @@ def summary(parameters, f_ref, integer, fraction, count=5):
             "margin_deg": loop.phase_margin(),
             "crossover_hz": loop.crossover(), "jitter_s": seconds, "shares": shares, "duty": duty,
             "spurs": found, "spurs_without_offset": plain, "bleed_a": bleed_current,
-            "lock_lag_s": path.lag, "margin_s": offset_margin(bleed, integer, fraction, f_ref)}
+            "lock_lag_s": path.lag, "margin_s": offset_margin(bleed, integer, fraction, f_ref),
+            "phase_noise_dbc_hz": phase_noise(parameters, loop, integer, fraction, lines=lines),
+            "close_jitter_s": jitter(parameters, loop, integer, fraction, band=CLOSE_BAND, lines=lines)[0]}
+
+
+def offset_name(offset):
+    """10e3 -> 10khz, 1e6 -> 1mhz."""
+    if offset >= 1e6:
+        return f"{offset / 1e6:g}mhz"
+    return f"{offset / 1e3:g}khz"
 
 
 def figures(parameters, f_ref=F_REF, integer=INTEGER):
@@ -98,6 +134,9 @@ def figures(parameters, f_ref=F_REF, integer=INTEGER):
     result["jitter_ps"] = main["jitter_s"] * 1e12
     for name in SOURCES:
         result[f"jitter_share_{name}_pct"] = 100 * main["shares"][name]
+    result["jitter_1m_75m_ps"] = main["close_jitter_s"] * 1e12
+    for offset, level in zip(OFFSETS, main["phase_noise_dbc_hz"]):
+        result[f"pn_{offset_name(offset)}_dbc_hz"] = float(level)
     result["up_duty_pct"] = 100 * main["duty"]["up"]
     result["reset_duty_pct"] = 100 * main["duty"]["reset"]
 
@@ -122,6 +161,13 @@ def figures(parameters, f_ref=F_REF, integer=INTEGER):
         result[f"spur_{word}_location_mhz"] = spur.frequency_hz / 1e6
         result[f"spur_{word}_prominence_db"] = spur.prominence_db
         result[f"spur_{word}_level_dbc"] = spur.level_dbc
+
+    # the worst of the short-pattern words, with the word itself
+    worst = worst_spur(parameters, SPUR_WORDS, f_ref)
+    result["frac_spur_worst_dbc"] = worst[3]
+    result["frac_spur_worst_mhz"] = worst[2] / 1e6
+    result["frac_spur_worst_integer"] = worst[0]
+    result["frac_spur_worst_fraction"] = worst[1]
     result["lock_lag_ns"] = main["lock_lag_s"] * 1e9
     result["charge_fit_rms_fc"] = main["loop"].curve.residual_rms * 1e15
     result["charge_fit_nooffset_rms_fc"] = charge_curves(parameters, f_ref)[1].residual_rms * 1e15

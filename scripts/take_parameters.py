@@ -1,0 +1,39 @@
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.parameters import load, save  # noqa: E402
+
+
+def commit():
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+    name = git("rev-parse", "--short", "HEAD").strip()
+    # the lock's copies are equal to the shared ones, so any change listed is the project's own
+    changed = git("status", "--porcelain", "--untracked-files=no").strip()
+    return f"commit {name}" + (" with changes not committed" if changed else "")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Copy a model bench run's parameters into the package.")
+    parser.add_argument("source", help="parameters.json of the model bench run")
+    parser.add_argument("target", help="model/corner_C.json")
+    options = parser.parse_args()
+    parameters = load(options.source)
+    note = parameters.pop("generated", None)
+    if not note:
+        raise ValueError(f"{options.source} does not name its generator")
+    save(parameters, options.target, note=f"{note}, on the tree of {commit()}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError, subprocess.CalledProcessError) as error:
+        print(f"take_parameters: {error}", file=sys.stderr)
+        sys.exit(1)

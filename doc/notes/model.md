@@ -54,11 +54,13 @@ The divider's term is the output driver (sg13g2_buf_4) held at its switching thr
 
 The reference is taken as noiseless. Its phase noise reaches the output through N H(s), so the source that feeds the IP adds its own share to the jitter given here: a white floor of L dBc/Hz adds N² · 2·10^(L/10) ∫|H|² df (rad²) over the band. No floor is added as a source, because the reference is not part of the IP, its noise depends on the source that is used, and no bench measures it. A floor chosen by the model would be a figure that nothing checks, and the jitter row would judge it along with the IP's own noise. The bench prints the statement beside jitter_ps, and the command in its jitter line. At -155 dBc/Hz the floor would add 39 fs rms at tt, which takes 1.307 ps to 1.308 ps (model, the closed loop of `build/work/model_tt_final`, evaluated outside the bench).
 
-Jitter is σ_t = √(∫ S_φ df) / (2π f_vco) from 10 kHz to 75 MHz at 27 + 700/2^15 (to half the reference where that is lower), and each source's share of σ_t² is printed.
+Jitter is σ_t = √(∫ S_φ df) / (2π f_vco) from 10 kHz to 75 MHz at 27 + 700/2^15 (to half the reference where that is lower), and each source's share of σ_t² is printed. The same integral from 1 MHz to 75 MHz is printed beside it (jitter_1m_75m_ps).
+
+The phase noise L(f) at 10 kHz, 100 kHz, 1 MHz and 10 MHz from the carrier is the sum of every source's S_φ at that offset, halved (dBc/Hz), at the same word. The modulator's lines enter as a density, their power within a tenth of a decade about the offset divided by the width of that band, as in the noise plot. The bench prints pn_10khz_dbc_hz, pn_100khz_dbc_hz, pn_1mhz_dbc_hz and pn_10mhz_dbc_hz, and the command prints the same figures as phase_noise_10khz_dbc_hz and so on. Both are estimates, as the jitter is.
 
 ### Spur path
 
-`model.mash` is a bit-exact copy of `rtl/mash.sv` (15-bit accumulators, shaped LSB dither, registered output, reset word 11). With an even fraction its words repeat every 2^15 reference cycles. The accumulated error at the divider output is
+`model.mash` is a bit-exact copy of `rtl/mash.sv` (15-bit accumulators, shaped LSB dither, registered output, reset word 11). It computes each accumulator as a running sum, whose every step past a multiple of 2^15 is a carry, and the dither register's sequence, which repeats every 2^15 cycles, once. A record of nine modulator periods takes 0.04 s of CPU, where the cycle-by-cycle copy took 0.27 s, and both gave the same words for 64 words at every length tried. With an even fraction its words repeat every 2^15 reference cycles. The accumulated error at the divider output is
 
 e[n] = Σ_{k ≤ n} (N[k] - N_frac) / f_vco
 
@@ -84,6 +86,35 @@ The whole output spectrum without the offset is not used for the location, becau
 The table is the model on the parameters of the model bench runs under Figures, evaluated outside the bench. The runner-up and the nearest other line leave out the fundamental and the two lines either side of it.
 
 offset_margin_ps is t_0 less the modulator's full phase-error span, max e - min e, the smaller over X = 150 and 700. The span is about 0.96 ns at both words.
+
+### Spur grid
+
+The fractional spur of a word is the measure of the frac_spur rows, the largest output line with the offset (`word_spurs` in `model.report`, the first line that the command lists). `model.grid` holds 127 words across the divide range 26.33 to 27.67:
+
+| words | count | why |
+|---|---|---|
+| even steps of the ratio, the ends rounded inwards to the LSB | 64 | the range as a whole |
+| 27 ± 1, 2 and 3 LSB | 6 | near-integer words, where the fractional spur falls inside the loop bandwidth (1 and 32767 run without the dither) |
+| 26.5 and 27.5, and 1 LSB either side of each | 6 | half-integer words, the shortest pattern |
+| quarters, eighths, sixteenths and thirty-seconds inside the range | 40 | patterns of 8 to 128 cycles |
+| 27 + 2^15/2^k for k = 6 to 12 | 7 | longer dyadic patterns towards the integer |
+| the words nearest to the thirds | 4 | near-rational words with a slow drift |
+
+`make spur-grid` evaluates every word at the three corners from the committed parameter files, writes doc/spur_grid.csv and draws doc/plots/spur_grid.png (`scripts/spur_grid.py`). It takes about 70 s of CPU, and runs outside CI.
+
+The model bench judges a subset, `SPUR_WORDS` in `model.report`: every word that came within 10 dB of the limit at any corner in the grid, and the half-integer 27 + 16384/2^15. It prints the worst of them as frac_spur_worst_dbc with its word and frequency (frac_spur_worst_integer, frac_spur_worst_fraction, frac_spur_worst_mhz), and the project row frac_spur_worst holds it to the specification's -40 dBc at every corner. Each word costs about 0.17 s of CPU. A word outside the set is judged only by the grid, so the set must be taken again from the grid whenever a change moves the spurs.
+
+The worst words are the dyadic ones, whose denominator is 4, 8 or 16. For X = 2^15/2^k the first accumulator returns to zero every 2^k cycles, the second doubles that period, and the modulator's output repeats every 2^(k+1) cycles (divisions 28, 27, 29, 26 at 27.5, and 29, 25, 30, 25, 28, 27, 28, 26 at 27.25). Its accumulated error then holds lines at multiples of f_ref/2^(k+1), which the loop passes with its skirt. The error shaping rises and the loop's transfer falls, so the lines from 9 to 19 MHz come out highest. The dither does not break these patterns. It adds (1 - z^-1)(1 - z^-14) of a pseudo-random bit to the first accumulator, which moves that accumulator's content by at most one LSB from the undithered pattern, so it decides only the carries where the pattern sits on the boundary. It moves each line by 7 lines of the grid (32 kHz), to one side or to both, and takes 1 to 4 dB off it. Words one LSB away have patterns of 2^15 cycles, and their spurs read -71.2 to -72.8 dBc at tt beside the words 26.875, 27.125, 27.25, 27.5 and 27.0625.
+
+These spurs belong to the linear path. The largest line reads the same within 0.1 dB with the offset and without it (-53.1 dBc at 37.47 MHz at 27.5, -49.4 dBc at 18.78 MHz at 27.25), and the folded part without the offset holds it 43 dB lower at 27.5 (-96.5 dBc at 37.47 MHz), so neither the pump curve's bend nor the bleed sets it. A loop that runs rtl/mash.sv would show them, within the accuracy of the continuous-time transfer at a quarter of the reference (the pump's charges are an impulse train, whose spectrum at 37.5 MHz is that of the sequence). The image of each line about the reference (f_ref - f, 112.53 MHz for 37.47 MHz) lies above half the reference and is not listed.
+
+The offset does act at low frequency. At 27.25 without the offset, the bend at zero lag folds the pattern into a line at 32 kHz, the dither's shift, where the loop passes everything, and that line reads -48.5 dBc. With the offset the same line reads -69.2 dBc.
+
+#### The half-integer word
+
+At 27 + 16384/2^15 the spur of -53.1 dBc lies at 37.468 and 37.532 MHz, a quarter of the reference less and more 32 kHz. It is not the fractional spur folded from X f_ref/2^15, because that lies on half the reference (75 MHz), where a detector that samples at f_ref cannot put a line apart from its image, and where the model lists nothing. The line is the modulator's four-cycle pattern, a real mechanism of the modulator as built and no artefact of the model. Without the dither (a diagnosis on a copy, not the RTL), the same word gives one line at 37.500 MHz at -49.1 dBc.
+
+The spur-location measure does not serve at such words. At 27.5 its expected line is line 16384, half the reference, which the line spectrum leaves without a level, and the most prominent folded line is 37.50 MHz, 37.5 dB above its neighbours at -93.7 dBc, which reads 50% off. At 27.25 it reads 49.9% (56.22 MHz), at 27.125 250% (65.59 MHz) and at 27.0625 650% (70.28 MHz). The folded part of a short-pattern word is itself a short pattern, whose lines gather about the multiples of f_ref/2^(k+1), and the most prominent of them need not be the one at X f_ref/2^15. The row spur_location judges X = 150 and 700 only, whose patterns are 2^15 cycles long, and it is not affected (tt figures, `python3 -m model --corner tt --integer 27 --fraction F`).
 
 ### Phase-step response
 
@@ -186,7 +217,7 @@ The bench runs about 4.5 minutes of ngspice at one corner on one worker, and abo
 
 ## Command
 
-`python3 -m model --fref 150e6 --integer 27 --fraction 700 --modulus 32768 --parameters model/corner_tt.json` prints the bandwidth, margin, jitter with its shares, the offset margin, the five largest spurs with and without the offset, and the most prominent line of the folded error without the offset with its distance from X f_ref / 2^15, its height above its neighbours and its level. It runs in the project's venv, which `make venv` makes in a fresh clone (`make venv && .venv/bin/python3 -m model ...`). It takes any reference, integer part and fraction that the IP can make. The modulus is the modulator's 2^15. The bleed's charge per cycle is moved to the given reference period. K_vco, the noise densities and the charge curves stay those measured at 4.0532 GHz and 150 MHz, so figures far from that point are extrapolations, and a word whose lag runs past the measured lags stops with an error.
+`python3 -m model --fref 150e6 --integer 27 --fraction 700 --modulus 32768 --parameters model/corner_tt.json` prints the bandwidth, margin, jitter with its shares, the jitter from 1 MHz to 75 MHz, the phase noise at 10 kHz, 100 kHz, 1 MHz and 10 MHz, the offset margin, the five largest spurs with and without the offset, and the most prominent line of the folded error without the offset with its distance from X f_ref / 2^15, its height above its neighbours and its level. `--corner tt`, `slow` or `fast` stands for `--parameters model/corner_C.json` of that corner, and exactly one of the two must be given. It runs in the project's venv, which `make venv` makes in a fresh clone (`make venv && .venv/bin/python3 -m model ...`). It takes any reference, integer part and fraction that the IP can make. The modulus is the modulator's 2^15. The bleed's charge per cycle is moved to the given reference period. K_vco, the noise densities and the charge curves stay those measured at 4.0532 GHz and 150 MHz, so figures far from that point are extrapolations, and a word whose lag runs past the measured lags stops with an error.
 
 The command exits with a message and status 1 (2 for an argument that argparse refuses) on any of these inputs:
 
@@ -198,6 +229,7 @@ The command exits with a message and status 1 (2 for an argument that argparse r
 | --fraction | outside 0 to 32767 | the range |
 | output, f_ref (integer + X / 2^15) | outside the reach that the parameter file holds | the corner and the reach |
 | --modulus | other than 32768 | the modulus |
+| --corner | other than tt, slow and fast, or given with --parameters | the choices (argparse) |
 
 The integer parts are held to 26 and 27 in integer mode (fraction 0) as well, although the modulator does not swing there, because the datasheet gives them for every word. Integer mode prints no spur lines. The reach is that of bands 0 and 15 at 0.6 V (Bench), so it lies inside the bands' whole span and refuses some outputs that the loop could still lock to. At tt it runs from 3.7854 to 4.3107 GHz, so 150 MHz × 26.0 (3.90 GHz) is answered there, while 150 MHz × 28.0 and 100 MHz × 31.0 are refused by the divider's range.
 
@@ -209,10 +241,12 @@ The integer parts are held to 26 and 27 in integer mode (fraction 0) as well, al
 
 | test | what it checks |
 |---|---|
-| tests/test_model_mash.py | the Python modulator against rtl/mash.sv in Icarus over 2^15 + 16 words at X = 150 and 700 (fails when iverilog or vvp is missing), period sums and range |
+| tests/test_model_mash.py | the Python modulator against rtl/mash.sv in Icarus over 2^15 + 16 words at X = 150 and 700, and at 27 + 1, 27 + 8192, 26 + 16384 and 26 + 32767 (tests/cases/mash_short_words_tb.sv, the dither off at 1 and 32767), each fails when iverilog or vvp is missing; records of 1 to 39 words are the start of a longer one, period sums and range |
 | tests/test_model_loop.py | a second-order loop against its closed-form bandwidth and margin, the bandwidth is not the crossover, K_pd = I_cp/2π, a tone of known frequency and level in noise, the bleed at full weight and the up source at its duty, the charge fit keeps a 2% bend at zero lag and drops 0.1 fC of scatter, a lag outside the curve fails |
 | tests/test_model_spur.py | the spur rule on known line spectra (a line 11 dB and 9 dB above a flat floor, the nearest two lines left out, the more prominent of two spurs, prominence rather than level), a line among noise-like lines found with its level and height, a fraction above half the modulus, a fundamental beside a floor line 14 dB louder at the output, a missing fundamental whose neighbours 693 and 715 stand 12 dB out (the figure must read over 50%), a missing line and a line at 2X or X/2 fail, the location scales with f_ref, broken records fail, the row takes the worse word in either order, and a word without a spur stops the figures |
 | tests/test_model_command.py | the command with --spurs 0, -1 and 51, --fref inf, nan, -inf, 0 and -150e6, integer parts 15, 20, 25, 28, 29 and 31, integer mode at 28 and at 31 with 100 MHz, a fraction of 2^15, and outputs outside the tt reach (100, 140 and 170 MHz references) exits non-zero with the range in its message and no traceback, within 120 s; the ends of the reach are answered, integer mode prints no spur lines, and a fractional word lists the spurs asked for |
+| tests/test_model_grid.py | the grid holds 64 even words and the short-pattern words, each once and inside 26.33 to 27.67 (26.25 and 27.75 are not in it), every word of the bench's set is a grid word, a word's spur equals the first spur of the summary at X = 700, the worst of 27 + 700 and 27 + 16384 is the half-integer word in either order with its line near 37.5 MHz, an empty set, integer mode and a word outside the divider stop |
+| tests/test_model_phase_noise.py | the phase noise is the sum of the sources, a line inside the tenth of a decade about 1 MHz adds its power over that width and one outside adds nothing, offsets of 0, -1, 75 and 100 MHz fail, the bands 10 kHz to 1 MHz and 1 to 75 MHz add up to the whole band within 1%, an empty band fails, the command at each corner prints the phase noise and the jitter from 1 MHz, --corner tt prints what --parameters model/corner_tt.json prints, --corner with --parameters and --corner nokit are refused, and each corner file names its generator and corner |
 | tests/test_model_inputs.py | the spur level of a known timing tone (a factor of 2 or 2π would show), the step response settles (a swapped sign would run away), missing and garbled parameters and a wrong modulus fail |
 
 ## Fault

@@ -60,7 +60,7 @@ The phase noise L(f) at 10 kHz, 100 kHz, 1 MHz and 10 MHz from the carrier is th
 
 ### Spur path
 
-`model.mash` is a bit-exact copy of `rtl/mash.sv` (15-bit accumulators, shaped LSB dither, registered output, reset word 11). It computes each accumulator as a running sum, whose every step past a multiple of 2^15 is a carry, and the dither register's sequence, which repeats every 2^15 cycles, once. A record of nine modulator periods takes 0.04 s of CPU, where the cycle-by-cycle copy took 0.27 s, and both gave the same words for 64 words at every length tried. With an even fraction its words repeat every 2^15 reference cycles. The accumulated error at the divider output is
+`model.mash` is a bit-exact copy of `rtl/mash.sv` (15-bit accumulators, shaped LSB dither, registered output, reset word 11). It computes each accumulator as a running sum, whose every step past a multiple of 2^15 is a carry, and the dither register's sequence, which repeats every 2^15 cycles, once. A record of nine modulator periods takes 0.04 s of CPU, where the cycle-by-cycle copy took 0.27 s, and both gave the same output for 64 words, each over 1 to 5 cycles and over nine periods. With an even fraction its words repeat every 2^15 reference cycles. The accumulated error at the divider output is
 
 e[n] = Σ_{k ≤ n} (N[k] - N_frac) / f_vco
 

@@ -28,7 +28,9 @@ def main():
     note = parameters.pop("generated", None)
     if not note:
         raise ValueError(f"{options.source} does not name its generator")
-    save(parameters, options.target, note=f"{note}, on the tree of {commit()}")
+    stamp = f", on the tree of {commit()}"
+    note = note.replace("; do not edit", f"{stamp}; do not edit") if "; do not edit" in note else note + stamp
+    save(parameters, options.target, note=note)
 
 
 if __name__ == "__main__":

@@ -14,8 +14,10 @@ MEASURED_REF = 150e6
 INTEGER = 27
 WORDS = (150, 700)
 JITTER_WORD = 700
-# the short-pattern words that the bench judges for the worst fractional spur (spur grid notes)
-SPUR_WORDS = ((27, 16384),)
+# every quarter, eighth and sixteenth inside the range, and the half-integer 27.5 (spur grid notes)
+SPUR_WORDS = ((26, 12288), (26, 14336), (26, 18432), (26, 20480), (26, 22528), (26, 24576), (26, 26624),
+              (26, 28672), (26, 30720), (27, 2048), (27, 4096), (27, 6144), (27, 8192), (27, 10240),
+              (27, 12288), (27, 14336), (27, 16384), (27, 18432), (27, 20480))
 CLOSE_BAND = (1e6, 75e6)
 # the divider's range and the modulator's swing about the integer part (MASH 1-1-1)
 DIVISION = (23, 31)

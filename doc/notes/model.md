@@ -108,7 +108,9 @@ The worst words are the dyadic ones, whose denominator is 4, 8 or 16. For X = 2^
 
 These spurs belong to the linear path. The largest line reads the same within 0.1 dB with the offset and without it (-53.1 dBc at 37.47 MHz at 27.5, -49.4 dBc at 18.78 MHz at 27.25), and the folded part without the offset holds it 43 dB lower at 27.5 (-96.5 dBc at 37.47 MHz), so neither the pump curve's bend nor the bleed sets it. A loop that runs rtl/mash.sv would show them, within the accuracy of the continuous-time transfer at a quarter of the reference (the pump's charges are an impulse train, whose spectrum at 37.5 MHz is that of the sequence). The image of each line about the reference (f_ref - f, 112.53 MHz for 37.47 MHz) lies above half the reference and is not listed.
 
-The offset does act at low frequency. At 27.25 without the offset, the bend at zero lag folds the pattern into a line at 32 kHz, the dither's shift, where the loop passes everything, and that line reads -48.5 dBc. With the offset the same line reads -69.2 dBc.
+The offset does act at low frequency. At 27.25 without the offset, the bend at zero lag folds the pattern into a line at 32 kHz, the dither's shift, where the loop passes everything, and that line reads -48.5 dBc. With the offset the same line reads -69.2 dBc at tt.
+
+At slow the curve with the bleed bends as well. Its fitted slope rises from 85.0 µA to 87.0 µA across the quarter word's lags (1.11 to 1.85 ns), against 98.74 to 98.94 µA at tt, and the bend folds the quarter words into the same 32 kHz line at -48.2 dBc (26.75) and -48.4 dBc (27.25), which makes them the worst words at slow. The bend comes mostly from the sweep's last point. From 2.25 to 2.4 ns the simulated charge rises at 97 µA, where every step from 0.6 to 2.25 ns rises at 83.9 to 87.6 µA, and the cubic fit follows it. A copy of the slow parameters without that point (a diagnosis, not the model) gives a slope of 85.4 to 86.1 µA across the same lags and -51.4 dBc at 18.72 MHz for 26.75, the linear line. Whether the pump's up source really steepens there (a 2.4 ns up pulse at 1.14 V and 125 °C) or the deck's last cycle differs was not found, and the model keeps the point.
 
 #### The half-integer word
 
@@ -213,7 +215,49 @@ The filter before the phase-margin repair (C3 = 1.5 pF, R3 = 4.72 kΩ, C2 = 1.5 
 
 The pump's up source sets most of the jitter. Its .noise density at the lock voltage is 24 pA/√Hz at 1 MHz against 5 pA/√Hz of the bleed, which carries one fifth of its current. Both carry the bias cell's noise, which the model adds as if it were independent.
 
-The bench runs about 4.5 minutes of ngspice at one corner on one worker, and about 10 s of model.
+The bench runs about 4.5 minutes of ngspice at one corner on one worker. Its figures take about 4.1 s of CPU at each corner (tt, slow and fast from the committed files, evaluated outside the bench), of which the 19 words of frac_spur_worst take about 3.2 s. Before the running-sum modulator the figures took 2.7 s without those words.
+
+### Spur grid, phase noise and the three corners
+
+The tables below are the model's, fitted to block runs of the extracted pfd_cp with the other blocks on their schematics. The bench figures come from `MODEL_WORKERS=1 signoff sim signoff/achillea.toml model --corner C --out build/work/model_final/C` on commit db3db9d, whose parameters equal the committed files in every value. Those files come from `MODEL_WORKERS=1 make model-parameters MODEL_CORNER=C` (runs in build/work/model/C), on commit 2063b84 for slow and fast and c188714 for tt, each named in its file. The tt parameters equal those of the file before in every value. The grid figures come from `make spur-grid` on the same files. The phase noise and jitter are estimates from .noise and simulated sensitivities, with the reference noiseless.
+
+| figure, 27 + 700/2^15 | tt | slow | fast |
+|---|---|---|---|
+| model.pn_10khz_dbc_hz | -87.4 | -86.7 | -88.13 |
+| model.pn_100khz_dbc_hz | -93.86 | -92.31 | -95.15 |
+| model.pn_1mhz_dbc_hz | -96.56 | -96.59 | -97.79 |
+| model.pn_10mhz_dbc_hz | -118.9 | -120 | -118.8 |
+| model.jitter_ps, 10 kHz to 75 MHz (ps rms) | 1.329 | 1.426 | 1.182 |
+| model.jitter_1m_75m_ps, 1 to 75 MHz (ps rms) | 0.7729 | 0.7308 | 0.7137 |
+
+Below 1 MHz the pump's up source and the bleed set the phase noise, and the band from 1 MHz holds 34, 26 and 36% of the jitter's square at tt, slow and fast.
+
+| spur (dBc, at MHz) | tt | slow | fast |
+|---|---|---|---|
+| worst of the 127 grid words | -49.00 (9.343) at 26 + 28672/2^15 | -48.22 (0.032) at 26 + 24576/2^15 | -48.72 (9.343) at 26 + 28672/2^15 |
+| model.frac_spur_worst_dbc, the bench's 19 words | -49.00 | -48.22 | -48.72 |
+| 27 + 16384/2^15 (27.5) | -53.06 (37.468) | -55.11 (37.468) | -52.40 (37.468) |
+| 26 + 16384/2^15 (26.5) | -52.74 (37.468) | -54.79 (37.468) | -52.08 (37.468) |
+| sixteenths, 10 words | -49.9 to -49.5 | -51.5 to -51.1 | -49.6 to -49.2 |
+| eighths, 6 words | -51.3 to -49.0 | -53.2 to -50.6 | -49.9 to -48.7 |
+| quarters, 2 words | -49.4 to -49.3 | -48.4 to -48.2 | -48.9 to -48.8 |
+| thirty-seconds, 22 words | -53.5 to -52.0 | -55.6 to -53.8 | -52.6 to -51.6 |
+| 27 + 2^15/2^k, k = 6 to 12 | -67.4 to -55.8 | -65.9 to -57.1 | -67.1 to -55.8 |
+| 64 even words | -72.9 to -61.3 | -73.2 to -60.0 | -72.5 to -60.8 |
+| near-integer and near-half words, 10 | -72.8 to -67.8 | -71.4 to -66.7 | -72.5 to -67.5 |
+| words nearest the thirds, 4 | -72.8 to -72.2 | -71.2 to -69.6 | -72.3 to -71.7 |
+
+Every word meets the specification's -40 dBc, by 8.2 dB at the worst (26.75 at slow). These words come within 10 dB of the limit, that is above -50 dBc:
+
+| corner | words above -50 dBc | line | cause |
+|---|---|---|---|
+| tt | both quarters, the eighths 26.875 and 27.125, all ten sixteenths (14 words) | 9.34 or 9.41 MHz, 18.72 or 18.78 MHz for the quarters | the modulator's short pattern through the linear path |
+| slow | both quarters | 32 kHz | the pattern folded by the bend of the slow charge curve with the bleed |
+| fast | both quarters, all six eighths, all ten sixteenths (18 words) | as at tt, 28.09 or 28.16 MHz for 26.375, 26.625, 27.375 and 27.625 | the modulator's short pattern through the linear path |
+
+The two worst even words, 27 + 3136/2^15 and 26 + 29632/2^15 (-61.3 and -61.4 dBc at tt), have fractions that are multiples of 64, patterns of 1024 cycles, and the next ones (-64.0 dBc) multiples of 16. Among words of the same kind the spur grows as the pattern shortens.
+
+![largest fractional spur over the grid of words, model](../plots/spur_grid.png)
 
 ## Command
 
@@ -233,7 +277,7 @@ The command exits with a message and status 1 (2 for an argument that argparse r
 
 The integer parts are held to 26 and 27 in integer mode (fraction 0) as well, although the modulator does not swing there, because the datasheet gives them for every word. Integer mode prints no spur lines. The reach is that of bands 0 and 15 at 0.6 V (Bench), so it lies inside the bands' whole span and refuses some outputs that the loop could still lock to. At tt it runs from 3.7854 to 4.3107 GHz, so 150 MHz × 26.0 (3.90 GHz) is answered there, while 150 MHz × 28.0 and 100 MHz × 31.0 are refused by the divider's range.
 
-`model/corner_tt.json` is generated: `make model-parameters` copies it from the bench's run (`signoff sim signoff/achillea.toml model --corner tt`). The committed file comes from the tt run under Figures (build/work/model/tt), whose parameters equal those of the file before in every value, with reach_hz added. `make model-plot` draws doc/plots/noise_tt.png from it with `scripts/plot_noise.py`.
+`model/corner_tt.json`, `model/corner_slow.json` and `model/corner_fast.json` are generated. `make model-parameters MODEL_CORNER=C` runs the model bench at that corner (`signoff sim signoff/achillea.toml model --corner C --out build/work/model/C`) and copies its parameters with `scripts/take_parameters.py`, which adds the commit that the run was made on to the file's note and says so when the tree held changes not committed. The committed files come from the runs under Spur grid, phase noise and the three corners. A change of the filter's capacitor reference, which leaves its small-signal values as they are, leaves the files valid. `make model-plot` draws doc/plots/noise_tt.png from the tt file with `scripts/plot_noise.py`.
 
 ![phase noise by source at tt, model](../plots/noise_tt.png)
 
@@ -278,6 +322,9 @@ The narrow mirror gives less than half the current (narrow-width effect), and of
 - Cause: spur_location took the strongest line of the folded part without the offset. That part repeats every 2^15 cycles, so it is a set of lines f_ref / 2^15 apart, and at fast its line 130 (595 kHz) stood 3 dB above the fundamental at 3.204 MHz, which the loop attenuates, and the row read 81%. Fix: a spur is a line 10 dB above the median of its neighbours, and the row takes the spur nearest to X f_ref / 2^15 (see Spur path).
 - Cause: spur_location took the spur nearest to X f_ref / 2^15, and a spur was any line 10 dB above the median of its neighbours. Between 97 and 1160 of the 16 385 lines pass that test, lines 693 and 715 among them at X = 700, so with the fundamental missing the figure would still read 1.00% and meet its row. Fix: the figure takes the most prominent line (see Spur path), and a test removes the fundamental from a record whose neighbours stand 12 dB out.
 - Cause: the command hung with `--spurs 0` or `-1`, because the spur list never reached its count, ended in a traceback with `--fref inf`, and for an integer part outside the divider's reach stopped on the lags or the pump charge without naming the range. Fix: the arguments are checked before the model runs, and the integer part, the fraction and the output against the divider and the reach (see Command).
+- Cause: the grid's even words rounded 26.33 and 27.67 to the nearest LSB, which put both ends just outside the divide range, and the grid held 62 of its 64 even words. Fix: the ends are rounded inwards.
+- Cause: the parameter copy named the commit checked out when it ran, and a copy made after a later commit named that one. Fix: `scripts/take_parameters.py --commit` names the run's own commit, and the committed files were copied again with it.
+- Open: at slow the last point of the charge sweep with the bleed (2.4 ns) lies about 1.7 fC above the line of the others, which bends the fit and makes the quarter words the worst at slow (-48.2 dBc at 32 kHz, against -51.4 dBc without that point). The cause was not found (see Spur grid).
 - Open: with the bleed off, the lags of -0.9 and -0.75 ns gave charges 1.2 and 1.7 fC (tt) off a smooth curve through the other points, with three settling cycles ahead of the sweep as with one, and the fit through them showed a 9% mismatch that the mismatch bench does not (0.23%). The cause was not found. The sweep without the bleed now starts at -0.6 ns; without the offset the modulator's lags stay within ±0.5 ns of lock.
 
 ## Attempts

@@ -96,15 +96,15 @@ The fractional spur of a word is the measure of the frac_spur rows, the largest 
 | even steps of the ratio, the ends rounded inwards to the LSB | 64 | the range as a whole |
 | 27 ± 1, 2 and 3 LSB | 6 | near-integer words, where the fractional spur falls inside the loop bandwidth (1 and 32767 run without the dither) |
 | 26.5 and 27.5, and 1 LSB either side of each | 6 | half-integer words, the shortest pattern |
-| quarters, eighths, sixteenths and thirty-seconds inside the range | 40 | patterns of 8 to 128 cycles |
-| 27 + 2^15/2^k for k = 6 to 12 | 7 | longer dyadic patterns towards the integer |
+| quarters, eighths, sixteenths and thirty-seconds inside the range | 40 | patterns of 8 to 64 cycles |
+| 27 + 2^15/2^k for k = 6 to 12 | 7 | dyadic patterns of 128 to 8192 cycles towards the integer |
 | the words nearest to the thirds | 4 | near-rational words with a slow drift |
 
 `make spur-grid` evaluates every word at the three corners from the committed parameter files, writes doc/spur_grid.csv and draws doc/plots/spur_grid.png (`scripts/spur_grid.py`). It takes about 70 s of CPU, and runs outside CI.
 
 The model bench judges a subset, `SPUR_WORDS` in `model.report`: every word that came within 10 dB of the limit at any corner in the grid, and the half-integer 27 + 16384/2^15. It prints the worst of them as frac_spur_worst_dbc with its word and frequency (frac_spur_worst_integer, frac_spur_worst_fraction, frac_spur_worst_mhz), and the project row frac_spur_worst holds it to the specification's -40 dBc at every corner. Each word costs about 0.17 s of CPU. A word outside the set is judged only by the grid, so the set must be taken again from the grid whenever a change moves the spurs.
 
-The worst words are the dyadic ones, whose denominator is 4, 8 or 16. For X = 2^15/2^k the first accumulator returns to zero every 2^k cycles, the second doubles that period, and the modulator's output repeats every 2^(k+1) cycles (divisions 28, 27, 29, 26 at 27.5, and 29, 25, 30, 25, 28, 27, 28, 26 at 27.25). Its accumulated error then holds lines at multiples of f_ref/2^(k+1), which the loop passes with its skirt. The error shaping rises and the loop's transfer falls, so the lines from 9 to 19 MHz come out highest. The dither does not break these patterns. It adds (1 - z^-1)(1 - z^-14) of a pseudo-random bit to the first accumulator, which moves that accumulator's content by at most one LSB from the undithered pattern, so it decides only the carries where the pattern sits on the boundary. It moves each line by 7 lines of the grid (32 kHz), to one side or to both, and takes 1 to 4 dB off it. Words one LSB away have patterns of 2^15 cycles, and their spurs read -71.2 to -72.8 dBc at tt beside the words 26.875, 27.125, 27.25, 27.5 and 27.0625.
+The worst words are the dyadic ones, whose denominator is 4, 8 or 16. For X = 2^15/2^k the first accumulator returns to zero every 2^k cycles, the second doubles that period, and the modulator's output repeats every 2^(k+1) cycles (divisions 28, 27, 29, 26 at 27.5, and 29, 25, 30, 25, 28, 27, 28, 26 at 27.25). Its accumulated error then holds lines at multiples of f_ref/2^(k+1), which the loop passes with its skirt. The error shaping rises and the loop's transfer falls, so the lines from 9 to 28 MHz come out highest. The dither does not break these patterns. It adds (1 - z^-1)(1 - z^-14) of a pseudo-random bit to the first accumulator, which moves that accumulator's content by at most one LSB from the undithered pattern, so it decides only the carries where the pattern sits on the boundary. It moves each line by 7 lines of the grid (32 kHz), to one side or to both, and takes 1 to 4 dB off it. Words one LSB away have patterns of 2^15 cycles, and their spurs read -71.2 to -72.8 dBc at tt beside the words 26.875, 27.125, 27.25, 27.5 and 27.0625. The figures of this section are the model at tt on the committed parameters, evaluated outside the bench, unless a corner is named.
 
 These spurs belong to the linear path. The largest line reads the same within 0.1 dB with the offset and without it (-53.1 dBc at 37.47 MHz at 27.5, -49.4 dBc at 18.78 MHz at 27.25), and the folded part without the offset holds it 43 dB lower at 27.5 (-96.5 dBc at 37.47 MHz), so neither the pump curve's bend nor the bleed sets it. A loop that runs rtl/mash.sv would show them, within the accuracy of the continuous-time transfer at a quarter of the reference (the pump's charges are an impulse train, whose spectrum at 37.5 MHz is that of the sequence). The image of each line about the reference (f_ref - f, 112.53 MHz for 37.47 MHz) lies above half the reference and is not listed.
 
@@ -114,7 +114,7 @@ At slow the curve with the bleed bends as well. Its fitted slope rises from 85.0
 
 #### The half-integer word
 
-At 27 + 16384/2^15 the spur of -53.1 dBc lies at 37.468 and 37.532 MHz, a quarter of the reference less and more 32 kHz. It is not the fractional spur folded from X f_ref/2^15, because that lies on half the reference (75 MHz), where a detector that samples at f_ref cannot put a line apart from its image, and where the model lists nothing. The line is the modulator's four-cycle pattern, a real mechanism of the modulator as built and no artefact of the model. Without the dither (a diagnosis on a copy, not the RTL), the same word gives one line at 37.500 MHz at -49.1 dBc.
+At 27 + 16384/2^15 the spur of -53.1 dBc lies at 37.468 and 37.532 MHz, a quarter of the reference less and more 32 kHz. It is not the fractional spur at X f_ref/2^15 folded about half the reference, because that spur lies on half the reference itself (75 MHz), where a detector that samples at f_ref cannot put a line apart from its image, and where the model lists nothing. The line is the modulator's four-cycle pattern, a real mechanism of the modulator as built and no artefact of the model. Without the dither (a diagnosis on a copy, not the RTL), the same word gives one line at 37.500 MHz at -49.1 dBc.
 
 The spur-location measure does not serve at such words. At 27.5 its expected line is line 16384, half the reference, which the line spectrum leaves without a level, and the most prominent folded line is 37.50 MHz, 37.5 dB above its neighbours at -93.7 dBc, which reads 50% off. At 27.25 it reads 49.9% (56.22 MHz), at 27.125 250% (65.59 MHz) and at 27.0625 650% (70.28 MHz). The folded part of a short-pattern word is itself a short pattern, whose lines gather about the multiples of f_ref/2^(k+1), and the most prominent of them need not be the one at X f_ref/2^15. The row spur_location judges X = 150 and 700 only, whose patterns are 2^15 cycles long, and it is not affected (tt figures, `python3 -m model --corner tt --integer 27 --fraction F`).
 
@@ -255,7 +255,7 @@ Every word meets the specification's -40 dBc, by 8.2 dB at the worst (26.75 at s
 | slow | both quarters | 32 kHz | the pattern folded by the bend of the slow charge curve with the bleed |
 | fast | both quarters, all six eighths, all ten sixteenths (18 words) | as at tt, 28.09 or 28.16 MHz for 26.375, 26.625, 27.375 and 27.625 | the modulator's short pattern through the linear path |
 
-The two worst even words, 27 + 3136/2^15 and 26 + 29632/2^15 (-61.3 and -61.4 dBc at tt), have fractions that are multiples of 64, patterns of 1024 cycles, and the next ones (-64.0 dBc) multiples of 16. Among words of the same kind the spur grows as the pattern shortens.
+The two worst even words, 27 + 3136/2^15 and 26 + 29632/2^15 (-61.3 and -61.4 dBc at tt), have fractions that are multiples of 64, patterns of 1024 cycles, and the next ones (-64.0 dBc) multiples of 16.
 
 ![largest fractional spur over the grid of words, model](../plots/spur_grid.png)
 

@@ -17,7 +17,7 @@ model-plot: model/corner_tt.json $(VENV_READY)
 	$(PYTHON) scripts/plot_noise.py model/corner_tt.json doc/plots/noise_tt.png \
 	  --title "tt, 27 + 700/2^15: model fitted to block runs, extracted pfd_cp (estimate)"
 
-# the largest fractional spur over the grid of words at the three corners, about 3 minutes
+# the largest fractional spur over the grid of words at the three corners, about 70 s of CPU
 spur-grid: $(CORNER_FILES) $(VENV_READY)
 	$(PYTHON) scripts/spur_grid.py $(CORNER_FILES) --table doc/spur_grid.csv --plot doc/plots/spur_grid.png \
 	  --title "largest fractional spur: model fitted to block runs, extracted pfd_cp"

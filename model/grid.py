@@ -8,7 +8,7 @@ from .report import F_REF, word_spurs
 
 RANGE = (26.33, 27.67)
 EVEN_WORDS = 64
-# words 1 to 3 LSB off an integer; 1 and 32767 run without the dither
+# words 1 to 3 LSB off an integer, where 1 and 32767 run without the dither
 NEAR_STEPS = (1, 2, 3)
 # dyadic words 27 + 2^15 / 2^k below a sixteenth, where the pattern grows to 2^(k + 1) cycles
 FINE_POWERS = range(6, 13)

@@ -16,7 +16,7 @@ def commit(name=None):
     if name:
         return f"commit {git('rev-parse', '--short', name).strip()}"
     name = git("rev-parse", "--short", "HEAD").strip()
-    # the lock's copies are equal to the shared ones, so any change listed is the project's own
+    # any tracked file that differs from the commit makes the run's tree another one
     changed = git("status", "--porcelain", "--untracked-files=no").strip()
     return f"commit {name}" + (" with changes not committed" if changed else "")
 

@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # Every Python step runs in the project's venv, made from requirements.txt. A make
 # that signoff or a test starts, in the project or in a copy of it, is handed the
 # venv in VENV and leaves it as it is.
-ifeq ($(origin VENV),environment)
+ifneq ($(filter environment command line,$(origin VENV)),)
 PYTHON := $(VENV)/bin/python3
 else ifneq ($(wildcard requirements.txt),)
 VENV := $(CURDIR)/.venv
@@ -27,12 +27,13 @@ all: netlists layout
 help:
 	@echo "make loop         settling run and transistor check at tt, lock plot in build/plots (the main job)"
 	@echo "make check        builds everything, runs pytest and signoff run on every configuration (the tests)"
-	@echo "make model        model bench at tt, its figures printed by signoff"
+	@echo "make model        model bench at tt (MODEL_CORNER=slow or fast for another), its figures printed by signoff"
 	@echo "make layout       draws the pfd_cp cell into build/gds/pfd_cp.gds"
 	@echo "make flow         stock OpenROAD flow on the logic into build/flow"
 	@echo "make loop-full    whole loop on transistors at tt, about 4 hours, and doc/plots/lock_whole_tt.png"
 	@echo "make lock-plot    doc/plots/lock_tt.png from the last make loop"
 	@echo "make model-plot   doc/plots/noise_tt.png from model/corner_tt.json"
+	@echo "make spur-grid    doc/spur_grid.csv and doc/plots/spur_grid.png, the model's worst spur over 127 words"
 	@echo "make layout-plot  doc/plots/layout_pfd_cp.png from the drawn cell"
 	@echo "make venv         the Python venv (.venv) alone, which every other target makes when needed"
 

@@ -17,15 +17,25 @@ module achillea_logic (
     output logic        cal,
     output logic [1:0]  sel,
     output logic [5:0]  trim,
-    output logic        lean
+    output logic        lean,
+    output logic        pd
 );
 
     // resets
     logic ref_rst_n;
+    logic core_rst_n;
     logic fdiv_rst_n;
+    logic power_down;
+    logic run_n;
+
+    // Power-down holds every block but the register block in reset. The fdiv
+    // domain's reset is asserted without a clock, because the divider stops
+    // with the oscillator, and is released two fdiv edges after it restarts.
+    assign run_n = rst_n && !power_down;
 
     reset_sync ref_reset (.clk(ref_in), .rst_n, .sync_rst_n(ref_rst_n));
-    reset_sync fdiv_reset (.clk(fdiv), .rst_n, .sync_rst_n(fdiv_rst_n));
+    reset_sync core_reset (.clk(ref_in), .rst_n(run_n), .sync_rst_n(core_rst_n));
+    reset_sync fdiv_reset (.clk(fdiv), .rst_n(run_n), .sync_rst_n(fdiv_rst_n));
 
     // fdiv domain
     logic [11:0] gray;
@@ -52,10 +62,10 @@ module achillea_logic (
     // 1.8 ns after the rising edge, so a ref clock tree about 1 ns late would
     // catch it moving at the rising edge.
     sync_bits #(.WIDTH(12), .FALLING(1'b1)) gray_crossing (
-        .clk(ref_in), .rst_n(ref_rst_n), .d(gray), .q(gray_sync)
+        .clk(ref_in), .rst_n(core_rst_n), .d(gray), .q(gray_sync)
     );
-    sync_bits #(.WIDTH(1)) lost_crossing (.clk(ref_in), .rst_n(ref_rst_n), .d(ref_lost), .q(lost_sync));
-    sync_bits #(.WIDTH(1)) cmp_crossing (.clk(ref_in), .rst_n(ref_rst_n), .d(cmp), .q(duty_high));
+    sync_bits #(.WIDTH(1)) lost_crossing (.clk(ref_in), .rst_n(core_rst_n), .d(ref_lost), .q(lost_sync));
+    sync_bits #(.WIDTH(1)) cmp_crossing (.clk(ref_in), .rst_n(core_rst_n), .d(cmp), .q(duty_high));
 
     // ref toggle for the watchdog, lost handshake and the lead flop's output
     logic [1:0] ref_phase;
@@ -65,8 +75,8 @@ module achillea_logic (
     // toggled every cycle is sampled at about its own rate, and while the
     // loop slips the modulator moves the divider edge back and forth across
     // the reference edge, which hides a toggle at each crossing.
-    always_ff @(posedge ref_in or negedge ref_rst_n)
-        if (!ref_rst_n) begin
+    always_ff @(posedge ref_in or negedge core_rst_n)
+        if (!core_rst_n) begin
             ref_phase <= '0;
             lost_ack <= 1'b0;
             lead_q <= 1'b0;
@@ -105,6 +115,7 @@ module achillea_logic (
         .override_band,
         .pump_allowed,
         .bleed_allowed,
+        .power_down,
         .restart(write_restart)
     );
 
@@ -118,7 +129,7 @@ module achillea_logic (
 
     fdiv_meter meter (
         .ref_clk(ref_in),
-        .rst_n(ref_rst_n),
+        .rst_n(core_rst_n),
         .gray(gray_sync),
         .restart(meter_restart),
         .long_window,
@@ -128,7 +139,7 @@ module achillea_logic (
 
     lock_detect lock_detector (
         .ref_clk(ref_in),
-        .rst_n(ref_rst_n),
+        .rst_n(core_rst_n),
         .enable(loop_on),
         .lead(lead_q),
         .window_done(meter_done),
@@ -146,7 +157,7 @@ module achillea_logic (
 
     sequencer control (
         .ref_clk(ref_in),
-        .rst_n(ref_rst_n),
+        .rst_n(core_rst_n),
         .restart(write_restart || lost_sync),
         .word({integer_part, fraction}),
         .override_on,
@@ -174,7 +185,7 @@ module achillea_logic (
 
     trim_counter trimmer (
         .ref_clk(ref_in),
-        .rst_n(ref_rst_n),
+        .rst_n(core_rst_n),
         .run(lock_decided),
         .duty_high,
         .lean,
@@ -212,6 +223,7 @@ module achillea_logic (
     assign pump_en = loop_on && pump_allowed && !ref_lost;
     assign bleed_en = loop_on && bleed_allowed && !ref_lost;
     assign lock = locked && !ref_lost;
+    assign pd = power_down;
 
     assign status = {1'b0, trim_saturated, restarts, band, state_code, trim_done, lock_decided, cal_fail, lock};
 

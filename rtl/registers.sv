@@ -14,6 +14,7 @@ module registers (
     output logic [3:0]  override_band,
     output logic        pump_allowed,
     output logic        bleed_allowed,
+    output logic        power_down,
     output logic        restart
 );
 
@@ -34,6 +35,7 @@ module registers (
             override_band <= 4'd8;
             pump_allowed <= 1'b1;
             bleed_allowed <= 1'b1;
+            power_down <= 1'b0;
             restart <= 1'b0;
         end else begin
             restart <= reg_we && (reg_addr == ADDR_INTEGER || reg_addr == ADDR_FRACTION
@@ -43,7 +45,7 @@ module registers (
                     ADDR_INTEGER: integer_part <= reg_wdata[4:0];
                     ADDR_FRACTION: fraction <= reg_wdata[14:0];
                     ADDR_BAND: {override_on, override_band} <= reg_wdata[4:0];
-                    ADDR_CONTROL: {bleed_allowed, pump_allowed} <= reg_wdata[1:0];
+                    ADDR_CONTROL: {power_down, bleed_allowed, pump_allowed} <= reg_wdata[2:0];
                     default: ;
                 endcase
         end
@@ -53,7 +55,7 @@ module registers (
             ADDR_INTEGER: reg_rdata = {11'd0, integer_part};
             ADDR_FRACTION: reg_rdata = {1'b0, fraction};
             ADDR_BAND: reg_rdata = {11'd0, override_on, override_band};
-            ADDR_CONTROL: reg_rdata = {14'd0, bleed_allowed, pump_allowed};
+            ADDR_CONTROL: reg_rdata = {13'd0, power_down, bleed_allowed, pump_allowed};
             ADDR_STATUS: reg_rdata = status;
             ADDR_TRIM: reg_rdata = {10'd0, trim};
             ADDR_COUNT: reg_rdata = {4'd0, last_count};

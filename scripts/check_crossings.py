@@ -122,8 +122,39 @@ def natural(text):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", text)]
 
 
+# A reset from another domain may enter only through a reset synchroniser: a
+# chain of at least two plain flip-flops of one domain on the same reset net,
+# the first loading a constant and each next one the Q of the one before, every
+# Q but the last driving only the next stage. Returns the chain's flops in
+# order, or a reason.
+def reset_chain(netlist, cell):
+    domain = netlist.flops[cell][0]
+    reset_bit = netlist.cells[cell]["connections"].get("R", [None])[0]
+    stages = [other for other, (other_domain, _) in netlist.flops.items()
+              if other_domain == domain and netlist.cells[other]["connections"].get("R", [None])[0] == reset_bit]
+    for stage in stages:
+        cell_type = netlist.cells[stage]["type"]
+        if not cell_type.startswith("$_DFF_") or len(cell_type) != len("$_DFF_PN0_"):
+            return None, f"{netlist.flop_name(stage)} is a {cell_type}, not a plain flip-flop with a reset"
+    first = [stage for stage in stages if not isinstance(netlist.cells[stage]["connections"]["D"][0], int)]
+    if len(first) != 1:
+        return None, f"{len(first)} flip-flops on its reset load a constant, not one"
+    chain = first
+    while len(chain) < len(stages):
+        q_bit = netlist.cells[chain[-1]]["connections"]["Q"][0]
+        loads = netlist.loads.get(q_bit, [])
+        following = [load for load, pin in loads if load in stages and pin == "D"]
+        if len(loads) != 1 or len(following) != 1 or q_bit in netlist.output_bits:
+            return None, f"{netlist.flop_name(chain[-1])} does not drive the next stage alone"
+        chain.append(following[0])
+    if len(chain) < 2:
+        return None, "the synchroniser has one stage"
+    return chain, None
+
+
 def check(netlist):
     crossings = []
+    reset_crossings = []
     violations = []
     for cell, (domain, edge) in sorted(netlist.flops.items(), key=lambda item: natural(netlist.flop_name(item[0]))):
         cell_type = netlist.cells[cell]["type"]
@@ -133,8 +164,15 @@ def check(netlist):
 
         for pin in sorted(async_pins & connections.keys()):
             foreign = {source for source in netlist.sources(connections[pin][0]) if source != domain}
-            if foreign:
-                violations.append(f"{name}: asynchronous pin {pin} is fed from {', '.join(sorted(foreign))}")
+            if not foreign:
+                continue
+            origin = ", ".join(sorted(foreign))
+            chain, reason = reset_chain(netlist, cell) if pin == "R" else (None, f"pin {pin} is not a reset")
+            if chain is None:
+                violations.append(f"{name}: asynchronous pin {pin} is fed from {origin}, and {reason}")
+            elif cell == chain[0]:
+                stages = ", then ".join(netlist.flop_name(stage) for stage in chain)
+                reset_crossings.append(f"{origin} -> {domain}: reset through {stages}")
 
         foreign = set()
         for pin in data_pins & connections.keys():
@@ -171,7 +209,7 @@ def check(netlist):
             violations.append(f"{name} ({domain} {edge}, from {origin}): " + "; ".join(problems))
         else:
             crossings.append(f"{origin} -> {domain}: {name} ({edge} edge), then {second}")
-    return crossings, violations
+    return crossings, reset_crossings, violations
 
 
 def main():
@@ -189,14 +227,15 @@ def main():
     module = modules[arguments.top] if arguments.top else next(iter(modules.values()))
 
     netlist = Netlist(module, arguments.async_inputs)
-    crossings, violations = check(netlist)
+    crossings, reset_crossings, violations = check(netlist)
     print(f"crossing check: {len(netlist.flops)} flip-flops, clocks {' '.join(netlist.clocks)}, "
           f"asynchronous inputs {' '.join(sorted(netlist.async_inputs)) or 'none'}")
-    for line in crossings:
+    for line in crossings + reset_crossings:
         print(f"  {line}")
     for line in violations:
         print(f"VIOLATION {line}")
     print(f"crossings = {len(crossings)}")
+    print(f"reset_crossings = {len(reset_crossings)}")
     print(f"violations = {len(violations)}")
     return 1 if violations else 0
 

@@ -143,13 +143,14 @@ def synthesis_copy(folder, patch=None):
 
 
 def crossing_figures(text):
-    return {name: int(value) for name, value in re.findall(r"^(crossings|violations) = (\d+)$", text, re.M)}
+    return {name: int(value) for name, value in re.findall(r"^(crossings|reset_crossings|violations) = (\d+)$", text, re.M)}
 
 
 def test_crossing_check_passes_on_the_logic(tmp_path):
     result = synthesis_copy(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert crossing_figures(result.stdout) == {"crossings": 16, "violations": 0}
+    assert crossing_figures(result.stdout) == {"crossings": 16, "reset_crossings": 1, "violations": 0}
+    assert "ref_in -> fdiv: reset through fdiv_reset.stages[0], then counter.rst_n" in result.stdout
 
 
 def test_crossing_check_fails_on_a_one_flop_synchroniser(tmp_path):
@@ -159,4 +160,13 @@ def test_crossing_check_fails_on_a_one_flop_synchroniser(tmp_path):
     assert figures["violations"] == 12, result.stdout
     for bit in range(12):
         assert f"VIOLATION gray_crossing.q[{bit}] " in result.stdout
+    assert not (tmp_path / "build/rtl/logic_synth.log").exists()
+
+
+def test_crossing_check_fails_on_a_one_flop_reset_synchroniser(tmp_path):
+    result = synthesis_copy(tmp_path, "logic_reset_sync_one_flop.patch")
+    assert result.returncode != 0
+    figures = crossing_figures(result.stdout)
+    assert figures["violations"] == 1 and figures["reset_crossings"] == 0, result.stdout
+    assert "asynchronous pin R is fed from ref_in, and the synchroniser has one stage" in result.stdout
     assert not (tmp_path / "build/rtl/logic_synth.log").exists()

@@ -40,9 +40,20 @@ LOGIC_CASES := cold_slow_low cold_slow_high cold_fast_low cold_fast_high word_ch
 	trim_constant trim_recover registers lock_count word_writes acquire_drift acquire_fail restart_count \
 	watchdog_railed range_slow_low range_slow_high range_fast_low range_fast_high
 
-.PHONY: logic-synth logic-bench
+TOP_SOURCES := $(LOGIC_SOURCES) rtl/achillea_analog.sv rtl/achillea.sv
 
-all: logic-synth
+.PHONY: logic-synth logic-bench top-check
+
+all: logic-synth top-check
+
+# The IP's top elaborates in Icarus and in Yosys, with the analog top as a
+# black box.
+top-check: $(TOP_SOURCES)
+	@mkdir -p build/rtl
+	@$(IVERILOG) $(IVERILOG_FLAGS) -s achillea -o build/rtl/achillea.vvp $(TOP_SOURCES)
+	@$(YOSYS) -q -l build/rtl/top_check.log -p "read_slang $(TOP_SOURCES); hierarchy -check -top achillea; \
+	  select -assert-mod-count 1 =A:blackbox; select -assert-count 1 achillea/t:achillea_analog; proc; check -assert"
+	@echo "top-check: achillea elaborates in Icarus and Yosys, achillea_analog a black box"
 
 logic-synth: build/rtl/logic_synth.log
 

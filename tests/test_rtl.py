@@ -170,3 +170,9 @@ def test_crossing_check_fails_on_a_one_flop_reset_synchroniser(tmp_path):
     assert figures["violations"] == 1 and figures["reset_crossings"] == 0, result.stdout
     assert "asynchronous pin R is fed from ref_in, and the synchroniser has one stage" in result.stdout
     assert not (tmp_path / "build/rtl/logic_synth.log").exists()
+
+
+def test_top_elaborates_with_the_analog_black_box():
+    result = make("top-check")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "achillea_analog a black box" in result.stdout

@@ -20,7 +20,7 @@ set register_timing [at_mean_arrival ref]
 
 # register port and status outputs
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
-set control_outputs [get_ports {reg_rdata[*] lock cal_fail band[*] pump_en bleed_en cal sel[*] trim[*] lean}]
+set control_outputs [get_ports {reg_rdata[*] lock cal_fail band[*] pump_en bleed_en cal sel[*] trim[*] lean pd}]
 set_input_delay {*}$register_timing -max 2.0 $register_inputs
 set_input_delay {*}$register_timing -min 0.1 $register_inputs
 set_output_delay {*}$register_timing -max 2.0 $control_outputs

@@ -38,7 +38,14 @@ LOGIC_BENCH := tests/rtl/loop_model.sv tests/rtl/duty_model.sv tests/rtl/logic_t
 LOGIC_CASES := cold_slow_low cold_slow_high cold_fast_low cold_fast_high word_change relock \
 	missing_ref cal_fail_high cal_fail_low railed override trim_low_end trim_high_end trim_drift \
 	trim_constant trim_recover registers lock_count word_writes acquire_drift acquire_fail restart_count \
-	watchdog_railed range_slow_low range_slow_high range_fast_low range_fast_high
+	watchdog_railed range_slow_low range_slow_high range_fast_low range_fast_high power_down reset_pulse
+
+# The same bench around the analog top's behavioural view. The other cases
+# need a knob of the loop or duty model (logic notes).
+VIEW_BENCH := tests/rtl/ref_source.sv views/achillea_analog.sv tests/rtl/logic_tb.sv
+VIEW_CASES := cold_tt cold_slow_low cold_slow_high cold_fast_low cold_fast_high word_change missing_ref \
+	cal_fail_high cal_fail_low override registers word_writes range_slow_low range_slow_high range_fast_low \
+	range_fast_high power_down reset_pulse
 
 TOP_SOURCES := $(LOGIC_SOURCES) rtl/achillea_analog.sv rtl/achillea.sv
 
@@ -70,30 +77,53 @@ build/rtl/logic_synth.log: $(LOGIC_SOURCES) scripts/check_crossings.py | $(VENV_
 # The benches are compiled on every run, so a patched copy is never judged on
 # an old build. The bench files come first, so the logic takes their
 # timescale.
-logic-bench: $(LOGIC_BENCH) tests/rtl/logic_reset_tb.sv tests/rtl/vco_curves.svh $(LOGIC_SOURCES)
+logic-bench: $(LOGIC_BENCH) $(VIEW_BENCH) tests/rtl/view_curves_tb.sv tests/rtl/logic_reset_tb.sv \
+		tests/rtl/vco_curves.svh views/achillea_analog_curves.svh tests/cases/vco_bands.txt $(LOGIC_SOURCES)
 	@mkdir -p build/rtl
 	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -s logic_tb -o build/rtl/logic_tb.vvp $(LOGIC_BENCH) $(LOGIC_SOURCES)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -DANALOG_VIEW -I views -s logic_tb -o build/rtl/logic_view_tb.vvp $(VIEW_BENCH) \
+	  $(LOGIC_SOURCES)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -I views -s view_curves_tb -o build/rtl/view_curves_tb.vvp \
+	  views/achillea_analog.sv tests/rtl/view_curves_tb.sv
 	@$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o build/rtl/logic_reset_tb.vvp tests/rtl/logic_reset_tb.sv $(LOGIC_SOURCES)
 	@$(PYTHON) scripts/vco_curves.py --check
-	@$(call run_logic_cases,build/rtl)
+	@$(call run_logic_cases,build/rtl,$(VIEW_CASES))
 
-# Runs every case of $(1)/logic_tb.vvp and the reset test of
+# Runs every case of $(1)/logic_tb.vvp, the cases $(2) of
+# $(1)/logic_view_tb.vvp with the view's curve test, and the reset test of
 # $(1)/logic_reset_tb.vvp, with their logs in $(1). Every case must end with
 # its closing line, so a run that stops, or a missing tool, fails here and
 # never prints a figure.
-define run_logic_cases
-failures=0; \
-for name in $(LOGIC_CASES); do \
-  log=$(1)/logic_$$name.log; \
-  $(VVP) -n $(1)/logic_tb.vvp +case=$$name > $$log 2>&1; status=$$?; \
+define run_case_list
+for name in $(3); do \
+  log=$(1)/$(2)_$$name.log; \
+  $(VVP) -n $(1)/$(2)_tb.vvp +case=$$name > $$log 2>&1; status=$$?; \
   closing=$$(grep -E '^logic: [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
   if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
-    echo "case $$name did not finish (exit $$status), see $$log"; exit 1; \
+    echo "case $(2) $$name did not finish (exit $$status), see $$log"; exit 1; \
   fi; \
-  grep '^FAIL' $$log | sed "s/^/$$name: /"; \
-  echo "case $$name: $${closing#logic: }"; \
+  grep '^FAIL' $$log | sed "s/^/$(2) $$name: /"; \
+  echo "case $(2) $$name: $${closing#logic: }"; \
   failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/'))); \
-done; \
+done;
+endef
+
+define run_view_curves
+log=$(1)/view_curves.log; \
+$(VVP) -n $(1)/view_curves_tb.vvp > $$log 2>&1; status=$$?; \
+closing=$$(grep -E '^view_curves: [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
+if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
+  echo "view curve test did not finish (exit $$status), see $$log"; exit 1; \
+fi; \
+grep '^FAIL' $$log | sed "s/^/view curves: /"; \
+echo "view curves: $${closing#view_curves: }"; \
+failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/')));
+endef
+
+define run_logic_cases
+failures=0; \
+$(call run_case_list,$(1),logic,$(LOGIC_CASES)) \
+$(if $(2),$(call run_case_list,$(1),logic_view,$(2)) $(call run_view_curves,$(1))) \
 log=$(1)/logic_reset.log; \
 $(VVP) -n $(1)/logic_reset_tb.vvp > $$log 2>&1; status=$$?; \
 closing=$$(grep -E '^reset: [0-9]+ unknown outputs, [0-9]+ reset value errors$$' $$log | tail -n 1); \

@@ -38,16 +38,44 @@ module logic_tb;
     logic [3:0]  band, p;
     logic [1:0]  sel;
     logic [5:0]  trim;
-    logic        ref_clk, fdiv, lead, cmp, lean;
+    logic        ref_clk, fdiv, lead, cmp, lean, pd;
 
-    loop_model loop (.band, .p, .pump_en, .bleed_en, .cal, .sel, .ref_clk, .fdiv, .lead);
+    // With ANALOG_VIEW the bench runs around the analog top's behavioural
+    // view, with its own reference. Otherwise the loop and duty models close
+    // the loops and make the reference.
+`ifdef ANALOG_VIEW
+    logic   clk_out, clk_outb;
+    supply1 vdd;
+    supply0 vss;
+
+    ref_source source (.ref_clk);
+
+    achillea_analog analog (
+        .vdd, .vss, .ref_in(ref_clk), .clk_out, .clk_outb, .pd, .fdiv, .lead, .cmp,
+        .band0(band[0]), .band1(band[1]), .band2(band[2]), .band3(band[3]),
+        .p0(p[0]), .p1(p[1]), .p2(p[2]), .p3(p[3]),
+        .pump_en, .bleed_en, .cal, .sel0(sel[0]), .sel1(sel[1]),
+        .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]), .trim5(trim[5]),
+        .lean
+    );
+
+`define LOOP analog
+`define DUTY analog
+`define REF source
+`else
+    loop_model loop (.band, .p, .pump_en, .bleed_en, .cal, .sel, .pd, .ref_clk, .fdiv, .lead);
 
     duty_model duty (.ref_clk, .trim, .lean, .cmp);
+
+`define LOOP loop
+`define DUTY duty
+`define REF loop
+`endif
 
     achillea_logic dut (
         .ref_in(ref_clk), .rst_n, .fdiv, .lead, .cmp,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .lock, .cal_fail, .band, .p, .pump_en, .bleed_en, .cal, .sel, .trim, .lean
+        .lock, .cal_fail, .band, .p, .pump_en, .bleed_en, .cal, .sel, .trim, .lean, .pd
     );
 
     int passed = 0;
@@ -113,12 +141,12 @@ module logic_tb;
                 real old_pct;
                 bit  up;
                 track_steps++;
-                old_pct = duty.duty_at(trim_last);
+                old_pct = `DUTY.duty_at(trim_last);
                 up = int'(trim) > trim_last;
                 if ((up ? int'(trim) - trim_last : trim_last - int'(trim)) != 1
                     || trim_age + 1 < TRACK_VOTES * DECISION_CYCLES
-                    || (up ? old_pct > 50.0 - duty.DEADBAND_PCT + STEP_TOLERANCE_PCT
-                           : old_pct < 50.0 + duty.DEADBAND_PCT - STEP_TOLERANCE_PCT)) begin
+                    || (up ? old_pct > band_low_pct() + STEP_TOLERANCE_PCT
+                           : old_pct < band_high_pct() - STEP_TOLERANCE_PCT)) begin
                     if (!trim_step_bad)
                         $display("      trim step %0d to %0d in lock at %.2f us, %0d cycles after the last, duty %.3f%% before",
                                  trim_last, trim, $realtime / 1e3, trim_age + 1, old_pct);
@@ -129,9 +157,9 @@ module logic_tb;
             trim_age = 0;
         end else
             trim_age++;
-        if (lock && (duty.duty_pct() > 50.0 + LOCK_DUTY_PCT || duty.duty_pct() < 50.0 - LOCK_DUTY_PCT)) begin
+        if (lock && (`DUTY.duty_pct() > 50.0 + LOCK_DUTY_PCT || `DUTY.duty_pct() < 50.0 - LOCK_DUTY_PCT)) begin
             if (!duty_off_in_lock)
-                $display("      duty %.3f%% with lock high at %.2f us", duty.duty_pct(), $realtime / 1e3);
+                $display("      duty %.3f%% with lock high at %.2f us", `DUTY.duty_pct(), $realtime / 1e3);
             duty_off_in_lock = 1'b1;
         end
     end
@@ -162,10 +190,10 @@ module logic_tb;
             timeout_windows.push_back(($realtime - closing_ns) / (WINDOW_CYCLES * REF_PERIOD_NS));
 
     always @(posedge dut.ref_lost)
-        if (loop.stop_from_ns < 0.0 || $realtime < loop.stop_from_ns) begin
+        if (`REF.stop_from_ns < 0.0 || $realtime < `REF.stop_from_ns) begin
             if (false_ref_lost == 0)
                 $display("      watchdog flags a running reference at %.2f us, lag %.2f ns", $realtime / 1e3,
-                         loop.lag_ns);
+                         `LOOP.lag_ns);
             false_ref_lost++;
         end
 
@@ -214,8 +242,14 @@ module logic_tb;
             unknown_output = 1'b1;
         end
 
+    // the view's own corner, tt, which the loop model does not hold
+    bit view_tt = 1'b0;
+
     // corner of the oscillator curves and the bias levels (bias bench, schematic)
     task automatic set_corner(input bit fast);
+`ifdef ANALOG_VIEW
+        analog.set_corner(view_tt ? analog.TT : fast ? analog.FAST : analog.SLOW);
+`else
         loop.fast = fast;
         if (fast) begin
             loop.vlo = 0.317;
@@ -228,7 +262,35 @@ module logic_tb;
             loop.vhi = 0.856;
             loop.preset_tau = 0.66e-6;
         end
+`endif
     endtask
+
+    // the detector's deadband around 50%, and the oscillator's cycles so far
+`ifdef ANALOG_VIEW
+    function automatic real band_low_pct();
+        return 50.0 - analog.deadband_below_pct;
+    endfunction
+
+    function automatic real band_high_pct();
+        return 50.0 + analog.deadband_above_pct;
+    endfunction
+
+    function automatic real oscillator_cycles();
+        return analog.cycles_now();
+    endfunction
+`else
+    function automatic real band_low_pct();
+        return 50.0 - duty.DEADBAND_PCT;
+    endfunction
+
+    function automatic real band_high_pct();
+        return 50.0 + duty.DEADBAND_PCT;
+    endfunction
+
+    function automatic real oscillator_cycles();
+        return loop.vco_cycles;
+    endfunction
+`endif
 
     task automatic write_register(input logic [3:0] address, input logic [15:0] data);
         @(negedge ref_clk);
@@ -256,11 +318,15 @@ module logic_tb;
         return real'(dut.integer_part) + real'(dut.fraction) / 32768.0;
     endfunction
 
+    // The view keeps its own duty at the corner, so the offset applies to the
+    // duty model alone.
     task automatic power_up(input bit fast, input real duty_offset);
         set_corner(fast);
+`ifndef ANALOG_VIEW
         duty.offset_pct = duty_offset;
         duty.target_pct = duty_offset;
         duty.slew_pct_per_us = 0.0;
+`endif
         rst_n = 1'b0;
         #50;
         @(negedge ref_clk);
@@ -302,7 +368,7 @@ module logic_tb;
         best = 0;
         best_distance = 1e30;
         for (int code = 0; code < 16; code++) begin
-            distance = loop.curve_hz(4'(code), loop.vmid) - target_hz;
+            distance = `LOOP.curve_hz(4'(code), `LOOP.vmid) - target_hz;
             if (distance < 0.0)
                 distance = -distance;
             if (distance < best_distance) begin
@@ -315,7 +381,7 @@ module logic_tb;
 
     function automatic real distance_hz(input int code, input real target_hz);
         real distance;
-        distance = loop.curve_hz(4'(code), loop.vmid) - target_hz;
+        distance = `LOOP.curve_hz(4'(code), `LOOP.vmid) - target_hz;
         return distance < 0.0 ? -distance : distance;
     endfunction
 
@@ -337,14 +403,14 @@ module logic_tb;
         target_hz = word_ratio() * REF_HZ;
         falls_before = lock_falls;
         $display("      %s: decision at %.2f us, lock at %.2f us, control %.3f V, band %0d, trim %0d, duty %.2f%%",
-                 label, decision_ns / 1e3, lock_rise_ns / 1e3, loop.vc1, band, trim, duty.duty_pct());
-        check(loop.vc1 >= 0.3 && loop.vc1 <= 0.9, {label, ": control voltage at lock within 0.3 to 0.9 V"});
-        check(duty.duty_pct() >= 49.0 && duty.duty_pct() <= 51.0, {label, ": duty after trim within 50 +- 1%"});
+                 label, decision_ns / 1e3, lock_rise_ns / 1e3, `LOOP.vc1, band, trim, `DUTY.duty_pct());
+        check(`LOOP.vc1 >= 0.3 && `LOOP.vc1 <= 0.9, {label, ": control voltage at lock within 0.3 to 0.9 V"});
+        check(`DUTY.duty_pct() >= 49.0 && `DUTY.duty_pct() <= 51.0, {label, ": duty after trim within 50 +- 1%"});
         @(posedge ref_clk);
-        cycles_start = loop.vco_cycles;
+        cycles_start = oscillator_cycles();
         start_ns = $realtime;
         repeat (4096) @(posedge ref_clk);
-        mean_hz = (loop.vco_cycles - cycles_start) / (($realtime - start_ns) * 1e-9);
+        mean_hz = (oscillator_cycles() - cycles_start) / (($realtime - start_ns) * 1e-9);
         $display("      %s: mean VCO %.4f GHz, %.1f kHz from N f_ref", label, mean_hz / 1e9, (mean_hz - target_hz) / 1e3);
         check(mean_hz > target_hz - 0.5e6 && mean_hz < target_hz + 0.5e6,
               {label, ": VCO mean over 4096 cycles within 0.5 MHz of N f_ref"});
@@ -361,7 +427,7 @@ module logic_tb;
         check(!cal_fail, {label, ": cal_fail stays low"});
         if (locked) begin
             check_band(ratio * REF_HZ, label);
-            check(loop.vc1 >= 0.45 && loop.vc1 <= 0.75, {label, ": control voltage at lock within 0.6 +- 0.15 V"});
+            check(`LOOP.vc1 >= 0.45 && `LOOP.vc1 <= 0.75, {label, ": control voltage at lock within 0.6 +- 0.15 V"});
             check_locked_run(label);
         end
     endtask
@@ -396,12 +462,13 @@ module logic_tb;
         end
     endtask
 
+`ifndef ANALOG_VIEW
     task automatic case_relock();
         bit locked;
         cold_start(1'b0, 27.0 + 700.0 / 32768.0, -3.3, "relock, first lock");
 
         // divider edge moved 2.5 ns early: a lead event
-        loop.jump_ns = 2.5;
+        `LOOP.jump_ns = 2.5;
         repeat (6) @(posedge ref_clk);
         check(!lock, "relock: a lead event clears lock within 6 cycles");
         wait_lock(LOCK_TIMEOUT_NS, locked);
@@ -410,7 +477,7 @@ module logic_tb;
             check_locked_run("relock after lead");
 
         // one divider edge swallowed: a window of 63
-        loop.swallow = 1'b1;
+        `LOOP.swallow = 1'b1;
         repeat (140) @(posedge ref_clk);
         check(!lock, "relock: a swallowed edge clears lock within two windows");
         wait_lock(LOCK_TIMEOUT_NS, locked);
@@ -418,16 +485,17 @@ module logic_tb;
         if (locked)
             check_locked_run("relock after swallow");
     endtask
+`endif
 
     task automatic case_missing_ref();
         bit locked, cal_seen;
         real stop_ns;
         cold_start(1'b1, 27.0 + 700.0 / 32768.0, 6.0, "missing reference, first lock");
         stop_ns = $realtime + 1.0;
-        loop.stop_from_ns = stop_ns;
-        loop.stop_to_ns = stop_ns + 500.0;
+        `REF.stop_from_ns = stop_ns;
+        `REF.stop_to_ns = stop_ns + 500.0;
         #101;
-        $display("      missing reference: lock fell %.1f ns after the last edge", lock_fall_ns - loop.last_ref_rise);
+        $display("      missing reference: lock fell %.1f ns after the last edge", lock_fall_ns - `REF.last_ref_rise);
         check(!lock, "missing reference: lock low within 100 ns");
         check(!pump_en && !bleed_en, "missing reference: pump and bleed off within 100 ns");
         #390;
@@ -474,6 +542,7 @@ module logic_tb;
         check(locked, {label, ": lock rises at a reachable word"});
     endtask
 
+`ifndef ANALOG_VIEW
     // The oscillator drifts down over 20 us, as with temperature, until its
     // band at the pump's rail falls 20 MHz short of the target. The drift is
     // slow enough for the loop to track it until the rail.
@@ -484,14 +553,14 @@ module logic_tb;
         cold_start(1'b0, 26.33, 1.5, "railed loop, first lock");
         old_band = band;
         target_hz = word_ratio() * REF_HZ;
-        final_shift = target_hz - 20e6 - loop.curve_hz(band, loop.RAIL_HIGH);
+        final_shift = target_hz - 20e6 - `LOOP.curve_hz(band, `LOOP.RAIL_HIGH);
         $display("      railed loop: oscillator drifts by %.1f MHz", final_shift / 1e6);
         for (int step = 1; step <= 200; step++) begin
-            loop.shift_hz = final_shift * step / 200.0;
+            `LOOP.shift_hz = final_shift * step / 200.0;
             #100;
         end
         wait_ns(10e3);
-        $display("      railed loop: lock fell at %.2f us, control %.3f V", lock_fall_ns / 1e3, loop.vc1);
+        $display("      railed loop: lock fell at %.2f us, control %.3f V", lock_fall_ns / 1e3, `LOOP.vc1);
         check(!lock && lock_falls > 0 && lock_rises == 1,
               "railed loop: lock falls once the band is railed short of the target");
         wait_lock(LOCK_TIMEOUT_NS, locked);
@@ -499,6 +568,7 @@ module logic_tb;
         if (locked)
             check_locked_run("railed loop, relock");
     endtask
+`endif
 
     // band from the register, as in bring-up and the transistor loop bench
     task automatic case_override();
@@ -521,13 +591,14 @@ module logic_tb;
         repeat (3) @(posedge ref_clk);
         wait_lock(60e3, locked);
         check(!locked && pump_en, "band override: a band that cannot reach leaves the loop running and lock low");
-        check(loop.vc1 >= loop.RAIL_HIGH - 0.01, "band override: the control voltage is at the rail");
+        check(`LOOP.vc1 >= `LOOP.RAIL_HIGH - 0.01, "band override: the control voltage is at the rail");
 
         write_register(4'h2, 16'h0);
         wait_lock(LOCK_TIMEOUT_NS, locked);
         check(locked, "band override: lock rises after the override is cleared");
     endtask
 
+`ifndef ANALOG_VIEW
     // lock with the band from the register, which saves the search
     task automatic override_lock(input bit fast, input real duty_offset, output bit locked);
         int best;
@@ -538,9 +609,9 @@ module logic_tb;
     endtask
 
     task automatic slew_duty(input real target_pct, input real pct_per_us);
-        duty.target_pct = target_pct;
-        duty.slew_pct_per_us = pct_per_us;
-        while (duty.offset_pct != target_pct)
+        `DUTY.target_pct = target_pct;
+        `DUTY.slew_pct_per_us = pct_per_us;
+        while (`DUTY.offset_pct != target_pct)
             @(posedge ref_clk);
     endtask
 
@@ -557,7 +628,7 @@ module logic_tb;
         check(decided, {label, ": lock is decided"});
         wait_ns(50 * DECISION_CYCLES * REF_PERIOD_NS);
         read_register(4'h4, data);
-        $display("      %s: trim %0d, duty %.2f%%, status %h", label, trim, duty.duty_pct(), data);
+        $display("      %s: trim %0d, duty %.2f%%, status %h", label, trim, `DUTY.duty_pct(), data);
         check(trim == end_code, {label, ": trim saturates at its end code"});
         check(data[14] && !data[3], {label, ": status shows a saturated trim and no trim done"});
         pump_off_seen = 1'b0;
@@ -583,23 +654,23 @@ module logic_tb;
         wait_ns(10e3);
         falls_before = lock_falls;
         code_before = trim;
-        $display("      trim drift: locked at code %0d, duty %.2f%%", trim, duty.duty_pct());
+        $display("      trim drift: locked at code %0d, duty %.2f%%", trim, `DUTY.duty_pct());
 
-        slew_duty(2.0 + 6 * duty.STEP_PCT, 0.05);
+        slew_duty(2.0 + 6 * `DUTY.STEP_PCT, 0.05);
         wait_ns(10e3);
         $display("      trim drift: duty up by six codes, code %0d, duty %.2f%%, %0d steps in lock", trim,
-                 duty.duty_pct(), track_steps);
+                 `DUTY.duty_pct(), track_steps);
         check(code_before - trim >= 5 && code_before - trim <= 7, "trim drift: the code follows six codes down");
-        check(duty.duty_pct() > 50.0 - duty.DEADBAND_PCT && duty.duty_pct() <= 50.0 + duty.DEADBAND_PCT,
+        check(`DUTY.duty_pct() > 50.0 - `DUTY.DEADBAND_PCT && `DUTY.duty_pct() <= 50.0 + `DUTY.DEADBAND_PCT,
               "trim drift: the duty is back inside the band");
         code_before = trim;
 
-        slew_duty(2.0 - 6 * duty.STEP_PCT, 0.05);
+        slew_duty(2.0 - 6 * `DUTY.STEP_PCT, 0.05);
         wait_ns(10e3);
         $display("      trim drift: duty down by twelve codes, code %0d, duty %.2f%%, %0d steps in lock", trim,
-                 duty.duty_pct(), track_steps);
+                 `DUTY.duty_pct(), track_steps);
         check(trim - code_before >= 11 && trim - code_before <= 13, "trim drift: the code follows twelve codes up");
-        check(duty.duty_pct() > 50.0 - duty.DEADBAND_PCT && duty.duty_pct() <= 50.0 + duty.DEADBAND_PCT,
+        check(`DUTY.duty_pct() > 50.0 - `DUTY.DEADBAND_PCT && `DUTY.duty_pct() <= 50.0 + `DUTY.DEADBAND_PCT,
               "trim drift: the duty is back inside the band");
         read_register(4'h4, data);
         check(lock && lock_falls == falls_before && !data[14], "trim drift: lock stays high and no saturation");
@@ -615,7 +686,7 @@ module logic_tb;
         check(locked, "constant duty: lock rises");
         if (!locked)
             return;
-        $display("      constant duty: locked at code %0d, duty %.3f%%", trim, duty.duty_pct());
+        $display("      constant duty: locked at code %0d, duty %.3f%%", trim, `DUTY.duty_pct());
         check(trim == 24 || trim == 25, "constant duty: the trim ends on one of the two balance codes");
         steps_before = track_steps;
         falls_before = lock_falls;
@@ -638,14 +709,14 @@ module logic_tb;
         check(locked, "trim recovery: lock rises");
         if (!locked)
             return;
-        $display("      trim recovery: locked at code %0d, duty %.2f%%", trim, duty.duty_pct());
+        $display("      trim recovery: locked at code %0d, duty %.2f%%", trim, `DUTY.duty_pct());
         falls_before = lock_falls;
 
         slew_duty(-14.5, 0.05);
         wait_ns(10e3);
         read_register(4'h4, data);
         $display("      trim recovery: beyond the reach, code %0d, duty %.2f%%, lock fell at %.2f us", trim,
-                 duty.duty_pct(), lock_fall_ns / 1e3);
+                 `DUTY.duty_pct(), lock_fall_ns / 1e3);
         check(trim == 63 && data[14] && !lock && lock_falls == falls_before + 1,
               "trim recovery: the code saturates at 63, the status bit rises and lock falls");
         check(closings == 1 && dut.lock_decided && pump_en,
@@ -655,9 +726,9 @@ module logic_tb;
         wait_ns(10e3);
         read_register(4'h4, data);
         $display("      trim recovery: back inside, code %0d, duty %.2f%%, lock rose at %.2f us", trim,
-                 duty.duty_pct(), lock_rise_ns / 1e3);
+                 `DUTY.duty_pct(), lock_rise_ns / 1e3);
         check(!data[14] && lock && lock_rises == 2, "trim recovery: the status bit clears and lock rises again");
-        check(trim < 63 && duty.duty_pct() > 50.0 - duty.DEADBAND_PCT && duty.duty_pct() <= 50.0 + duty.DEADBAND_PCT,
+        check(trim < 63 && `DUTY.duty_pct() > 50.0 - `DUTY.DEADBAND_PCT && `DUTY.duty_pct() <= 50.0 + `DUTY.DEADBAND_PCT,
               "trim recovery: the code follows the duty back inside the band");
         check(closings == 1, "trim recovery: no restart of the sequence");
     endtask
@@ -676,9 +747,9 @@ module logic_tb;
         bad_before = bad_windows;
         decisions_before = decisions;
         if (swallow)
-            loop.swallow = 1'b1;
+            `LOOP.swallow = 1'b1;
         else
-            loop.jump_ns = 2.5;
+            `LOOP.jump_ns = 2.5;
         fault_ns = $realtime;
         wait_decision(decisions_before, ACQUIRE_WINDOWS * WINDOW_CYCLES * REF_PERIOD_NS, decided);
         $display("      %s: fault after %0d exact windows, %0d bad windows, decision %.2f windows after the fault",
@@ -704,6 +775,7 @@ module logic_tb;
         if (locked)
             check_locked_run("lock count");
     endtask
+`endif
 
     // In lock, a write of the fraction alone and of the integer alone each
     // restart calibration, and writes elsewhere leave lock alone.
@@ -742,6 +814,7 @@ module logic_tb;
         check(data == 16'h3, "word writes: the control register reads back");
     endtask
 
+`ifndef ANALOG_VIEW
     // The oscillator drifts down in the first 2 us of the acquisition, until
     // its band at the pump's rail is 40 MHz short. The sequence must give up
     // after the window limit, search again and lock in a higher band.
@@ -758,10 +831,10 @@ module logic_tb;
         close_ns = $realtime;
         first_band = band;
         decisions_before = decisions;
-        final_shift = target_hz - 40e6 - loop.curve_hz(band, loop.RAIL_HIGH);
+        final_shift = target_hz - 40e6 - `LOOP.curve_hz(band, `LOOP.RAIL_HIGH);
         $display("      acquisition drift: band %0d, oscillator drifts by %.1f MHz", first_band, final_shift / 1e6);
         for (int step = 1; step <= 20; step++) begin
-            loop.shift_hz = final_shift * step / 20.0;
+            `LOOP.shift_hz = final_shift * step / 20.0;
             #100;
         end
         while (!cal && $realtime < close_ns + 2.0 * ACQUIRE_WINDOWS * WINDOW_CYCLES * REF_PERIOD_NS)
@@ -769,7 +842,7 @@ module logic_tb;
         restart_ns = $realtime;
         windows = (restart_ns - close_ns) / (WINDOW_CYCLES * REF_PERIOD_NS);
         $display("      acquisition drift: search restarted %.2f windows after the loop closed, control %.3f V",
-                 windows, loop.vc1);
+                 windows, `LOOP.vc1);
         check(decisions == decisions_before, "acquisition drift: no lock decision in the drifted band");
         check(cal && windows >= ACQUIRE_WINDOWS - 0.1 && windows <= ACQUIRE_WINDOWS + 0.5,
               "acquisition drift: the search restarts after 128 windows without a decision");
@@ -792,7 +865,7 @@ module logic_tb;
 
     always @(pump_en)
         if (pull_on)
-            loop.shift_hz = pump_en ? -120e6 : 0.0;
+            `LOOP.shift_hz = pump_en ? -120e6 : 0.0;
 
     // Every time-out must end its acquisition after exactly 128 windows, not
     // merely before a deadline.
@@ -842,7 +915,7 @@ module logic_tb;
         check(lock_rises == 0 && decisions == 0, "acquisition failure: lock never rises");
 
         pull_on = 1'b0;
-        loop.shift_hz = 0.0;
+        `LOOP.shift_hz = 0.0;
         write_register(4'h1, 16'd700);
         repeat (3) @(posedge ref_clk);
         check(!cal_fail, "acquisition failure: a word write clears cal_fail");
@@ -878,7 +951,7 @@ module logic_tb;
         power_up(1'b0, 0.0);
         write_word(ratio);
         best = nearest_band(ratio * REF_HZ);
-        loop.shift_hz = ratio * REF_HZ - 30e6 - loop.curve_hz(4'(best), loop.RAIL_HIGH);
+        `LOOP.shift_hz = ratio * REF_HZ - 30e6 - `LOOP.curve_hz(4'(best), `LOOP.RAIL_HIGH);
         write_register(4'h2, 16'h10 | 16'(best));
         wait_state(STATE_ACQUIRE, 20e3, locked);
         pump_off_seen = 1'b0;
@@ -888,14 +961,15 @@ module logic_tb;
             #10;
             pump_off_seen |= !pump_en;
         end
-        $display("      railed override: control %.3f V, %0d closings, watchdog flags %0d", loop.vc1, closings,
+        $display("      railed override: control %.3f V, %0d closings, watchdog flags %0d", `LOOP.vc1, closings,
                  false_ref_lost);
         check(!pump_off_seen && lock_rises == 0 && closings == 1,
               "railed override: the loop stays closed with lock low for 300 us");
-        loop.shift_hz = 0.0;
+        `LOOP.shift_hz = 0.0;
         wait_lock(LOCK_TIMEOUT_NS, locked);
         check(locked, "railed override: lock rises once the oscillator returns");
     endtask
+`endif
 
     // Targets two counts beyond and two counts inside one end of the reach:
     // band 0 at vlo or band 15 at vhi.
@@ -903,7 +977,7 @@ module logic_tb;
         bit locked, pump_seen;
         real reach_hz, beyond_hz, inside_hz, deadline;
         power_up(fast, 0.0);
-        reach_hz = high_end ? loop.curve_hz(4'd15, loop.vhi) : loop.curve_hz(4'd0, loop.vlo);
+        reach_hz = high_end ? `LOOP.curve_hz(4'd15, `LOOP.vhi) : `LOOP.curve_hz(4'd0, `LOOP.vlo);
         beyond_hz = reach_hz + (high_end ? 2.0 : -2.0) * COUNT_HZ;
         inside_hz = reach_hz - (high_end ? 2.0 : -2.0) * COUNT_HZ;
         $display("      %s: reach %.4f GHz, beyond %.4f, inside %.4f", label, reach_hz / 1e9, beyond_hz / 1e9,
@@ -925,7 +999,7 @@ module logic_tb;
         deadline = $realtime + LOCK_TIMEOUT_NS;
         while (!cal_fail && !lock && $realtime < deadline)
             #10;
-        $display("      %s: inside, band %0d, control %.3f V, cal_fail %b, lock %b", label, band, loop.vc1,
+        $display("      %s: inside, band %0d, control %.3f V, cal_fail %b, lock %b", label, band, `LOOP.vc1,
                  cal_fail, lock);
         check(!cal_fail && lock, {label, ": two counts inside the reach, lock with cal_fail low"});
     endtask
@@ -953,6 +1027,122 @@ module logic_tb;
         check(data == 16'h0, "registers: an unused address reads 0");
     endtask
 
+    // Power-down in lock for 100 us, longer than an acquisition's time-out,
+    // with a new word written while down. While down, lock, cal_fail, pump
+    // and bleed must be low, the other controls at their reset values, the
+    // divider stopped and the outputs low. Clearing the bit runs a new band
+    // search and locks at the new word, with no time-out or cal_fail counted.
+    int fdiv_edges = 0;
+    int clock_edges = 0;
+
+    always @(posedge fdiv)
+        fdiv_edges++;
+
+`ifdef ANALOG_VIEW
+    always @(clk_out or clk_outb)
+        clock_edges++;
+`endif
+
+    task automatic case_power_down();
+        bit locked, level_bad, clocks_low;
+        int closings_before, timeouts_before, decisions_before, fdiv_before, clocks_before;
+        real deadline;
+        logic [15:0] data;
+        cold_start(1'b0, 26.33, 1.0, "power-down, first lock");
+        closings_before = closings;
+        timeouts_before = timeout_windows.size();
+        write_register(4'h3, 16'h7);
+        repeat (3) @(posedge ref_clk);
+        check(pd && !lock && !cal_fail && !pump_en && !bleed_en,
+              "power-down: pd high, lock, cal_fail, pump and bleed low within 3 cycles of the write");
+
+        write_word(27.67);
+        repeat (10) @(posedge ref_clk);
+        fdiv_before = fdiv_edges;
+        clocks_before = clock_edges;
+        decisions_before = decisions;
+        level_bad = 1'b0;
+        clocks_low = 1'b1;
+        deadline = $realtime + 100e3;
+        while ($realtime < deadline) begin
+            #10;
+            level_bad |= !pd || lock || cal_fail || pump_en || bleed_en || !cal || sel != 2'b00 || band != 4'd8
+                         || p != 4'd11 || trim != 6'd32 || lean;
+`ifdef ANALOG_VIEW
+            clocks_low &= clk_out === 1'b0 && clk_outb === 1'b0;
+`endif
+        end
+        read_register(4'h4, data);
+        $display("      power-down: %0d divider edges and %0d output edges in 100 us, status %h", fdiv_edges - fdiv_before,
+                 clock_edges - clocks_before, data);
+        check(!level_bad, "power-down: lock, cal_fail, pump and bleed low and every control at its reset value while down");
+        check(fdiv_edges == fdiv_before, "power-down: the divider stays stopped");
+`ifdef ANALOG_VIEW
+        check(clocks_low && clock_edges == clocks_before, "power-down: clk_out and clk_outb stay low");
+`endif
+        check(data == 16'h0800 && closings == closings_before && timeout_windows.size() == timeouts_before
+              && decisions == decisions_before,
+              "power-down: the sequence held at PRESET, nothing closed, decided or timed out");
+        read_register(4'h3, data);
+        check(data == 16'h7, "power-down: the control register reads back the bit");
+
+        write_register(4'h3, 16'h3);
+        repeat (3) @(posedge ref_clk);
+        check(!pd && cal && !lock, "power-down: clearing the bit starts calibration");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked && !cal_fail && closings == closings_before + 1 && timeout_windows.size() == timeouts_before,
+              "power-down: lock at the new word after one closing, no time-out and no cal_fail");
+        if (locked) begin
+            check_band(27.67 * REF_HZ, "power-down");
+            check_locked_run("power-down");
+        end
+    endtask
+
+    // The shortest rst_n pulse of the datasheet, once between reference edges
+    // in lock and once across a rising edge in power-down, with the divider
+    // stopped. Every block resets, the registers return to their reset values
+    // and the loop locks again at the reset word.
+    localparam real RESET_PULSE_NS = 1.0;
+
+    task automatic reset_pulse();
+        rst_n = 1'b0;
+        #(RESET_PULSE_NS);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic case_reset_pulse();
+        bit locked;
+        logic [15:0] word_integer, word_fraction, control;
+        cold_start(1'b1, 26.33, 2.0, "reset pulse, first lock");
+        @(posedge ref_clk);
+        #2;
+        reset_pulse();
+        #0.1;
+        check(!lock && !pump_en && !bleed_en && cal && dut.state_code == 4'd0,
+              "reset pulse: lock, pump and bleed low and the sequence at PRESET at once");
+        read_register(4'h0, word_integer);
+        read_register(4'h1, word_fraction);
+        read_register(4'h3, control);
+        check(word_integer == 16'd27 && word_fraction == 16'd700 && control == 16'h3,
+              "reset pulse: the word and the control register back at their reset values");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked && word_ratio() == 27.0 + 700.0 / 32768.0, "reset pulse: lock at the reset word");
+        if (locked)
+            check_band(word_ratio() * REF_HZ, "reset pulse");
+
+        write_register(4'h3, 16'h7);
+        repeat (20) @(posedge ref_clk);
+        @(negedge ref_clk);
+        #(REF_PERIOD_NS / 2.0 - RESET_PULSE_NS / 2.0);
+        reset_pulse();
+        repeat (3) @(posedge ref_clk);
+        check(!pd && cal && !lock, "reset pulse: the pulse in power-down clears pd and starts calibration");
+        wait_lock(LOCK_TIMEOUT_NS, locked);
+        check(locked, "reset pulse: lock after the pulse in power-down");
+        if (locked)
+            check_locked_run("reset pulse, after power-down");
+    endtask
+
     string case_name;
 
     initial begin
@@ -971,18 +1161,23 @@ module logic_tb;
             cold_start(1'b1, 27.67, -10.9, "fast 27.67");
         else if (case_name == "word_change")
             case_word_change();
+`ifndef ANALOG_VIEW
         else if (case_name == "relock")
             case_relock();
+`endif
         else if (case_name == "missing_ref")
             case_missing_ref();
         else if (case_name == "cal_fail_high")
             case_cal_fail(1'b0, 30.5, "target above every band");
         else if (case_name == "cal_fail_low")
             case_cal_fail(1'b1, 23.5, "target below every band");
+`ifndef ANALOG_VIEW
         else if (case_name == "railed")
             case_railed();
+`endif
         else if (case_name == "override")
             case_override();
+`ifndef ANALOG_VIEW
         else if (case_name == "trim_low_end")
             case_trim_saturates(1'b0, 14.5, 0, "trim saturates low");
         else if (case_name == "trim_high_end")
@@ -993,12 +1188,16 @@ module logic_tb;
             case_trim_constant();
         else if (case_name == "trim_recover")
             case_trim_recover();
+`endif
         else if (case_name == "registers")
             case_registers();
+`ifndef ANALOG_VIEW
         else if (case_name == "lock_count")
             case_lock_count();
+`endif
         else if (case_name == "word_writes")
             case_word_writes();
+`ifndef ANALOG_VIEW
         else if (case_name == "acquire_drift")
             case_acquire_drift();
         else if (case_name == "acquire_fail")
@@ -1007,6 +1206,7 @@ module logic_tb;
             case_restart_count();
         else if (case_name == "watchdog_railed")
             case_watchdog_railed();
+`endif
         else if (case_name == "range_slow_low")
             case_range_end(1'b0, 1'b0, "slow, low end");
         else if (case_name == "range_slow_high")
@@ -1015,6 +1215,16 @@ module logic_tb;
             case_range_end(1'b1, 1'b0, "fast, low end");
         else if (case_name == "range_fast_high")
             case_range_end(1'b1, 1'b1, "fast, high end");
+        else if (case_name == "power_down")
+            case_power_down();
+        else if (case_name == "reset_pulse")
+            case_reset_pulse();
+`ifdef ANALOG_VIEW
+        else if (case_name == "cold_tt") begin
+            view_tt = 1'b1;
+            cold_start(1'b0, 27.0 + 700.0 / 32768.0, 0.0, "view tt 27 + 700/2^15");
+        end
+`endif
         else begin
             $display("unknown case %s", case_name);
             $fatal(1);

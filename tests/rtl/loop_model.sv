@@ -7,6 +7,7 @@ module loop_model (
     input  logic       bleed_en,
     input  logic       cal,
     input  logic [1:0] sel,
+    input  logic       pd,
     output logic       ref_clk,
     output logic       fdiv,
     output logic       lead
@@ -73,17 +74,18 @@ module loop_model (
     logic       bleed_seen = 1'b0;
     logic       cal_seen = 1'b1;
     logic [1:0] sel_seen = 2'b00;
+    logic       down_seen = 1'b0;
 
     function automatic real curve_hz(input logic [3:0] code, input real vctrl);
         real x, edge_x, slope;
         x = vctrl - CURVE_CENTRE;
         edge_x = vctrl < CURVE_LOW ? CURVE_LOW - CURVE_CENTRE
                : vctrl > CURVE_HIGH ? CURVE_HIGH - CURVE_CENTRE : x;
-        slope = curve_slope(fast, code) + 2.0 * curve_bend(fast, code) * edge_x
-              + 3.0 * curve_twist(fast, code) * edge_x * edge_x;
-        return 1e9 * (curve_centre(fast, code) + curve_slope(fast, code) * edge_x
-                      + curve_bend(fast, code) * edge_x * edge_x
-                      + curve_twist(fast, code) * edge_x * edge_x * edge_x
+        slope = curve_slope(fast ? 2 : 1, code) + 2.0 * curve_bend(fast ? 2 : 1, code) * edge_x
+              + 3.0 * curve_twist(fast ? 2 : 1, code) * edge_x * edge_x;
+        return 1e9 * (curve_centre(fast ? 2 : 1, code) + curve_slope(fast ? 2 : 1, code) * edge_x
+                      + curve_bend(fast ? 2 : 1, code) * edge_x * edge_x
+                      + curve_twist(fast ? 2 : 1, code) * edge_x * edge_x * edge_x
                       + slope * (x - edge_x)) + shift_hz;
     endfunction
 
@@ -92,8 +94,8 @@ module loop_model (
         real edge_x;
         edge_x = vctrl < CURVE_LOW ? CURVE_LOW - CURVE_CENTRE
                : vctrl > CURVE_HIGH ? CURVE_HIGH - CURVE_CENTRE : vctrl - CURVE_CENTRE;
-        return 1e9 * (curve_slope(fast, code) + 2.0 * curve_bend(fast, code) * edge_x
-                      + 3.0 * curve_twist(fast, code) * edge_x * edge_x);
+        return 1e9 * (curve_slope(fast ? 2 : 1, code) + 2.0 * curve_bend(fast ? 2 : 1, code) * edge_x
+                      + 3.0 * curve_twist(fast ? 2 : 1, code) * edge_x * edge_x);
     endfunction
 
     function automatic real preset_level();
@@ -110,13 +112,15 @@ module loop_model (
 
     // frequency at the start of the interval and its slope (Hz, Hz/s)
     function automatic real start_hz();
+        if (down_seen)
+            return 0.0;
         if (cal_seen)
             return curve_hz(band_seen, vc1);
         return curve_hz(band_seen, vc1) + gain_hz_v(band_seen, vc1) * R1 * pump_current();
     endfunction
 
     function automatic real slope_hz_s();
-        if (cal_seen)
+        if (down_seen || cal_seen)
             return 0.0;
         return gain_hz_v(band_seen, vc1) * pump_current() / C1;
     endfunction
@@ -124,6 +128,8 @@ module loop_model (
     task automatic advance(input real dt_ns);
         real dt, f_start, f_slope, cycles;
         dt = dt_ns * 1e-9;
+        if (down_seen)
+            return;
         f_start = start_hz();
         f_slope = slope_hz_s();
         cycles = f_start * dt + 0.5 * f_slope * dt * dt;
@@ -187,13 +193,27 @@ module loop_model (
             cal_seen = cal;
             sel_seen = sel;
 
+            // power-down stops the divider and clears the PFD, and the
+            // divider starts a fresh cycle when it ends
+            if (pd !== down_seen) begin
+                down_seen = pd === 1'b1;
+                lead <= 1'b0;
+                up = 1'b0;
+                dn = 1'b0;
+                vco_left = modulus;
+                if (down_seen) begin
+                    fdiv = 1'b0;
+                    fdiv_fall = 1e30;
+                end
+            end
+
             if (jump_ns != 0.0) begin
                 vco_left -= jump_ns * 1e-9 * curve_hz(band_seen, vc1);
                 jump_ns = 0.0;
             end
 
             // divider edge, the retimed word taking effect a cycle later
-            if (vco_left <= DUE_CYCLES) begin
+            if (!down_seen && vco_left <= DUE_CYCLES) begin
                 lag_ns = now_ns - last_ref_rise;
                 fdiv_edges++;
                 fdiv = 1'b1;
@@ -220,11 +240,13 @@ module loop_model (
             if (now_ns >= next_rise - DUE_NS) begin
                 if (ref_running(now_ns)) begin
                     ref_clk = 1'b1;
-                    lead <= #(LEAD_DELAY_NS) dn;
-                    if (dn)
-                        dn = 1'b0;
-                    else
-                        up = 1'b1;
+                    if (!down_seen) begin
+                        lead <= #(LEAD_DELAY_NS) dn;
+                        if (dn)
+                            dn = 1'b0;
+                        else
+                            up = 1'b1;
+                    end
                     last_ref_rise = now_ns;
                 end
                 next_rise += REF_PERIOD_NS;

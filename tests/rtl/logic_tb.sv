@@ -1057,7 +1057,7 @@ module logic_tb;
               "power-down: pd high, lock, cal_fail, pump and bleed low within 3 cycles of the write");
 
         write_word(27.67);
-        repeat (10) @(posedge ref_clk);
+        repeat (30) @(posedge ref_clk);
         fdiv_before = fdiv_edges;
         clocks_before = clock_edges;
         decisions_before = decisions;

@@ -42,6 +42,15 @@ module loop_model (
     localparam real DUE_NS = 1e-5;
     localparam real DUE_CYCLES = 1e-3;
 
+    // The oscillator and divider stop, and start again, this long after pd
+    // changes, so the divider runs on for about 20 edges into power-down.
+    localparam real PD_DELAY_NS = 100.0;
+
+    logic pd_late = 1'b0;
+
+    always @(pd)
+        pd_late <= #(PD_DELAY_NS) pd;
+
     // corner, set by the bench before the run
     bit  fast = 1'b0;
     real vlo = 0.287;
@@ -195,8 +204,8 @@ module loop_model (
 
             // power-down stops the divider and clears the PFD, and the
             // divider starts a fresh cycle when it ends
-            if (pd !== down_seen) begin
-                down_seen = pd === 1'b1;
+            if (pd_late !== down_seen) begin
+                down_seen = pd_late === 1'b1;
                 lead <= 1'b0;
                 up = 1'b0;
                 dn = 1'b0;

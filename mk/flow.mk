@@ -11,7 +11,7 @@ FLOW_SIM := $(FLOW_WORK)/sim
 FLOW_INPUTS = $(LOGIC_SOURCES) flow/config.mk flow/achillea_logic.sdc flow/post_cts.tcl \
 	flow/make_tracks.tcl flow/fastroute.tcl
 
-.PHONY: flow flow-bench flow-power logic-bench-routed
+.PHONY: flow flow-bench flow-power flow-pins logic-bench-routed
 
 # LOGIC_SOURCES comes from rtl.mk, which may be read after this file, so the
 # prerequisites below are expanded a second time.
@@ -37,6 +37,22 @@ $(FLOW_ODB): $$(FLOW_INPUTS)
 flow-bench: $(FLOW_ODB) flow/bench.py flow/corner.tcl
 	@$(PYTHON) flow/bench.py --openroad $(OPENROAD) --results $(FLOW_RESULTS) --reports $(FLOW_REPORTS) \
 	  --sdc flow/achillea_logic.sdc --out $(FLOW_WORK)/bench
+
+# Register-port setup and hold at ref_in, clock to output and the load on
+# ref_in at both corners, on the parasitics that the flow bench extracts.
+PIN_CORNERS := slow:sg13g2_stdcell_slow_1p08V_125C.lib fast:sg13g2_stdcell_fast_1p32V_m40C.lib
+
+flow-pins: flow-bench flow/pin_timing.tcl
+	@mkdir -p $(FLOW_WORK)/pins
+	@for corner in $(PIN_CORNERS); do \
+	  name=$${corner%%:*}; log=$(FLOW_WORK)/pins/$$name.log; \
+	  CORNER_LIB=$(FLOW_HOME)/platforms/ihp-sg13g2/lib/$${corner#*:} ODB=$(FLOW_ODB) \
+	    SPEF=$(FLOW_WORK)/bench/$$name.spef LOGIC_SDC=flow/achillea_logic.sdc \
+	    $(OPENROAD) -exit -no_init -threads 1 flow/pin_timing.tcl > $$log 2>&1 || { tail -n 20 $$log; exit 1; }; \
+	  if grep -qE '^(\[ERROR|error)' $$log; then tail -n 20 $$log; exit 1; fi; \
+	  grep '^figure' $$log | sed "s/^figure/$$name/"; \
+	  grep -iE 'capacitance' $$log | sed "s/^/$$name ref_in: /"; \
+	done
 
 # Power at the typical view with nominal parasitics and an input activity of
 # 0.1, with fdiv at its shortest period of 5 ns.

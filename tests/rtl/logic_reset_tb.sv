@@ -12,7 +12,7 @@ module logic_reset_tb;
     logic [15:0] reg_wdata = '0;
     logic        reg_we = 1'b0;
     logic [15:0] reg_rdata;
-    logic        lock, cal_fail, pump_en, bleed_en, cal, lean;
+    logic        lock, cal_fail, pump_en, bleed_en, cal, lean, pd;
     logic [3:0]  band, p;
     logic [1:0]  sel;
     logic [5:0]  trim;
@@ -24,10 +24,10 @@ module logic_reset_tb;
     achillea_logic dut (
         .ref_in, .rst_n, .fdiv, .lead, .cmp,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .lock, .cal_fail, .band, .p, .pump_en, .bleed_en, .cal, .sel, .trim, .lean
+        .lock, .cal_fail, .band, .p, .pump_en, .bleed_en, .cal, .sel, .trim, .lean, .pd
     );
 
-    localparam int OUTPUTS = 11;
+    localparam int OUTPUTS = 12;
 
     bit unknown [OUTPUTS];
 
@@ -36,7 +36,7 @@ module logic_reset_tb;
         logic [OUTPUTS-1:0] bad;
         bad = {$isunknown(reg_rdata), $isunknown(lock), $isunknown(cal_fail), $isunknown(band),
                $isunknown(p), $isunknown(pump_en), $isunknown(bleed_en), $isunknown(cal),
-               $isunknown(sel), $isunknown(trim), $isunknown(lean)};
+               $isunknown(sel), $isunknown(trim), $isunknown(lean), $isunknown(pd)};
         for (int i = 0; i < OUTPUTS; i++)
             if (bad[OUTPUTS - 1 - i])
                 unknown[i] = 1'b1;
@@ -55,6 +55,7 @@ module logic_reset_tb;
             8: return "sel";
             9: return "trim";
             10: return "lean";
+            11: return "pd";
             default: return "";
         endcase
     endfunction
@@ -63,10 +64,10 @@ module logic_reset_tb;
 
     task automatic expect_reset_values(input string when);
         if (lock !== 1'b0 || cal_fail !== 1'b0 || pump_en !== 1'b0 || bleed_en !== 1'b0 || cal !== 1'b1
-            || sel !== 2'b00 || band !== 4'd8 || p !== 4'd11 || trim !== 6'd32 || lean !== 1'b0) begin
+            || sel !== 2'b00 || band !== 4'd8 || p !== 4'd11 || trim !== 6'd32 || lean !== 1'b0 || pd !== 1'b0) begin
             errors++;
-            $display("FAIL  %s: outputs not at their reset values (lock %b cal_fail %b pump_en %b bleed_en %b cal %b sel %b band %0d p %0d trim %0d lean %b)",
-                     when, lock, cal_fail, pump_en, bleed_en, cal, sel, band, p, trim, lean);
+            $display("FAIL  %s: outputs not at their reset values (lock %b cal_fail %b pump_en %b bleed_en %b cal %b sel %b band %0d p %0d trim %0d lean %b pd %b)",
+                     when, lock, cal_fail, pump_en, bleed_en, cal, sel, band, p, trim, lean, pd);
         end else
             $display("pass  %s: outputs at their reset values", when);
     endtask

@@ -235,7 +235,7 @@ module logic_tb;
 
     always @(posedge ref_clk)
         // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction is used
-        if (rst_n && (^{reg_rdata, lock, cal_fail, band, p, pump_en, bleed_en, cal, sel, trim}) === 1'bx) begin
+        if (rst_n && (^{reg_rdata, lock, cal_fail, band, p, pump_en, bleed_en, cal, sel, trim, pd}) === 1'bx) begin
             if (!unknown_output)
                 $display("      unknown output at %.1f ns: %h %b %b %h %h %b %b %b %b %h", $realtime,
                          reg_rdata, lock, cal_fail, band, p, pump_en, bleed_en, cal, sel, trim);

@@ -2,7 +2,7 @@
 
 ## Design
 
-The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its top. It calibrates the oscillator band, closes the loop, decides lock, trims the duty-cycle corrector and holds the divide word and the bring-up controls in a small register block. The modulator (`rtl/mash.sv`, see the modulator notes) is instantiated unchanged and is held in reset whenever the loop is open.
+The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its top. It calibrates the oscillator band, closes the loop, decides lock, trims the duty-cycle corrector, powers the analog part down on request and holds the divide word and the bring-up controls in a small register block. The modulator (`rtl/mash.sv`, see the modulator notes) is instantiated unchanged and is held in reset whenever the loop is open. The IP's own top, `achillea` in `rtl/achillea.sv`, joins the logic to the analog top (see IP top).
 
 | file | block |
 |---|---|
@@ -16,6 +16,8 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 | sequencer.sv | start-up sequence, band search and range check |
 | trim_counter.sv | 6-bit duty trim, search and tracking through the detector's deadband |
 | registers.sv | register block |
+| achillea.sv | the IP's top: the logic and the analog top |
+| achillea_analog.sv | the analog top's pins, an empty black box for synthesis |
 
 ## Ports
 
@@ -37,6 +39,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 | sel[1:0] | out | filter preset level: 00 vmid, 01 vlo, 10 vhi |
 | trim[5:0] | out | duty corrector code, a higher code gives a higher duty |
 | lean | out | duty detector threshold select, high for 50% + δ and low for 50% − δ |
+| pd | out | analog power-down, high while the power-down bit is set |
 
 Every output except reg_rdata leaves a flop, or a gate of flops that do not change together, so a change of state does not glitch the analog controls or the modulator's asynchronous reset. pump_en, bleed_en and lock are also gated by the watchdog.
 
@@ -47,7 +50,7 @@ Every output except reg_rdata leaves a flop, or a gate of flops that do not chan
 | 0 | integer part | [4:0] | 27 | read and write, a write restarts calibration |
 | 1 | fraction | [14:0] | 700 | read and write, a write restarts calibration |
 | 2 | band override | [3:0] band, [4] enable | 8, 0 | read and write, a write restarts calibration |
-| 3 | control | [0] pump allowed, [1] bleed allowed | 1, 1 | read and write |
+| 3 | control | [0] pump allowed, [1] bleed allowed, [2] power-down | 1, 1, 0 | read and write |
 | 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band, [13:12] acquisition restarts, [14] trim saturated | | read only |
 | 5 | trim | [5:0] trim code | 32 | read only |
 | 6 | count | [11:0] fdiv count of the last window | | read only |
@@ -110,15 +113,75 @@ In lock the counter goes on deciding every 40 cycles. A step needs 3 of the last
 
 A trim is saturated when the code is 0 or 63 and the decision asks to go beyond it: the last decision of the search, or 3 of the last 4 decisions in lock. Status bit 14 is then set and trim done (bit 3) is low. The sequencer goes from LOCKED back to TRIM, and lock falls two cycles after the flag with the loop still closed and no new search. The flag clears when 3 of the last 4 decisions are in the band, or when 3 of them ask for a step away from the end, which is then taken. Trim done then rises again, and lock follows through LOCKED. The trim is held while the loop is unlocked, and a new lock decision runs the whole search again.
 
+## Power-down
+
+Bit 2 of the control register powers the analog part down through the pd output. While it is set, the logic holds every block but the register block in reset: the sequencer with its band search and count of time-outs, the frequency meter, the lock detector, the trim counter, the modulator, the Gray counter and the watchdog. lock, cal_fail, pump_en and bleed_en are low, and the other controls stand at their reset values (band 8, cal high with the filter at vmid, p = 11, trim 32, lean low). The registers keep their contents and can be written, and status reads 0800 (hex), that is PRESET, band 8 and no restart. Clearing the bit releases the blocks, and the sequence starts at PRESET with a band search, as after a write to the word. The bit resets to 0, so the IP powers up as before.
+
+The ref-domain blocks and the fdiv domain each have a reset synchroniser of their own on rst_n AND NOT the bit, so the bit asserts both resets at once without a clock. The fdiv domain needs this because the divider stops with the oscillator and would never take a synchronous reset. Its release waits for the second fdiv edge after the divider starts again, so a first edge that is short or late cannot release the Gray counter and the watchdog half way. The ref-domain blocks are released two reference cycles after the bit clears, and PRESET then waits 1024 cycles (6.8 µs) before the first count, which leaves the oscillator time to start.
+
+The watchdog is held in reset, so ref_lost stays low while the divider runs down and while it is stopped. A watchdog left running would see the toggle of the ref domain stop with the bit and raise ref_lost once the divider had run on for 8 edges (slip below). The count of time-outs is held at 0 as well, so a power-down never counts towards cal_fail. The falling-edge copies of the word for the modulator stay on the register block's reset, since they only follow the registers.
+
+The level of clk_out and clk_outb in power-down belongs to the analog top. The behavioural view holds both low.
+
 ## Clocks and crossings
 
-The ref domain holds everything except two blocks in the fdiv domain: the Gray counter and the watchdog. Each domain has its own reset synchroniser, asserted asynchronously by rst_n and released by two flops on its own clock.
+The ref domain holds everything except two blocks in the fdiv domain: the Gray counter and the watchdog. Three reset synchronisers, each asserted asynchronously and released by two flops on its own clock, reset the register block (rst_n), the other ref-domain blocks and the fdiv domain (rst_n and not power-down).
 
 The Gray counter is clocked by fdiv and leaves a register. The ref domain samples it on the reference falling edge, and a second flop takes the sample on the next rising edge, so the decode and the count after it have the whole cycle. In lock the count changes 0.9 to 1.8 ns after the reference rising edge, so a rising-edge sample would sit within about 1 ns of the change, and a ref clock tree that much later than fdiv's would read windows of 63 or 65 in lock. The falling edge comes 3.33 ns after the rising edge, about 1.5 ns clear of the change. fdiv runs at most 1.33 times faster than ref, so two Gray bits at most can change between samples, and only one of them can be near the sampling edge. The sampled value is therefore one of two consecutive counts, and the flow must keep the skew of the 12 bits within one fdiv period (5.0 ns). Both ends of a window see the same synchroniser delay, so counts are exact in lock. The flow bounds every path between the two domains at 2.0 ns without clock latency, which keeps the skew of the Gray bits far inside one fdiv period (flow notes).
 
 The watchdog samples a ref-domain toggle through two flops on fdiv. The toggle is bit 1 of a two-bit counter, so it changes every second reference cycle. ref itself is never sampled, because in lock fdiv would see it at the same phase every cycle. A toggle that changed every cycle would be sampled at about its own rate, and a loop that slips would hide its changes (see Failures met). When the toggle has not moved for 8 fdiv cycles, ref_lost rises and removes pump_en, bleed_en and lock at once, since the ref domain is frozen while ref is missing. ref_lost is held until the ref domain answers through a two-flop handshake, so a reference that returns for a single edge still restarts the sequence. The cmp input is synchronised by two flops on ref. lead comes from a flop clocked by ref and is registered once.
 
-`make logic-synth` writes the netlist (`build/rtl/logic_netlist.json`) and runs `scripts/check_crossings.py` on it. The clock domains are the input ports that clock flip-flops (ref_in on either edge, and fdiv), and cmp is checked as a domain of its own. A flip-flop whose data comes from another domain must take its D input straight from a flip-flop of that domain (or from cmp itself), have no enable or synchronous reset, and drive exactly one load, the D input of a second flip-flop of its own domain. An asynchronous set or reset fed from another domain is a violation as well. A violation fails the synthesis step, and so `make all`.
+`make logic-synth` writes the netlist (`build/rtl/logic_netlist.json`) and runs `scripts/check_crossings.py` on it. The clock domains are the input ports that clock flip-flops (ref_in on either edge, and fdiv), and cmp is checked as a domain of its own. A flip-flop whose data comes from another domain must take its D input straight from a flip-flop of that domain (or from cmp itself), have no enable or synchronous reset, and drive exactly one load, the D input of a second flip-flop of its own domain. An asynchronous set or reset fed from another domain is allowed only on a reset synchroniser: at least two plain flip-flops of one domain on the same reset net, the first loading a constant and each next one the Q of the one before, each Q but the last driving the next stage alone. Any other asynchronous pin fed from another domain is a violation. A violation fails the synthesis step, and so `make all`.
+
+rst_n reaches every flip-flop through the six stage flops of the three synchronisers, whose reset it drives directly or through one AND gate. A low pulse resets the whole logic once it resets those six flops, so the shortest pulse is the kit flip-flop's minimum pulse width on RESET_B at the slew of the routed net, lengthened by the difference between the path's fall and rise delays (figures under Pin timing). The release is always synchronous, two edges of each clock after rst_n rises, whether or not the clocks run during the pulse.
+
+## IP top
+
+`achillea` (`rtl/achillea.sv`) is the IP's top. It instantiates `achillea_logic` and the analog top `achillea_analog`, whose pins follow the SPICE subcircuit's order: vdd, vss, ref_in, clk_out, clk_outb, pd, fdiv, lead, cmp, band0 to band3, p0 to p3, pump_en, bleed_en, cal, sel0, sel1, trim0 to trim5 and lean, each bus split into single bits. For synthesis the analog top is the empty module of `rtl/achillea_analog.sv`, marked as a black box.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | inout | 1.2 V supply and ground |
+| ref_in | in | 150 MHz reference |
+| clk_out, clk_outb | out | corrected clock and its complement |
+| rst_n | in | asynchronous reset, active low |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write port, sampled on the rising edge of ref_in |
+| reg_rdata[15:0] | out | register read data |
+| lock, cal_fail | out | as on the logic |
+
+vdd and vss are inout nets, as supplies of a mixed-signal top are. They reach the analog top only, because the logic's cells take their supply from the power grid of its layout, which the integration ties to the same pins. The flow runs on `achillea_logic` alone. `make top-check` (part of `make all`) elaborates `achillea` in Icarus and in Yosys (read_slang, hierarchy -check), and asserts that the analog top is the one black box. A missing or renamed pin of the analog top fails both.
+
+## Behavioural view
+
+`views/achillea_analog.sv` is a behavioural model of the analog top with the same module name and pins, for a system simulation of `achillea`. It is compiled with `-I views` in place of `rtl/achillea_analog.sv`, and its parameter CORNER (tt, slow or fast, tt by default) selects the oscillator curves and the other corner figures. `set_corner` changes the corner before a run.
+
+| part | model |
+|---|---|
+| oscillator | the band's cubic at the corner through the oscillator bench's points at 0.3, 0.6 and 0.9 V, continued at its end slopes (`views/achillea_analog_curves.svh`) |
+| divider | N = 16 + p, p taken at each fdiv edge and used from the next division cycle, fdiv high for 2 ns |
+| PFD and lead flop | tristate on the rising edges of ref_in and fdiv, lead = dn at the reference edge, 0.1 ns later |
+| pump, bleed, filter | 100 µA and 20 µA into R1 = 13.6 kΩ and C1 = 37.5 pF, the pump's current stopping beyond 0.2 and 1.0 V. With cal high the control voltage settles to the level of sel with the preset time constant |
+| output | clk_out at the oscillator's frequency with the trim's duty, clk_outb its complement |
+| detector | RC average of the duty, cmp above 50% + δ with lean high and above 50% − δ with lean low, the threshold following lean after the comparator's settling time |
+| power-down | pd stops the oscillator and the divider, clears the PFD, holds the control voltage and takes clk_out, clk_outb, fdiv, lead and cmp low. The divider starts a fresh cycle when pd falls |
+
+The loop is the testbench's second-order loop, so it locks to (integer + fraction/2^15) × f_ref when the word's average reaches the divider, after its own settling time of about a microsecond, and the control voltage at lock is where the band's curve gives that frequency. Outside the pump's range the loop rails and slips. The band search, the range check and the lock detector therefore see the counts they would see on the chip, and the watchdog sees the divider run on while ref_in is missing, with the PFD pulling the control voltage down until pump_en falls.
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| vlo, vmid, vhi (V) | 0.302, 0.588, 0.901 | 0.287, 0.545, 0.856 | 0.317, 0.645, 0.946 | bias bench |
+| preset time constant (µs) | 0.43 | 0.66 | 0.26 | filter bench's vhi-to-vmid settling (0.85, 1.22, 0.57 µs), the tt value halved |
+| duty of out at code 31, step a code (%) | 49.84, 0.160 | 49.72, 0.459 | 50.37, 0.096 | corrector runs at codes 16, 31 and 46, a line through 16 and 46 |
+| δ below, δ above (%) | 0.24, 0.29 | 0.27, 0.36 | 0.23, 0.24 | detector's thresholds |
+| detector time constant, comparator settling (ns) | 36, 17 | 36, 17 | 29, 14 | detector notes (the slow time constant taken as tt's) |
+
+The view leaves out the C2 and R3 C3 poles, the noise, the supply and the pump's mismatch, and its output clock is not phase-aligned with the divider. Its period and duty are taken at each event of the loop, at least once a reference cycle. In power-down the bias is off, so nothing drives the filter and its voltage is held. The oscillator starts again as soon as pd falls. Both are assumptions for the analog top, whose power-down levels and start-up time its own notes give. The supply pins are not modelled.
+
+### Curves
+
+`scripts/vco_curves.py` writes both `tests/rtl/vco_curves.svh` (testbench) and `views/achillea_analog_curves.svh` (view) from `tests/cases/vco_bands.txt`, and `--check`, which `make logic-bench` runs, fails when either differs from what the table gives. The table holds the points of the oscillator bench on the schematic at tt, slow and fast, copied from the `band N vctrl V f_ghz F` lines of the runs named in its header. Nothing compares the table with a later oscillator bench run, so a change to the oscillator's cells needs a new run at each corner and a new table.
+
+`tests/rtl/view_curves_tb.sv`, run by `make logic-bench`, holds the control voltage of the view at tt (pump, bleed and preset off) and measures the frequency of clk_out and of fdiv over 1 µs at every band and at 17 control voltages from 0.2 to 1.0 V. Each must lie within 0.1 MHz of the testbench's curves, and clk_out within 0.1 MHz of the bench's 48 points at 0.3, 0.6 and 0.9 V read from the table itself. It also checks the duty of clk_out at codes 16 and 46 against the corrector's runs at tt (47.37 and 52.18%) within 0.1%.
 
 ## Testbench
 
@@ -127,6 +190,7 @@ The watchdog samples a ref-domain toggle through two flops on fdiv. The toggle i
 - `tests/rtl/loop_model.sv` makes the reference and fdiv and models the oscillator, the divider, the tristate PFD with its lead flop, the pump, the bleed and the filter. The oscillator follows the band curves of `tests/rtl/vco_curves.svh`, generated by `scripts/vco_curves.py` from `tests/cases/vco_bands.txt`. That table holds the oscillator bench's points on the schematic at the slow and fast corners (`signoff sim signoff/achillea.toml vco --corner slow` and `--corner fast`, run folders build/work/logic/vco_slow and build/work/logic/vco_fast). Each band is a cubic through its points at 0.3, 0.6 and 0.9 V, whose slope at 0.6 V is the band's mean slope times the ratio that band 8 shows between its gain from 0.55 to 0.65 V and its mean slope. K_vco at 0.6 V in band 8 is then 142.7 MHz/V at slow and 116.3 MHz/V at fast, as the bench measured. Outside 0.3 to 0.9 V the curves continue at their end slopes.
 - The loop is second order: I_cp = 100 µA, I_off = 20 µA, R1 = 13.6 kΩ and C1 = 37.5 pF. The voltage across R1 acts as a phase kick, and C2 and R3 C3 are left out. At N = 27 the -3 dB bandwidth is 1.23 MHz and the damping 0.86 at 116 MHz/V, and 1.45 MHz and 0.96 at 143 MHz/V. The pump's current stops beyond 0.2 and 1.0 V. With cal high the filter settles to the selected level with a time constant of 0.66 µs (slow) or 0.26 µs (fast), from the filter bench's vhi-to-vmid settling times. The levels are the bias bench's (vlo, vmid, vhi of 0.287, 0.545, 0.856 V at slow and 0.317, 0.645, 0.946 V at fast).
 - The divider divides by 16 + p, where p is taken at each fdiv edge and used from the next division cycle, as through the retiming flops.
+- With pd high the oscillator and the divider stop and the PFD clears, and with pd low they start again with a fresh division cycle. Both follow pd 100 ns late, so the divider runs on for about 20 edges into power-down, as an oscillator that dies away would. The delay is an assumption of the bench, there to give a watchdog left out of reset the edges it would count.
 - `tests/rtl/duty_model.sv` gives a duty of 50% + offset + 0.41% × (code - 32), averaged with a 25 ns time constant before the comparator. The comparator's threshold is 50.4% with lean high and 49.6% with lean low, and it follows lean three reference cycles late. The bench can slew the offset to a new value at a set rate, which stands in for a die that warms or cools. The transistor corrector measures 0.14% (fast), 0.21% (tt) and 0.68% (slow) a code, and its detector's time constant is 29 to 36 ns (duty-cycle corrector notes). The model keeps the planned 0.41% and 25 ns, which these cases were not run with. The band (0.8%) is wider than a code at each of those steps, so a code in the band exists at any of them. The duty rows of the dcc bench judge the transistor corrector.
 
 Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case also checks, over its whole run, that lock falls within 72 reference cycles of a cycle slip (a reference period with no divider edge or with two), that lock is decided only after 16 windows in a row of exactly 64 counts with no lead event (the bench follows the meter's windows and the registered lead itself), that lock rises only after the trim is done, at least 280 cycles after the decision, that in lock the trim moves by one code at a time, at least 120 cycles after its last move and only with the duty at the old code outside 50 ± 0.4% on the side that the step corrects (within 0.1%, to allow for the slew since the decisions), that the duty is within 50 ± 1% whenever lock is high, that pump and bleed are off whenever the filter is preset, that the watchdog never flags a running reference, and that no output is unknown after reset.
@@ -154,10 +218,23 @@ Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case 
 | restart_count | slow | the acquisition failure as in acquire_fail, then a word write with the oscillator still low: cal_fail clears and the restart count reads 0, and cal_fail again needs four time-outs of 128 windows each, with status counting three restarts |
 | watchdog_railed | slow | at 26.33, the band override holds the loop railed 30 MHz short for 300 µs, slipping a cycle about every 0.9 µs: the loop stays closed with lock low and no restart, lock rises when the oscillator returns |
 | range_slow_low, range_slow_high, range_fast_low, range_fast_high | slow, fast | targets two counts (7.9 MHz) beyond and then two counts inside one end of the reach (band 0 at vlo or band 15 at vhi): cal_fail with the pump off beyond, lock with cal_fail low inside |
+| power_down | slow | lock at 26.33, the power-down bit set for 100 µs with a write of 27.67 while down: pd high, lock, cal_fail, pump and bleed low within 3 cycles, every control at its reset value, no divider edge, status 0800 (hex), no closing, decision or time-out while down, and around the view clk_out and clk_outb low with no edge. Clearing the bit starts calibration within 3 cycles, and the loop locks at 27.67 after one closing, with no time-out and no cal_fail |
+| reset_pulse | fast | lock at 26.33, a 1 ns rst_n pulse between reference edges: lock, pump and bleed low and the sequence at PRESET at once, the word and control register at their reset values, lock at the reset word. Then the power-down bit and a 1 ns pulse across a rising edge of ref_in with the divider stopped: pd falls, calibration starts and the loop locks |
+| cold_tt | tt | around the view only: cold start at 27 + 700/2^15, as the cold cases |
 
 `tests/rtl/logic_reset_tb.sv` is the reset test. It powers up with rst_n low and both clocks running, releases reset and samples every output at each ref edge (reg_rdata at all 16 addresses) for 2000 cycles, then asserts rst_n with both clocks stopped. An output that is ever x or z is counted, and the outputs must hold their reset values in both resets.
 
-`make logic-bench` compiles both benches, checks that `tests/rtl/vco_curves.svh` is what its generator gives, runs each case and the reset test, and prints `failures = N` (failed checks of every case plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. With the trim cases and restart_count the whole bench took 3.3 minutes on one core (two runs of the Results below, 3 min 16 s and 3 min 18 s). Before them it took 2.9 to 4.2 minutes.
+`make logic-bench` also runs the testbench a second time around the behavioural view (`-DANALOG_VIEW`, build `build/rtl/logic_view_tb.vvp`). The view replaces the loop and duty models, and `tests/rtl/ref_source.sv` makes the reference with the same stop window as the loop model. The view keeps its own duty at each corner, so the duty offsets of the cold cases do not apply to it. Every case that needs no knob of the models runs there. The others run around the models only:
+
+| case | knob it needs |
+|---|---|
+| relock, lock_count | a divider edge moved early or swallowed |
+| railed, acquire_drift, watchdog_railed | an oscillator frequency shift |
+| acquire_fail, restart_count | an oscillator pulled 120 MHz low while the pump is on |
+| trim_low_end, trim_high_end | a duty offset beyond the corrector's reach |
+| trim_drift, trim_constant, trim_recover | a duty offset set between two codes or slewed in lock |
+
+`make logic-bench` compiles the three benches, checks that `tests/rtl/vco_curves.svh` is what its generator gives, runs each case of both builds, the view's curve test and the reset test, and prints `failures = N` (failed checks of every case and of the curve test, plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. With the trim cases and restart_count the whole bench took 3.3 minutes on one core (two runs of the Results below, 3 min 16 s and 3 min 18 s). Before them it took 2.9 to 4.2 minutes.
 
 `make logic-bench-routed` runs the same cases and the reset test on the flow's routed netlist (`6_final.v`) with the kit's Verilog models, at zero delay. The testbench instantiates `achillea_logic` by name and reads internal signals (dut.loop_on, dut.trim_done and so on), so `scripts/routed_probes.py` renames the netlist's module to `achillea_logic_routed` and writes a wrapper `achillea_logic` with the same ports around it. The wrapper reads each probed register from its flip-flops (inverted for a register that resets to 1, see the flow notes). It derives lock_decided from the state register as the sequencer defines it, and trim_done from the trim counter's phase and saturation flops as the counter defines it. The phase carries `fsm_encoding = "none"`, because synthesis would otherwise make it one-hot, and trim_done is no longer a net of its own once the sequencer's logic absorbs it. A probe that the netlist lacks stops the script, so every check of the RTL run also runs on the netlist. The target is not part of CI, because it takes about 5 CPU minutes.
 

@@ -77,7 +77,7 @@ build/rtl/logic_synth.log: $(LOGIC_SOURCES) scripts/check_crossings.py | $(VENV_
 # The benches are compiled on every run, so a patched copy is never judged on
 # an old build. The bench files come first, so the logic takes their
 # timescale.
-logic-bench: $(LOGIC_BENCH) $(VIEW_BENCH) tests/rtl/view_curves_tb.sv tests/rtl/logic_reset_tb.sv \
+logic-bench: $(LOGIC_BENCH) $(VIEW_BENCH) tests/rtl/view_curves_tb.sv tests/rtl/achillea_tb.sv tests/rtl/logic_reset_tb.sv \
 		tests/rtl/vco_curves.svh views/achillea_analog_curves.svh tests/cases/vco_bands.txt $(LOGIC_SOURCES)
 	@mkdir -p build/rtl
 	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -s logic_tb -o build/rtl/logic_tb.vvp $(LOGIC_BENCH) $(LOGIC_SOURCES)
@@ -85,13 +85,15 @@ logic-bench: $(LOGIC_BENCH) $(VIEW_BENCH) tests/rtl/view_curves_tb.sv tests/rtl/
 	  $(LOGIC_SOURCES)
 	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -I views -s view_curves_tb -o build/rtl/view_curves_tb.vvp \
 	  views/achillea_analog.sv tests/rtl/view_curves_tb.sv
+	@$(IVERILOG) $(IVERILOG_FLAGS) -I views -s achillea_tb -o build/rtl/achillea_tb.vvp tests/rtl/achillea_tb.sv \
+	  views/achillea_analog.sv $(LOGIC_SOURCES) rtl/achillea.sv
 	@$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o build/rtl/logic_reset_tb.vvp tests/rtl/logic_reset_tb.sv $(LOGIC_SOURCES)
 	@$(PYTHON) scripts/vco_curves.py --check
 	@$(call run_logic_cases,build/rtl,$(VIEW_CASES))
 
 # Runs every case of $(1)/logic_tb.vvp, the cases $(2) of
-# $(1)/logic_view_tb.vvp with the view's curve test, and the reset test of
-# $(1)/logic_reset_tb.vvp, with their logs in $(1). Every case must end with
+# $(1)/logic_view_tb.vvp with the view's curve test and the IP top's test,
+# and the reset test of $(1)/logic_reset_tb.vvp, with their logs in $(1). Every case must end with
 # its closing line, so a run that stops, or a missing tool, fails here and
 # never prints a figure.
 define run_case_list
@@ -108,22 +110,25 @@ for name in $(3); do \
 done;
 endef
 
-define run_view_curves
-log=$(1)/view_curves.log; \
-$(VVP) -n $(1)/view_curves_tb.vvp > $$log 2>&1; status=$$?; \
-closing=$$(grep -E '^view_curves: [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
+# Runs $(1)/$(2).vvp, whose closing line starts with $(3), and adds its
+# failed checks.
+define run_closing
+log=$(1)/$(2).log; \
+$(VVP) -n $(1)/$(2).vvp > $$log 2>&1; status=$$?; \
+closing=$$(grep -E '^$(3): [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
 if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
-  echo "view curve test did not finish (exit $$status), see $$log"; exit 1; \
+  echo "$(2) did not finish (exit $$status), see $$log"; exit 1; \
 fi; \
-grep '^FAIL' $$log | sed "s/^/view curves: /"; \
-echo "view curves: $${closing#view_curves: }"; \
+grep '^FAIL' $$log | sed "s/^/$(2): /"; \
+echo "$(2): $${closing#$(3): }"; \
 failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/')));
 endef
 
 define run_logic_cases
 failures=0; \
 $(call run_case_list,$(1),logic,$(LOGIC_CASES)) \
-$(if $(2),$(call run_case_list,$(1),logic_view,$(2)) $(call run_view_curves,$(1))) \
+$(if $(2),$(call run_case_list,$(1),logic_view,$(2)) $(call run_closing,$(1),view_curves_tb,view_curves) \
+  $(call run_closing,$(1),achillea_tb,achillea)) \
 log=$(1)/logic_reset.log; \
 $(VVP) -n $(1)/logic_reset_tb.vvp > $$log 2>&1; status=$$?; \
 closing=$$(grep -E '^reset: [0-9]+ unknown outputs, [0-9]+ reset value errors$$' $$log | tail -n 1); \

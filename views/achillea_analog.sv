@@ -328,6 +328,7 @@ module achillea_analog #(
         forever begin
             catch_up();
             divider();
+            refresh();
             wait_ns = edge_in_ns();
             if (fdiv_fall - $realtime < wait_ns)
                 wait_ns = fdiv_fall - $realtime;
@@ -353,37 +354,57 @@ module achillea_analog #(
                 up = 1'b1;
             last_ref_rise = $realtime;
         end
+        refresh();
         -> changed;
     end
 
-    // Output clock at the oscillator's frequency, with the duty of the trim
-    // code. The period and the high time are taken at each event of the loop,
-    // at least once a reference cycle, and the clock is not phase-aligned with
-    // the divider. Both outputs are low in power-down.
-    real period_ns = 0.0;
-    real high_ns = 0.0;
+    // The output clock rises where the oscillator's phase crosses a whole
+    // cycle and falls at the trim's duty into it, so its count follows the
+    // loop exactly. Each edge is placed from the state at the edge before, so
+    // an event of the loop between two edges moves the next one by a few ps
+    // at most. Both outputs are low in power-down.
+    real f_cached = 0.0;
+    real slope_cached = 0.0;
+    real duty_cached = 0.5;
 
-    always @(changed) begin
-        period_ns = down_seen || frequency_now() <= 0.0 ? 0.0 : 1e9 / frequency_now();
-        high_ns = period_ns * duty_pct() / 100.0;
-    end
+    task automatic refresh();
+        f_cached = start_hz();
+        slope_cached = slope_hz_s();
+        duty_cached = duty_pct() / 100.0;
+    endtask
 
     initial begin
+        real dt, phase, f_now, remaining, reach, target;
         clk_out = 1'b0;
         clk_outb = 1'b0;
+        target = 0.0;
+        #0;
         forever begin
-            if (period_ns <= 0.0) begin
+            dt = ($realtime - last_ns) * 1e-9;
+            f_now = f_cached + slope_cached * dt;
+            if (down_seen || f_now <= 0.0) begin
                 clk_out = 1'b0;
                 clk_outb = 1'b0;
                 @(changed);
                 #0;
+                dt = ($realtime - last_ns) * 1e-9;
+                target = $floor(vco_cycles + f_cached * dt + 0.5 * slope_cached * dt * dt) + 1.0;
             end else begin
-                clk_out = 1'b1;
-                clk_outb = 1'b0;
-                #(high_ns);
-                clk_out = 1'b0;
-                clk_outb = 1'b1;
-                #(period_ns - high_ns);
+                phase = vco_cycles + f_cached * dt + 0.5 * slope_cached * dt * dt;
+                if (target < phase)
+                    target = $floor(phase) + 1.0;
+                remaining = target - phase;
+                reach = f_now * f_now + 2.0 * slope_cached * remaining;
+                #(reach > 0.0 ? 1e9 * 2.0 * remaining / (f_now + $sqrt(reach)) : 1e9 * remaining / f_now);
+                if (clk_out) begin
+                    clk_out = 1'b0;
+                    clk_outb = 1'b1;
+                    target = $floor(target) + 1.0;
+                end else begin
+                    clk_out = 1'b1;
+                    clk_outb = 1'b0;
+                    target = target + duty_cached;
+                end
             end
         end
     end

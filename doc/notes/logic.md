@@ -151,6 +151,8 @@ rst_n reaches every flip-flop through the six stage flops of the three synchroni
 
 vdd and vss are inout nets, as supplies of a mixed-signal top are. They reach the analog top only, because the logic's cells take their supply from the power grid of its layout, which the integration ties to the same pins. The flow runs on `achillea_logic` alone. `make top-check` (part of `make all`) elaborates `achillea` in Icarus and in Yosys (read_slang, hierarchy -check), and asserts that the analog top is the one black box. A missing or renamed pin of the analog top fails both.
 
+`tests/rtl/achillea_tb.sv`, run by `make logic-bench`, simulates `achillea` with the behavioural view at tt through the IP's own ports. It waits for lock from reset at the reset word, counts clk_out over 4096 reference cycles (within 1 MHz of N f_ref) and checks that clk_outb is its complement, sets the power-down bit for 3000 cycles (lock low, clk_out and clk_outb low with no edge), clears it and checks lock and the output again.
+
 ## Behavioural view
 
 `views/achillea_analog.sv` is a behavioural model of the analog top with the same module name and pins, for a system simulation of `achillea`. It is compiled with `-I views` in place of `rtl/achillea_analog.sv`, and its parameter CORNER (tt, slow or fast, tt by default) selects the oscillator curves and the other corner figures. `set_corner` changes the corner before a run.
@@ -161,7 +163,7 @@ vdd and vss are inout nets, as supplies of a mixed-signal top are. They reach th
 | divider | N = 16 + p, p taken at each fdiv edge and used from the next division cycle, fdiv high for 2 ns |
 | PFD and lead flop | tristate on the rising edges of ref_in and fdiv, lead = dn at the reference edge, 0.1 ns later |
 | pump, bleed, filter | 100 µA and 20 µA into R1 = 13.6 kΩ and C1 = 37.5 pF, the pump's current stopping beyond 0.2 and 1.0 V. With cal high the control voltage settles to the level of sel with the preset time constant |
-| output | clk_out at the oscillator's frequency with the trim's duty, clk_outb its complement |
+| output | clk_out rising at each whole cycle of the oscillator's phase and falling at the trim's duty into it, clk_outb its complement |
 | detector | RC average of the duty, cmp above 50% + δ with lean high and above 50% − δ with lean low, the threshold following lean after the comparator's settling time |
 | power-down | pd stops the oscillator and the divider, clears the PFD, holds the control voltage and takes clk_out, clk_outb, fdiv, lead and cmp low. The divider starts a fresh cycle when pd falls |
 
@@ -175,7 +177,7 @@ The loop is the testbench's second-order loop, so it locks to (integer + fractio
 | δ below, δ above (%) | 0.24, 0.29 | 0.27, 0.36 | 0.23, 0.24 | detector's thresholds |
 | detector time constant, comparator settling (ns) | 36, 17 | 36, 17 | 29, 14 | detector notes (the slow time constant taken as tt's) |
 
-The view leaves out the C2 and R3 C3 poles, the noise, the supply and the pump's mismatch, and its output clock is not phase-aligned with the divider. Its period and duty are taken at each event of the loop, at least once a reference cycle. In power-down the bias is off, so nothing drives the filter and its voltage is held. The oscillator starts again as soon as pd falls. Both are assumptions for the analog top, whose power-down levels and start-up time its own notes give. The supply pins are not modelled.
+The view leaves out the C2 and R3 C3 poles, the noise, the supply and the pump's mismatch. Each output edge is placed from the loop's state at the edge before, so an event of the loop between two edges moves the next one by a few ps at most, and the count of output cycles follows the loop. In power-down the bias is off, so nothing drives the filter and its voltage is held. The oscillator starts again as soon as pd falls. Both are assumptions for the analog top, whose power-down levels and start-up time its own notes give. The supply pins are not modelled.
 
 ### Curves
 
@@ -330,6 +332,10 @@ Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the l
 | watchdog toggle changing every reference cycle | logic_slip_watchdog_every_cycle.patch | watchdog_railed (2): ref_lost 4 times in 300 µs, the first 76.1 µs after reset, and 4 closings |
 | restart count not cleared by a write, a loss of lock or a lost reference (review G6) | logic_slip_restarts_kept.patch | restart_count (3): status 3800 (hex) after the word write, and cal_fail after one time-out (651.8 µs from reset) |
 | window count not cleared at RETURN (review G7) | logic_slip_window_count_kept.patch | acquire_fail (1), restart_count (3): the first time-out after 128.02 windows and every later one after 256.02, cal_fail at 685.3 µs |
+| power-down that leaves the ref-domain blocks running | logic_slip_power_down_running.patch | power_down (4): lock, pump or bleed still on after the write, controls away from their reset values and status 0f92 (hex) while down, and the lock after power-down not the first closing or after a time-out |
+| power-down that leaves the fdiv domain out of reset | logic_slip_power_down_watchdog.patch | power_down (1): the watchdog flags the running reference at 114.64 µs, as the divider runs down after the write |
+
+The two power-down slips were run on copies (build/work/logic/logic_slip_NAME) with the power_down case alone, on the bench with the loop model. `tests/cases/logic_reset_sync_one_flop.patch` cuts the reset synchroniser to one flop. On a copy with it, `make logic-synth` fails with one violation, the fdiv domain's reset released by a single flop (pytest `test_crossing_check_fails_on_a_one_flop_reset_synchroniser`).
 
 Both new slips are caught. With the G7 slip, cal_fail in acquire_fail rose at 685.3 µs, inside the case's 700 µs deadline, and only the check of each time-out's length failed there. The G2 slip also fails restart_count, because that case writes the fraction.
 
@@ -347,6 +353,10 @@ Both new slips are caught. With the G7 slip, cal_fail in acquire_fail rose at 68
 - The first routed run with the deadband trim stopped in `scripts/routed_probes.py` with "no net control.trim_done in the netlist". Cause: trim done became a gate of the trim counter's phase and saturation flag, and synthesis merged it into the sequencer's next-state logic, while the phase itself was recoded one-hot. Fix: the phase keeps its binary encoding (`fsm_encoding = "none"`), and the wrapper derives trim_done from the phase and saturation flops.
 - Three paths missed setup at the slow corner in the first flow runs: the word into the modulator's falling-edge accumulators, the Gray decode after a synchroniser that ended on the falling edge, and the band choice after the count's product. Causes and fixes are in the flow notes.
 - The first band curves used the band-8 gain scaled by the cube of the frequency for every band. For band 15 at the slow corner this gave a slope at 0.6 V of 176 MHz/V against a mean of 123 MHz/V, and the cubic fell near 0.9 V. Fix: every band takes band 8's ratio of peak to mean slope, and the generator refuses a curve that does not rise at 0.3 and 0.9 V.
+
+- Icarus 13 stopped with a failed assertion (eval_tree.cc) on the view's comparison of its string parameter CORNER with a literal of another length. Fix: the view copies the parameter to a string variable and compares that.
+- Around the view, every locked run first averaged 27.5 to 54.9 kHz below N f_ref over 4096 cycles, against under 2 kHz around the loop model. Cause: the bench read the view's cycle count at the reference edge, before the view had brought its state to that time, so both ends of the window read the count of the last divider edge and the window lost its fraction of a cycle. Fix: the view's `cycles_now` integrates up to the present, and the bench reads that.
+- The view's output clock first took its period from the oscillator's curve at every half cycle, and a cold start took 30 s in Icarus against 6 s around the loop model. The next version took the period once at each event of the loop, and the IP top's test then counted clk_out at 4.2121 GHz in lock against 4.0532 GHz. Cause: the period was taken at the reference edge, where the pump's up pulse lifts the frequency by R1 × I_cp times the gain, and held for the cycle. Fix: clk_out rises where the oscillator's integrated phase crosses a whole cycle and falls at the duty into it, from the phase's frequency and slope kept at each event, so its count follows the loop. A cold start around the view takes about 10 s.
 
 ## Not run
 

@@ -58,3 +58,11 @@ foreach {label pattern} {reg_rdata {reg_rdata[*]} lock {lock} cal_fail {cal_fail
 
 # load on ref_in: pin capacitance of its loads and the extracted wire
 report_net -digits 5 [get_nets ref_in]
+
+# rst_n to the synchronisers' reset pins, each edge with the slew at the pin,
+# for the shortest pulse that the pins' minimum pulse width allows
+foreach edge {fall rise} {
+    puts "rst_n $edge to the reset pins"
+    report_checks -${edge}_from [get_ports rst_n] -path_delay max -group_path_count 20 -endpoint_path_count 1 \
+        -fields {slew} -digits 3
+}

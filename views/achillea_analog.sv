@@ -274,7 +274,7 @@ module achillea_analog #(
         cal_seen = cal;
         sel_seen = sel;
         if (pd !== down_seen) begin
-            down_seen = pd === 1'b1 ? 1'b1 : 1'b0;
+            down_seen = pd === 1'b1;
             up = 1'b0;
             dn = 1'b0;
             lead <= 1'b0;

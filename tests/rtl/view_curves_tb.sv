@@ -11,7 +11,7 @@ module view_curves_tb;
     localparam real CURVE_LOW = 0.3;
     localparam real CURVE_HIGH = 0.9;
     localparam real CURVE_CENTRE = 0.6;
-    localparam real GATE_NS = 1000.0;
+    localparam real GATE_NS = 50.0;
     localparam real TOLERANCE_HZ = 0.1e6;
     localparam int  MODULUS = 27;
 

@@ -183,7 +183,7 @@ The view leaves out the C2 and R3 C3 poles, the noise, the supply and the pump's
 
 `scripts/vco_curves.py` writes both `tests/rtl/vco_curves.svh` (testbench) and `views/achillea_analog_curves.svh` (view) from `tests/cases/vco_bands.txt`, and `--check`, which `make logic-bench` runs, fails when either differs from what the table gives. The table holds the points of the oscillator bench on the schematic at tt, slow and fast, copied from the `band N vctrl V f_ghz F` lines of the runs named in its header. Nothing compares the table with a later oscillator bench run, so a change to the oscillator's cells needs a new run at each corner and a new table.
 
-`tests/rtl/view_curves_tb.sv`, run by `make logic-bench`, holds the control voltage of the view at tt (pump, bleed and preset off) and measures the frequency of clk_out and of fdiv over 1 µs at every band and at 17 control voltages from 0.2 to 1.0 V. Each must lie within 0.1 MHz of the testbench's curves, and clk_out within 0.1 MHz of the bench's 48 points at 0.3, 0.6 and 0.9 V read from the table itself. It also checks the duty of clk_out at codes 16 and 46 against the corrector's runs at tt (47.37 and 52.18%) within 0.1%.
+`tests/rtl/view_curves_tb.sv`, run by `make logic-bench`, holds the control voltage of the view at tt (pump, bleed and preset off) and measures the frequency of clk_out and of fdiv over 50 ns (about 200 and 7 cycles) at every band and at 17 control voltages from 0.2 to 1.0 V. Each must lie within 0.1 MHz of the testbench's curves, and clk_out within 0.1 MHz of the bench's 48 points at 0.3, 0.6 and 0.9 V read from the table itself. It also checks the duty of clk_out at codes 16 and 46 against the corrector's runs at tt (47.37 and 52.18%) within 0.1%.
 
 ## Testbench
 

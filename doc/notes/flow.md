@@ -9,6 +9,7 @@ The control logic (`achillea_logic`, the files of LOGIC_SOURCES in `mk/rtl.mk`) 
 | `flow/post_cts.tcl` | reads the SDC again once the clock tree is built, then repairs timing and legalises |
 | `flow/make_tracks.tcl`, `flow/fastroute.tcl` | routing tracks and the global router's layer adjustment |
 | `flow/corner.tcl`, `flow/bench.py` | the flow bench: one OpenROAD session for each corner on the routed design |
+| `flow/pin_timing.tcl` | the register port's setup and hold at ref_in, clock to output, the load on ref_in and rst_n's paths (`make flow-pins`) |
 | `scripts/routed_probes.py` | the wrapper that puts the routed netlist under the logic testbench |
 
 Yosys reads the SystemVerilog with its own reader (`read_verilog -sv`), so the slang front end is not used. The flow's `make lvs` fails as installed and is left out.
@@ -39,7 +40,7 @@ Clocks are created on the ports and propagated once the tree is built. Every fig
 | ref_in | clock ref, 6.667 ns | 150 MHz reference |
 | fdiv | clock fdiv, 5.0 ns | its shortest period, 23 VCO periods at 4.6 GHz |
 | reg_addr, reg_wdata, reg_we | input delay 2.0 ns max, 0.1 ns min, from the mean arrival of ref at the registers | register port in the ref domain |
-| reg_rdata, lock, cal_fail, band, pump_en, bleed_en, cal, sel, trim, lean | output delay 2.0 ns max, 0 min, from the same arrival | status and quasi-static controls, read in the ref domain |
+| reg_rdata, lock, cal_fail, band, pump_en, bleed_en, cal, sel, trim, lean, pd | output delay 2.0 ns max, 0 min, from the same arrival | status and quasi-static controls, read in the ref domain |
 | lead | input delay 1.0 ns max, 0.1 ns min, from ref_in | it leaves the PFD's lead flop, which is clocked by ref_in itself |
 | p[3:0] | output delay 4.167 ns max and 0 min against the falling edge of ref | the word must settle within 2.5 ns of the falling edge at ref_in |
 | cmp, rst_n | max delay 2.0 ns to the first flops, no hold check | no clock, each enters through a two-flop synchroniser |

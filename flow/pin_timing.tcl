@@ -23,17 +23,25 @@ set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set_input_delay -clock ref 0.0 $register_inputs
 set_output_delay -clock ref 0.0 [get_ports {reg_rdata[*] lock cal_fail}]
 
-proc worst_path {from to delay} {
+# The path ends are freed with the list that holds them, so each figure is
+# read inside the procedure that finds its path.
+proc worst_paths {from to delay} {
     set paths [find_timing_paths -from $from -to $to -path_delay $delay -group_path_count 1 -endpoint_path_count 1]
     if {[llength $paths] != 1} {
-        puts "error: no $delay path from [get_full_name [lindex $from 0]] and the rest"
+        puts "error: [llength $paths] $delay paths where one was wanted"
         exit 1
     }
-    return [lindex $paths 0]
+    return $paths
 }
 
-proc arrival {path} {
-    return [get_property [lindex [get_property $path points] end] arrival]
+proc worst_slack_of {from to delay} {
+    set paths [worst_paths $from $to $delay]
+    return [get_property [lindex $paths 0] slack]
+}
+
+proc worst_arrival_of {from to delay} {
+    set paths [worst_paths $from $to $delay]
+    return [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
 }
 
 # A data change at the port t after the edge leaves slack(0) - t of setup to
@@ -42,27 +50,41 @@ proc arrival {path} {
 set flops [all_registers -data_pins]
 foreach {label pattern} {reg_addr {reg_addr[*]} reg_wdata {reg_wdata[*]} reg_we {reg_we}} {
     set ports [get_ports $pattern]
-    set setup_path [worst_path $ports $flops max]
-    set hold_path [worst_path $ports $flops min]
-    puts "figure ${label}_setup_ns [expr {$period - [get_property $setup_path slack]}]"
-    puts "figure ${label}_hold_ns [expr {-[get_property $hold_path slack]}]"
+    puts "figure ${label}_setup_ns [expr {$period - [worst_slack_of $ports $flops max]}]"
+    puts "figure ${label}_hold_ns [expr {-[worst_slack_of $ports $flops min]}]"
 }
 
 # read access through the address decode, and clock to output from ref_in
-puts "figure rdata_access_ns [arrival [worst_path [get_ports {reg_addr[*]}] [get_ports {reg_rdata[*]}] max]]"
+puts "figure rdata_access_ns [worst_arrival_of [get_ports {reg_addr[*]}] [get_ports {reg_rdata[*]}] max]"
 foreach {label pattern} {reg_rdata {reg_rdata[*]} lock {lock} cal_fail {cal_fail}} {
     set ports [get_ports $pattern]
-    puts "figure ${label}_clock_to_out_max_ns [arrival [worst_path [get_clocks ref] $ports max]]"
-    puts "figure ${label}_clock_to_out_min_ns [arrival [worst_path [get_clocks ref] $ports min]]"
+    puts "figure ${label}_clock_to_out_max_ns [worst_arrival_of [get_clocks ref] $ports max]"
+    puts "figure ${label}_clock_to_out_min_ns [worst_arrival_of [get_clocks ref] $ports min]"
 }
 
 # load on ref_in: pin capacitance of its loads and the extracted wire
-report_net -digits 5 [get_nets ref_in]
+report_net -digits 5 ref_in
 
-# rst_n to the synchronisers' reset pins, each edge with the slew at the pin,
-# for the shortest pulse that the pins' minimum pulse width allows
-foreach edge {fall rise} {
-    puts "rst_n $edge to the reset pins"
-    report_checks -${edge}_from [get_ports rst_n] -path_delay max -group_path_count 20 -endpoint_path_count 1 \
-        -fields {slew} -digits 3
+# rst_n to the synchronisers' reset pins: the delay of each edge from rst_n
+# alone, and the slew at the pin. A low pulse reaches a pin lengthened by the
+# rise delay less the fall delay.
+proc reset_edge {edge pin} {
+    set paths [find_timing_paths -${edge}_from [get_ports rst_n] -through $pin -unconstrained \
+                   -path_delay max -group_path_count 1 -endpoint_path_count 1]
+    if {[llength $paths] != 1} {
+        puts "error: no $edge path from rst_n through [get_full_name $pin]"
+        exit 1
+    }
+    foreach point [get_property [lindex $paths 0] points] {
+        if {[get_full_name [get_property $point pin]] eq [get_full_name $pin]} {
+            return [get_property $point arrival]
+        }
+    }
+    puts "error: the path from rst_n misses [get_full_name $pin]"
+    exit 1
+}
+
+foreach pin [get_pins -hierarchical *reset.stages*/RESET_B] {
+    puts "reset pin [get_full_name $pin] fall [reset_edge fall $pin] slew [get_property $pin slew_max_fall]\
+          rise [reset_edge rise $pin] slew [get_property $pin slew_max_rise]"
 }

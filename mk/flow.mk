@@ -52,6 +52,7 @@ flow-pins: flow-bench flow/pin_timing.tcl
 	  if grep -qE '^(\[ERROR|error)' $$log; then tail -n 20 $$log; exit 1; fi; \
 	  grep '^figure' $$log | sed "s/^figure/$$name/"; \
 	  grep -iE 'capacitance' $$log | sed "s/^/$$name ref_in: /"; \
+	  grep '^reset pin' $$log | sed "s/^/$$name /"; \
 	done
 
 # Power at the typical view with nominal parasitics and an input activity of

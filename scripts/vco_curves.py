@@ -79,9 +79,9 @@ def fit(points, corner, band):
 
 def case_function(name, unit, values):
     lines = [f"// {unit}", f"function automatic real {name}(input int corner, input logic [3:0] band);",
-             f"    case (corner * {BANDS} + int'(band))"]
+             "    case ({2'(corner), band})"]
     for index, value in enumerate(values):
-        lines.append(f"        {index}: return {value:.7f};")
+        lines.append(f"        6'd{index}: return {value:.7f};")
     lines += ["        default: return 0.0;", "    endcase", "endfunction", ""]
     return lines
 

@@ -63,29 +63,33 @@ The bench exits non-zero, with no figure, when the DRC report is missing or has 
 
 ## Results
 
-From `make flow` and then `make flow-bench` on the logic with the deadband trim and its `lean` output (the trim counter's phase kept binary, see the logic notes), on the routed layout with extracted parasitics:
+From `make flow` and then `make flow-bench` on the logic with the power-down bit and its pd output (logic notes), on the routed layout with extracted parasitics:
 
 | figure | slow | fast | result | row |
 |---|---|---|---|---|
-| setup slack (ns) | 0.406 | 1.755 | 0.4063 | flow_setup, at least 0 |
-| hold slack (ns) | 0.192 | 0.050 | 0.0500 | flow_hold, at least 0 |
+| setup slack (ns) | 0.328 | 1.589 | 0.3281 | flow_setup, at least 0 |
+| hold slack (ns) | 0.212 | 0.060 | 0.0595 | flow_hold, at least 0 |
 | max slew, max capacitance, max fanout | 0, 0, 0 | 0, 0, 0 | | |
 | routing DRC, antenna nets | 0, 0 | | violations = 0 | flow_violations, at most 0 |
-| p[3:0] after the falling edge at ref_in (ns) | 0.978 to 1.164 | 0.419 to 0.503 | | |
+| p[3:0] after the falling edge at ref_in (ns) | 0.985 to 1.149 | 0.420 to 0.490 | | |
 
-The slow setup slack is set by the register read path from reg_addr to reg_rdata, which lies between two port budgets. The fast hold slack is on direct flop-to-flop paths, such as the synchronisers (here lost_crossing) and the modulator's dither register. Before the deadband trim the layout left 0.557 ns of setup slack on the same read path and 0.067 ns of hold slack. The p[3:0] arrival includes the clock tree, so it is the clock-to-output delay that a loop deck needs for the modulator at each corner.
+The slow setup slack is now set by the recovery of the modulator word's falling-edge copies (here mash_fraction[10]) after the release of the register block's reset, which has half a cycle. The fast hold slack is the removal of ref_phase[1] after the release of the other ref-domain blocks' reset (core_reset). Before the power-down bit the layout left 0.406 ns of setup slack, on the register read path from reg_addr to reg_rdata, and 0.050 ns of hold slack on the synchronisers. Before the deadband trim it left 0.557 ns of setup slack on the same read path and 0.067 ns of hold slack. The p[3:0] arrival includes the clock tree, so it is the clock-to-output delay that a loop deck needs for the modulator at each corner.
 
 | quantity | value |
 |---|---|
-| standard cells (fill aside) | 2,673: 356 flip-flops, 1,638 multi-input gates, 303 inverters, 84 clock buffers, 136 clock inverters, 156 timing-repair buffers |
-| cell area | 39,913 µm² |
-| core, die | 77,087 µm², 314.9 × 314.9 µm (99,146 µm²) |
-| fill cells | 10,646 |
-| wall time, CPU time | 3 min 35 s and 6.17 min (360.0 s user, 10.0 s system), of which detailed routing took 277 s of CPU (150 s of wall time) and global routing 44 s, with other work on the 8-core machine (load average about 4) |
+| standard cells (fill aside) | 2,742: 359 flip-flops, 1,662 multi-input gates, 339 inverters, 83 clock buffers, 144 clock inverters, 155 timing-repair buffers |
+| cell area | 40,394 µm² |
+| core, die | 78,545 µm², 100,115 µm² |
+| fill cells | 10,933 |
+| wall time, CPU time | 3 min 48 s and 6.26 min (355.7 s user, 19.9 s system), with the oscillator bench running beside it |
+
+The layout before the power-down bit had 2,673 cells (356 flip-flops) and 39,913 µm² of cell area in a core of 77,087 µm².
 
 Yosys maps every flip-flop to sg13g2_dfrbpq (reset to 0 only), so the 44 registers that reset to 1 are stored inverted, with an inverter at D and at Q.
 
-`make flow-power` reports the logic's power at the typical view (1.20 V, 25 °C) with nominal extraction, on the layout above: 8.15 mW, of which 3.76 mW in the flip-flops, 2.71 mW in the clock trees and 1.68 mW in the gates (7.87 mW before the deadband trim). It is a vectorless estimate from OpenSTA, with an input activity of 0.1 and fdiv at 200 MHz, its shortest period, against 150 MHz in lock.
+`make flow-power` reported the logic's power at the typical view (1.20 V, 25 °C) with nominal extraction, on the layout before the power-down bit (not run again): 8.15 mW, of which 3.76 mW in the flip-flops, 2.71 mW in the clock trees and 1.68 mW in the gates (7.87 mW before the deadband trim). It is a vectorless estimate from OpenSTA, with an input activity of 0.1 and fdiv at 200 MHz, its shortest period, against 150 MHz in lock.
+
+`make flow-pins` times the register port, the outputs, the load on ref_in and rst_n's paths on the parasitics of the last flow bench (logic notes, Pin timing).
 
 The logic testbench on the routed netlist is in the logic notes.
 

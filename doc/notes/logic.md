@@ -315,6 +315,35 @@ From `make logic-bench-routed` on the routed netlist of the flow run in the flow
 
 That is 453 checks passed and none failed, with failures = 0 and unknown_outputs = 0 (the reset test included). The run took 326 s of CPU (5 min 27 s of wall time). The cold starts chose the same bands and trim codes as the RTL run. In slow 26.33 the lock was decided one window earlier than on the RTL (82.66 against 83.09 µs, control 0.588 V), as in the routed runs before the deadband trim, and the other three cold starts matched the RTL's times. In trim_recover the lock fell and rose again 0.43 µs (one window) later than on the RTL, and the trim codes and duties were the same. The other trim cases, acquire_fail and restart_count printed the same figures as on the RTL. The cause of the one-window differences was not traced.
 
+## Pin timing
+
+From `make flow-pins` on the routed logic of the flow run in the flow notes (the run with the power-down bit), with the parasitics that the flow bench extracts at the slow and fast corners (1.08 V, 125 °C and 1.32 V, -40 °C, R and C scaled by 1.1 and 0.9). `flow/pin_timing.tcl` times every register port from the rising edge at ref_in itself, with the SDC's derate (0.95 early, 1.05 late), clock uncertainty (0.1 ns for setup, 0.05 ns for hold) and input drive (sg13g2_buf_4). With the data changing at the edge, a port's setup time is the period less the worst setup slack to the flops it feeds, and its hold time is the negative of the worst hold slack.
+
+| figure (ns) | slow | fast |
+|---|---|---|
+| reg_addr setup, hold | 2.332, 0.212 | 0.934, 0.133 |
+| reg_wdata setup, hold | 0.318, 0.365 | 0.154, 0.200 |
+| reg_we setup, hold | 1.771, 0.328 | 0.724, 0.184 |
+| reg_addr to reg_rdata | 2.239 | 0.838 |
+| ref_in to reg_rdata, latest and earliest | 3.163, 0.790 | 1.246, 0.304 |
+| ref_in to lock, latest and earliest | 1.506, 1.182 | 0.607, 0.485 |
+| ref_in to cal_fail, latest and earliest | 1.227, 1.081 | 0.501, 0.443 |
+
+The register port therefore needs its inputs stable from 2.4 ns before to 0.4 ns after the rising edge of ref_in over both corners. reg_addr has the longest setup, because it decodes the write enable of every register. Every hold time is positive, because the clock tree's insertion delay is longer than the shortest path from a port to its flop. reg_rdata also follows reg_addr without a clock.
+
+The load on ref_in, from OpenSTA's `report_net` on the same parasitics, is 15.6 to 16.2 fF of pin capacitance and 27.7 fF of wire (43.3 to 43.9 fF in all) at slow, and 18.2 to 18.6 fF and 22.6 fF (40.8 to 41.3 fF) at fast. The ranges are the rise and fall values of the Liberty.
+
+For rst_n, the same run reports each edge's delay from the port to the six reset pins and the pin's slew. A low pulse reaches a pin lengthened by the rise delay less the fall delay, and must be as long there as the minimum pulse width of sg13g2_dfrbpq_1 on RESET_B, which the kit's Liberty tabulates against slew (0.166 ns at 19 ps and 0.852 ns at 516 ps at slow). The table below takes the width at the pin's fall slew, interpolated linearly.
+
+| pins | corner | fall, rise delay (ns) | fall slew (ns) | minimum width at the pin (ns) | shortest rst_n pulse (ns) |
+|---|---|---|---|---|---|
+| ref_reset (two) | slow | 0.156, 0.164 | 0.093 | 0.269 | 0.262 |
+| core_reset, fdiv_reset (four, through the power-down gate) | slow | 0.386, 0.546 | 0.157 | 0.357 | 0.197 |
+| ref_reset | fast | 0.066, 0.071 | 0.040 | 0.110 | 0.106 |
+| core_reset, fdiv_reset | fast | 0.160, 0.233 | 0.068 | 0.154 | 0.081 |
+
+The shortest pulse that resets the logic is thus 0.26 ns at slow. The datasheet gives 1 ns, which leaves room for a slower edge at the pin. The reset_pulse case runs a 1 ns pulse on the RTL, where any width resets, so it checks that one pulse shorter than a reference cycle resets every block and that the logic recovers from it, also with the divider stopped.
+
 ## Fault
 
 `tests/faults/logic_lock_window_loose.patch` makes the lock detector take windows of 63 to 65 counts as exact. signoff applies it to a copy and reruns the `logic_bench` row. Checked with a configuration holding only the logic bench and this fault (`signoff run ... --only faults`), before the cases below were added: caught by spec:logic_bench, 2 (at most 0), from the relock case (the swallowed divider edge leaves lock high, and the slip monitor sees lock still high 72 cycles after the slip). The patch still applies unchanged. `make logic-bench` on a copy with it (`build/work/logic/fault_lock_window_loose`) gave 8 failures before the deadband trim, and the same 8 with it and its new cases: the same two in relock, the lock_count swallowed edge decided too early, and the check that lock is decided only after 16 exact windows in a row in cold_slow_low, railed, lock_count, word_writes and range_slow_high, whose acquisitions saw windows of 63 or 65 while the loop settled.

@@ -263,8 +263,8 @@ module achillea_analog #(
     endfunction
 
     // Brings the state to now and takes the controls. Power-down stops the
-    // divider and clears the PFD, and the divider starts a fresh cycle when
-    // it ends.
+    // divider with fdiv high and clears the PFD, and the divider starts a
+    // fresh cycle with fdiv low when it ends.
     task automatic catch_up();
         advance($realtime - last_ns);
         last_ns = $realtime;
@@ -279,10 +279,8 @@ module achillea_analog #(
             dn = 1'b0;
             lead <= 1'b0;
             vco_left = modulus;
-            if (down_seen) begin
-                fdiv = 1'b0;
-                fdiv_fall = 1e30;
-            end
+            fdiv = down_seen;
+            fdiv_fall = 1e30;
         end
     endtask
 
@@ -362,7 +360,7 @@ module achillea_analog #(
     // cycle and falls at the trim's duty into it, so its count follows the
     // loop exactly. Each edge is placed from the state at the edge before, so
     // an event of the loop between two edges moves the next one by a few ps
-    // at most. Both outputs are low in power-down.
+    // at most. In power-down clk_out is low and clk_outb high.
     real f_cached = 0.0;
     real slope_cached = 0.0;
     real duty_cached = 0.5;
@@ -384,7 +382,7 @@ module achillea_analog #(
             f_now = f_cached + slope_cached * dt;
             if (down_seen || f_now <= 0.0) begin
                 clk_out = 1'b0;
-                clk_outb = 1'b0;
+                clk_outb = down_seen;
                 @(changed);
                 #0;
                 dt = ($realtime - last_ns) * 1e-9;
@@ -410,7 +408,7 @@ module achillea_analog #(
     end
 
     // Duty detector: RC average of out against outb and the comparator, whose
-    // threshold follows lean after a delay. Off in power-down.
+    // threshold follows lean after a delay. cmp is high in power-down.
     logic lean_settled = 1'b0;
 
     always @(lean)
@@ -419,7 +417,7 @@ module achillea_analog #(
     always @(posedge ref_in) begin
         average_pct = duty_pct() + (average_pct - duty_pct()) * $exp(-(1.0e3 / 150.0) / average_tau_ns);
         if (down_seen)
-            cmp <= 1'b0;
+            cmp <= 1'b1;
         else
             cmp <= #1.0 average_pct > 50.0 + (lean_settled ? deadband_above_pct : -deadband_below_pct);
     end

@@ -107,8 +107,8 @@ module achillea_tb;
             forever @(clk_out or clk_outb) edges_down++;
         join_any
         disable fork;
-        check(!lock && clk_out === 1'b0 && clk_outb === 1'b0 && edges_down == 0,
-              "power-down: lock low, clk_out and clk_outb held low");
+        check(!lock && clk_out === 1'b0 && clk_outb === 1'b1 && edges_down == 0,
+              "power-down: lock low, clk_out held low and clk_outb high");
 
         write_register(4'h3, 16'h3);
         wait_lock(lock_ns);

@@ -1030,8 +1030,9 @@ module logic_tb;
     // Power-down in lock for 100 us, longer than an acquisition's time-out,
     // with a new word written while down. While down, lock, cal_fail, pump
     // and bleed must be low, the other controls at their reset values, the
-    // divider stopped and the outputs low. Clearing the bit runs a new band
-    // search and locks at the new word, with no time-out or cal_fail counted.
+    // divider stopped and, around the view, clk_out low and clk_outb high.
+    // Clearing the bit runs a new band search and locks at the new word, with
+    // no time-out or cal_fail counted.
     int fdiv_edges = 0;
     int clock_edges = 0;
 
@@ -1069,7 +1070,7 @@ module logic_tb;
             level_bad |= !pd || lock || cal_fail || pump_en || bleed_en || !cal || sel != 2'b00 || band != 4'd8
                          || p != 4'd11 || trim != 6'd32 || lean;
 `ifdef ANALOG_VIEW
-            clocks_low &= clk_out === 1'b0 && clk_outb === 1'b0;
+            clocks_low &= clk_out === 1'b0 && clk_outb === 1'b1;
 `endif
         end
         read_register(4'h4, data);
@@ -1078,7 +1079,7 @@ module logic_tb;
         check(!level_bad, "power-down: lock, cal_fail, pump and bleed low and every control at its reset value while down");
         check(fdiv_edges == fdiv_before, "power-down: the divider stays stopped");
 `ifdef ANALOG_VIEW
-        check(clocks_low && clock_edges == clocks_before, "power-down: clk_out and clk_outb stay low");
+        check(clocks_low && clock_edges == clocks_before, "power-down: clk_out stays low and clk_outb high");
 `endif
         check(data == 16'h0800 && closings == closings_before && timeout_windows.size() == timeouts_before
               && decisions == decisions_before,

@@ -202,18 +202,16 @@ module loop_model (
             cal_seen = cal;
             sel_seen = sel;
 
-            // power-down stops the divider and clears the PFD, and the
-            // divider starts a fresh cycle when it ends
+            // power-down stops the divider with fdiv high and clears the PFD,
+            // and the divider starts a fresh cycle with fdiv low when it ends
             if (pd_late !== down_seen) begin
                 down_seen = pd_late === 1'b1;
                 lead <= 1'b0;
                 up = 1'b0;
                 dn = 1'b0;
                 vco_left = modulus;
-                if (down_seen) begin
-                    fdiv = 1'b0;
-                    fdiv_fall = 1e30;
-                end
+                fdiv = down_seen;
+                fdiv_fall = 1e30;
             end
 
             if (jump_ns != 0.0) begin

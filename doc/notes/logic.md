@@ -121,7 +121,7 @@ The ref-domain blocks and the fdiv domain each have a reset synchroniser of thei
 
 The watchdog is held in reset, so ref_lost stays low while the divider runs down and while it is stopped. A watchdog left running would see the toggle of the ref domain stop with the bit and raise ref_lost once the divider had run on for 8 edges (slip below). The count of time-outs is held at 0 as well, so a power-down never counts towards cal_fail. The falling-edge copies of the word for the modulator stay on the register block's reset, since they only follow the registers.
 
-The level of clk_out and clk_outb in power-down belongs to the analog top. The behavioural view holds both low.
+In power-down the analog top holds clk_out low and clk_outb high, fdiv and cmp high and lead low (its own notes). fdiv therefore rises once as the divider stops, after the bit has already reset the fdiv domain, and the divider starts again from a fall. The behavioural view and the loop model hold the same levels.
 
 ## Clocks and crossings
 
@@ -151,7 +151,7 @@ rst_n reaches every flip-flop through the six stage flops of the three synchroni
 
 vdd and vss are inout nets, as supplies of a mixed-signal top are. They reach the analog top only, because the logic's cells take their supply from the power grid of its layout, which the integration ties to the same pins. The flow runs on `achillea_logic` alone. `make top-check` (part of `make all`) elaborates `achillea` in Icarus and in Yosys (read_slang, hierarchy -check), and asserts that the analog top is the one black box. A missing or renamed pin of the analog top fails both.
 
-`tests/rtl/achillea_tb.sv`, run by `make logic-bench`, simulates `achillea` with the behavioural view at tt through the IP's own ports. It waits for lock from reset at the reset word, counts clk_out over 4096 reference cycles (within 1 MHz of N f_ref) and checks that clk_outb is its complement, sets the power-down bit for 3000 cycles (lock low, clk_out and clk_outb low with no edge), clears it and checks lock and the output again.
+`tests/rtl/achillea_tb.sv`, run by `make logic-bench`, simulates `achillea` with the behavioural view at tt through the IP's own ports. It waits for lock from reset at the reset word, counts clk_out over 4096 reference cycles (within 1 MHz of N f_ref) and checks that clk_outb is its complement, sets the power-down bit for 3000 cycles (lock low, clk_out low and clk_outb high with no edge), clears it and checks lock and the output again.
 
 ## Behavioural view
 
@@ -165,7 +165,7 @@ vdd and vss are inout nets, as supplies of a mixed-signal top are. They reach th
 | pump, bleed, filter | 100 µA and 20 µA into R1 = 13.6 kΩ and C1 = 37.5 pF, the pump's current stopping beyond 0.2 and 1.0 V. With cal high the control voltage settles to the level of sel with the preset time constant |
 | output | clk_out rising at each whole cycle of the oscillator's phase and falling at the trim's duty into it, clk_outb its complement |
 | detector | RC average of the duty, cmp above 50% + δ with lean high and above 50% − δ with lean low, the threshold following lean after the comparator's settling time |
-| power-down | pd stops the oscillator and the divider, clears the PFD, holds the control voltage and takes clk_out, clk_outb, fdiv, lead and cmp low. The divider starts a fresh cycle when pd falls |
+| power-down | pd stops the oscillator and the divider, clears the PFD and holds the control voltage. clk_out and lead are low, clk_outb, fdiv and cmp high, as the analog top's notes give. The divider starts a fresh cycle with fdiv low when pd falls |
 
 The loop is the testbench's second-order loop, so it locks to (integer + fraction/2^15) × f_ref when the word's average reaches the divider, after its own settling time of about a microsecond, and the control voltage at lock is where the band's curve gives that frequency. Outside the pump's range the loop rails and slips. The band search, the range check and the lock detector therefore see the counts they would see on the chip, and the watchdog sees the divider run on while ref_in is missing, with the PFD pulling the control voltage down until pump_en falls.
 
@@ -177,7 +177,7 @@ The loop is the testbench's second-order loop, so it locks to (integer + fractio
 | δ below, δ above (%) | 0.24, 0.29 | 0.27, 0.36 | 0.23, 0.24 | detector's thresholds |
 | detector time constant, comparator settling (ns) | 36, 17 | 36, 17 | 29, 14 | detector notes (the slow time constant taken as tt's) |
 
-The view leaves out the C2 and R3 C3 poles, the noise, the supply and the pump's mismatch. Each output edge is placed from the loop's state at the edge before, so an event of the loop between two edges moves the next one by a few ps at most, and the count of output cycles follows the loop. In power-down the bias is off, so nothing drives the filter and its voltage is held. The oscillator starts again as soon as pd falls. Both are assumptions for the analog top, whose power-down levels and start-up time its own notes give. The supply pins are not modelled.
+The view leaves out the C2 and R3 C3 poles, the noise, the supply and the pump's mismatch. Each output edge is placed from the loop's state at the edge before, so an event of the loop between two edges moves the next one by a few ps at most, and the count of output cycles follows the loop. In power-down the bias is off, so nothing drives the filter and its voltage is held, and the oscillator starts again as soon as pd falls. The analog top's notes give neither the filter's drift nor the start-up time, so both are assumptions of the view, covered by the 1024 cycles of PRESET. The supply pins are not modelled.
 
 ### Curves
 
@@ -192,7 +192,7 @@ The view leaves out the C2 and R3 C3 poles, the noise, the supply and the pump's
 - `tests/rtl/loop_model.sv` makes the reference and fdiv and models the oscillator, the divider, the tristate PFD with its lead flop, the pump, the bleed and the filter. The oscillator follows the band curves of `tests/rtl/vco_curves.svh`, generated by `scripts/vco_curves.py` from `tests/cases/vco_bands.txt`. That table holds the oscillator bench's points on the schematic at the slow and fast corners (`signoff sim signoff/achillea.toml vco --corner slow` and `--corner fast`, run folders build/work/logic/vco_slow and build/work/logic/vco_fast). Each band is a cubic through its points at 0.3, 0.6 and 0.9 V, whose slope at 0.6 V is the band's mean slope times the ratio that band 8 shows between its gain from 0.55 to 0.65 V and its mean slope. K_vco at 0.6 V in band 8 is then 142.7 MHz/V at slow and 116.3 MHz/V at fast, as the bench measured. Outside 0.3 to 0.9 V the curves continue at their end slopes.
 - The loop is second order: I_cp = 100 µA, I_off = 20 µA, R1 = 13.6 kΩ and C1 = 37.5 pF. The voltage across R1 acts as a phase kick, and C2 and R3 C3 are left out. At N = 27 the -3 dB bandwidth is 1.23 MHz and the damping 0.86 at 116 MHz/V, and 1.45 MHz and 0.96 at 143 MHz/V. The pump's current stops beyond 0.2 and 1.0 V. With cal high the filter settles to the selected level with a time constant of 0.66 µs (slow) or 0.26 µs (fast), from the filter bench's vhi-to-vmid settling times. The levels are the bias bench's (vlo, vmid, vhi of 0.287, 0.545, 0.856 V at slow and 0.317, 0.645, 0.946 V at fast).
 - The divider divides by 16 + p, where p is taken at each fdiv edge and used from the next division cycle, as through the retiming flops.
-- With pd high the oscillator and the divider stop and the PFD clears, and with pd low they start again with a fresh division cycle. Both follow pd 100 ns late, so the divider runs on for about 20 edges into power-down, as an oscillator that dies away would. The delay is an assumption of the bench, there to give a watchdog left out of reset the edges it would count.
+- With pd high the oscillator and the divider stop with fdiv high and the PFD clears, and with pd low they start again with fdiv low and a fresh division cycle. Both follow pd 100 ns late, so the divider runs on for about 20 edges into power-down, as an oscillator that dies away would. The delay is an assumption of the bench, there to give a watchdog left out of reset the edges it would count.
 - `tests/rtl/duty_model.sv` gives a duty of 50% + offset + 0.41% × (code - 32), averaged with a 25 ns time constant before the comparator. The comparator's threshold is 50.4% with lean high and 49.6% with lean low, and it follows lean three reference cycles late. The bench can slew the offset to a new value at a set rate, which stands in for a die that warms or cools. The transistor corrector measures 0.14% (fast), 0.21% (tt) and 0.68% (slow) a code, and its detector's time constant is 29 to 36 ns (duty-cycle corrector notes). The model keeps the planned 0.41% and 25 ns, which these cases were not run with. The band (0.8%) is wider than a code at each of those steps, so a code in the band exists at any of them. The duty rows of the dcc bench judge the transistor corrector.
 
 Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case also checks, over its whole run, that lock falls within 72 reference cycles of a cycle slip (a reference period with no divider edge or with two), that lock is decided only after 16 windows in a row of exactly 64 counts with no lead event (the bench follows the meter's windows and the registered lead itself), that lock rises only after the trim is done, at least 280 cycles after the decision, that in lock the trim moves by one code at a time, at least 120 cycles after its last move and only with the duty at the old code outside 50 ± 0.4% on the side that the step corrects (within 0.1%, to allow for the slew since the decisions), that the duty is within 50 ± 1% whenever lock is high, that pump and bleed are off whenever the filter is preset, that the watchdog never flags a running reference, and that no output is unknown after reset.
@@ -220,7 +220,7 @@ Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case 
 | restart_count | slow | the acquisition failure as in acquire_fail, then a word write with the oscillator still low: cal_fail clears and the restart count reads 0, and cal_fail again needs four time-outs of 128 windows each, with status counting three restarts |
 | watchdog_railed | slow | at 26.33, the band override holds the loop railed 30 MHz short for 300 µs, slipping a cycle about every 0.9 µs: the loop stays closed with lock low and no restart, lock rises when the oscillator returns |
 | range_slow_low, range_slow_high, range_fast_low, range_fast_high | slow, fast | targets two counts (7.9 MHz) beyond and then two counts inside one end of the reach (band 0 at vlo or band 15 at vhi): cal_fail with the pump off beyond, lock with cal_fail low inside |
-| power_down | slow | lock at 26.33, the power-down bit set for 100 µs with a write of 27.67 while down: pd high, lock, cal_fail, pump and bleed low within 3 cycles, every control at its reset value, no divider edge, status 0800 (hex), no closing, decision or time-out while down, and around the view clk_out and clk_outb low with no edge. Clearing the bit starts calibration within 3 cycles, and the loop locks at 27.67 after one closing, with no time-out and no cal_fail |
+| power_down | slow | lock at 26.33, the power-down bit set for 100 µs with a write of 27.67 while down: pd high, lock, cal_fail, pump and bleed low within 3 cycles, every control at its reset value, no divider edge, status 0800 (hex), no closing, decision or time-out while down, and around the view clk_out low and clk_outb high with no edge. Clearing the bit starts calibration within 3 cycles, and the loop locks at 27.67 after one closing, with no time-out and no cal_fail |
 | reset_pulse | fast | lock at 26.33, a 1 ns rst_n pulse between reference edges: lock, pump and bleed low and the sequence at PRESET at once, the word and control register at their reset values, lock at the reset word. Then the power-down bit and a 1 ns pulse across a rising edge of ref_in with the divider stopped: pd falls, calibration starts and the loop locks |
 | cold_tt | tt | around the view only: cold start at 27 + 700/2^15, as the cold cases |
 
@@ -362,7 +362,7 @@ Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the l
 | restart count not cleared by a write, a loss of lock or a lost reference (review G6) | logic_slip_restarts_kept.patch | restart_count (3): status 3800 (hex) after the word write, and cal_fail after one time-out (651.8 µs from reset) |
 | window count not cleared at RETURN (review G7) | logic_slip_window_count_kept.patch | acquire_fail (1), restart_count (3): the first time-out after 128.02 windows and every later one after 256.02, cal_fail at 685.3 µs |
 | power-down that leaves the ref-domain blocks running | logic_slip_power_down_running.patch | power_down (4): lock, pump or bleed still on after the write, controls away from their reset values and status 0f92 (hex) while down, and the lock after power-down not the first closing or after a time-out |
-| power-down that leaves the fdiv domain out of reset | logic_slip_power_down_watchdog.patch | power_down (1): the watchdog flags the running reference at 114.64 µs, as the divider runs down after the write |
+| power-down that leaves the fdiv domain out of reset | logic_slip_power_down_watchdog.patch | power_down (1): the watchdog flags the running reference at 115.06 µs, as the divider runs down after the write |
 
 The two power-down slips were run on copies (build/work/logic/logic_slip_NAME) with the power_down case alone, on the bench with the loop model. `tests/cases/logic_reset_sync_one_flop.patch` cuts the reset synchroniser to one flop. On a copy with it, `make logic-synth` fails with one violation, the fdiv domain's reset released by a single flop (pytest `test_crossing_check_fails_on_a_one_flop_reset_synchroniser`).
 

@@ -236,18 +236,20 @@ Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case 
 | trim_low_end, trim_high_end | a duty offset beyond the corrector's reach |
 | trim_drift, trim_constant, trim_recover | a duty offset set between two codes or slewed in lock |
 
-`make logic-bench` compiles the three benches, checks that `tests/rtl/vco_curves.svh` is what its generator gives, runs each case of both builds, the view's curve test and the reset test, and prints `failures = N` (failed checks of every case and of the curve test, plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. With the trim cases and restart_count the whole bench took 3.3 minutes on one core (two runs of the Results below, 3 min 16 s and 3 min 18 s). Before them it took 2.9 to 4.2 minutes.
+`make logic-bench` compiles the five benches, checks that both curve files are what their generator gives, runs each case of both builds, the view's curve test, the IP top's test and the reset test, and prints `failures = N` (failed checks of every case and test, plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. The run of the Results below took 631 s of wall time and 10.5 CPU minutes on one core, on a machine with a load average of about 9: 326 s for the cases of the loop model, 288 s for those of the view and 16 s for the two tests. Before the view and the power-down cases, the whole bench took 3.3 minutes (3 min 16 s and 3 min 18 s). On the same loaded machine, restart_count alone took 38.6 and 39.7 s with the bench before the power-down bit and 49.7 s with this one, so the bench itself got slower as well as longer. The cause of that part was not traced.
 
-`make logic-bench-routed` runs the same cases and the reset test on the flow's routed netlist (`6_final.v`) with the kit's Verilog models, at zero delay. The testbench instantiates `achillea_logic` by name and reads internal signals (dut.loop_on, dut.trim_done and so on), so `scripts/routed_probes.py` renames the netlist's module to `achillea_logic_routed` and writes a wrapper `achillea_logic` with the same ports around it. The wrapper reads each probed register from its flip-flops (inverted for a register that resets to 1, see the flow notes). It derives lock_decided from the state register as the sequencer defines it, and trim_done from the trim counter's phase and saturation flops as the counter defines it. The phase carries `fsm_encoding = "none"`, because synthesis would otherwise make it one-hot, and trim_done is no longer a net of its own once the sequencer's logic absorbs it. A probe that the netlist lacks stops the script, so every check of the RTL run also runs on the netlist. The target is not part of CI, because it takes about 5 CPU minutes.
+`make logic-bench-routed` runs the cases of the loop model and the reset test on the flow's routed netlist (`6_final.v`) with the kit's Verilog models, at zero delay. The testbench instantiates `achillea_logic` by name and reads internal signals (dut.loop_on, dut.trim_done and so on), so `scripts/routed_probes.py` renames the netlist's module to `achillea_logic_routed` and writes a wrapper `achillea_logic` with the same ports around it. The wrapper reads each probed register from its flip-flops (inverted for a register that resets to 1, see the flow notes). It derives lock_decided from the state register as the sequencer defines it, and trim_done from the trim counter's phase and saturation flops as the counter defines it. The phase carries `fsm_encoding = "none"`, because synthesis would otherwise make it one-hot, and trim_done is no longer a net of its own once the sequencer's logic absorbs it. A probe that the netlist lacks stops the script, so every check of the RTL run also runs on the netlist. The target is not part of CI, because it takes about 5 CPU minutes.
 
 ## Results
 
-From `make logic-bench` and the case logs it leaves in build/rtl, on the RTL with the deadband trim and the behavioural loop above (model, no transistors):
+From `make logic-bench` and the logs it leaves in build/rtl, on the RTL with the power-down bit, around the loop model and around the behavioural view (models, no transistors), run of build/work/logic/logic_bench3.txt:
 
 | figure | result |
 |---|---|
-| failures | 0 (453 checks in 27 cases) |
+| failures | 0 (507 checks in 29 cases around the loop model, 321 in 18 cases around the view, 7 in the view's curve test and 7 in the IP top's test) |
 | unknown_outputs | 0 |
+
+The cases of the loop model gave every figure below as before the power-down bit, to the last digit.
 
 | case | band chosen (nearest at vmid) | control at lock (V) | lock decided, lock port (µs from reset) | trim code, duty (%) |
 |---|---|---|---|---|
@@ -255,6 +257,20 @@ From `make logic-bench` and the case logs it leaves in build/rtl, on the RTL wit
 | slow 27.67 | 14 (14) | 0.576 | 83.09, 84.97 | 48, 50.26 |
 | fast 26.33 | 1 (1) | 0.716 | 82.66, 84.55 | 10, 50.08 |
 | fast 27.67 | 8 (8) | 0.558 | 83.09, 84.97 | 59, 50.17 |
+
+Around the view the cold starts chose the same bands, with its own duty per corner:
+
+| case | band chosen (nearest at vmid) | control at lock (V) | lock decided, lock port (µs from reset) | trim code, duty (%) |
+|---|---|---|---|---|
+| tt 27 + 700/2^15 | 8 (8) | 0.713 | 83.09, 84.97 | 33, 50.16 |
+| slow 26.33 | 9 (9) | 0.588 | 82.66, 84.55 | 32, 50.18 |
+| slow 27.67 | 14 (14) | 0.576 | 83.09, 84.97 | 32, 50.18 |
+| fast 26.33 | 1 (1) | 0.716 | 82.66, 84.55 | 29, 50.18 |
+| fast 27.67 | 8 (8) | 0.558 | 83.09, 84.97 | 29, 50.18 |
+
+At tt the view holds code 33, as the corrector bench does at tt (duty-cycle corrector notes). Every locked run around the view averaged N f_ref to within 1.4 kHz over 4096 cycles.
+
+In power_down the loop locked at 26.33 in band 9, the bit was held for 100 µs with no divider edge, no output edge around the view and status 0800 (hex), and after the bit was cleared the loop locked at 27.67 in band 14, with the lock port rising 300.13 µs (loop model) and 299.71 µs (view) from reset, after one closing and no time-out. In reset_pulse both builds locked again at the reset word in band 5 after each pulse. The view's curve test found clk_out and 27 times fdiv within 0.1 kHz of the curves at all 272 points and clk_out within 0.1 kHz of the bench's 48 points at tt, and the duty at codes 16 and 46 of 47.436 and 52.245% against 47.37 and 52.18%. The IP top's test locked at 84.94 µs and counted 4.0532 GHz on clk_out before and after a power-down.
 
 A cold start takes 85 µs to the lock port: 75.6 µs of presets and counts, 6.8 µs of the 16 windows and 1.9 µs of trim. The behavioural loop settles within the first window after it closes, so the first 16 windows are all exact. The lock fell 66.5 ns after the last reference edge in the missing-reference case, and the railed loop lost lock by a lead event as it slipped its first cycle, because the modulator's word moves the divider edge across the reference edge while the pump is railed. Every locked run averaged N f_ref to within 2 kHz over 4096 cycles, where the check allows 0.5 MHz.
 
@@ -293,7 +309,7 @@ The range cases gave:
 
 ### Routed netlist
 
-From `make logic-bench-routed` on the routed netlist of the flow run in the flow notes, with the deadband trim (kit cell models, zero delay):
+From `make logic-bench-routed` on the routed netlist of the flow run before the power-down bit, with the deadband trim (kit cell models, zero delay). It was not run again on the logic with the power-down bit, so power_down and reset_pulse have not run on a routed netlist.
 
 | case | passed, failed | case | passed, failed |
 |---|---|---|---|
@@ -346,7 +362,7 @@ The shortest pulse that resets the logic is thus 0.26 ns at slow. The datasheet 
 
 ## Fault
 
-`tests/faults/logic_lock_window_loose.patch` makes the lock detector take windows of 63 to 65 counts as exact. signoff applies it to a copy and reruns the `logic_bench` row. Checked with a configuration holding only the logic bench and this fault (`signoff run ... --only faults`), before the cases below were added: caught by spec:logic_bench, 2 (at most 0), from the relock case (the swallowed divider edge leaves lock high, and the slip monitor sees lock still high 72 cycles after the slip). The patch still applies unchanged. `make logic-bench` on a copy with it (`build/work/logic/fault_lock_window_loose`) gave 8 failures before the deadband trim, and the same 8 with it and its new cases: the same two in relock, the lock_count swallowed edge decided too early, and the check that lock is decided only after 16 exact windows in a row in cold_slow_low, railed, lock_count, word_writes and range_slow_high, whose acquisitions saw windows of 63 or 65 while the loop settled.
+`tests/faults/logic_lock_window_loose.patch` makes the lock detector take windows of 63 to 65 counts as exact. signoff applies it to a copy and reruns the `logic_bench` row. Checked with a configuration holding only the logic bench and this fault (`signoff run ... --only faults`), before the cases below were added: caught by spec:logic_bench, 2 (at most 0), from the relock case (the swallowed divider edge leaves lock high, and the slip monitor sees lock still high 72 cycles after the slip). The patch still applies unchanged. On the logic with the power-down bit, the relock case alone on a copy with it (build/work/logic/fault_lock_window_loose) failed the same two checks, the swallowed edge and the slip monitor. `make logic-bench` on a copy with it (`build/work/logic/fault_lock_window_loose`) gave 8 failures before the deadband trim, and the same 8 with it and its new cases: the same two in relock, the lock_count swallowed edge decided too early, and the check that lock is decided only after 16 exact windows in a row in cold_slow_low, railed, lock_count, word_writes and range_slow_high, whose acquisitions saw windows of 63 or 65 while the loop settled.
 
 ## Slips
 
@@ -395,4 +411,8 @@ Both new slips are caught. With the G7 slip, cal_fail in acquire_fail rose at 68
 - Oscillator curves at tt and at the crossings. The bench holds the slow and fast curves only.
 - The logic with the transistor duty detector and its lean input. The model's deadband is exactly 50 ± 0.4%.
 - A detector with offset, and a comparator that chatters near either threshold. The model is noiseless, so the majority vote in lock was exercised by the slewed duty only, not by noise.
-- A reference that stops for less than 8 fdiv cycles, and fdiv stopping.
+- A reference that stops for less than 8 fdiv cycles, and fdiv stopping outside power-down.
+- A divider that restarts after power-down with a runt or late first edge. The models restart with a clean edge, so the fdiv domain's reset synchroniser is checked by the crossing check and not in simulation.
+- The IP top with the analog top's transistor netlist. The system runs use the behavioural view only.
+- The crossing check on the IP top. It runs on `achillea_logic`.
+- `make flow-power` on the layout with the power-down bit.

@@ -7,7 +7,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 | file | block |
 |---|---|
 | achillea_logic.sv | top, crossings, output gating |
-| reset_sync.sv | reset release, one for each clock |
+| reset_sync.sv | reset release: the register block, the other ref-domain blocks and the fdiv domain |
 | sync_bits.sv | two-flop synchroniser, on the rising edge or from the falling edge to the rising edge |
 | gray_counter.sv | free-running 12-bit Gray counter (fdiv) |
 | ref_watchdog.sv | missing-reference watchdog (fdiv) |
@@ -55,7 +55,7 @@ Every output except reg_rdata leaves a flop, or a gate of flops that do not chan
 | 5 | trim | [5:0] trim code | 32 | read only |
 | 6 | count | [11:0] fdiv count of the last window | | read only |
 
-Other addresses read 0, and writes to addresses 3 to 15 never restart calibration. The divide ratio is integer part + fraction / 2^15. The restart count in status is the number of acquisitions that timed out since the last lock decision, register write or reset. With cal_fail high it tells a failed acquisition (3) from a target outside the reach (0 to 2).
+Other addresses read 0, and writes to addresses 3 to 15 never restart calibration, except that clearing the power-down bit releases the reset that it holds (see Power-down). The divide ratio is integer part + fraction / 2^15. The restart count in status is the number of acquisitions that timed out since the last lock decision, register write or reset. With cal_fail high it tells a failed acquisition (3) from a target outside the reach (0 to 2).
 
 ## Sequence
 
@@ -167,7 +167,7 @@ vdd and vss are inout nets, as supplies of a mixed-signal top are. They reach th
 | detector | RC average of the duty, cmp above 50% + δ with lean high and above 50% − δ with lean low, the threshold following lean after the comparator's settling time |
 | power-down | pd stops the oscillator and the divider, clears the PFD and holds the control voltage. clk_out and lead are low, clk_outb, fdiv and cmp high, as the analog top's notes give. The divider starts a fresh cycle with fdiv low when pd falls |
 
-The loop is the testbench's second-order loop, so it locks to (integer + fraction/2^15) × f_ref when the word's average reaches the divider, after its own settling time of about a microsecond, and the control voltage at lock is where the band's curve gives that frequency. Outside the pump's range the loop rails and slips. The band search, the range check and the lock detector therefore see the counts they would see on the chip, and the watchdog sees the divider run on while ref_in is missing, with the PFD pulling the control voltage down until pump_en falls.
+The loop is the testbench's second-order loop, and the word reaches the divider through p, so the loop locks to (integer + fraction/2^15) × f_ref, settling within the first window of 64 cycles (427 ns) after it closes, and the control voltage at lock is where the band's curve gives that frequency. Outside the pump's range the loop rails and slips. The band search, the range check and the lock detector therefore see the counts they would see on the chip, and the watchdog sees the divider run on while ref_in is missing, with the PFD pulling the control voltage down until pump_en falls.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
@@ -181,7 +181,7 @@ The view leaves out the C2 and R3 C3 poles, the noise, the supply and the pump's
 
 ### Curves
 
-`scripts/vco_curves.py` writes both `tests/rtl/vco_curves.svh` (testbench) and `views/achillea_analog_curves.svh` (view) from `tests/cases/vco_bands.txt`, and `--check`, which `make logic-bench` runs, fails when either differs from what the table gives. The table holds the points of the oscillator bench on the schematic at tt, slow and fast, copied from the `band N vctrl V f_ghz F` lines of the runs named in its header. Nothing compares the table with a later oscillator bench run, so a change to the oscillator's cells needs a new run at each corner and a new table.
+`scripts/vco_curves.py` writes both `tests/rtl/vco_curves.svh` (testbench) and `views/achillea_analog_curves.svh` (view) from `tests/cases/vco_bands.txt`, and `--check`, which `make logic-bench` runs, fails when either differs from what the table gives. The table holds the points of the oscillator bench on the schematic at tt, slow and fast, copied from the `band N vctrl V f_ghz F` lines at the 5 ps step of the runs named in its header (the tt run is build/work/logic/vco_tt, on this branch). Nothing compares the table with a later oscillator bench run, so a change to the oscillator's cells needs a new run at each corner and a new table.
 
 `tests/rtl/view_curves_tb.sv`, run by `make logic-bench`, holds the control voltage of the view at tt (pump, bleed and preset off) and measures the frequency of clk_out and of fdiv over 50 ns (about 200 and 7 cycles) at every band and at 17 control voltages from 0.2 to 1.0 V. Each must lie within 0.1 MHz of the testbench's curves, and clk_out within 0.1 MHz of the bench's 48 points at 0.3, 0.6 and 0.9 V read from the table itself. It also checks the duty of clk_out at codes 16 and 46 against the corrector's runs at tt (47.37 and 52.18%) within 0.1%.
 

@@ -380,9 +380,9 @@ Each slip is a deliberate test bug in `tests/cases/`, applied to a copy of the l
 | power-down that leaves the ref-domain blocks running | logic_slip_power_down_running.patch | power_down (4): lock, pump or bleed still on after the write, controls away from their reset values and status 0f92 (hex) while down, and the lock after power-down not the first closing or after a time-out |
 | power-down that leaves the fdiv domain out of reset | logic_slip_power_down_watchdog.patch | power_down (1): the watchdog flags the running reference at 115.06 µs, as the divider runs down after the write |
 
-The two power-down slips were run on copies (build/work/logic/logic_slip_NAME) with the power_down case alone, on the bench with the loop model. `tests/cases/logic_reset_sync_one_flop.patch` cuts the reset synchroniser to one flop. On a copy with it, `make logic-synth` fails with one violation, the fdiv domain's reset released by a single flop (pytest `test_crossing_check_fails_on_a_one_flop_reset_synchroniser`).
+The G6 and G7 slips are caught. With the G7 slip, cal_fail in acquire_fail rose at 685.3 µs, inside the case's 700 µs deadline, and only the check of each time-out's length failed there. The G2 slip also fails restart_count, because that case writes the fraction.
 
-Both new slips are caught. With the G7 slip, cal_fail in acquire_fail rose at 685.3 µs, inside the case's 700 µs deadline, and only the check of each time-out's length failed there. The G2 slip also fails restart_count, because that case writes the fraction.
+The two power-down slips were run on copies (build/work/logic/logic_slip_NAME) with the power_down case alone, on the bench with the loop model. `tests/cases/logic_reset_sync_one_flop.patch` cuts the reset synchroniser to one flop. On a copy with it, `make logic-synth` fails with one violation, the fdiv domain's reset released by a single flop (pytest `test_crossing_check_fails_on_a_one_flop_reset_synchroniser`).
 
 ## Failures met
 
@@ -398,7 +398,6 @@ Both new slips are caught. With the G7 slip, cal_fail in acquire_fail rose at 68
 - The first routed run with the deadband trim stopped in `scripts/routed_probes.py` with "no net control.trim_done in the netlist". Cause: trim done became a gate of the trim counter's phase and saturation flag, and synthesis merged it into the sequencer's next-state logic, while the phase itself was recoded one-hot. Fix: the phase keeps its binary encoding (`fsm_encoding = "none"`), and the wrapper derives trim_done from the phase and saturation flops.
 - Three paths missed setup at the slow corner in the first flow runs: the word into the modulator's falling-edge accumulators, the Gray decode after a synchroniser that ended on the falling edge, and the band choice after the count's product. Causes and fixes are in the flow notes.
 - The first band curves used the band-8 gain scaled by the cube of the frequency for every band. For band 15 at the slow corner this gave a slope at 0.6 V of 176 MHz/V against a mean of 123 MHz/V, and the cubic fell near 0.9 V. Fix: every band takes band 8's ratio of peak to mean slope, and the generator refuses a curve that does not rise at 0.3 and 0.9 V.
-
 - Icarus 13 stopped with a failed assertion (eval_tree.cc) on the view's comparison of its string parameter CORNER with a literal of another length. Fix: the view copies the parameter to a string variable and compares that.
 - Around the view, every locked run first averaged 27.5 to 54.9 kHz below N f_ref over 4096 cycles, against under 2 kHz around the loop model. Cause: the bench read the view's cycle count at the reference edge, before the view had brought its state to that time, so both ends of the window read the count of the last divider edge and the window lost its fraction of a cycle. Fix: the view's `cycles_now` integrates up to the present, and the bench reads that.
 - The view's output clock first took its period from the oscillator's curve at every half cycle, and a cold start took 30 s in Icarus against 6 s around the loop model. The next version took the period once at each event of the loop, and the IP top's test then counted clk_out at 4.2121 GHz in lock against 4.0532 GHz. Cause: the period was taken at the reference edge, where the pump's up pulse lifts the frequency by R1 × I_cp times the gain, and held for the cycle. Fix: clk_out rises where the oscillator's integrated phase crosses a whole cycle and falls at the duty into it, from the phase's frequency and slope kept at each event, so its count follows the loop. A cold start around the view takes about 10 s.
@@ -408,8 +407,8 @@ Both new slips are caught. With the G7 slip, cal_fail in acquire_fail rose at 68
 - The crossing check on the flow's mapped netlist. It runs on the generic netlist that Yosys writes.
 - The routed netlist with delays. `make logic-bench-routed` runs it at zero delay.
 - The logic with transistors or in co-simulation in a loop deck. The modulator alone runs there (modulator notes).
-- Oscillator curves at tt and at the crossings. The bench holds the slow and fast curves only.
-- The logic with the transistor duty detector and its lean input. The model's deadband is exactly 50 ± 0.4%.
+- Oscillator curves at the crossings. The table holds tt, slow and fast, and the cases run at slow and fast, with cold_tt at tt around the view.
+- The logic with the transistor duty detector and its lean input. The model's deadband is exactly 50 ± 0.4%, and the view's is the detector's DC thresholds.
 - A detector with offset, and a comparator that chatters near either threshold. The model is noiseless, so the majority vote in lock was exercised by the slewed duty only, not by noise.
 - A reference that stops for less than 8 fdiv cycles, and fdiv stopping outside power-down.
 - A divider that restarts after power-down with a runt or late first edge. The models restart with a clean edge, so the fdiv domain's reset synchroniser is checked by the crossing check and not in simulation.

@@ -309,7 +309,7 @@ The range cases gave:
 
 ### Routed netlist
 
-From `make logic-bench-routed` on the routed netlist of the flow run before the power-down bit, with the deadband trim (kit cell models, zero delay). It was not run again on the logic with the power-down bit, so power_down and reset_pulse have not run on a routed netlist.
+On the routed netlist of the flow run with the power-down bit (flow notes), `make logic-bench-routed` passed all 507 checks of the 29 cases with failures = 0 and unknown_outputs = 0, in 443 s of CPU (run of build/work/logic/routed.txt). In power_down the lock before and after the power-down came 0.42 µs (one window) earlier than on the RTL (84.55 and 299.71 µs against 84.97 and 300.13 µs), as in the slow cold starts below, and reset_pulse printed the RTL's figures. The table below is the run before the power-down bit, on its own routed netlist, with the deadband trim (kit cell models, zero delay).
 
 | case | passed, failed | case | passed, failed |
 |---|---|---|---|
@@ -405,7 +405,7 @@ The two power-down slips were run on copies (build/work/logic/logic_slip_NAME) w
 ## Not run
 
 - The crossing check on the flow's mapped netlist. It runs on the generic netlist that Yosys writes.
-- The routed netlist with delays. `make logic-bench-routed` runs it at zero delay.
+- The routed netlist with delays. `make logic-bench-routed` runs it at zero delay, and around the loop model only.
 - The logic with transistors or in co-simulation in a loop deck. The modulator alone runs there (modulator notes).
 - Oscillator curves at the crossings. The table holds tt, slow and fast, and the cases run at slow and fast, with cold_tt at tt around the view.
 - The logic with the transistor duty detector and its lean input. The model's deadband is exactly 50 ± 0.4%, and the view's is the detector's DC thresholds.

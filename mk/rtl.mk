@@ -38,11 +38,29 @@ LOGIC_BENCH := tests/rtl/loop_model.sv tests/rtl/duty_model.sv tests/rtl/logic_t
 LOGIC_CASES := cold_slow_low cold_slow_high cold_fast_low cold_fast_high word_change relock \
 	missing_ref cal_fail_high cal_fail_low railed override trim_low_end trim_high_end trim_drift \
 	trim_constant trim_recover registers lock_count word_writes acquire_drift acquire_fail restart_count \
-	watchdog_railed range_slow_low range_slow_high range_fast_low range_fast_high
+	watchdog_railed range_slow_low range_slow_high range_fast_low range_fast_high power_down reset_pulse
 
-.PHONY: logic-synth logic-bench
+# The same bench around the analog top's behavioural view. The other cases
+# need a knob of the loop or duty model (logic notes).
+VIEW_BENCH := tests/rtl/ref_source.sv views/achillea_analog.sv tests/rtl/logic_tb.sv
+VIEW_CASES := cold_tt cold_slow_low cold_slow_high cold_fast_low cold_fast_high word_change missing_ref \
+	cal_fail_high cal_fail_low override registers word_writes range_slow_low range_slow_high range_fast_low \
+	range_fast_high power_down reset_pulse
 
-all: logic-synth
+TOP_SOURCES := $(LOGIC_SOURCES) rtl/achillea_analog.sv rtl/achillea.sv
+
+.PHONY: logic-synth logic-bench top-check
+
+all: logic-synth top-check
+
+# The IP's top elaborates in Icarus and in Yosys, with the analog top as a
+# black box.
+top-check: $(TOP_SOURCES)
+	@mkdir -p build/rtl
+	@$(IVERILOG) $(IVERILOG_FLAGS) -s achillea -o build/rtl/achillea.vvp $(TOP_SOURCES)
+	@$(YOSYS) -q -l build/rtl/top_check.log -p "read_slang $(TOP_SOURCES); hierarchy -check -top achillea; \
+	  select -assert-mod-count 1 =A:blackbox; select -assert-count 1 achillea/t:achillea_analog; proc; check -assert"
+	@echo "top-check: achillea elaborates in Icarus and Yosys, achillea_analog a black box"
 
 logic-synth: build/rtl/logic_synth.log
 
@@ -59,30 +77,58 @@ build/rtl/logic_synth.log: $(LOGIC_SOURCES) scripts/check_crossings.py | $(VENV_
 # The benches are compiled on every run, so a patched copy is never judged on
 # an old build. The bench files come first, so the logic takes their
 # timescale.
-logic-bench: $(LOGIC_BENCH) tests/rtl/logic_reset_tb.sv tests/rtl/vco_curves.svh $(LOGIC_SOURCES)
+logic-bench: $(LOGIC_BENCH) $(VIEW_BENCH) tests/rtl/view_curves_tb.sv tests/rtl/achillea_tb.sv tests/rtl/logic_reset_tb.sv \
+		tests/rtl/vco_curves.svh views/achillea_analog_curves.svh tests/cases/vco_bands.txt $(LOGIC_SOURCES)
 	@mkdir -p build/rtl
 	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -s logic_tb -o build/rtl/logic_tb.vvp $(LOGIC_BENCH) $(LOGIC_SOURCES)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -DANALOG_VIEW -I views -s logic_tb -o build/rtl/logic_view_tb.vvp $(VIEW_BENCH) \
+	  $(LOGIC_SOURCES)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -I views -s view_curves_tb -o build/rtl/view_curves_tb.vvp \
+	  views/achillea_analog.sv tests/rtl/view_curves_tb.sv
+	@$(IVERILOG) $(IVERILOG_FLAGS) -I views -s achillea_tb -o build/rtl/achillea_tb.vvp tests/rtl/achillea_tb.sv \
+	  views/achillea_analog.sv $(LOGIC_SOURCES) rtl/achillea.sv
 	@$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o build/rtl/logic_reset_tb.vvp tests/rtl/logic_reset_tb.sv $(LOGIC_SOURCES)
 	@$(PYTHON) scripts/vco_curves.py --check
-	@$(call run_logic_cases,build/rtl)
+	@$(call run_logic_cases,build/rtl,$(VIEW_CASES))
 
-# Runs every case of $(1)/logic_tb.vvp and the reset test of
-# $(1)/logic_reset_tb.vvp, with their logs in $(1). Every case must end with
+# Runs every case of $(1)/logic_tb.vvp, the cases $(2) of
+# $(1)/logic_view_tb.vvp with the view's curve test and the IP top's test,
+# and the reset test of $(1)/logic_reset_tb.vvp, with their logs in $(1). Every case must end with
 # its closing line, so a run that stops, or a missing tool, fails here and
 # never prints a figure.
-define run_logic_cases
-failures=0; \
-for name in $(LOGIC_CASES); do \
-  log=$(1)/logic_$$name.log; \
-  $(VVP) -n $(1)/logic_tb.vvp +case=$$name > $$log 2>&1; status=$$?; \
+define run_case_list
+for name in $(3); do \
+  log=$(1)/$(2)_$$name.log; \
+  $(VVP) -n $(1)/$(2)_tb.vvp +case=$$name > $$log 2>&1; status=$$?; \
   closing=$$(grep -E '^logic: [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
   if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
-    echo "case $$name did not finish (exit $$status), see $$log"; exit 1; \
+    echo "case $(2) $$name did not finish (exit $$status), see $$log"; exit 1; \
   fi; \
-  grep '^FAIL' $$log | sed "s/^/$$name: /"; \
-  echo "case $$name: $${closing#logic: }"; \
+  grep '^FAIL' $$log | sed "s/^/$(2) $$name: /"; \
+  echo "case $(2) $$name: $${closing#logic: }"; \
   failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/'))); \
-done; \
+done;
+endef
+
+# Runs $(1)/$(2).vvp, whose closing line starts with $(3), and adds its
+# failed checks.
+define run_closing
+log=$(1)/$(2).log; \
+$(VVP) -n $(1)/$(2).vvp > $$log 2>&1; status=$$?; \
+closing=$$(grep -E '^$(3): [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
+if [ $$status -ne 0 ] || [ -z "$$closing" ]; then \
+  echo "$(2) did not finish (exit $$status), see $$log"; exit 1; \
+fi; \
+grep '^FAIL' $$log | sed "s/^/$(2): /"; \
+echo "$(2): $${closing#$(3): }"; \
+failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/')));
+endef
+
+define run_logic_cases
+failures=0; \
+$(call run_case_list,$(1),logic,$(LOGIC_CASES)) \
+$(if $(2),$(call run_case_list,$(1),logic_view,$(2)) $(call run_closing,$(1),view_curves_tb,view_curves) \
+  $(call run_closing,$(1),achillea_tb,achillea)) \
 log=$(1)/logic_reset.log; \
 $(VVP) -n $(1)/logic_reset_tb.vvp > $$log 2>&1; status=$$?; \
 closing=$$(grep -E '^reset: [0-9]+ unknown outputs, [0-9]+ reset value errors$$' $$log | tail -n 1); \

@@ -41,23 +41,29 @@ xr1 vdd 0 d1 fdiv p1 retime_dff
 xr2 vdd 0 d2 fdiv p2 retime_dff
 xr3 vdd 0 d3 fdiv p3 retime_dff
 
-* word source: ripple counter on fdiv through kit buffers
+* word source: ripple counter on fdiv
+* XSPICE flops in place of kit flops, whose transistors took a third of the run's CPU time
 * the counter is held in reset at the operating point, which does not converge with the loop closed
 vrst rstb 0 pwl(0 0 3n 0 3.05n {vdd})
-xc0 q0 qb0 fdiv qb0 rstb vdd 0 sg13g2_dfrbp_1
-xc1 q1 qb1 qb0 qb1 rstb vdd 0 sg13g2_dfrbp_1
-xc2 q2 qb2 qb1 qb2 rstb vdd 0 sg13g2_dfrbp_1
-xc3 q3 qb3 qb2 qb3 rstb vdd 0 sg13g2_dfrbp_1
-xd0 d0 q0 vdd 0 sg13g2_buf_1
-xd1 d1 q1 vdd 0 sg13g2_buf_1
-xd2 d2 q2 vdd 0 sg13g2_buf_1
-xd3 d3 q3 vdd 0 sg13g2_buf_1
+acounter_in [fdiv rstb] [fdiv_d rstb_d] counter_adc
+areset rstb_d reset counter_inverter
+ac0 qb0 fdiv_d null reset q0 qb0 counter_dff
+ac1 qb1 qb0 null reset q1 qb1 counter_dff
+ac2 qb2 qb1 null reset q2 qb2 counter_dff
+ac3 qb3 qb2 null reset q3 qb3 counter_dff
+aword [q0 q1 q2 q3] [d0 d1 d2 d3] counter_dac
+.model counter_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model counter_inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model counter_dff d_dff(clk_delay=100p set_delay=100p reset_delay=100p rise_delay=1p fall_delay=1p ic=0)
+.model counter_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 in a deck with an XSPICE device, which would halve every step
+set xtrtol=7
 * true gmin stepping is skipped, because it never converges here and source stepping starts afresh after it
 set dyngmin
-save clkp clkn fdiv p0 p1 p2 p3 q0 q1 q2 q3 vdd xmmd.f0p xmmd.f0n xmmd.c1 xmmd.c2 xmmd.c3
+save clkp clkn fdiv p0 p1 p2 p3 d0 d1 d2 d3 vdd xmmd.f0p xmmd.f0n xmmd.c1 xmmd.c2 xmmd.c3
 let skip = 2
 let periods = 16
 let miscounts = 0
@@ -85,7 +91,7 @@ while runs < 2
   * After 40 ns the counter reads 1 only once, after the 18th fdiv edge, which closes the last counted cycle.
   * The run is paused there and goes on for 0.5 ns, which covers the drive edge after the last window down to 3 GHz.
   delete all
-  stop when time > 40n when v(q0) > 0.8 when v(q1) < 0.4 when v(q2) < 0.4 when v(q3) < 0.4
+  stop when time > 40n when v(d0) > 0.8 when v(d1) < 0.4 when v(d2) < 0.4 when v(d3) < 0.4
   tran 5p $&tstop 0 5p
   let tnow = time[length(time) - 1]
   if tnow lt tstop - 500p

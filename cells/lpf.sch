@@ -20,11 +20,11 @@ C {lab_pin.sym} 0 30 0 1 {name=l2 lab=zero}
 T {R1 13.6 kohm, bias resistor width} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C1 model=cap_cmim w=24.95u l=24.95u m=41 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=zero}
-C {lab_pin.sym} 260 30 0 1 {name=l4 lab=vss}
-T {C1 38.4 pF, 41 units of 0.94 pF} 200 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 30 0 1 {name=l4 lab=vdd}
+T {C1 38.4 pF, 41 units of 0.94 pF, to vdd like the tank} 200 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C2 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=in}
-C {lab_pin.sym} 520 30 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 520 30 0 1 {name=l6 lab=vdd}
 T {C2 1.0 pF} 460 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R3 w=1u l=34.54u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 1 {name=l7 lab=in}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 780 30 0 1 {name=l8 lab=vctrl}
 T {R3 9.0 kohm, 17.5 MHz with C3 and 0.71 pF of varactors} 720 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C3 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l9 lab=vctrl}
-C {lab_pin.sym} 1040 30 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 1040 30 0 1 {name=l10 lab=vdd}
 T {C3 0.25 pF, small because all behind R3 adds to C2 at the crossover} 980 50 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1260 0 0 0 {name=l11 lab=sel0}

@@ -1,0 +1,208 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+import loop as loop_bench  # noqa: E402
+
+ROOT = loop_bench.ROOT
+from measure.edges import crossings  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+
+SPICE_FILES = ["spice/coil.spice", "spice/vco.spice"]
+STEP = "5p"
+RIPPLE_V = 1e-3
+FREQUENCIES = (1e6, 10e6)
+
+# static runs: the supply moved by +-DELTA, the control held against vss or moved with vdd
+DELTA = 0.02
+STATIC_STOP = 6e-9
+STATIC_FROM = 3e-9
+
+# ripple runs: RIPPLE on the supply from RIPPLE_ON, the filter's nodes released just before
+RIPPLE = 0.01
+RIPPLE_HZ = 10e6
+RELEASE = 3e-9
+RIPPLE_ON = 4e-9
+# the first half period carries the start of the bias cell and the tail filter, so the fit
+# takes the whole period after it, and the first period is printed beside it as a check
+RIPPLE_PERIODS = 1.5
+
+REFERENCES = {"vss": 0, "vdd": 1}
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+class Runner:
+    def __init__(self, settings):
+        self.folder = Path(settings["SIGNOFF_DIR"])
+        self.init = loop_bench.spiceinit()
+        self.header = Path(settings["SIGNOFF_HEADER"]).read_text()
+        self.cells = Path(settings["SIGNOFF_NETLIST"]).read_text()
+        self.spice = "\n".join((ROOT / path).read_text() for path in SPICE_FILES)
+
+    def deck(self, template, values):
+        title, body = (BENCHES / template).read_text().split("\n", 1)
+        body = re.sub(r"^\.include\s+spice/\S+\s*$", "", body, flags=re.M | re.I)
+        for key, value in values.items():
+            body = body.replace(f"@{key}@", str(value))
+        left = re.findall(r"@\w+@", body)
+        if left:
+            raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+        return "\n".join([title, self.header, self.cells, self.spice, body])
+
+    def run(self, name, template, values, timeout=1800):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(self.init)
+        (folder / "deck.sp").write_text(self.deck(template, values))
+        return folder, loop_bench.simulate(folder, name, timeout)
+
+
+def run_values(fit, supply, control, track, ripple, stop, release):
+    values = {"vsup": f"{supply:.5f}", "vc": f"{control:.5f}", "ripple": f"{ripple:.4g}",
+              "fripple": f"{RIPPLE_HZ:.6g}", "track": track, "release": f"{release:.6g}",
+              "rippleon": f"{RIPPLE_ON:.6g}", "tstop": f"{stop:.6g}", "step": STEP}
+    values.update(loop_bench.band_nodes(fit["band"]))
+    return values
+
+
+def tank_edges(runner, name, values):
+    folder, _ = runner.run(name, "supply.sp", values)
+    data = read_wrdata(folder / "tank.txt")
+    if "tank" not in data:
+        raise BenchError(f"{name}: no tank column in the record")
+    edges = crossings(data["time"], data["tank"], 0.0)
+    if edges.size < 20:
+        raise BenchError(f"{name}: {edges.size} oscillator periods")
+    return edges
+
+
+def static_frequency(runner, fit, vdd, shift, track):
+    # the control follows the supply by track and is held through the whole run
+    control = fit["vlock"] + track * shift
+    sign = "p" if shift >= 0 else "m"
+    name = f"supply_static_{sign}{abs(shift) * 1e3:.0f}mv_{'vdd' if track else 'vss'}"
+    values = run_values(fit, vdd + shift, control, track, 0, STATIC_STOP, 1)
+    edges = tank_edges(runner, name, values)
+    edges = edges[edges > STATIC_FROM]
+    if edges.size < 8:
+        raise BenchError(f"{name}: {edges.size} periods after {STATIC_FROM * 1e9:.0f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def static_pushing(runner, fit, vdd, track):
+    high = static_frequency(runner, fit, vdd, DELTA, track)
+    low = static_frequency(runner, fit, vdd, -DELTA, track)
+    return (high - low) / (2 * DELTA)
+
+
+def transfer(runner, fit, track):
+    # varactor voltage and tail gate over the supply, the gate against its own value at 10 Hz
+    name = f"supply_ac_{'vdd' if track else 'vss'}"
+    values = {"vc": f"{fit['vlock']:.5f}", "track": track, **loop_bench.band_nodes(fit["band"])}
+    folder, _ = runner.run(name, "supply_ac.sp", values)
+    path = folder / "transfer.txt"
+    if not path.is_file():
+        raise BenchError(f"{name}: transfer.txt was not written")
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape != (len(FREQUENCIES), 5) or not np.all(np.isfinite(table)):
+        raise BenchError(f"{name}: transfer.txt holds {table.shape} values")
+    frequency, varactor, gate = table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+    if not np.allclose(frequency, FREQUENCIES):
+        raise BenchError(f"{name}: transfer.txt is at {frequency} Hz")
+    return varactor, gate
+
+
+def pushing(runner, fit, vdd, track=1):
+    """Pushing (Hz/V, complex) at each of FREQUENCIES with the filter holding its charge.
+
+    The runs with the control moved exactly with the supply hold the varactor's voltage,
+    so what they read is the oscillator's own pushing, which comes from its tail current
+    (ib_vco follows vdd). The small-signal run scales that by the tail gate's transfer and
+    adds the gain times what the filter lets through to the varactor.
+    """
+    own = static_pushing(runner, fit, vdd, 1)
+    varactor, gate = transfer(runner, fit, track)
+    return own, own * gate - fit["kvco"] * varactor
+
+
+def spur_dbc(pushing_hz_v, frequency, suppression=1.0):
+    return 20 * np.log10(abs(pushing_hz_v) * RIPPLE_V * abs(suppression) / (2 * frequency))
+
+
+def fm_fit(edges, start, stop):
+    # frequency of each period against a line and the ripple's sine and cosine
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    frequency = 1 / np.diff(edges)
+    inside = (middle >= start) & (middle <= stop)
+    if np.count_nonzero(inside) < 100:
+        raise BenchError(f"too few periods between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    phase = 2 * np.pi * RIPPLE_HZ * (middle[inside] - RIPPLE_ON)
+    basis = np.column_stack([np.ones(phase.size), middle[inside] - start, np.sin(phase), np.cos(phase)])
+    solution, *_ = np.linalg.lstsq(basis, frequency[inside], rcond=None)
+    return complex(solution[2], solution[3])
+
+
+def ripple_pushing(runner, fit, vdd, track):
+    period = 1 / RIPPLE_HZ
+    stop = RIPPLE_ON + RIPPLE_PERIODS * period
+    values = run_values(fit, vdd, fit["vlock"], track, RIPPLE, stop, RELEASE)
+    edges = tank_edges(runner, f"supply_ripple_{'vdd' if track else 'vss'}", values)
+    late = fm_fit(edges, stop - period, stop) / RIPPLE
+    early = fm_fit(edges, RIPPLE_ON, RIPPLE_ON + period) / RIPPLE
+    return late, early
+
+
+def megahertz(value):
+    return f"{value / 1e6:.2f}"
+
+
+def main():
+    settings = loop_bench.environment()
+    vdd = float(settings["SIGNOFF_VDD"])
+    runner = Runner(settings)
+    loop_bench.WORKERS = int(os.environ.get("SUPPLY_WORKERS", "1"))
+    fit = loop_bench.fit_oscillator(runner)
+    say(f"fit_band = {fit['band']}")
+    say(f"fit_vlock_v = {fit['vlock']:.4f}")
+    say(f"fit_kvco_mhz_v = {megahertz(fit['kvco'])}")
+
+    say(f"run: static, supply {vdd:.3f} V +- {DELTA * 1e3:.0f} mV, control held against vss or moved with vdd")
+    for reference, track in REFERENCES.items():
+        say(f"static_{reference}_mhz_v = {megahertz(static_pushing(runner, fit, vdd, track))}")
+
+    say("run: pushing from the static runs and the small-signal transfers, open-loop spur from 1 mV")
+    for reference, track in REFERENCES.items():
+        _, estimate = pushing(runner, fit, vdd, track)
+        for frequency, value in zip(FREQUENCIES, estimate):
+            label = f"{reference}_{frequency / 1e6:.0f}mhz"
+            say(f"estimate_{label}_mhz_v = {megahertz(abs(value))}")
+            say(f"estimate_{label}_phase_deg = {np.degrees(np.angle(value)):.1f}")
+            say(f"estimate_{label}_open_loop_spur_dbc = {spur_dbc(value, frequency):.1f}")
+
+    say(f"run: {RIPPLE * 1e3:.0f} mV at {RIPPLE_HZ / 1e6:.0f} MHz on the supply, filter holding its charge")
+    for reference, track in REFERENCES.items():
+        late, early = ripple_pushing(runner, fit, vdd, track)
+        say(f"ripple_{reference}_mhz_v = {megahertz(abs(late))}")
+        say(f"ripple_{reference}_phase_deg = {np.degrees(np.angle(late)):.1f}")
+        say(f"ripple_{reference}_first_period_mhz_v = {megahertz(abs(early))}")
+        say(f"ripple_{reference}_open_loop_spur_dbc = {spur_dbc(late, RIPPLE_HZ):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, loop_bench.BenchError, ValueError, OSError) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -21,12 +21,21 @@ def load_loop_bench():
     return module
 
 
+def load_supply_bench():
+    spec = importlib.util.spec_from_file_location("supply_bench", BENCHES / "supply.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 loop_bench = load_loop_bench()
 from measure.edges import crossings, edge_times  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 from model import figures as model_figures  # noqa: E402
 from model.parameters import LAYOUT, check_group, check_parameters, save as save_parameters  # noqa: E402
 from model.step import step_response as model_step_response  # noqa: E402
+
+supply_bench = load_supply_bench()
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -430,8 +439,9 @@ def measure_blocks(runner):
             lambda: filter_blocks(runner, vlock),
             lambda: device_noise(runner, vlock),
             lambda: divider_blocks(runner, fit),
-            lambda: sensitivity(runner, fit)]
-    bleed, no_bleed, filter_data, noise, divider, oscillator = parallel(jobs)
+            lambda: sensitivity(runner, fit),
+            lambda: supply_bench.pushing(runner, fit, runner.vdd)]
+    bleed, no_bleed, filter_data, noise, divider, oscillator, supply = parallel(jobs)
     oscillator["noise"] = tank_noise(runner, fit, oscillator["amplitude_v"], oscillator["frequency_hz"])
     parameters = {
         "corner": runner.settings["SIGNOFF_CORNER"],
@@ -448,7 +458,7 @@ def measure_blocks(runner):
         "noise": noise,
         "oscillator": oscillator,
     }
-    return check_parameters(parameters)
+    return check_parameters(parameters), supply
 
 
 def measure_step_blocks(runner, fit):
@@ -525,7 +535,7 @@ def main():
         raise BenchError(f"usage: benches/model.py [model | loop], not {' '.join(sys.argv[1:])}")
     settings = loop_bench.environment()
     runner = Runner(settings)
-    parameters = measure_blocks(runner)
+    parameters, (own, pushing) = measure_blocks(runner)
     path = runner.folder / "parameters.json"
     corner = settings["SIGNOFF_CORNER"]
     save_parameters(parameters, path, note=(
@@ -539,11 +549,22 @@ def main():
         if name == "jitter_ps":
             say("jitter_ps takes the reference as noiseless: its own phase noise adds to it through N |H|")
 
+    say("run: 1 mV of supply ripple through the oscillator alone, from its pushing at the lock band with the "
+        "filter's charge held (static runs with the control moved with vdd, scaled by small-signal transfers) "
+        "and the model's error transfer; the divider's delay adds to it in band")
+    say(f"supply_static_mhz_v = {own / 1e6:.4g}")
+    for frequency, value in zip(supply_bench.FREQUENCIES, pushing):
+        label = f"{frequency / 1e6:.0f}mhz"
+        oscillator, _ = supply_bench.output_phase(parameters, frequency, value)
+        say(f"supply_pushing_{label}_mhz_v = {abs(value) / 1e6:.4g}")
+        say(f"supply_spur_{label}_dbc = {supply_bench.phase_spur_dbc(oscillator):.4g}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, loop_bench.BenchError, ValueError, OSError) as error:
+    except (BenchError, loop_bench.BenchError, supply_bench.BenchError, supply_bench.loop_bench.BenchError,
+            ValueError, OSError) as error:
         bench = "loop" if sys.argv[1:] == ["loop"] else "model"
         print(f"{bench}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import sys
@@ -5,18 +6,33 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path.cwd()
 BENCHES = Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
-import loop as loop_bench  # noqa: E402
+# the model package shares its name with benches/model.py, so this folder leaves the path
+sys.path = [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
+sys.path.insert(0, str(ROOT))
 
-ROOT = loop_bench.ROOT
-from measure.edges import crossings  # noqa: E402
+
+def load_loop_bench():
+    spec = importlib.util.spec_from_file_location("supply_loop_bench", BENCHES / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop_bench = load_loop_bench()
+from measure.edges import crossings, edge_times  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
+from model.loop import Loop  # noqa: E402
+from model.parameters import load as load_parameters  # noqa: E402
 
-SPICE_FILES = ["spice/coil.spice", "spice/vco.spice"]
+SPICE_FILES = ["spice/coil.spice", "spice/vco.spice", "spice/mmd.spice"]
 STEP = "5p"
 RIPPLE_V = 1e-3
 FREQUENCIES = (1e6, 10e6)
+F_REF = 150e6
+RATIO = 27 + 700 / 2**15
+DIVIDER_SHIFT = 0.01
 
 # static runs: the supply moved by +-DELTA, the control held against vss or moved with vdd
 DELTA = 0.02
@@ -51,8 +67,8 @@ class Runner:
         self.cells = Path(settings["SIGNOFF_NETLIST"]).read_text()
         self.spice = "\n".join((ROOT / path).read_text() for path in SPICE_FILES)
 
-    def deck(self, template, values):
-        title, body = (BENCHES / template).read_text().split("\n", 1)
+    def deck(self, template, values, text=None):
+        title, body = (text or (BENCHES / template).read_text()).split("\n", 1)
         body = re.sub(r"^\.include\s+spice/\S+\s*$", "", body, flags=re.M | re.I)
         for key, value in values.items():
             body = body.replace(f"@{key}@", str(value))
@@ -61,11 +77,11 @@ class Runner:
             raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
         return "\n".join([title, self.header, self.cells, self.spice, body])
 
-    def run(self, name, template, values, timeout=1800):
+    def run(self, name, template, values, timeout=1800, text=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.init)
-        (folder / "deck.sp").write_text(self.deck(template, values))
+        (folder / "deck.sp").write_text(self.deck(template, values, text))
         return folder, loop_bench.simulate(folder, name, timeout)
 
 
@@ -164,6 +180,45 @@ def ripple_pushing(runner, fit, vdd, track):
     return late, early
 
 
+def divider_delay(runner, fit, vdd, shift):
+    # the model bench's divider deck with its supply moved
+    text, count = re.subn(r"^vdd vdd 0 \{vdd\}$", f"vdd vdd 0 {{vdd{shift:+.4f}}}",
+                          (BENCHES / "model_divider.sp").read_text(), flags=re.M)
+    if count != 1:
+        raise BenchError(f"model_divider.sp has {count} supply lines, not one")
+    name = f"supply_divider_{'p' if shift >= 0 else 'm'}{abs(shift) * 1e3:.0f}mv"
+    values = {"vc": f"{fit['vlock']:.5f}", **loop_bench.band_nodes(fit["band"])}
+    folder, _ = runner.run(name, "model_divider.sp", values, text=text)
+    data = read_wrdata(folder / "divider.txt")
+    fdiv = edge_times(data["time"], data["v(fdiv)"], vdd + shift)
+    if fdiv.size < 3:
+        raise BenchError(f"{name}: {fdiv.size} divider edges")
+    return loop_bench.divider_delay(data, fdiv[1:], vdd + shift)
+
+
+def divider_sensitivity(runner, fit, vdd):
+    high = divider_delay(runner, fit, vdd, DIVIDER_SHIFT)
+    low = divider_delay(runner, fit, vdd, -DIVIDER_SHIFT)
+    return (high - low) / (2 * DIVIDER_SHIFT)
+
+
+def output_phase(parameters, frequency, pushing_hz_v, divider_s_v=0.0):
+    """Output phase (rad peak, complex) from RIPPLE_V on the supply at frequency.
+
+    The oscillator's frequency deviation integrates to phase and meets the loop's error
+    transfer 1 / (1 + G). A divider delay moved by the supply looks to the detector like
+    the oscillator's phase and reaches the output through the closed loop.
+    """
+    loop = Loop(parameters, F_REF, RATIO)
+    oscillator = pushing_hz_v * RIPPLE_V / (1j * frequency) * loop.error_transfer(frequency)
+    divider = 2 * np.pi * loop.f_vco * divider_s_v * RIPPLE_V * loop.closed_loop(frequency)
+    return oscillator, divider
+
+
+def phase_spur_dbc(phase):
+    return 20 * np.log10(abs(phase) / 2)
+
+
 def megahertz(value):
     return f"{value / 1e6:.2f}"
 
@@ -172,7 +227,7 @@ def main():
     settings = loop_bench.environment()
     vdd = float(settings["SIGNOFF_VDD"])
     runner = Runner(settings)
-    loop_bench.WORKERS = int(os.environ.get("SUPPLY_WORKERS", "1"))
+    loop_bench.WORKERS = 1
     fit = loop_bench.fit_oscillator(runner)
     say(f"fit_band = {fit['band']}")
     say(f"fit_vlock_v = {fit['vlock']:.4f}")
@@ -183,9 +238,10 @@ def main():
         say(f"static_{reference}_mhz_v = {megahertz(static_pushing(runner, fit, vdd, track))}")
 
     say("run: pushing from the static runs and the small-signal transfers, open-loop spur from 1 mV")
+    estimates = {}
     for reference, track in REFERENCES.items():
-        _, estimate = pushing(runner, fit, vdd, track)
-        for frequency, value in zip(FREQUENCIES, estimate):
+        _, estimates[reference] = pushing(runner, fit, vdd, track)
+        for frequency, value in zip(FREQUENCIES, estimates[reference]):
             label = f"{reference}_{frequency / 1e6:.0f}mhz"
             say(f"estimate_{label}_mhz_v = {megahertz(abs(value))}")
             say(f"estimate_{label}_phase_deg = {np.degrees(np.angle(value)):.1f}")
@@ -198,6 +254,27 @@ def main():
         say(f"ripple_{reference}_phase_deg = {np.degrees(np.angle(late)):.1f}")
         say(f"ripple_{reference}_first_period_mhz_v = {megahertz(abs(early))}")
         say(f"ripple_{reference}_open_loop_spur_dbc = {spur_dbc(late, RIPPLE_HZ):.1f}")
+
+    say(f"run: divider deck of the model bench at {vdd:.3f} V +- {DIVIDER_SHIFT * 1e3:.0f} mV")
+    divider = divider_sensitivity(runner, fit, vdd)
+    say(f"divider_delay_ps_mv = {divider * 1e9:.3f}")
+
+    # the loop's transfers come from the model bench's parameter file of the same corner
+    parameters_file = os.environ.get("SUPPLY_MODEL_PARAMETERS")
+    if not parameters_file:
+        say("SUPPLY_MODEL_PARAMETERS not set: no spur through the loop")
+        return
+    parameters = load_parameters(parameters_file)
+    if parameters["corner"] != settings["SIGNOFF_CORNER"]:
+        raise BenchError(f"{parameters_file} is of corner {parameters['corner']}, not {settings['SIGNOFF_CORNER']}")
+    say(f"run: spur from {RIPPLE_V * 1e3:.0f} mV on the supply through the loop of {parameters_file}")
+    for reference in REFERENCES:
+        for frequency, value in zip(FREQUENCIES, estimates[reference]):
+            oscillator, through_divider = output_phase(parameters, frequency, value, divider)
+            label = f"{reference}_{frequency / 1e6:.0f}mhz"
+            say(f"spur_oscillator_{label}_dbc = {phase_spur_dbc(oscillator):.1f}")
+            say(f"spur_divider_{label}_dbc = {phase_spur_dbc(through_divider):.1f}")
+            say(f"spur_{label}_dbc = {phase_spur_dbc(oscillator + through_divider):.1f}")
 
 
 if __name__ == "__main__":

@@ -59,12 +59,24 @@ def say(text):
     print(text, flush=True)
 
 
+def replace_cells(cells, replacements):
+    # each subcircuit of replacements takes the place of the one of the same name
+    for found in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", replacements, re.M | re.S | re.I):
+        pattern = rf"^\.subckt\s+{re.escape(found.group(1))}\s.*?^\.ends\b[^\n]*"
+        cells, count = re.subn(pattern, lambda _: found.group(0), cells, flags=re.M | re.S | re.I)
+        if count != 1:
+            raise BenchError(f"{count} subcircuits {found.group(1)} in the cells, where one was expected")
+    return cells
+
+
 class Runner:
     def __init__(self, settings):
         self.folder = Path(settings["SIGNOFF_DIR"])
         self.init = loop_bench.spiceinit()
         self.header = Path(settings["SIGNOFF_HEADER"]).read_text()
         self.cells = Path(settings["SIGNOFF_NETLIST"]).read_text()
+        if os.environ.get("SUPPLY_CELLS"):
+            self.cells = replace_cells(self.cells, Path(os.environ["SUPPLY_CELLS"]).read_text())
         self.spice = "\n".join((ROOT / path).read_text() for path in SPICE_FILES)
 
     def deck(self, template, values, text=None):
@@ -140,17 +152,21 @@ def transfer(runner, fit, track):
     return varactor, gate
 
 
-def pushing(runner, fit, vdd, track=1):
+def estimate(runner, fit, own, track):
     """Pushing (Hz/V, complex) at each of FREQUENCIES with the filter holding its charge.
 
     The runs with the control moved exactly with the supply hold the varactor's voltage,
-    so what they read is the oscillator's own pushing, which comes from its tail current
-    (ib_vco follows vdd). The small-signal run scales that by the tail gate's transfer and
-    adds the gain times what the filter lets through to the varactor.
+    so what they read (own) is the oscillator's own pushing, which comes from its tail
+    current (ib_vco follows vdd). The small-signal run scales that by the tail gate's
+    transfer and adds the gain times what the filter lets through to the varactor.
     """
-    own = static_pushing(runner, fit, vdd, 1)
     varactor, gate = transfer(runner, fit, track)
-    return own, own * gate - fit["kvco"] * varactor
+    return own * gate - fit["kvco"] * varactor
+
+
+def pushing(runner, fit, vdd):
+    own = static_pushing(runner, fit, vdd, 1)
+    return own, estimate(runner, fit, own, 1)
 
 
 def spur_dbc(pushing_hz_v, frequency, suppression=1.0):
@@ -233,31 +249,39 @@ def main():
     say(f"fit_vlock_v = {fit['vlock']:.4f}")
     say(f"fit_kvco_mhz_v = {megahertz(fit['kvco'])}")
 
+    runs = os.environ.get("SUPPLY_RUNS", "ripple,divider").split(",")
+    unknown = set(runs) - {"ripple", "divider", ""}
+    if unknown:
+        raise BenchError(f"SUPPLY_RUNS names {', '.join(sorted(unknown))}; it takes ripple and divider")
     say(f"run: static, supply {vdd:.3f} V +- {DELTA * 1e3:.0f} mV, control held against vss or moved with vdd")
-    for reference, track in REFERENCES.items():
-        say(f"static_{reference}_mhz_v = {megahertz(static_pushing(runner, fit, vdd, track))}")
+    static = {reference: static_pushing(runner, fit, vdd, track) for reference, track in REFERENCES.items()}
+    for reference, value in static.items():
+        say(f"static_{reference}_mhz_v = {megahertz(value)}")
 
     say("run: pushing from the static runs and the small-signal transfers, open-loop spur from 1 mV")
     estimates = {}
     for reference, track in REFERENCES.items():
-        _, estimates[reference] = pushing(runner, fit, vdd, track)
+        estimates[reference] = estimate(runner, fit, static["vdd"], track)
         for frequency, value in zip(FREQUENCIES, estimates[reference]):
             label = f"{reference}_{frequency / 1e6:.0f}mhz"
             say(f"estimate_{label}_mhz_v = {megahertz(abs(value))}")
             say(f"estimate_{label}_phase_deg = {np.degrees(np.angle(value)):.1f}")
             say(f"estimate_{label}_open_loop_spur_dbc = {spur_dbc(value, frequency):.1f}")
 
-    say(f"run: {RIPPLE * 1e3:.0f} mV at {RIPPLE_HZ / 1e6:.0f} MHz on the supply, filter holding its charge")
-    for reference, track in REFERENCES.items():
-        late, early = ripple_pushing(runner, fit, vdd, track)
-        say(f"ripple_{reference}_mhz_v = {megahertz(abs(late))}")
-        say(f"ripple_{reference}_phase_deg = {np.degrees(np.angle(late)):.1f}")
-        say(f"ripple_{reference}_first_period_mhz_v = {megahertz(abs(early))}")
-        say(f"ripple_{reference}_open_loop_spur_dbc = {spur_dbc(late, RIPPLE_HZ):.1f}")
+    if "ripple" in runs:
+        say(f"run: {RIPPLE * 1e3:.0f} mV at {RIPPLE_HZ / 1e6:.0f} MHz on the supply, filter holding its charge")
+        for reference, track in REFERENCES.items():
+            late, early = ripple_pushing(runner, fit, vdd, track)
+            say(f"ripple_{reference}_mhz_v = {megahertz(abs(late))}")
+            say(f"ripple_{reference}_phase_deg = {np.degrees(np.angle(late)):.1f}")
+            say(f"ripple_{reference}_first_period_mhz_v = {megahertz(abs(early))}")
+            say(f"ripple_{reference}_open_loop_spur_dbc = {spur_dbc(late, RIPPLE_HZ):.1f}")
 
-    say(f"run: divider deck of the model bench at {vdd:.3f} V +- {DIVIDER_SHIFT * 1e3:.0f} mV")
-    divider = divider_sensitivity(runner, fit, vdd)
-    say(f"divider_delay_ps_mv = {divider * 1e9:.3f}")
+    divider = 0.0
+    if "divider" in runs:
+        say(f"run: divider deck of the model bench at {vdd:.3f} V +- {DIVIDER_SHIFT * 1e3:.0f} mV")
+        divider = divider_sensitivity(runner, fit, vdd)
+        say(f"divider_delay_ps_mv = {divider * 1e9:.3f}")
 
     # the loop's transfers come from the model bench's parameter file of the same corner
     parameters_file = os.environ.get("SUPPLY_MODEL_PARAMETERS")
@@ -273,8 +297,9 @@ def main():
             oscillator, through_divider = output_phase(parameters, frequency, value, divider)
             label = f"{reference}_{frequency / 1e6:.0f}mhz"
             say(f"spur_oscillator_{label}_dbc = {phase_spur_dbc(oscillator):.1f}")
-            say(f"spur_divider_{label}_dbc = {phase_spur_dbc(through_divider):.1f}")
-            say(f"spur_{label}_dbc = {phase_spur_dbc(oscillator + through_divider):.1f}")
+            if "divider" in runs:
+                say(f"spur_divider_{label}_dbc = {phase_spur_dbc(through_divider):.1f}")
+                say(f"spur_{label}_dbc = {phase_spur_dbc(oscillator + through_divider):.1f}")
 
 
 if __name__ == "__main__":

@@ -235,6 +235,18 @@ def phase_spur_dbc(phase):
     return 20 * np.log10(abs(phase) / 2)
 
 
+def given_fit():
+    # band, lock voltage and gain of an earlier fit at the same corner, for a comparison run
+    text = os.environ.get("SUPPLY_FIT")
+    if not text:
+        return None
+    try:
+        band, vlock, kvco = text.split(",")
+        return {"band": int(band), "vlock": float(vlock), "kvco": float(kvco) * 1e6}
+    except ValueError:
+        raise BenchError(f"SUPPLY_FIT must be band,vlock_v,kvco_mhz_v, not {text}") from None
+
+
 def megahertz(value):
     return f"{value / 1e6:.2f}"
 
@@ -244,7 +256,7 @@ def main():
     vdd = float(settings["SIGNOFF_VDD"])
     runner = Runner(settings)
     loop_bench.WORKERS = 1
-    fit = loop_bench.fit_oscillator(runner)
+    fit = given_fit() or loop_bench.fit_oscillator(runner)
     say(f"fit_band = {fit['band']}")
     say(f"fit_vlock_v = {fit['vlock']:.4f}")
     say(f"fit_kvco_mhz_v = {megahertz(fit['kvco'])}")

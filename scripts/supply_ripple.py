@@ -1,5 +1,7 @@
 """Supply ripple on the whole loop on transistors, from a copy of the loop bench's check deck."""
 import argparse
+import importlib.util
+import os
 import re
 import subprocess
 import sys
@@ -24,9 +26,11 @@ FLOOR_OFFSETS = (-3.75e6, -1.25e6, 1.25e6, 3.75e6)
 
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("check", type=Path, help="the loop bench's check_lag folder")
-    parser.add_argument("out", type=Path, help="run folder")
-    parser.add_argument("--offset", type=float, required=True, help="static offset of the settling run (ns)")
+    parser.add_argument("--check", type=Path, help="a loop bench's check_lag folder; without it the deck is "
+                        "made here from the loop bench's fit and probe, under signoff sim")
+    parser.add_argument("--out", type=Path, help="run folder (default: ripple in $SIGNOFF_DIR)")
+    parser.add_argument("--offset", type=float, default=os.environ.get("SUPPLY_OFFSET_NS"),
+                        help="static offset of the settling run at the corner (ns, or SUPPLY_OFFSET_NS)")
     parser.add_argument("--ripple", type=float, default=10e-3, help="sine amplitude on vdd (V)")
     parser.add_argument("--frequency", type=float, default=10e6, help="sine frequency (Hz)")
     parser.add_argument("--start", type=float, default=50e-9, help="sine start (s)")
@@ -41,6 +45,28 @@ def substitute(text, pattern, replacement):
     if count != 1:
         raise SystemExit(f"{count} lines of the check deck match {pattern!r}, where one was expected")
     return edited
+
+
+def load_loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def check_deck(options):
+    # the transistor check's deck at this corner, as benches/loop.py would place it
+    loop_bench = load_loop_bench()
+    loop_bench.WORKERS = 1
+    runner = loop_bench.Runner(loop_bench.environment())
+    fit = loop_bench.fit_oscillator(runner)
+    print(f"fit_band = {fit['band']}")
+    print(f"fit_vlock_v = {fit['vlock']:.4f}")
+    state = loop_bench.probe(runner, fit)
+    start = state["first"] - loop_bench.T_OFF - loop_bench.CHECK_LAG - loop_bench.REF_CHAIN
+    stop = start + (loop_bench.CHECK_CYCLES + 0.5) * loop_bench.T_REF
+    values = loop_bench.transistor_values(fit, start, stop, SAVE, "check_lag.txt", state)
+    return runner.place("check_lag", "loop_lock.sp", values)
 
 
 def deck(options):
@@ -102,11 +128,13 @@ def analyse(options):
         phase = 2 * np.pi * F_VCO * tone(edges[inside], error, frequency)
         return 20 * np.log10(phase * scale / 2)
 
-    print(f"window_ns = {first * 1e9:.1f} to {last * 1e9:.1f} ({periods:.0f} ripple periods)")
+    print(f"ripple window from {first * 1e9:.1f} to {last * 1e9:.1f} ns, {periods:.0f} periods")
     print(f"mean_frequency_ghz = {1 / line[0] / 1e9:.6f}")
     print(f"spur_1mv_dbc = {spur(options.frequency):.1f}")
     floor = [spur(options.frequency + offset) for offset in FLOOR_OFFSETS]
-    print(f"floor_1mv_dbc = {max(floor):.1f} (largest of {', '.join(f'{value:.1f}' for value in floor)})")
+    print(f"floor_1mv_dbc = {max(floor):.1f}")
+    print(f"floor at {', '.join(f'{offset / 1e6:+.2f}' for offset in FLOOR_OFFSETS)} MHz from the ripple: "
+          f"{', '.join(f'{value:.1f}' for value in floor)} dBc")
     span = (time >= first) & (time <= last)
     varactor = data["v(vdd)"][span] - data["v(vctrl)"][span]
     print(f"varactor_ripple_mv = {1e3 * tone(time[span], varactor, options.frequency):.3f}")
@@ -114,6 +142,15 @@ def analyse(options):
 
 def main():
     options = arguments()
+    if options.offset is None:
+        raise SystemExit("the static offset is needed (--offset or SUPPLY_OFFSET_NS)")
+    options.offset = float(options.offset)
+    if options.out is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise SystemExit("--out is needed outside signoff sim")
+        options.out = Path(os.environ["SIGNOFF_DIR"]) / "ripple"
+    if options.check is None and not options.analyse:
+        options.check = check_deck(options)
     if not options.analyse:
         simulate(options)
     analyse(options)

@@ -2,15 +2,15 @@
 
 ## Design
 
-The filter is a third-order passive network of rppd and cap_cmim between the pump output `in` and the oscillator control `vctrl`. R1 in series with C1 sets the zero, C2 on `in` the second pole, and R3 with C3 the third pole. R1 has the width of the bias cell's reference resistor (1 µm), so the product of pump current and R1 tracks over process and temperature. C1 is an array of 41 unit capacitors.
+The filter is a third-order passive network of rppd and cap_cmim between the pump output `in` and the oscillator control `vctrl`. R1 in series with C1 sets the zero, C2 on `in` the second pole, and R3 with C3 the third pole. C1, C2 and C3 return to vdd, the level on which the coil's centre tap holds the varactors' other terminal (see Supply reference). R1 has the width of the bias cell's reference resistor (1 µm), so the product of pump current and R1 tracks over process and temperature. C1 is an array of 41 unit capacitors.
 
 | element | value | device |
 |---|---|---|
 | R1 (`in` to `zero`) | 13.6 kΩ | rppd w = 1 µm, l = 52.35 µm |
-| C1 (`zero` to vss) | 38.4 pF | cap_cmim 24.95 × 24.95 µm, m = 41 |
-| C2 (`in` to vss) | 1.0 pF | cap_cmim 25.77 × 25.77 µm |
+| C1 (`zero` to vdd) | 38.4 pF | cap_cmim 24.95 × 24.95 µm, m = 41 |
+| C2 (`in` to vdd) | 1.0 pF | cap_cmim 25.77 × 25.77 µm |
 | R3 (`in` to `vctrl`) | 9.0 kΩ | rppd w = 1 µm, l = 34.54 µm |
-| C3 (`vctrl` to vss) | 0.25 pF | cap_cmim 12.86 × 12.86 µm |
+| C3 (`vctrl` to vdd) | 0.25 pF | cap_cmim 12.86 × 12.86 µm |
 
 The cap_cmim area of C1 to C3 is 26,350 µm². The varactors of vco_core load `vctrl` with 0.84, 0.71 and 0.47 pF at 0.3, 0.6 and 0.9 V (small signal, tank nodes at vdd, tt), so they make up most of the capacitance behind R3. With C3 and its 50 fF wire load, R3 puts the R3 C3 corner near 15.5, 17.5 and 23 MHz at 0.3, 0.6 and 0.9 V. The loop crosses over near 0.9 MHz, where everything behind R3 adds to C2, so C3 is small and a change to the varactors moves the phase margin (see Phase margin).
 
@@ -37,6 +37,28 @@ The preset settles with a time constant of about 0.3 µs, set mostly by the 5.6 
 | cal | in | high connects the filter to the selected level |
 | sel0, sel1 | in | level select |
 | vlo, vmid, vhi | in | levels from the bias cell |
+
+## Supply reference
+
+The varactors of vco_core sit between the tank, whose common mode the coil's centre tap holds at vdd, and `vctrl`. With the filter's capacitors on vss, a supply change faster than the loop moved the varactor voltage by the whole change, and the oscillator was pushed by about its own gain. C1, C2 and C3 therefore return to vdd. The charge they hold keeps `in`, `zero` and `vctrl` a fixed distance below vdd, so a supply step or ripple leaves the varactor voltage where it was. The wire loads C4 to C7 stay on vss, because they stand for wiring over the substrate.
+
+A regulated supply for the oscillator and its centre tap was the other choice and was not taken. At 1.14 V it leaves too little headroom for a tank that swings up to 1 V about its centre tap, its output stage would have to carry the 5 to 7 mA tail with more than 30 dB of rejection at 10 MHz, which costs current and a large pass device, and its own noise would reach the tank. The change of reference costs neither area nor power.
+
+What the change does not cancel:
+
+- Capacitance from the filter's nodes to vss. The varactors' source and drain junctions (bulk on vss) load `vctrl` with about 0.3 pF, beside the wire loads and the bodies of R1 and R3. At 1 MHz `vctrl` follows vdd to within 3%, and at 10 MHz, where R3 and those junctions divide, to within about 16% (supply bench, small-signal run).
+- The oscillator's own pushing through its tail current. The bias cell makes ib_vco proportional to vdd (bias notes), so the tail current and the amplitude follow the supply, and the amplitude moves the varactors' mean capacitance. With the control moved exactly with the supply, the static runs read about -50 MHz/V at tt, and -0.3 MHz/V with ib_vco from an ideal source. The tail gate of vco_core is therefore filtered at about 150 kHz (oscillator notes, Supply), and at 1 and 10 MHz what is left is the ripple that the tail's gate-drain capacitance brings from its drain, which follows vdd.
+- The calibration levels vlo, vmid and vhi are fractions of vdd, but they reach the filter only while `cal` is high, before the loop closes.
+- The pump's output now moves with vdd. The up source sees a constant drain voltage, and the down source and the bleed sink see the ripple across their cascodes. The up current and the bleed both come from ib_cp, which also follows vdd, so in lock their changes of charge cancel to first order. The pump bench and the loop bench run on an ideal supply and do not see the reference at all.
+- At power-up the capacitors carry `in` and `vctrl` up with vdd. The sequencer presets the filter to a bias level before its first count (logic notes).
+
+### Pushing and supply spur
+
+`benches/supply.py` measures the pushing at the lock band with the filter holding its charge. It takes the band and control voltage of the loop bench's oscillator fit at the corner, and runs the oscillator with its bias cell, both buffers and the filter, whose capacitors return either to the supply (vdd) or to a quiet copy of it, which stands for the former return to vss. Four static runs move the supply by ±20 mV with the control held against vss or moved with the supply (central differences, 16 periods from 3 ns, 5 ps steps). A small-signal run of the same circuit at rest gives the transfer from the supply to the varactor voltage and to the tail gate at 1 and 10 MHz. The pushing at each frequency is the static pushing with the control moved with the supply, scaled by the tail gate's transfer, less K_vco times the varactor's transfer. Two transient runs check it at 10 MHz: 10 mV at 10 MHz on the supply from 4 ns, the filter's nodes released from their hold at 3 ns, and the frequency of each period fitted against a line and the ripple's sine and cosine over the period from 54 to 154 ns. The same bench runs the model bench's divider deck at ±10 mV and gives the divider delay's supply sensitivity.
+
+The spur from 1 mV of ripple at f_m takes the oscillator's deviation Δf = pushing × 1 mV as a phase of Δf / f_m rad, through the loop's error transfer 1/(1 + G), and the divider delay's change Δτ as a phase of 2π f_vco Δτ through the closed loop, both from the model bench's parameter file of the corner (model notes). The spur is 20 log10 of half the summed phase. The model bench prints the oscillator's share (model.supply_spur_1mhz_dbc and model.supply_spur_10mhz_dbc) from the static runs and the small-signal run alone.
+
+RESULTS_PLACEHOLDER
 
 ## Results
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The tank is the coil model in `spice/coil.spice` (1.01 nH differential and Q = 10 at 4 GHz, read from an AC run of the model alone) with the centre tap on vdd. `vco_core` holds the NMOS cross-coupled pair (80 µm, 0.13 µm), a 400 µm by 0.5 µm tail mirrored 1:50 from ib_vco through a 21 kΩ, 0.6 pF gate filter, two MOS varactors (sg13_lv_nmos, rfmode=1, 116 µm each, gate on the tank, source and drain on vctrl) and a 0.90 pF fixed capacitor across the tank that centres the bands. `spice/vco.spice` adds 15 `bank_unit` cells in binary groups of 1, 2, 4 and 8 behind sg13g2_inv_1 inverters, so band 0 has every capacitor in and is the lowest frequency. A deck that uses `spice/vco.spice` must also include `spice/coil.spice`.
+The tank is the coil model in `spice/coil.spice` (1.01 nH differential and Q = 10 at 4 GHz, read from an AC run of the model alone) with the centre tap on vdd. `vco_core` holds the NMOS cross-coupled pair (80 µm, 0.13 µm), a 400 µm by 0.5 µm tail mirrored 1:50 from ib_vco through a 105 kΩ gate filter with 0.6 pF on the gate and 10 pF behind 1 kΩ (see Supply), two MOS varactors (sg13_lv_nmos, rfmode=1, 116 µm each, gate on the tank, source and drain on vctrl) and a 0.90 pF fixed capacitor across the tank that centres the bands. `spice/vco.spice` adds 15 `bank_unit` cells in binary groups of 1, 2, 4 and 8 behind sg13g2_inv_1 inverters, so band 0 has every capacitor in and is the lowest frequency. A deck that uses `spice/vco.spice` must also include `spice/coil.spice`.
 
 A bank unit is a 68 fF cap_cmim on each side with a 20 µm switch between the bottom plates and two small pull-downs, all gated by en. Two 52 kΩ rppd resistors tie the bottom plates to the tank nodes. While en is low they hold the plates at vdd, so the tank swing cannot forward-bias the switch junctions. The unit has no vdd pin, which is why the tank nodes supply that bias.
 
@@ -77,6 +77,16 @@ K_vco depends on the tank amplitude, because the varactor's C-V step is about as
 At slow the gain exceeds the 140 MHz/V budget, and at fast it sits near the 110 MHz/V floor. The pump current times R1 moves the other way by -5% and +5%, which narrows the spread of the loop gain only a little.
 
 An amplitude loop was tried in place of the fixed mirror. Two source followers on the tank charge a hold capacitor, a divider of that level is compared with a follower replica biased at vdd, and an NMOS pair steers part of ib_vco away from the tail diode. With a 1:85 tail, the amplitude settled at 0.9 to 1.13 V over the three corners, and the scaled gain at band 8 came within ±6% of its mean. It was not kept, for three reasons. The loop needs about 6 ns to settle, which doubles the bench time. Its start-up overshoot (1.5 V at fast) stalls ngspice's step control on the rfmode=1 varactors unless xmu is lowered to 0.49. At fast, band 8 at 0.45 V also settled into a second state at 3.87 GHz with 0.94 V and the tail at its limit, and the cause was not found.
+
+## Supply
+
+The filter's capacitors return to vdd, so a supply change leaves the varactor voltage in place (filter notes, Supply reference). What is left of the pushing comes from the tail. ib_vco is vdd/(3R), and at the lock band at tt a supply moved with the control read -50 MHz/V in static runs, against -0.3 MHz/V with ib_vco from an ideal source (both by hand on the schematics, build/work/try/tt). The gate filter was 21 kΩ and 0.6 pF (12.6 MHz), so that pushing reached 1 and 10 MHz almost whole.
+
+The gate filter is now 105 kΩ from the mirror diode, with its pole near 150 kHz set by 10 pF of cap_cmim (81.6 × 81.6 µm). A 10 pF directly on the gate held the gate still against the tail's gate-drain capacitance, whose drain follows vdd, but it also took the gate's ripple at the tank's second harmonic away, and the oscillator read 10 MHz higher at 3 to 6 ns at the same control. The 10 pF therefore sits behind about 1 kΩ (rppd 2 × 8 µm), and the gate keeps its 0.6 pF, so at 8 GHz the gate sees the former network. At 1 and 10 MHz the gate's ripple is 18 and 23% of its value at low frequency (supply bench, small-signal run, tt), against about 95% before. A 5 pF capacitor on the gate left 34%.
+
+The core now reads 3.2 MHz higher at 3 to 6 ns than the former one at the same control (static runs at 1.22 V and 0.706 V, band 8, tt, by hand). The start of the oscillation kicks the tail gate through the gate-drain capacitance, and the gate's mean then returns to the diode's voltage through the filter resistor. Over 3 to 6 ns the former gate sat 10 mV above the diode's voltage and the present one 3 to 4.5 mV. In a 60 ns run of the former core (build/work/try/tt/long_old) the gate came back with a time constant of about 42 ns, and the frequency rose from 4048.1 MHz at 3 ns to 4051.1 MHz at 50 ns, 0.51 MHz for each mV of the gate. The 6.5 mV smaller kick accounts for the 3.2 MHz, so the former benches read the oscillator about 5 MHz below its settled frequency and the present ones about 2 MHz below. The settled frequency should be the same, because the gate's mean is the diode's voltage in both and the gate's network at 8 GHz is unchanged, but no run was long enough to show it for the present core.
+
+The gate settles with a time constant of about 1.2 µs (105 kΩ against 11.7 pF with the tail's own gate capacitance). If the bias cell starts with the first preset, the gate is within 0.5% of its level, about 1 MHz of oscillator frequency, when the sequencer takes its first count 6.8 µs later (logic notes). The filter's resistor noise is 41 nV/√Hz at the gate below 150 kHz and falls above it, where the former 21 kΩ gave 18.6 nV/√Hz up to 12.6 MHz (model bench, jitter).
 
 ## Failures met
 

@@ -20,8 +20,8 @@ F_VCO = (27 + 700 / 2**15) * F_REF
 # the check run starts its divider edge this much later than the bleed's offset (benches/loop.py)
 CHECK_LATE = 0.2 / F_REF + 0.5e-9
 SAVE = "v(ref) v(fdiv) v(clkp) v(clkn) v(vctrl) v(in) v(vdd)"
-# neighbours of the ripple for the modulator's floor, off the lock-in's grid of 1 / window
-FLOOR_OFFSETS = (-3.75e6, -1.25e6, 1.25e6, 3.75e6)
+# neighbours of the ripple for the modulator's floor, in bins of 1 / window
+FLOOR_BINS = (-2, -1, 1, 2)
 
 
 def arguments():
@@ -131,9 +131,10 @@ def analyse(options):
     print(f"ripple window from {first * 1e9:.1f} to {last * 1e9:.1f} ns, {periods:.0f} periods")
     print(f"mean_frequency_ghz = {1 / line[0] / 1e9:.6f}")
     print(f"spur_1mv_dbc = {spur(options.frequency):.1f}")
-    floor = [spur(options.frequency + offset) for offset in FLOOR_OFFSETS]
+    offsets = [number / (last - first) for number in FLOOR_BINS]
+    floor = [spur(options.frequency + offset) for offset in offsets]
     print(f"floor_1mv_dbc = {max(floor):.1f}")
-    print(f"floor at {', '.join(f'{offset / 1e6:+.2f}' for offset in FLOOR_OFFSETS)} MHz from the ripple: "
+    print(f"floor at {', '.join(f'{offset / 1e6:+.2f}' for offset in offsets)} MHz from the ripple: "
           f"{', '.join(f'{value:.1f}' for value in floor)} dBc")
     span = (time >= first) & (time <= last)
     varactor = data["v(vdd)"][span] - data["v(vctrl)"][span]

@@ -105,6 +105,7 @@ The loop bench compares this with the settling run. loop.step_error_pct is the r
 | divider | benches/model_divider.sp | divider delay and fdiv slope at word 11, driven by the oscillator at the lock point |
 | isf | benches/model_isf.sp | the 20 kicks, the tank and buffer swings |
 | tank | benches/model_tank.sp | the tank's differential noise current at eight points of the cycle |
+| supply | benches/supply.sp, benches/supply_ac.sp (through `pushing` in benches/supply.py) | the oscillator's static pushing at the lock band with the control moved with the supply by ±20 mV, and the small-signal transfer from the supply to the varactors and the tail gate at 1 and 10 MHz (filter notes, Supply reference) |
 
 Every deck places the PFD and pump as one cell, `pfd_cp` (instance `xpc`), as the drawn layout will be. The divider deck keeps it as the load of fdiv, with the pump disabled and its output held. The nets inside the cell are named in the decks as in the schematic (`xpc.xpfd.qup`). The extracted netlist is flat, where that net is `xpc.xpfd_qup`, so `cell_net` in `benches/loop.py` rewrites such names when `$SIGNOFF_NETLIST` holds no `.subckt pfd`, and a run fails when ngspice reports an `.ic` or `.nodeset` on a net that does not exist.
 

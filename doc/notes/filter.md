@@ -159,6 +159,8 @@ With the first values and the fit at 5 ps the loop bench settled at 1934.4, 2187
 - The R3 C3 corner was 12.2 MHz with R3 = 7.07 kΩ once an estimated 0.3 pF oscillator load and the wire load were added, and the estimate proved low once vco_core existed (0.71 pF at 0.6 V). Fix: the bench loads `vctrl` with vco_core itself and R3 = 4.72 kΩ.
 - ngspice's pole-zero analysis gave the zero but stopped at its iteration limit on the poles. The bench computes the poles from the AC response instead.
 - The model gave a phase margin of 51.7, 50.2 and 50.0° at tt, slow and fast against at least 50°, well short of the architecture's 59 to 61°. Cause: C3 (1.5 pF) and the varactor load (0.47 to 0.84 pF) sit behind R3, whose 15 MHz corner is far above the 0.87 MHz crossover, so at the crossover they add to C2 and the second pole sat at 3.0 MHz at tt rather than near 8 MHz. A first fix (C3 0.25 pF, R3 9.0 kΩ and a 41st unit of C1, with C2 kept at 1.5 pF) gave 57.2, 56.3 and 54.4°, short at fast of the 55° that leaves 3° for extraction, and was taken back when the slow settling run slipped at its start. That slip came from a PFD flop left set by the settling deck (loop notes, Failures met). Fix: C2 1.0 pF as well, which gives 58.9, 60.4 and 55.7° and raises the ripple on `in` by about 37% with no measurable loss of pump headroom (see Phase margin).
+- The oscillator's pushing at the lock band was -171 MHz/V at tt with the control held against vss (static runs of the supply bench, by hand), and 1 mV of supply ripple at 1 MHz gave a spur of about -22 dBc. Cause: C1 to C3 returned to vss, while the coil's centre tap holds the varactors' other terminal at vdd. Fix: C1 to C3 return to vdd (see Supply reference).
+- With the capacitors on vdd the static pushing was still -50 MHz/V. Cause: the oscillator's tail current follows vdd through ib_vco, and the tail gate filter passed it up to 12.6 MHz. Fix: the tail gate filter of vco_core at 150 kHz (oscillator notes, Supply).
 
 ## Not run
 

@@ -99,6 +99,7 @@ The gate settles with a time constant of about 1.2 µs (105 kΩ against 11.7 pF 
 - Cause: `wrdata` with `wr_singlescale` refused vectors that had no common scale. Fix: the table is copied into a new plot whose scale is the run index.
 - Cause: the rfmode=1 varactors pump the vctrl node by up to 0.1 V while the amplitude settles, which a 5 kΩ feed cannot restore within the 5 ns run. Fix: the bench feed is 500 Ω, so the node settles in about 1 ns.
 - Cause: with 62 fF bank units, ff at 1.26 V and -40 °C with wcs passives reached only 4.140 GHz in band 15 at 0.9 V. Fix: 68 fF units and a slightly smaller fixed capacitor, which give 4.177 GHz there and 3.926 GHz for band 0 at ss with bcs passives.
+- Cause: a 10 pF capacitor directly on the tail gate, which held the gate against the supply ripple, also held it at the tank's second harmonic, and the oscillator read 10 MHz higher at the same control at 3 to 6 ns (static run, tt). Fix: the gate keeps its 0.6 pF and takes the 10 pF through about 1 kΩ, which reads 3.2 MHz higher, all of it from the smaller start-up kick (see Supply).
 
 ## Not run
 

@@ -34,14 +34,14 @@ C {lab_pin.sym} 580 0 0 1 {name=l14 lab=ib}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
 T {ib_vco 100 uA in} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5u l=200u m=1 model=rppd spiceprefix=X b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5u l=40u m=1 model=rppd spiceprefix=X b=0 body=vss}
 C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 800 30 0 0 {name=l18 lab=tail_gate}
-T {tail gate filter, 105 kOhm, pole near 150 kHz with C5} 830 40 0 0 0.2 0.2 {}
+T {tail gate filter, 21 kOhm} 830 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l19 lab=tail_gate}
 C {lab_pin.sym} 0 230 0 0 {name=l20 lab=vss}
-T {0.6 pF, what the gate sees at the tank's second harmonic} 30 240 0 0 0.2 0.2 {}
+T {0.6 pF, pole near 13 MHz} 30 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 200 0 0 {name=M5 w=2u l=0.13u ng=1 m=58 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l21 lab=vctrl}
 C {lab_pin.sym} 180 200 0 1 {name=l22 lab=outp}
@@ -66,11 +66,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C4 w=5.16u l=5.16u m=1 model=cap_cmim
 C {lab_pin.sym} 0 370 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 0 430 0 0 {name=l34 lab=vss}
 T {wire load 40 fF} 30 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2 w=2u l=8u m=1 model=rppd spiceprefix=X b=0 body=vss}
-C {lab_pin.sym} 1000 -30 0 0 {name=l35 lab=tail_gate}
-C {lab_pin.sym} 1000 30 0 0 {name=l36 lab=tail_hold}
-T {about 1 kOhm, keeps C5 off the gate at the tank's second harmonic} 1030 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C5 w=81.6u l=81.6u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l37 lab=tail_hold}
-C {lab_pin.sym} 1000 230 0 0 {name=l38 lab=vss}
-T {10 pF, large against the tail Cgd, so supply ripple on the tail drain and on ib stays off the gate} 1030 240 0 0 0.2 0.2 {}

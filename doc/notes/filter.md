@@ -47,7 +47,7 @@ A regulated supply for the oscillator and its centre tap was the other choice an
 What the change does not cancel:
 
 - Capacitance from the filter's nodes to vss. The varactors' source and drain junctions (bulk on vss) load `vctrl` with about 0.3 pF, beside the wire loads and the bodies of R1 and R3. At 1 MHz `vctrl` follows vdd to within 3%, and at 10 MHz, where R3 and those junctions divide, to within about 16% (supply bench, small-signal run).
-- The oscillator's own pushing through its tail current. The bias cell makes ib_vco proportional to vdd (bias notes), so the tail current and the amplitude follow the supply, and the amplitude moves the varactors' mean capacitance. With the control moved exactly with the supply, the static runs read about -50 MHz/V at tt, and -0.3 MHz/V with ib_vco from an ideal source. The tail gate of vco_core is therefore filtered at about 150 kHz (oscillator notes, Supply), and at 1 and 10 MHz what is left is the ripple that the tail's gate-drain capacitance brings from its drain, which follows vdd.
+- The oscillator's own pushing through its tail current. The bias cell makes ib_vco proportional to vdd (bias notes), so the tail current and the amplitude follow the supply, and the amplitude moves the varactors' mean capacitance. With the control moved exactly with the supply, the static runs read about -50 MHz/V at tt, and -0.3 MHz/V with ib_vco from an ideal source. This is what is left at the lock band (see below). A tail gate filter at 150 kHz cut it to 4 to 10 MHz/V at 1 MHz and was taken back, because the lock voltage that it moved left the loop bench's transistor deck without an operating point at tt (oscillator notes, Supply).
 - The calibration levels vlo, vmid and vhi are fractions of vdd, but they reach the filter only while `cal` is high, before the loop closes.
 - The pump's output now moves with vdd. The up source sees a constant drain voltage, and the down source and the bleed sink see the ripple across their cascodes. The up current and the bleed both come from ib_cp, which also follows vdd, so in lock their changes of charge cancel to first order. The pump bench and the loop bench run on an ideal supply and do not see the reference at all.
 - At power-up the capacitors carry `in` and `vctrl` up with vdd. The sequencer presets the filter to a bias level before its first count (logic notes).
@@ -160,7 +160,7 @@ With the first values and the fit at 5 ps the loop bench settled at 1934.4, 2187
 - ngspice's pole-zero analysis gave the zero but stopped at its iteration limit on the poles. The bench computes the poles from the AC response instead.
 - The model gave a phase margin of 51.7, 50.2 and 50.0° at tt, slow and fast against at least 50°, well short of the architecture's 59 to 61°. Cause: C3 (1.5 pF) and the varactor load (0.47 to 0.84 pF) sit behind R3, whose 15 MHz corner is far above the 0.87 MHz crossover, so at the crossover they add to C2 and the second pole sat at 3.0 MHz at tt rather than near 8 MHz. A first fix (C3 0.25 pF, R3 9.0 kΩ and a 41st unit of C1, with C2 kept at 1.5 pF) gave 57.2, 56.3 and 54.4°, short at fast of the 55° that leaves 3° for extraction, and was taken back when the slow settling run slipped at its start. That slip came from a PFD flop left set by the settling deck (loop notes, Failures met). Fix: C2 1.0 pF as well, which gives 58.9, 60.4 and 55.7° and raises the ripple on `in` by about 37% with no measurable loss of pump headroom (see Phase margin).
 - The oscillator's pushing at the lock band was -171 MHz/V at tt with the control held against vss (static runs of the supply bench, by hand), and 1 mV of supply ripple at 1 MHz gave a spur of about -22 dBc. Cause: C1 to C3 returned to vss, while the coil's centre tap holds the varactors' other terminal at vdd. Fix: C1 to C3 return to vdd (see Supply reference).
-- With the capacitors on vdd the static pushing was still -50 MHz/V. Cause: the oscillator's tail current follows vdd through ib_vco, and the tail gate filter passed it up to 12.6 MHz. Fix: the tail gate filter of vco_core at 150 kHz (oscillator notes, Supply).
+- With the capacitors on vdd the static pushing was still -50 MHz/V at tt. Cause: the oscillator's tail current follows vdd through ib_vco, and the tail gate filter passes it up to 12.6 MHz. A tail gate filter at 150 kHz cut the 1 MHz spur through the oscillator to -45 to -52 dBc, but was taken back for the loop deck's operating point (oscillator notes, Supply). Open: the 1 MHz spur (see Pushing and supply spur).
 
 ## Not run
 

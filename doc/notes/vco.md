@@ -2,7 +2,7 @@
 
 ## Design
 
-The tank is the coil model in `spice/coil.spice` (1.01 nH differential and Q = 10 at 4 GHz, read from an AC run of the model alone) with the centre tap on vdd. `vco_core` holds the NMOS cross-coupled pair (80 µm, 0.13 µm), a 400 µm by 0.5 µm tail mirrored 1:50 from ib_vco through a 105 kΩ gate filter with 0.6 pF on the gate and 10 pF behind 1 kΩ (see Supply), two MOS varactors (sg13_lv_nmos, rfmode=1, 116 µm each, gate on the tank, source and drain on vctrl) and a 0.90 pF fixed capacitor across the tank that centres the bands. `spice/vco.spice` adds 15 `bank_unit` cells in binary groups of 1, 2, 4 and 8 behind sg13g2_inv_1 inverters, so band 0 has every capacitor in and is the lowest frequency. A deck that uses `spice/vco.spice` must also include `spice/coil.spice`.
+The tank is the coil model in `spice/coil.spice` (1.01 nH differential and Q = 10 at 4 GHz, read from an AC run of the model alone) with the centre tap on vdd. `vco_core` holds the NMOS cross-coupled pair (80 µm, 0.13 µm), a 400 µm by 0.5 µm tail mirrored 1:50 from ib_vco through a 21 kΩ, 0.6 pF gate filter, two MOS varactors (sg13_lv_nmos, rfmode=1, 116 µm each, gate on the tank, source and drain on vctrl) and a 0.90 pF fixed capacitor across the tank that centres the bands. `spice/vco.spice` adds 15 `bank_unit` cells in binary groups of 1, 2, 4 and 8 behind sg13g2_inv_1 inverters, so band 0 has every capacitor in and is the lowest frequency. A deck that uses `spice/vco.spice` must also include `spice/coil.spice`.
 
 A bank unit is a 68 fF cap_cmim on each side with a 20 µm switch between the bottom plates and two small pull-downs, all gated by en. Two 52 kΩ rppd resistors tie the bottom plates to the tank nodes. While en is low they hold the plates at vdd, so the tank swing cannot forward-bias the switch junctions. The unit has no vdd pin, which is why the tank nodes supply that bias.
 
@@ -80,13 +80,19 @@ An amplitude loop was tried in place of the fixed mirror. Two source followers o
 
 ## Supply
 
-The filter's capacitors return to vdd, so a supply change leaves the varactor voltage in place (filter notes, Supply reference). What is left of the pushing comes from the tail. ib_vco is vdd/(3R), and at the lock band at tt a supply moved with the control read -50 MHz/V in static runs, against -0.3 MHz/V with ib_vco from an ideal source (both by hand on the schematics, build/work/try/tt). The gate filter was 21 kΩ and 0.6 pF (12.6 MHz), so that pushing reached 1 and 10 MHz almost whole.
+The filter's capacitors return to vdd, so a supply change leaves the varactor voltage in place (filter notes, Supply reference). What is left of the pushing comes from the tail. ib_vco is vdd/(3R), and at the lock band at tt a supply moved together with the control read -50 MHz/V in static runs, against -0.3 MHz/V with ib_vco from an ideal source (both by hand on the schematics, build/work/try/tt). The gate filter of 21 kΩ and 0.6 pF has its pole at 12.6 MHz, so that pushing reaches 1 and 10 MHz almost whole, and the tail's gate-drain capacitance, whose drain follows vdd, adds to it above the pole.
 
-The gate filter is now 105 kΩ from the mirror diode, with its pole near 150 kHz set by 10 pF of cap_cmim (81.6 × 81.6 µm). A 10 pF directly on the gate held the gate still against the tail's gate-drain capacitance, whose drain follows vdd, but it also took the gate's ripple at the tank's second harmonic away, and the oscillator read 10 MHz higher at 3 to 6 ns at the same control. The 10 pF therefore sits behind about 1 kΩ (rppd 2 × 8 µm), and the gate keeps its 0.6 pF, so at 8 GHz the gate sees the former network. At 1 and 10 MHz the gate's ripple is 18 and 23% of its value at low frequency (supply bench, small-signal run, tt), against about 95% before. A 5 pF capacitor on the gate left 34%.
+A gate filter with its pole near 150 kHz was built and taken back. R1 was 105 kΩ, the gate kept its 0.6 pF, and 10 pF of cap_cmim (81.6 × 81.6 µm) sat behind about 1 kΩ (rppd 2 × 8 µm), so that the gate's network at the tank's second harmonic stayed as it was. At 1 and 10 MHz the gate's ripple was 18 and 23% of its value at low frequency (small-signal run, tt), against about 95% with the present filter, and the model bench (`MODEL_WORKERS=1 signoff sim signoff/achillea.toml model --corner C`, build/work/tail_variant/model/C) gave:
 
-The core now reads 3.2 MHz higher at 3 to 6 ns than the former one at the same control (static runs at 1.22 V and 0.706 V, band 8, tt, by hand). The start of the oscillation kicks the tail gate through the gate-drain capacitance, and the gate's mean then returns to the diode's voltage through the filter resistor. Over 3 to 6 ns the former gate sat 10 mV above the diode's voltage and the present one 3 to 4.5 mV. In a 60 ns run of the former core (build/work/try/tt/long_old) the gate came back with a time constant of about 42 ns, and the frequency rose from 4048.1 MHz at 3 ns to 4051.1 MHz at 50 ns, 0.51 MHz for each mV of the gate. The 6.5 mV smaller kick accounts for the 3.2 MHz, so the former benches read the oscillator about 5 MHz below its settled frequency and the present ones about 2 MHz below. The settled frequency should be the same, because the gate's mean is the diode's voltage in both and the gate's network at 8 GHz is unchanged, but no run was long enough to show it for the present core.
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model.supply_static_mhz_v | -43.33 | -8.40 | -38.98 |
+| model.supply_pushing_1mhz_mhz_v, 10 MHz | 8.37, 29.53 | 4.49, 22.42 | 10.17, 26.88 |
+| model.supply_spur_1mhz_dbc, 10 MHz | -47.2, -56.3 | -52.4, -58.7 | -45.0, -57.1 |
+| model.bw_mhz, model.pm_deg, model.jitter_ps | 1.484, 58.76, 1.341 | 1.360, 60.34, 1.433 | 1.441, 55.64, 1.187 |
+| fit_vlock_v | 0.6612 | 0.7417 | 0.4974 |
 
-The gate settles with a time constant of about 1.2 µs (105 kΩ against 11.7 pF with the tail's own gate capacitance). If the bias cell starts with the first preset, the gate is within 0.5% of its level, about 1 MHz of oscillator frequency, when the sequencer takes its first count 6.8 µs later (logic notes). The filter's resistor noise is 41 nV/√Hz at the gate below 150 kHz and falls above it, where the former 21 kΩ gave 18.6 nV/√Hz up to 12.6 MHz (model bench, jitter).
+The oscillator read 3.2 MHz higher at 3 to 6 ns at the same control (static runs, tt), because the start of the oscillation kicks the tail gate through the gate-drain capacitance and the 10 pF took the kick from 10 mV to 3 to 4.5 mV. The former gate comes back with a time constant of about 42 ns: in a 60 ns run (build/work/try/tt/long_old) the frequency rose from 4048.1 MHz at 3 ns to 4051.1 MHz at 50 ns, 0.51 MHz for each mV of the gate. Every bench reads the oscillator within 6 ns of its start, so the present benches read it about 5 MHz below its settled frequency, and the filter that was tried would have read it about 2 MHz below. The lock voltage of the loop's fit fell by 25 mV at tt, to 0.6612 V, and at that voltage the transistor deck of the loop bench (benches/loop_lock.sp) found no operating point. Dynamic gmin stepping and source stepping failed and the transient operating point ran 19 CPU minutes without an end. A 20 ps copy of the probe's deck (build/work/opdiag) found its operating point by source stepping in 9 s at 0.655, 0.680 and 0.686 V and failed at 0.6612, 0.665 and 0.670 V, with the present cells and with the filter and core of e53111c alike, and itl1, srcsteps, gminsteps or itl6 did not help. The filter was taken back because the loop rows could not be run with it. It can come back once that deck finds its operating point at any control voltage.
 
 ## Failures met
 
@@ -99,7 +105,7 @@ The gate settles with a time constant of about 1.2 µs (105 kΩ against 11.7 pF 
 - Cause: `wrdata` with `wr_singlescale` refused vectors that had no common scale. Fix: the table is copied into a new plot whose scale is the run index.
 - Cause: the rfmode=1 varactors pump the vctrl node by up to 0.1 V while the amplitude settles, which a 5 kΩ feed cannot restore within the 5 ns run. Fix: the bench feed is 500 Ω, so the node settles in about 1 ns.
 - Cause: with 62 fF bank units, ff at 1.26 V and -40 °C with wcs passives reached only 4.140 GHz in band 15 at 0.9 V. Fix: 68 fF units and a slightly smaller fixed capacitor, which give 4.177 GHz there and 3.926 GHz for band 0 at ss with bcs passives.
-- Cause: a 10 pF capacitor directly on the tail gate, which held the gate against the supply ripple, also held it at the tank's second harmonic, and the oscillator read 10 MHz higher at the same control at 3 to 6 ns (static run, tt). Fix: the gate keeps its 0.6 pF and takes the 10 pF through about 1 kΩ, which reads 3.2 MHz higher, all of it from the smaller start-up kick (see Supply).
+- Cause: a 10 pF capacitor directly on the tail gate, which held the gate against the supply ripple, also held it at the tank's second harmonic, and the oscillator read 10 MHz higher at the same control at 3 to 6 ns (static run, tt). Fix: the gate kept its 0.6 pF and took the 10 pF through about 1 kΩ, which read 3.2 MHz higher, all of it from the smaller start-up kick (see Supply). That filter was taken back as well, for the loop deck's operating point.
 
 ## Not run
 

@@ -58,7 +58,26 @@ What the change does not cancel:
 
 The spur from 1 mV of ripple at f_m takes the oscillator's deviation Δf = pushing × 1 mV as a phase of Δf / f_m rad, through the loop's error transfer 1/(1 + G), and the divider delay's change Δτ as a phase of 2π f_vco Δτ through the closed loop, both from the model bench's parameter file of the corner (model notes). The spur is 20 log10 of half the summed phase. The model bench prints the oscillator's share (model.supply_spur_1mhz_dbc and model.supply_spur_10mhz_dbc) from the static runs and the small-signal run alone.
 
-RESULTS_PLACEHOLDER
+The figures below come from `SUPPLY_FIT=B,V,K SUPPLY_MODEL_PARAMETERS=build/work/model/C/spec/model/C/parameters.json signoff sim -j 1 benches/supply.toml supply --corner C --out build/work/supply/C`, on the schematics with the extracted pfd_cp in the divider runs, with the band, lock voltage and gain of the model bench's fit at the corner (`MODEL_WORKERS=1 signoff sim -j 1 signoff/achillea.toml model --corner C --out build/work/model/C`) and the loop transfers from its parameter file. The columns "vss" are the runs with the filter's return on the quiet copy of the supply, which stands for the former filter. The same bench with `SUPPLY_CELLS` naming the lpf and vco_core netlists of e53111c (`--out build/work/supply_before/C`, static runs and small-signal run only) gave the vss figures within 1%. The spurs are estimates from transistor runs and the model. Every pushing falls as the supply rises (the estimates' phases lie within 22° of 180°), and the table gives their magnitudes.
+
+| figure, filter return on vss / vdd | tt | slow | fast |
+|---|---|---|---|
+| band, control voltage (V), K_vco (MHz/V) | 8, 0.6864, 117.39 | 11, 0.7502, 113.23 | 5, 0.5273, 108.74 |
+| static pushing (MHz/V) | -171.36 / -50.10 | -124.68 / -17.24 | -156.91 / -43.12 |
+| pushing at 1 MHz (MHz/V) | 155.00 / 41.39 | 123.04 / 12.66 | 145.79 / 40.76 |
+| pushing at 10 MHz (MHz/V) | 138.88 / 63.73 | 109.14 / 32.20 | 120.17 / 59.51 |
+| pushing at 10 MHz, transient run (MHz/V) | 142.44 / 54.47 | 91.46 / 16.70 | 128.53 / 52.78 |
+| divider delay (ps/mV) | -1.158 | -1.700 | -0.778 |
+| spur at 1 MHz, oscillator (dBc) | -21.7 / -33.2 | -23.6 / -43.4 | -21.8 / -32.9 |
+| spur at 1 MHz, with the divider (dBc) | -20.4 / -28.9 | -21.5 / -32.0 | -20.9 / -29.9 |
+| spur at 10 MHz, oscillator (dBc) | -42.8 / -49.6 | -45.0 / -55.6 | -44.1 / -50.2 |
+| spur at 10 MHz, with the divider (dBc) | -42.8 / -50.0 | -44.9 / -56.5 | -44.0 / -50.5 |
+
+At 10 MHz the transient runs read +0.2, -1.5 and +0.6 dB against the estimate with the return on vss and -1.4, -5.7 and -1.0 dB with the return on vdd at tt, slow and fast, so the estimate errs high where it errs. The estimate is used for the rows because it is the one that the model bench can afford at every corner.
+
+With the return on vdd the 10 MHz spur meets -40 dBc at every corner, mostly through the varactors' junctions on `vctrl` and the tail. The 1 MHz spur does not. There the loop no longer suppresses the oscillator (|1/(1 + G)| is +0.5 dB at 1 MHz at tt), the tail's pushing reaches 1 MHz almost whole, and the divider's delay, which falls by 1.16 ps for each mV at tt, reaches the output through the closed loop at about -37 dBc on its own and adds nearly in phase with the oscillator's share. The divider's share does not depend on the filter. The model bench prints the oscillator's share (model.supply_pushing_10mhz_mhz_v, model.supply_spur_10mhz_dbc and the same at 1 MHz), and the row supply_spur_10mhz holds the 10 MHz spur to -40 dBc.
+
+The ripple run of the whole loop on transistors (`SUPPLY_OFFSET_NS=1.3816 signoff sim -j 1 benches/supply.toml supply_loop --corner tt`, scripts/supply_ripple.py: the transistor check's deck started in lock, 10 mV at 10 MHz on vdd from 50 ns, the output phase from the divider buffer's crossings over four ripple periods, about 45 CPU minutes) was started with the tail gate filter described in the oscillator notes, did not get past the probe's operating point, and was not run again.
 
 ## Results
 
@@ -164,4 +183,4 @@ With the first values and the fit at 5 ps the loop bench settled at 1934.4, 2187
 
 ## Not run
 
-No filter bench at the four crossings with C2 = 1.0 pF, no .noise of R1 and R3, no mismatch run, no transient with `cal` opening during operation (the channel charge of one gate is a few fC, below 0.2 mV on C1), and no run with the oscillator running, whose large swing changes the varactors' average capacitance on `vctrl`.
+No filter bench at the four crossings with C2 = 1.0 pF, no .noise of R1 and R3, no mismatch run, no transient with `cal` opening during operation (the channel charge of one gate is a few fC, below 0.2 mV on C1), and no run with the oscillator running, whose large swing changes the varactors' average capacitance on `vctrl`. For the supply reference: no transient run at 1 MHz (the 1 MHz pushing is the estimate alone), no ripple run of the whole loop on transistors, no supply figures at the crossings, and no loop bench at slow and fast after the change, whose benches run on an ideal supply and so do not see the capacitors' return.

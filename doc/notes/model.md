@@ -183,7 +183,19 @@ The filter before the phase-margin repair (C3 = 1.5 pF, R3 = 4.72 kΩ, C2 = 1.5 
 
 The pump's up source sets most of the jitter. Its .noise density at the lock voltage is 24 pA/√Hz at 1 MHz against 5 pA/√Hz of the bleed, which carries one fifth of its current. Both carry the bias cell's noise, which the model adds as if it were independent.
 
-The bench runs about 4.5 minutes of ngspice at one corner on one worker, and about 10 s of model.
+The bench runs about 4.5 minutes of ngspice at one corner on one worker, and about 10 s of model. The supply runs (four static runs of 6 ns, two of them here, and one small-signal run) add about 20 s at a corner.
+
+The supply figures of the model bench (`MODEL_WORKERS=1 signoff sim -j 1 signoff/achillea.toml model --corner C --out build/work/model/C`, filter returned to vdd), estimates for 1 mV of ripple through the oscillator alone:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model.supply_static_mhz_v | -50.1 | -17.24 | -43.12 |
+| model.supply_pushing_1mhz_mhz_v | 41.39 | 12.66 | 40.76 |
+| model.supply_spur_1mhz_dbc | -33.16 | -43.35 | -32.87 |
+| model.supply_pushing_10mhz_mhz_v | 63.73 | 32.2 | 59.51 |
+| model.supply_spur_10mhz_dbc | -49.58 | -55.58 | -50.17 |
+
+The divider's delay adds to the 1 MHz spur in band (filter notes, Supply reference).
 
 ## Command
 

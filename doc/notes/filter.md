@@ -77,7 +77,7 @@ At 10 MHz the transient runs read +0.2, -1.5 and +0.6 dB against the estimate wi
 
 With the return on vdd the 10 MHz spur meets -40 dBc at every corner, mostly through the varactors' junctions on `vctrl` and the tail. The 1 MHz spur does not. There the loop no longer suppresses the oscillator (|1/(1 + G)| is +0.5 dB at 1 MHz at tt), the tail's pushing reaches 1 MHz almost whole, and the divider's delay, which falls by 1.16 ps for each mV at tt, reaches the output through the closed loop at about -37 dBc on its own and adds nearly in phase with the oscillator's share. The divider's share does not depend on the filter. The model bench prints the oscillator's share (model.supply_pushing_10mhz_mhz_v, model.supply_spur_10mhz_dbc and the same at 1 MHz), and the row supply_spur_10mhz holds the 10 MHz spur to -40 dBc.
 
-The benches that read the filter run on an ideal supply, so the return does not reach them. After the change `signoff sim -j 1 signoff/achillea.toml filter --corner tt,slow,fast --out build/work/filter` gave every figure of the Results below to the digit, the model bench (`build/work/model/C`) gave model.bw_mhz 1.427, 1.32 and 1.414, model.pm_deg 58.83, 60.3 and 55.61, model.jitter_ps 1.329, 1.426 and 1.182 and every spur and offset figure as in the fresh-clone run of 8077293, the pump bench at tt (`--out build/work/pump/tt`) gave pump.ref_spur_dbc -56.96 dBc, and the loop bench at tt (`LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim -j 1 signoff/achillea.toml loop --corner tt --out build/work/loop/tt`) locked with no crossing, an offset of 1.3906 ns, settled at 2074.4 ns and a step error of 8.45%.
+The benches that read the filter run on an ideal supply, so the return does not reach them. After the change `signoff sim -j 1 signoff/achillea.toml filter --corner tt,slow,fast --out build/work/filter` gave every figure of the Results below to the digit, the model bench (`build/work/model/C`) gave model.bw_mhz 1.427, 1.32 and 1.414, model.pm_deg 58.83, 60.3 and 55.61, model.jitter_ps 1.329, 1.426 and 1.182 and every spur and offset figure as in the fresh-clone run of 8077293, the pump bench (`--out build/work/pump/tt` and `build/work/pump/slow_fast`) gave pump.ref_spur_dbc -56.96, -58.02 and -54.74 dBc, and the loop bench at tt (`LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim -j 1 signoff/achillea.toml loop --corner tt --out build/work/loop/tt`) locked with no crossing, an offset of 1.3906 ns, settled at 2074.4 ns and a step error of 8.45%.
 
 The ripple run of the whole loop on transistors (`SUPPLY_OFFSET_NS=1.3816 signoff sim -j 1 benches/supply.toml supply_loop --corner tt`, scripts/supply_ripple.py: the transistor check's deck started in lock, 10 mV at 10 MHz on vdd from 50 ns, the output phase from the divider buffer's crossings over four ripple periods, about 45 CPU minutes) was started with the tail gate filter described in the oscillator notes, did not get past the probe's operating point, and was not run again.
 

@@ -2,15 +2,15 @@
 
 ## Design
 
-The filter is a third-order passive network of rppd and cap_cmim between the pump output `in` and the oscillator control `vctrl`. R1 in series with C1 sets the zero, C2 on `in` the second pole, and R3 with C3 the third pole. R1 has the width of the bias cell's reference resistor (1 µm), so the product of pump current and R1 tracks over process and temperature. C1 is an array of 41 unit capacitors.
+The filter is a third-order passive network of rppd and cap_cmim between the pump output `in` and the oscillator control `vctrl`. R1 in series with C1 sets the zero, C2 on `in` the second pole, and R3 with C3 the third pole. C1, C2 and C3 return to vdd, the level on which the coil's centre tap holds the varactors' other terminal (see Supply reference). R1 has the width of the bias cell's reference resistor (1 µm), so the product of pump current and R1 tracks over process and temperature. C1 is an array of 41 unit capacitors.
 
 | element | value | device |
 |---|---|---|
 | R1 (`in` to `zero`) | 13.6 kΩ | rppd w = 1 µm, l = 52.35 µm |
-| C1 (`zero` to vss) | 38.4 pF | cap_cmim 24.95 × 24.95 µm, m = 41 |
-| C2 (`in` to vss) | 1.0 pF | cap_cmim 25.77 × 25.77 µm |
+| C1 (`zero` to vdd) | 38.4 pF | cap_cmim 24.95 × 24.95 µm, m = 41 |
+| C2 (`in` to vdd) | 1.0 pF | cap_cmim 25.77 × 25.77 µm |
 | R3 (`in` to `vctrl`) | 9.0 kΩ | rppd w = 1 µm, l = 34.54 µm |
-| C3 (`vctrl` to vss) | 0.25 pF | cap_cmim 12.86 × 12.86 µm |
+| C3 (`vctrl` to vdd) | 0.25 pF | cap_cmim 12.86 × 12.86 µm |
 
 The cap_cmim area of C1 to C3 is 26,350 µm². The varactors of vco_core load `vctrl` with 0.84, 0.71 and 0.47 pF at 0.3, 0.6 and 0.9 V (small signal, tank nodes at vdd, tt), so they make up most of the capacitance behind R3. With C3 and its 50 fF wire load, R3 puts the R3 C3 corner near 15.5, 17.5 and 23 MHz at 0.3, 0.6 and 0.9 V. The loop crosses over near 0.9 MHz, where everything behind R3 adds to C2, so C3 is small and a change to the varactors moves the phase margin (see Phase margin).
 
@@ -37,6 +37,49 @@ The preset settles with a time constant of about 0.3 µs, set mostly by the 5.6 
 | cal | in | high connects the filter to the selected level |
 | sel0, sel1 | in | level select |
 | vlo, vmid, vhi | in | levels from the bias cell |
+
+## Supply reference
+
+The varactors of vco_core sit between the tank, whose common mode the coil's centre tap holds at vdd, and `vctrl`. With the filter's capacitors on vss, a supply change faster than the loop moved the varactor voltage by the whole change, and the oscillator was pushed by about its own gain. C1, C2 and C3 therefore return to vdd. The charge they hold keeps `in`, `zero` and `vctrl` a fixed distance below vdd, so a supply step or ripple leaves the varactor voltage where it was. The wire loads C4 to C7 stay on vss, because they stand for wiring over the substrate.
+
+A regulated supply for the oscillator and its centre tap was the other choice and was not taken. At 1.14 V it leaves too little headroom for a tank that swings up to 1 V about its centre tap, its output stage would have to carry the 5 to 7 mA tail with more than 30 dB of rejection at 10 MHz, which costs current and a large pass device, and its own noise would reach the tank. The change of reference costs neither area nor power.
+
+What the change does not cancel:
+
+- Capacitance from the filter's nodes to vss. The varactors' source and drain junctions (bulk on vss) load `vctrl` with about 0.3 pF, beside the wire loads and the bodies of R1 and R3. At 1 MHz `vctrl` follows vdd to within 3%, and at 10 MHz, where R3 and those junctions divide, to within about 16% (supply bench, small-signal run).
+- The oscillator's own pushing through its tail current. The bias cell makes ib_vco proportional to vdd (bias notes), so the tail current and the amplitude follow the supply, and the amplitude moves the varactors' mean capacitance. With the control moved exactly with the supply, the static runs read about -50 MHz/V at tt, and -0.3 MHz/V with ib_vco from an ideal source. This is what is left at the lock band (see below). A tail gate filter at 150 kHz cut it to 4 to 10 MHz/V at 1 MHz and was taken back, because the lock voltage that it moved left the loop bench's transistor deck without an operating point at tt (oscillator notes, Supply).
+- The calibration levels vlo, vmid and vhi are fractions of vdd, but they reach the filter only while `cal` is high, before the loop closes.
+- The pump's output now moves with vdd. The up source sees a constant drain voltage, and the down source and the bleed sink see the ripple across their cascodes. The up current and the bleed both come from ib_cp, which also follows vdd, so in lock their changes of charge cancel to first order. The pump bench and the loop bench run on an ideal supply and do not see the reference at all.
+- At power-up the capacitors carry `in` and `vctrl` up with vdd. The sequencer presets the filter to a bias level before its first count (logic notes).
+
+### Pushing and supply spur
+
+`benches/supply.py` measures the pushing at the lock band with the filter holding its charge. It takes the band and control voltage of the loop bench's oscillator fit at the corner, and runs the oscillator with its bias cell, both buffers and the filter, whose capacitors return either to the supply (vdd) or to a quiet copy of it, which stands for the former return to vss. Four static runs move the supply by ±20 mV with the control held against vss or moved with the supply (central differences, 16 periods from 3 ns, 5 ps steps). A small-signal run of the same circuit at rest gives the transfer from the supply to the varactor voltage and to the tail gate at 1 and 10 MHz. The pushing at each frequency is the static pushing with the control moved with the supply, scaled by the tail gate's transfer, less K_vco times the varactor's transfer. Two transient runs check it at 10 MHz: 10 mV at 10 MHz on the supply from 4 ns, the filter's nodes released from their hold at 3 ns, and the frequency of each period fitted against a line and the ripple's sine and cosine over the period from 54 to 154 ns. The same bench runs the model bench's divider deck at ±10 mV and gives the divider delay's supply sensitivity.
+
+The spur from 1 mV of ripple at f_m takes the oscillator's deviation Δf = pushing × 1 mV as a phase of Δf / f_m rad, through the loop's error transfer 1/(1 + G), and the divider delay's change Δτ as a phase of 2π f_vco Δτ through the closed loop, both from the model bench's parameter file of the corner (model notes). The spur is 20 log10 of half the summed phase. The model bench prints the oscillator's share (model.supply_spur_1mhz_dbc and model.supply_spur_10mhz_dbc) from the static runs and the small-signal run alone.
+
+The figures below come from `SUPPLY_FIT=B,V,K SUPPLY_MODEL_PARAMETERS=build/work/model/C/spec/model/C/parameters.json signoff sim -j 1 benches/supply.toml supply --corner C --out build/work/supply/C`, on the schematics with the extracted pfd_cp in the divider runs, with the band, lock voltage and gain of the model bench's fit at the corner (`MODEL_WORKERS=1 signoff sim -j 1 signoff/achillea.toml model --corner C --out build/work/model/C`) and the loop transfers from its parameter file. The columns "vss" are the runs with the filter's return on the quiet copy of the supply, which stands for the former filter. The same bench with `SUPPLY_CELLS` naming the lpf and vco_core netlists of e53111c (`--out build/work/supply_before/C`, static runs and small-signal run only) gave the vss figures within 1%. The spurs are estimates from transistor runs and the model. Every pushing falls as the supply rises (the estimates' phases lie within 22° of 180°), and the table gives their magnitudes.
+
+| figure, filter return on vss / vdd | tt | slow | fast |
+|---|---|---|---|
+| band, control voltage (V), K_vco (MHz/V) | 8, 0.6864, 117.39 | 11, 0.7502, 113.23 | 5, 0.5273, 108.74 |
+| static pushing (MHz/V) | -171.36 / -50.10 | -124.68 / -17.24 | -156.91 / -43.12 |
+| pushing at 1 MHz (MHz/V) | 155.00 / 41.39 | 123.04 / 12.66 | 145.79 / 40.76 |
+| pushing at 10 MHz (MHz/V) | 138.88 / 63.73 | 109.14 / 32.20 | 120.17 / 59.51 |
+| pushing at 10 MHz, transient run (MHz/V) | 142.44 / 54.47 | 91.46 / 16.70 | 128.53 / 52.78 |
+| divider delay (ps/mV) | -1.158 | -1.700 | -0.778 |
+| spur at 1 MHz, oscillator (dBc) | -21.7 / -33.2 | -23.6 / -43.4 | -21.8 / -32.9 |
+| spur at 1 MHz, with the divider (dBc) | -20.4 / -28.9 | -21.5 / -32.0 | -20.9 / -29.9 |
+| spur at 10 MHz, oscillator (dBc) | -42.8 / -49.6 | -45.0 / -55.6 | -44.1 / -50.2 |
+| spur at 10 MHz, with the divider (dBc) | -42.8 / -50.0 | -44.9 / -56.5 | -44.0 / -50.5 |
+
+At 10 MHz the transient runs read +0.2, -1.5 and +0.6 dB against the estimate with the return on vss and -1.4, -5.7 and -1.0 dB with the return on vdd at tt, slow and fast, so the estimate errs high where it errs. The estimate is used for the rows because it is the one that the model bench can afford at every corner.
+
+With the return on vdd the 10 MHz spur meets -40 dBc at every corner, mostly through the varactors' junctions on `vctrl` and the tail. The 1 MHz spur does not. There the loop no longer suppresses the oscillator (|1/(1 + G)| is +0.5 dB at 1 MHz at tt), the tail's pushing reaches 1 MHz almost whole, and the divider's delay, which falls by 1.16 ps for each mV at tt, reaches the output through the closed loop at about -37 dBc on its own and adds nearly in phase with the oscillator's share. The divider's share does not depend on the filter. The model bench prints the oscillator's share (model.supply_pushing_10mhz_mhz_v, model.supply_spur_10mhz_dbc and the same at 1 MHz), and the row supply_spur_10mhz holds the 10 MHz spur to -40 dBc.
+
+The benches that read the filter run on an ideal supply, so the return does not reach them. After the change `signoff sim -j 1 signoff/achillea.toml filter --corner tt,slow,fast --out build/work/filter` gave every figure of the Results below to the digit, the model bench (`build/work/model/C`) gave model.bw_mhz 1.427, 1.32 and 1.414, model.pm_deg 58.83, 60.3 and 55.61, model.jitter_ps 1.329, 1.426 and 1.182 and every spur and offset figure as in the fresh-clone run of 8077293, the pump bench (`--out build/work/pump/tt` and `build/work/pump/slow_fast`) gave pump.ref_spur_dbc -56.96, -58.02 and -54.74 dBc, and the loop bench at tt (`LOOP_WORKERS=1 MODEL_WORKERS=1 signoff sim -j 1 signoff/achillea.toml loop --corner tt --out build/work/loop/tt`) locked with no crossing, an offset of 1.3906 ns, settled at 2074.4 ns and a step error of 8.45%.
+
+The ripple run of the whole loop on transistors (`SUPPLY_OFFSET_NS=1.3816 signoff sim -j 1 benches/supply.toml supply_loop --corner tt`, scripts/supply_ripple.py: the transistor check's deck started in lock, 10 mV at 10 MHz on vdd from 50 ns, the output phase from the divider buffer's crossings over four ripple periods, about 45 CPU minutes) was started with the tail gate filter described in the oscillator notes, did not get past the probe's operating point, and was not run again.
 
 ## Results
 
@@ -137,7 +180,9 @@ With the first values and the fit at 5 ps the loop bench settled at 1934.4, 2187
 - The R3 C3 corner was 12.2 MHz with R3 = 7.07 kΩ once an estimated 0.3 pF oscillator load and the wire load were added, and the estimate proved low once vco_core existed (0.71 pF at 0.6 V). Fix: the bench loads `vctrl` with vco_core itself and R3 = 4.72 kΩ.
 - ngspice's pole-zero analysis gave the zero but stopped at its iteration limit on the poles. The bench computes the poles from the AC response instead.
 - The model gave a phase margin of 51.7, 50.2 and 50.0° at tt, slow and fast against at least 50°, well short of the architecture's 59 to 61°. Cause: C3 (1.5 pF) and the varactor load (0.47 to 0.84 pF) sit behind R3, whose 15 MHz corner is far above the 0.87 MHz crossover, so at the crossover they add to C2 and the second pole sat at 3.0 MHz at tt rather than near 8 MHz. A first fix (C3 0.25 pF, R3 9.0 kΩ and a 41st unit of C1, with C2 kept at 1.5 pF) gave 57.2, 56.3 and 54.4°, short at fast of the 55° that leaves 3° for extraction, and was taken back when the slow settling run slipped at its start. That slip came from a PFD flop left set by the settling deck (loop notes, Failures met). Fix: C2 1.0 pF as well, which gives 58.9, 60.4 and 55.7° and raises the ripple on `in` by about 37% with no measurable loss of pump headroom (see Phase margin).
+- The oscillator's pushing at the lock band was -171 MHz/V at tt with the control held against vss (static runs of the supply bench, by hand), and 1 mV of supply ripple at 1 MHz gave a spur of about -22 dBc. Cause: C1 to C3 returned to vss, while the coil's centre tap holds the varactors' other terminal at vdd. Fix: C1 to C3 return to vdd (see Supply reference).
+- With the capacitors on vdd the static pushing was still -50 MHz/V at tt. Cause: the oscillator's tail current follows vdd through ib_vco, and the tail gate filter passes it up to 12.6 MHz. A tail gate filter at 150 kHz cut the 1 MHz spur through the oscillator to -45 to -52 dBc, but was taken back for the loop deck's operating point (oscillator notes, Supply). Open: the 1 MHz spur (see Pushing and supply spur).
 
 ## Not run
 
-No filter bench at the four crossings with C2 = 1.0 pF, no .noise of R1 and R3, no mismatch run, no transient with `cal` opening during operation (the channel charge of one gate is a few fC, below 0.2 mV on C1), and no run with the oscillator running, whose large swing changes the varactors' average capacitance on `vctrl`.
+No filter bench at the four crossings with C2 = 1.0 pF, no .noise of R1 and R3, no mismatch run, no transient with `cal` opening during operation (the channel charge of one gate is a few fC, below 0.2 mV on C1), and no run with the oscillator running, whose large swing changes the varactors' average capacitance on `vctrl`. For the supply reference: no transient run at 1 MHz (the 1 MHz pushing is the estimate alone), no ripple run of the whole loop on transistors, no supply figures at the crossings, and no loop bench at slow and fast after the change, whose benches run on an ideal supply and so do not see the capacitors' return.

@@ -138,6 +138,7 @@ The loop bench compares this with the settling run. loop.step_error_pct is the r
 | divider | benches/model_divider.sp | divider delay and fdiv slope at word 11, driven by the oscillator at the lock point |
 | isf | benches/model_isf.sp | the 20 kicks, the tank and buffer swings |
 | tank | benches/model_tank.sp | the tank's differential noise current at eight points of the cycle |
+| supply | benches/supply.sp, benches/supply_ac.sp (through `pushing` in benches/supply.py) | the oscillator's static pushing at the lock band with the control moved with the supply by ±20 mV, and the small-signal transfer from the supply to the varactors and the tail gate at 1 and 10 MHz (filter notes, Supply reference) |
 
 Every deck places the PFD and pump as one cell, `pfd_cp` (instance `xpc`), as the drawn layout will be. The divider deck keeps it as the load of fdiv, with the pump disabled and its output held. The nets inside the cell are named in the decks as in the schematic (`xpc.xpfd.qup`). The extracted netlist is flat, where that net is `xpc.xpfd_qup`, so `cell_net` in `benches/loop.py` rewrites such names when `$SIGNOFF_NETLIST` holds no `.subckt pfd`, and a run fails when ngspice reports an `.ic` or `.nodeset` on a net that does not exist.
 
@@ -258,6 +259,20 @@ Every word meets the specification's -40 dBc, by 8.2 dB at the worst (26.75 at s
 The two worst even words, 27 + 3136/2^15 and 26 + 29632/2^15 (-61.3 and -61.4 dBc at tt), have fractions that are multiples of 64, patterns of 1024 cycles, and the next ones (-64.0 dBc) multiples of 16.
 
 ![largest fractional spur over the grid of words, model](../plots/spur_grid.png)
+
+The supply runs (four static runs of 6 ns, two of them here, and one small-signal run) add about 20 s at a corner.
+
+The supply figures of the model bench (`MODEL_WORKERS=1 signoff sim -j 1 signoff/achillea.toml model --corner C --out build/work/model/C`, filter returned to vdd), estimates for 1 mV of ripple through the oscillator alone:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model.supply_static_mhz_v | -50.1 | -17.24 | -43.12 |
+| model.supply_pushing_1mhz_mhz_v | 41.39 | 12.66 | 40.76 |
+| model.supply_spur_1mhz_dbc | -33.16 | -43.35 | -32.87 |
+| model.supply_pushing_10mhz_mhz_v | 63.73 | 32.2 | 59.51 |
+| model.supply_spur_10mhz_dbc | -49.58 | -55.58 | -50.17 |
+
+The divider's delay adds to the 1 MHz spur in band (filter notes, Supply reference).
 
 ## Command
 

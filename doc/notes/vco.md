@@ -78,6 +78,22 @@ At slow the gain exceeds the 140 MHz/V budget, and at fast it sits near the 110 
 
 An amplitude loop was tried in place of the fixed mirror. Two source followers on the tank charge a hold capacitor, a divider of that level is compared with a follower replica biased at vdd, and an NMOS pair steers part of ib_vco away from the tail diode. With a 1:85 tail, the amplitude settled at 0.9 to 1.13 V over the three corners, and the scaled gain at band 8 came within ±6% of its mean. It was not kept, for three reasons. The loop needs about 6 ns to settle, which doubles the bench time. Its start-up overshoot (1.5 V at fast) stalls ngspice's step control on the rfmode=1 varactors unless xmu is lowered to 0.49. At fast, band 8 at 0.45 V also settled into a second state at 3.87 GHz with 0.94 V and the tail at its limit, and the cause was not found.
 
+## Supply
+
+The filter's capacitors return to vdd, so a supply change leaves the varactor voltage in place (filter notes, Supply reference). What is left of the pushing comes from the tail. ib_vco is vdd/(3R), and at the lock band at tt a supply moved together with the control read -50 MHz/V in static runs, against -0.3 MHz/V with ib_vco from an ideal source (both by hand on the schematics, build/work/try/tt). The gate filter of 21 kΩ and 0.6 pF has its pole at 12.6 MHz, so that pushing reaches 1 and 10 MHz almost whole, and the tail's gate-drain capacitance, whose drain follows vdd, adds to it above the pole.
+
+A gate filter with its pole near 150 kHz was built and taken back. R1 was 105 kΩ, the gate kept its 0.6 pF, and 10 pF of cap_cmim (81.6 × 81.6 µm) sat behind about 1 kΩ (rppd 2 × 8 µm), so that the gate's network at the tank's second harmonic stayed as it was. At 1 and 10 MHz the gate's ripple was 18 and 23% of its value at low frequency (small-signal run, tt), against about 95% with the present filter, and the model bench (`MODEL_WORKERS=1 signoff sim signoff/achillea.toml model --corner C`, build/work/tail_variant/model/C) gave:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model.supply_static_mhz_v | -43.33 | -8.40 | -38.98 |
+| model.supply_pushing_1mhz_mhz_v, 10 MHz | 8.37, 29.53 | 4.49, 22.42 | 10.17, 26.88 |
+| model.supply_spur_1mhz_dbc, 10 MHz | -47.2, -56.3 | -52.4, -58.7 | -45.0, -57.1 |
+| model.bw_mhz, model.pm_deg, model.jitter_ps | 1.484, 58.76, 1.341 | 1.360, 60.34, 1.433 | 1.441, 55.64, 1.187 |
+| fit_vlock_v | 0.6612 | 0.7417 | 0.4974 |
+
+The oscillator read 3.2 MHz higher at 3 to 6 ns at the same control (static runs, tt), because the start of the oscillation kicks the tail gate through the gate-drain capacitance and the 10 pF took the kick from 10 mV to 3 to 4.5 mV. The former gate comes back with a time constant of about 42 ns: in a 60 ns run (build/work/try/tt/long_old) the frequency rose from 4048.1 MHz at 3 ns to 4051.1 MHz at 50 ns, 0.51 MHz for each mV of the gate. Every bench reads the oscillator within 6 ns of its start, so the present benches read it about 5 MHz below its settled frequency, and the filter that was tried would have read it about 2 MHz below. The lock voltage of the loop's fit fell by 25 mV at tt, to 0.6612 V, and at that voltage the transistor deck of the loop bench (benches/loop_lock.sp) found no operating point. Dynamic gmin stepping and source stepping failed and the transient operating point ran 19 CPU minutes without an end. A 20 ps copy of the probe's deck (build/work/opdiag) found its operating point by source stepping in 9 s at 0.655, 0.680 and 0.686 V and failed at 0.6612, 0.665 and 0.670 V, with the present cells and with the filter and core of e53111c alike, and itl1, srcsteps, gminsteps or itl6 did not help. The filter was taken back because the loop rows could not be run with it. It can come back once that deck finds its operating point at any control voltage.
+
 ## Failures met
 
 - Cause: the tuning figures were read with trap at a 5 ps limit, about 50 steps a period, which reads the frequency low by (ωh)²/12 (3 to 6 MHz) and the gain about 3% high. The loop's oscillator fit, which another run at finer steps is compared with, had the same error. Fix: eight runs repeated at 2.5 ps and extrapolated (see Bench).
@@ -89,6 +105,7 @@ An amplitude loop was tried in place of the fixed mirror. Two source followers o
 - Cause: `wrdata` with `wr_singlescale` refused vectors that had no common scale. Fix: the table is copied into a new plot whose scale is the run index.
 - Cause: the rfmode=1 varactors pump the vctrl node by up to 0.1 V while the amplitude settles, which a 5 kΩ feed cannot restore within the 5 ns run. Fix: the bench feed is 500 Ω, so the node settles in about 1 ns.
 - Cause: with 62 fF bank units, ff at 1.26 V and -40 °C with wcs passives reached only 4.140 GHz in band 15 at 0.9 V. Fix: 68 fF units and a slightly smaller fixed capacitor, which give 4.177 GHz there and 3.926 GHz for band 0 at ss with bcs passives.
+- Cause: a 10 pF capacitor directly on the tail gate, which held the gate against the supply ripple, also held it at the tank's second harmonic, and the oscillator read 10 MHz higher at the same control at 3 to 6 ns (static run, tt). Fix: the gate kept its 0.6 pF and took the 10 pF through about 1 kΩ, which read 3.2 MHz higher, all of it from the smaller start-up kick (see Supply). That filter was taken back as well, for the loop deck's operating point.
 
 ## Not run
 

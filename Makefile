@@ -65,6 +65,7 @@ build/netlist/%.spice: cells/%.sch
 build/netlist/pfd_cp.spice: cells/pfd.sch cells/pfd.sym cells/cp.sch cells/cp.sym
 
 test: all $(VENV_READY)
+	$(WITH_VENV) $(MAKE) --no-print-directory logic-view-bench
 	$(WITH_VENV) $(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the included limits files aside

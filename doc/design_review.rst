@@ -313,6 +313,11 @@ The release that first ended SIGNOFF PASS on both configurations was reviewed: t
      - minor
      - The power notes' table is taken from the run that it names, which also has the new output path (21.29 mW).
      - power notes; power row
+   * - D6
+     - The oscillator's pushing was about its own tuning gain (-52 MHz/V at band 0, 0.3 V and -179 MHz/V at band 15, 0.9 V at tt), because the filter's capacitors held vctrl to vss while the coil's centre tap holds the tank at vdd, so 1 mV of supply ripple at 10 MHz gave a spur near -41 dBc.
+     - serious
+     - C1, C2 and C3 of the filter return to vdd. Pushing at the lock band fell to -50, -17 and -43 MHz/V at tt, slow and fast, and 1 mV at 10 MHz gives -50.0, -56.5 and -50.5 dBc (estimates from the supply bench and the model). At 1 MHz the divider's delay (-0.78 to -1.70 ps/mV) and the oscillator's tail current still give -28.9 to -32.0 dBc, which stays open (supply_spur_1mhz in ``signoff/pending``).
+     - supply_spur_10mhz row at every corner (model bench); supply bench, outside CI (filter notes, Supply reference)
    * - P1
      - spur_location took the nearest line standing 10 dB above its neighbours, and hundreds of lines pass that test, so with the fundamental missing the figure would still read 1.00% and meet its row.
      - serious

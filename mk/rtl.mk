@@ -49,7 +49,7 @@ VIEW_CASES := cold_tt cold_slow_low cold_slow_high cold_fast_low cold_fast_high 
 
 TOP_SOURCES := $(LOGIC_SOURCES) rtl/achillea_analog.sv rtl/achillea.sv
 
-.PHONY: logic-synth logic-bench top-check
+.PHONY: logic-synth logic-bench logic-view-bench top-check
 
 all: logic-synth top-check
 
@@ -77,19 +77,31 @@ build/rtl/logic_synth.log: $(LOGIC_SOURCES) scripts/check_crossings.py | $(VENV_
 # The benches are compiled on every run, so a patched copy is never judged on
 # an old build. The bench files come first, so the logic takes their
 # timescale.
-logic-bench: $(LOGIC_BENCH) $(VIEW_BENCH) tests/rtl/view_curves_tb.sv tests/rtl/achillea_tb.sv tests/rtl/logic_reset_tb.sv \
-		tests/rtl/vco_curves.svh views/achillea_analog_curves.svh tests/cases/vco_bands.txt $(LOGIC_SOURCES)
+logic-bench: $(LOGIC_BENCH) tests/rtl/logic_reset_tb.sv tests/rtl/vco_curves.svh tests/cases/vco_bands.txt \
+		$(LOGIC_SOURCES)
 	@mkdir -p build/rtl
 	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -s logic_tb -o build/rtl/logic_tb.vvp $(LOGIC_BENCH) $(LOGIC_SOURCES)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o build/rtl/logic_reset_tb.vvp tests/rtl/logic_reset_tb.sv $(LOGIC_SOURCES)
+	@$(PYTHON) scripts/vco_curves.py --check
+	@$(call run_logic_cases,build/rtl,)
+
+# The bench around the view runs once, from the tests, because signoff runs the
+# logic bench again on every patched copy that names it.
+logic-view-bench: $(VIEW_BENCH) tests/rtl/view_curves_tb.sv tests/rtl/achillea_tb.sv \
+		views/achillea_analog_curves.svh tests/cases/vco_bands.txt $(LOGIC_SOURCES) | $(VENV_READY)
+	@mkdir -p build/rtl
 	@$(IVERILOG) $(IVERILOG_FLAGS) -DANALOG_VIEW -I views -s logic_tb -o build/rtl/logic_view_tb.vvp $(VIEW_BENCH) \
 	  $(LOGIC_SOURCES)
 	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -I views -s view_curves_tb -o build/rtl/view_curves_tb.vvp \
 	  views/achillea_analog.sv tests/rtl/view_curves_tb.sv
 	@$(IVERILOG) $(IVERILOG_FLAGS) -I views -s achillea_tb -o build/rtl/achillea_tb.vvp tests/rtl/achillea_tb.sv \
 	  views/achillea_analog.sv $(LOGIC_SOURCES) rtl/achillea.sv
-	@$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o build/rtl/logic_reset_tb.vvp tests/rtl/logic_reset_tb.sv $(LOGIC_SOURCES)
 	@$(PYTHON) scripts/vco_curves.py --check
-	@$(call run_logic_cases,build/rtl,$(VIEW_CASES))
+	@failures=0; \
+	$(call run_case_list,build/rtl,logic_view,$(VIEW_CASES)) \
+	$(call run_closing,build/rtl,view_curves_tb,view_curves) \
+	$(call run_closing,build/rtl,achillea_tb,achillea) \
+	echo "view failures = $$failures"; test $$failures -eq 0
 
 # Runs every case of $(1)/logic_tb.vvp, the cases $(2) of
 # $(1)/logic_view_tb.vvp with the view's curve test and the IP top's test,

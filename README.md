@@ -29,6 +29,8 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 | logic flow | flow/, mk/flow.mk | the logic through the kit's stock OpenROAD flow, timed at its slow and fast corners with a 5% derate |
 | model | model/, benches/model.py | phase-domain loop fitted to block runs at the corner: bandwidth, margin, jitter by source, fractional spurs, phase-step response |
 | measurement | measure/ | edges, frequency, phase pairing, lock judgement, tones |
+| IP top | rtl/achillea.sv, rtl/achillea_analog.sv | the IP's ports, joining the logic and the analog top, which is a black box for synthesis |
+| behavioural view | views/achillea_analog.sv | the analog top's pins for a system simulation, checked by the logic bench around it (`make logic-view-bench`) |
 
 ## Ports
 
@@ -78,6 +80,8 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit 80772
 | frac_spur_700_stretch | at most -50 | dBc | -67.41 | -68.24 | -66.99 | met on the extracted pfd_cp (stretch) |
 | spur_location | at most 1 | % | 0 | 0 | 0 | met on the extracted pfd_cp |
 | offset_margin | at least 0 | ps | 388 | 522.7 | 357.9 | met on the extracted pfd_cp |
+| frac_spur_worst | at most -40 | dBc | -49.00 | -48.22 | -48.72 | met on the extracted pfd_cp (model bench at db3db9d) |
+| supply_spur_10mhz | at most -40 | dBc | -49.58 | -55.58 | -50.17 | met on the extracted pfd_cp (model bench, supply work) |
 | frac_spur_150_without_offset | no limit | dBc | -57.71 | -57.43 | -51.77 | measured on the extracted pfd_cp (stretch) |
 | ref_spur | at most -42 | dBc | -56.96 | -58.02 | -54.74 | met on the extracted pfd_cp |
 | pump_mismatch | at most 5 | % | 1.635 (worst of 20) |  |  | met on the extracted pfd_cp |

@@ -47,12 +47,39 @@ The register port is in the reference clock domain. A write to the integer part,
 | 0 | integer part | [4:0] | 27 | read and write |
 | 1 | fraction | [14:0] | 700 | read and write |
 | 2 | band override | [3:0] band, [4] enable | 8, 0 | read and write |
-| 3 | control | [0] pump allowed, [1] bleed allowed | 1, 1 | read and write |
+| 3 | control | [0] pump allowed, [1] bleed allowed, [2] power-down | 1, 1, 0 | read and write |
 | 4 | status | [0] lock, [1] cal_fail, [2] lock decided, [3] trim done, [7:4] state, [11:8] band, [13:12] restarts, [14] trim saturated | | read only |
 | 5 | trim | [5:0] duty trim code | 32 | read only |
 | 6 | count | [11:0] fdiv count of the last window | | read only |
 
 The output frequency is f_ref (integer + fraction / 2^15). The integer part must be 26 or 27, so that the modulator's swing of -3 to +4 keeps the divider within 23 to 31, and the word must lie between 26.33 and 27.67, which gives the output range of 3.95 to 4.15 GHz from a 150 MHz reference. The band override enters the sequence at the lock step with the given band, for bring-up.
+
+With control bit 2 set, the logic holds the sequencer, band search, lock detector, watchdog, trim and modulator in reset, and lock, cal_fail, pump_en and bleed_en are low. The registers keep their contents and can be written, and no time-out or lost reference is counted while the divider is stopped. Clearing the bit restarts calibration from the band search. The logic drives the analog part's pd from this bit. In this release the logic, its SystemVerilog top (rtl/achillea.sv) and the behavioural view of the analog top (views/achillea_analog.sv) carry the bit; the analog top, which stops the bias and holds clk_out low and clk_outb high, is not yet part of the release (`signoff/pending`, analog_top).
+
+## Views
+
+| view | file | use |
+|---|---|---|
+| IP top | rtl/achillea.sv | the IP's ports, joining the logic and the analog top, which is a black box (rtl/achillea_analog.sv) for synthesis |
+| logic | rtl/achillea_logic.sv and the files it instantiates | synthesisable, routed by the stock flow |
+| analog top, behavioural | views/achillea_analog.sv (compile with `-I views`, parameter CORNER tt, slow or fast) | system simulation: frequency from band, control voltage and word, lock after the loop's settling time, duty from the trim, the watchdog on a missing reference, power-down |
+| phase-domain model | model/, `python3 -m model --corner tt` | bandwidth, margin, jitter, phase noise and fractional spurs for a word |
+
+`make logic-view-bench` runs the logic's self-checking bench around the behavioural view (18 cases), compares the view's frequency with the oscillator bench's curves at tt at 272 points, and runs the IP top with the view from reset to lock, through power-down and back.
+
+## Digital timing
+
+From the routed logic with extracted parasitics at the flow's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners, with a 5% derate (`make flow-pins`, logic notes).
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| reg_addr, reg_wdata, reg_we setup to ref_in rising | 2.4 | | ns |
+| reg_addr, reg_wdata, reg_we hold after ref_in rising | 0.4 | | ns |
+| reg_rdata valid after reg_addr | | 2.3 | ns |
+| reg_rdata after ref_in rising | 0.30 | 3.2 | ns |
+| lock, cal_fail after ref_in rising | 0.44 | 1.6 | ns |
+| rst_n low pulse | 1 | | ns |
+| ref_in load of the logic | | 44 | fF |
 
 ## Operating conditions
 
@@ -115,6 +142,37 @@ The figures come from the fresh-clone CI run of commit 8077293 (`signoff run sig
 The power figure covers every analog block and the output path, on transistors. The routed logic adds about 8.2 mW at the typical view by the flow's vectorless estimate (flow notes), so the IP draws about 29 mW in all. The largest shares are the oscillator (7.29 mW), the divider (4.37 mW), the two CML buffers (3.51 mW), the corrector (3.32 mW) and the output converter (1.69 mW).
 
 The trim servos the averages of clk_out and clk_outb, which the latch between them keeps complementary. It therefore does not correct a constant delay between the two drawn output paths, which must be drawn alike: at the slow corner 12 fF more on one path's buffer node moves the interval by about 0.55% and the trim would carry it to about 51.4% (corrector notes). At ff, 1.14 V and 125 °C, a crossing outside the three corners, the corrector holds the interval at 50.32% and the duty of clk_out at 51.73%.
+
+## Phase noise and spurs
+
+Estimates from the model fitted to block runs (extracted pfd_cp, other blocks on their schematics) at 27 + 700/2^15, with the reference noiseless (model bench at db3db9d, model notes).
+
+| figure | tt | slow | fast | unit |
+|---|---|---|---|---|
+| L(10 kHz) | -87.4 | -86.7 | -88.1 | dBc/Hz |
+| L(100 kHz) | -93.9 | -92.3 | -95.2 | dBc/Hz |
+| L(1 MHz) | -96.6 | -96.6 | -97.8 | dBc/Hz |
+| L(10 MHz) | -118.9 | -120.0 | -118.8 | dBc/Hz |
+| jitter, 10 kHz to 75 MHz | 1.329 | 1.426 | 1.182 | ps rms |
+| jitter, 1 MHz to 75 MHz | 0.773 | 0.731 | 0.714 | ps rms |
+
+The largest fractional spur over 127 words from 26.33 to 27.67 (`make spur-grid`, the same model) is -49.00 dBc at 26.875 (tt), -48.22 dBc at 26.75 (slow) and -48.72 dBc at 26.875 (fast), against -40 dBc. The model bench holds the 19 words of the quarters, eighths, sixteenths and 27.5 as the row frac_spur_worst. The words within 10 dB of the limit are the quarters, eighths and sixteenths, whose modulator patterns repeat every 8 to 32 reference cycles. 27 + 16384/2^15 gives -53.1, -55.1 and -52.4 dBc at 37.47 MHz, the modulator's four-cycle pattern at f_ref/4, moved 32 kHz by the dither. Words whose fraction is a multiple of 2^15/64 or finer stay below -60 dBc.
+
+![largest fractional spur against the word, model](plots/spur_grid.png)
+
+## Supply sensitivity
+
+The loop filter's capacitors return to vdd, so a fast supply step leaves the varactors' voltage nearly unchanged. Estimates from transistor runs and the model for 1 mV of ripple on vdd (supply bench, filter notes, Supply reference):
+
+| figure | tt | slow | fast | unit |
+|---|---|---|---|---|
+| static pushing at the lock band | -50.1 | -17.2 | -43.1 | MHz/V |
+| the same with the filter to vss (before) | -171.4 | -124.7 | -156.9 | MHz/V |
+| divider delay against supply | -1.16 | -1.70 | -0.78 | ps/mV |
+| spur from 1 mV at 10 MHz | -50.0 | -56.5 | -50.5 | dBc |
+| spur from 1 mV at 1 MHz | -28.9 | -32.0 | -29.9 | dBc |
+
+The 10 MHz figure of the oscillator alone is the row supply_spur_10mhz (model bench). At 1 MHz the loop gives no suppression, and the divider's delay and the oscillator's tail current set the spur, which stays open (`signoff/pending`, supply_spur_1mhz): the ripple near 1 MHz must stay below about 0.28 mV for a spur under -40 dBc.
 
 ## Plots
 

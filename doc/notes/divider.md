@@ -63,7 +63,7 @@ The same stand-alone run counts right at 4.6 GHz at tt and at the fast corner, a
 
 `benches/divider.sp` (signoff bench `divider`) drives the divider from the oscillator (`spice/vco.spice`) through the divider's CML buffer (`cml_buf`), with a second `cml_buf` and a `cml2cmos` as the output path's load on the tank. The bias cell supplies ib_vco, ib_cml1, ib_cml2 and ib_cml3. The control voltage comes through 500 Ω and 2 pF. The oscillator runs once in band 0 at 0.3 V and once in band 15 at 0.9 V.
 
-The word comes from a 4-bit ripple counter of kit flip-flops clocked by fdiv, through kit buffers into four `retime_dff` flops clocked by fdiv, whose outputs drive p0 to p3. Each modulus from 16 to 31 therefore appears once in 16 consecutive cycles. The counter is held in reset for the first 3 ns, so the first two fdiv edges both load word 0. The first fdiv cycle is skipped. The 16 counted cycles start at the second fdiv edge and carry words 0 to 15, and the run ends with an error unless every word was counted at both settings.
+The word comes from a 4-bit ripple counter of XSPICE flip-flops clocked by fdiv, through a dac with 50 ps edges into four `retime_dff` flops clocked by fdiv, whose outputs drive p0 to p3. Each modulus from 16 to 31 therefore appears once in 16 consecutive cycles. The counter is held in reset for the first 3 ns, so the first two fdiv edges both load word 0. The first fdiv cycle is skipped. The 16 counted cycles start at the second fdiv edge and carry words 0 to 15, and the run ends with an error unless every word was counted at both settings.
 
 After 40 ns the counter reads 1 only once, after the 18th fdiv edge, which closes the last counted cycle. Each run is paused there (`stop when` on q0 to q3) and goes on for 0.5 ns. The drive edge that must follow the last window comes at most 1.5 drive periods after that fdiv edge, so 0.5 ns covers it down to 3 GHz. The transient's own stop time is only a ceiling: 2 ns plus 412 drive periods, reckoned at 3.45 GHz in band 0 and 4.0 GHz in band 15 (121 and 105 ns), which is about 10 ns past the last counted edge at the lowest frequency either band has reached at any corner or crossing (3.593 and 4.177 GHz, ff devices with wcs passives, oscillator bench). A lower frequency leaves an edge missing, and the run then ends with an error.
 
@@ -85,6 +85,8 @@ A delay that changes by half a drive period from one cycle to the next moves an 
 `benches/divider_cold.sp` (signoff bench `divider_cold`, project row `divider_cold`, slow corner only) is the same circuit and count in band 15 at 0.9 V alone. The row sets the temperature (`at = {temp = -40}` with `corners = ["slow"]`), because signoff refuses a deck that sets its own. It prints miscounts, delay_ps, delay_spread_ps and fmax_ghz. It covers the case that once failed, at ss, 1.14 V and -40 °C, in about half the time of the full bench. It ends its run on the counter as the full bench does.
 
 ### Run time
+
+The counter was first built from kit flip-flops (`sg13g2_dfrbp_1`) and kit buffers, about 120 transistors that did nothing but sequence the word. The XSPICE counter in their place, with `set xtrtol=7` because ngspice otherwise cuts trtol to 1 in a deck with an XSPICE device, ran the tt deck of e53111c in 196.3 s of analysis time against 294.3 s, side by side on a loaded machine, with 37,583 time points against 37,202. It gave no miscount, delay_ps 785.62 against 788.27 (the dac loads fdiv less than the kit flop's clock pin), the same delay spread (36.32 against 36.26 ps) and the same fmin and fmax. `signoff sim signoff/achillea.toml divider --corner slow` and `divider_cold --corner slow` then met their rows (0 miscounts) in 302 s and 195 s of user time.
 
 The cost of every run is device evaluation, at about 7 ms a Newton iteration for the deck's 600 or so devices. Copies of the tt deck with `rusage` (build/work/cpu_divider/exp) give, in band 15 at 0.9 V:
 

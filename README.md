@@ -61,7 +61,7 @@ Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss device
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit 8077293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN, every row met except trim_hold_duty_high, which stands in `signoff/pending` (its spec/table.md and values.csv). The fresh-clone run of commit 0e53175, which differs only in the corrector bench's reading of a held code without a clock and in documents, gave every figure of the table to the last digit. The run of 8077293 took 3052 s of wall time and 250.0 CPU minutes, and the fresh-clone run of 6762436, whose code differs only in a comment, gave the same values.csv in 3176 s and 253.5 CPU minutes, both over the budget of 200. The fresh-clone runs of 035a8c9, which gives each bench one process under `signoff run`, and of 7af29cd, which changes documents only, gave the same values.csv in 3206 s and 192.0 CPU minutes and in 3220 s and 206.3 CPU minutes, and the run of e53111c, which left two cores free, gave the same figures in 3411 s and 192.1 CPU minutes, so the budget is not yet met reliably (ci_cpu_budget in `signoff/pending`, CI notes). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit 8077293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN, every row met except trim_hold_duty_high, which stands in `signoff/pending` (its spec/table.md and values.csv). The fresh-clone run of commit 0e53175, which differs only in the corrector bench's reading of a held code without a clock and in documents, gave every figure of the table to the last digit. The run of 8077293 took 3052 s of wall time and 250.0 CPU minutes, and the fresh-clone run of 6762436, whose code differs only in a comment, gave the same values.csv in 3176 s and 253.5 CPU minutes, both over the budget of 200. The fresh-clone runs of 035a8c9, which gives each bench one process under `signoff run`, and of 7af29cd, which changes documents only, gave the same values.csv in 3206 s and 192.0 CPU minutes and in 3220 s and 206.3 CPU minutes, and the run of e53111c, which left two cores free, gave the same figures in 3411 s and 192.1 CPU minutes, so the budget is not yet met reliably (ci_cpu_budget in `signoff/pending`, CI notes). The fresh-clone run of 49d7bc7, with the cheaper settling and divider runs, the logic's view bench, the spur grid and the supply rows, ended SIGNOFF OPEN with 49 of 50 rows met (the miss pending) and SIGNOFF PASS on pfd_cp, in 3408 s and 187.5 CPU minutes. Every figure of the table not marked with a run is the same in it, except power (21.289 mW) and ref_spur at fast (-54.738 dBc), which moved in the fourth digit. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -80,8 +80,8 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit 80772
 | frac_spur_700_stretch | at most -50 | dBc | -67.41 | -68.24 | -66.99 | met on the extracted pfd_cp (stretch) |
 | spur_location | at most 1 | % | 0 | 0 | 0 | met on the extracted pfd_cp |
 | offset_margin | at least 0 | ps | 388 | 522.7 | 357.9 | met on the extracted pfd_cp |
-| frac_spur_worst | at most -40 | dBc | -49.00 | -48.22 | -48.72 | met on the extracted pfd_cp (model bench at db3db9d) |
-| supply_spur_10mhz | at most -40 | dBc | -49.58 | -55.58 | -50.17 | met on the extracted pfd_cp (model bench, supply work) |
+| frac_spur_worst | at most -40 | dBc | -49.00 | -48.22 | -48.72 | met on the extracted pfd_cp (run of 49d7bc7) |
+| supply_spur_10mhz | at most -40 | dBc | -49.58 | -55.58 | -50.17 | met on the extracted pfd_cp (run of 49d7bc7) |
 | frac_spur_150_without_offset | no limit | dBc | -57.71 | -57.43 | -51.77 | measured on the extracted pfd_cp (stretch) |
 | ref_spur | at most -42 | dBc | -56.96 | -58.02 | -54.74 | met on the extracted pfd_cp |
 | pump_mismatch | at most 5 | % | 1.635 (worst of 20) |  |  | met on the extracted pfd_cp |
@@ -108,13 +108,13 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit 80772
 | lock_tt | at least 1 |  | 1 |  |  | met on the extracted pfd_cp |
 | lock | at least 1 |  | 1 | 1 | 1 | met on the extracted pfd_cp |
 | no_crossing | at most 0 |  | 0 | 0 | 0 | met on the extracted pfd_cp |
-| static_offset | no limit | ns | 1.391 | 1.53 | 1.342 | measured on the extracted pfd_cp (stretch) |
-| model_agreement | at most 20 | % | 8.41 | 12.46 | 5.93 | met on the extracted pfd_cp |
+| static_offset | no limit | ns | 1.387 | 1.531 | 1.341 | measured on the extracted pfd_cp (stretch; run of 49d7bc7) |
+| model_agreement | at most 20 | % | 8.9 | 12.47 | 6.18 | met on the extracted pfd_cp (run of 49d7bc7) |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  | 0 |  |  | met on the routed logic |
-| flow_setup | at least 0 | ns | 0.4063 |  |  | met on the routed logic |
-| flow_hold | at least 0 | ns | 0.05 |  |  | met on the routed logic |
+| flow_setup | at least 0 | ns | 0.3281 |  |  | met on the routed logic (run of 49d7bc7) |
+| flow_hold | at least 0 | ns | 0.0595 |  |  | met on the routed logic (run of 49d7bc7) |
 | band_hold_low | at least 0.3 | V | 0.3534 | 0.375 | 0.3914 | met on the schematic |
 | band_hold_high | at most 0.9 | V | 0.8347 | 0.7127 | 0.8776 | met on the schematic |
 | divider_cold | at most 0 |  |  | 0 |  | met on the schematic |

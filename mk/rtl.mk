@@ -83,7 +83,7 @@ logic-bench: $(LOGIC_BENCH) tests/rtl/logic_reset_tb.sv tests/rtl/vco_curves.svh
 	@$(IVERILOG) $(IVERILOG_FLAGS) -I tests/rtl -s logic_tb -o build/rtl/logic_tb.vvp $(LOGIC_BENCH) $(LOGIC_SOURCES)
 	@$(IVERILOG) $(IVERILOG_FLAGS) -s logic_reset_tb -o build/rtl/logic_reset_tb.vvp tests/rtl/logic_reset_tb.sv $(LOGIC_SOURCES)
 	@$(PYTHON) scripts/vco_curves.py --check
-	@$(call run_logic_cases,build/rtl,)
+	@$(call run_logic_cases,build/rtl)
 
 # The bench around the view runs once, from the tests, because signoff runs the
 # logic bench again on every patched copy that names it.
@@ -103,11 +103,9 @@ logic-view-bench: $(VIEW_BENCH) tests/rtl/view_curves_tb.sv tests/rtl/achillea_t
 	$(call run_closing,build/rtl,achillea_tb,achillea) \
 	echo "view failures = $$failures"; test $$failures -eq 0
 
-# Runs every case of $(1)/logic_tb.vvp, the cases $(2) of
-# $(1)/logic_view_tb.vvp with the view's curve test and the IP top's test,
-# and the reset test of $(1)/logic_reset_tb.vvp, with their logs in $(1). Every case must end with
-# its closing line, so a run that stops, or a missing tool, fails here and
-# never prints a figure.
+# Runs the cases $(3) of $(1)/$(2)_tb.vvp, with their logs in $(1). Every case
+# must end with its closing line, so a run that stops, or a missing tool, fails
+# here and never prints a figure.
 define run_case_list
 for name in $(3); do \
   log=$(1)/$(2)_$$name.log; \
@@ -136,11 +134,10 @@ echo "$(2): $${closing#$(3): }"; \
 failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/')));
 endef
 
+# every case of $(1)/logic_tb.vvp and the reset test of $(1)/logic_reset_tb.vvp
 define run_logic_cases
 failures=0; \
 $(call run_case_list,$(1),logic,$(LOGIC_CASES)) \
-$(if $(2),$(call run_case_list,$(1),logic_view,$(2)) $(call run_closing,$(1),view_curves_tb,view_curves) \
-  $(call run_closing,$(1),achillea_tb,achillea)) \
 log=$(1)/logic_reset.log; \
 $(VVP) -n $(1)/logic_reset_tb.vvp > $$log 2>&1; status=$$?; \
 closing=$$(grep -E '^reset: [0-9]+ unknown outputs, [0-9]+ reset value errors$$' $$log | tail -n 1); \

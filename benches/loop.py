@@ -51,7 +51,11 @@ FIT_STEP_FINE = "2.5p"
 FIT_REACH = 0.03
 
 SPICE_FILES = ["spice/behavioural.spice", "spice/mash.spice", "spice/coil.spice",
-               "spice/vco.spice", "spice/mmd.spice"]
+               "spice/vco.spice", "spice/mmd.spice", "spice/achillea_analog.spice",
+               "spice/serializer_input.spice"]
+# The whole run simulates the analog top (instance xtop), the probe and check the blocks
+# wired in the bench. The probe that finds the whole run's start runs on the top as well.
+DECKS = {"ci": ("loop_lock.sp", ""), "full": ("loop_whole.sp", "xtop.xblocks.")}
 COSIM_MODELS = ["build/cosim/mash_700.vvp"]
 
 
@@ -107,6 +111,15 @@ def cell_net(name):
 def cell_nets(text):
     # every net of the pfd and pump cell (instance xpc) that a deck names
     return re.sub(r"\bxpc\.[\w.]+", lambda found: cell_net(found.group(0)), text)
+
+
+def deck_of(mode):
+    return DECKS["full" if mode == "full" else "ci"]
+
+
+def inner(name, mode):
+    # a net inside the ip, as the deck of that mode names it
+    return deck_of(mode)[1] + (cell_net(name) if name.startswith("xpc.") else name)
 
 
 def spice_text(path):
@@ -346,10 +359,11 @@ def transistor_values(fit, start, stop, save, output, start_state=None, tmax="5p
 
 def probe(runner, fit):
     # first divider edge from the preset state, with the reference held back
-    save = (f"v(fdiv) v({cell_net('xpc.up')}) v({cell_net('xpc.dn')}) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) "
-            "v(xmmd.c3) v(xmmd.f0p) v(xmmd.f0n)")
+    mode = runner.settings["mode"]
+    nets = ["xpc.up", "xpc.dn", "clkp", "clkn", "xmmd.c1", "xmmd.c2", "xmmd.c3", "xmmd.f0p", "xmmd.f0n"]
+    save = " ".join(["v(fdiv)", *(f"v({inner(net, mode)})" for net in nets)])
     values = transistor_values(fit, 1e-6, 14e-9, save, "probe.txt")
-    folder, _ = runner.run("probe", "loop_lock.sp", values, timeout=1800)
+    folder, _ = runner.run("probe", deck_of(mode)[0], values, timeout=1800)
     data = read_wrdata(folder / "probe.txt")
     vdd = float(runner.settings["SIGNOFF_VDD"])
     fdiv = edges(data, "v(fdiv)", vdd)
@@ -357,7 +371,7 @@ def probe(runner, fit):
         raise BenchError("probe: fewer than two divider edges in 14 ns")
 
     # pfd state left by the operating point, before any edge
-    state = {name: np.interp(0.3e-9, data["time"], data[f"v({cell_net('xpc.' + name)})"]) > vdd / 2
+    state = {name: np.interp(0.3e-9, data["time"], data[f"v({inner('xpc.' + name, mode)})"]) > vdd / 2
              for name in ("up", "dn")}
     if state["up"]:
         raise BenchError("probe: the operating point leaves the pfd's up flop set")
@@ -371,7 +385,7 @@ def probe(runner, fit):
         raise BenchError("probe: no divider edge late enough to place the reference before it")
     index = target[0]
     clear_at = fdiv[index - 1] + 0.3e-9 if index else 0.1e-9
-    return {"first": fdiv[index], "delay": divider_delay(data, fdiv[1:], vdd),
+    return {"first": fdiv[index], "delay": divider_delay(data, fdiv[1:], vdd, mode),
             "clear": int(state["dn"] or index > 0), "clear_at": clear_at}
 
 
@@ -382,12 +396,16 @@ def last_before(times, limit, span):
     return chosen[-1]
 
 
-def divider_delay(data, fdiv, vdd):
+def divider_delay(data, fdiv, vdd, mode="ci"):
     # back through the ripple chain to the input edge that set each output edge
     time = data["time"]
-    clock = data["v(clkp)"] - data["v(clkn)"]
-    first = data["v(xmmd.f0p)"] - data["v(xmmd.f0n)"]
-    rising = {name: edge_times(time, data[f"v(xmmd.{name})"], vdd) for name in ("c1", "c2", "c3")}
+
+    def column(net):
+        return data[f"v({inner(net, mode)})"]
+
+    clock = column("clkp") - column("clkn")
+    first = column("xmmd.f0p") - column("xmmd.f0n")
+    rising = {name: edge_times(time, column(f"xmmd.{name}"), vdd) for name in ("c1", "c2", "c3")}
     clock_edges = crossings(time, clock, 0.0)
     first_edges = crossings(time, first, 0.0)
     delays = []
@@ -462,7 +480,7 @@ def settle(runner, fit, delay, stop=SETTLE_STOP):
 
 
 def whole(runner, fit, start_state):
-    save = "v(ref) v(fdiv) v(vctrl)"
+    save = f"v(ref) v(fdiv) v({inner('vctrl', 'full')})"
     # the settling run's first lag, so that both records start from the same error
     chain, lag = settle_first_cycle(runner, fit, start_state["delay"])
     say(f"whole_start_lag_ns = {lag * 1e9:.4f}")
@@ -473,7 +491,7 @@ def whole(runner, fit, start_state):
     pauses = np.arange(1, round(WHOLE_STOP / WHOLE_PAUSE)) * WHOLE_PAUSE
     values["pauses"] = "\n".join(f"stop when time = {pause:.6g}" for pause in pauses)
     values["resumes"] = "\n".join(f"resume\nwrdata whole.txt {save}" for _ in pauses)
-    folder, _ = runner.run("whole", "loop_lock.sp", values, timeout=48 * 3600)
+    folder, _ = runner.run("whole", deck_of("full")[0], values, timeout=48 * 3600)
     return folder / "whole.txt", start
 
 

@@ -61,3 +61,11 @@ def test_deck_text_is_rewritten_in_probes_only(loop_bench, monkeypatch, tmp_path
 def test_a_missing_net_fails_the_run(loop_bench):
     log = "Warning : IC on non-existent node - xpc.xpfd_x1_net5, ignored\n"
     assert loop_bench.run_errors(log)
+
+
+def test_whole_run_names_nets_inside_the_top(loop_bench, monkeypatch, tmp_path):
+    use_netlist(monkeypatch, tmp_path, FLAT)
+    assert loop_bench.inner("xpc.xpfd.qup", "full") == "xtop.xblocks.xpc.xpfd_qup"
+    assert loop_bench.inner("xmmd.c1", "full") == "xtop.xblocks.xmmd.c1"
+    assert loop_bench.inner("xpc.up", "ci") == "xpc.up"
+    assert loop_bench.inner("clkp", "ci") == "clkp"

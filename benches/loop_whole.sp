@@ -25,8 +25,8 @@ xb0 band0 @b0@ vdd 0 sg13g2_inv_1
 xb1 band1 @b1@ vdd 0 sg13g2_inv_1
 xb2 band2 @b2@ vdd 0 sg13g2_inv_1
 xb3 band3 @b3@ vdd 0 sg13g2_inv_1
-xhigh high bandsrc vdd 0 sg13g2_inv_1
-xlow low bandn vdd 0 sg13g2_inv_1
+xhigh high bandn vdd 0 sg13g2_inv_1
+xlow low bandsrc vdd 0 sg13g2_inv_1
 
 * the ip
 xtop vdd 0 ref clk_out clk_outb low fdiv lead cmp band0 band1 band2 band3 m0 m1 m2 m3

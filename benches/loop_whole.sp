@@ -17,16 +17,19 @@ vrst rstsrc 0 pwl(0 0 0.5n 0 0.54n {vdd})
 xrst rst_n rstsrc vdd 0 sg13g2_buf_1
 xmash vdd 0 ref rst_n m0 m1 m2 m3 mash
 
-* register bits through kit inverters: the band, pump and bleed on, the filter
-* switch open, trim code 32 and lean low
+* band bits through kit inverters
 vband bandsrc 0 {vdd}
 xbandn bandn bandsrc vdd 0 sg13g2_inv_1
 xb0 band0 @b0@ vdd 0 sg13g2_inv_1
 xb1 band1 @b1@ vdd 0 sg13g2_inv_1
 xb2 band2 @b2@ vdd 0 sg13g2_inv_1
 xb3 band3 @b3@ vdd 0 sg13g2_inv_1
-xhigh high bandn vdd 0 sg13g2_inv_1
-xlow low bandsrc vdd 0 sg13g2_inv_1
+
+* Static controls: pump and bleed on, the filter switch open, trim code 32 and
+* lean low. Source stepping finds no operating point when kit inverters drive
+* these pins, so they are sources, as in the loop deck.
+vhigh high 0 {vdd}
+vlow low 0 0
 
 * the ip
 xtop vdd 0 ref clk_out clk_outb low fdiv lead cmp band0 band1 band2 band3 m0 m1 m2 m3

@@ -11,6 +11,13 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
                         retiming flops (clocked by fdiv) ◄── MASH 1-1-1 (ref falling edge, registered word)
 ```
 
+```
+achillea (rtl/achillea.sv): ref_in, rst_n, reg_*, clk_out, clk_outb, lock, cal_fail, vdd, vss
+├── achillea_logic (rtl/achillea_logic.sv): sequencer, band search, lock decision, watchdog, registers, MASH, trim counter
+└── achillea_analog (spice/achillea_analog.spice): bias, oscillator, buffers, divider, retiming, PFD and pump, filter, output path
+      pins to the logic: pd, fdiv, lead, cmp, band[3:0], p[3:0], pump_en, bleed_en, cal, sel[1:0], trim[5:0], lean
+```
+
 | block | source | what it is |
 |---|---|---|
 | bias | cells/bias.sch | vdd/3 across rppd, cascoded mirrors, calibration levels with vmid tracking the varactor threshold |
@@ -29,6 +36,7 @@ ref 150 MHz ──► PFD ──up/dn──► pump + bleed ──► 3rd-order 
 | logic flow | flow/, mk/flow.mk | the logic through the kit's stock OpenROAD flow, timed at its slow and fast corners with a 5% derate |
 | model | model/, benches/model.py | phase-domain loop fitted to block runs at the corner: bandwidth, margin, jitter by source, fractional spurs, phase-step response |
 | measurement | measure/ | edges, frequency, phase pairing, lock judgement, tones |
+| analog top | spice/achillea_analog.spice | every analog block in one subcircuit with the IP's supply and clock ports and the logic's pins, each block on a supply net of its own under a wrapper that ties them to vdd (doc/notes/top.md) |
 | IP top | rtl/achillea.sv, rtl/achillea_analog.sv | the IP's ports, joining the logic and the analog top, which is a black box for synthesis |
 | behavioural view | views/achillea_analog.sv | the analog top's pins for a system simulation, checked by the logic bench around it (`make logic-view-bench`) |
 

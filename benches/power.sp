@@ -7,17 +7,38 @@ whole ip power in lock, the analog top
 .include spice/achillea_analog.spice
 .include spice/serializer_input.spice
 
-* The lock point is the loop bench's oscillator fit at the corner, which the deck
-* knows only from its supply: band 11 at 0.750 V at slow, band 5 at 0.527 V at
-* fast and band 8 at 0.686 V at tt.
+* The lock point is the loop bench's oscillator fit at the corner: band 8 at
+* 0.686 V at tt, band 11 at 0.750 V at slow and band 5 at 0.527 V at fast. The
+* deck tells the corner from its supply, and fails at a temperature that is not
+* that corner's, where the lock point would be wrong.
 .param tref={1/150e6}
 .param corner={vdd < 1.17 ? 1 : (vdd > 1.23 ? 2 : 0)}
+.param corner_temp={corner == 1 ? 125 : (corner == 2 ? -40 : 27)}
 .param band={corner == 1 ? 11 : (corner == 2 ? 5 : 8)}
 .param vlock={corner == 1 ? 0.750 : (corner == 2 ? 0.527 : 0.686)}
 .param b0={band - 2 * floor(band / 2)}
 .param b1={floor(band / 2) - 2 * floor(band / 4)}
 .param b2={floor(band / 4) - 2 * floor(band / 8)}
 .param b3={floor(band / 8)}
+
+* The modulator's first word reaches p0..p3 1.2 ns after t = 0, and a divider
+* edge before it loads word 0, a division by 16 that puts the next divider edges
+* 2 ns ahead of the reference (fast, with the tank kicked at 0). The tank is
+* kicked at 2 ns instead. The reference's first edge then leads the divider's
+* first edge after the kick (first_edge, as the deck prints it) by the loop
+* bench's static offset at the corner (lag), and its source starts 0.09 ns
+* earlier for the two inverters.
+.param tkick=2n
+.param first_edge={corner == 1 ? 1.646n : (corner == 2 ? 0.422n : 1.277n)}
+.param lag={corner == 1 ? 1.531n : (corner == 2 ? 1.341n : 1.387n)}
+.param tref0={tkick + first_edge - lag - 0.09n}
+
+bcorner corner_known 0 v=abs(temper - corner_temp) < 1 ? 1 : 0
+
+* for the control block
+.csparam reference_start={tref0}
+.csparam lock_voltage={vlock}
+.csparam kick_time={tkick}
 
 * one supply, each block through its own zero-volt source
 vdd vdd 0 {vdd}
@@ -38,9 +59,7 @@ vduty_detector vdd vdd_duty_detector 0
 vbench bench 0 {vdd}
 
 * reference through kit inverters
-* The reference starts at once, because the divider's first edge from the
-* operating point then lags it by about the locked 1.3 ns.
-vref refpulse 0 pulse(0 {vdd} 0 40p 40p {tref/2-40p} {tref})
+vref refpulse 0 pulse(0 {vdd} {tref0} 40p 40p {tref/2-40p} {tref})
 xref1 refb refpulse bench 0 sg13g2_inv_2
 xref2 ref refb bench 0 sg13g2_inv_2
 vref_in ref ref_in 0
@@ -81,7 +100,7 @@ xtop vdd_bias vdd_oscillator vdd_divider_buffer vdd_output_buffer vdd_divider vd
 + vdd_pfd_pump vdd_filter vdd_converter vdd_corrector vdd_duty_detector 0
 + ref_in clk_out clk_outb pd fdiv lead cmp band0 band1 band2 band3 p0 p1 p2 p3
 + pump_en bleed_en cal sel0 sel1 trim0 trim1 trim2 trim3 trim4 trim5 lean achillea_analog_blocks
-ikick xtop.outp xtop.outn pulse(0 5m 0 20p 20p 100p 1)
+ikick xtop.outp xtop.outn pulse(0 5m {tkick} 20p 20p 100p 1)
 
 * logic pins and the serializer
 xlead leadb lead bench 0 sg13g2_inv_1
@@ -103,14 +122,14 @@ xserial_n clk_outb bench 0 serializer_input
 set num_threads=1
 * ngspice cuts trtol to 1 for the modulator's XSPICE device, which halves every step
 set xtrtol=7
-save v(vdd) v(ref_in) v(fdiv) v(xtop.vctrl) v(clk_out) v(clk_outb) i(vref_in) i(vdd) i(vbias) i(voscillator) i(vdivider_buffer) i(voutput_buffer) i(vdivider) i(vretiming) i(vpfd_pump) i(vfilter) i(vconverter) i(vcorrector) i(vduty_detector)
+save v(corner_known) v(vdd) v(ref_in) v(fdiv) v(xtop.vctrl) v(clk_out) v(clk_outb) i(vref_in) i(vdd) i(vbias) i(voscillator) i(vdivider_buffer) i(voutput_buffer) i(vdivider) i(vretiming) i(vpfd_pump) i(vfilter) i(vconverter) i(vcorrector) i(vduty_detector)
 
 * Two reference cycles serve, because every block draws a nearly steady
 * current in lock. The first cycle, in which the tank amplitude and the pump's
 * replica loop settle from the operating point, is left out.
 let period = 1 / 150e6
-let first = period
-let last = 3 * period
+let first = reference_start + period
+let last = reference_start + 3 * period
 let stop = last + 0.1n
 tran 5p $&stop 0 5p
 
@@ -118,6 +137,10 @@ tran 5p $&stop 0 5p
 let supply = mean(v(vdd))
 let half = supply / 2
 let failed = 0
+if v(corner_known)[0] lt 0.5
+  echo "power: no lock point for this supply and temperature"
+  let failed = 1
+end
 let lags = vector(2)
 let reference_edges = vector(2)
 let cycle = 0
@@ -140,21 +163,39 @@ if vecmin(lags) lt 0.5 or vecmax(lags) gt 2.5
   echo "power: divider edges at $&lags ns after the reference, not in lock"
   let failed = 1
 end
+
+* divider's first edge after the kick, which places the reference
+let divider_first = 0
+meas tran divider_first when v(fdiv)=$&half rise=1 from=$&kick_time
+let divider_early = 0
+meas tran divider_early when v(fdiv)=$&half rise=1
+let first_edge = (divider_first - kick_time) * 1e9
+echo "first_edge_ns = $&first_edge"
+if divider_early lt divider_first - 1p
+  echo "power: a divider edge at $&divider_early s, before the kick"
+  let failed = 1
+end
+
 let control = v(xtop.vctrl)[length(v(xtop.vctrl)) - 1]
 echo "lag_ns = $&lag"
 echo "vctrl_v = $&control"
+if abs(control - lock_voltage) gt 0.05
+  echo "power: vctrl ended at $&control V, away from the lock point"
+  let failed = 1
+end
 
-* corrector output over 50 periods
+* corrector output over 50 periods, against 27 + 700/2^15 times 150 MHz
 let output_first = 0
 let output_last = 0
 meas tran output_first when v(clk_out)=$&half rise=1 from=$&first
 meas tran output_last when v(clk_out)=$&half rise=51 from=$&first
 let output = 50 / (output_last - output_first) * 1e-9
-if output_first lt first or output_last gt last or output lt 3.95 or output gt 4.15
+if output_first lt first or output_last gt last or abs(output - 4.0532) gt 0.02
   echo "power: the corrector output does not run at the oscillator frequency"
   let failed = 1
 end
 echo "output_ghz = $&output"
+let output_period = (output_last - output_first) / 50
 
 * average supply currents
 let supply_current = 1
@@ -258,7 +299,7 @@ while edge lt edges
   let outb_down = 0
   meas tran out_up when v(clk_out)=$&half rise=$&number from=$&first
   meas tran out_down when v(clk_out)=$&half fall=1 from=$&out_up
-  let search = out_up - period / 24
+  let search = out_up - output_period / 4
   meas tran outb_down when v(clk_outb)=$&half fall=1 from=$&search
   let high_times[edge] = out_down - out_up
   let skews[edge] = outb_down - out_up

@@ -30,12 +30,12 @@ ikick tankp tankn pulse(0 5m 0 20p 20p 100p 1)
 * divider buffer and the output buffer as the second tank load
 xbuf vdd 0 tankp tankn clkp clkn ib_cml1 cml_buf
 xbufo vdd 0 tankp tankn outp outn ib_cml3 cml_buf
-xout vdd 0 outp outn clk_out clk_outb cml2cmos
+xout vdd 0 outp outn clk_out clk_outb 0 cml2cmos
 cout clk_out 0 10f
 coutb clk_outb 0 10f
 
 * divider with its retiming flops
-xmmd vdd 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 mmd
+xmmd vdd 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 0 mmd
 xr0 vdd 0 d0 fdiv p0 retime_dff
 xr1 vdd 0 d1 fdiv p1 retime_dff
 xr2 vdd 0 d2 fdiv p2 retime_dff

@@ -38,7 +38,7 @@ xbufdiv vdd 0 outp outn clkp clkn ib_cml1 cml_buf
 xbufout vdd 0 outp outn outbp outbn ib_cml3 cml_buf
 coutp outbp 0 15f
 coutn outbn 0 15f
-xmmd vdd 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 mmd
+xmmd vdd 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 0 mmd
 ikick outp outn pulse(0 5m 0 20p 20p 100p 1)
 
 * pfd, pump and filter

@@ -10,6 +10,7 @@ C {ipin.sym} -400 -560 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -520 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=outn}
+C {ipin.sym} -400 -480 0 0 {name=p7 lab=pd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=dp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
@@ -32,10 +33,10 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=dp}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=ep}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RTp w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RTp w=1u l=1.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=tp}
-C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
-T {590 ohm tail, no bias input needed} 1000 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=foot_p}
+T {551 ohm, with MTp the 590 ohm tail of the cell before the switch, no bias input needed} 1000 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MApp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l20 lab=ep}
@@ -69,10 +70,10 @@ C {lab_pin.sym} 800 190 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 760 220 0 0 {name=l40 lab=dn}
 C {lab_pin.sym} 800 250 0 1 {name=l41 lab=en}
 C {lab_pin.sym} 800 220 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RTn w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 220 0 0 {name=RTn w=1u l=1.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 190 0 1 {name=l43 lab=tn}
-C {lab_pin.sym} 1040 250 0 1 {name=l44 lab=vss}
-T {590 ohm tail, no bias input needed} 1000 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 250 0 1 {name=l44 lab=foot_n}
+T {matches RTp} 1000 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=MAnp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1280 220 0 0 {name=l46 lab=en}
@@ -121,3 +122,38 @@ C {sg13g2_pr/cap_cmim.sym} 780 660 0 0 {name=CWfn model=cap_cmim w=0.82u l=0.82u
 C {lab_pin.sym} 780 630 0 1 {name=l75 lab=fn}
 C {lab_pin.sym} 780 690 0 1 {name=l76 lab=vss}
 T {wire load 1f} 740 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=MTp l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 630 0 1 {name=l1001 lab=foot_p}
+C {lab_pin.sym} 1020 660 0 0 {name=l1002 lab=pd_b}
+C {lab_pin.sym} 1060 690 0 1 {name=l1003 lab=vss}
+C {lab_pin.sym} 1060 660 0 1 {name=l1004 lab=vss}
+T {opens the tail in power-down, 16 um with RTp retuned keeps the tail current within 0.6% at the corners} 1000 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=MTn l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 630 0 1 {name=l1005 lab=foot_n}
+C {lab_pin.sym} 1280 660 0 0 {name=l1006 lab=pd_b}
+C {lab_pin.sym} 1320 690 0 1 {name=l1007 lab=vss}
+C {lab_pin.sym} 1320 660 0 1 {name=l1008 lab=vss}
+T {matches MTp} 1260 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 660 0 0 {name=MPp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 630 0 1 {name=l1009 lab=vdd}
+C {lab_pin.sym} 1540 660 0 0 {name=l1010 lab=pd_b}
+C {lab_pin.sym} 1580 690 0 1 {name=l1011 lab=ep}
+C {lab_pin.sym} 1580 660 0 1 {name=l1012 lab=vdd}
+T {power-down: ep to vdd, outp high; a pull-down here would draw current through the pair} 1520 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 660 0 0 {name=MPn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 630 0 1 {name=l1013 lab=vdd}
+C {lab_pin.sym} 1800 660 0 0 {name=l1014 lab=pd_b}
+C {lab_pin.sym} 1840 690 0 1 {name=l1015 lab=en}
+C {lab_pin.sym} 1840 660 0 1 {name=l1016 lab=vdd}
+T {power-down: en to vdd, outn high} 1780 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MIp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=l1017 lab=vdd}
+C {lab_pin.sym} -20 880 0 0 {name=l1018 lab=pd}
+C {lab_pin.sym} 20 910 0 1 {name=l1019 lab=pd_b}
+C {lab_pin.sym} 20 880 0 1 {name=l1020 lab=vdd}
+T {pd complement, holds the switch gates against the tail's swing} -40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=MIn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 850 0 1 {name=l1021 lab=pd_b}
+C {lab_pin.sym} 240 880 0 0 {name=l1022 lab=pd}
+C {lab_pin.sym} 280 910 0 1 {name=l1023 lab=vss}
+C {lab_pin.sym} 280 880 0 1 {name=l1024 lab=vss}

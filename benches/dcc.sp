@@ -22,9 +22,9 @@ rtank_n tank_n tn 127
 
 * output path
 xbuf vdd 0 tp tn bp bn ib_cml3 cml_buf
-xconv vdd 0 bp bn cp cn output_converter
+xconv vdd 0 bp bn cp cn 0 output_converter
 xdcc vdd 0 cp cn out outb trim0 trim1 trim2 trim3 trim4 trim5 dcc
-xdet vdd 0 out outb lean cmp duty_det
+xdet vdd 0 out outb lean cmp 0 duty_det
 
 * trim code and lean, static levels from the logic
 vtrim0 trim0 0 {b0*vdd}
@@ -66,6 +66,7 @@ xsync_load cmp 0 cap_cmim w=1.2u l=1.2u m=1
 * the clock starts, so their nodes are preset from a first, long run at code 32.
 .ic v(xdet.avg_out)={held_out} v(xdet.avg_outb)={held_outb} v(ib_cml3)={held_ib} v(xbuf.tail)={held_tail}
 + v(xconv.gate_p)={held_gate_p} v(xconv.gate_n)={held_gate_n}
++ v(xconv.split_p)={held_gate_p} v(xconv.join_p)={held_gate_p} v(xconv.split_n)={held_gate_n} v(xconv.join_n)={held_gate_n}
 
 .options method=trap
 

@@ -69,7 +69,7 @@ xbufout vdd_output_buffer 0 outp outn outbp outbn ib_cml3 cml_buf
 ikick outp outn pulse(0 5m 0 20p 20p 100p 1)
 
 * divider
-xmmd vdd_divider 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 mmd
+xmmd vdd_divider 0 clkp clkn p0 p1 p2 p3 fdiv ib_cml2 0 mmd
 
 * pfd, pump and filter
 xpc vdd_pfd_pump 0 ref fdiv lead in ib_cp en bleed_en pfd_cp
@@ -82,9 +82,9 @@ vsel1 sel1 0 0
 xlpf vdd_filter 0 in vctrl cal sel0 sel1 vlo vmid vhi lpf
 
 * output path
-xconverter vdd_converter 0 outbp outbn clk clkb output_converter
+xconverter vdd_converter 0 outbp outbn clk clkb 0 output_converter
 xdcc vdd_corrector 0 clk clkb clk_out clk_outb trim0 trim1 trim2 trim3 trim4 trim5 dcc
-xdet vdd_duty_detector 0 clk_out clk_outb lean cmp duty_det
+xdet vdd_duty_detector 0 clk_out clk_outb lean cmp 0 duty_det
 vlean lean 0 0
 xsync_load cmp 0 cap_cmim w=1.2u l=1.2u m=1
 

@@ -10,6 +10,7 @@ C {ipin.sym} -400 -560 0 0 {name=p3 lab=out}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=outb}
 C {ipin.sym} -400 -520 0 0 {name=p5 lab=lean}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=cmp}
+C {ipin.sym} -400 -480 0 0 {name=p7 lab=pd}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5u l=280u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=out}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=avg_out}
@@ -34,7 +35,7 @@ C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vdd}
 T {12 uA reference} 1000 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R3 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 1 {name=l13 lab=bias}
-C {lab_pin.sym} 1300 30 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 1300 30 0 1 {name=l14 lab=reference_foot}
 T {52 kohm} 1260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M2 l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 lab=vdd}
@@ -117,3 +118,32 @@ C {lab_pin.sym} 760 440 0 0 {name=l68 lab=lean_n}
 C {lab_pin.sym} 800 470 0 1 {name=l69 lab=left}
 C {lab_pin.sym} 800 440 0 1 {name=l70 lab=vdd}
 T {lean high: adds to the out side, raises the threshold} 740 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 410 0 1 {name=l1001 lab=reference_foot}
+C {lab_pin.sym} 1020 440 0 0 {name=l1002 lab=pd_b}
+C {lab_pin.sym} 1060 470 0 1 {name=l1003 lab=vss}
+C {lab_pin.sym} 1060 440 0 1 {name=l1004 lab=vss}
+T {opens the reference in power-down, under 1% of R3 when on} 1000 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 410 0 1 {name=l1005 lab=vdd}
+C {lab_pin.sym} 1280 440 0 0 {name=l1006 lab=pd_b}
+C {lab_pin.sym} 1320 470 0 1 {name=l1007 lab=bias}
+C {lab_pin.sym} 1320 440 0 1 {name=l1008 lab=vdd}
+T {power-down: bias to vdd stops the reference, the tail, M7 and M13} 1260 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 410 0 1 {name=l1009 lab=second}
+C {lab_pin.sym} 1540 440 0 0 {name=l1010 lab=pd}
+C {lab_pin.sym} 1580 470 0 1 {name=l1011 lab=vss}
+C {lab_pin.sym} 1580 440 0 1 {name=l1012 lab=vss}
+T {power-down: second low, cmp high} 1520 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 440 0 0 {name=M19p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 410 0 1 {name=l1013 lab=vdd}
+C {lab_pin.sym} 1800 440 0 0 {name=l1014 lab=pd}
+C {lab_pin.sym} 1840 470 0 1 {name=l1015 lab=pd_b}
+C {lab_pin.sym} 1840 440 0 1 {name=l1016 lab=vdd}
+T {pd complement, static} 1780 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M19n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l1017 lab=pd_b}
+C {lab_pin.sym} -20 660 0 0 {name=l1018 lab=pd}
+C {lab_pin.sym} 20 690 0 1 {name=l1019 lab=vss}
+C {lab_pin.sym} 20 660 0 1 {name=l1020 lab=vss}

@@ -10,6 +10,7 @@ C {ipin.sym} -400 -560 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -520 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=outn}
+C {ipin.sym} -400 -480 0 0 {name=p7 lab=pd}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cp model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=inn}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=gate_p}
@@ -28,8 +29,8 @@ C {lab_pin.sym} 540 0 0 1 {name=l10 lab=vss}
 T {2:1, input bias is its own switching point} 480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=Rp w=0.5u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 1 {name=l11 lab=first_p}
-C {lab_pin.sym} 780 30 0 1 {name=l12 lab=gate_p}
-T {8 kohm feedback, 2.6 ns with Cp, so the bias settles within a few ns of a start} 740 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 30 0 1 {name=l12 lab=split_p}
+T {8 kohm to the switch; 4 kohm halves put the switch's capacitance on first_p and stopped the converter at ss, 1.14 V, -40 C} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M3p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l14 lab=first_p}
@@ -70,7 +71,7 @@ C {lab_pin.sym} 540 220 0 1 {name=l38 lab=vss}
 T {matches M2p} 480 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 220 0 0 {name=Rn w=0.5u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 190 0 1 {name=l39 lab=first_n}
-C {lab_pin.sym} 780 250 0 1 {name=l40 lab=gate_n}
+C {lab_pin.sym} 780 250 0 1 {name=l40 lab=split_n}
 T {matches Rp} 740 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=M3n l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 1 {name=l41 lab=vdd}
@@ -117,3 +118,66 @@ C {lab_pin.sym} 760 440 0 0 {name=l70 lab=outp}
 C {lab_pin.sym} 800 470 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 800 440 0 1 {name=l72 lab=vss}
 T {matches M8} 740 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 660 0 0 {name=Rp2 w=0.5u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 630 0 1 {name=l1001 lab=join_p}
+C {lab_pin.sym} 1040 690 0 1 {name=l1002 lab=gate_p}
+T {8 kohm from gate_p, which keeps the switch off the coupled node} 1000 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 660 0 0 {name=M11p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 630 0 1 {name=l1003 lab=join_p}
+C {lab_pin.sym} 1540 660 0 0 {name=l1004 lab=pd}
+C {lab_pin.sym} 1580 690 0 1 {name=l1005 lab=split_p}
+C {lab_pin.sym} 1580 660 0 1 {name=l1006 lab=join_p}
+T {feedback switch, open in power-down; own well on join_p, which power-down takes to vdd, and no nmos, which is off at mid-rail at ss, -40 C} 1520 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 660 0 0 {name=M13p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 630 0 1 {name=l1007 lab=vdd}
+C {lab_pin.sym} 1800 660 0 0 {name=l1008 lab=pd_b}
+C {lab_pin.sym} 1840 690 0 1 {name=l1009 lab=gate_p}
+C {lab_pin.sym} 1840 660 0 1 {name=l1010 lab=vdd}
+T {power-down: gate_p to vdd, outp low; small, so the coupled node keeps its swing} 1780 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M14p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=l1011 lab=gate_p}
+C {lab_pin.sym} -20 880 0 0 {name=l1012 lab=vss}
+C {lab_pin.sym} 20 910 0 1 {name=l1013 lab=vss}
+C {lab_pin.sym} 20 880 0 1 {name=l1014 lab=vss}
+T {held off, matches M14n} -40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 880 0 0 {name=Rn2 w=0.5u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 850 0 1 {name=l1015 lab=join_n}
+C {lab_pin.sym} 1040 910 0 1 {name=l1016 lab=gate_n}
+T {matches Rp2} 1000 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 880 0 0 {name=M11n l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 850 0 1 {name=l1017 lab=join_n}
+C {lab_pin.sym} 1540 880 0 0 {name=l1018 lab=pd}
+C {lab_pin.sym} 1580 910 0 1 {name=l1019 lab=split_n}
+C {lab_pin.sym} 1580 880 0 1 {name=l1020 lab=split_n}
+T {matches M11p, well on split_n, the side that power-down takes to vdd} 1520 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 880 0 0 {name=M13n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 850 0 1 {name=l1021 lab=vdd}
+C {lab_pin.sym} 1800 880 0 0 {name=l1022 lab=vdd}
+C {lab_pin.sym} 1840 910 0 1 {name=l1023 lab=gate_n}
+C {lab_pin.sym} 1840 880 0 1 {name=l1024 lab=vdd}
+T {held off, matches M13p} 1780 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=M14n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 850 0 1 {name=l1025 lab=gate_n}
+C {lab_pin.sym} 240 880 0 0 {name=l1026 lab=pd}
+C {lab_pin.sym} 280 910 0 1 {name=l1027 lab=vss}
+C {lab_pin.sym} 280 880 0 1 {name=l1028 lab=vss}
+T {power-down: gate_n to vss, outn high} 220 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l1029 lab=vdd}
+C {lab_pin.sym} -20 1100 0 0 {name=l1030 lab=pd}
+C {lab_pin.sym} 20 1130 0 1 {name=l1031 lab=pd_b}
+C {lab_pin.sym} 20 1100 0 1 {name=l1032 lab=vdd}
+T {pd complement, static} -40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1070 0 1 {name=l1033 lab=pd_b}
+C {lab_pin.sym} 240 1100 0 0 {name=l1034 lab=pd}
+C {lab_pin.sym} 280 1130 0 1 {name=l1035 lab=vss}
+C {lab_pin.sym} 280 1100 0 1 {name=l1036 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=Csp model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1070 0 1 {name=l1037 lab=split_p}
+C {lab_pin.sym} 520 1130 0 1 {name=l1038 lab=join_p}
+T {294 fF across the switch carries its ac current, so the switch sees a few mV and does not rectify} 480 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1320 0 0 {name=Csn model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1290 0 1 {name=l1039 lab=split_n}
+C {lab_pin.sym} 520 1350 0 1 {name=l1040 lab=join_n}
+T {matches Csp} 480 1370 0 0 0.2 0.2 {}

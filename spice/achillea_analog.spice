@@ -24,15 +24,15 @@ xr0 vdd_retiming vss p0 fdiv word0 retime_dff
 xr1 vdd_retiming vss p1 fdiv word1 retime_dff
 xr2 vdd_retiming vss p2 fdiv word2 retime_dff
 xr3 vdd_retiming vss p3 fdiv word3 retime_dff
-xmmd vdd_divider vss clkp clkn word0 word1 word2 word3 fdiv ib_cml2 mmd
+xmmd vdd_divider vss clkp clkn word0 word1 word2 word3 fdiv ib_cml2 pd mmd
 
 * pfd, pump and filter
 xpc vdd_pfd_pump vss ref_in fdiv lead in ib_cp pump_en bleed_en pfd_cp
 xlpf vdd_filter vss in vctrl cal sel0 sel1 vlo vmid vhi lpf
 
 * output path
-xconverter vdd_converter vss outbp outbn clk clkb output_converter
+xconverter vdd_converter vss outbp outbn clk clkb pd output_converter
 xdcc vdd_corrector vss clk clkb clk_out clk_outb trim0 trim1 trim2 trim3 trim4 trim5 dcc
-xdet vdd_duty_detector vss clk_out clk_outb lean cmp duty_det
+xdet vdd_duty_detector vss clk_out clk_outb lean cmp pd duty_det
 
 .ends achillea_analog_blocks

@@ -6,13 +6,14 @@ The output CML buffer (`cml_buf` with `ib_cml3`) drives the output converter (`o
 
 ### Converter
 
-Each side of the CML clock is AC-coupled through 294 fF of cap_cmim (14 × 14 µm) into an inverter of 10/5 µm whose input is tied to its own output through 8 kΩ of rppd (0.5 × 15.4 µm). The inverter therefore sits at its own switching point at every corner, and the mean of its output equals the bias of its input. Two more inverters (8/4 µm each) bring the edges to the rails. The `outp` side takes its input from `inn` and has three inversions, so `outp` is in phase with `inp`. A latch of half the last inverter's size (4/2 µm) between `outp` and `outn` makes the two outputs cross together, which takes most of each side's own duty error out. All devices are at 0.13 µm.
+Each side of the CML clock is AC-coupled through 294 fF of cap_cmim (14 × 14 µm) into an inverter of 10/5 µm whose input is tied to its own output through 16 kΩ of rppd, two halves of 8 kΩ (0.5 × 15.4 µm each) with the power-down switch between them (see Power-down). The inverter therefore sits at its own switching point at every corner, and the mean of its output equals the bias of its input. Two more inverters (8/4 µm each) bring the edges to the rails. The `outp` side takes its input from `inn` and has three inversions, so `outp` is in phase with `inp`. A latch of half the last inverter's size (4/2 µm) between `outp` and `outn` makes the two outputs cross together, which takes most of each side's own duty error out. All devices are at 0.13 µm.
 
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | |
 | inp, inn | in | CML clock from `cml_buf` |
 | outp, outn | out | rail-to-rail clocks, `outp` in phase with `inp` |
+| pd | in | high powers down: `outp` low, `outn` high |
 
 The first inverter is sized against its own load. With a 4/2 µm first inverter (about 15 fF of gate behind 100 fF, as the design review suggested), the chain had a gain near 1 at 4 GHz at ss and 125 °C and did not reach the rails (Failures met). The coupling time constant is 2.6 ns, far from the clock, and short enough for the bench's presets (see Bench). The converter's output duty is 49.8%, 50.0% and 51.4% at tt, the slow corner and ss, 1.14 V, -40 °C, and the interval between the rises of `outp` and `outn` is 50.0% by symmetry.
 
@@ -54,6 +55,7 @@ The deadband is set by a PMOS source of 0.5/1 µm on the reference (about 1.5 µ
 | out, outb | in | the corrector's outputs |
 | lean | in | ref-domain level from the logic, changes at most every few reference cycles |
 | cmp | out | lean high: high while the interval is above 50% + δ; lean low: high while it is above 50% − δ |
+| pd | in | high powers down: `cmp` high |
 
 The thresholds come from DC sweeps of the comparator alone (inputs at half supply, one input swept, outside CI), converted to the interval at 2 × vdd per unit:
 
@@ -67,6 +69,30 @@ The thresholds come from DC sweeps of the comparator alone (inputs at half suppl
 
 δ is 0.21 to 0.36% of the period, under the 0.4% that the architecture suggests. The logic's binary search decides on "both high", so it ends just inside the upper edge of the band, and a δ of 0.4 to 0.45% held the interval at 50.4 to 50.5% at tt (Failures met). A comparator alone with its inputs 2 mV apart, with `lean` stepped from low to high, settles in 17 ns at tt and at the slow corner, 14 ns at the fast corner and 22 ns at ss, 1.14 V, -40 °C (transients outside CI).
 
+### Power-down
+
+The logic drives `pd` high while the power-down bit is set, and the bias cell then stops the output CML buffer, whose outputs rest at vdd. Each cell of the output path makes the complement of `pd` with a small inverter of its own.
+
+In the converter, `pd` opens each side's feedback and takes the first inverter's input to a rail: `gate_p` to vdd through a 0.3 µm PMOS, so `outp` rests low, and `gate_n` to vss through a 0.3 µm NMOS, so `outn` rests high. Each side carries both pull devices, one of them held off, so the two sides stay matched. The switch is a PMOS of 8 µm between the two 8 kΩ halves, in its own well tied to the half that power-down takes to vdd (`join_p` on the `outp` side, `split_n` on the `outn` side), so no junction is forward-biased in power-down. It has no NMOS, because at mid-rail an NMOS with its body at vss is off at ss, 1.14 V, -40 °C. A cap_cmim of 294 fF across the switch carries the feedback's AC current, which would otherwise make the switch rectify. The switch's resistance then matters only for how fast the bias settles. At half supply it is 1.10, 1.60, 0.68 and 3.23 kΩ at tt, the slow corner, the fast corner and ss, 1.14 V, -40 °C (`op` with 10 µA through the device alone, build/work/tg_p8), a time constant with the bypass of at most 0.95 ns. The two halves are 8 kΩ each because the switch node swings by about 0.3 V, and 4 kΩ halves loaded `first_p` through the switch's capacitance (Failures met). With the latch and the two later inverters at the rails, the converter draws only leakage.
+
+In the corrector nothing changes. With `inp` low and `inn` high, `out` rests low and `outb` high, and the cell draws only leakage. In the detector, a 2 µm NMOS in series with the 52 kΩ reference resistor opens the reference, a 0.3 µm PMOS takes `bias` to vdd, which stops the reference, the tail, the second stage's source and the deadband source, and a 0.3 µm NMOS holds `second` low, so `cmp` rests high. The series NMOS is under 1% of the reference resistor.
+
+The levels and the supply current of each block after 280 ns in power-down come from a hand run of the output path with the corrector at code 32 and `lean` low, the clock stopped and `pd` raised at 5 ns, each block on its own supply (deck build/work/pd_out.sp under a configuration outside the tree that includes signoff/achillea.toml, `signoff sim build/work/pd.toml pd_out --corner C --out build/work/pd_out_C`, schematic netlists of commit 1105798, mean over 280 to 300 ns):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| clk_out (V) | 0.000 | 0.000 | 0.000 |
+| clk_outb (V) | 1.200 | 1.140 | 1.260 |
+| cmp (V) | 1.200 | 1.140 | 1.260 |
+| converter (µA) | 0.003 | 0.021 | 0.004 |
+| corrector (µA) | 0.23 | 0.35 | 0.18 |
+| detector (µA) | 0.003 | 0.008 | 0.002 |
+| output CML buffer (µA) | 2.70 | 4.42 | 2.07 |
+| bias cell (µA) | 0.12 | 0.29 | 0.08 |
+| converter, corrector, detector running before `pd` (mA) | 1.41, 2.56, 0.082 | 1.07, 2.24, 0.066 | 1.59, 2.79, 0.104 |
+
+The CML buffer's few µA with the bias stopped are outside this change.
+
 ## Load
 
 Each of `out` and `outb` drives the serializer's clock input: four clock pins of kit flip-flops and 10 fF of wire (cap_cmim, 2.6 × 2.6 µm). The clock pin of sg13g2_dfrbp_1 is an inverter of the sg13g2_inv_1 size, so each pin is that inverter with 3 fF on its output for the flop's inner clock node. `cmp` drives 2.2 fF for the data pin of the logic's synchroniser. Both converter outputs are used, so no dummy load is needed.
@@ -79,7 +105,7 @@ The deck runs the logic's trim counter in its `.control` block, each decision re
 
 In place of the logic's 32-cycle wait, each code runs a transient that gives the averages of `out` and `outb`, and the two readings start with the detector's capacitors preset to those averages (`.ic` on parameters, `alterparam` and `reset`), so the comparator decides on the settled averages. Further details of the run:
 
-- A first run of 5.3 ns at code 32 gives the settled values of the CML buffer's bias (`ib_cml3`, the buffer's tail) and of the converter's input nodes, which every later run presets. The same run gives the converter's duty and swing and its edge rate.
+- A first run of 5.3 ns at code 32 gives the settled values of the CML buffer's bias (`ib_cml3`, the buffer's tail) and of the converter's input nodes, which every later run presets. The two nodes of each side's feedback switch are preset to that side's input value, which they equal at DC. The same run gives the converter's duty and swing and its edge rate.
 - Each start from the operating point sets off a transient of the converter's coupling. At tt it moves the interval at code 32 by 0.5% with a 1.5 ns start and by 0.04% with a 3.5 ns start, so the averages are read from 3.5 ns. At ss and -40 °C it settles later, and where the converter's 20 to 80% edge is slower than 50 ps (53 ps there, 44 to 48 ps at the slow corner) the window starts at 6 ns.
 - The averages come from the running integral of `out` and `outb` over four periods, read at both ends of the window. The readings are the comparator's output at the operating point of a 10 ps run.
 - The trim bits change by `alter` for the averaging run, so each code needs one `reset`. A code already decided is not run again, since it decides the same way.
@@ -172,6 +198,29 @@ A run of four decks took 51 s of CPU at the fast corner (user time of `signoff s
 
 The trim_hold_duty_high row at the fast corner is left missed. Holding the duty there needs an output stage whose crossing point does not move with temperature, or a second detector of the duty of `out`.
 
+### Power-down switch
+
+The figures with the power-down switch in the converter (commit 1105798, schematic netlists) come from `signoff sim signoff/achillea.toml dcc --corner slow --out build/signoff/pd_dcc_slow` (slow, its 20 mismatch samples and ss, 1.14 V, -40 °C) and, at tt and the fast corner, from the same deck as a bench without rows under a configuration outside the tree (`signoff sim build/work/pd.toml dcc_one --corner C --out build/work/dcc_Mp_C`, one run each). The values before are those of the table above.
+
+| figure, before and after | tt | slow | fast | ss, 1.14 V, -40 °C |
+|---|---|---|---|---|
+| duty_pct | 49.94, 50.08 | 49.91, 50.21 | 50.55, 50.68 | 49.65, 49.45 |
+| interval_pct | 50.17, 50.22 | 50.10, 50.31 | 50.18, 50.25 | 50.19, 50.15 |
+| outb_duty_pct | 49.59, 49.60 | 49.67, 49.41 | 50.20, 50.17 | 49.27, 49.10 |
+| trim_code | 33, 35 | 32, 36 | 34, 37 | 32, 34 |
+| buffer_duty_pct | 49.76, 49.08 | 50.02, 50.30 | 49.92, 48.93 | 51.41, 54.38 |
+| buffer_swing_v | 0.497, 0.520 | 0.391, 0.398 | 0.560, 0.600 | 0.450, 0.456 |
+| input_edge_ps | 31.2, 30.0 | 46.5, 46.7 | 22.4, 20.8 | 53.1, 56.1 |
+
+| slow mismatch run (20 fixed seeds), before and after | duty_pct | interval_pct | trim_code |
+|---|---|---|---|
+| before | 49.30 to 50.38 (sigma 0.29) | 49.36 to 50.84 (sigma 0.43) | 18 to 48 |
+| after | 49.27 to 50.50 (sigma 0.30) | 49.56 to 50.72 (sigma 0.30) | 14 to 53 |
+
+Every row of the dcc bench at the slow corner is still met, no sample saturated and every search took six runs. The held code is 2 to 4 higher. The 16 kΩ feedback settles more slowly after each restart of the sine than the 8 kΩ did, and the short averaging runs read a lower interval at a given code, by about 1.9% at the slow corner (4 codes at 0.48% a code). In the steady state the change is not seen: 30 ns transients at code 32 with the former and the new converter side by side, each with its own bias cell and buffer (build/work/conv.sp, `signoff sim build/work/pd.toml conv --corner C --out build/work/conv_C`), give an interval of the corrector's outputs of 50.06% with both at tt and 50.12% with both at the slow corner, and a converter duty of 49.92 against 50.01% and 49.67 against 49.77%. The converter duty and edge that the bench reads from its first run of 5.3 ns move for the same reason, most at ss, 1.14 V, -40 °C.
+
+`signoff sim signoff/achillea.toml trim_hold --corner fast --out build/signoff/pd_trim_hold_fast` gives, trimmed at 1.26 V, 125 °C and held at 1.14 V, -40 °C, code 37 to 34 with a duty of 50.56% and an interval of 50.20%, and trimmed at 1.14 V, -40 °C and held at 1.26 V, 125 °C, code 34 kept with a duty of 51.38% and an interval of 50.04%. trim_hold_duty_high still misses at the fast corner (51.38% against 51.45% before), and the other trim_hold rows are met. The tt and slow corners of trim_hold were not run after the change.
+
 ### Power
 
 `benches/power.sp` instantiates the output path as built here (`output_converter`, both of its outputs into `dcc`, and `duty_det` with `lean` low), each block on its own supply source. `signoff sim signoff/achillea.toml power --corner tt --samples 0 --out build/signoff/power_final` (the extracted pfd_cp, every other block on its schematic) gave 21.29 mW in all (row power, at most 90 mW), with 1.69 mW for the converter, 3.32 mW for the corrector and 0.07 mW for the detector, the output at 4.053 GHz in lock. The mirror-loaded converter and the first corrector took 1.49 and 2.56 mW in the same bench.
@@ -202,3 +251,9 @@ The present design:
 - Cause: a deadband of 0.4 to 0.45% (2.5 µA in the lean source) held the interval at 50.4 to 50.5% at tt, because the binary search on "both high" ends just inside the upper edge of the band. Fix: 1.5 µA, a δ of 0.21 to 0.36%.
 - Cause: the comparator's 2 × 2/4 µm mirror and second stage took 58 ns to follow `lean` with 3 mV at the inputs. Fix: 2 × 1/2 µm, 17 ns at tt with 2 mV at the inputs.
 - Cause: the output latch's crossing point moves with temperature and process, so the duty of `out` lies 1.3 to 1.4% above the interval at ff and 125 °C and 0.6% below it at ss and -40 °C. The trim holds the interval, so the duty reaches 51.45% after a track at the fast corner, 1.26 V, 125 °C and 51.73% at ff, 1.14 V, 125 °C. No fix was kept (Trim hold, under Results).
+
+The power-down switch (schematic netlists, bench `dcc_one` and the side-by-side deck under build/work/pd.toml, runs in build/work, at ss, 1.14 V, -40 °C unless named):
+
+- Cause: a transmission gate of 3/6 µm between `first_p` and Rp, retuned to 6.4 kΩ, loaded `first_p`. The converter's edge went from 46.5 to 57 ps at the slow corner (held code 28), and at ss, 1.14 V, -40 °C its output no longer reached 1.6 times half supply in the settling run. At half supply the gate is near off there (6.7 kΩ for 4/8 µm, 3.7 kΩ for 2/4 µm at the slow corner). Fix: the switch away from `first_p`.
+- Cause: a switch between two halves of the feedback, or between Rp and `gate_p`, with no bypass carried the feedback's AC current and rectified it. The halves' ends sat 8 to 15 mV apart at DC, and the converter stuck (duty 44.6% at code 41 with 4/8 µm between 3.4 kΩ halves, a search saturated at code 63 with 0.5/2 µm at `gate_p`, its PMOS in its own well). Fix: 294 fF across the switch, after which the halves' ends sit within 1 mV.
+- Cause: with the bypass and 4 kΩ halves, the switch node swings by about 0.3 V, and its capacitance (a 4/16 µm gate, 58 ps edges after 16 ns against 51.5 ps) loaded `first_p`. With a 4 µm PMOS at `gate_p` and the 8 kΩ intact, the switch's capacitance cost `gate_p` its swing, and the settling run had no edge. Fix: 8 kΩ halves, which the bench's cold rows meet.

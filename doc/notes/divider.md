@@ -2,7 +2,7 @@
 
 ## Design
 
-The divider (`spice/mmd.spice`) is a chain of four 2/3 cells that divides by N = 16 + p, where p = p3 p2 p1 p0 (16 to 31). The first cell (`div23_cml`) is CML and runs from the CML buffer's output (`clkp`, `clkn`). Its output goes through `cml2cmos` to three TSPC cells (`div23_tspc`), and the last cell's output, buffered by a kit sg13g2_buf_4, is `fdiv`.
+The divider (`spice/mmd.spice`) is a chain of four 2/3 cells that divides by N = 16 + p, where p = p3 p2 p1 p0 (16 to 31). The first cell (`div23_cml`) is CML and runs from the CML buffer's output (`clkp`, `clkn`). Its output goes through `cml2cmos` to three TSPC cells (`div23_tspc`), and the last cell's output, through a kit sg13g2_nor2_1 with `pd` and an sg13g2_inv_4, is `fdiv`.
 
 Each TSPC cell holds three flops:
 
@@ -19,12 +19,12 @@ fdiv rises after every swallow decision of the cycle. The p inputs are used only
 | cell | ports, in order | notes |
 |---|---|---|
 | div23_cml | vdd vss clkp clkn mo p ib outp outn | ib 50 µA into the cell's own diode, mo and p at CMOS levels, outp is the output flop's master (half a period ahead of fo) |
-| cml2cmos | vdd vss inp inn outp outn | CML in, rail-to-rail out, outp follows inp |
+| cml2cmos | vdd vss inp inn outp outn pd | CML in, rail-to-rail out, outp follows inp, both outputs high in power-down |
 | div23_tspc | vdd vss clk clkb p modin out outb modout | clkb and outb are the complements of clk and out |
 | retime_dff | vdd vss d clk q | static master-slave flop, q changes on the rising clk edge |
-| mmd | vdd vss clkp clkn p0 p1 p2 p3 fdiv ib | N = 16 + p |
+| mmd | vdd vss clkp clkn p0 p1 p2 p3 fdiv ib pd | N = 16 + p, fdiv high in power-down |
 
-cml2cmos also serves as the output buffer from the output CML buffer to the duty-cycle corrector. Each output has its own NMOS pair with a PMOS mirror load and two inverters, so outp and outn have the same delay. The pairs take CML levels directly and need no bias input, because their tails are rppd resistors. It was run with inputs at a common mode of 0.85 to 1.0 V. Its duty cycle and swing as the output buffer at 4 GHz were not measured. In the divider bench it only loads the output CML buffer.
+cml2cmos also serves as the output buffer from the output CML buffer to the duty-cycle corrector. Each output has its own NMOS pair with a PMOS mirror load and two inverters, so outp and outn have the same delay. The pairs take CML levels directly and need no bias input, because their tails are rppd resistors (551 Ω, each with a 16 µm NMOS switch that `pd` opens). It was run with inputs at a common mode of 0.85 to 1.0 V. Its duty cycle and swing as the output buffer at 4 GHz were not measured. In the divider bench it only loads the output CML buffer.
 
 ### CML cell
 
@@ -43,6 +43,26 @@ Junction areas are left to the kit models (as and ad at 0). Wire loads are cap_c
 ### State nodes
 
 A preset of the divider needs these nodes (inside `xmmd`): `f0p`, `f0n` (CML master), `xc0.fop`, `xc0.fon` (fo of the first cell), `xc0.sp`, `xc0.sn` (swallow flop), `xc0.m3p`, `xc0.m3n` (swallow master), and in `xt1`, `xt2`, `xt3` the TSPC nodes `fo`, `mob` and `q` with their internal nodes `xf`, `yf`, `xm`, `ym`, `xq`, `yq`.
+
+### Power-down
+
+With `pd` high the bias cell stops `ib`, so the CML cell stops and its outputs rest near vdd. In `cml2cmos`, a 16 µm NMOS in series with each rppd tail opens the tail, and a 0.3 µm PMOS on each mirror output (`ep`, `en`) takes it to vdd, so `outp` and `outn` (`c1`, `c1b`) both rest high. A pull-down on `en` would draw current through `M2n`, the shared tail node and `M1n` into the diode, because both pair inputs are high (Failures). The switch, whose on-resistance is about 40 Ω, takes the tail from 590 to 551 Ω (1.85 µm of rppd in place of 2 µm). The supply current of the cell alone with its inputs at 0.95 and 0.65 V stays within 0.6% of the cell before the switch (443.2 and 444.0 µA at tt, 311.5 and 309.9 µA at the slow corner, 634.4 and 636.7 µA at the fast corner, `op` of both cells side by side, build/work/tail.sp, `signoff sim build/work/pd.toml tail --corner C`).
+
+`mmd` takes `pd` to the level shift and to an sg13g2_nor2_1 of `fo3` and `pd` ahead of an sg13g2_inv_4, which replace the sg13g2_buf_4. The nor's first stage has the buffer's 0.74 µm NMOS pull-down for the rising edge of `fdiv`, and `fo3` takes its inner input, so the output keeps the buffer's drive and delay. In power-down `fdiv` is high whatever state the TSPC cells keep.
+
+With both level shift outputs high, the first TSPC cell's output flop ends with `fo` high and its mod flop with `mob` high. The second and third cells keep the state in which their clocks stopped: with 1 GΩ of rshunt at tt and at the slow corner, the second cell ended with `fo` low, so `c3` and `fo3` rest low. With 10 MΩ at tt and at the fast corner every cell ended with `fo` high. Every node that the run lists (the clocks, `fo`, `xf`, `yf`, `mob` and `q`) rests within 40 mV of a rail in either case, a dynamic node up to 37 mV above vdd, and `fdiv` is high.
+
+The figures below come from a hand run of the divider with word 5, its CML buffer and the bias cell, each on its own supply, running for 20 ns and then with `pd` high and the tank at rest (deck build/work/pd_mmd.sp, `signoff sim build/work/pd.toml pd_mmd --corner C --out build/work/pd_mmd_C`, schematic netlists of commit 97f7154, mean over 280 to 300 ns). The fast corner's operating point did not converge with 1 GΩ of rshunt, so it was run with 10 MΩ (pd_mmd_r7, build/work/pd_mmd_r7_C), which at tt adds 12.9 µA to the divider's figure. The split by cell is from the same deck with each cell on its own supply (pd_mmd_split, build/work/pd_mmd_split_tt).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fdiv (V) | 1.200 | 1.140 | 1.260 |
+| divider supply (µA) | 58.4 | 60.4 | 76.6 (10 MΩ rshunt) |
+| of which the CML cell, level shift, TSPC cells, output gates (µA) | 58.2, 0.049, 0.106, 0.003 | | |
+| divider supply running before `pd` (mA) | 3.68 | 3.05 | 4.45 |
+| divider CML buffer with the bias stopped (µA) | 2.9 | 4.7 | 1.8 |
+
+The level shift and the TSPC cells are down to leakage. What remains is the CML cell's, which this change leaves as it was: its 2/3 vdd divider for the clock common mode (`RV1`, `RV2`, about 30 kΩ) draws about 40 µA, and `ib` rests at 0.16 to 0.20 V rather than at 0 with the bias cell stopped.
 
 ## Timing
 
@@ -151,6 +171,20 @@ Every crossing counts right. The spread within one setting stays under 0.3 drive
 
 Not run: the crossing of ff devices with wcs passives (ff, 1.26 V, -40 °C), a mismatch run and the divider as a drawn block.
 
+### Power-down switch and output gates
+
+The divider bench and the divider_cold row were run before and after the level shift's switch and the nor in place of the buffer (before on commit ac1b8c5, after on 97f7154, schematic netlists), each at one corner:
+
+| figure, before and after | divider, fast | divider_cold, ss, 1.14 V, -40 °C |
+|---|---|---|
+| miscounts | 0, 0 | 0, 0 |
+| delay_ps | 596.52, 597.35 | 1040.6, 1042.6 |
+| delay_spread_ps | 21.91, 21.87 | 66.75, 66.96 |
+| fmin_ghz | 3.8822, 3.8822 | |
+| fmax_ghz | 4.4516, 4.4516 | 4.2392, 4.2392 |
+
+The commands were `signoff sim signoff/achillea.toml divider --corner fast --out build/signoff/base_divider_fast` and `--out build/signoff/pd_divider_fast`, and `signoff sim signoff/achillea.toml divider_cold --corner slow --at temp=-40` with `--out build/signoff/base_divider_cold_slow` and `--out build/signoff/pd_divider_cold_slow`. The delay grows by 0.8 and 2.0 ps. The figures before come from the decks of ac1b8c5, and the Results above hold 598.5 and 1043.7 ps from earlier runs. tt and the slow corner of the full divider bench were not run after the change.
+
 ## Failures
 
 - Cause: the first level shifter was an AC-coupled inverter chain with self-bias and a cross-coupled pair at its second stage. After each swallow the pair latched and the chain dropped edges for about ten input periods. Fix: a mirror-loaded NMOS pair for each output, no latch.
@@ -166,3 +200,4 @@ Not run: the crossing of ff devices with wcs passives (ff, 1.26 V, -40 °C), a m
 - Cause: at the slow corner the CML cell with 4 µm pairs and 1.2 kΩ loads had too little loop gain and did not toggle at 4.3 GHz. Fix: 6 µm pairs, 500 µA tails and 1.85 kΩ loads. 8 µm pairs toggle at 4.3 GHz but not at 4.6 GHz.
 - Cause: at the slow corner the divider counted 20 instead of 21 at 4.3 GHz, because mo1 fell 475 ps after the CML clock edge, past the 465 ps window. Fix: the level shifter takes the CML output flop's master, which changes half an input period before the slave.
 - Cause: at ss, 1.14 V, -40 °C the bench counted word 1 as 18 and word 2 as 17 at the start of the band 15 run, although the divider counted 17 and 18 drive periods between the drive edges that caused the three fdiv edges. The fdiv edge between them came 125 ps (0.53 drive periods) late. The force pair sank twice the latch current into the master's outp while the latch still pulled outn down, so both master outputs fell (outp to 0.45 V) and the level shifter's resistor-tailed pairs were left with almost no current (tail node at 0.02 V). The level shifter's next rising edge came 50 ps late, the clock-high pulse into the first TSPC cell shrank to 130 ps, and that cell's output flop evaluated only partly and switched 60 ps late. Only a swallow that ends a cycle with no TSPC swallow after it (word 1 first) shows this, because elsewhere the short pulse falls in a TSPC swallow period and is ignored. Fix: the force current cut to 1.3 times the latch current (13 units), which leaves outp at 0.53 V, and the TSPC evaluate path widened (MF9 and MF10 4 µm, MF11 5 µm). In scratch runs of the first 16 ns of band 15 at that crossing, the same fdiv edge came 0.53 drive periods late before the fix, 0.30 with the TSPC change alone, 0.14 with the force change alone and 0.15 with both. A 20 kΩ rppd from each mirror diode of the level shifter to vss was also tried, and its operating point did not converge.
+- Cause: a pull-down on the level shift's `en` in power-down, with a pull-up on `ep`, drew 118 µA at tt. Both pair inputs rest high, so the current ran from the `dn` diode through `M1n`, the tail node and `M2n` into the pull-down, and `en` sat at 0.52 V. Fix: both mirror outputs pulled up, so `c1` and `c1b` both rest high.

@@ -15,7 +15,7 @@ Each side of the CML clock is AC-coupled through 294 fF of cap_cmim (14 × 14 µ
 | outp, outn | out | rail-to-rail clocks, `outp` in phase with `inp` |
 | pd | in | high powers down: `outp` low, `outn` high |
 
-The first inverter is sized against its own load. With a 4/2 µm first inverter (about 15 fF of gate behind 100 fF, as the design review suggested), the chain had a gain near 1 at 4 GHz at ss and 125 °C and did not reach the rails (Failures met). The coupling time constant is 2.6 ns, far from the clock, and short enough for the bench's presets (see Bench). The converter's output duty is 49.8%, 50.0% and 51.4% at tt, the slow corner and ss, 1.14 V, -40 °C, and the interval between the rises of `outp` and `outn` is 50.0% by symmetry.
+The first inverter is sized against its own load. With a 4/2 µm first inverter (about 15 fF of gate behind 100 fF, as the design review suggested), the chain had a gain near 1 at 4 GHz at ss and 125 °C and did not reach the rails (Failures met). With the 16 kΩ feedback the coupling time constant is about 4.7 ns, far from the clock. The bench presets the coupled nodes (see Bench). The converter's output duty is 49.8%, 50.0% and 51.4% at tt, the slow corner and ss, 1.14 V, -40 °C, and the interval between the rises of `outp` and `outn` is 50.0% by symmetry.
 
 ### Corrector
 
@@ -75,7 +75,7 @@ The logic drives `pd` high while the power-down bit is set, and the bias cell th
 
 In the converter, `pd` opens each side's feedback and takes the first inverter's input to a rail: `gate_p` to vdd through a 0.3 µm PMOS, so `outp` rests low, and `gate_n` to vss through a 0.3 µm NMOS, so `outn` rests high. Each side carries both pull devices, one of them held off, so the two sides stay matched. The switch is a PMOS of 8 µm between the two 8 kΩ halves, in its own well tied to the half that power-down takes to vdd (`join_p` on the `outp` side, `split_n` on the `outn` side), so no junction is forward-biased in power-down. It has no NMOS, because at mid-rail an NMOS with its body at vss is off at ss, 1.14 V, -40 °C. A cap_cmim of 294 fF across the switch carries the feedback's AC current, which would otherwise make the switch rectify. The switch's resistance then matters only for how fast the bias settles. At half supply it is 1.10, 1.60, 0.68 and 3.23 kΩ at tt, the slow corner, the fast corner and ss, 1.14 V, -40 °C (`op` with 10 µA through the device alone, build/work/tg_p8), a time constant with the bypass of at most 0.95 ns. The two halves are 8 kΩ each because the switch node swings by about 0.3 V, and 4 kΩ halves loaded `first_p` through the switch's capacitance (Failures met). With the latch and the two later inverters at the rails, the converter draws only leakage.
 
-In the corrector nothing changes. With `inp` low and `inn` high, `out` rests low and `outb` high, and the cell draws only leakage. In the detector, a 2 µm NMOS in series with the 52 kΩ reference resistor opens the reference, a 0.3 µm PMOS takes `bias` to vdd, which stops the reference, the tail, the second stage's source and the deadband source, and a 0.3 µm NMOS holds `second` low, so `cmp` rests high. The series NMOS is under 1% of the reference resistor.
+In the corrector nothing changes. With `inp` low and `inn` high, `out` rests low and `outb` high, and the cell draws only leakage. In the detector, a 2 µm NMOS in series with the 52 kΩ reference resistor opens the reference, a 0.3 µm PMOS takes `bias` to vdd, which stops the reference, the tail, the second stage's source and the deadband source, and a 0.3 µm NMOS holds `second` low, so `cmp` rests high. With the series NMOS, the detector's supply current with both inputs at half supply is 0.4 to 0.5% below that of the cell before it (73.08 against 73.39 µA at tt, `op` of both cells side by side, build/work/det.sp, `signoff sim build/work/pd.toml det --corner C` at tt, slow and fast).
 
 The levels and the supply current of each block after 280 ns in power-down come from a hand run of the output path with the corrector at code 32 and `lean` low, the clock stopped and `pd` raised at 5 ns, each block on its own supply (deck build/work/pd_out.sp under a configuration outside the tree that includes signoff/achillea.toml, `signoff sim build/work/pd.toml pd_out --corner C --out build/work/pd_out_C`, schematic netlists of commit 1105798, mean over 280 to 300 ns):
 

@@ -24,7 +24,7 @@ vband0 band0 0 {code*vdd}
 vband1 band1 0 {code*vdd}
 vband2 band2 0 {code*vdd}
 vband3 band3 0 {code*vdd}
-xvco vdd 0 tankp tankn vctrl ib_vco band0 band1 band2 band3 vco
+xvco vdd 0 tankp tankn vctrl ib_vco band0 band1 band2 band3 0 vco
 ikick tankp tankn pulse(0 5m 0 20p 20p 100p 1)
 
 * divider buffer and the output buffer as the second tank load

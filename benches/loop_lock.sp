@@ -33,7 +33,7 @@ xb2 band2 @b2@ vdd 0 sg13g2_inv_1
 xb3 band3 @b3@ vdd 0 sg13g2_inv_1
 
 * oscillator, buffers and divider
-xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 vco
+xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 0 vco
 xbufdiv vdd 0 outp outn clkp clkn ib_cml1 cml_buf
 xbufout vdd 0 outp outn outbp outbn ib_cml3 cml_buf
 coutp outbp 0 15f

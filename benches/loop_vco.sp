@@ -23,7 +23,7 @@ xb3 band3 @b3@ vdd 0 sg13g2_inv_1
 xbandn bandn bandsrc vdd 0 sg13g2_inv_1
 
 * oscillator loaded by the divider and output buffers
-xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 vco
+xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 0 vco
 xbufdiv vdd 0 outp outn divp divn ib_cml1 cml_buf
 xbufout vdd 0 outp outn outbp outbn ib_cml3 cml_buf
 cdivp divp 0 15f

@@ -26,7 +26,7 @@ xp2 p2 bandsrc vdd 0 sg13g2_inv_1
 xp3 p3 low vdd 0 sg13g2_inv_1
 
 * oscillator, buffers and divider
-xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 vco
+xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 0 vco
 xbufdiv vdd 0 outp outn clkp clkn ib_cml1 cml_buf
 xbufout vdd 0 outp outn outbp outbn ib_cml3 cml_buf
 coutp outbp 0 15f

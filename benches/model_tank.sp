@@ -27,7 +27,7 @@ xb3 band3 @b3@ vdd 0 sg13g2_inv_1
 xbandn bandn bandsrc vdd 0 sg13g2_inv_1
 
 * tank nodes held about the centre tap at one point of the swing
-xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 vco
+xvco vdd 0 outp outn vctrl ib_vco band0 band1 band2 band3 0 vco
 vholdp holdp 0 {vdd + swing/2}
 vholdn holdn 0 {vdd - swing/2}
 vsensep holdp outp 0

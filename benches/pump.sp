@@ -57,7 +57,7 @@ vband3 band3 0 {b3*vdd}
 vtune tune_source 0 {vtune}
 rtune tune_source tune 500
 ctune tune 0 2p
-xvco vdd 0 outp outn tune ib_vco band0 band1 band2 band3 vco
+xvco vdd 0 outp outn tune ib_vco band0 band1 band2 band3 0 vco
 xbuf_div vdd 0 outp outn div_p div_n vco_cml1 cml_buf
 xbuf_out vdd 0 outp outn out_p out_n vco_cml3 cml_buf
 cdiv_p div_p 0 15f

@@ -25,7 +25,7 @@ vband2 band2 0 {b2*vdd}
 vband3 band3 0 {b3*vdd}
 
 * oscillator and its two buffers
-xvco vdd_vco 0 outp outn vctrl ib_vco band0 band1 band2 band3 vco
+xvco vdd_vco 0 outp outn vctrl ib_vco band0 band1 band2 band3 0 vco
 xbuf_div vdd 0 outp outn div_p div_n ib_cml1 cml_buf
 xbuf_out vdd 0 outp outn out_p out_n ib_cml3 cml_buf
 cdiv_p div_p 0 15f

@@ -15,7 +15,7 @@ xblocks vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss ref_in clk_out clk_outb 
 xbias vdd_bias vss pd ib_vco ib_cp ib_cml1 ib_cml2 ib_cml3 vlo vmid vhi bias
 
 * oscillator and its two buffers
-xvco vdd_oscillator vss outp outn vctrl ib_vco band0 band1 band2 band3 vco
+xvco vdd_oscillator vss outp outn vctrl ib_vco band0 band1 band2 band3 pd vco
 xbufdiv vdd_divider_buffer vss outp outn clkp clkn ib_cml1 cml_buf
 xbufout vdd_output_buffer vss outp outn outbp outbn ib_cml3 cml_buf
 

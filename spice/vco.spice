@@ -1,13 +1,14 @@
-.subckt vco vdd vss outp outn vctrl ib band0 band1 band2 band3
+.subckt vco vdd vss outp outn vctrl ib band0 band1 band2 band3 pd
 
 xcoil outp outn vdd coil
 xcore vdd vss outp outn vctrl ib vco_core
 
-* band 0 is all capacitors in, so each bit is inverted
-xinv0 en0 band0 vdd vss sg13g2_inv_1
-xinv1 en1 band1 vdd vss sg13g2_inv_1
-xinv2 en2 band2 vdd vss sg13g2_inv_1
-xinv3 en3 band3 vdd vss sg13g2_inv_1
+* Band 0 is all capacitors in, so each bit is inverted. A unit that is in
+* draws 46 uA through its plate resistors, so power-down takes every unit out.
+xnor0 en0 band0 pd vdd vss sg13g2_nor2_1
+xnor1 en1 band1 pd vdd vss sg13g2_nor2_1
+xnor2 en2 band2 pd vdd vss sg13g2_nor2_1
+xnor3 en3 band3 pd vdd vss sg13g2_nor2_1
 
 * binary bank
 xbank0_0 outp outn en0 vss bank_unit

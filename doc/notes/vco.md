@@ -2,7 +2,7 @@
 
 ## Design
 
-The tank is the coil model in `spice/coil.spice` (1.01 nH differential and Q = 10 at 4 GHz, read from an AC run of the model alone) with the centre tap on vdd. `vco_core` holds the NMOS cross-coupled pair (80 µm, 0.13 µm), a 400 µm by 0.5 µm tail mirrored 1:50 from ib_vco through a 21 kΩ, 0.6 pF gate filter, two MOS varactors (sg13_lv_nmos, rfmode=1, 116 µm each, gate on the tank, source and drain on vctrl) and a 0.90 pF fixed capacitor across the tank that centres the bands. `spice/vco.spice` adds 15 `bank_unit` cells in binary groups of 1, 2, 4 and 8 behind sg13g2_inv_1 inverters, so band 0 has every capacitor in and is the lowest frequency. A deck that uses `spice/vco.spice` must also include `spice/coil.spice`.
+The tank is the coil model in `spice/coil.spice` (1.01 nH differential and Q = 10 at 4 GHz, read from an AC run of the model alone) with the centre tap on vdd. `vco_core` holds the NMOS cross-coupled pair (80 µm, 0.13 µm), a 400 µm by 0.5 µm tail mirrored 1:50 from ib_vco through a 21 kΩ, 0.6 pF gate filter, two MOS varactors (sg13_lv_nmos, rfmode=1, 116 µm each, gate on the tank, source and drain on vctrl) and a 0.90 pF fixed capacitor across the tank that centres the bands. `spice/vco.spice` adds 15 `bank_unit` cells in binary groups of 1, 2, 4 and 8 behind sg13g2_nor2_1 gates of the band bit and `pd`, so band 0 has every capacitor in and is the lowest frequency. A unit that is in draws about 46 µA at 1.2 V through its two plate resistors to the tank, so the oscillator's supply current carries 46 µA for each unit in (322 µA at band 8), and `pd` takes every unit out. Benches tie `pd` to ground. A deck that uses `spice/vco.spice` must also include `spice/coil.spice`.
 
 A bank unit is a 68 fF cap_cmim on each side with a 20 µm switch between the bottom plates and two small pull-downs, all gated by en. Two 52 kΩ rppd resistors tie the bottom plates to the tank nodes. While en is low they hold the plates at vdd, so the tank swing cannot forward-bias the switch junctions. The unit has no vdd pin, which is why the tank nodes supply that bias.
 

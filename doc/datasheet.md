@@ -38,6 +38,20 @@ ref_in ──► PFD ──up/dn──► pump + bleed ──► filter ──vc
 | cal_fail | out | target outside the oscillator's reach, or no lock after three restarts |
 | vdd, vss | supply | 1.2 V ± 5% |
 
+The analog pins, from the power bench on the analog top with the serializer's clock input on each output (four flip-flop clock inputs and a wire), trim code 32 and the reference through two sg13g2_inv_2 (power notes, Pin electricals; schematic with the extracted PFD and pump):
+
+| parameter | tt | slow | fast | unit |
+|---|---|---|---|---|
+| clk_out, clk_outb high level | 1.225 | 1.099 | 1.291 | V |
+| clk_out, clk_outb low level | -0.020 | 0.038 | -0.028 | V |
+| clk_out rise, fall (20 to 80%) | 45.7, 41.7 | 55.7, 49.6 | 33.2, 31.6 | ps |
+| clk_outb rise, fall (20 to 80%) | 45.5, 41.9 | 55.4, 49.9 | 33.1, 31.6 | ps |
+| fall of clk_outb after the rise of clk_out | -0.65 | -0.55 | 0.86 | ps |
+| ref_in load of the analog top | 18.5 | 19.9 | 18.7 | fF |
+| ref_in edge simulated (20 to 80%) | 53.7 | 74.2 | 37.5 | ps |
+
+ref_in's rising edge is the PFD's active edge, and its falling edge clocks the modulator. Its high time must be at least 3.0 ns (45% duty at 150 MHz), because the logic is timed with a 50% reference and its tightest half-cycle path leaves 0.33 ns at the flow's slow corner. The PFD's flip-flops need at least 0.21 ns high and low at the slow view, far below that. No edge slower than 74 ps was simulated, and the loop's figures assume such an edge. The logic adds at most 44 fF to ref_in (Digital timing). In power-down clk_out and lead rest low and clk_outb, fdiv and cmp high.
+
 ## Registers
 
 The register port is in the reference clock domain. A write to the integer part, the fraction or the band override restarts calibration from the band search, and lock falls within three reference cycles.
@@ -54,7 +68,7 @@ The register port is in the reference clock domain. A write to the integer part,
 
 The output frequency is f_ref (integer + fraction / 2^15). The integer part must be 26 or 27, so that the modulator's swing of -3 to +4 keeps the divider within 23 to 31, and the word must lie between 26.33 and 27.67, which gives the output range of 3.95 to 4.15 GHz from a 150 MHz reference. The band override enters the sequence at the lock step with the given band, for bring-up.
 
-With control bit 2 set, the logic holds the sequencer, band search, lock detector, watchdog, trim and modulator in reset, and lock, cal_fail, pump_en and bleed_en are low. The registers keep their contents and can be written, and no time-out or lost reference is counted while the divider is stopped. Clearing the bit restarts calibration from the band search. The logic drives the analog part's pd from this bit. In this release the logic, its SystemVerilog top (rtl/achillea.sv) and the behavioural view of the analog top (views/achillea_analog.sv) carry the bit; the analog top, which stops the bias and holds clk_out low and clk_outb high, is not yet part of the release (`signoff/pending`, analog_top).
+With control bit 2 set, the logic holds the sequencer, band search, lock detector, watchdog, trim and modulator in reset, and lock, cal_fail, pump_en and bleed_en are low. The registers keep their contents and can be written, and no time-out or lost reference is counted while the divider is stopped. Clearing the bit restarts calibration from the band search. The logic drives the analog top's pd from this bit. pd stops every bias current, and with it the oscillator, the CML buffers, the divider and the pump, takes the oscillator's bank units out, opens the output converter's and the duty detector's bias, and holds clk_out low and clk_outb high. The analog top then draws 78.5, 76.3 and 98.5 µW at tt, slow and fast with the reference running, most of it in the divider's CML cell, which has no power-down input (power-down bench, analog top notes). The logic's own clocked power is not included. After the bit is cleared the bias is back within 1.1 µs (bias notes), and the sequence waits 1024 reference cycles (6.8 µs) before its first count.
 
 ## Views
 
@@ -62,6 +76,7 @@ With control bit 2 set, the logic holds the sequencer, band search, lock detecto
 |---|---|---|
 | IP top | rtl/achillea.sv | the IP's ports, joining the logic and the analog top, which is a black box (rtl/achillea_analog.sv) for synthesis |
 | logic | rtl/achillea_logic.sv and the files it instantiates | synthesisable, routed by the stock flow |
+| analog top, transistors | spice/achillea_analog.spice (subcircuit achillea_analog, the blocks' netlists from build/netlist and spice/) | circuit simulation of the IP: every analog block on its schematic, the PFD and pump as drawn, with the logic's pins as ports; the power bench and the whole transistor run (`make loop-full`) simulate it |
 | analog top, behavioural | views/achillea_analog.sv (compile with `-I views`, parameter CORNER tt, slow or fast) | system simulation: frequency from band, control voltage and word, lock after the loop's settling time, duty from the trim, the watchdog on a missing reference, power-down |
 | phase-domain model | model/, `python3 -m model --corner tt` | bandwidth, margin, jitter, phase noise and fractional spurs for a word |
 
@@ -134,6 +149,8 @@ The figures come from the fresh-clone CI run of commit 8077293 (`signoff run sig
 | duty cycle, trimmed at one supply and temperature extreme and tracked at the other | 49 to 51 | 49.64 | 50.17 to 50.79 | 51.45 | % | trim-hold bench, schematic; 51.45% at fast is open |
 | interval, the same | 49 to 51 | 49.95 | 50.11 to 50.25 | 50.26 | % | trim-hold bench, schematic |
 | supply power in lock, logic aside | at most 90 | | 21.29 | | mW | power bench, extracted pfd_cp, other blocks schematic, tt only |
+| supply power in lock, logic aside, slow and fast (reported) | | 16.58 | | 26.61 | mW | power bench on the analog top, runs of f92026b (power notes) |
+| supply power in power-down, logic aside (reported) | | 76.3 | 78.5 | 98.5 | µW | power-down bench on the analog top, runs of f92026b (analog top notes) |
 | model against transistors, phase-step response | at most 20 | 5.93 | 8.41 | 12.46 | % | loop bench, extracted pfd_cp, other blocks schematic |
 | logic setup slack, flow's slow and fast corners, 5% derate | at least 0 | 0.406 | | 1.755 | ns | flow bench, routed logic with extracted parasitics |
 | logic hold slack, same corners | at least 0 | 0.050 | | 0.192 | ns | flow bench, routed logic with extracted parasitics |

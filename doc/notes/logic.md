@@ -121,7 +121,7 @@ The ref-domain blocks and the fdiv domain each have a reset synchroniser of thei
 
 The watchdog is held in reset, so ref_lost stays low while the divider runs down and while it is stopped. A watchdog left running would see the toggle of the ref domain stop with the bit and raise ref_lost once the divider had run on for 8 edges (slip below). The count of time-outs is held at 0 as well, so a power-down never counts towards cal_fail. The falling-edge copies of the word for the modulator stay on the register block's reset, since they only follow the registers.
 
-In power-down the analog top holds clk_out low and clk_outb high, fdiv and cmp high and lead low (its own notes). fdiv therefore rises once as the divider stops, after the bit has already reset the fdiv domain, and the divider starts again from a fall. The behavioural view and the loop model hold the same levels.
+In power-down the analog top holds clk_out low and clk_outb high, fdiv and cmp high and lead low (analog top notes, Power-down). fdiv therefore rises once as the divider stops, after the bit has already reset the fdiv domain, and the divider starts again from a fall. The behavioural view and the loop model hold the same levels.
 
 ## Clocks and crossings
 

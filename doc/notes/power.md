@@ -63,44 +63,46 @@ The deck prints no `total_mw`, so the row fails, when any of these checks fails:
 
 ## Results
 
-Three runs of commit 2107f00, one after the other, on the extracted `pfd_cp` and every other block on its schematic (signoff prints "on the schematic" whenever any cell has no layout):
+Runs on the extracted `pfd_cp` and every other block on its schematic (signoff prints "on the schematic" whenever any cell has no layout), at tt on commit 55de41f (the cells with their power-down inputs) and at slow and fast on commit f92026b, which adds pd to the oscillator's band gates only:
 
 ```
-PATH=$PWD/.venv/bin:$PATH signoff sim signoff/achillea.toml power --corner tt --out build/signoff/power_top_tt
-PATH=$PWD/.venv/bin:$PATH signoff sim signoff/achillea.toml power --corner slow --out build/signoff/power_top_slow
-PATH=$PWD/.venv/bin:$PATH signoff sim signoff/achillea.toml power --corner fast --out build/signoff/power_top_fast
+PATH=$PWD/.venv/bin:$PATH signoff sim signoff/achillea.toml power --corner tt --out build/signoff/power_merged_tt
+PATH=$PWD/.venv/bin:$PATH signoff sim signoff/achillea.toml power --corner slow --out build/signoff/power_final_slow
+PATH=$PWD/.venv/bin:$PATH signoff sim signoff/achillea.toml power --corner fast --out build/signoff/power_final_fast
 ```
 
 The power row is held at tt only, as the locked limits file says. The slow and fast figures are reported and gate nothing.
 
 | block | tt (mW) | share at tt (%) | slow (mW) | fast (mW) |
 |---|---|---|---|---|
-| oscillator (core, tank, bank and band inverters) | 7.298 | 34.3 | 5.483 | 9.457 |
-| divider (CML and TSPC cells, level shift, output buffer) | 4.367 | 20.5 | 3.483 | 5.519 |
-| corrector (`dcc`, two trim paths) | 3.321 | 15.6 | 2.716 | 3.811 |
+| oscillator (core, tank, bank and band gates) | 7.298 | 34.3 | 5.482 | 9.457 |
+| divider (CML and TSPC cells, level shift, output gates) | 4.369 | 20.5 | 3.481 | 5.522 |
+| corrector (`dcc`, two trim paths) | 3.322 | 15.6 | 2.717 | 3.811 |
 | divider CML buffer | 1.754 | 8.2 | 1.364 | 2.222 |
-| output CML buffer | 1.752 | 8.2 | 1.361 | 2.222 |
-| output converter | 1.689 | 7.9 | 1.283 | 2.022 |
+| output CML buffer | 1.751 | 8.2 | 1.361 | 2.219 |
+| output converter | 1.680 | 7.9 | 1.284 | 2.001 |
 | PFD, pump and bleed | 0.584 | 2.7 | 0.476 | 0.710 |
 | bias | 0.448 | 2.1 | 0.356 | 0.564 |
-| duty detector | 0.071 | 0.3 | 0.053 | 0.095 |
+| duty detector | 0.070 | 0.3 | 0.053 | 0.095 |
 | retiming flops | 0.011 | 0.1 | 0.010 | 0.013 |
-| filter | -0.001 | 0.0 | -0.001 | -0.000 |
-| total | 21.29 | 100 | 16.58 | 26.63 |
-| supply current (mA) | 17.75 | | 14.55 | 21.14 |
+| filter | -0.001 | 0.0 | -0.002 | -0.000 |
+| total | 21.29 | 100 | 16.58 | 26.61 |
+| supply current (mA) | 17.74 | | 14.55 | 21.12 |
 
-The total at tt is 21.295 mW against the limit of 90 mW, and the README's 21.289 mW from the bench that wired each block itself (CI run of 49d7bc7). Every share at tt is within 0.01 mW of the former table, and the filter's share changed sign because its capacitors now see the drift of vctrl in a run placed at the static offset.
+The total at tt is 21.286 mW against the limit of 90 mW, and the README's 21.289 mW from the bench that wired each block itself (CI run of 49d7bc7). The runs of commit 2107f00 on the cells before their power-down inputs gave 21.295, 16.584 and 26.635 mW, with the converter 0.01 to 0.02 mW higher. The filter's share changed sign because its capacitors now see the drift of vctrl in a run placed at the static offset.
 
 | lock figure | tt | slow | fast |
 |---|---|---|---|
-| first_edge_ns | 1.277 | 1.647 | 0.425 |
-| lag_ns | 1.426 | 1.717 | 1.321 |
-| vctrl_v (start) | 0.672 (0.686) | 0.751 (0.750) | 0.549 (0.527) |
-| output_ghz | 4.0525 | 4.0512 | 4.0523 |
+| first_edge_ns | 1.279 | 1.649 | 0.426 |
+| lag_ns | 1.428 | 1.720 | 1.322 |
+| vctrl_v (start) | 0.672 (0.686) | 0.751 (0.750) | 0.550 (0.527) |
+| output_ghz | 4.0525 | 4.0513 | 4.0522 |
 
 The logic (sequencer, modulator, registers and trim counter) is not in the deck as transistors, so its power is not in the total. The flow's vectorless estimate for the routed logic is 8.15 mW at the typical view (`make flow-power`, flow notes), with an input activity of 0.1 and fdiv at 200 MHz, which would bring the IP to about 29 mW at tt.
 
-`signoff sim` took 130, 109 and 139 s of user time at tt, slow and fast, on a machine shared with other runs. The operating point takes about half a minute of that, and at fast it needs source stepping after dynamic and true gmin stepping fail.
+In the runs of commit 2107f00, `signoff sim` took 130, 109 and 139 s of user time at tt, slow and fast, on a machine shared with other runs. The operating point takes about half a minute of that, and at fast it needs source stepping after dynamic and true gmin stepping fail.
+
+The supply power in power-down comes from its own bench, `benches/power_down.sp` (analog top notes, Power-down): 78.5, 76.3 and 98.5 µW at tt, slow and fast.
 
 ## Pin electricals
 
@@ -108,14 +110,14 @@ From the same three runs, at trim code 32 (the corrector untrimmed) with the ser
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
-| clk_out high, low | 1.225, -0.020 | 1.099, 0.038 | 1.291, -0.028 | V |
-| clk_outb high, low | 1.226, -0.019 | 1.100, 0.039 | 1.292, -0.027 | V |
-| clk_out rise, fall (20 to 80%) | 45.7, 41.7 | 55.7, 49.5 | 33.3, 31.5 | ps |
-| clk_outb rise, fall (20 to 80%) | 45.5, 41.9 | 55.4, 49.8 | 33.2, 31.6 | ps |
-| duty of clk_out | 49.75 | 49.78 | 50.36 | % |
-| fall of clk_outb after rise of clk_out (spread over 20 edges) | -0.62 (0.02) | -0.49 (0.05) | 0.88 (0.05) | ps |
+| clk_out high, low | 1.225, -0.020 | 1.099, 0.037 | 1.291, -0.028 | V |
+| clk_outb high, low | 1.226, -0.019 | 1.099, 0.038 | 1.291, -0.027 | V |
+| clk_out rise, fall (20 to 80%) | 45.7, 41.7 | 55.7, 49.6 | 33.2, 31.6 | ps |
+| clk_outb rise, fall (20 to 80%) | 45.5, 41.9 | 55.4, 49.9 | 33.1, 31.6 | ps |
+| duty of clk_out | 49.74 | 49.75 | 50.36 | % |
+| fall of clk_outb after rise of clk_out (spread over 20 edges) | -0.65 (0.03) | -0.55 (0.08) | 0.86 (0.05) | ps |
 | ref_in input capacitance of the analog top | 18.5 | 19.9 | 18.7 | fF |
-| ref_in edge from the bench's sg13g2_inv_2 (20 to 80%) | 53.7 | 74.2 | 37.4 | ps |
+| ref_in edge from the bench's sg13g2_inv_2 (20 to 80%) | 53.7 | 74.2 | 37.5 | ps |
 
 At tt and fast the outputs swing from rail to rail with about 20 to 30 mV of overshoot. At slow (1.14 V) an edge of about 55 ps leaves clk_out and clk_outb about 40 mV short of each rail in a 247 ps period. The outputs cross within 1 ps of each other at every corner, because the latch between them holds them complementary.
 

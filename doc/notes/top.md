@@ -35,6 +35,36 @@
 | trim0 to trim5 | in | corrector trim code |
 | lean | in | the detector's deadband side |
 
+## Power-down
+
+pd high stops every bias current at the bias cell, so the oscillator, both CML buffers, the divider's CML cell and the pump stop. The cells that would still draw current or rest at an undefined level take pd themselves:
+
+| cell | in power-down |
+|---|---|
+| `vco` | the band gates (sg13g2_nor2_1 of the band bit and pd) take every bank unit out, whose plate resistors draw 46 µA a unit while it is in |
+| `output_converter` | opens its feedback and pulls its first inverters' inputs to the rails, so clk_out rests low and clk_outb high through the corrector (corrector notes, Power-down) |
+| `duty_det` | stops its reference and holds cmp high (corrector notes) |
+| `mmd`, `cml2cmos` | opens the level shift's tails and holds fdiv high with a nor gate in place of the output buffer (divider notes, Power-down) |
+
+lead is low, because fdiv no longer sets the PFD's down flop and the lead flop samples it at each reference edge.
+
+`benches/power_down.sp` runs the analog top from its operating point with pd high and the other pins as the logic holds them in power-down (pump and bleed off, the filter switch closed to vmid, band 8, word 11, trim code 32, lean low), with the reference running. It reads the supply power of each block and the five output levels over the third and fourth reference cycles, after the first reference edges have cleared the state that the operating point leaves in the PFD. The row power_down_levels (at most 0) counts the outputs that leave a tenth of the supply from their rail, and power_down_power reports the supply power at tt.
+
+From `signoff sim signoff/achillea.toml power_down --corner C --out build/signoff/power_down_C` on commit f92026b (extracted pfd_cp, every other block on its schematic):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| supply power (µW) | 78.5 | 76.3 | 98.5 |
+| supply current (µA) | 65.4 | 66.9 | 78.1 |
+| divider (µW) | 52.3 | 44.1 | 64.1 |
+| PFD and pump (µW) | 20.1 | 19.5 | 27.9 |
+| oscillator (µW) | 2.6 | 7.2 | 2.7 |
+| every other block (µW) | 3.5 | 5.4 | 3.8 |
+| clk_out, lead highest (mV) | 0.0, 42 | 0.0, 41 | 0.0, 53 |
+| clk_outb, fdiv, cmp lowest (V) | 1.200, 1.194, 1.200 | 1.140, 1.135, 1.140 | 1.260, 1.255, 1.260 |
+
+Almost all of the divider's share is in its CML cell (`div23_cml`), which has no pd input (divider notes, Power-down). The PFD and pump's share was not broken down further. The reference runs through the PFD's flip-flops during the run, and at the operating point, before any edge, the cell drew 11.2 µA at tt (build/work/pdop). The logic's own power in power-down, with its ref domain held in reset but clocked, is not in these figures.
+
 ## Users
 
 The power bench (`benches/power.sp`) instantiates `achillea_analog_blocks` with a metered source on each supply net. The whole transistor run (`make loop-full`, deck `benches/loop_whole.sp`) instantiates `achillea_analog` with the modulator in co-simulation on p0 to p3, the band from kit inverters, the serializer's clock input on clk_out and clk_outb (`spice/serializer_input.spice`), an inverter on lead and the synchroniser's pin load on cmp. Its probe, which finds the state that the run starts from, runs on the same deck. The loop bench's transistor check and the block benches still wire the blocks they need, because the output path would add to the check run's CPU time without changing what that run judges.

@@ -144,7 +144,7 @@ Reported figures, which gate nothing. The corrector, power and flow lines come f
 | power: oscillator, divider, corrector, two CML buffers, output converter, PFD and pump, bias (mW) | 7.29, 4.37, 3.32, 3.51, 1.69, 0.58, 0.45 | | | power |
 | flow: setup and hold slack (ns) | | 0.406, 0.192 | 1.755, 0.050 | flow |
 
-The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) starts from the settling run's own first lag and runs for 2.7 µs, about 4 hours on one thread. Run D, with the drawn cell and every other cell of this release on the decks of commit fe6e5ce (the modulator's delay still 0.4 ns), locked: no slip and no crossing, an initial error of 1.8857 ns, settled to 1 ps at 2.186 µs with a static offset of 1.3856 ns. Over the 2.59 µs that it shares with the tt settling run of the fresh-clone run of ebb0d5e (same cells and decks), it differs from the model's step response by 4.39% and from the settling run by 5.68% (28.5 ps rms), in percent of the initial error (loop notes, Whole transistor run).
+The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) simulates the analog top, output path included, from the settling run's own first lag for 2.7 µs, over 4 hours on one thread. Run D, with the drawn cell and every other cell of this release on the decks of commit fe6e5ce (the modulator's delay still 0.4 ns), locked: no slip and no crossing, an initial error of 1.8857 ns, settled to 1 ps at 2.186 µs with a static offset of 1.3856 ns. Over the 2.59 µs that it shares with the tt settling run of the fresh-clone run of ebb0d5e (same cells and decks), it differs from the model's step response by 4.39% and from the settling run by 5.68% (28.5 ps rms), in percent of the initial error (loop notes, Whole transistor run).
 
 ## Layout
 
@@ -182,7 +182,7 @@ make check
 
 `make flow` runs the kit's stock OpenROAD flow on the logic into build/flow, as part of `make`, and `make flow-bench` times the routed design at the flow's slow and fast corners (bench `flow`). `make logic-bench-routed` runs the logic testbench on the routed netlist and `make flow-power` estimates the logic's power at the typical view; neither is part of CI (doc/notes/flow.md).
 
-`make loop-full` runs the whole loop on transistors at tt for 2.7 µs, about 4 hours on one thread, and is not part of CI, and draws doc/plots/lock_whole_tt.png from its record. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs. `scripts/compare_runs.py` compares that record with a settling run's record and the model's parameters at tt.
+`make loop-full` runs the analog top (`spice/achillea_analog.spice`, deck benches/loop_whole.sp) with the modulator in co-simulation at tt for 2.7 µs, over 4 hours on one thread, and is not part of CI, and draws doc/plots/lock_whole_tt.png from its record. It rewrites its record (build/loop_full/whole/whole.txt) every 0.25 µs. `scripts/compare_runs.py` compares that record with a settling run's record and the model's parameters at tt.
 
 The model answers for any reference, integer part and fraction from a corner's measured parameters. The committed file holds the tt parameters of a model bench run (`make model-parameters` makes it again):
 

@@ -246,7 +246,7 @@ The lock plot (`doc/plots/lock_tt.png`) is from the settling run of the tt colum
 
 ## Whole transistor run
 
-`make loop-full` runs the transistor deck above (trtol 7, KLU, 100 Mohm shunt) at tt for 2.7 µs and rewrites its record every 0.25 µs (`stop when` and `resume` in the deck's control block), so that a run stopped early can still be judged as far as it got. It runs the loop bench's own oscillator fit and probe first, then the first cycle of the settling deck (`settle_first`), and places its reference so that it starts from the settling run's measured first lag. `scripts/compare_runs.py` compares its record with a settling run's and with the model's step response over their common span. Each record is judged with the bench's own pairing and modulator correction. Every phase error is measured from the settling run's static offset, and every rms difference is given in percent of the settling run's initial error, as loop.step_error_pct is.
+`make loop-full` runs `benches/loop_whole.sp`, the analog top (`spice/achillea_analog.spice`, output path included) with the settings of the transistor deck above (trtol 7, KLU, 100 Mohm shunt), at tt for 2.7 µs and rewrites its record every 0.25 µs (`stop when` and `resume` in the deck's control block), so that a run stopped early can still be judged as far as it got. It runs the loop bench's own oscillator fit first and its probe on the same deck, then the first cycle of the settling deck (`settle_first`), and places its reference so that it starts from the settling run's measured first lag. `scripts/compare_runs.py` compares its record with a settling run's and with the model's step response over their common span. Each record is judged with the bench's own pairing and modulator correction. Every phase error is measured from the settling run's static offset, and every rms difference is given in percent of the settling run's initial error, as loop.step_error_pct is.
 
 ### Runs before the layout
 

@@ -9,7 +9,7 @@
 | instance | block | notes |
 |---|---|---|
 | xbias | `bias` | every bias current and the calibration levels, stopped by pd |
-| xvco | `vco` (spice/vco.spice) | core, coil, bank and the bank's band inverters |
+| xvco | `vco` (spice/vco.spice) | core, coil, bank and the bank's band gates |
 | xbufdiv, xbufout | `cml_buf` | the divider's and the output path's buffers from the tank |
 | xr0 to xr3 | `retime_dff` | the word p0 to p3 retimed on fdiv (nets word0 to word3) |
 | xmmd | `mmd` (spice/mmd.spice) | divider, N = 16 + word |

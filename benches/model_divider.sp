@@ -42,6 +42,10 @@ vhold hold 0 {vc}
 * with the extracted pfd_cp at tt it still failed at 1 GOhm.
 .options rshunt=1e8 method=trap
 
+* At fast, gmin and source stepping find no operating point unless the level
+* shift's inner pd complement is held at its own level of vdd for it.
+.ic v(xmmd.xl0.pd_b)={vdd}
+
 .control
 save v(fdiv) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) v(xmmd.c3) v(xmmd.f0p) v(xmmd.f0n)
 tran 5p 17n 0 5p

@@ -8,6 +8,8 @@ from deck_runner import ROOT, BenchError, Runner, environment, say
 TEMPLATE = ROOT / "benches" / "band_hold.sp"
 
 TARGETS_GHZ = (3.95, 4.05, 4.15)
+# 0.1 MHz is under 1 mV of control at the tuning gain
+LANDED_GHZ = 1e-4
 BANDS = 16
 
 # first guess of the oscillator gain, used only to place the first control steps
@@ -66,7 +68,9 @@ def clamp(control):
 def interpolate(points, target):
     # a run that lands on the target is repeated by the step after it, so each control counts once
     points = sorted(dict(points).items(), key=lambda point: abs(point[1] - target))
-    if points[0][1] == target:
+    # The frequency is read to 10 kHz, so two runs that both land within that of the
+    # target can read alike, and their slope is no tuning curve.
+    if abs(points[0][1] - target) <= LANDED_GHZ:
         return points[0][0]
     if len(points) < 2:
         raise BenchError(f"one control voltage near {target} GHz: {points}")

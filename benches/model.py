@@ -322,6 +322,9 @@ def device_noise(runner, vlock):
 
 def divider_blocks(runner, fit):
     values = {"vc": f"{fit['vlock']:.5f}", **loop_bench.band_nodes(fit["band"])}
+    # the operating point's preset that model_divider.sp needs at fast and must not have at tt
+    fast = runner.settings["SIGNOFF_CORNER"] == "fast"
+    values["preset"] = ".ic v(xmmd.xl0.pd_b)={vdd}" if fast else ""
     folder, _ = runner.run("divider", "model_divider.sp", values)
     data = read_wrdata(folder / "divider.txt")
     fdiv = edge_times(data["time"], column(data, "v(fdiv)", "divider"), runner.vdd)

@@ -43,8 +43,9 @@ vhold hold 0 {vc}
 .options rshunt=1e8 method=trap
 
 * At fast, gmin and source stepping find no operating point unless the level
-* shift's inner pd complement is held at its own level of vdd for it.
-.ic v(xmmd.xl0.pd_b)={vdd}
+* shift's inner pd complement is held at its own level of vdd for it, and at
+* tt they find none with it held, so the bench sets it at fast alone.
+@preset@
 
 .control
 save v(fdiv) v(clkp) v(clkn) v(xmmd.c1) v(xmmd.c2) v(xmmd.c3) v(xmmd.f0p) v(xmmd.f0n)

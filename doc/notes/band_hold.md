@@ -78,6 +78,7 @@ The runs are of the present netlists, through a configuration outside the tree t
 - band_hold_high missed at slow (0.910 V). Cause: the `vmid` replica in the bias cell (w = 2 µm, l = 2 µm, about 15 µA) runs in strong inversion near its zero-temperature-coefficient point, so its gate-source voltage rises by 0.055 V from -40 to 125 °C instead of falling. `vmid` then tracks the supply but hardly the threshold. Fix in the bias cell: a replica at the varactor's own length (w = 2 µm, l = 0.13 µm) with the vmid resistor shortened from 78 µm to 45 µm. A DC run of the replica alone (tt, typical resistors) gives 0.680 V at hot_high, 0.509 V at cold_low and 0.587 V at 1.2 V and 27 °C, a 0.171 V shift against 0.065 V. The bench run once at slow on a scratch copy of the bias netlist with that change gave vmid 0.643 and 0.475 V, vctrl_min_v = 0.375 V and vctrl_max_v = 0.712 V. With the fix in the bias cell, `signoff sim -j 1 signoff/achillea.toml band_hold --corner slow` gives vctrl_min_v = 0.375 V and vctrl_max_v = 0.712 V, so both rows are met at slow. The tt and fast figures in the table above predate the fix and are rerun by CI.
 - Cause: the first run of the 8 ns bench at tt stopped at cold_low for 4.05 GHz. The second hold step landed on the target to the printed digit, so the secant step asked for the same control voltage, which the cache returned, and the interpolation had two equal points. Fix: the interpolation counts each control voltage once and returns one that gives the target exactly.
 - The temperature set by `option temp` was lost after `reset` in the control block, which restores the header's `.temp`. Fix: every run is a fresh deck that sets `option temp` once before its operating point and transient.
+- Cause: in the CI run of d75264f the fast corner stopped at cold_low for 4.05 GHz with "no rising tuning curve". The second hold step landed 50 kHz from the target (4.05005 GHz at 0.6269 V), and the secant's third run, 0.4 mV away, read the same six digits, so the two nearest points had no slope. Fix: a run within 0.1 MHz of the target (under 1 mV of control) is taken as landed, and its control voltage is the answer.
 
 ## Not run
 

@@ -318,3 +318,7 @@ Run D ran `make loop-full` on the tree of commit fe6e5ce (the extracted pfd_cp, 
 | whole run against the settling run | 5.68 (28.5 ps) |
 
 The settling run of ebb0d5e settled at 2.054 µs with an offset of 1.3893 ns, so the phase-domain oscillator and divider put the settling 132 ns early and the offset 3.7 ps high against the transistors. The modulator's delay went to 1.12 ns after this run started (mash notes). The settling runs of the two delays differ by 20 ns in settling time and 1.4 ps in offset at tt (README, what moved), and no whole run was made with the new delay. The make target's lock plot ran from this record (doc/plots/lock_whole_tt.png).
+
+### Run E, the analog top
+
+Run E is the first whole run on the analog top (`benches/loop_whole.sp`), started with `make loop-full` on the tree of commit dca1908, whose cells are those of run D's tree with the modulator's delay of 1.12 ns, before the power-down inputs of the output path, the divider and the bank. Runs A to D used the loop bench's transistor deck, which wires the blocks that the loop needs and loads the output buffer with 15 fF in place of the output path. The fit and probe gave band 8, 0.6864 V, 117.38 MHz/V, a divider delay of 917.5 ps and a first lag of 1.8915 ns, as in run D. The run was held (SIGSTOP) while two fresh-clone CI runs took the machine and did not reach its end: its last record, at 1.0 µs (150 reference cycles, build/loop_full/whole/whole.txt), has every reference edge paired with one divider edge, no slip and an initial error of 1.8859 ns (run D: 1.8857 ns), and the phase error had not yet settled to 1 ps, which run D reached at 2.186 µs. Lock was not judged, and the record was not compared with a settling run or the model.

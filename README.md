@@ -142,7 +142,7 @@ Reported figures, which gate nothing. The corrector, power and flow lines come f
 | loop settled to 1 ps at (µs), settling run stopped at (µs) | 2.07, 2.6 | 2.48, 3.0 | 2.47, 3.0 | loop, settling run |
 | transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.790, +34.3 | 1.769, +19.7 | 1.811, +49.4 | loop, transistor check |
 | jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 68.3, 14.9, 4.9, 6.4, 4.1 | 66.8, 13.2, 6.8, 4.5, 7.1 | 67.6, 15.2, 3.6, 9.4, 2.6 | model |
-| corrector: converter duty before trim (%), held code, outb duty (%) | 49.75, 33, 49.59 | 50.02, 32, 49.67 | 49.92, 34, 50.20 | dcc |
+| corrector: converter duty before trim (%), held code, outb duty (%), before the power-down switch, after which the held codes are 2 to 4 higher (corrector notes) | 49.75, 33, 49.59 | 50.02, 32, 49.67 | 49.92, 34, 50.20 | dcc |
 | power: oscillator, divider, corrector, two CML buffers, output converter, PFD and pump, bias (mW) | 7.29, 4.37, 3.32, 3.51, 1.69, 0.58, 0.45 | | | power |
 | flow: setup and hold slack (ns) | | 0.406, 0.192 | 1.755, 0.050 | flow |
 | power in lock, total (mW) | 21.29 | 16.58 | 26.61 | power, on the analog top (runs of 55de41f and f92026b, power notes) |

@@ -49,7 +49,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | e53111c | 3411 | 192.1 | OPEN (achillea), PASS (pfd_cp) | 47 of 48, the same miss pending, every row's figure as in the run of 035a8c9; faults 5 of 5 in 723 s; spec check 2320 s; `signoff run -j 6`, so two cores stayed free; nothing else ran on the machine |
 | 49d7bc7 | 3408 | 187.5 | OPEN (achillea), PASS (pfd_cp) | 49 of 50, the same miss pending; the divider model's count register, the XSPICE word counter of the divider benches, the logic's view bench run once from the tests, the spur-grid and supply rows; faults 5 of 5; pytest 213 passed; nothing else ran on the machine |
 | 3b926b9 | 3206 | 225.1 | FAIL (achillea), pfd_cp not reached | 35 of 51: the divider block run of the model and loop benches found no operating point at fast with the level shift's power-down input (divider notes, Failures), so every model and loop row at fast had no value; faults 4 of 5, cp_bleed_half_width not counted because offset_margin failed without it; the first run with the analog top, the power-down cells and the power-down bench; the whole transistor run was stopped (SIGSTOP) for the length of the run, and four op-only diagnostic decks ran in its last minutes |
-| d75264f | see below | see below | FAIL (achillea), pfd_cp not reached | 34 of 51: the preset that mended fast stopped the same block run's operating point at tt, and band_hold at fast stopped on two runs that read alike (band-hold notes, Failures met); no other row failed; the whole transistor run was stopped for most of the run and ran on one thread in its last 20 minutes beside single-bench checks |
+| d75264f | 3414 | 230.4 | FAIL (achillea), pfd_cp not reached | 34 of 51: the preset that mended fast stopped the same block run's operating point at tt, and band_hold at fast stopped on two runs that read alike (band-hold notes, Failures met); no other row failed; faults 4 of 5 as in the run of 3b926b9; the whole transistor run was stopped for most of the run, and in its last 20 minutes it and the model benches at three corners, a band-hold, a loop and a pfd_cp run shared the machine, so its CPU time overstates the run's own |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 

@@ -69,7 +69,7 @@ Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss device
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit 8077293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN, every row met except trim_hold_duty_high, which stands in `signoff/pending` (its spec/table.md and values.csv). The fresh-clone run of commit 0e53175, which differs only in the corrector bench's reading of a held code without a clock and in documents, gave every figure of the table to the last digit. The run of 8077293 took 3052 s of wall time and 250.0 CPU minutes, and the fresh-clone run of 6762436, whose code differs only in a comment, gave the same values.csv in 3176 s and 253.5 CPU minutes, both over the budget of 200. The fresh-clone runs of 035a8c9, which gives each bench one process under `signoff run`, and of 7af29cd, which changes documents only, gave the same values.csv in 3206 s and 192.0 CPU minutes and in 3220 s and 206.3 CPU minutes, and the run of e53111c, which left two cores free, gave the same figures in 3411 s and 192.1 CPU minutes, so the budget is not yet met reliably (ci_cpu_budget in `signoff/pending`, CI notes). The fresh-clone run of 49d7bc7, with the cheaper settling and divider runs, the logic's view bench, the spur grid and the supply rows, ended SIGNOFF OPEN with 49 of 50 rows met (the miss pending) and SIGNOFF PASS on pfd_cp, in 3408 s and 187.5 CPU minutes. Every figure of the table not marked with a run is the same in it, except power (21.289 mW) and ref_spur at fast (-54.738 dBc), which moved in the fourth digit. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons. The fresh-clone runs of 3b926b9 and d75264f, the first with the analog top, the power-down inputs of the output path, the divider and the bank, and the power-down bench, ended SIGNOFF FAIL: the model's divider block run found no operating point at fast in the first and, with the preset that mended fast, at tt in the second, and the band-hold search stopped at fast in the second (CI notes). 6116c68 mends both, and its model bench at the three corners, its band-hold bench at fast and its loop bench at tt were run alone; the whole of CI was not run on it. The rows marked with the run of d75264f take its figures, and every other row that it measured kept its figure of the table. Neither run measured the model rows at all three corners. The model bench of 6116c68 run alone at each corner gave each of them within 0.02 of the table, except the bandwidth at fast (1.412 MHz), frac_spur_150_without_offset at tt (-57.09 dBc) and supply_spur_10mhz (-49.46, -55.69 and -50.24 dBc), all on the same side of their limits.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit 8077293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN, every row met except trim_hold_duty_high, which stands in `signoff/pending` (its spec/table.md and values.csv). The fresh-clone run of commit 0e53175, which differs only in the corrector bench's reading of a held code without a clock and in documents, gave every figure of the table to the last digit. The run of 8077293 took 3052 s of wall time and 250.0 CPU minutes, and the fresh-clone run of 6762436, whose code differs only in a comment, gave the same values.csv in 3176 s and 253.5 CPU minutes, both over the budget of 200. The fresh-clone runs of 035a8c9, which gives each bench one process under `signoff run`, and of 7af29cd, which changes documents only, gave the same values.csv in 3206 s and 192.0 CPU minutes and in 3220 s and 206.3 CPU minutes, and the run of e53111c, which left two cores free, gave the same figures in 3411 s and 192.1 CPU minutes, so the budget is not yet met reliably (ci_cpu_budget in `signoff/pending`, CI notes). The fresh-clone run of 49d7bc7, with the cheaper settling and divider runs, the logic's view bench, the spur grid and the supply rows, ended SIGNOFF OPEN with 49 of 50 rows met (the miss pending) and SIGNOFF PASS on pfd_cp, in 3408 s and 187.5 CPU minutes. Every figure of the table not marked with a run is the same in it, except power (21.289 mW) and ref_spur at fast (-54.738 dBc), which moved in the fourth digit. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons. The fresh-clone runs of 3b926b9 and d75264f, the first with the analog top, the power-down inputs of the output path, the divider and the bank, and the power-down bench, ended SIGNOFF FAIL: the model's divider block run found no operating point at fast in the first and, with the preset that mended fast, at tt in the second, and the band-hold search stopped at fast in the second (CI notes). 6116c68 mends both, and its model bench at the three corners, its band-hold bench at fast and its loop bench at tt (locked, model_agreement 8.41%) were run alone; the whole of CI was not run on it. The rows marked with the run of d75264f take its figures, and every other row that it measured kept its figure of the table. Neither run measured the model rows at all three corners. The model bench of 6116c68 run alone at each corner gave each of them within 0.02 of the table, except the bandwidth at fast (1.412 MHz), frac_spur_150_without_offset at tt (-57.09 dBc) and supply_spur_10mhz (-49.46, -55.69 and -50.24 dBc), all on the same side of their limits.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|

@@ -129,10 +129,9 @@ end
 let wrong = 0
 let low_limit = 0.1 * supply
 let high_limit = 0.9 * supply
-let settled = first
 foreach pin_name clk_out lead
   let level = 2
-  meas tran level max v($pin_name) from=$&settled to=$&last
+  meas tran level max v($pin_name) from=$&first to=$&last
   echo "{$pin_name}_max_v = $&level"
   if level gt low_limit
     let wrong = wrong + 1
@@ -140,7 +139,7 @@ foreach pin_name clk_out lead
 end
 foreach pin_name clk_outb fdiv cmp
   let level = -1
-  meas tran level min v($pin_name) from=$&settled to=$&last
+  meas tran level min v($pin_name) from=$&first to=$&last
   echo "{$pin_name}_min_v = $&level"
   if level lt high_limit
     let wrong = wrong + 1

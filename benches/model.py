@@ -322,10 +322,7 @@ def device_noise(runner, vlock):
 
 def divider_blocks(runner, fit):
     values = {"vc": f"{fit['vlock']:.5f}", **loop_bench.band_nodes(fit["band"])}
-    # the operating point's preset that model_divider.sp needs at fast and must not have at tt
-    fast = runner.settings["SIGNOFF_CORNER"] == "fast"
-    values["preset"] = ".ic v(xmmd.xl0.pd_b)={vdd}" if fast else ""
-    folder, _ = runner.run("divider", "model_divider.sp", values)
+    folder = divider_run(runner, values)
     data = read_wrdata(folder / "divider.txt")
     fdiv = edge_times(data["time"], column(data, "v(fdiv)", "divider"), runner.vdd)
     # the first edge comes from the operating point, so the last whole cycle is counted
@@ -344,6 +341,28 @@ def divider_blocks(runner, fit):
     if not 0 < delay < 3e-9 or slope <= 0:
         raise BenchError(f"divider: delay {delay * 1e12:.0f} ps or slope {slope:.3g} V/s out of range")
     return {"delay_s": float(delay), "edge_slope_v_s": float(slope)}
+
+
+def divider_run(runner, values):
+    # The deck's operating point converges at some corners only with Sparse, at others
+    # only with KLU or with the level shift's pd complement preset, and which one moves
+    # with the netlist; each try is deterministic and the first that converges is kept.
+    preset = ".ic v(xmmd.xl0.pd_b)={vdd}"
+    tries = (("divider", "", ""), ("divider_klu", "klu", ""),
+             ("divider_preset", "", preset), ("divider_klu_preset", "klu", preset))
+    failures = []
+    for name, solver, held in tries:
+        try:
+            folder, _ = runner.run(name, "model_divider.sp", {**values, "solver": solver, "preset": held})
+        except loop_bench.BenchError as error:
+            if "op failed" not in str(error):
+                raise
+            failures.append(name)
+            continue
+        if failures:
+            say(f"divider: no operating point in {', '.join(failures)}; {name} is used")
+        return folder
+    raise BenchError(f"divider: no operating point in {', '.join(failures)}")
 
 
 # oscillator sensitivity and noise

@@ -40,11 +40,9 @@ vhold hold 0 {vc}
 
 * The operating point of oscillator and divider together fails without a shunt, and
 * with the extracted pfd_cp at tt it still failed at 1 GOhm.
-.options rshunt=1e8 method=trap
+.options rshunt=1e8 method=trap @solver@
 
-* At fast, gmin and source stepping find no operating point unless the level
-* shift's inner pd complement is held at its own level of vdd for it, and at
-* tt they find none with it held, so the bench sets it at fast alone.
+* solver and preset from the first of model.py's tries that converges
 @preset@
 
 .control

@@ -203,7 +203,8 @@ def divider_delay(runner, fit, vdd, shift):
     if count != 1:
         raise BenchError(f"model_divider.sp has {count} supply lines, not one")
     name = f"supply_divider_{'p' if shift >= 0 else 'm'}{abs(shift) * 1e3:.0f}mv"
-    values = {"vc": f"{fit['vlock']:.5f}", **loop_bench.band_nodes(fit["band"])}
+    # the solver and preset of the model bench's first try
+    values = {"vc": f"{fit['vlock']:.5f}", **loop_bench.band_nodes(fit["band"]), "solver": "", "preset": ""}
     folder, _ = runner.run(name, "model_divider.sp", values, text=text)
     data = read_wrdata(folder / "divider.txt")
     fdiv = edge_times(data["time"], data["v(fdiv)"], vdd + shift)

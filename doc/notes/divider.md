@@ -202,3 +202,4 @@ The commands were `signoff sim signoff/achillea.toml divider --corner fast --out
 - Cause: at ss, 1.14 V, -40 °C the bench counted word 1 as 18 and word 2 as 17 at the start of the band 15 run, although the divider counted 17 and 18 drive periods between the drive edges that caused the three fdiv edges. The fdiv edge between them came 125 ps (0.53 drive periods) late. The force pair sank twice the latch current into the master's outp while the latch still pulled outn down, so both master outputs fell (outp to 0.45 V) and the level shifter's resistor-tailed pairs were left with almost no current (tail node at 0.02 V). The level shifter's next rising edge came 50 ps late, the clock-high pulse into the first TSPC cell shrank to 130 ps, and that cell's output flop evaluated only partly and switched 60 ps late. Only a swallow that ends a cycle with no TSPC swallow after it (word 1 first) shows this, because elsewhere the short pulse falls in a TSPC swallow period and is ignored. Fix: the force current cut to 1.3 times the latch current (13 units), which leaves outp at 0.53 V, and the TSPC evaluate path widened (MF9 and MF10 4 µm, MF11 5 µm). In scratch runs of the first 16 ns of band 15 at that crossing, the same fdiv edge came 0.53 drive periods late before the fix, 0.30 with the TSPC change alone, 0.14 with the force change alone and 0.15 with both. A 20 kΩ rppd from each mirror diode of the level shifter to vss was also tried, and its operating point did not converge.
 - Cause: a pull-down on the level shift's `en` in power-down, with a pull-up on `ep`, drew 118 µA at tt. Both pair inputs rest high, so the current ran from the `dn` diode through `M1n`, the tail node and `M2n` into the pull-down, and `en` sat at 0.52 V. Fix: both mirror outputs pulled up, so `c1` and `c1b` both rest high.
 - Cause: with the power-down inputs, the model bench's divider block run (`benches/model_divider.sp`, the oscillator, both buffers, the divider and the extracted pfd_cp as its load) found no operating point at fast in the CI run of 3b926b9: dynamic and true gmin stepping and source stepping failed, and the loop and model rows at fast had no value. The same deck with the level shift of 9d7396f converged by source stepping, and the divider benches, which hold the same divider, converged at every corner. Fix: the deck holds the level shift's inner `pd_b` at vdd, its own level, for the operating point (`.ic`). An op-only copy of the failing deck then converged by source stepping, and the full 17 ns run completed (build/work/mdiv). In the CI run of d75264f that preset converged at fast and stopped the operating point at tt, where the deck without it had converged, so `benches/model.py` now writes the preset into the deck at fast alone. `signoff sim signoff/achillea.toml model --corner C` of 6116c68 found the block run's operating point at all three corners (dynamic gmin stepping at tt and slow, source stepping at fast, build/signoff/model_fix_C). The cell was left as it is, and its operating point stays fragile in this deck.
+- Cause: in the CI run of 8f09821 the bleed fault's copy, whose pump mirror is drawn narrower, found no operating point for the same deck at fast with the preset, so the fault could not be counted (its rows had no value). The patched deck converged with KLU and without the preset (source stepping), and the unpatched one with the preset and failed with KLU: which setting converges moves with the netlist. Scratch runs of the deck started from power-down (the bias takes 0.24 to 1.07 µs to wake) and from a supply ramp (timestep too small on `vctrl` at 1.7 ns at fast) did not serve. Fix: `benches/model.py` tries Sparse, KLU, the preset, and KLU with the preset, in that order, each in its own run folder, keeps the first that converges and prints the tries that failed. Each try is deterministic, and the block figures come from the last whole cycle: at fast the KLU run of the patched copy gave 721.9 ps and 3.01e10 V/s against 722.1 ps and 3.03e10 V/s from the preset run of d75264f. `signoff sim signoff/achillea.toml model --corner fast` on main (plain and KLU failed, the preset converged; build/signoff/model_fast_check) and on the patched copy (KLU converged; offset_margin missed at -405.4 ps, as the fault must) met and failed the rows as before.

@@ -105,9 +105,12 @@ logic-view-bench: $(VIEW_BENCH) tests/rtl/view_curves_tb.sv tests/rtl/achillea_t
 
 # Runs the cases $(3) of $(1)/$(2)_tb.vvp, with their logs in $(1). Every case
 # must end with its closing line, so a run that stops, or a missing tool, fails
-# here and never prints a figure.
+# here and never prints a figure. With STOP_AT_FAILURE set, the first case that
+# fails ends the list, and the cases left are printed as not run.
 define run_case_list
+left=""; \
 for name in $(3); do \
+  if [ -n "$$left" ]; then left="$$left $$name"; continue; fi; \
   log=$(1)/$(2)_$$name.log; \
   $(VVP) -n $(1)/$(2)_tb.vvp +case=$$name > $$log 2>&1; status=$$?; \
   closing=$$(grep -E '^logic: [0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
@@ -117,7 +120,9 @@ for name in $(3); do \
   grep '^FAIL' $$log | sed "s/^/$(2) $$name: /"; \
   echo "case $(2) $$name: $${closing#logic: }"; \
   failures=$$((failures + $$(echo "$$closing" | sed -E 's/.*, ([0-9]+) failed/\1/'))); \
-done;
+  if [ -n "$(STOP_AT_FAILURE)" ] && [ $$failures -gt 0 ]; then left="after $$name:"; fi; \
+done; \
+if [ -n "$$left" ]; then echo "cases not run, as a case failed (STOP_AT_FAILURE), $$left"; fi;
 endef
 
 # Runs $(1)/$(2).vvp, whose closing line starts with $(3), and adds its

@@ -1,7 +1,9 @@
+import hashlib
 import importlib.util
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -119,7 +121,7 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.init)
         (folder / "deck.sp").write_text(deck)
-        result = folder, loop_bench.simulate(folder, name, timeout)
+        result = run_once(folder, name, self.init + deck, timeout)
         self.done[name] = deck, result
         return result
 
@@ -137,6 +139,53 @@ class Runner:
         nodesets = "\n".join(f".nodeset v({net})={value:.9g}" for net, value in zip(names, last)
                              if net != "time" and "#" not in net)
         return self.run(name, template, {**values, "nodesets": nodesets})
+
+
+def shared_entry(folder, text):
+    # The loop and model benches make the same oscillator fit and block runs at a corner.
+    # signoff gives each bench and corner the folder spec/BENCH/CORNER, so a run is filed
+    # under its deck in spec/shared_runs, made by the first bench to reach it and read by
+    # the other. Comment lines, which name the bench, stay out of the key.
+    spec = folder.parents[2]
+    if spec.name != "spec":
+        return None
+    key = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+    return spec / "shared_runs" / hashlib.sha256(key.encode()).hexdigest()
+
+
+def run_once(folder, name, text, timeout):
+    entry = shared_entry(folder, text)
+    if entry is None:
+        return folder, loop_bench.simulate(folder, name, timeout)
+    try:
+        entry.mkdir(parents=True)
+    except FileExistsError:
+        return shared_result(entry, folder, name, timeout)
+    (entry / "folder").write_text(str(folder))
+    try:
+        log = loop_bench.simulate(folder, name, timeout)
+    except BaseException as error:
+        (entry / "failed").write_text(str(error))
+        raise
+    (entry / "done").write_text("")
+    return folder, log
+
+
+def shared_result(entry, folder, name, timeout):
+    deadline = time.monotonic() + timeout
+    while not (entry / "done").exists():
+        if (entry / "failed").exists():
+            # the same message, so that a caller's test of it holds for both benches
+            raise loop_bench.BenchError((entry / "failed").read_text())
+        if time.monotonic() > deadline:
+            raise BenchError(f"{name}: the same run in another bench did not end within {timeout} s")
+        time.sleep(1)
+    source = Path((entry / "folder").read_text())
+    if not (source / "run.log").is_file():
+        # left by an earlier signoff sim whose folder has been emptied since
+        return folder, loop_bench.simulate(folder, name, timeout)
+    (folder / "shared.txt").write_text(f"made in {source}\n")
+    return source, (source / "run.log").read_text(errors="replace")
 
 
 def parallel(jobs):
@@ -529,7 +578,8 @@ def loop_main():
     if settings["mode"] != "ci":
         raise BenchError("the loop bench's whole run is started by benches/loop.py (make loop-full)")
     loop_runner = loop_bench.Runner(settings)
-    fit = loop_bench.fit_oscillator(loop_runner)
+    # the fit in the model bench's runner, whose decks the model bench makes as well
+    fit = loop_bench.fit_oscillator(Runner(settings))
     if WORKERS == 1:
         result = loop_bench.two_runs(loop_runner, fit)
         parameters = measure_step_blocks(Runner(settings), fit)

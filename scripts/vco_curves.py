@@ -77,13 +77,25 @@ def fit(points, corner, band):
     return centre, slope, bend, twist
 
 
-def case_function(name, unit, values):
-    lines = [f"// {unit}", f"function automatic real {name}(input int corner, input logic [3:0] band);",
-             "    case ({2'(corner), band})"]
-    for index, value in enumerate(values):
-        lines.append(f"        6'd{index}: return {value:.7f};")
-    lines += ["        default: return 0.0;", "    endcase", "endfunction", ""]
-    return lines
+def table_function(name, unit):
+    # a table read by index, since a case over 48 codes took most of the logic bench's time
+    return [f"// {unit}",
+            f"function automatic real {name}(input int corner, input logic [3:0] band);",
+            "    if (!curves_loaded)",
+            "        load_curves();",
+            "    // a band with unknown bits, before reset, gives 0",
+            f"    if (^band === 1'bx || corner < 0 || corner >= {len(CORNERS)})",
+            "        return 0.0;",
+            f"    return {name}_table[corner * {BANDS} + int'(band)];",
+            "endfunction", ""]
+
+
+def table_load(name, values):
+    rows = [", ".join(f"{value:.7f}" for value in values[start:start + BANDS])
+            for start in range(0, len(values), BANDS)]
+    lines = [f"    {name}_table = '{{"]
+    lines += [f"        {row}{',' if index < len(rows) - 1 else ''}" for index, row in enumerate(rows)]
+    return lines + ["    };"]
 
 
 def render(points):
@@ -94,10 +106,18 @@ def render(points):
         f"// f = centre + slope x + bend x^2 + twist x^3 with x = vctrl - {CENTRE_V} V, corner {codes}",
         "",
     ]
-    lines += case_function("curve_centre", "GHz at 0.6 V", [c[0] for c in coefficients])
-    lines += case_function("curve_slope", "GHz/V at 0.6 V", [c[1] for c in coefficients])
-    lines += case_function("curve_bend", "GHz/V^2", [c[2] for c in coefficients])
-    lines += case_function("curve_twist", "GHz/V^3", [c[3] for c in coefficients])
+    names = ("curve_centre", "curve_slope", "curve_bend", "curve_twist")
+    units = ("GHz at 0.6 V", "GHz/V at 0.6 V", "GHz/V^2", "GHz/V^3")
+    size = len(coefficients)
+    lines += [f"real {name}_table [0:{size - 1}];" for name in names]
+    lines += ["bit  curves_loaded;", "",
+              "// filled at the first call, since a declaration's value may come after a caller's first use at time zero",
+              "function automatic void load_curves();"]
+    for index, name in enumerate(names):
+        lines += table_load(name, [c[index] for c in coefficients])
+    lines += ["    curves_loaded = 1'b1;", "endfunction", ""]
+    for name, unit in zip(names, units):
+        lines += table_function(name, unit)
     return "\n".join(lines)
 
 

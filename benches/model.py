@@ -146,9 +146,10 @@ def shared_entry(folder, text):
     # signoff gives each bench and corner the folder spec/BENCH/CORNER, so a run is filed
     # under its deck in spec/shared_runs, made by the first bench to reach it and read by
     # the other. Comment lines, which name the bench, stay out of the key.
-    spec = folder.parents[2]
-    if spec.name != "spec":
+    parents = folder.resolve().parents
+    if len(parents) < 3 or parents[2].name != "spec":
         return None
+    spec = parents[2]
     key = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
     return spec / "shared_runs" / hashlib.sha256(key.encode()).hexdigest()
 
@@ -161,7 +162,7 @@ def run_once(folder, name, text, timeout):
         entry.mkdir(parents=True)
     except FileExistsError:
         return shared_result(entry, folder, name, timeout)
-    (entry / "folder").write_text(str(folder))
+    (entry / "folder").write_text(str(folder.resolve()))
     try:
         log = loop_bench.simulate(folder, name, timeout)
     except BaseException as error:

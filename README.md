@@ -69,64 +69,64 @@ Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss device
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit 8077293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN, every row met except trim_hold_duty_high, which stands in `signoff/pending` (its spec/table.md and values.csv). The fresh-clone run of commit 0e53175, which differs only in the corrector bench's reading of a held code without a clock and in documents, gave every figure of the table to the last digit. The run of 8077293 took 3052 s of wall time and 250.0 CPU minutes, and the fresh-clone run of 6762436, whose code differs only in a comment, gave the same values.csv in 3176 s and 253.5 CPU minutes, both over the budget of 200. The fresh-clone runs of 035a8c9, which gives each bench one process under `signoff run`, and of 7af29cd, which changes documents only, gave the same values.csv in 3206 s and 192.0 CPU minutes and in 3220 s and 206.3 CPU minutes, and the run of e53111c, which left two cores free, gave the same figures in 3411 s and 192.1 CPU minutes, so the budget is not yet met reliably (ci_cpu_budget in `signoff/pending`, CI notes). The fresh-clone run of 49d7bc7, with the cheaper settling and divider runs, the logic's view bench, the spur grid and the supply rows, ended SIGNOFF OPEN with 49 of 50 rows met (the miss pending) and SIGNOFF PASS on pfd_cp, in 3408 s and 187.5 CPU minutes. Every figure of the table not marked with a run is the same in it, except power (21.289 mW) and ref_spur at fast (-54.738 dBc), which moved in the fourth digit. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons. The fresh-clone runs of 3b926b9 and d75264f, the first with the analog top, the power-down inputs of the output path, the divider and the bank, and the power-down bench, ended SIGNOFF FAIL: the model's divider block run found no operating point at fast in the first and, with the preset that mended fast, at tt in the second, and the band-hold search stopped at fast in the second (CI notes). 6116c68 mends both, and its model bench at the three corners, its band-hold bench at fast and its loop bench at tt (locked, model_agreement 8.41%) were run alone; the whole of CI was not run on it. The rows marked with the run of d75264f take its figures, and every other row that it measured kept its figure of the table. Neither run measured the model rows at all three corners. The model bench of 6116c68 run alone at each corner gave each of them within 0.02 of the table, except the bandwidth at fast (1.412 MHz), frac_spur_150_without_offset at tt (-57.09 dBc) and supply_spur_10mhz (-49.46, -55.69 and -50.24 dBc), all on the same side of their limits.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN with 50 of 51 rows met, the miss (trim_hold_duty_high at fast) standing in `signoff/pending` (its spec/table.md and values.csv), its five faults caught, and whose `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS. It took 2898 s of wall time and 179.5 CPU minutes, with a whole transistor run on one thread beside it (CI notes). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
 | tuning_low | at most 3.95 | GHz | 3.755 | 3.613 | 3.885 | met on the schematic |
-| tuning_high | at least 4.15 | GHz | 4.347 | 4.235 | 4.453 | met on the schematic (run of d75264f) |
-| band_overlap | at least 20 | MHz | 30.12 | 26.64 | 30.58 | met on the schematic (run of d75264f) |
+| tuning_high | at least 4.15 | GHz | 4.347 | 4.235 | 4.453 | met on the schematic |
+| band_overlap | at least 20 | MHz | 30.12 | 26.64 | 30.58 | met on the schematic |
 | divider_moduli | at most 0 |  | 0 | 0 | 0 | met on the schematic |
-| bandwidth_low | at least 1.2 | MHz | 1.427 | 1.32 | 1.414 | met on the extracted pfd_cp |
-| bandwidth_high | at most 2 | MHz | 1.427 | 1.32 | 1.414 | met on the extracted pfd_cp |
-| phase_margin | at least 50 | deg | 58.83 | 60.3 | 55.61 | met on the extracted pfd_cp |
-| jitter | at most 1.5 | ps rms | 1.329 | 1.426 | 1.182 | met on the extracted pfd_cp |
-| jitter_stretch | at most 1 | ps rms | 1.329 | 1.426 | 1.182 | missed on the extracted pfd_cp (stretch) |
-| frac_spur_150 | at most -40 | dBc | -68.81 | -70.27 | -68.57 | met on the extracted pfd_cp |
-| frac_spur_700 | at most -40 | dBc | -67.41 | -68.24 | -66.99 | met on the extracted pfd_cp |
-| frac_spur_150_stretch | at most -50 | dBc | -68.81 | -70.27 | -68.57 | met on the extracted pfd_cp (stretch) |
-| frac_spur_700_stretch | at most -50 | dBc | -67.41 | -68.24 | -66.99 | met on the extracted pfd_cp (stretch) |
+| bandwidth_low | at least 1.2 | MHz | 1.427 | 1.322 | 1.412 | met on the extracted pfd_cp |
+| bandwidth_high | at most 2 | MHz | 1.427 | 1.322 | 1.412 | met on the extracted pfd_cp |
+| phase_margin | at least 50 | deg | 58.83 | 60.3 | 55.6 | met on the extracted pfd_cp |
+| jitter | at most 1.5 | ps rms | 1.33 | 1.427 | 1.181 | met on the extracted pfd_cp |
+| jitter_stretch | at most 1 | ps rms | 1.33 | 1.427 | 1.181 | missed on the extracted pfd_cp (stretch) |
+| frac_spur_150 | at most -40 | dBc | -68.81 | -70.27 | -68.58 | met on the extracted pfd_cp |
+| frac_spur_700 | at most -40 | dBc | -67.4 | -68.24 | -67.01 | met on the extracted pfd_cp |
+| frac_spur_150_stretch | at most -50 | dBc | -68.81 | -70.27 | -68.58 | met on the extracted pfd_cp (stretch) |
+| frac_spur_700_stretch | at most -50 | dBc | -67.4 | -68.24 | -67.01 | met on the extracted pfd_cp (stretch) |
 | spur_location | at most 1 | % | 0 | 0 | 0 | met on the extracted pfd_cp |
-| offset_margin | at least 0 | ps | 388 | 522.7 | 357.9 | met on the extracted pfd_cp |
-| frac_spur_worst | at most -40 | dBc | -49.00 | -48.22 | -48.72 | met on the extracted pfd_cp (run of 49d7bc7) |
-| supply_spur_10mhz | at most -40 | dBc | -49.58 | -55.58 | -50.17 | met on the extracted pfd_cp (run of 49d7bc7) |
-| frac_spur_150_without_offset | no limit | dBc | -57.71 | -57.43 | -51.77 | measured on the extracted pfd_cp (stretch) |
+| offset_margin | at least 0 | ps | 388 | 522.6 | 357.9 | met on the extracted pfd_cp |
+| frac_spur_worst | at most -40 | dBc | -48.99 | -48.22 | -48.73 | met on the extracted pfd_cp |
+| supply_spur_10mhz | at most -40 | dBc | -49.46 | -55.69 | -50.24 | met on the extracted pfd_cp |
+| frac_spur_150_without_offset | no limit | dBc | -57.09 | -57.42 | -51.74 | measured on the extracted pfd_cp (stretch) |
 | ref_spur | at most -42 | dBc | -56.96 | -58.02 | -54.74 | met on the extracted pfd_cp |
 | pump_mismatch | at most 5 | % | 1.635 (worst of 20) |  |  | met on the extracted pfd_cp |
 | pump_mismatch_corners | at most 5 | % | 0.1968 | 0.783 | 0.4239 | met on the extracted pfd_cp |
 | pump_mismatch_slow | at most 5 | % |  | 1.599 (worst of 20) |  | met on the extracted pfd_cp |
-| duty_low | at least 49 | % | 49.67 (worst of 20) |  |  | met on the schematic (run of d75264f) |
-| duty_high | at most 51 | % | 50.51 (worst of 20) |  |  | met on the schematic (run of d75264f) |
-| duty_low_corners | at least 49 | % | 50.08 | 50.21 | 50.68 | met on the schematic (run of d75264f) |
-| duty_high_corners | at most 51 | % | 50.08 | 50.21 | 50.68 | met on the schematic (run of d75264f) |
-| duty_low_slow | at least 49 | % |  | 49.27 (worst of 20) |  | met on the schematic (run of d75264f) |
-| duty_high_slow | at most 51 | % |  | 50.50 (worst of 20) |  | met on the schematic (run of d75264f) |
-| interval_low | at least 49 | % | 50.22 | 50.31 | 50.25 | met on the schematic (run of d75264f) |
-| interval_high | at most 51 | % | 50.22 | 50.31 | 50.25 | met on the schematic (run of d75264f) |
-| interval_low_slow | at least 49 | % |  | 49.56 (worst of 20) |  | met on the schematic (run of d75264f) |
-| interval_high_slow | at most 51 | % |  | 50.72 (worst of 20) |  | met on the schematic (run of d75264f) |
-| duty_low_cold, duty_high_cold | 49 to 51 | % |  | 49.45 |  | met on the schematic (run of d75264f) |
-| interval_low_cold, interval_high_cold | 49 to 51 | % |  | 50.15 |  | met on the schematic (run of d75264f) |
-| trim_hold_duty_low | at least 49 | % | 50.03 | 49.45 | 50.56 | met on the schematic (run of d75264f) |
-| trim_hold_duty_high | at most 51 | % | 50.61 | 50.33 | 51.38 | missed at fast, pending (run of d75264f) |
-| trim_hold_interval_low | at least 49 | % | 49.87 | 49.90 | 50.04 | met on the schematic (run of d75264f) |
-| trim_hold_interval_high | at most 51 | % | 50.12 | 50.15 | 50.20 | met on the schematic (run of d75264f) |
+| duty_low | at least 49 | % | 49.67 (worst of 20) |  |  | met on the schematic |
+| duty_high | at most 51 | % | 50.51 (worst of 20) |  |  | met on the schematic |
+| duty_low_corners | at least 49 | % | 50.08 | 50.21 | 50.68 | met on the schematic |
+| duty_high_corners | at most 51 | % | 50.08 | 50.21 | 50.68 | met on the schematic |
+| duty_low_slow | at least 49 | % |  | 49.27 (worst of 20) |  | met on the schematic |
+| duty_high_slow | at most 51 | % |  | 50.5 (worst of 20) |  | met on the schematic |
+| interval_low | at least 49 | % | 50.22 | 50.31 | 50.25 | met on the schematic |
+| interval_high | at most 51 | % | 50.22 | 50.31 | 50.25 | met on the schematic |
+| interval_low_slow | at least 49 | % |  | 49.56 (worst of 20) |  | met on the schematic |
+| interval_high_slow | at most 51 | % |  | 50.72 (worst of 20) |  | met on the schematic |
+| duty_low_cold, duty_high_cold | 49 to 51 | % |  | 49.45 |  | met on the schematic |
+| interval_low_cold, interval_high_cold | 49 to 51 | % |  | 50.15 |  | met on the schematic |
+| trim_hold_duty_low | at least 49 | % | 50.03 | 49.45 | 50.56 | met on the schematic |
+| trim_hold_duty_high | at most 51 | % | 50.61 | 50.33 | 51.38 | missed at fast, pending |
+| trim_hold_interval_low | at least 49 | % | 49.87 | 49.9 | 50.04 | met on the schematic |
+| trim_hold_interval_high | at most 51 | % | 50.12 | 50.15 | 50.2 | met on the schematic |
 | trim_hold_saturated | at most 0 |  | 0 | 0 | 0 | met on the schematic |
 | power | at most 90 | mW | 21.29 |  |  | met on the extracted pfd_cp |
-| power_down_levels | at most 0 |  | 0 |  |  | met on the extracted pfd_cp (run of d75264f) |
-| power_down_power | no limit | µW | 78.50 |  |  | measured on the extracted pfd_cp (run of d75264f) |
+| power_down_levels | at most 0 |  | 0 |  |  | met on the extracted pfd_cp |
+| power_down_power | no limit | µW | 78.5 |  |  | measured on the extracted pfd_cp |
 | lock_tt | at least 1 |  | 1 |  |  | met on the extracted pfd_cp |
 | lock | at least 1 |  | 1 | 1 | 1 | met on the extracted pfd_cp |
 | no_crossing | at most 0 |  | 0 | 0 | 0 | met on the extracted pfd_cp |
-| static_offset | no limit | ns | 1.387 | 1.531 | 1.341 | measured on the extracted pfd_cp (stretch; run of 49d7bc7) |
-| model_agreement | at most 20 | % | 8.9 | 12.47 | 6.18 | met on the extracted pfd_cp (run of 49d7bc7) |
+| static_offset | no limit | ns | 1.391 | 1.532 | 1.343 | measured on the extracted pfd_cp (stretch) |
+| model_agreement | at most 20 | % | 8.41 | 12.38 | 5.81 | met on the extracted pfd_cp |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  | 0 |  |  | met on the routed logic |
-| flow_setup | at least 0 | ns | 0.3281 |  |  | met on the routed logic (run of 49d7bc7) |
-| flow_hold | at least 0 | ns | 0.0595 |  |  | met on the routed logic (run of 49d7bc7) |
-| band_hold_low | at least 0.3 | V | 0.3532 | 0.3749 | 0.3916 | met on the schematic (runs of d75264f at tt and slow, of 6116c68 at fast) |
-| band_hold_high | at most 0.9 | V | 0.8346 | 0.7126 | 0.8782 | met on the schematic (runs of d75264f at tt and slow, of 6116c68 at fast) |
+| flow_setup | at least 0 | ns | 0.3281 |  |  | met on the routed logic |
+| flow_hold | at least 0 | ns | 0.0595 |  |  | met on the routed logic |
+| band_hold_low | at least 0.3 | V | 0.3528 | 0.3751 | 0.3916 | met on the schematic |
+| band_hold_high | at most 0.9 | V | 0.8345 | 0.7129 | 0.8782 | met on the schematic |
 | divider_cold | at most 0 |  |  | 0 |  | met on the schematic |
 
 The divider_cold row is a project row at ss, 1.14 V and -40 °C. band_hold_low and band_hold_high are project rows for a band chosen at one supply and temperature extreme and held at the other. The interval rows are project rows on the rise of clk_out to the rise of clk_outb, which the serializer uses, in % of the period. The cold rows hold duty and interval at ss, 1.14 V and -40 °C, and the trim_hold rows judge the corrector trimmed at one supply and temperature extreme and tracked from its code at the other (corrector notes). trim_hold_duty_high misses at fast (51.45%), because the output latch's crossing point moves with temperature, and stands in `signoff/pending` after three recorded attempts. In the same run, `signoff run signoff/pfd_cp.toml` found no DRC error and an LVS match on the drawn cell, and pump_mismatch_drawn was 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%).

@@ -121,39 +121,39 @@ In the logic's bench around the behavioural loop, lock is asserted 84.55 to 84.9
 
 ## Electrical characteristics
 
-The figures come from the fresh-clone CI run of commit 8077293 (`signoff run signoff/achillea.toml`, SIGNOFF OPEN with the one miss below in `signoff/pending`), as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
+The figures come from the fresh-clone CI run of commit 6eac293 (`signoff run signoff/achillea.toml`, SIGNOFF OPEN with the one miss below in `signoff/pending`; the interval of the 20 samples at tt from the same run's corrector logs, which no row reads), as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
 
 | parameter | limit | min | typical | max | unit | run |
 |---|---|---|---|---|---|---|
 | lowest frequency, band 0 at 0.3 V | at most 3.95 | 3.613 | 3.755 | 3.885 | GHz | oscillator bench, schematic |
-| highest frequency, band 15 at 0.9 V | at least 4.15 | 4.235 | 4.346 | 4.453 | GHz | oscillator bench, schematic |
-| least overlap of adjacent bands | at least 20 | 26.64 | 29.99 | 30.61 | MHz | oscillator bench, schematic |
-| closed-loop -3 dB bandwidth | 1.2 to 2.0 | 1.32 | 1.427 | 1.427 | MHz | model fitted to block runs, extracted pfd_cp, other blocks schematic |
-| phase margin | at least 50 | 55.61 | 58.83 | 60.3 | ° | model fitted to block runs, extracted pfd_cp, other blocks schematic |
-| integrated jitter, 10 kHz to 75 MHz (estimate, reference noiseless) | at most 1.5 | 1.182 | 1.329 | 1.426 | ps rms | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| highest frequency, band 15 at 0.9 V | at least 4.15 | 4.235 | 4.347 | 4.453 | GHz | oscillator bench, schematic |
+| least overlap of adjacent bands | at least 20 | 26.64 | 30.12 | 30.58 | MHz | oscillator bench, schematic |
+| closed-loop -3 dB bandwidth | 1.2 to 2.0 | 1.322 | 1.427 | 1.427 | MHz | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| phase margin | at least 50 | 55.6 | 58.83 | 60.3 | ° | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| integrated jitter, 10 kHz to 75 MHz (estimate, reference noiseless) | at most 1.5 | 1.181 | 1.33 | 1.427 | ps rms | model fitted to block runs, extracted pfd_cp, other blocks schematic |
 | reference spur | at most -42 | -58.02 | -56.96 | -54.74 | dBc | pump bench, extracted pfd_cp, other blocks schematic |
-| largest fractional spur, 27 + 150/2^15 | at most -40 | -70.27 | -68.81 | -68.57 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
-| largest fractional spur, 27 + 700/2^15 | at most -40 | -68.24 | -67.41 | -66.99 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
-| static phase offset, divider edge after reference | reported | 1.342 | 1.391 | 1.53 | ns | loop bench, settling run, extracted pfd_cp, other blocks schematic |
-| offset less the modulator's phase-error span | at least 0 | 357.9 | 388 | 522.7 | ps | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| largest fractional spur, 27 + 150/2^15 | at most -40 | -70.27 | -68.81 | -68.58 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| largest fractional spur, 27 + 700/2^15 | at most -40 | -68.24 | -67.40 | -67.01 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| static phase offset, divider edge after reference | reported | 1.343 | 1.391 | 1.532 | ns | loop bench, settling run, extracted pfd_cp, other blocks schematic |
+| offset less the modulator's phase-error span | at least 0 | 357.9 | 388 | 522.6 | ps | model fitted to block runs, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 0.3 to 0.9 V | at most 5 | 0.1968 | 0.1968 | 0.783 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 20 mismatch samples at tt | at most 5 | 0.1043 | | 1.635 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 20 mismatch samples at slow | at most 5 | 0.4758 | | 1.599 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
-| output duty cycle after trim | 49 to 51 | 49.91 | 49.94 | 50.55 | % | corrector bench, schematic |
-| output duty cycle after trim, 20 mismatch samples at tt | 49 to 51 | 49.37 | | 50.47 | % | corrector bench, schematic |
-| output duty cycle after trim, 20 mismatch samples at slow | 49 to 51 | 49.30 | | 50.38 | % | corrector bench, schematic |
-| rise of clk_out to rise of clk_outb after trim, in % of the period | 49 to 51 | 50.10 | 50.17 | 50.18 | % | corrector bench, schematic |
-| the same, 20 mismatch samples at tt | | 49.62 | | 50.83 | % | corrector bench, schematic |
-| the same, 20 mismatch samples at slow | 49 to 51 | 49.36 | | 50.84 | % | corrector bench, schematic |
-| duty cycle and interval at ss, 1.14 V, -40 °C | 49 to 51 | 49.65 | | 50.19 | % | corrector bench, schematic |
-| duty cycle, trimmed at one supply and temperature extreme and tracked at the other | 49 to 51 | 49.64 | 50.17 to 50.79 | 51.45 | % | trim-hold bench, schematic; 51.45% at fast is open |
-| interval, the same | 49 to 51 | 49.95 | 50.11 to 50.25 | 50.26 | % | trim-hold bench, schematic |
+| output duty cycle after trim | 49 to 51 | 50.08 | 50.08 | 50.68 | % | corrector bench, schematic |
+| output duty cycle after trim, 20 mismatch samples at tt | 49 to 51 | 49.67 | | 50.51 | % | corrector bench, schematic |
+| output duty cycle after trim, 20 mismatch samples at slow | 49 to 51 | 49.27 | | 50.50 | % | corrector bench, schematic |
+| rise of clk_out to rise of clk_outb after trim, in % of the period | 49 to 51 | 50.22 | 50.22 | 50.31 | % | corrector bench, schematic |
+| the same, 20 mismatch samples at tt | | 49.82 | | 50.94 | % | corrector bench, schematic |
+| the same, 20 mismatch samples at slow | 49 to 51 | 49.56 | | 50.72 | % | corrector bench, schematic |
+| duty cycle and interval at ss, 1.14 V, -40 °C | 49 to 51 | 49.45 | | 50.15 | % | corrector bench, schematic |
+| duty cycle, trimmed at one supply and temperature extreme and tracked at the other | 49 to 51 | 49.45 | 50.03 to 50.61 | 51.38 | % | trim-hold bench, schematic; 51.38% at fast is open |
+| interval, the same | 49 to 51 | 49.87 | 49.87 to 50.12 | 50.20 | % | trim-hold bench, schematic |
 | supply power in lock, logic aside | at most 90 | | 21.29 | | mW | power bench, extracted pfd_cp, other blocks schematic, tt only |
 | supply power in lock, logic aside, slow and fast (reported) | | 16.58 | | 26.61 | mW | power bench on the analog top, runs of f92026b (power notes) |
 | supply power in power-down, logic aside (reported) | | 76.3 | 78.5 | 98.5 | µW | power-down bench on the analog top, runs of f92026b (analog top notes) |
-| model against transistors, phase-step response | at most 20 | 5.93 | 8.41 | 12.46 | % | loop bench, extracted pfd_cp, other blocks schematic |
-| logic setup slack, flow's slow and fast corners, 5% derate | at least 0 | 0.406 | | 1.755 | ns | flow bench, routed logic with extracted parasitics |
-| logic hold slack, same corners | at least 0 | 0.050 | | 0.192 | ns | flow bench, routed logic with extracted parasitics |
+| model against transistors, phase-step response | at most 20 | 5.81 | 8.41 | 12.38 | % | loop bench, extracted pfd_cp, other blocks schematic |
+| logic setup slack, flow's slow and fast corners, 5% derate | at least 0 | 0.328 | | 1.589 | ns | flow bench, routed logic with extracted parasitics |
+| logic hold slack, same corners | at least 0 | 0.060 | | 0.212 | ns | flow bench, routed logic with extracted parasitics |
 | time from reset release to lock, both ends of the divide range | | 84.55 | | 84.97 | µs | logic bench, RTL around the behavioural loop at the slow and fast oscillator curves |
 
 The power figure covers every analog block and the output path, on transistors. The routed logic adds about 8.2 mW at the typical view by the flow's vectorless estimate (flow notes), so the IP draws about 29 mW in all. The largest shares are the oscillator (7.29 mW), the divider (4.37 mW), the two CML buffers (3.51 mW), the corrector (3.32 mW) and the output converter (1.69 mW).

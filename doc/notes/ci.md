@@ -50,6 +50,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | 49d7bc7 | 3408 | 187.5 | OPEN (achillea), PASS (pfd_cp) | 49 of 50, the same miss pending; the divider model's count register, the XSPICE word counter of the divider benches, the logic's view bench run once from the tests, the spur-grid and supply rows; faults 5 of 5; pytest 213 passed; nothing else ran on the machine |
 | 3b926b9 | 3206 | 225.1 | FAIL (achillea), pfd_cp not reached | 35 of 51: the divider block run of the model and loop benches found no operating point at fast with the level shift's power-down input (divider notes, Failures), so every model and loop row at fast had no value; faults 4 of 5, cp_bleed_half_width not counted because offset_margin failed without it; the first run with the analog top, the power-down cells and the power-down bench; the whole transistor run was stopped (SIGSTOP) for the length of the run, and four op-only diagnostic decks ran in its last minutes |
 | d75264f | 3414 | 230.4 | FAIL (achillea), pfd_cp not reached | 34 of 51: the preset that mended fast stopped the same block run's operating point at tt, and band_hold at fast stopped on two runs that read alike (band-hold notes, Failures met); no other row failed; faults 4 of 5 as in the run of 3b926b9; the whole transistor run was stopped for most of the run, and in its last 20 minutes it and the model benches at three corners, a band-hold, a loop and a pfd_cp run shared the machine, so its CPU time overstates the run's own |
+| 6eac293 | 2898 | 179.5 | OPEN (achillea), PASS (pfd_cp) | 50 of 51, the miss (trim_hold_duty_high at fast) pending; the model's divider block run took the first of four solver settings that converges (divider notes); faults 5 of 5 in 706 s; spec check 1523 s; pytest 222 passed; a whole transistor run (`make loop-full`, one thread at nice 19) ran beside it for its whole length |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 
@@ -194,3 +195,38 @@ The run of e53111c gave `signoff run` six cores of the eight (`-j 6`), so that n
 ## The drawn cell
 
 The run of ebb0d5e is the first with every fault working on the extracted cell. It took 227.1 CPU minutes against 198.0 for c6173af, whose bleed fault ran the model bench on an extracted cell without its slip and whose replica fault stopped at once. The difference was not broken down by bench; candidates are the bleed fault's model runs at three corners, the mismatch bench's transient operating points (about three times its former CPU, pump notes) and a whole run that shared the machine for the run's first four minutes. ci_cpu_budget stays open.
+
+## The run of 6eac293
+
+The project's CI run of 8f09821 ended SIGNOFF FAIL after 3612 s and 245.5 CPU minutes: the bleed fault's copy found no operating point in the model's divider block run at fast (divider notes), and its rows had no value. The fresh-clone run of 6eac293, which mends that, passed in 2898 s and 179.5 CPU minutes, and ci_cpu_budget left `signoff/pending` with it. A sampler outside the project read the CPU time of every process whose working folder lay in the clone once a second (161.6 of the 179.5 minutes):
+
+| part | CPU (min) |
+|---|---|
+| loop bench, three corners | 60.2 |
+| divider bench, three corners | 16.9 |
+| corrector bench, tt and slow with 20 samples each, fast, cold crossing | 14.4 |
+| Icarus runs in the project's root (the view bench of `make test` and the logic bench) | 11.4 |
+| model bench, three corners | 11.0 |
+| bleed fault (model bench at three corners on the patched copy) | 10.5 |
+| oscillator bench | 7.6 |
+| mismatch bench | 6.2 |
+| band-hold bench | 5.7 |
+| pump bench | 4.7 |
+| divider_cold | 3.1 |
+| trim-hold bench | 3.0 |
+| Python in the root (pytest's own process, generators) | 2.1 |
+| power bench | 1.7 |
+| corrector and replica faults | 2.0 |
+| power-down bench, pfd_cp configuration, KLayout, OpenROAD | 1.1 |
+| not sampled (the flow's own folder, pytest's temporary folders, the logic fault's copy, processes shorter than a second) | 17.9 |
+
+Of the loop bench, the settling runs took 11.6, 11.6 and 13.8 minutes at tt, slow and fast, the transistor checks 4.7, 3.8 and 4.8, the probes 0.9, 0.7 and 0.8, and the runs that the model bench makes as well (the oscillator fit, the charge curve with the bleed, the filter and the divider block run) 2.3, 2.3 and 2.6.
+
+Three savings follow it:
+
+- The logic bench under signoff (`make logic-bench STOP_AT_FAILURE=1`) ends at its first failing case and prints the cases that it did not run. The lock-window fault fails the first case, so its run takes about 6 s in place of the whole list (505 s in the run of d75264f). Without a failure every case runs as before.
+- The oscillator curves of the logic bench and of the view (`scripts/vco_curves.py`) are tables read by index in place of a case over 48 codes, which took most of Icarus's time (perf: the compares of the case and the vector pushes of its constants). The whole logic bench took 277 s of user time in place of 368 s, on a machine loaded to 8 both times, and every case log of the logic and view benches is the same as before the change, line for line, apart from the simulator's closing line.
+- The loop bench makes its oscillator fit with the model bench's runner, and both benches file each run under the hash of its deck in the spec folder (`benches/model.py`, tests/test_shared_runs.py), so the one that reaches a run first makes it and the other reads its folder. The model bench now takes the loop bench's cell list, so that the two write the same decks. With the model bench of 9a6f5e1 run at tt, a loop bench's fit and block runs on the same folder made no simulation, and the model bench's 14 rows at tt were those of the run of 6eac293 to the last digit. The saving is the 7.2 minutes above, less the waits of whichever bench comes second.
+
+The next fresh-clone run is in the table above.
+

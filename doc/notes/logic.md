@@ -236,7 +236,7 @@ Every lock is checked for a control voltage within 0.3 to 0.9 V, and every case 
 | trim_low_end, trim_high_end | a duty offset beyond the corrector's reach |
 | trim_drift, trim_constant, trim_recover | a duty offset set between two codes or slewed in lock |
 
-`make logic-bench` compiles the five benches, checks that both curve files are what their generator gives, runs each case of both builds, the view's curve test, the IP top's test and the reset test, and prints `failures = N` (failed checks of every case and test, plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner. The run of the Results below took 631 s of wall time and 10.5 CPU minutes on one core, on a machine with a load average of about 9: 326 s for the cases of the loop model, 288 s for those of the view and 16 s for the two tests. Before the view and the power-down cases, the whole bench took 3.3 minutes (3 min 16 s and 3 min 18 s). On the same loaded machine, restart_count alone took 38.6 and 39.7 s with the bench before the power-down bit and 49.7 s with this one, so the bench itself got slower as well as longer. perf on the case cold_slow_high (5.9 s) then put most of Icarus's time in the curve functions, each a case over 48 codes that compares the codes one by one, called about 20 times a reference cycle. The generator now writes each coefficient as a table read by index, filled at the first call, with a band of unknown bits giving 0 as the case's default did. cold_slow_high took 4.5 s, `make logic-bench` (the cases around the loop model and the reset test) 277 s of user time against 368 s and `make logic-view-bench` 267 s (both on a machine loaded to 8), and every case log of both was the same as before, line for line, apart from the simulator's closing line.
+`make logic-bench` compiles the bench around the loop model and the reset test, checks that both curve files are what their generator gives, runs each case and the reset test, and prints `failures = N` (failed checks of every case, plus reset value errors) and `unknown_outputs = N`. It exits non-zero, with no figure, when a tool is missing or a run ends without its closing line. The bench `logic` in `signoff/achillea.toml` runs it with no corner and with STOP_AT_FAILURE set, so that the first failing case ends the list and the cases left are printed as not run. `make logic-view-bench`, which `make test` runs once, compiles and runs the cases around the view, the view's curve test and the IP top's test, and prints `view failures = N`. The run of the Results below took 631 s of wall time and 10.5 CPU minutes on one core, on a machine with a load average of about 9: 326 s for the cases of the loop model, 288 s for those of the view and 16 s for the two tests. Before the view and the power-down cases, the whole bench took 3.3 minutes (3 min 16 s and 3 min 18 s). On the same loaded machine, restart_count alone took 38.6 and 39.7 s with the bench before the power-down bit and 49.7 s with this one, so the bench itself got slower as well as longer. perf on the case cold_slow_high (5.9 s) then put most of Icarus's time in the curve functions, each a case over 48 codes that compares the codes one by one, called about 20 times a reference cycle. The generator now writes each coefficient as a table read by index, filled at the first call, with a band of unknown bits giving 0 as the case's default did. cold_slow_high took 4.5 s, `make logic-bench` (the cases around the loop model and the reset test) 277 s of user time against 368 s and `make logic-view-bench` 267 s (both on a machine loaded to 8), and every case log of both was the same as before, line for line, apart from the simulator's closing line.
 
 `make logic-bench-routed` runs the cases of the loop model and the reset test on the flow's routed netlist (`6_final.v`) with the kit's Verilog models, at zero delay. The testbench instantiates `achillea_logic` by name and reads internal signals (dut.loop_on, dut.trim_done and so on), so `scripts/routed_probes.py` renames the netlist's module to `achillea_logic_routed` and writes a wrapper `achillea_logic` with the same ports around it. The wrapper reads each probed register from its flip-flops (inverted for a register that resets to 1, see the flow notes). It derives lock_decided from the state register as the sequencer defines it, and trim_done from the trim counter's phase and saturation flops as the counter defines it. The phase carries `fsm_encoding = "none"`, because synthesis would otherwise make it one-hot, and trim_done is no longer a net of its own once the sequencer's logic absorbs it. A probe that the netlist lacks stops the script, so every check of the RTL run also runs on the netlist. The target is not part of CI, because it takes about 5 CPU minutes.
 

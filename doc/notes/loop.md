@@ -322,3 +322,7 @@ The settling run of ebb0d5e settled at 2.054 µs with an offset of 1.3893 ns, so
 ### Run E, the analog top
 
 Run E is the first whole run on the analog top (`benches/loop_whole.sp`), started with `make loop-full` on the tree of commit dca1908, whose cells are those of run D's tree with the modulator's delay of 1.12 ns, before the power-down inputs of the output path, the divider and the bank. Runs A to D used the loop bench's transistor deck, which wires the blocks that the loop needs and loads the output buffer with 15 fF in place of the output path. The fit and probe gave band 8, 0.6864 V, 117.38 MHz/V, a divider delay of 917.5 ps and a first lag of 1.8915 ns, as in run D. The run was held (SIGSTOP) while two fresh-clone CI runs took the machine and did not reach its end: its last record, at 1.0 µs (150 reference cycles, build/loop_full/whole/whole.txt), has every reference edge paired with one divider edge, no slip and an initial error of 1.8859 ns (run D: 1.8857 ns), and the phase error had not yet settled to 1 ps, which run D reached at 2.186 µs. Lock was not judged, and the record was not compared with a settling run or the model.
+
+### Run F, the analog top to its end
+
+Run F is `make loop-full` on a clone of 8f09821 (the cells of this release), started at nice 19 on one thread beside the fresh-clone CI runs of 6eac293 and 4016e4d. The fit and probe gave band 8, 0.6865 V, 117.45 MHz/V and a divider delay of 919.2 ps, and the whole run on the analog top reached 2.7 µs in about 4 hours: locked = 1, no slip, no crossing, an initial error of 1.8859 ns, settled to 1 ps at 2172.8 ns with a static offset of 1.3832 ns (build/loop_full/result.txt of that clone). The settling run at tt of the same cells settled at 2074.4 ns with an offset of 1.3905 ns. The record was not compared with the settling run or the model point by point. The plot step of `make loop-full` then stopped, because `scripts/plot_lock.py` reads v(vctrl) and the run on the top records v(xtop.xblocks.vctrl), so doc/plots/lock_whole_tt.png is still the plot of run D.

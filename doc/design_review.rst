@@ -171,7 +171,7 @@ The model, the logic and the three corners were reviewed as they landed: the set
    * - M3
      - The oscillator fit ran trap at a 5 ps limit, which reads the frequency about 5.5 MHz low at 4 GHz, so the settling run's oscillator ran slower than the whole transistor run's and the tuning figures read low.
      - serious
-     - The loop's fit and the tuning figures are read at 5 and 2.5 ps and extrapolated, f = f(h/2) + (f(h/2) − f(h))/3. The whole transistor run starts from the settling run's own first lag, measured in a first-cycle run of the settling deck. At slow the fit now takes band 11 at 0.750 V, because the target falls between the windows of bands 11 and 12. The pump bench still reads its band at 5 ps and takes band 12 at slow, so its spur figure there errs high.
+     - The loop's fit and the tuning figures are read at 5 and 2.5 ps and extrapolated, f = f(h/2) + (f(h/2) − f(h))/3. The whole transistor run starts from the settling run's own first lag, measured in a first-cycle run of the settling deck. At slow the fit now takes band 11 at 0.750 V, because the target falls between the windows of bands 11 and 12, while the logic's search keeps band 12 (row M6). The pump bench reads its band at 5 ps and takes band 12 at slow.
      - vco bench rows; loop fit; the whole run against the settling run and the model (loop notes: 3.95% of the initial error from the model over 1.99 µs on this release's cells; on the previous filter the whole run locked at 2.7 µs, 4.35% from the model over 2.49 µs)
    * - M4
      - The spur-location figure took the strongest line of the folded error without the offset. That record repeats every 2^15 cycles, so it is a floor of lines f_ref/2^15 apart, and at fast a floor line at 595 kHz beat the attenuated fundamental at 3.204 MHz (81.4%).
@@ -183,6 +183,11 @@ The model, the logic and the three corners were reviewed as they landed: the set
      - minor
      - The reference is stated as noiseless beside jitter_ps, in the model command's jitter line, in the model notes and in the README. A -155 dBc/Hz floor would add 39 fs rms at tt.
      - jitter row's printout (model bench)
+   * - M6
+     - Slow loop and model figures read as the IP's but are for band 11, which the search does not keep. The duty band read as covering clk_outb, and writes lost right after reset went unstated.
+     - minor
+     - Narrowed.
+     - README, datasheet and notes
    * - G1
      - A decision that counted 16 good windows in all, not in a row, passed every case, because the bench's loop settles inside the first window.
      - serious

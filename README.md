@@ -46,10 +46,10 @@ achillea (rtl/achillea.sv): ref_in, rst_n, reg_*, clk_out, clk_outb, lock, cal_f
 |---|---|---|
 | ref_in | in | 150 MHz CMOS reference |
 | clk_out, clk_outb | out | corrected clock and its complement, 3.95 to 4.15 GHz, to the serializer's clock input |
-| rst_n | in | asynchronous reset, active low, released synchronously to each clock |
+| rst_n | in | asynchronous reset, active low, released synchronously to each clock. Register writes take effect from the third rising edge of ref_in after rst_n rises |
 | reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write port, sampled on the rising edge of ref_in |
 | reg_rdata[15:0] | out | register read data |
-| lock | out | loop locked and output duty trimmed |
+| lock | out | loop locked and the corrector trimmed |
 | cal_fail | out | target outside the oscillator's reach, or no lock after three restarts |
 | vdd, vss | supply | 1.2 V ± 5% |
 
@@ -77,8 +77,8 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac2
 | tuning_high | at least 4.15 | GHz | 4.347 | 4.235 | 4.453 | met on the schematic |
 | band_overlap | at least 20 | MHz | 30.12 | 26.64 | 30.58 | met on the schematic |
 | divider_moduli | at most 0 |  | 0 | 0 | 0 | met on the schematic |
-| bandwidth_low | at least 1.2 | MHz | 1.427 | 1.322 | 1.412 | met on the extracted pfd_cp |
-| bandwidth_high | at most 2 | MHz | 1.427 | 1.322 | 1.412 | met on the extracted pfd_cp |
+| bandwidth_low | at least 1.2 | MHz | 1.427 | 1.322 (band 11) | 1.412 | met on the extracted pfd_cp |
+| bandwidth_high | at most 2 | MHz | 1.427 | 1.322 (band 11) | 1.412 | met on the extracted pfd_cp |
 | phase_margin | at least 50 | deg | 58.83 | 60.3 | 55.6 | met on the extracted pfd_cp |
 | jitter | at most 1.5 | ps rms | 1.33 | 1.427 | 1.181 | met on the extracted pfd_cp |
 | jitter_stretch | at most 1 | ps rms | 1.33 | 1.427 | 1.181 | missed on the extracted pfd_cp (stretch) |
@@ -118,7 +118,7 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac2
 | lock_tt | at least 1 |  | 1 |  |  | met on the extracted pfd_cp |
 | lock | at least 1 |  | 1 | 1 | 1 | met on the extracted pfd_cp |
 | no_crossing | at most 0 |  | 0 | 0 | 0 | met on the extracted pfd_cp |
-| static_offset | no limit | ns | 1.391 | 1.532 | 1.343 | measured on the extracted pfd_cp (stretch) |
+| static_offset | no limit | ns | 1.391 | 1.532 (band 11) | 1.343 | measured on the extracted pfd_cp (stretch) |
 | model_agreement | at most 20 | % | 8.41 | 12.38 | 5.81 | met on the extracted pfd_cp |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
@@ -129,13 +129,13 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac2
 | band_hold_high | at most 0.9 | V | 0.8345 | 0.7129 | 0.8782 | met on the schematic |
 | divider_cold | at most 0 |  |  | 0 |  | met on the schematic |
 
-The divider_cold row is a project row at ss, 1.14 V and -40 °C. band_hold_low and band_hold_high are project rows for a band chosen at one supply and temperature extreme and held at the other. The interval rows are project rows on the rise of clk_out to the rise of clk_outb, which the serializer uses, in % of the period. The cold rows hold duty and interval at ss, 1.14 V and -40 °C, and the trim_hold rows judge the corrector trimmed at one supply and temperature extreme and tracked from its code at the other (corrector notes). trim_hold_duty_high misses at fast (51.45%), because the output latch's crossing point moves with temperature, and stands in `signoff/pending` after three recorded attempts. In the same run, `signoff run signoff/pfd_cp.toml` found no DRC error and an LVS match on the drawn cell, and pump_mismatch_drawn was 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%).
+The divider_cold row is a project row at ss, 1.14 V and -40 °C. band_hold_low and band_hold_high are project rows for a band chosen at one supply and temperature extreme and held at the other. The duty rows judge clk_out. The interval rows are project rows on the rise of clk_out to the rise of clk_outb, which the serializer uses, in % of the period. No row holds the duty of clk_outb alone, and the corrector does not hold it to 49 to 51%. The cold rows hold duty and interval at ss, 1.14 V and -40 °C, and the trim_hold rows judge the corrector trimmed at one supply and temperature extreme and tracked from its code at the other (corrector notes). trim_hold_duty_high misses at fast (51.45%), because the output latch's crossing point moves with temperature, and stands in `signoff/pending` after three recorded attempts. In the same run, `signoff run signoff/pfd_cp.toml` found no DRC error and an LVS match on the drawn cell, and pump_mismatch_drawn was 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%).
 
 Reported figures, which gate nothing. The corrector, power and flow lines come from the run above. The loop, model and divider lines come from the fresh-clone run of cc33566, whose cells and benches they share with this release, and every row that they feed gave the same figure in the run above.
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| K_vco at the band that holds 4.0532 GHz (MHz/V) | 117.38 | 113.23 | 108.74 | loop, oscillator fit |
+| K_vco at the band that holds 4.0532 GHz (MHz/V) | 117.38 | 113.23 (band 11) | 108.74 | loop, oscillator fit |
 | band that holds 4.0532 GHz, control voltage at lock (V) | 8, 0.686 | 11, 0.750 | 5, 0.527 | loop, oscillator fit |
 | pump current, slope at lock (µA) | 98.86 | 85.8 | 115.2 | model |
 | divider delay, drive edge to fdiv (ps) | 788 | 1067 | 599 | divider |
@@ -147,6 +147,8 @@ Reported figures, which gate nothing. The corrector, power and flow lines come f
 | flow: setup and hold slack (ns) | | 0.406, 0.192 | 1.755, 0.050 | flow |
 | power in lock, total (mW) | 21.29 | 16.58 | 26.61 | power, on the analog top (runs of 55de41f and f92026b, power notes) |
 | supply power in power-down (µW) | 78.5 | 76.3 | 98.5 | power_down, on the analog top (runs of f92026b, analog top notes) |
+
+At slow the logic's search keeps band 12, where the target needs about 0.44 to 0.47 V and K_vco is 143.4 MHz/V (pump bench, pump notes). The slow loop, model and power figures, in this table and in the results above, are for band 11 at 0.750 V, the loop bench's own choice within its window of 0.45 to 0.75 V, so they describe a lock point that the IP does not use. No run of these benches in band 12 with the present filter is recorded. The ref_spur row comes from the pump bench in band 12.
 
 The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) simulates the analog top, output path included, from the settling run's own first lag for 2.7 µs, over 4 hours on one thread. Run D, with the drawn cell and every other cell of this release on the decks of commit fe6e5ce (the modulator's delay still 0.4 ns), locked: no slip and no crossing, an initial error of 1.8857 ns, settled to 1 ps at 2.186 µs with a static offset of 1.3856 ns. Over the 2.59 µs that it shares with the tt settling run of the fresh-clone run of ebb0d5e (same cells and decks), it differs from the model's step response by 4.39% and from the settling run by 5.68% (28.5 ps rms), in percent of the initial error (loop notes, Whole transistor run).
 

@@ -1,6 +1,6 @@
 # achillea-clock datasheet
 
-achillea-clock is a fractional-N clock synthesizer IP on IHP SG13G2 (sg13_lv devices). From a 150 MHz CMOS reference it makes a 3.95 to 4.15 GHz half-rate clock for the serializer of an 8 Gb/s-class transmitter, which uses both edges of the clock. A duty-cycle corrector trims the output to 50 ± 1% after lock.
+achillea-clock is a fractional-N clock synthesizer IP on IHP SG13G2 (sg13_lv devices). From a 150 MHz CMOS reference it makes a 3.95 to 4.15 GHz half-rate clock for the serializer of an 8 Gb/s-class transmitter, which uses both edges of the clock. After lock a duty-cycle corrector trims the duty of clk_out and the interval from the rise of clk_out to the rise of clk_outb to 50 ± 1%. The duty of clk_outb alone is not held to that band.
 
 The loop is a type-II charge-pump loop with a third-order passive filter and an LC oscillator with a 4-bit capacitor bank. It is linearised by a constant offset current: a bleed of 0.2 I_cp into the pump output makes the divider edge lag the reference by about 1.33 ns, which is more than the modulator's whole phase-error span of about four oscillator periods. The pump therefore works on its up branch alone, and its up/down mismatch does not fold the modulator's quantisation error into the band. The static phase offset that this leaves is reported below.
 
@@ -29,12 +29,12 @@ ref_in ──► PFD ──up/dn──► pump + bleed ──► filter ──vc
 |---|---|---|
 | ref_in | in | 150 MHz CMOS reference |
 | clk_out, clk_outb | out | corrected clock and its complement, 3.95 to 4.15 GHz, to the serializer's clock input |
-| rst_n | in | asynchronous reset, active low, released synchronously to each clock |
+| rst_n | in | asynchronous reset, active low, released synchronously to each clock. Register writes take effect from the third rising edge of ref_in after rst_n rises |
 | reg_addr[3:0] | in | register address |
 | reg_wdata[15:0] | in | register write data |
 | reg_we | in | register write enable, sampled on the rising edge of ref_in |
 | reg_rdata[15:0] | out | register read data, combinational from reg_addr |
-| lock | out | loop locked and output duty trimmed |
+| lock | out | loop locked and the corrector trimmed |
 | cal_fail | out | target outside the oscillator's reach, or no lock after three restarts |
 | vdd, vss | supply | 1.2 V ± 5% |
 
@@ -123,30 +123,32 @@ In the logic's bench around the behavioural loop, lock is asserted 84.55 to 84.9
 
 The figures come from the fresh-clone CI run of commit 6eac293 (`signoff run signoff/achillea.toml`, SIGNOFF OPEN with the one miss below in `signoff/pending`; the interval of the 20 samples at tt from the same run's corrector logs, which no row reads), as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
 
+At slow the logic's search keeps band 12, where the target needs about 0.44 to 0.47 V and K_vco is 143.4 MHz/V (pump bench, pump notes). The model, loop and power benches choose their band by the loop bench's own window of 0.45 to 0.75 V, which takes band 11 at 0.750 V with K_vco at 113.2 MHz/V. Their slow figures below (bandwidth, margin, jitter, fractional spurs, offset margin, static offset, model agreement and power) are therefore for a lock point that the IP does not use. No run of these benches in band 12 with the present filter is recorded. The reference spur comes from the pump bench in band 12.
+
 | parameter | limit | min | typical | max | unit | run |
 |---|---|---|---|---|---|---|
 | lowest frequency, band 0 at 0.3 V | at most 3.95 | 3.613 | 3.755 | 3.885 | GHz | oscillator bench, schematic |
 | highest frequency, band 15 at 0.9 V | at least 4.15 | 4.235 | 4.347 | 4.453 | GHz | oscillator bench, schematic |
 | least overlap of adjacent bands | at least 20 | 26.64 | 30.12 | 30.58 | MHz | oscillator bench, schematic |
-| closed-loop -3 dB bandwidth | 1.2 to 2.0 | 1.322 | 1.427 | 1.427 | MHz | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| closed-loop -3 dB bandwidth | 1.2 to 2.0 | 1.322 | 1.427 | 1.427 | MHz | model fitted to block runs, extracted pfd_cp, other blocks schematic; 1.322 at slow is for band 11, which the search does not keep |
 | phase margin | at least 50 | 55.6 | 58.83 | 60.3 | ° | model fitted to block runs, extracted pfd_cp, other blocks schematic |
 | integrated jitter, 10 kHz to 75 MHz (estimate, reference noiseless) | at most 1.5 | 1.181 | 1.33 | 1.427 | ps rms | model fitted to block runs, extracted pfd_cp, other blocks schematic |
 | reference spur | at most -42 | -58.02 | -56.96 | -54.74 | dBc | pump bench, extracted pfd_cp, other blocks schematic |
 | largest fractional spur, 27 + 150/2^15 | at most -40 | -70.27 | -68.81 | -68.58 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
 | largest fractional spur, 27 + 700/2^15 | at most -40 | -68.24 | -67.40 | -67.01 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
-| static phase offset, divider edge after reference | reported | 1.343 | 1.391 | 1.532 | ns | loop bench, settling run, extracted pfd_cp, other blocks schematic |
+| static phase offset, divider edge after reference | reported | 1.343 | 1.391 | 1.532 | ns | loop bench, settling run, extracted pfd_cp, other blocks schematic; 1.532 at slow is for band 11, which the search does not keep |
 | offset less the modulator's phase-error span | at least 0 | 357.9 | 388 | 522.6 | ps | model fitted to block runs, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 0.3 to 0.9 V | at most 5 | 0.1968 | 0.1968 | 0.783 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 20 mismatch samples at tt | at most 5 | 0.1043 | | 1.635 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 20 mismatch samples at slow | at most 5 | 0.4758 | | 1.599 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
-| output duty cycle after trim | 49 to 51 | 50.08 | 50.08 | 50.68 | % | corrector bench, schematic |
-| output duty cycle after trim, 20 mismatch samples at tt | 49 to 51 | 49.67 | | 50.51 | % | corrector bench, schematic |
-| output duty cycle after trim, 20 mismatch samples at slow | 49 to 51 | 49.27 | | 50.50 | % | corrector bench, schematic |
+| duty cycle of clk_out after trim | 49 to 51 | 50.08 | 50.08 | 50.68 | % | corrector bench, schematic |
+| duty cycle of clk_out after trim, 20 mismatch samples at tt | 49 to 51 | 49.67 | | 50.51 | % | corrector bench, schematic |
+| duty cycle of clk_out after trim, 20 mismatch samples at slow | 49 to 51 | 49.27 | | 50.50 | % | corrector bench, schematic |
 | rise of clk_out to rise of clk_outb after trim, in % of the period | 49 to 51 | 50.22 | 50.22 | 50.31 | % | corrector bench, schematic |
 | the same, 20 mismatch samples at tt | | 49.82 | | 50.94 | % | corrector bench, schematic |
 | the same, 20 mismatch samples at slow | 49 to 51 | 49.56 | | 50.72 | % | corrector bench, schematic |
-| duty cycle and interval at ss, 1.14 V, -40 °C | 49 to 51 | 49.45 | | 50.15 | % | corrector bench, schematic |
-| duty cycle, trimmed at one supply and temperature extreme and tracked at the other | 49 to 51 | 49.45 | 50.03 to 50.61 | 51.38 | % | trim-hold bench, schematic; 51.38% at fast is open |
+| duty cycle of clk_out and interval at ss, 1.14 V, -40 °C | 49 to 51 | 49.45 | | 50.15 | % | corrector bench, schematic |
+| duty cycle of clk_out, trimmed at one supply and temperature extreme and tracked at the other | 49 to 51 | 49.45 | 50.03 to 50.61 | 51.38 | % | trim-hold bench, schematic; 51.38% at fast is open |
 | interval, the same | 49 to 51 | 49.87 | 49.87 to 50.12 | 50.20 | % | trim-hold bench, schematic |
 | supply power in lock, logic aside | at most 90 | | 21.29 | | mW | power bench, extracted pfd_cp, other blocks schematic, tt only |
 | supply power in lock, logic aside, slow and fast (reported) | | 16.58 | | 26.61 | mW | power bench on the analog top, runs of f92026b (power notes) |
@@ -158,11 +160,11 @@ The figures come from the fresh-clone CI run of commit 6eac293 (`signoff run sig
 
 The power figure covers every analog block and the output path, on transistors. The routed logic adds about 8.2 mW at the typical view by the flow's vectorless estimate (flow notes), so the IP draws about 29 mW in all. The largest shares are the oscillator (7.29 mW), the divider (4.37 mW), the two CML buffers (3.51 mW), the corrector (3.32 mW) and the output converter (1.69 mW).
 
-The trim servos the averages of clk_out and clk_outb, which the latch between them keeps complementary. It therefore does not correct a constant delay between the two drawn output paths, which must be drawn alike: at the slow corner 12 fF more on one path's buffer node moves the interval by about 0.55% and the trim would carry it to about 51.4% (corrector notes). At ff, 1.14 V and 125 °C, a crossing outside the three corners, the corrector holds the interval at 50.32% and the duty of clk_out at 51.73%.
+The trim servos the averages of clk_out and clk_outb, which the latch between them keeps complementary. It therefore does not correct a constant delay between the two drawn output paths, which must be drawn alike: at the slow corner 12 fF more on one path's buffer node moves the interval by about 0.55% and the trim would carry it to about 51.4% (corrector notes). At ff, 1.14 V and 125 °C, a crossing outside the three corners, the corrector holds the interval at 50.32% and the duty of clk_out at 51.73%. No row judges the duty of clk_outb alone. The corrector bench at slow on commit 371895e (schematic) gave it 49.41% at the slow corner, 49.02 to 50.67% over the 20 mismatch samples and 49.10% at ss, 1.14 V, -40 °C (corrector notes).
 
 ## Phase noise and spurs
 
-Estimates from the model fitted to block runs (extracted pfd_cp, other blocks on their schematics) at 27 + 700/2^15, with the reference noiseless (model bench at db3db9d, model notes).
+Estimates from the model fitted to block runs (extracted pfd_cp, other blocks on their schematics) at 27 + 700/2^15, with the reference noiseless (model bench at db3db9d, model notes). The slow column is for band 11 at 0.750 V, which the search does not keep (see Electrical characteristics).
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
@@ -179,7 +181,7 @@ The largest fractional spur over 127 words from 26.33 to 27.67 (`make spur-grid`
 
 ## Supply sensitivity
 
-The loop filter's capacitors return to vdd, so a fast supply step leaves the varactors' voltage nearly unchanged. Estimates from transistor runs and the model for 1 mV of ripple on vdd (supply bench, filter notes, Supply reference):
+The loop filter's capacitors return to vdd, so a fast supply step leaves the varactors' voltage nearly unchanged. Estimates from transistor runs and the model for 1 mV of ripple on vdd (supply bench, filter notes, Supply reference), at the model bench's lock point, which at slow is band 11 at 0.750 V and not the search's band 12:
 
 | figure | tt | slow | fast | unit |
 |---|---|---|---|---|
@@ -215,3 +217,4 @@ Every row of the specification is met in the run above, except the stretch goal 
 | duty cycle at ff, 1.14 V, 125 °C | a crossing outside the three corners, 51.73% for the same cause. |
 | interval detector | the detector compares averages and does not see a constant delay between the two output paths. A detector of the interval itself, built from a set-reset latch, had an offset sigma of 0.7 to 1.6% at slow and was not kept. |
 | band held at ff with wcs passives | a band chosen at 1.14 V and -40 °C needs 0.930 V of control at the other extreme, above the 0.9 V of the pump's range (band-hold notes). |
+| lock band at slow | the logic's search keeps band 12, while the slow loop, model, power and supply figures are for band 11 at 0.750 V, the loop bench's own choice (Electrical characteristics). |

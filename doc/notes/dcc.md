@@ -217,6 +217,8 @@ The figures with the power-down switch in the converter (commit 1105798, schemat
 | before | 49.30 to 50.38 (sigma 0.29) | 49.36 to 50.84 (sigma 0.43) | 18 to 48 |
 | after | 49.27 to 50.50 (sigma 0.30) | 49.56 to 50.72 (sigma 0.30) | 14 to 53 |
 
+The duty of `outb` alone is printed as outb_duty_pct and judged by no row, because the trim holds the duty of `out` and the interval. On commit 371895e, where the cells and deck of the corrector bench are those of this change, `signoff sim signoff/achillea.toml dcc --corner slow --out build/work/dcc_slow` gave 49.41% at the slow corner, 49.02 to 50.67% (sigma 0.38) over the 20 samples and 49.10% at ss, 1.14 V, -40 °C, and repeated every figure of the slow and ss columns and the slow mismatch run above to the printed digit.
+
 Every row of the dcc bench at the slow corner is still met, no sample saturated and every search took six runs. The held code is 2 to 4 higher. The 16 kΩ feedback settles more slowly after each restart of the sine than the 8 kΩ did, and the short averaging runs read a lower interval at a given code, by about 1.9% at the slow corner (4 codes at 0.48% a code). In the steady state the change is not seen: 30 ns transients at code 32 with the former and the new converter side by side, each with its own bias cell and buffer (build/work/conv.sp, `signoff sim build/work/pd.toml conv --corner C --out build/work/conv_C`), give an interval of the corrector's outputs of 50.06% with both at tt and 50.12% with both at the slow corner, and a converter duty of 49.92 against 50.01% and 49.67 against 49.77%. The converter duty and edge that the bench reads from its first run of 5.3 ns move for the same reason, most at ss, 1.14 V, -40 °C.
 
 `signoff sim signoff/achillea.toml trim_hold --corner fast --out build/signoff/pd_trim_hold_fast` gives, trimmed at 1.26 V, 125 °C and held at 1.14 V, -40 °C, code 37 to 34 with a duty of 50.56% and an interval of 50.20%, and trimmed at 1.14 V, -40 °C and held at 1.26 V, 125 °C, code 34 kept with a duty of 51.38% and an interval of 50.04%. trim_hold_duty_high still misses at the fast corner (51.38% against 51.45% before), and the other trim_hold rows are met. The tt and slow corners of trim_hold were not run after the change.

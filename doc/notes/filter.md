@@ -54,7 +54,7 @@ What the change does not cancel:
 
 ### Pushing and supply spur
 
-`benches/supply.py` measures the pushing at the lock band with the filter holding its charge. It takes the band and control voltage of the loop bench's oscillator fit at the corner, and runs the oscillator with its bias cell, both buffers and the filter, whose capacitors return either to the supply (vdd) or to a quiet copy of it, which stands for the former return to vss. Four static runs move the supply by ±20 mV with the control held against vss or moved with the supply (central differences, 16 periods from 3 ns, 5 ps steps). A small-signal run of the same circuit at rest gives the transfer from the supply to the varactor voltage and to the tail gate at 1 and 10 MHz. The pushing at each frequency is the static pushing with the control moved with the supply, scaled by the tail gate's transfer, less K_vco times the varactor's transfer. Two transient runs check it at 10 MHz: 10 mV at 10 MHz on the supply from 4 ns, the filter's nodes released from their hold at 3 ns, and the frequency of each period fitted against a line and the ripple's sine and cosine over the period from 54 to 154 ns. The same bench runs the model bench's divider deck at ±10 mV and gives the divider delay's supply sensitivity.
+`benches/supply.py` measures the pushing at the lock band with the filter holding its charge. It takes the band and control voltage of the loop bench's oscillator fit at the corner (at slow band 11 at 0.750 V, not the search's band 12), and runs the oscillator with its bias cell, both buffers and the filter, whose capacitors return either to the supply (vdd) or to a quiet copy of it, which stands for the former return to vss. Four static runs move the supply by ±20 mV with the control held against vss or moved with the supply (central differences, 16 periods from 3 ns, 5 ps steps). A small-signal run of the same circuit at rest gives the transfer from the supply to the varactor voltage and to the tail gate at 1 and 10 MHz. The pushing at each frequency is the static pushing with the control moved with the supply, scaled by the tail gate's transfer, less K_vco times the varactor's transfer. Two transient runs check it at 10 MHz: 10 mV at 10 MHz on the supply from 4 ns, the filter's nodes released from their hold at 3 ns, and the frequency of each period fitted against a line and the ripple's sine and cosine over the period from 54 to 154 ns. The same bench runs the model bench's divider deck at ±10 mV and gives the divider delay's supply sensitivity.
 
 The spur from 1 mV of ripple at f_m takes the oscillator's deviation Δf = pushing × 1 mV as a phase of Δf / f_m rad, through the loop's error transfer 1/(1 + G), and the divider delay's change Δτ as a phase of 2π f_vco Δτ through the closed loop, both from the model bench's parameter file of the corner (model notes). The spur is 20 log10 of half the summed phase. The model bench prints the oscillator's share (model.supply_spur_1mhz_dbc and model.supply_spur_10mhz_dbc) from the static runs and the small-signal run alone.
 
@@ -134,7 +134,7 @@ Every filter that has been run on the model bench, with the model's margin and b
 | 38.4, 1.5, 0.25 pF, 9.0 kΩ (taken back) | 57.17, 56.27, 54.38 | 1.451, 1.742, 1.489 | `--out build/work/filter/model_C`, fit at 5 ps |
 | 38.4, 1.0, 0.25 pF, 9.0 kΩ (drawn) | 58.92, 60.36, 55.70 | 1.430, 1.320, 1.417 | `--out build/work/f1/model_C`, fit extrapolated |
 
-The first two rows came before the oscillator fit was extrapolated from steps of 5 and 2.5 ps (loop notes). The extrapolated fit reads the oscillator a few MHz faster, so the lock voltage falls from 0.7132 to 0.6864 V at tt and from 0.5571 to 0.5273 V at fast, and at slow the fit takes band 11 at 0.7502 V instead of band 12 at 0.4701 V. The gain at 0.75 V is lower, which lowers the slow bandwidth to 1.32 MHz and raises its margin, so the slow column of the last row does not compare with the rows above. The filter that was taken back lost its place because the slow settling run lost its preset at the start, a fault of the settling deck's start state and not of the filter (loop notes, Failures met).
+The first two rows came before the oscillator fit was extrapolated from steps of 5 and 2.5 ps (loop notes). The extrapolated fit reads the oscillator a few MHz faster, so the lock voltage falls from 0.7132 to 0.6864 V at tt and from 0.5571 to 0.5273 V at fast, and at slow the fit takes band 11 at 0.7502 V instead of band 12 at 0.4701 V, though the logic's search keeps band 12. The gain at 0.75 V is lower, which lowers the slow bandwidth to 1.32 MHz and raises its margin, so the slow column of the last row does not compare with the rows above. The filter that was taken back lost its place because the slow settling run lost its preset at the start, a fault of the settling deck's start state and not of the filter (loop notes, Failures met).
 
 The values were chosen with the phase-domain model before any run: the measured impedance of each corner was multiplied by the ratio of the lumped network with the new values to the network fitted to it, and the margin and bandwidth were evaluated from the corner's measured pump and oscillator. From the parameter files of the drawn filter's runs, the same estimate gives 54.1° at fast for C2 = 1.5 pF with the other values drawn, 54.9° with C3 down to 0.1 pF as well, and 56.3° only with 44 units of C1, which costs 1,870 µm² and lowers the zero by a further 7%, so the loop settles more slowly. C2 was therefore reduced. These three are estimates and were not run.
 
@@ -168,9 +168,9 @@ With the drawn values, from `signoff sim signoff/achillea.toml BENCH --corner C 
 | loop.offset_ns | 1.3816 | 1.4923 | 1.3561 | settling run |
 | loop.step_error_pct | 8.30 | 10.77 | 5.20 | settling run against the model |
 
-The pump notes give -61.3, -63.1 and -58.4 dBc and 4.8, 3.1 and 7.6 mV with the first values. The reference spur keeps at least 12.4 dB to its row. The pump bench finds its band from 5 ps readings and takes band 12 at slow, where the loop now locks in band 11 (pump notes).
+The pump notes give -61.3, -63.1 and -58.4 dBc and 4.8, 3.1 and 7.6 mV with the first values. The reference spur keeps at least 12.4 dB to its row. The pump bench finds its band from 5 ps readings and takes band 12 at slow, the band that the logic's search keeps, where the loop bench's fit now takes band 11 (pump notes).
 
-With the first values and the fit at 5 ps the loop bench settled at 1934.4, 2187.8 and 2521.1 ns with offsets of 1.3885, 1.3328 and 1.3460 ns (loop notes, Results). With the drawn values fast settles 0.85 µs sooner and tt 0.05 µs later (1987.7 ns). At slow the loop locks at 0.75 V, where the pump's lock lag is longer (1.49 ns), and the model's step response agrees less well with the settling run (10.8% against 6.4%), though within the model_agreement row's 20%.
+With the first values and the fit at 5 ps the loop bench settled at 1934.4, 2187.8 and 2521.1 ns with offsets of 1.3885, 1.3328 and 1.3460 ns (loop notes, Results). With the drawn values fast settles 0.85 µs sooner and tt 0.05 µs later (1987.7 ns). At slow the loop bench locks in band 11 at 0.75 V, which the logic's search does not keep. There the pump's lock lag is longer (1.49 ns), and the model's step response agrees less well with the settling run (10.8% against 6.4%), though within the model_agreement row's 20%.
 
 ## Failures met
 

@@ -30,7 +30,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, with `achillea_logic` as its
 | cmp | in | duty detector comparator, high when the duty is above 50% + δ with lean high, or above 50% − δ with lean low |
 | reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write port, sampled on the ref rising edge |
 | reg_rdata[15:0] | out | register read data, combinational from reg_addr |
-| lock | out | loop locked and duty trimmed |
+| lock | out | loop locked and the corrector trimmed |
 | cal_fail | out | the target lies outside the oscillator's reach, or the loop failed to lock after three restarts |
 | band[3:0] | out | oscillator bank code, 0 is the lowest frequency |
 | p[3:0] | out | modulator word to the retiming flops, N = 16 + p |
@@ -56,6 +56,8 @@ Every output except reg_rdata leaves a flop, or a gate of flops that do not chan
 | 6 | count | [11:0] fdiv count of the last window | | read only |
 
 Other addresses read 0, and writes to addresses 3 to 15 never restart calibration, except that clearing the power-down bit releases the reset that it holds (see Power-down). The divide ratio is integer part + fraction / 2^15. The restart count in status is the number of acquisitions that timed out since the last lock decision, register write or reset. With cal_fail high it tells a failed acquisition (3) from a target outside the reach (0 to 2).
+
+The register block leaves reset through its own two-flop synchroniser on ref_in, so a write on either of the first two rising edges of ref_in after rst_n rises is lost, and the IP then runs on the reset word 27 + 700/2^15. Writes take effect from the third rising edge.
 
 ## Sequence
 

@@ -66,7 +66,7 @@ In an open-loop run at a fixed control voltage (2 µs, tt, 5 ps steps) every div
 - Cause: a settling run with a 50 ps step limit and `set xtrtol=7` ran in about half the CPU time, but its corrected phase error scattered by 4.4 ps rms from cycle to cycle against 0.77 ps, its windowed mean wandered by 3.4 ps over the last 0.8 µs, and it never settled to 1 ps at tt. Fix: the settling run keeps its 20 ps limit. At that limit trtol 7 holds the divider edges within 2.4 ps of trtol 1 (see CPU time).
 - Cause: with trtol 7 and KLU the tt settling run stopped at 1.7166 µs with "timestep too small" on `b.xdiv.bout`. The divider model's threshold moves through `nint()` while its track-and-hold slews, and the output source can step when the rounded threshold passes the phase. Fix: the settling run went back to trtol 1 and Sparse, with which every corner has run to its end. Later the threshold was made to follow the track-and-hold itself inside its update window and to be rounded only outside it, so the falling edge is a smooth function of time (over the first microsecond at tt the divider edges moved by 0.41 ps rms, 1.5 ps at most). The settling run stays at trtol 1.
 - Cause: with a smaller C3 the slow settling run lost its preset at the start (`vctrl` 0.47 to 0.08 V in 50 ns) and slipped cycles. The settling deck set `up` and `dn` but not the PFD flip-flops' slave latches, and the down flop's latch rested set at the operating point of that matrix, so `dn` stayed high about 5.5 ns a cycle. A 100 ns run at slow with that latch set reproduced the collapse, and with both latches clear the same filter held its preset (Design review, Review of the model, logic and corners, row M1). Fix: the settling deck presets the slave latch node of both flops clear (`.ic` on `net5` and `net2` inside each `sg13g2_dfrbp_1`), the run's record holds `qup` and `qdn`, and the bench stops with an error when the first point of the record shows either set. The record is first written at 0.5 ns, before the first reference edge, so such a run stops there. `tests/test_loop_settle_start.py` runs 30 ns of the settling deck at tt with the latches clear and, from a copy with the down flop preset set (`tests/cases/settle_down_flop_set.patch`), shows the bench refusing the run.
-- Cause: once the fit extrapolated from two step limits, the slow corner's target fell between band 11, which reaches it at 0.7502 V, and band 12, which reaches it at 0.437 V, so the search moved from band 12 to band 11 and back and stopped with "no band locks within 0.45 to 0.75 V". Fix: when the search returns to a band it has tried, it takes the band whose lock voltage lies nearer its window, within 0.03 V of it. The slow corner now locks in band 11 at 0.7502 V instead of band 12 at 0.4701 V.
+- Cause: once the fit extrapolated from two step limits, the slow corner's target fell between band 11, which reaches it at 0.7502 V, and band 12, which reaches it at 0.437 V, so the search moved from band 12 to band 11 and back and stopped with "no band locks within 0.45 to 0.75 V". Fix: when the search returns to a band it has tried, it takes the band whose lock voltage lies nearer its window, within 0.03 V of it. The slow corner's settling run now locks in band 11 at 0.7502 V instead of band 12 at 0.4701 V. The logic's search keeps band 12 at slow (its nearest band to the target at vmid), so the slow figures of this bench are for a band that the IP does not use.
 - Cause: the lock plot of a whole run (`make loop-full`) checked the reference period from the record's first edge, which is the single pulse that clears the PFD's down flop (run C). Fix: `scripts/plot_lock.py` leaves out leading reference edges until one reference period follows, and fdiv edges before the first edge kept; it then drew run C's record.
 
 ## CPU time
@@ -213,7 +213,7 @@ Before the layout: schematics with their wire loads, with the filter's present v
 | step_error_pct | 8.30 | 10.77 | 5.20 |
 | whole bench: CPU (min) | 31.8 | 32.4 | 31.8 |
 
-At slow the fit now takes band 11 at 0.7502 V (see Failures met). There the pump's lock lag is longer, so the offset rises to 1.49 ns and the late check's charge falls to 23.6 fC, which still has the right sign. The table below is from before these changes (first filter values, fit at 5 ps, PFD latches not preset).
+At slow the fit now takes band 11 at 0.7502 V (see Failures met), which the logic's search does not keep. There the pump's lock lag is longer, so the offset rises to 1.49 ns and the late check's charge falls to 23.6 fC, which still has the right sign. The table below is from before these changes (first filter values, fit at 5 ps, PFD latches not preset).
 
 Schematics, loop bench with the settling run stopped at lock and the late check run, from `signoff sim signoff/achillea.toml loop --corner C --out build/work/loop_C` (tt, slow, fast, run side by side on the tree of this release), against the fresh-clone CI run of commit a26510f, whose settling runs went to 3.3 µs at trtol 1 with a 20 ps limit.
 

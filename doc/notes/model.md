@@ -210,7 +210,7 @@ Every figure below is the model's, fitted to block runs of the extracted pfd_cp 
 
 With the spurs taken from the fitted curve, the largest line with the offset lies at 8.578 MHz (X = 150) and 13.76 MHz (X = 700) at tt and fast, and at 536 kHz and 50 kHz at slow. Without the offset the folding at the zero-lag bend puts a spur at 687 kHz for X = 150 and at 3.204 MHz for X = 700. At tt and fast the folded lines of X = 700 lie within a few dB of each other across the band, and the strongest is a floor line at 50 kHz, not the fundamental, which is why the first measure missed (see Attempts). The fundamental stands 24.0 to 25.0 dB above the median of its neighbours. The sampling delay (T_ref/2) takes about 1.1° of margin and the divider delay about 0.2°.
 
-At slow the loop now locks in band 11 at 0.750 V rather than in band 12 (loop notes, Failures met), where K_vco is lower and the pump's lock lag longer, so the bandwidth falls to 1.32 MHz and the offset margin rises.
+At slow the loop bench's fit now takes band 11 at 0.750 V rather than band 12 (loop notes, Failures met), where K_vco is lower and the pump's lock lag longer, so the bandwidth falls to 1.32 MHz and the offset margin rises. The logic's search keeps band 12 at slow, where the target needs about 0.44 to 0.47 V and K_vco is 143.4 MHz/V (pump notes), so every slow figure of this bench is for a band that the IP does not use. No run of the bench in band 12 with the present filter is recorded.
 
 The filter before the phase-margin repair (C3 = 1.5 pF, R3 = 4.72 kΩ, C2 = 1.5 pF, 40 units of C1) gave a margin of 51.67, 50.16 and 49.95° and a bandwidth of 1.459, 1.680 and 1.491 MHz at tt, slow and fast (`--out build/work/model/C`, fit at 5 ps), and a jitter of 1.316, 1.428 and 1.180 ps. The smaller C2 and C3 let more of the modulator's shaped error through above the bandwidth, so the fractional spurs with the offset, which are lines of that error, rose by 3.2 to 4.4 dB, and the modulator's share of the jitter rose. The filter values and every filter tried are in the filter notes.
 

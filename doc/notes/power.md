@@ -19,7 +19,7 @@ Internal nets are read as `xtop.NAME` (for example `xtop.vctrl`, and `xtop.outp`
 
 ### Lock point at each corner
 
-The deck has no corner of its own. It takes the corner from the supply that the header sets (below 1.17 V slow, above 1.23 V fast, otherwise tt) and checks the header's temperature against that corner through a behavioural source on `temper`, so a run at any other supply and temperature fails. The band and the starting control voltage are the loop bench's oscillator fit (loop notes), and the filter's nodes (`in`, `vctrl` and the R1 C1 node) start at that voltage.
+The deck has no corner of its own. It takes the corner from the supply that the header sets (below 1.17 V slow, above 1.23 V fast, otherwise tt) and checks the header's temperature against that corner through a behavioural source on `temper`, so a run at any other supply and temperature fails. The band and the starting control voltage are the loop bench's oscillator fit (loop notes), so at slow the bench runs in band 11, which the logic's search does not keep (it keeps band 12), and the filter's nodes (`in`, `vctrl` and the R1 C1 node) start at that voltage.
 
 | corner | band | start of vctrl (V) | divider's first edge after the kick (ns) | static offset used (ns) | reference source starts at (ns) |
 |---|---|---|---|---|---|

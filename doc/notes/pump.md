@@ -70,7 +70,7 @@ The estimated wire loads of both schematics were removed with the combined cell:
 
 ## Results
 
-Schematics of pfd, cp, bias, lpf and the oscillator. The mismatch rows are from `signoff sim signoff/achillea.toml mismatch`. The pump rows are from `signoff sim signoff/achillea.toml pump --corner C --out build/work/f1/pump_C` with the filter's present values (41 units of C1, C2 = 1.0 pF, R3 = 9.0 kΩ, C3 = 0.25 pF). The first filter (40 units, C2 = C3 = 1.5 pF, R3 = 4.72 kΩ) gave the figures in brackets, from a configuration outside the tree that added the same `benches/pump.sp` as bench pump_new (runs in build/work/cpu_pump/runs/pump_new_C). The bench reads the oscillator at 5 ps steps without extrapolation. The bands agree with those the loop bench locks in at tt and fast. At slow the loop's fit, which extrapolates from two step limits, takes band 11 at 0.750 V, where the gain is lower than in band 12, so the spur figure at slow errs high.
+Schematics of pfd, cp, bias, lpf and the oscillator. The mismatch rows are from `signoff sim signoff/achillea.toml mismatch`. The pump rows are from `signoff sim signoff/achillea.toml pump --corner C --out build/work/f1/pump_C` with the filter's present values (41 units of C1, C2 = 1.0 pF, R3 = 9.0 kΩ, C3 = 0.25 pF). The first filter (40 units, C2 = C3 = 1.5 pF, R3 = 4.72 kΩ) gave the figures in brackets, from a configuration outside the tree that added the same `benches/pump.sp` as bench pump_new (runs in build/work/cpu_pump/runs/pump_new_C). The bench reads the oscillator at 5 ps steps without extrapolation. The bands are those that the logic's search keeps at every corner. The loop bench locks in the same bands at tt and fast. At slow the loop's fit, which extrapolates from two step limits, takes band 11 at 0.750 V, where the gain is lower, while this bench takes band 12, the band that the IP uses, at the control voltage of its 5 ps reading.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -52,6 +52,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | d75264f | 3414 | 230.4 | FAIL (achillea), pfd_cp not reached | 34 of 51: the preset that mended fast stopped the same block run's operating point at tt, and band_hold at fast stopped on two runs that read alike (band-hold notes, Failures met); no other row failed; faults 4 of 5 as in the run of 3b926b9; the whole transistor run was stopped for most of the run, and in its last 20 minutes it and the model benches at three corners, a band-hold, a loop and a pfd_cp run shared the machine, so its CPU time overstates the run's own |
 | 6eac293 | 2898 | 179.5 | OPEN (achillea), PASS (pfd_cp) | 50 of 51, the miss (trim_hold_duty_high at fast) pending; the model's divider block run took the first of four solver settings that converges (divider notes); faults 5 of 5 in 706 s; spec check 1523 s; pytest 222 passed; a whole transistor run (`make loop-full`, one thread at nice 19) ran beside it for its whole length |
 | 4016e4d | 2620 | 171.1 | OPEN (achillea), PASS (pfd_cp) | 50 of 51, the same miss pending, values.csv identical to the run of 6eac293 (279 values); the first run with the three savings below; 48 run folders of the loop and model benches read another bench's run; faults 5 of 5 in 696 s; spec check 1318 s; pytest 227 passed; the whole transistor run beside it as before |
+| 8bd5ab0 | 3009 | 202.8 | OPEN (achillea), PASS (pfd_cp) | 50 of 51, the same miss pending; the commits since 4016e4d change documents and the pending list only, and every figure of the README's results table (127 values) is that of this run's values.csv (279 values); faults 5 of 5 in 875 s; spec check 1557 s; pytest 227 passed; nothing else ran on the machine; over the budget (The run of 8bd5ab0) |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 
@@ -230,4 +231,8 @@ Three savings follow it:
 - The loop bench makes its oscillator fit with the model bench's runner, and both benches file each run under the hash of its deck in the spec folder (`benches/model.py`, tests/test_shared_runs.py), so the one that reaches a run first makes it and the other reads its folder. The model bench now takes the loop bench's cell list, so that the two write the same decks. With the model bench of 9a6f5e1 run at tt, a loop bench's fit and block runs on the same folder made no simulation, and the model bench's 14 rows at tt were those of the run of 6eac293 to the last digit. The saving is the 7.2 minutes above, less the waits of whichever bench comes second.
 
 The fresh-clone run of 4016e4d, the first with all three, gave the same values.csv as the run of 6eac293 in 2620 s and 171.1 CPU minutes. By the same sampler (159.1 minutes sampled) the loop bench took 58.6 minutes, its fit alone now, the model bench 9.4, the Icarus runs in the root 9.0 and the bleed fault 10.4; the divider bench (18.1), the corrector bench (14.5) and the settling runs (12.2, 12.3 and 14.6 minutes) came out a few percent above the run of 6eac293 on the same decks.
+
+## The run of 8bd5ab0
+
+The fresh-clone run of 8bd5ab0, on the same decks and cells, took 202.8 CPU minutes, above the budget of 200, with nothing else on the machine. Its tt settling run made the same work as before (109,358 time points and 402,785 iterations, against 109,267 and 402,740 in the loop notes), but its settling runs took 14.9, 15.0 and 17.7 minutes of analysis time at tt, slow and fast against 12.2, 12.3 and 14.6 in the run of 4016e4d, and the spec check (1557 s against 1318 s) and the faults (875 s against 696 s) were slower by about as much. The tt probe deck of that run, run again alone on the idle machine, took 66.0 s against 70.9 s inside the run, so contention accounts for about 7% of it. `make logic-bench` in the same clone took 273.7 s of user time against 277 s before, so Icarus ran no slower. The rest was not traced further. The work of the settling runs was the same, so it lies in the time that each point took, and no saving was made. ci_cpu_budget stands in `signoff/pending` again.
 

@@ -69,7 +69,7 @@ Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss device
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN with 50 of 51 rows met, the miss (trim_hold_duty_high at fast) standing in `signoff/pending` (its spec/table.md and values.csv), its five faults caught, and whose `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS. It took 2898 s of wall time and 179.5 CPU minutes, with a whole transistor run on one thread beside it (CI notes). The fresh-clone run of 4016e4d, whose loop and model benches share the runs that both make, gave the same values.csv in 2620 s and 171.1 CPU minutes, and the fresh-clone run of 8bd5ab0, whose changes are documents and the pending list, gave every figure of this table again in 3009 s and 202.8 CPU minutes, above the budget of 200 (CI notes, ci_cpu_budget in `signoff/pending`). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN with 50 of 51 rows met, the miss (trim_hold_duty_high at fast) standing in `signoff/pending` (its spec/table.md and values.csv), its five faults caught, and whose `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS. It took 2898 s of wall time and 179.5 CPU minutes, with a whole transistor run on one thread beside it (CI notes). The fresh-clone run of 4016e4d, whose loop and model benches share the runs that both make, gave the same values.csv in 2620 s and 171.1 CPU minutes, and the fresh-clone run of 8bd5ab0, whose changes are documents and the pending list, gave every figure of this table again in 3009 s and 202.8 CPU minutes, above the budget of 200, and that of 2b1d787 gave them again in 2676 s and 176.8 CPU minutes (CI notes, ci_cpu_budget in `signoff/pending`). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|

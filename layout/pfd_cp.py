@@ -481,14 +481,18 @@ box("nwell", pring[0] - 240, pring[1] - 240, pring[2] + 240, pring[3] + 240)
 for pmos, tie in ((gates.items[3], gates.items[4]), (gates.items[8], gates.items[9])):
     box("nwell", pmos.origin[0] - 400, gates.y0 + MARGIN - 400, tie.origin[0] + tie.right + 400, gates.y0 + MARGIN + 2000 + 400)
 
-# well ties across the pmos channels, so that no p+ lies over 20 um from one (LU.a)
-for index in range(len(rows)):
-    if rows[index - 1].name in pmos_rows and rows[index].name in pmos_rows:
-        middle = (channels[index]["y0"] + channels[index]["y1"]) // 2
-        box("activ", pring[0], middle - 350, pring[2], middle + 350)
-        box("m1", pring[0], middle - 350, pring[2], middle + 350)
-        for x in range(pring[0] + 1100, pring[2] - 1099, 400):
-            box("cont", x - 80, middle - 80, x + 80, middle + 80)
+# tie bands across the channels inside each ring, so that no n+ lies over 20 um from a
+# substrate tie (LU.b) and no p+ over 20 um from a well tie (LU.a)
+for kind, area, names in (("p", nring, nmos_rows), ("n", pring, pmos_rows)):
+    for index in range(1, len(rows)):
+        if rows[index - 1].name in names and rows[index].name in names:
+            middle = (channels[index]["y0"] + channels[index]["y1"]) // 2
+            box("activ", area[0], middle - 350, area[2], middle + 350)
+            box("m1", area[0], middle - 350, area[2], middle + 350)
+            if kind == "p":
+                box("psd", area[0] - 30, middle - 380, area[2] + 30, middle + 380)
+            for x in range(area[0] + 1100, area[2] - 1099, 400):
+                box("cont", x - 80, middle - 80, x + 80, middle + 80)
 
 # metal2 of the placed units, for the clash check
 for row in rows:

@@ -154,7 +154,7 @@ The loop bench runs two runs at each corner, because the whole transistor loop n
 
 ## Layout
 
-The PFD, the pump and its bleed are the IP's one drawn cell, `pfd_cp`, 126.1 × 154.1 µm (doc/notes/layout.md). The up source and its replica, and the down source, its replica and the bleed sink, are each drawn from one unit on a common centroid with dummies at the ends, the bleed sink in the middle of the down row. The pump's NMOS and PMOS stand in guard rings of their own, the PFD has its own supply and ties, which meet the pump's only beside the ports, and the pump's analog nodes are kept apart from the PFD's switching nets by supply trunks and grounded tracks. The kit's KLayout deck finds no error, LVS matches the schematic (signoff/pfd_cp.toml), and Magic's extraction (capacitance only) is the netlist that every bench of both configurations simulates. In the fresh-clone run of commit ebb0d5e, `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS, with pump_mismatch_drawn at 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%) and its layout fault caught by LVS.
+The PFD, the pump and its bleed are the IP's one drawn cell, `pfd_cp`, 126.1 × 154.1 µm (doc/notes/layout.md). The up source and its replica, and the down source, its replica and the bleed sink, are each drawn from one unit on a common centroid with dummies at the ends, the bleed sink in the middle of the down row. The pump's NMOS and PMOS stand in guard rings of their own, with tie bands across each ring, so that no part of a diffusion lies more than 20 µm from its tie (tests/test_layout_ties.py), the PFD has its own supply and ties, which meet the pump's only beside the ports, and the pump's analog nodes are kept apart from the PFD's switching nets by supply trunks and grounded tracks. The kit's KLayout deck finds no error, LVS matches the schematic (signoff/pfd_cp.toml), and Magic's extraction (capacitance only) is the netlist that every bench of both configurations simulates. In the fresh-clone run of commit ebb0d5e, `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS, with pump_mismatch_drawn at 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%) and its layout fault caught by LVS.
 
 ![drawn PFD and pump](doc/plots/layout_pfd_cp.png)
 

@@ -69,7 +69,7 @@ Every figure below is held at three corners: tt (1.2 V, 27 °C), slow (ss device
 
 ## Results
 
-Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac293, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN with 50 of 51 rows met, the miss (trim_hold_duty_high at fast) standing in `signoff/pending` (its spec/table.md and values.csv), its five faults caught, and whose `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS. It took 2898 s of wall time and 179.5 CPU minutes, with a whole transistor run on one thread beside it (CI notes). The fresh-clone run of 4016e4d, whose loop and model benches share the runs that both make, gave the same values.csv in 2620 s and 171.1 CPU minutes, and the fresh-clone run of 8bd5ab0, whose changes are documents and the pending list, gave every figure of this table again in 3009 s and 202.8 CPU minutes, above the budget of 200, and that of 2b1d787 gave them again in 2676 s and 176.8 CPU minutes (CI notes, ci_cpu_budget in `signoff/pending`). Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
+Every figure below comes from one run: the fresh-clone `.ci/run` of commit 0b4f783, whose `signoff run signoff/achillea.toml` ended SIGNOFF OPEN with 50 of 51 rows met, the miss (trim_hold_duty_high at fast) standing in `signoff/pending` (its spec/table.md and values.csv), its five faults caught, and whose `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS. It took 3393 s of wall time and 212.8 CPU minutes, above the budget of 200, with nothing else on the machine (CI notes, ci_cpu_budget in `signoff/pending`). It is the first run with the substrate tie bands across the drawn cell's NMOS ring (layout notes), which add 0.1 to 0.3 fF to vss on the down side's nodes. Against the run of 2b1d787 before them, the rows on the extracted pfd_cp moved by up to 0.4 dB in the spurs, 0.36 points in model_agreement and 2 ps in the static offset; every other row gave the same figure. Rows marked "on the extracted pfd_cp" come from benches that simulate the drawn PFD and pump as extracted from its layout (capacitance only) with every other block on its schematic: the reference spur, mismatch, model, loop and power rows. The model is fitted to those block runs at each corner. The flow rows come from the routed logic with extracted parasitics at the flow's slow and fast corners (flow notes), and the logic rows from the RTL in Icarus. The other rows are from the schematic netlists. The jitter takes the reference as noiseless, so the reference's own phase noise, through N |H|, adds to it (model notes). The items still open, which no row judges, stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -77,21 +77,21 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac2
 | tuning_high | at least 4.15 | GHz | 4.347 | 4.235 | 4.453 | met on the schematic |
 | band_overlap | at least 20 | MHz | 30.12 | 26.64 | 30.58 | met on the schematic |
 | divider_moduli | at most 0 |  | 0 | 0 | 0 | met on the schematic |
-| bandwidth_low | at least 1.2 | MHz | 1.427 | 1.322 (band 11) | 1.412 | met on the extracted pfd_cp |
-| bandwidth_high | at most 2 | MHz | 1.427 | 1.322 (band 11) | 1.412 | met on the extracted pfd_cp |
+| bandwidth_low | at least 1.2 | MHz | 1.428 | 1.322 (band 11) | 1.412 | met on the extracted pfd_cp |
+| bandwidth_high | at most 2 | MHz | 1.428 | 1.322 (band 11) | 1.412 | met on the extracted pfd_cp |
 | phase_margin | at least 50 | deg | 58.83 | 60.3 | 55.6 | met on the extracted pfd_cp |
-| jitter | at most 1.5 | ps rms | 1.33 | 1.427 | 1.181 | met on the extracted pfd_cp |
-| jitter_stretch | at most 1 | ps rms | 1.33 | 1.427 | 1.181 | missed on the extracted pfd_cp (stretch) |
-| frac_spur_150 | at most -40 | dBc | -68.81 | -70.27 | -68.58 | met on the extracted pfd_cp |
-| frac_spur_700 | at most -40 | dBc | -67.4 | -68.24 | -67.01 | met on the extracted pfd_cp |
-| frac_spur_150_stretch | at most -50 | dBc | -68.81 | -70.27 | -68.58 | met on the extracted pfd_cp (stretch) |
-| frac_spur_700_stretch | at most -50 | dBc | -67.4 | -68.24 | -67.01 | met on the extracted pfd_cp (stretch) |
+| jitter | at most 1.5 | ps rms | 1.33 | 1.425 | 1.18 | met on the extracted pfd_cp |
+| jitter_stretch | at most 1 | ps rms | 1.33 | 1.425 | 1.18 | missed on the extracted pfd_cp (stretch) |
+| frac_spur_150 | at most -40 | dBc | -68.81 | -70.44 | -68.58 | met on the extracted pfd_cp |
+| frac_spur_700 | at most -40 | dBc | -67.4 | -68.46 | -67.01 | met on the extracted pfd_cp |
+| frac_spur_150_stretch | at most -50 | dBc | -68.81 | -70.44 | -68.58 | met on the extracted pfd_cp (stretch) |
+| frac_spur_700_stretch | at most -50 | dBc | -67.4 | -68.46 | -67.01 | met on the extracted pfd_cp (stretch) |
 | spur_location | at most 1 | % | 0 | 0 | 0 | met on the extracted pfd_cp |
-| offset_margin | at least 0 | ps | 388 | 522.6 | 357.9 | met on the extracted pfd_cp |
-| frac_spur_worst | at most -40 | dBc | -48.99 | -48.22 | -48.73 | met on the extracted pfd_cp |
+| offset_margin | at least 0 | ps | 388 | 522.6 | 357.8 | met on the extracted pfd_cp |
+| frac_spur_worst | at most -40 | dBc | -48.99 | -48.44 | -48.73 | met on the extracted pfd_cp |
 | supply_spur_10mhz | at most -40 | dBc | -49.46 | -55.69 | -50.24 | met on the extracted pfd_cp |
-| frac_spur_150_without_offset | no limit | dBc | -57.09 | -57.42 | -51.74 | measured on the extracted pfd_cp (stretch) |
-| ref_spur | at most -42 | dBc | -56.96 | -58.02 | -54.74 | met on the extracted pfd_cp |
+| frac_spur_150_without_offset | no limit | dBc | -56.7 | -57.44 | -51.76 | measured on the extracted pfd_cp (stretch) |
+| ref_spur | at most -42 | dBc | -56.96 | -58.01 | -54.74 | met on the extracted pfd_cp |
 | pump_mismatch | at most 5 | % | 1.635 (worst of 20) |  |  | met on the extracted pfd_cp |
 | pump_mismatch_corners | at most 5 | % | 0.1968 | 0.783 | 0.4239 | met on the extracted pfd_cp |
 | pump_mismatch_slow | at most 5 | % |  | 1.599 (worst of 20) |  | met on the extracted pfd_cp |
@@ -118,8 +118,8 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac2
 | lock_tt | at least 1 |  | 1 |  |  | met on the extracted pfd_cp |
 | lock | at least 1 |  | 1 | 1 | 1 | met on the extracted pfd_cp |
 | no_crossing | at most 0 |  | 0 | 0 | 0 | met on the extracted pfd_cp |
-| static_offset | no limit | ns | 1.391 | 1.532 (band 11) | 1.343 | measured on the extracted pfd_cp (stretch) |
-| model_agreement | at most 20 | % | 8.41 | 12.38 | 5.81 | met on the extracted pfd_cp |
+| static_offset | no limit | ns | 1.391 | 1.531 (band 11) | 1.341 | measured on the extracted pfd_cp (stretch) |
+| model_agreement | at most 20 | % | 8.38 | 12.62 | 6.17 | met on the extracted pfd_cp |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  | 0 |  |  | met on the routed logic |
@@ -131,30 +131,30 @@ Every figure below comes from one run: the fresh-clone `.ci/run` of commit 6eac2
 
 The divider_cold row is a project row at ss, 1.14 V and -40 °C. band_hold_low and band_hold_high are project rows for a band chosen at one supply and temperature extreme and held at the other. The duty rows judge clk_out. The interval rows are project rows on the rise of clk_out to the rise of clk_outb, which the serializer uses, in % of the period. No row holds the duty of clk_outb alone, and the corrector does not hold it to 49 to 51%. The cold rows hold duty and interval at ss, 1.14 V and -40 °C, and the trim_hold rows judge the corrector trimmed at one supply and temperature extreme and tracked from its code at the other (corrector notes). trim_hold_duty_high misses at fast (51.45%), because the output latch's crossing point moves with temperature, and stands in `signoff/pending` after three recorded attempts. In the same run, `signoff run signoff/pfd_cp.toml` found no DRC error and an LVS match on the drawn cell, and pump_mismatch_drawn was 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%).
 
-Reported figures, which gate nothing. The corrector, power and flow lines come from the run above. The loop, model and divider lines come from the fresh-clone run of cc33566, whose cells and benches they share with this release, and every row that they feed gave the same figure in the run above.
+Reported figures, which gate nothing. The loop, model, power and flow lines come from the run above (its benches' logs), the divider line from the fresh-clone run of cc33566, whose divider cells and bench it shares with this release, and the corrector line from the corrector notes, before the power-down switch.
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| K_vco at the band that holds 4.0532 GHz (MHz/V) | 117.38 | 113.23 (band 11) | 108.74 | loop, oscillator fit |
-| band that holds 4.0532 GHz, control voltage at lock (V) | 8, 0.686 | 11, 0.750 | 5, 0.527 | loop, oscillator fit |
-| pump current, slope at lock (µA) | 98.86 | 85.8 | 115.2 | model |
+| K_vco at the band that holds 4.0532 GHz (MHz/V) | 117.45 | 113.40 (band 11) | 108.57 | loop, oscillator fit |
+| band that holds 4.0532 GHz, control voltage at lock (V) | 8, 0.6865 | 11, 0.7502 | 5, 0.5274 | loop, oscillator fit |
+| pump current, slope at lock (µA) | 98.9 | 85.78 | 115.3 | model |
 | divider delay, drive edge to fdiv (ps) | 788 | 1067 | 599 | divider |
-| loop settled to 1 ps at (µs), settling run stopped at (µs) | 2.07, 2.6 | 2.48, 3.0 | 2.47, 3.0 | loop, settling run |
-| transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.790, +34.3 | 1.769, +19.7 | 1.811, +49.4 | loop, transistor check |
-| jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 68.3, 14.9, 4.9, 6.4, 4.1 | 66.8, 13.2, 6.8, 4.5, 7.1 | 67.6, 15.2, 3.6, 9.4, 2.6 | model |
+| loop settled to 1 ps at (µs), settling run stopped at (µs) | 2.09, 2.6 | 2.49, 3.0 | 2.45, 3.0 | loop, settling run |
+| transistor check: first lag (ns), mean charge from the second cycle (fC a cycle) | 1.790, +34.35 | 1.769, +19.67 | 1.811, +49.45 | loop, transistor check |
+| jitter shares: pump up source, bleed, reset pulse, modulator, divider (%) | 68.3, 14.9, 4.9, 6.4, 4.1 | 66.9, 13.3, 6.9, 4.5, 7.0 | 67.8, 15.2, 3.7, 9.4, 2.6 | model |
 | corrector: converter duty before trim (%), held code, outb duty (%), before the power-down switch, after which the held codes are 2 to 4 higher (corrector notes) | 49.75, 33, 49.59 | 50.02, 32, 49.67 | 49.92, 34, 50.20 | dcc |
-| power: oscillator, divider, corrector, two CML buffers, output converter, PFD and pump, bias (mW) | 7.29, 4.37, 3.32, 3.51, 1.69, 0.58, 0.45 | | | power |
-| flow: setup and hold slack (ns) | | 0.406, 0.192 | 1.755, 0.050 | flow |
+| power: oscillator, divider, corrector, two CML buffers, output converter, PFD and pump, bias (mW) | 7.30, 4.37, 3.32, 3.50, 1.68, 0.58, 0.45 | | | power |
+| flow: setup and hold slack (ns) | | 0.328, 0.212 | 1.589, 0.060 | flow |
 | power in lock, total (mW) | 21.29 | 16.58 | 26.61 | power, on the analog top (runs of 55de41f and f92026b, power notes) |
 | supply power in power-down (µW) | 78.5 | 76.3 | 98.5 | power_down, on the analog top (runs of f92026b, analog top notes) |
 
 At slow the logic's search keeps band 12, where the target needs about 0.44 to 0.47 V and K_vco is 143.4 MHz/V (pump bench, pump notes). The slow loop, model and power figures, in this table and in the results above, are for band 11 at 0.750 V, the loop bench's own choice within its window of 0.45 to 0.75 V, so they describe a lock point that the IP does not use. No run of these benches in band 12 with the present filter is recorded. The ref_spur row comes from the pump bench in band 12.
 
-The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) simulates the analog top, output path included, from the settling run's own first lag for 2.7 µs, over 4 hours on one thread. Run D, with the drawn cell and every other cell of this release on the decks of commit fe6e5ce (the modulator's delay still 0.4 ns), locked: no slip and no crossing, an initial error of 1.8857 ns, settled to 1 ps at 2.186 µs with a static offset of 1.3856 ns. Over the 2.59 µs that it shares with the tt settling run of the fresh-clone run of ebb0d5e (same cells and decks), it differs from the model's step response by 4.39% and from the settling run by 5.68% (28.5 ps rms), in percent of the initial error (loop notes, Whole transistor run).
+The loop bench runs two runs at each corner, because the whole transistor loop needs about 4.5 to 5 hours at tt on one thread (doc/notes/loop.md). The settling run has phase-domain models of the oscillator and divider, fitted inside the bench to transistor runs at that corner, with the PFD, pump, bleed, filter and bias on transistors and the modulator in co-simulation, and runs until it has held lock for 0.5 µs (judged every 0.1 µs from 1.5 µs on), at most 3.3 µs. The transistor check runs every block on transistors for ten reference cycles from lock with the first divider edge preset 0.5 ns late, and must show the right division counts and a pump charge of the correcting sign. loop.locked is 1 only when both runs show lock. The whole transistor run at tt (`make loop-full`) simulates the analog top, output path included, from the settling run's own first lag for 2.7 µs, over 4 hours on one thread. Run D, with the drawn cell before its substrate tie bands and every other cell of this release on the decks of commit fe6e5ce (the modulator's delay still 0.4 ns), locked: no slip and no crossing, an initial error of 1.8857 ns, settled to 1 ps at 2.186 µs with a static offset of 1.3856 ns. Over the 2.59 µs that it shares with the tt settling run of the fresh-clone run of ebb0d5e (same cells and decks), it differs from the model's step response by 4.39% and from the settling run by 5.68% (28.5 ps rms), in percent of the initial error (loop notes, Whole transistor run).
 
 ## Layout
 
-The PFD, the pump and its bleed are the IP's one drawn cell, `pfd_cp`, 126.1 × 154.1 µm (doc/notes/layout.md). The up source and its replica, and the down source, its replica and the bleed sink, are each drawn from one unit on a common centroid with dummies at the ends, the bleed sink in the middle of the down row. The pump's NMOS and PMOS stand in guard rings of their own, with tie bands across each ring, so that no part of a diffusion lies more than 20 µm from its tie (tests/test_layout_ties.py), the PFD has its own supply and ties, which meet the pump's only beside the ports, and the pump's analog nodes are kept apart from the PFD's switching nets by supply trunks and grounded tracks. The kit's KLayout deck finds no error, LVS matches the schematic (signoff/pfd_cp.toml), and Magic's extraction (capacitance only) is the netlist that every bench of both configurations simulates. In the fresh-clone run of commit ebb0d5e, `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS, with pump_mismatch_drawn at 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%) and its layout fault caught by LVS.
+The PFD, the pump and its bleed are the IP's one drawn cell, `pfd_cp`, 126.1 × 154.1 µm (doc/notes/layout.md). The up source and its replica, and the down source, its replica and the bleed sink, are each drawn from one unit on a common centroid with dummies at the ends, the bleed sink in the middle of the down row. The pump's NMOS and PMOS stand in guard rings of their own, with tie bands across each ring, so that no part of a diffusion lies more than 20 µm from its tie (tests/test_layout_ties.py), the PFD has its own supply and ties, which meet the pump's only beside the ports, and the pump's analog nodes are kept apart from the PFD's switching nets by supply trunks and grounded tracks. The kit's KLayout deck finds no error, LVS matches the schematic (signoff/pfd_cp.toml), and Magic's extraction (capacitance only) is the netlist that every bench of both configurations simulates. In the fresh-clone run of commit 0b4f783, `signoff run signoff/pfd_cp.toml` ended SIGNOFF PASS, with pump_mismatch_drawn at 0.197, 0.783 and 0.424% at tt, slow and fast (at most 5%) and its layout fault caught by LVS.
 
 ![drawn PFD and pump](doc/plots/layout_pfd_cp.png)
 

@@ -121,23 +121,23 @@ In the logic's bench around the behavioural loop, lock is asserted 84.55 to 84.9
 
 ## Electrical characteristics
 
-The figures come from the fresh-clone CI run of commit 6eac293 (`signoff run signoff/achillea.toml`, SIGNOFF OPEN with the one miss below in `signoff/pending`; the interval of the 20 samples at tt from the same run's corrector logs, which no row reads), as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
+The figures come from the fresh-clone CI run of commit 0b4f783 (`signoff run signoff/achillea.toml`, SIGNOFF OPEN with the one miss below in `signoff/pending`; the interval of the 20 samples at tt from the same run's corrector logs, which no row reads), as min, typical (tt) and max over the tt, slow and fast corners, and the range of 20 mismatch samples where a row is a mismatch run. The run column says whether a figure comes from the model, from a schematic, or from the extracted PFD and pump cell. The jitter is an estimate from .noise and simulated sensitivities, and takes the reference as noiseless.
 
-At slow the logic's search keeps band 12, where the target needs about 0.44 to 0.47 V and K_vco is 143.4 MHz/V (pump bench, pump notes). The model, loop and power benches choose their band by the loop bench's own window of 0.45 to 0.75 V, which takes band 11 at 0.750 V with K_vco at 113.2 MHz/V. Their slow figures below (bandwidth, margin, jitter, fractional spurs, offset margin, static offset, model agreement and power) are therefore for a lock point that the IP does not use. No run of these benches in band 12 with the present filter is recorded. The reference spur comes from the pump bench in band 12.
+At slow the logic's search keeps band 12, where the target needs about 0.44 to 0.47 V and K_vco is 143.4 MHz/V (pump bench, pump notes). The model, loop and power benches choose their band by the loop bench's own window of 0.45 to 0.75 V, which takes band 11 at 0.750 V with K_vco at 113.4 MHz/V. Their slow figures below (bandwidth, margin, jitter, fractional spurs, offset margin, static offset, model agreement and power) are therefore for a lock point that the IP does not use. No run of these benches in band 12 with the present filter is recorded. The reference spur comes from the pump bench in band 12.
 
 | parameter | limit | min | typical | max | unit | run |
 |---|---|---|---|---|---|---|
 | lowest frequency, band 0 at 0.3 V | at most 3.95 | 3.613 | 3.755 | 3.885 | GHz | oscillator bench, schematic |
 | highest frequency, band 15 at 0.9 V | at least 4.15 | 4.235 | 4.347 | 4.453 | GHz | oscillator bench, schematic |
 | least overlap of adjacent bands | at least 20 | 26.64 | 30.12 | 30.58 | MHz | oscillator bench, schematic |
-| closed-loop -3 dB bandwidth | 1.2 to 2.0 | 1.322 | 1.427 | 1.427 | MHz | model fitted to block runs, extracted pfd_cp, other blocks schematic; 1.322 at slow is for band 11, which the search does not keep |
+| closed-loop -3 dB bandwidth | 1.2 to 2.0 | 1.322 | 1.428 | 1.428 | MHz | model fitted to block runs, extracted pfd_cp, other blocks schematic; 1.322 at slow is for band 11, which the search does not keep |
 | phase margin | at least 50 | 55.6 | 58.83 | 60.3 | ° | model fitted to block runs, extracted pfd_cp, other blocks schematic |
-| integrated jitter, 10 kHz to 75 MHz (estimate, reference noiseless) | at most 1.5 | 1.181 | 1.33 | 1.427 | ps rms | model fitted to block runs, extracted pfd_cp, other blocks schematic |
-| reference spur | at most -42 | -58.02 | -56.96 | -54.74 | dBc | pump bench, extracted pfd_cp, other blocks schematic |
-| largest fractional spur, 27 + 150/2^15 | at most -40 | -70.27 | -68.81 | -68.58 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
-| largest fractional spur, 27 + 700/2^15 | at most -40 | -68.24 | -67.40 | -67.01 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
-| static phase offset, divider edge after reference | reported | 1.343 | 1.391 | 1.532 | ns | loop bench, settling run, extracted pfd_cp, other blocks schematic; 1.532 at slow is for band 11, which the search does not keep |
-| offset less the modulator's phase-error span | at least 0 | 357.9 | 388 | 522.6 | ps | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| integrated jitter, 10 kHz to 75 MHz (estimate, reference noiseless) | at most 1.5 | 1.18 | 1.33 | 1.425 | ps rms | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| reference spur | at most -42 | -58.01 | -56.96 | -54.74 | dBc | pump bench, extracted pfd_cp, other blocks schematic |
+| largest fractional spur, 27 + 150/2^15 | at most -40 | -70.44 | -68.81 | -68.58 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| largest fractional spur, 27 + 700/2^15 | at most -40 | -68.46 | -67.40 | -67.01 | dBc | model fitted to block runs, extracted pfd_cp, other blocks schematic |
+| static phase offset, divider edge after reference | reported | 1.341 | 1.391 | 1.531 | ns | loop bench, settling run, extracted pfd_cp, other blocks schematic; 1.531 at slow is for band 11, which the search does not keep |
+| offset less the modulator's phase-error span | at least 0 | 357.8 | 388 | 522.6 | ps | model fitted to block runs, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 0.3 to 0.9 V | at most 5 | 0.1968 | 0.1968 | 0.783 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 20 mismatch samples at tt | at most 5 | 0.1043 | | 1.635 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
 | pump up/down mismatch, 20 mismatch samples at slow | at most 5 | 0.4758 | | 1.599 | % | mismatch bench, extracted pfd_cp, other blocks schematic |
@@ -153,12 +153,12 @@ At slow the logic's search keeps band 12, where the target needs about 0.44 to 0
 | supply power in lock, logic aside | at most 90 | | 21.29 | | mW | power bench, extracted pfd_cp, other blocks schematic, tt only |
 | supply power in lock, logic aside, slow and fast (reported) | | 16.58 | | 26.61 | mW | power bench on the analog top, runs of f92026b (power notes) |
 | supply power in power-down, logic aside (reported) | | 76.3 | 78.5 | 98.5 | µW | power-down bench on the analog top, runs of f92026b (analog top notes) |
-| model against transistors, phase-step response | at most 20 | 5.81 | 8.41 | 12.38 | % | loop bench, extracted pfd_cp, other blocks schematic |
+| model against transistors, phase-step response | at most 20 | 6.17 | 8.38 | 12.62 | % | loop bench, extracted pfd_cp, other blocks schematic |
 | logic setup slack, flow's slow and fast corners, 5% derate | at least 0 | 0.328 | | 1.589 | ns | flow bench, routed logic with extracted parasitics |
 | logic hold slack, same corners | at least 0 | 0.060 | | 0.212 | ns | flow bench, routed logic with extracted parasitics |
 | time from reset release to lock, both ends of the divide range | | 84.55 | | 84.97 | µs | logic bench, RTL around the behavioural loop at the slow and fast oscillator curves |
 
-The power figure covers every analog block and the output path, on transistors. The routed logic adds about 8.2 mW at the typical view by the flow's vectorless estimate (flow notes), so the IP draws about 29 mW in all. The largest shares are the oscillator (7.29 mW), the divider (4.37 mW), the two CML buffers (3.51 mW), the corrector (3.32 mW) and the output converter (1.69 mW).
+The power figure covers every analog block and the output path, on transistors. The routed logic adds about 8.2 mW at the typical view by the flow's vectorless estimate (flow notes), so the IP draws about 29 mW in all. The largest shares are the oscillator (7.30 mW), the divider (4.37 mW), the two CML buffers (3.50 mW), the corrector (3.32 mW) and the output converter (1.68 mW).
 
 The trim servos the averages of clk_out and clk_outb, which the latch between them keeps complementary. It therefore does not correct a constant delay between the two drawn output paths, which must be drawn alike: at the slow corner 12 fF more on one path's buffer node moves the interval by about 0.55% and the trim would carry it to about 51.4% (corrector notes). At ff, 1.14 V and 125 °C, a crossing outside the three corners, the corrector holds the interval at 50.32% and the duty of clk_out at 51.73%. No row judges the duty of clk_outb alone. The corrector bench at slow on commit 371895e (schematic) gave it 49.41% at the slow corner, 49.02 to 50.67% over the 20 mismatch samples and 49.10% at ss, 1.14 V, -40 °C (corrector notes).
 

@@ -54,6 +54,7 @@ Fresh clones (`git clone`, HOME empty, CI=true) on this machine, 8 vCPUs, with n
 | 4016e4d | 2620 | 171.1 | OPEN (achillea), PASS (pfd_cp) | 50 of 51, the same miss pending, values.csv identical to the run of 6eac293 (279 values); the first run with the three savings below; 48 run folders of the loop and model benches read another bench's run; faults 5 of 5 in 696 s; spec check 1318 s; pytest 227 passed; the whole transistor run beside it as before |
 | 8bd5ab0 | 3009 | 202.8 | OPEN (achillea), PASS (pfd_cp) | 50 of 51, the same miss pending; the commits since 4016e4d change documents and the pending list only, and every figure of the README's results table (127 values) is that of this run's values.csv (279 values); faults 5 of 5 in 875 s; spec check 1557 s; pytest 227 passed; nothing else ran on the machine; over the budget (The run of 8bd5ab0) |
 | 2b1d787 | 2676 | 176.8 | OPEN (achillea), PASS (pfd_cp) | 50 of 51, the same miss pending, values.csv identical to the run of 8bd5ab0 (279 values); the first commit after it changes documents and the pending list only; lock check against a copy of shared passed; faults 5 of 5 in 723 s; spec check 1357 s; pytest 227 passed; nothing else ran on the machine |
+| 0b4f783 | 3393 | 212.8 | OPEN (achillea), PASS (pfd_cp) | 50 of 51, the same miss pending; the drawn cell's substrate tie bands moved the rows on the extracted pfd_cp by up to 0.4 dB and 0.36 points (README, Results), every other row as in the run of 2b1d787; lock check against a copy of shared passed; faults 5 of 5 in 969 s; spec check 1680 s; pytest 229 passed; nothing else ran on the machine; over the budget |
 
 The runs of ff41a39 and 73e301f shared the machine with two whole transistor runs (`make loop-full`, one thread each), so 6 of the 8 cores were free for it. Its loop bench logged 108 minutes of analysis time in the settling, check and probe runs of the three corners, against 163 in the run of fd90a4a, and its settling runs 65.7 minutes against 108. The filter of the phase-margin repair (filter notes) settles faster at fast, where the run stopped at 2.3 µs against 3.1 µs, and the runs at tt and slow stopped at 2.5 and 3.0 µs. The oscillator fit now reads each point at two step limits and the vco bench repeats eight runs at 2.5 ps, which adds a few CPU minutes a corner. The rest of the fall from 331 to 213 minutes was not broken down by bench. Part of it is likely less contention than in the run of fd90a4a, which had up to twelve processes on eight cores, but that was not measured.
 
@@ -237,3 +238,4 @@ The fresh-clone run of 4016e4d, the first with all three, gave the same values.c
 
 The fresh-clone run of 8bd5ab0, on the same decks and cells, took 202.8 CPU minutes, above the budget of 200, with nothing else on the machine. Its tt settling run made the same work as before (109,358 time points and 402,785 iterations, against 109,267 and 402,740 in the loop notes), but its settling runs took 14.9, 15.0 and 17.7 minutes of analysis time at tt, slow and fast against 12.2, 12.3 and 14.6 in the run of 4016e4d, and the spec check (1557 s against 1318 s) and the faults (875 s against 696 s) were slower by about as much. The tt probe deck of that run, run again alone on the idle machine, took 66.0 s against 70.9 s inside the run, so contention accounts for about 7% of it. `make logic-bench` in the same clone took 273.7 s of user time against 277 s before, so Icarus ran no slower. The rest was not traced further. The work of the settling runs was the same, so it lies in the time that each point took, and no saving was made. The fresh-clone run of 2b1d787 on the same machine, whose changes since 8bd5ab0 are documents and the pending list, took 176.8 CPU minutes, with settling runs of 12.9, 12.9 and 15.2 minutes. Two runs of unchanged decks on one machine thus differ by 15%, twice the 7% seen before, and one of them was over the budget, so ci_cpu_budget stands in `signoff/pending` again.
 
+The fresh-clone run of 0b4f783 took 212.8 CPU minutes, over the budget. Its drawn cell gained two tie bands, which add 0.1 to 0.3 fF to vss on a few nodes of the pump. Its tt settling run made about the same work as before (109,381 time points and 403,068 iterations) in 14.9 minutes of analysis time, and the slow and fast ones took 14.8 and 17.8 minutes, as in the run of 8bd5ab0 and against 12.9, 12.9 and 15.2 in the run of 2b1d787. No bench was run alone on the idle machine to measure contention, and no saving was made. ci_cpu_budget stays in `signoff/pending`.
